@@ -1,0 +1,147 @@
+Design review
+=============
+
+This table holds every finding of the design review of the architecture
+(DR1 to DR11) and the cases of the second review of the plan (R2-1 to R2-6)
+that held for it. Each row gives the failing case, its severity, the fix, and
+the test or run that covers it, or the row of ``signoff/pending`` that stands
+for it while the part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A second 200-sample seed differs from the first by more than 10% on
+       noise alone (late sigmas 13% apart at inv_1 fall, 0.1 ns, 5 fF).
+     - high
+     - An exact proof of the writer on the same samples, a 2000-sample
+       reference at fixed points, and the bootstrap half-width reported as the
+       reason for 10%.
+     - Writer proof: ``tests/test_writer_proof.py`` and ``oxsigma
+       prove-writer`` in CI, with the ``swap_early_late`` fault. Bootstrap
+       half-widths: the corner report. The 2000-sample reference is not built
+       (``spec:release1:sigma_reference``).
+   * - DR2
+     - A 0.02 yield bound cannot be shown with 200 chains.
+     - high
+     - CI judges the 0.99 point with 200 chains, the long run all three with
+       5000.
+     - Not built (``spec:release3:paths``).
+   * - DR3
+     - ebufn_8's enable and disable arcs never give a measurement: a disabled
+       Z floats at a leakage-set level.
+     - high
+     - Enable from Z held at the opposite rail by a switch, disable through a
+       pull resistor to a 10% change, checked by hand.
+     - Not built (``spec:cell:sky130_fd_sc_hd__ebufn_8``).
+   * - DR4
+     - CI lacked the chain's cells, and one configuration could not hold them.
+     - high
+     - The chain uses small cells only, one configuration per cell set that
+       shares corners, and the README keeps measured CI step times.
+     - CI step times in the README. The chain is not built
+       (``spec:release3:paths``).
+   * - DR5
+     - 200 fa_1 instances take 3.8 GB, and without the start-up file a deck
+       parsed in 952 s.
+     - high
+     - At most 2000 devices a deck, sub-decks with their own seeds, the pool
+       sized by memory, and a start-up file with every run.
+     - ``tests/test_decks.py``: every deck of a run within the cap, a deck over
+       it refused, and a run whose log shows that ngspice read the start-up
+       file.
+   * - DR6
+     - One supply at three temperatures cannot identify the fitted parameters.
+     - medium
+     - Joint fits over a regime's supplies, kappa from the above-threshold fit,
+       the regime by leave-one-temperature-out error, a tie rule in
+       millivolts.
+     - Not built (``spec:release2:surrogate``).
+   * - DR7
+     - The surrogate gave no nominal value for the NLDM tables.
+     - medium
+     - The surrogate gives m and s; see R2-3 for what the NLDM tables hold.
+     - Not built (``spec:release2:surrogate``).
+   * - DR8
+     - A slew index that changes per corner pairs unlike slews in one fit.
+     - medium
+     - One extended slew index for every supply and temperature of the study.
+     - Not built (``spec:corner:tt_025C_0v90``, ``spec:release2:surrogate``).
+   * - DR9
+     - A shifted log-normal from moments is undefined at zero or negative skew
+       and would write a right skew to left-skewed data.
+     - medium
+     - A two-parameter log-normal fitted in log space, with no third moment.
+     - ``tests/test_stats.py``: known m and s recovered, and sample skewness
+       -0.1, 0 and +1e-6 handled.
+   * - DR10
+     - OpenSTA's normal POCV mode drops the mean shift.
+     - medium
+     - The path proof reads the mean from ``skew_normal`` mode or the tables.
+     - Not built (``spec:release3:paths``).
+   * - DR11
+     - Slew correlation between stages biases the quadrature sum (+7% on an
+       inv_1 pair).
+     - medium
+     - The report gives the first-order slew covariance term beside the
+       quadrature sum.
+     - Not built (``spec:release3:paths``).
+   * - R2-1
+     - On a slow ramp the delay is negative, so its logarithm does not exist
+       and a window of 20 nominal delays can be negative. Run
+       ``characterise`` at tt_025C_1v80: at inv_1 fall, 1.5 ns and 0.5 fF the
+       nominal delay is -62.9 ps, and 4 of 12 delay tables of the two cells
+       have negative nominal points.
+     - high
+     - The log-normal is fitted to the time from the start of the input ramp
+       to the output crossing (the delay plus the ramp's time to its
+       threshold), which is positive for every sample. The window starts at
+       the end of the ramp and uses the nominal delay's magnitude.
+     - ``tests/test_stats.py`` (offset shifts only the mean, a sample before
+       the ramp fails), and the CI run, whose writer proof covers points with
+       negative delays.
+   * - R2-2
+     - Every sigma proof compares one log-normal fit with another, so a
+       wrong sigma passes where delays are nearly normal.
+     - high
+     - The sampling proof takes its reference from the raw samples (standard
+       deviation and early and late quantiles of the 2000-sample run), and a
+       miss fails.
+     - Not built (``spec:release1:sigma_reference``). The corner report gives
+       the worst gap between sample and fitted standard deviation.
+   * - R2-3
+     - A predicted NLDM table holding a 200-sample median is judged at 5%
+       against a nominal run, and the median of two stages sits above their
+       nominal sum.
+     - high
+     - The surrogate fits the mismatch-free delay and transition from nominal
+       runs at the fit conditions and writes those, with the mean shift as
+       the predicted mean minus them.
+     - Not built (``spec:release2:surrogate``).
+   * - R2-4
+     - The above-threshold form has no mobility term, so it cannot follow the
+       sign change of the temperature slope across supplies.
+     - medium
+     - The median carries a factor (T/T0)^mu fitted jointly, so kappa is the
+       threshold shift alone.
+     - Not built (``spec:release2:surrogate``).
+   * - R2-5
+     - The yield bound at 0.5 needs the path mean within about 0.1%, which
+       Liberty timing does not give.
+     - medium
+     - The yield Gaussian is centred on a mismatch-free ngspice run of the
+       chain plus the summed stage mean shifts.
+     - Not built (``spec:release3:paths``).
+   * - R2-6
+     - A 4 x 4 fit sub-grid leaves four decades of the extended slew index
+       between fitted points.
+     - medium
+     - Larger cells are fitted at every second slew of the extended index, and
+       a sigma proof point lies in the widest gap.
+     - Not built (``spec:release2:surrogate``).

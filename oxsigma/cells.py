@@ -1,0 +1,307 @@
+"""Cell logic from the transistor netlist.
+
+A static CMOS cell is evaluated at switch level for every input vector: an
+output is 1 when a path of conducting transistors joins it to the supply and
+0 when one joins it to ground. The truth table gives the function string, the
+timing sense of every arc and the side states that sensitise it, and the
+function is cross-checked against the function string of the kit's Liberty.
+"""
+
+import itertools
+import re
+from dataclasses import dataclass, field
+
+SUPPLY = ("VPWR", "VPB")
+GROUND = ("VGND", "VNB")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+
+    @property
+    def kind(self):
+        if "nfet" in self.model:
+            return "n"
+        if "pfet" in self.model:
+            return "p"
+        raise CellError(f"device {self.name} has model {self.model}, neither nfet nor pfet")
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    sense: str
+    side: dict
+    # output edge for each input edge
+    edges: dict = field(default_factory=dict)
+
+    @property
+    def key(self):
+        return f"{self.related}->{self.output}"
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list
+    inputs: list
+    outputs: list
+    table: dict
+
+    def value(self, output, vector):
+        return self.table[tuple(vector[pin] for pin in self.inputs)][output]
+
+
+def parse_subckt(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    header = lines[0].split()
+    if header[0].lower() != ".subckt":
+        raise CellError("netlist text does not start with .subckt")
+    name, ports = header[1], header[2:]
+    devices = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0] not in "Xx":
+            raise CellError(f"{name}: unexpected netlist line '{line}'")
+        nodes = words[1:5]
+        model = words[5]
+        devices.append(Device(words[0], *nodes, model))
+    return name, ports, devices
+
+
+def _conducts(device, levels):
+    gate = levels.get(device.gate)
+    if gate is None:
+        return False
+    return gate == (1 if device.kind == "n" else 0)
+
+
+def _reaches(start, targets, devices, levels):
+    seen = {start}
+    todo = [start]
+    while todo:
+        node = todo.pop()
+        if node in targets:
+            return True
+        for device in devices:
+            if not _conducts(device, levels):
+                continue
+            for a, b in ((device.drain, device.source), (device.source, device.drain)):
+                if a == node and b not in seen:
+                    seen.add(b)
+                    todo.append(b)
+    return False
+
+
+def evaluate(devices, inputs, outputs, vector):
+    levels = dict(zip(inputs, vector))
+    levels.update({pin: 1 for pin in SUPPLY})
+    levels.update({pin: 0 for pin in GROUND})
+    result = {}
+    for output in outputs:
+        up = _reaches(output, set(SUPPLY), devices, levels)
+        down = _reaches(output, set(GROUND), devices, levels)
+        if up == down:
+            state = "fight" if up else "float"
+            raise CellError(f"output {output} would {state} at {dict(zip(inputs, vector))}")
+        result[output] = 1 if up else 0
+    return result
+
+
+def from_netlist(text):
+    name, ports, devices = parse_subckt(text)
+    gates = {d.gate for d in devices}
+    inputs = [p for p in ports if p in gates and p not in SUPPLY + GROUND]
+    outputs = [p for p in ports if p not in inputs and p not in SUPPLY + GROUND]
+    if not inputs or not outputs:
+        raise CellError(f"{name}: no inputs or no outputs found")
+    table = {}
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        table[vector] = evaluate(devices, inputs, outputs, vector)
+    return Cell(name, ports, devices, inputs, outputs, table)
+
+
+def arcs(cell):
+    found = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            others = [p for p in cell.inputs if p != pin]
+            rising = falling = False
+            sides = []
+            for side in itertools.product((0, 1), repeat=len(others)):
+                state = dict(zip(others, side))
+                low = cell.value(output, {**state, pin: 0})
+                high = cell.value(output, {**state, pin: 1})
+                if low != high:
+                    sides.append(state)
+                    rising |= high > low
+                    falling |= high < low
+            if not sides:
+                continue
+            sense = "non_unate" if rising and falling else ("positive_unate" if rising else "negative_unate")
+            if sense == "non_unate":
+                raise CellError(f"{cell.name}: non-unate arc {pin}->{output} needs a side-state search, not built")
+            if len(sides) > 1:
+                raise CellError(f"{cell.name}: arc {pin}->{output} has {len(sides)} side states; "
+                                "the slowest-state search is not built")
+            edges = {"rise": "rise", "fall": "fall"} if rising else {"rise": "fall", "fall": "rise"}
+            found.append(Arc(pin, output, sense, sides[0], edges))
+    return found
+
+
+def _minterms(cell, output, want):
+    return [vector for vector, outs in sorted(cell.table.items()) if outs[output] == want]
+
+
+def _sop(inputs, terms):
+    if not terms:
+        return None
+    # merge implicants one variable at a time (Quine-McCluskey), enough for a few inputs
+    current = {tuple(t) for t in terms}
+    primes = set()
+    while current:
+        merged = set()
+        used = set()
+        for a, b in itertools.combinations(sorted(current, key=str), 2):
+            diff = [i for i in range(len(a)) if a[i] != b[i]]
+            if len(diff) == 1 and "-" not in (a[diff[0]], b[diff[0]]):
+                joined = list(a)
+                joined[diff[0]] = "-"
+                merged.add(tuple(joined))
+                used.update((a, b))
+        primes |= current - used
+        current = merged
+    # cover greedily, then keep a fixed order
+    def covers(prime, term):
+        return all(p == "-" or p == t for p, t in zip(prime, term))
+    chosen = []
+    remaining = [tuple(t) for t in terms]
+    while remaining:
+        best = max(sorted(primes, key=str), key=lambda p: sum(covers(p, t) for t in remaining))
+        chosen.append(best)
+        remaining = [t for t in remaining if not covers(best, t)]
+    products = []
+    for prime in sorted(chosen, key=str):
+        literals = [name if bit == 1 else f"!{name}" for name, bit in zip(inputs, prime) if bit != "-"]
+        products.append("&".join(literals) if literals else "1")
+    return products
+
+
+def function_string(cell, output):
+    ones = _sop(cell.inputs, _minterms(cell, output, 1))
+    zeros = _sop(cell.inputs, _minterms(cell, output, 0))
+    if ones is None:
+        return "0"
+    if zeros is None:
+        return "1"
+    plain = "|".join(f"({p})" if "&" in p and len(ones) > 1 else p for p in ones)
+    inverted = "!(" + "|".join(f"({p})" if "&" in p and len(zeros) > 1 else p for p in zeros) + ")"
+    if len(zeros) == 1 and "&" not in zeros[0] and not zeros[0].startswith("!"):
+        inverted = f"!{zeros[0]}"
+    text = plain if len(plain) <= len(inverted) else inverted
+    return f"({text})"
+
+
+_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[()!&|^*+']|[01])")
+
+
+def evaluate_function(text, levels):
+    """Evaluate a Liberty function string ('!', '&', '*', '|', '+', '^', postfix "'")."""
+    tokens = []
+    position = 0
+    text = text.strip()
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"cannot read function '{text}' at '{text[position:]}'")
+        tokens.append(match.group(1))
+        position = match.end()
+        while position < len(text) and text[position].isspace():
+            position += 1
+    tokens.append(None)
+    index = 0
+
+    def peek():
+        return tokens[index]
+
+    def take():
+        nonlocal index
+        index += 1
+        return tokens[index - 1]
+
+    def primary():
+        token = take()
+        if token == "!":
+            value = 1 - primary()
+        elif token == "(":
+            value = expr_or()
+            if take() != ")":
+                raise CellError(f"unbalanced '(' in function '{text}'")
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token and token[0].isalpha() or token and token[0] == "_":
+            if token not in levels:
+                raise CellError(f"function '{text}' names unknown pin {token}")
+            value = levels[token]
+        else:
+            raise CellError(f"unexpected '{token}' in function '{text}'")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def term():
+        value = primary()
+        while True:
+            if peek() in ("&", "*"):
+                take()
+                value &= primary()
+            elif peek() is not None and (peek() in ("!", "(") or peek()[0].isalnum()):
+                value &= primary()
+            else:
+                return value
+
+    def expr_xor():
+        value = term()
+        while peek() == "^":
+            take()
+            value ^= term()
+        return value
+
+    def expr_or():
+        value = expr_xor()
+        while peek() in ("|", "+"):
+            take()
+            value |= expr_xor()
+        return value
+
+    result = expr_or()
+    if peek() is not None:
+        raise CellError(f"trailing '{peek()}' in function '{text}'")
+    return result
+
+
+def check_function(cell, output, text):
+    for vector, outs in cell.table.items():
+        levels = dict(zip(cell.inputs, vector))
+        if evaluate_function(text, levels) != outs[output]:
+            raise CellError(f"{cell.name}.{output}: function '{text}' disagrees with the netlist at {levels}")

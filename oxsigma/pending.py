@@ -1,0 +1,58 @@
+"""Checks on signoff/pending: every row readable, no accuracy gate on it, every left-out cell on it."""
+
+import re
+
+# checks whose miss can never be pending: the kit median, the arcs against ngspice, and the own proofs
+ACCURACY_CHECKS = {"reference", "arcs", "writer", "sampling", "surrogate_mean", "surrogate_sigma", "path", "yield"}
+
+_ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+class PendingError(ValueError):
+    pass
+
+
+def read(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PendingError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = _ROW.match(line)
+        if not match or ":" not in match.group(1):
+            raise PendingError(f"{path}:{number}: a row is a NAME:CHECK key and a reason, not '{line}'")
+        rows.append((match.group(1), match.group(2)))
+    return rows
+
+
+def check(rows, omitted_cells, corner):
+    problems = []
+    keys = {key for key, _ in rows}
+    for key, _ in rows:
+        parts = key.split(":")
+        if len(parts) >= 2 and parts[1] in ACCURACY_CHECKS:
+            problems.append(f"{key}: an accuracy gate can never be pending")
+    for cell in omitted_cells:
+        wanted = f"oxsigma:liberty:{cell}/{corner}/present"
+        if wanted not in keys:
+            problems.append(f"{cell} was left out of the {corner} Liberty but {wanted} is not pending")
+    return problems
+
+
+def read_omitted(path):
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise PendingError(f"cannot read {path}: {error}") from None
+    cells = []
+    for line in lines:
+        if not line.strip():
+            continue
+        name, _, reason = line.partition("\t")
+        if not name.startswith("sky130_") or not reason:
+            raise PendingError(f"{path}: garbled line '{line}'")
+        cells.append(name)
+    return cells

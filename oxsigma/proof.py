@@ -1,0 +1,144 @@
+"""Exact proof of the Liberty writer.
+
+At a fixed list of grid points, every table that the writer gives an arc is
+read back with liberty-parser and compared with the statistic recomputed here
+from the cached samples. The mapping from statistic to Liberty group is
+written out again in this module on purpose, so that an error in the writer's
+own mapping (an exchanged early and late sigma, a doubled value) shows.
+"""
+
+import json
+
+from liberty.parser import parse_liberty
+
+from . import liberty as writer
+from . import stats
+
+
+class ProofError(ValueError):
+    pass
+
+
+def load_points(path):
+    try:
+        points = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ProofError(f"cannot read the proof points {path}: {error}") from None
+    for point in points:
+        if set(point) != {"cell", "related", "output", "index"} or len(point["index"]) != 2:
+            raise ProofError(f"garbled proof point {point}")
+    return points
+
+
+def _position(index, value):
+    for k, entry in enumerate(index):
+        if abs(entry - value) <= 1e-9 * max(1.0, abs(value)):
+            return k
+    return None
+
+
+def expected_values(arc, i, j):
+    """Every table value of one point of the kit's index, keyed by (group, sigma_type)."""
+    found = {}
+    fine_i, fine_j = _position(arc.nldm_slews, arc.slews[i]), _position(arc.nldm_loads, arc.loads[j])
+    if fine_i is None or fine_j is None:
+        raise ProofError(f"{arc.cell} {arc.key}: the nominal index lacks the point [{i}, {j}]")
+    for edge in ("rise", "fall"):
+        delay = stats.point_stats(arc.delay[edge][i, j], arc.nominal_delay[edge][i, j], arc.offset[edge][i, j],
+                                  with_bootstrap=False)
+        transition = stats.point_stats(arc.transition[edge][i, j], arc.nominal_transition[edge][i, j], 0.0,
+                                       with_bootstrap=False)
+        nominal = {f"cell_{edge}": arc.nldm_delay[edge][fine_i, fine_j],
+                   f"{edge}_transition": arc.nldm_transition[edge][fine_i, fine_j]}
+        for group, point in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
+            found[(group, None)] = nominal[group]
+            found[(f"ocv_sigma_{group}", "early")] = point.fitted.early
+            found[(f"ocv_sigma_{group}", "late")] = point.fitted.late
+            found[(f"ocv_mean_shift_{group}", None)] = point.fitted.mean - point.nominal
+            found[(f"ocv_std_dev_{group}", None)] = point.fitted.std
+            found[(f"ocv_skewness_{group}", None)] = point.fitted.skewness
+    return found
+
+
+def _strip(value):
+    return str(value).strip().strip('"')
+
+
+def _floats(group, name):
+    try:
+        return [float(x) for x in group.get_array(name).flatten()]
+    except Exception as error:
+        raise ProofError(f"cannot read {name} of {group.group_name}: {error}") from None
+
+
+def read_tables(path):
+    """Tables of a written Liberty: {(cell, related, output): {(group, sigma_type): array}}."""
+    try:
+        library = parse_liberty(path.read_text())
+    except OSError as error:
+        raise ProofError(f"cannot read {path}: {error}") from None
+    except Exception as error:
+        raise ProofError(f"liberty-parser cannot read {path}: {error}") from None
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                key = (_strip(cell.args[0]), _strip(timing["related_pin"]), _strip(pin.args[0]))
+                tables = found.setdefault(key, {})
+                for group in timing.groups:
+                    sigma_type = group.get("sigma_type")
+                    name = (group.group_name, _strip(sigma_type) if sigma_type is not None else None)
+                    if name in tables:
+                        raise ProofError(f"{key}: table {name} is written twice")
+                    tables[name] = (_floats(group, "index_1"), _floats(group, "index_2"), group.get_array("values"))
+    return found
+
+
+def widest_split(cells, points):
+    """The proved point whose early and late sigma differ most, and that relative difference."""
+    arcs = {(cell.name, arc.related, arc.output): arc for cell, _ in cells for arc in cell.arcs}
+    best = (None, -1.0)
+    for point in points:
+        cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
+        arc = arcs[(cell, point["related"], point["output"])]
+        for (group, sigma_type), value in expected_values(arc, *point["index"]).items():
+            if sigma_type != "late":
+                continue
+            early = expected_values(arc, *point["index"])[(group, "early")]
+            split = (value - early) / early
+            if split > best[1]:
+                best = (f"{cell} {point['related']}->{point['output']} {group} at {point['index']}", split)
+    return best
+
+
+def prove_writer(path, cells, points):
+    """Failures (text lines) and the number of values compared."""
+    tables = read_tables(path)
+    arcs = {(cell.name, arc.related, arc.output): arc for cell, _ in cells for arc in cell.arcs}
+    failures = []
+    checked = 0
+    for point in points:
+        cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
+        key = (cell, point["related"], point["output"])
+        if key not in arcs:
+            raise ProofError(f"proof point {point} names an arc that was not characterised")
+        if key not in tables:
+            failures.append(f"{key}: no timing group in {path}")
+            continue
+        i, j = point["index"]
+        arc = arcs[key]
+        for name, value in expected_values(arc, i, j).items():
+            checked += 1
+            if name not in tables[key]:
+                failures.append(f"{key} {name}: table missing")
+                continue
+            slews, loads, values = tables[key][name]
+            row, column = _position(slews, arc.slews[i]), _position(loads, arc.loads[j])
+            if row is None or column is None:
+                failures.append(f"{key} {name}: the index lacks slew {arc.slews[i]:g}, load {arc.loads[j]:g}")
+                continue
+            written = float(values[row, column])
+            # the printed value is rounded to DIGITS decimals; allow that and the float error of reading it
+            if abs(written - value) > writer.PRECISION * (1 + 1e-6) + 1e-15:
+                failures.append(f"{key} {name} at [{i}, {j}]: written {written:.8f}, samples give {value:.8f}")
+    return failures, checked

@@ -1,0 +1,44 @@
+import pytest
+
+from oxsigma import pending
+
+
+def write(tmp_path, text, name="pending"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_rows_are_read(tmp_path):
+    rows = pending.read(write(tmp_path, "spec:cell:x not built yet\n\noxsigma:liberty:c/t/present 12% over\n"))
+    assert rows == [("spec:cell:x", "not built yet"), ("oxsigma:liberty:c/t/present", "12% over")]
+
+
+@pytest.mark.parametrize("text", ["spec:cell:x\n", "no key here\n", " spec:cell:x reason\n"])
+def test_a_garbled_row_fails(tmp_path, text):
+    with pytest.raises(pending.PendingError):
+        pending.read(write(tmp_path, text))
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.read(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("key", ["oxsigma:reference", "oxsigma:arcs:sky130_fd_sc_hd__inv_1", "own:yield"])
+def test_an_accuracy_gate_on_the_list_fails(key):
+    assert pending.check([(key, "a reason")], [], "tt_025C_1v80")
+
+
+def test_unbuilt_parts_may_stand():
+    assert pending.check([("spec:release2:surrogate", "not built yet")], [], "tt_025C_1v80") == []
+
+
+def test_a_left_out_cell_must_be_listed(tmp_path):
+    omitted = pending.read_omitted(write(tmp_path, "sky130_fd_sc_hd__inv_1\tpoints with failed samples\n",
+                                         "tt_025C_1v80.omitted"))
+    assert pending.check([], omitted, "tt_025C_1v80")
+    row = ("oxsigma:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "12% over")
+    assert pending.check([row], omitted, "tt_025C_1v80") == []
+    with pytest.raises(pending.PendingError):
+        pending.read_omitted(write(tmp_path, "garbled\n", "bad.omitted"))

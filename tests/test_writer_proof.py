@@ -1,0 +1,105 @@
+"""The exact writer proof on synthetic samples: it passes on the writer and fails on planted errors."""
+
+import pickle
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from oxsigma import kit as kitmod, libread, liberty, montecarlo, proof
+
+ROOT = Path(__file__).resolve().parents[1]
+POINTS = [{"cell": "inv_1", "related": "A", "output": "Y", "index": [i, j]} for i in (0, 1) for j in (0, 2)]
+
+
+def synthetic_cell():
+    rng = np.random.default_rng(7)
+    slews, loads = [0.01, 0.1], [0.001, 0.01, 0.1]
+    arc = montecarlo.ArcData("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate", {}, slews, loads, "del_1_2_3")
+    shape = (2, 3)
+    for k, edge in enumerate(("rise", "fall")):
+        nominal = 0.02 + 0.1 * np.add.outer(np.arange(2), np.arange(3)) + 0.01 * k
+        arc.nominal_delay[edge] = nominal
+        arc.nominal_transition[edge] = 0.8 * nominal
+        arc.offset[edge] = np.full(shape, 0.005)
+        # s = 0.12, so early and late differ by about a third
+        arc.delay[edge] = nominal[..., None] * np.exp(rng.normal(0.0, 0.12, shape + (200,))) - 0.005
+        arc.transition[edge] = 0.8 * nominal[..., None] * np.exp(rng.normal(0.0, 0.1, shape + (200,)))
+        arc.failed[edge] = np.zeros(shape, dtype=int)
+        # the nominal tables carry one more slew, between the first two
+        arc.nldm_delay[edge] = np.insert(nominal, 1, nominal[0] + 0.013, axis=0)
+        arc.nldm_transition[edge] = 0.8 * arc.nldm_delay[edge]
+    arc.nldm_slews, arc.nldm_loads = [0.01, 0.055, 0.1], loads
+    cell = montecarlo.CellData("sky130_fd_sc_hd__inv_1", 3.7536, ["A"], ["Y"], {"Y": "(!A)"}, [arc],
+                               {"A": {"rise": 0.0021, "fall": 0.0020}})
+    return cell
+
+
+@pytest.fixture(scope="module")
+def setting(kit):
+    corner = kitmod.corner("tt_025C_1v80", kit)
+    header = libread.read_header(kit.liberty("tt_025C_1v80"))
+    cell = synthetic_cell()
+    return corner, header, [(cell, {arc.key: liberty.arc_statistics(arc) for arc in cell.arcs})]
+
+
+def test_the_written_tables_equal_the_recomputed_statistics(tmp_path, setting):
+    corner, header, cells = setting
+    path = tmp_path / "lib.lib"
+    liberty.write(path, corner, header, cells, "synthetic samples")
+    failures, checked = proof.prove_writer(path, cells, POINTS)
+    assert failures == []
+    assert checked == len(POINTS) * 24
+
+
+def test_a_doubled_value_fails(tmp_path, setting):
+    corner, header, cells = setting
+    path = tmp_path / "lib.lib"
+    liberty.write(path, corner, header, cells, "synthetic samples")
+    text = path.read_text()
+    block = re.search(r'ocv_std_dev_cell_fall \("del_1_2_3"\) \{.*?values \( \\\n\s*"([^"]*)"', text, re.S)
+    first = block.group(1).split(", ")[0]
+    doubled = liberty.number(2 * float(first))
+    path.write_text(text[:block.start(1)] + doubled + text[block.start(1) + len(first):])
+    failures, _ = proof.prove_writer(path, cells, POINTS)
+    assert len(failures) == 1 and "ocv_std_dev_cell_fall" in failures[0]
+
+
+def test_exchanged_early_and_late_fail(tmp_path, setting):
+    corner, header, cells = setting
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "oxsigma", copy / "oxsigma", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "swap_early_late.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    (tmp_path / "input.pickle").write_bytes(pickle.dumps((corner, header, cells)))
+    script = ("import pickle, pathlib, oxsigma.liberty as w\n"
+              "corner, header, cells = pickle.loads(pathlib.Path('../input.pickle').read_bytes())\n"
+              "w.write(pathlib.Path('../swapped.lib'), corner, header, cells, 'synthetic samples')\n")
+    subprocess.run([sys.executable, "-c", script], cwd=copy, check=True)
+    failures, _ = proof.prove_writer(tmp_path / "swapped.lib", cells, POINTS)
+    assert failures and all("ocv_sigma_" in line for line in failures)
+    assert any("'early'" in line for line in failures) and any("'late'" in line for line in failures)
+
+
+def test_a_missing_table_or_garbled_points_fail(tmp_path, setting):
+    corner, header, cells = setting
+    path = tmp_path / "lib.lib"
+    liberty.write(path, corner, header, cells, "synthetic samples")
+    text = path.read_text()
+    cut = re.sub(r'\s*ocv_skewness_rise_transition \("del_1_2_3"\) \{.*?\n        \}', "", text, flags=re.S)
+    assert cut != text
+    path.write_text(cut)
+    failures, _ = proof.prove_writer(path, cells, POINTS)
+    assert any("table missing" in line for line in failures)
+    points = tmp_path / "points.json"
+    points.write_text('[{"cell": "inv_1", "index": [0]}]')
+    with pytest.raises(proof.ProofError):
+        proof.load_points(points)
+    points.write_text("{garbled")
+    with pytest.raises(proof.ProofError):
+        proof.load_points(points)
