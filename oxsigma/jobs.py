@@ -48,7 +48,7 @@ class Runner:
     def pool_size(self, jobs):
         if self.workers:
             return self.workers
-        cores = os.cpu_count() or 1
+        cores = len(os.sched_getaffinity(0))
         largest = max(job.devices for job in jobs) * MEGABYTES_PER_DEVICE + MEGABYTES_PER_RUN
         return max(1, min(cores, int(_available_megabytes() // largest), len(jobs)))
 
