@@ -94,10 +94,10 @@ for it while the part is not built.
      - Not built (``spec:release3:paths``).
    * - R2-1
      - On a slow ramp the delay is negative, so its logarithm does not exist
-       and a window of 20 nominal delays can be negative. Run
-       ``characterise`` at tt_025C_1v80: at inv_1 fall, 1.5 ns and 0.5 fF the
-       nominal delay is -62.9 ps, and 4 of 12 delay tables of the two cells
-       have negative nominal points.
+       and a window of 20 nominal delays can be negative. In the run of
+       ``reports/tt_025C_1v80.md`` (commit 4ac6267) the nominal inv_1 fall
+       delay at 1.5 ns and 0.5 fF is -62.9 ps, and 3 of the 6 delay tables
+       of the two cells have negative points.
      - high
      - The log-normal is fitted to the time from the start of the input ramp
        to the output crossing (the delay plus the ramp's time to its

@@ -6,7 +6,6 @@ runs one `tran` per input edge (the input ramp starting from a settled state)
 and measures each instance's output crossing and transition.
 """
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -299,7 +298,3 @@ def count_devices(deck_text, netlist_text):
             total += 1
     return total
 
-
-def settings(deck_text):
-    """Temperature and supply of every point block, for checks on a rendered deck."""
-    return re.findall(r"^option temp=(\S+)\nalter vdd dc = (\S+)", deck_text, re.M)

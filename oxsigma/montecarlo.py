@@ -46,7 +46,6 @@ class ArcData:
     side: dict
     slews: list
     loads: list
-    template: str
     # per output edge ('rise'/'fall'): arrays over points
     nominal_delay: dict = field(default_factory=dict)
     nominal_transition: dict = field(default_factory=dict)
@@ -338,7 +337,7 @@ class Characteriser:
                       for i, s in enumerate(slews) for j, l in enumerate(loads)]
             nominal = {p.index: known[(p.slew, p.load)] for p in points}
             samples, failed, probes = self.montecarlo(bench, points, nominal, netlist, loads)
-            arc_data = ArcData(full, arc.related, arc.output, arc.sense, arc.side, slews, loads, grid.template)
+            arc_data = ArcData(full, arc.related, arc.output, arc.sense, arc.side, slews, loads)
             arc_data.refinement = record
             arc_data.nldm_slews, arc_data.nldm_loads = fine_slews, fine_loads
             shape = (len(slews), len(loads))

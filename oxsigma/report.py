@@ -77,9 +77,10 @@ def markdown(data):
     for name, value in data["half_width_p95"].items():
         quantity, kind = name.split("_")
         lines.append(f"| {quantity} | {kind} | {100 * value:.1f}% | {data['half_width_over_10pct'][name]} |")
-    lines += ["", "Index of each arc: the kit's grid, with the intervals split where the nominal tables missed 80% "
-              "of the arc bound (5% or 2 ps) between points; the worst miss is that of the last round's probes, "
-              "as a share of the bound:", "",
+    lines += ["", "Index of the nominal tables of each arc. It starts from the kit's grid, and an interval is split "
+              "where a nominal run at its middle misses the table's bilinear value by 80% of the arc bound "
+              "(5% or 2 ps). The worst miss is that of the last round's probes, as a share of the bound. The LVF "
+              "tables keep the kit's grid of the Monte Carlo runs.", "",
               "| arc | rounds | slews x loads | worst miss between points |", "|---|---|---|---|"]
     for name, record in data["refinement"].items():
         last = record[-1]

@@ -19,7 +19,7 @@ POINTS = [{"cell": "inv_1", "related": "A", "output": "Y", "index": [i, j]} for 
 def synthetic_cell():
     rng = np.random.default_rng(7)
     slews, loads = [0.01, 0.1], [0.001, 0.01, 0.1]
-    arc = montecarlo.ArcData("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate", {}, slews, loads, "del_1_2_3")
+    arc = montecarlo.ArcData("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate", {}, slews, loads)
     shape = (2, 3)
     for k, edge in enumerate(("rise", "fall")):
         nominal = 0.02 + 0.1 * np.add.outer(np.arange(2), np.arange(3)) + 0.01 * k
