@@ -95,7 +95,7 @@ for it while the part is not built.
    * - R2-1
      - On a slow ramp the delay is negative, so its logarithm does not exist
        and a window of 20 nominal delays can be negative. In the run of
-       ``reports/tt_025C_1v80.md`` (commit 4ac6267) the nominal inv_1 fall
+       ``reports/tt_025C_1v80.md`` (commit 6043c8f) the nominal inv_1 fall
        delay at 1.5 ns and 0.5 fF is -62.9 ps, and 3 of the 6 delay tables
        of the two cells have negative points.
      - high
