@@ -38,7 +38,7 @@ for it while the part is not built.
        Z floats at a leakage-set level.
      - high
      - Enable from Z held at the opposite rail by a switch, disable through a
-       pull resistor to a 10% change, checked by hand.
+       pull resistor to a 10% change, checked against a hand calculation.
      - Not built (``spec:cell:sky130_fd_sc_hd__ebufn_8``).
    * - DR4
      - CI lacked the chain's cells, and one configuration could not hold them.

@@ -76,12 +76,26 @@ deck, the ngspice version line and the content of every included file.
 
 ## CI step times
 
-Measured by `.ci/run` on this machine (see the closing note of the run that
-filled it in). The ngspice steps run two workers, as on a two-core machine.
+Measured by `.ci/run` on a clean clone whose tree equals commit 933236e (the
+"Liberty sample and report" commit) with an empty HOME, confined to two cores
+with `taskset -c 0,1`, so the ngspice pool ran two workers as on a two-core
+machine. The whole run took 33 min 15 s.
 
 | step | seconds |
 |---|---|
-| install | to be measured |
+| install (apt packages, virtual environment, PyPI packages) | 42 |
+| tests (`scripts/test`, of which about 3 min are short ngspice runs) | 171 |
+| characterise (`scripts/characterise`, nominal, index refinement and Monte Carlo decks) | 1733 |
+| synth (Yosys) | 0 |
+| sta (OpenSTA, twice) | 0 |
+| writer proof | 10 |
+| pending check | 1 |
+| signoff (`signoff run` whole, with the planted fault) | 38 |
+
+Of the characterise step, the 21 Monte Carlo decks took 1910 s and the
+nominal and refinement decks 1231 s, summed per deck while two ran at a time.
+A two-core machine like this one therefore runs CI in about 35 minutes, within
+the 60 minutes that the OxSigmaPredict specification (section 8) allows.
 
 ## Layout
 
