@@ -38,10 +38,9 @@ def characterise(kit, corner, cell_names, build, workers=None, offline=False):
     for name in cell_names:
         data = engine.cell(name)
         statistics = {arc.key: liberty.arc_statistics(arc) for arc in data.arcs}
-        failed = {f"{arc.key} {edge}": int((arc.failed[edge] > 0).sum()) for arc in data.arcs
-                  for edge in ("rise", "fall") if (arc.failed[edge] > 0).any()}
-        if failed:
-            omitted[data.name] = "points with failed samples: " + ", ".join(f"{k} ({v})" for k, v in failed.items())
+        reasons = montecarlo.misses(data)
+        if reasons:
+            omitted[data.name] = "; ".join(reasons)
         cells.append((data, statistics))
     return header, cells, omitted, runner
 

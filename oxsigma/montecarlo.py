@@ -375,6 +375,22 @@ class Characteriser:
         return data
 
 
+def misses(data):
+    """Why a characterised cell must stay out of the Liberty: failed samples, or a table that misses between points."""
+    reasons = []
+    for arc in data.arcs:
+        for edge in ("rise", "fall"):
+            points = int((arc.failed[edge] > 0).sum())
+            if points:
+                reasons.append(f"{arc.key} {edge}: {points} points with failed samples")
+        worst = arc.refinement[-1]["worst_share_of_bound"] if arc.refinement else None
+        if worst is None or worst > 1.0:
+            found = "no refinement record" if worst is None else f"{100 * worst:.0f}% of the arc bound"
+            reasons.append(f"{arc.key}: the nominal tables miss between points ({found}) after "
+                           f"{REFINE_ROUNDS} rounds of refinement")
+    return reasons
+
+
 def between_probes(slews, loads):
     """Middle of every slew interval at every load, of every load interval at every slew, and every centre."""
     probes = {}

@@ -94,3 +94,20 @@ def test_decks_of_one_seed_with_other_samples_are_refused(setting):
     engine = montecarlo.Characteriser(kit, corner, Drifting([], []), header, samples=4)
     with pytest.raises(montecarlo.CharacteriseError, match="different mismatch samples"):
         engine.montecarlo(bench, two_loads, nominal, netlist, [0.005, 0.05])
+
+
+def test_a_cell_that_misses_is_named_with_its_reason():
+    import numpy as np
+
+    arc = montecarlo.ArcData("c", "A", "Y", "negative_unate", {}, [0.1, 1.0], [0.01, 0.1])
+    arc.failed = {"rise": np.zeros((2, 2), dtype=int), "fall": np.zeros((2, 2), dtype=int)}
+    arc.refinement = [{"worst_share_of_bound": 0.99}]
+    cell = montecarlo.CellData("c", 1.0, ["A"], ["Y"], {"Y": "(!A)"}, [arc])
+    assert montecarlo.misses(cell) == []
+    arc.refinement = [{"worst_share_of_bound": 1.01}]
+    assert "miss between points (101% of the arc bound)" in montecarlo.misses(cell)[0]
+    arc.refinement = [{"worst_share_of_bound": 0.5}]
+    arc.failed["fall"][1, 0] = 2
+    assert montecarlo.misses(cell) == ["A->Y fall: 1 points with failed samples"]
+    arc.refinement = []
+    assert "no refinement record" in montecarlo.misses(cell)[-1]

@@ -61,8 +61,10 @@ bench draws exactly the same samples, which the decks' `delvto` probes show.
 Each edge runs its own `tran`, which stops once every output has switched, and
 `.measure` gives each output crossing and transition. A sample that does not
 cross within its window is run once more with a window four times longer. A
-point that still has a failed sample gets no value, and its cell is left out
-of the Liberty and written to `build/lib/CORNER.omitted`.
+point that still has a failed sample gets no value. A cell with such a point,
+or with a nominal table that still misses between points after three rounds of
+refinement, is left out of the Liberty and written with its reason to
+`build/lib/CORNER.omitted`, and CI fails unless `signoff/pending` names it.
 
 Delays are fitted as a log-normal in log space after adding the time from the
 start of the input ramp to its threshold, because on slow ramps the delay
