@@ -86,7 +86,7 @@ machine. The whole run took 33 min 15 s.
 | step | seconds |
 |---|---|
 | install (apt packages, virtual environment, PyPI packages) | 42 |
-| tests (`scripts/test`, of which about 3 min are short ngspice runs) | 171 |
+| tests (`scripts/test`, 74 tests; most of the time goes to the two test files that run ngspice) | 171 |
 | characterise (`scripts/characterise`, nominal, index refinement and Monte Carlo decks) | 1733 |
 | synth (Yosys) | 0 |
 | sta (OpenSTA, twice) | 0 |
