@@ -2,8 +2,8 @@ Design review
 =============
 
 This table holds every finding of the design review of the architecture
-(DR1 to DR11) and the cases of the second review of the plan (R2-1 to R2-6)
-that held for it. Each row gives the failing case, its severity, the fix, and
+(DR1 to DR16, the last five from its second review) and the cases of the
+review of the first release (R2-1 to R2-6) that held for it. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -24,9 +24,10 @@ for it while the part is not built.
        reference at fixed points, and the bootstrap half-width reported as the
        reason for 10%.
      - Writer proof: ``tests/test_writer_proof.py`` and ``oxsigma
-       prove-writer`` in CI, with the ``swap_early_late`` fault. Bootstrap
-       half-widths: the corner report. The 2000-sample reference is not built
-       (``spec:release1:sigma_reference``).
+       prove-writer`` in CI, with the ``swap_early_late`` fault. The raw
+       references: ``oxsigma prove-sigma`` in CI (2000-sample standard
+       deviations) and in the library run (20,000-sample quantiles), with the
+       bootstrap half-widths in their reports.
    * - DR2
      - A 0.02 yield bound cannot be shown with 200 chains.
      - high
@@ -77,9 +78,11 @@ for it while the part is not built.
      - A shifted log-normal from moments is undefined at zero or negative skew
        and would write a right skew to left-skewed data.
      - medium
-     - A two-parameter log-normal fitted in log space, with no third moment.
-     - ``tests/test_stats.py``: known m and s recovered, and sample skewness
-       -0.1, 0 and +1e-6 handled.
+     - The statistics are those of a polynomial in the drawn threshold shifts,
+       which takes the sign of its skew from the samples and needs no third
+       moment.
+     - ``tests/test_stats.py``: a right and a left skew each keep their own
+       tail the longer one.
    * - DR10
      - OpenSTA's normal POCV mode drops the mean shift.
      - medium
@@ -110,11 +113,12 @@ for it while the part is not built.
      - Every sigma proof compares one log-normal fit with another, so a
        wrong sigma passes where delays are nearly normal.
      - high
-     - The sampling proof takes its reference from the raw samples (standard
-       deviation and early and late quantiles of the 2000-sample run), and a
-       miss fails.
-     - Not built (``spec:release1:sigma_reference``). The corner report gives
-       the worst gap between sample and fitted standard deviation.
+     - The sampling proof takes its reference from the raw samples of larger
+       runs with their own seeds (standard deviation, and early and late
+       quantiles), sized by the rule of DR16, and a miss fails.
+     - ``tests/test_reference.py`` (the bound at 9% and 11% both ways, the
+       size rule, a refused reference) and ``oxsigma prove-sigma`` in CI and
+       in the library run.
    * - R2-3
      - A predicted NLDM table holding a 200-sample median is judged at 5%
        against a nominal run, and the median of two stages sits above their
@@ -145,3 +149,48 @@ for it while the part is not built.
      - Larger cells are fitted at every second slew of the extended index, and
        a sigma proof point lies in the widest gap.
      - Not built (``spec:release2:surrogate``).
+   * - DR12
+     - The surrogate's forms describe a gate's own delay, not ln(t + offset),
+       so a ramp-dominated point interpolates 120% high at 0.55 V.
+     - high
+     - Each crossing time is split into the ramp's time to the switching
+       voltage and the gate's own delay, and the forms are fitted to the
+       second.
+     - Not built (``spec:release2:surrogate``).
+   * - DR13
+     - A bootstrap of the new estimator at every point (1000 refits on a
+       million draws each) does not fit CI.
+     - high
+     - The bootstrap (200 resamples, each refitted and evaluated on 2^16
+       fixed draws) runs at the reference points in CI and at 16 fixed points
+       per arc in the library run (``characterise --bootstrap``).
+     - The CI sigma proof's report and ``reports/tt_025C_1v80.md``.
+   * - DR14
+     - A negative nominal delay could close the window before the output
+       switches.
+     - medium
+     - None needed: the window starts at the end of the ramp and uses the
+       delay's magnitude (R2-1).
+     - ``tests/test_retry.py``.
+   * - DR15
+     - Plain quadrature is about 10% low on the five-stage chain, and CI
+       judged the yield only at 0.99.
+     - high
+     - Stage sigmas referred to the path, and the yield judged at 0.9 as well
+       in CI.
+     - Not built (``spec:release3:paths``).
+   * - DR16
+     - Raw references sized at 1.8 V are too noisy at skewed points, and
+       nothing in CI caught early and late exchanged inside the statistics.
+     - high
+     - Each reference is sized from the point's fitted distribution (its
+       kurtosis for the standard deviation, its density at each quantile for
+       early and late sigma) so that its own standard error is at most a third
+       of the bound, and a smaller one is refused. CI compares early and late
+       sigma of inv_1's rising output at 0.6 V and 25 C with raw quantiles.
+       The falling output there is so skewed (late about 7 times early) that
+       the rule asks for about 70,000 samples, which CI cannot afford, so it
+       is proved in the library run.
+     - ``tests/test_reference.py``, including the planted
+       ``tests/faults/swap_early_late_stats.patch``, which fails the
+       comparison at a skewed point. The CI and library sigma proofs.

@@ -27,6 +27,8 @@ class Device:
     source: str
     bulk: str
     model: str
+    # instance parameters as written (w, l, mult)
+    params: dict = field(default_factory=dict)
 
     @property
     def kind(self):
@@ -84,7 +86,13 @@ def parse_subckt(text):
             raise CellError(f"{name}: unexpected netlist line '{line}'")
         nodes = words[1:5]
         model = words[5]
-        devices.append(Device(words[0], *nodes, model))
+        params = {}
+        for word in words[6:]:
+            key, equals, value = word.partition("=")
+            if not equals or not value:
+                raise CellError(f"{name}: cannot read parameter '{word}' of {words[0]}")
+            params[key.lower()] = value
+        devices.append(Device(words[0], *nodes, model, params))
     return name, ports, devices
 
 

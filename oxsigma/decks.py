@@ -1,14 +1,17 @@
 """Rendering of the SPICE decks from the templates in oxsigma/decks.
 
 One deck runs one cell under one input vector. Its `.control` block loops over
-grid points and their temperatures. For each point it alters every load, then
-runs one `tran` per input edge (the input ramp starting from a settled state)
-and measures each instance's output crossing and transition.
+grid points and their temperatures. For each point it runs one `tran` per input
+edge (the input ramp starting from a settled state) and writes the outputs to a
+raw file, from which oxsigma.measure takes each instance's output crossing and
+transition.
 """
 
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
+
+from . import measure
 
 TEMPLATES = Path(__file__).parent / "decks"
 MAX_DEVICES = 2000
@@ -19,6 +22,7 @@ STEP_SHARE_MONTECARLO = 10
 STEP_SHARE_NOMINAL = 40
 WINDOW_DELAYS = 20
 WINDOW_TRANSITIONS = 5
+GUESS_STEPS = 4000
 
 
 class DeckError(ValueError):
@@ -77,6 +81,11 @@ class Edge:
     def scaled(self, factor):
         return Edge(self.start, self.ramp, self.window * factor, self.step)
 
+    def widened(self, factor):
+        """A guess run's longer window, whose step grows with it so that it keeps GUESS_STEPS steps at most."""
+        window = self.window * factor
+        return Edge(self.start, self.ramp, window, max(self.step, window / GUESS_STEPS))
+
 
 def _start(ramp, step):
     return ramp / 10 + 10 * step
@@ -86,7 +95,7 @@ def first_guess(point, thresholds):
     """Both edges of a nominal run before anything is known of the cell."""
     ramp = thresholds.ramp(point.slew)
     window = 1e-9 + 100e-9 * point.load * (1.8 / point.vdd) ** 2
-    step = min(ramp / STEP_SHARE_NOMINAL, window / 4000)
+    step = min(ramp / STEP_SHARE_NOMINAL, window / GUESS_STEPS)
     edge = Edge(_start(ramp, step), ramp, window, step)
     return {1: edge, 2: edge}
 
@@ -157,9 +166,28 @@ def instances(bench, count, load=None):
     return "\n".join(lines)
 
 
+SAVE_ARGUMENTS = 50
+PRINT_ARGUMENTS = 100
+
+
+def saved(count):
+    return [f"v(y{index})" for index in range(count)] + ["i(vin)", "v(done_rise)", "v(done_fall)"]
+
+
 def saves(count):
-    # only the outputs and the source current are kept, because every `meas` searches the saved vectors
-    return ".save " + " ".join(f"v(y{index})" for index in range(count)) + " i(vin)"
+    # only the outputs, the source current and the done nodes are kept, because every `meas` searches them
+    return ".save " + " ".join(saved(count))
+
+
+def save_commands(count):
+    """The same list as `save` commands, which every edge gives again after its `delete all`.
+
+    `delete all` clears the saves along with the previous edge's stop condition, and
+    ngspice then keeps every node, which made each `meas` several times slower. One
+    `save` command takes a limited number of arguments, so the list is split.
+    """
+    names = saved(count)
+    return "\n".join("save " + " ".join(names[k:k + SAVE_ARGUMENTS]) for k in range(0, len(names), SAVE_ARGUMENTS))
 
 
 def done_sources(count, thresholds):
@@ -176,7 +204,6 @@ def done_sources(count, thresholds):
         lines.append(f"bdone_{name} done_{name} 0 v = " + terms[0])
         for start in range(1, count, 8):
             lines.append("+ *" + "*".join(terms[start:start + 8]))
-    lines.append(".save v(done_rise) v(done_fall)")
     return "\n".join(lines)
 
 
@@ -184,14 +211,8 @@ def device_count(bench, count):
     return len(bench.devices) * count
 
 
-def measure_names(point_index, count, with_charge=False):
-    names = []
-    for index in range(count):
-        for number in (1, 2):
-            names += [f"p{point_index}_c{number}_{index}", f"p{point_index}_t{number}_{index}"]
-    if with_charge:
-        names += [f"p{point_index}_q1", f"p{point_index}_q2"]
-    return names
+def charge_names(point_index):
+    return [f"p{point_index}_q1", f"p{point_index}_q2"]
 
 
 def _source(edge, vdd, number):
@@ -200,22 +221,36 @@ def _source(edge, vdd, number):
     return " ".join(f"{time:.9e} {value:.6g}" for time, value in corners)
 
 
-def _measures(bench, point, number, edge, thresholds, count, with_charge):
-    lines = []
+def raw_name(point, number):
+    return f"p{point.index}_e{number}.raw"
+
+
+def measurements(bench, point, number, edge, thresholds, count):
+    """Each instance's output crossing and transition in one edge's run, measured from its raw file."""
+    found = []
     out = bench.output_edge(number)
     level = point.vdd * thresholds.output[out] / 100.0
     low = point.vdd * thresholds.lower[out] / 100.0
     high = point.vdd * thresholds.upper[out] / 100.0
     first, second = (low, high) if out == "rise" else (high, low)
+    raw = raw_name(point, number)
     for index in range(count):
         node = f"v(y{index})"
-        lines.append(f"meas tran p{point.index}_c{number}_{index} when {node}={level:.6g} td={edge.start:.6e} "
-                     f"{out}=1")
-        lines.append(f"meas tran p{point.index}_t{number}_{index} trig {node} val={first:.6g} td={edge.start:.6e} "
-                     f"{out}=1 targ {node} val={second:.6g} td={edge.start:.6e} {out}=1")
-    if with_charge:
-        lines.append(f"meas tran p{point.index}_q{number} integ i(vin) from={edge.start:.6e} to={edge.stop:.6e}")
-    return "\n".join(lines)
+        found.append(measure.Crossing(f"p{point.index}_c{number}_{index}", raw, node, level, out, edge.start))
+        found.append(measure.Transition(f"p{point.index}_t{number}_{index}", raw, node, first, second, out,
+                                        edge.start))
+    return found
+
+
+def deck_measurements(bench, points, timings, thresholds, count):
+    return [item for point in points for number, edge in sorted(timings[point.index].items())
+            for item in measurements(bench, point, number, edge, thresholds, count)]
+
+
+def _charge(point, number, edge, with_charge):
+    if not with_charge:
+        return ""
+    return f"meas tran p{point.index}_q{number} integ i(vin) from={edge.start:.6e} to={edge.stop:.6e}"
 
 
 def point_block(bench, point, edges, thresholds, count, with_charge=False, alter_loads=True):
@@ -223,26 +258,34 @@ def point_block(bench, point, edges, thresholds, count, with_charge=False, alter
     if alter_loads:
         loads = "\n".join(f"alter c{index} = {point.load * 1e-12:.6e}" for index in range(count))
     runs = []
-    for number in (1, 2):
-        edge = edges[number]
+    for number, edge in sorted(edges.items()):
         runs.append(template("edge").substitute(
             edge=EDGES[number], source=_source(edge, point.vdd, number),
+            saves=save_commands(count),
             stop_when="* the full window, for the charge" if with_charge
             else f"stop when v(done_{bench.output_edge(number)}) > 0.5",
             step=f"{edge.step:.6e}",
             stop=f"{edge.stop:.6e}",
-            measures=_measures(bench, point, number, edge, thresholds, count, with_charge)))
+            raw=raw_name(point, number),
+            measures=_charge(point, number, edge, with_charge)))
     return template("point").substitute(
         index=point.index, slew=f"{point.slew:g}", load=f"{point.load:g}", temp=f"{point.temp:g}",
         vdd=f"{point.vdd:g}", loads=loads, edges="\n".join(runs))
 
 
+def probe_name(index, name, model):
+    """How ngspice names the threshold shift of device `name` in instance `index`."""
+    return f"m.x{index}.{name}.m{model.lower()}[delvto]"
+
+
+def print_commands(names):
+    # one `print` of many values costs far less than one per value
+    return "\n".join("print " + " ".join(f"@{name}" for name in names[k:k + PRINT_ARGUMENTS])
+                     for k in range(0, len(names), PRINT_ARGUMENTS))
+
+
 def probes(bench, count):
-    lines = []
-    for index in range(count):
-        for name, model in bench.devices:
-            lines.append(f"print @m.x{index}.{name}.m{model.lower()}[delvto]")
-    return "\n".join(lines)
+    return print_commands([probe_name(index, name, model) for index in range(count) for name, model in bench.devices])
 
 
 def render_montecarlo(bench, points, timings, thresholds, models, section, netlist, seed, count):
@@ -263,12 +306,14 @@ def render_montecarlo(bench, points, timings, thresholds, models, section, netli
         probes=probes(bench, count))
 
 
-def render_nominal(bench, points, timings, thresholds, models, section, netlist):
-    blocks = "\n".join(point_block(bench, p, timings[p.index], thresholds, 1, with_charge=True) for p in points)
+def render_nominal(bench, points, timings, thresholds, models, section, netlist, charge=()):
+    """One instance without mismatch. Points in `charge` run their whole window to integrate the input charge."""
+    blocks = "\n".join(point_block(bench, p, timings[p.index], thresholds, 1, with_charge=p.index in charge)
+                       for p in points)
     return template("nominal").substitute(
         cell=bench.cell, vector=bench.vector, models=models, section=section, netlist=netlist,
         temp=f"{points[0].temp:g}", vdd=f"{points[0].vdd:g}", instances=instances(bench, 1),
-        saves=saves(1), points=blocks)
+        done=done_sources(1, thresholds), saves=saves(1), points=blocks)
 
 
 def count_devices(deck_text, netlist_text):

@@ -4,11 +4,12 @@ import os
 import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cache as cachemod
 from . import kit as kitmod
+from . import measure
 from . import ngspice
 
 MEGABYTES_PER_DEVICE = 0.68
@@ -20,8 +21,10 @@ class Job:
     label: str
     deck: str
     netlist: str
+    # names that ngspice's own `meas` must print, and what is measured from the raw files
     expected: list
     devices: int
+    measures: list = field(default_factory=list)
 
 
 class Runner:
@@ -33,6 +36,8 @@ class Runner:
         self.offline = offline
         self.simulated = 0
         self.cached = 0
+        # ngspice seconds of the decks simulated here, summed over workers
+        self.seconds = 0.0
         self._included = None
 
     def included(self):
@@ -43,7 +48,7 @@ class Runner:
 
     def key(self, job):
         # the cell netlist is written beside the deck, so its text stands for its digest
-        return cachemod.key_from_digests(job.deck + "\n" + job.netlist, self.included())
+        return cachemod.key_from_digests(job.deck + "\n" + job.netlist + "\n" + measure.METHOD, self.included())
 
     def pool_size(self, jobs):
         if self.workers:
@@ -73,6 +78,7 @@ class Runner:
             for i, entry in zip(todo, done):
                 self.cache.put(keys[i], entry)
                 results[i] = entry
+                self.seconds += entry["seconds"]
             self.simulated += len(todo)
         return results
 
@@ -85,7 +91,9 @@ def _simulate(job, key, build):
     (folder / "cell.sp").write_text(job.netlist)
     started = time.time()
     result = ngspice.run(job.deck, folder, job.expected)
-    return {"label": job.label, "values": result.values, "failed": sorted(result.failed),
+    values, failed = measure.measure(folder, job.measures)
+    result.values.update(values)
+    return {"label": job.label, "values": result.values, "failed": sorted(result.failed + failed),
             "probes": result.probes, "seconds": round(time.time() - started, 1)}
 
 

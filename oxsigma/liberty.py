@@ -20,24 +20,24 @@ def number(value):
     return "0." + "0" * DIGITS if text == "-0." + "0" * DIGITS else text
 
 
-def arc_statistics(arc, with_bootstrap=True):
-    """Per output edge and quantity ('delay', 'transition'): a PointStats for every grid point."""
+def arc_statistics(arc):
+    """Per output edge and quantity ('delay', 'transition'): a PointStats for every grid point, None where it failed."""
     found = {}
     for edge in ("rise", "fall"):
         for quantity in ("delay", "transition"):
             table = {}
             for i, j in arc.points():
-                if arc.failed[edge][i, j]:
-                    table[(i, j)] = None
-                    continue
-                if quantity == "delay":
-                    table[(i, j)] = stats.point_stats(arc.delay[edge][i, j], arc.nominal_delay[edge][i, j],
-                                                      arc.offset[edge][i, j], with_bootstrap)
-                else:
-                    table[(i, j)] = stats.point_stats(arc.transition[edge][i, j],
-                                                      arc.nominal_transition[edge][i, j], 0.0, with_bootstrap)
+                table[(i, j)] = None if arc.failed[edge][i, j] else point_stats(arc, edge, quantity, i, j)
             found[(edge, quantity)] = table
     return found
+
+
+def point_stats(arc, edge, quantity, i, j, with_bootstrap=False):
+    if quantity == "delay":
+        return stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
+                                 arc.offset[edge][i, j], with_bootstrap)
+    return stats.point_stats(arc.transition[edge][i, j], arc.shifts, arc.nominal_transition[edge][i, j], 0.0,
+                             with_bootstrap)
 
 
 def template_name(slews, loads):

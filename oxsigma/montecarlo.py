@@ -17,16 +17,19 @@ from . import cells as cellmod
 from . import decks
 from . import jobs
 from . import kit as kitmod
+from . import liberty
 from . import libread
+from . import mismatch
 from . import tables
-from .liberty import DIGITS
 
 SAMPLES = 200
 BASE_SEED = 11
 RETRY_WINDOW = 4
-NOMINAL_WIDENINGS = 3
+NOMINAL_WIDENINGS = 6
 NOMINAL_POINTS = 25
 REFINE_ROUNDS = 3
+# a point whose fit residual is over the limit runs again with a step this many times finer
+FINER_STEP = 4
 # an interval is split where the table misses this share of the arc bound between its points
 REFINE_MARGIN = 0.8
 ARC_BOUND_SHARE = 0.05
@@ -54,7 +57,13 @@ class ArcData:
     transition: dict = field(default_factory=dict)
     failed: dict = field(default_factory=dict)
     charge: dict = field(default_factory=dict)
-    delvto: dict = field(default_factory=dict)
+    # z of every sample (rows) and device (columns, in the order of `devices`); NaN where unread
+    shifts: np.ndarray = None
+    devices: list = field(default_factory=list)
+    shift_failures: list = field(default_factory=list)
+    # statistics of every table and point, and the points that ran again with a finer step
+    statistics: dict = field(default_factory=dict)
+    finer: list = field(default_factory=list)
     refinement: list = field(default_factory=list)
     # the NLDM tables, on the kit's index with the intervals that refine() split
     nldm_slews: list = field(default_factory=list)
@@ -119,16 +128,30 @@ class Characteriser:
         self.samples = samples
         self.seed = seed
 
-    def _job(self, bench, label, deck, count, points, netlist, with_charge=False):
-        expected = []
-        for point in points:
-            expected += decks.measure_names(point.index, count, with_charge)
-        return jobs.Job(label, deck, netlist, expected, decks.device_count(bench, count))
+    def _job(self, bench, label, deck, count, points, netlist, timings, charge=()):
+        expected = [name for point in points if point.index in charge for name in decks.charge_names(point.index)]
+        measures = decks.deck_measurements(bench, points, timings, self.thresholds, count)
+        devices = decks.device_count(bench, count)
+        found = decks.count_devices(deck, netlist)
+        if found != devices:
+            raise decks.DeckError(f"{label}: the deck holds {found} devices, but {count} instances of the "
+                                  f"netlist's {len(bench.devices)} devices make {devices}")
+        return jobs.Job(label, deck, netlist, expected, devices, measures)
+
+    def device_shifts(self, cell):
+        """Nominal threshold shift and its standard deviation (V) of every device, from the kit's models."""
+        found = []
+        for device in cell.devices:
+            shift = mismatch.device_shift(self.kit.models, self.corner.mismatch_section, device.model,
+                                          device.params)
+            found.append((shift.nominal, shift.sigma))
+        return found
 
     # nominal
 
-    def nominal(self, bench, points, netlist, estimates=None):
-        """Mismatch-free delay, transition and input charge of every point, keyed by point index.
+    def nominal(self, bench, points, netlist, estimates=None, charge=()):
+        """Mismatch-free delay and transition of every point, keyed by point index, and the input charge
+        of the points in `charge`.
 
         Without estimates a first run with a generous window finds the delay and
         transition that size the final run. With estimates (interpolated from
@@ -138,10 +161,10 @@ class Characteriser:
         final = {}
         if estimates:
             planned = {p.index: self._plan(p, estimates[p.index], decks.STEP_SHARE_NOMINAL) for p in points}
-            entry = self._nominal_run(bench, points, planned, netlist, "nominal from estimates")
+            entry = self._nominal_run(bench, points, planned, netlist, "nominal from estimates", charge)
             for point in points:
                 if self._inside(entry, point, planned[point.index], 0):
-                    final[point.index] = self._nominal_read(entry, point, planned[point.index])
+                    final[point.index] = self._nominal_read(entry, point, planned[point.index], charge)
             points = [p for p in points if p.index not in final]
             if not points:
                 return final
@@ -157,50 +180,55 @@ class Characteriser:
             if not missing:
                 break
             for point in missing:
-                timings[point.index] = {n: e.scaled(RETRY_WINDOW) for n, e in timings[point.index].items()}
+                timings[point.index] = {n: e.widened(RETRY_WINDOW) for n, e in timings[point.index].items()}
             todo = missing
         else:
             raise CharacteriseError(f"{bench.cell} {bench.vector}: no output crossing at "
                                     f"{len(missing)} points after {NOMINAL_WIDENINGS} widenings")
         guess = {p.index: self._read(values[p.index], p, timings[p.index], 0) for p in points}
         planned = {p.index: self._plan(p, guess[p.index], decks.STEP_SHARE_NOMINAL) for p in points}
-        entry = self._nominal_run(bench, points, planned, netlist, "nominal")
+        entry = self._nominal_run(bench, points, planned, netlist, "nominal", charge)
         for point in points:
             if not self._inside(entry, point, planned[point.index], 0):
                 raise CharacteriseError(f"{bench.cell} {bench.vector}: nominal run at slew {point.slew:g}, "
                                         f"load {point.load:g} does not cross in its planned window")
-            final[point.index] = self._nominal_read(entry, point, planned[point.index])
+            final[point.index] = self._nominal_read(entry, point, planned[point.index], charge)
         return final
 
-    def _nominal_run(self, bench, points, timings, netlist, what):
+    def _nominal_run(self, bench, points, timings, netlist, what, charge=()):
         """One entry for all points, from decks of at most NOMINAL_POINTS points that run side by side."""
         jobs_ = []
         for start in range(0, len(points), NOMINAL_POINTS):
             chunk = points[start:start + NOMINAL_POINTS]
             deck = decks.render_nominal(bench, chunk, timings, self.thresholds, str(self.kit.models),
-                                        self.corner.process, "cell.sp")
-            jobs_.append(self._job(bench, f"{bench.cell} {bench.vector} {what}", deck, 1, chunk, netlist,
-                                   with_charge=True))
+                                        self.corner.process, "cell.sp", charge)
+            jobs_.append(self._job(bench, f"{bench.cell} {bench.vector} {what}", deck, 1, chunk, netlist, timings,
+                                   charge))
         merged = {"label": f"{bench.cell} {bench.vector} {what}", "values": {}, "failed": [], "probes": {}}
         for entry in self.runner.run(jobs_):
             merged["values"].update(entry["values"])
             merged["failed"] += entry["failed"]
         return merged
 
-    def _nominal_read(self, entry, point, edges):
+    def _nominal_read(self, entry, point, edges, charge):
         found = self._read(entry["values"], point, edges, 0)
-        found["charge"] = {n: entry["values"][f"p{point.index}_q{n}"] for n in (1, 2)}
+        if point.index in charge:
+            found["charge"] = {n: entry["values"][f"p{point.index}_q{n}"] for n in (1, 2)}
         return found
 
     # index refinement
 
-    def _at(self, bench, pairs, netlist, known=None):
-        """Nominal results keyed by (slew, load); with known results, new points are planned from them."""
+    def _at(self, bench, pairs, netlist, known=None, charge=()):
+        """Nominal results keyed by (slew, load); with known results, new points are planned from them.
+
+        The pairs in `charge` also integrate the input charge.
+        """
         points = [decks.Point(k, s, l, self.corner.temp, self.corner.vdd) for k, (s, l) in enumerate(pairs)]
         estimates = None
         if known:
             estimates = {p.index: _estimate(known, p.slew, p.load) for p in points}
-        found = self.nominal(bench, points, netlist, estimates)
+        with_charge = {p.index for p in points if (p.slew, p.load) in charge}
+        found = self.nominal(bench, points, netlist, estimates, with_charge)
         return {(p.slew, p.load): found[p.index] for p in points}
 
     def refine(self, bench, grid, netlist):
@@ -212,7 +240,7 @@ class Characteriser:
         the interval is split, for at most REFINE_ROUNDS rounds.
         """
         slews, loads = list(grid.slews), list(grid.loads)
-        known = self._at(bench, [(s, l) for s in slews for l in loads], netlist)
+        known = self._at(bench, [(s, l) for s in slews for l in loads], netlist, charge={middle_pair(slews, loads)})
         record = []
         for round_number in range(REFINE_ROUNDS + 1):
             split_slews, split_loads, worst = self._between(bench, slews, loads, known, netlist)
@@ -265,22 +293,30 @@ class Characteriser:
 
     # Monte Carlo
 
-    def montecarlo(self, bench, points, nominal, netlist, loads):
-        per_deck = min(self.samples, decks.MAX_DEVICES // len(bench.devices))
-        subdecks = -(-self.samples // per_deck)
-        counts = [min(per_deck, self.samples - k * per_deck) for k in range(subdecks)]
-        timings = {p.index: self._plan(p, nominal[p.index], decks.STEP_SHARE_MONTECARLO) for p in points}
+    def montecarlo(self, bench, points, nominal, netlist, loads, samples=None, seed=None, numbers=(1, 2),
+                   share=decks.STEP_SHARE_MONTECARLO):
+        """Samples of every point (keyed by point index and input edge number), failed counts and device probes.
+
+        `samples` instances are split into sub-decks of at most MAX_DEVICES devices, whose seeds
+        follow `seed`. Only the input edges in `numbers` are run.
+        """
+        total = samples or self.samples
+        seed = self.seed if seed is None else seed
+        per_deck = min(total, decks.MAX_DEVICES // len(bench.devices))
+        counts = subdeck_counts(total, len(bench.devices))
+        timings = {p.index: {n: e for n, e in self._plan(p, nominal[p.index], share).items()
+                             if n in numbers} for p in points}
         rows = [[p for p in points if p.load == load] for load in loads]
-        samples = {p.index: {1: {}, 2: {}} for p in points}
+        found = {p.index: {n: {} for n in numbers} for p in points}
         failed = {p.index: 0 for p in points}
         probes = {}
         retry = []
         jobs_, where = [], []
         for k, count in enumerate(counts):
             for row in rows:
-                jobs_.append(self._mc_job(bench, row, timings, netlist, self.seed + k, count))
+                jobs_.append(self._mc_job(bench, row, timings, netlist, seed + k, count))
                 where.append((k, count, row))
-        self._collect(jobs_, where, timings, samples, probes, retry, per_deck)
+        self._collect(jobs_, where, timings, found, probes, retry, per_deck, seed)
         if retry:
             longer = {p.index: {n: e.scaled(RETRY_WINDOW) for n, e in timings[p.index].items()}
                       for _, _, p in retry}
@@ -289,26 +325,26 @@ class Characteriser:
                 for load in loads:
                     row = sorted({p for kk, _, p in retry if kk == k and p.load == load}, key=lambda p: p.index)
                     if row:
-                        jobs_.append(self._mc_job(bench, row, longer, netlist, self.seed + k, count, retry=True))
+                        jobs_.append(self._mc_job(bench, row, longer, netlist, seed + k, count, retry=True))
                         where.append((k, count, row))
             still = []
-            self._collect(jobs_, where, longer, samples, probes, still, per_deck)
+            self._collect(jobs_, where, longer, found, probes, still, per_deck, seed)
             for _, _, point in still:
                 failed[point.index] += 1
-        return samples, failed, probes
+        return found, failed, probes
 
     def _mc_job(self, bench, row, timings, netlist, seed, count, retry=False):
         deck = decks.render_montecarlo(bench, row, timings, self.thresholds, str(self.kit.models),
                                        self.corner.mismatch_section, "cell.sp", seed, count)
         label = f"{bench.cell} {bench.vector} seed {seed} load {row[0].load:g}" + (" longer window" if retry else "")
-        return self._job(bench, label, deck, count, row, netlist)
+        return self._job(bench, label, deck, count, row, netlist, timings)
 
-    def _collect(self, jobs_, where, timings, samples, probes, retry, per_deck):
+    def _collect(self, jobs_, where, timings, samples, probes, retry, per_deck, seed):
         entries = self.runner.run(jobs_)
         for entry, (k, count, row) in zip(entries, where):
             seen = probes.setdefault(k, entry["probes"])
             if seen != entry["probes"]:
-                raise CharacteriseError(f"decks of seed {self.seed + k} drew different mismatch samples "
+                raise CharacteriseError(f"decks of seed {seed + k} drew different mismatch samples "
                                         f"({entry['label']})")
             for point in row:
                 for index in range(count):
@@ -316,15 +352,39 @@ class Characteriser:
                         retry.append((k, index, point))
                         continue
                     read = self._read(entry["values"], point, timings[point.index], index)
-                    for number in (1, 2):
-                        samples[point.index][number][k * per_deck + index] = read[number]
+                    for number, value in read.items():
+                        samples[point.index][number][k * per_deck + index] = value
 
     # a whole cell
+
+    def _fill(self, arc_data, arc, points, nominal, samples, failed, unread):
+        """Nominal values, samples (ns) and failed counts of the given points, into the arc's arrays."""
+        shape = (len(arc_data.slews), len(arc_data.loads))
+        for number in (1, 2):
+            edge = arc.edges["rise" if number == 1 else "fall"]
+            if edge not in arc_data.delay:
+                for table in (arc_data.nominal_delay, arc_data.nominal_transition, arc_data.offset):
+                    table[edge] = np.full(shape, np.nan)
+                arc_data.delay[edge] = np.full(shape + (self.samples,), np.nan)
+                arc_data.transition[edge] = np.full(shape + (self.samples,), np.nan)
+                arc_data.failed[edge] = np.zeros(shape, dtype=int)
+            for point in points:
+                i, j = divmod(point.index, len(arc_data.loads))
+                arc_data.nominal_delay[edge][i, j] = nominal[point.index][number]["delay"] * 1e9
+                arc_data.nominal_transition[edge][i, j] = nominal[point.index][number]["transition"] * 1e9
+                arc_data.offset[edge][i, j] = nominal[point.index][number]["offset"] * 1e9
+                arc_data.failed[edge][i, j] = failed[point.index] + unread
+                arc_data.delay[edge][i, j] = np.nan
+                arc_data.transition[edge][i, j] = np.nan
+                for sample, read in samples[point.index][number].items():
+                    arc_data.delay[edge][i, j, sample] = read["delay"] * 1e9
+                    arc_data.transition[edge][i, j, sample] = read["transition"] * 1e9
 
     def cell(self, cell_name):
         full = self.kit.full_name(cell_name)
         cell, netlist, grids, functions = describe(self.kit, self.corner, full)
         data = CellData(full, kitmod.cell_area(self.kit, full), cell.inputs, cell.outputs, functions, [])
+        device_shifts = self.device_shifts(cell)
         for arc in cellmod.arcs(cell):
             grid = grids.get((arc.related, arc.output))
             if grid is None:
@@ -340,45 +400,83 @@ class Characteriser:
             arc_data = ArcData(full, arc.related, arc.output, arc.sense, arc.side, slews, loads)
             arc_data.refinement = record
             arc_data.nldm_slews, arc_data.nldm_loads = fine_slews, fine_loads
-            shape = (len(slews), len(loads))
             for number in (1, 2):
                 out_edge = arc.edges["rise" if number == 1 else "fall"]
                 for quantity, target in (("delay", arc_data.nldm_delay), ("transition", arc_data.nldm_transition)):
                     target[out_edge] = np.array(_table(known, fine_slews, fine_loads, number, quantity)) * 1e9
-            for edge in (1, 2):
-                out_edge = arc.edges["rise" if edge == 1 else "fall"]
-                nominal_delay = np.full(shape, np.nan)
-                nominal_transition = np.full(shape, np.nan)
-                offsets = np.full(shape, np.nan)
-                delay = np.full(shape + (self.samples,), np.nan)
-                transition = np.full(shape + (self.samples,), np.nan)
-                fails = np.zeros(shape, dtype=int)
-                for point in points:
-                    i, j = divmod(point.index, len(loads))
-                    nominal_delay[i, j] = nominal[point.index][edge]["delay"]
-                    nominal_transition[i, j] = nominal[point.index][edge]["transition"]
-                    offsets[i, j] = nominal[point.index][edge]["offset"]
-                    fails[i, j] = failed[point.index]
-                    for sample, read in samples[point.index][edge].items():
-                        delay[i, j, sample] = read["delay"]
-                        transition[i, j, sample] = read["transition"]
-                arc_data.nominal_delay[out_edge] = nominal_delay * 1e9
-                arc_data.nominal_transition[out_edge] = nominal_transition * 1e9
-                arc_data.offset[out_edge] = offsets * 1e9
-                arc_data.delay[out_edge] = delay * 1e9
-                arc_data.transition[out_edge] = transition * 1e9
-                arc_data.failed[out_edge] = fails
-            arc_data.delvto = probes
-            arc_data.charge = {p.index: nominal[p.index]["charge"] for p in points}
+            arc_data.devices = [name for name, _ in bench.devices]
+            arc_data.shifts, arc_data.shift_failures = threshold_shifts(
+                bench, device_shifts, probes, subdeck_counts(self.samples, len(bench.devices)), self.seed)
+            unread = int(np.sum(np.any(np.isnan(arc_data.shifts), axis=1)))
+            self._fill(arc_data, arc, points, nominal, samples, failed, unread)
+            arc_data.statistics = liberty.arc_statistics(arc_data)
+
+            # a point whose fit leaves too much unexplained runs again with a finer step
+            poor = sorted({place for table in arc_data.statistics.values() for place, found in table.items()
+                           if found is not None and found.poor_fit})
+            if poor:
+                again = [points[i * len(loads) + j] for i, j in poor]
+                samples, failed, rerun = self.montecarlo(bench, again, nominal, netlist,
+                                                         sorted({p.load for p in again}),
+                                                         share=decks.STEP_SHARE_MONTECARLO * FINER_STEP)
+                if any(rerun[k] != probes[k] for k in rerun):
+                    raise CharacteriseError(f"{full} {arc.key}: the finer runs drew other mismatch samples")
+                self._fill(arc_data, arc, again, nominal, samples, failed, unread)
+                arc_data.finer = poor
+                for (edge, quantity), table in arc_data.statistics.items():
+                    for i, j in poor:
+                        failed_here = arc_data.failed[edge][i, j]
+                        table[(i, j)] = None if failed_here else liberty.point_stats(arc_data, edge, quantity, i, j)
+            arc_data.charge = known[middle_pair(slews, loads)]["charge"]
             data.arcs.append(arc_data)
         data.capacitance = capacitances(data, self.corner.vdd)
         return data
+
+
+def subdeck_counts(samples, devices):
+    """Instances of each sub-deck: as many as MAX_DEVICES allows, the last one with the rest."""
+    per_deck = min(samples, decks.MAX_DEVICES // devices)
+    return [min(per_deck, samples - k * per_deck) for k in range(-(-samples // per_deck))]
+
+
+def threshold_shifts(bench, device_shifts, probes, counts, seed):
+    """z of every sample and device, and what could not be read.
+
+    A missing or unreadable threshold shift leaves NaN in its sample's row, so the sample
+    fails its points. A deck that printed shifts of devices the netlist does not have is an error.
+    """
+    per_deck = counts[0]
+    shifts = np.full((sum(counts), len(bench.devices)), np.nan)
+    unread = []
+    for k, count in enumerate(counts):
+        printed = probes.get(k, {})
+        wanted = {}
+        for index in range(count):
+            for column, (name, model) in enumerate(bench.devices):
+                wanted[decks.probe_name(index, name, model)] = (index, column)
+        foreign = sorted(key for key in printed if key.endswith("[delvto]") and key not in wanted)
+        if foreign:
+            raise CharacteriseError(f"{bench.cell} {bench.vector} seed {seed + k}: the deck printed threshold "
+                                    f"shifts of {len(foreign)} devices that {count} instances of the netlist's "
+                                    f"{len(bench.devices)} devices do not have, first {foreign[0]}")
+        for key, (index, column) in wanted.items():
+            value = printed.get(key)
+            if value is None:
+                state = "missing" if key not in printed else "unreadable"
+                unread.append(f"seed {seed + k} {key} {state}")
+                continue
+            nominal, sigma = device_shifts[column]
+            shifts[k * per_deck + index, column] = (value - nominal) / sigma
+    return shifts, unread
 
 
 def misses(data):
     """Why a characterised cell must stay out of the Liberty: failed samples, or a table that misses between points."""
     reasons = []
     for arc in data.arcs:
+        if arc.shift_failures:
+            reasons.append(f"{arc.key}: {len(arc.shift_failures)} threshold shifts not read, first "
+                           f"{arc.shift_failures[0]}")
         for edge in ("rise", "fall"):
             points = int((arc.failed[edge] > 0).sum())
             if points:
@@ -428,7 +526,7 @@ def choose_splits(slews, loads, probes, scores):
 
 def _middle(index, i):
     # rounded as the Liberty writer prints an index, so the table holds the simulated point
-    return round((index[i] + index[i + 1]) / 2, DIGITS)
+    return round((index[i] + index[i + 1]) / 2, liberty.DIGITS)
 
 
 def _table(known, slews, loads, number, quantity):
@@ -460,14 +558,18 @@ def charge_capacitance(charge_rise, charge_fall, vdd):
     return {"rise": rise, "fall": fall}
 
 
+def middle_pair(slews, loads):
+    """The (slew, load) of the grid's middle point, where the input charge is integrated."""
+    return slews[len(slews) // 2], loads[len(loads) // 2]
+
+
 def capacitances(data, vdd):
     """Input pin capacitance (pF) by charge over swing, at the middle point of the pin's grid."""
     found = {}
     for arc in data.arcs:
         if arc.related in found:
             continue
-        middle = (len(arc.slews) // 2) * len(arc.loads) + len(arc.loads) // 2
-        charge = arc.charge[middle]
+        charge = arc.charge
         try:
             found[arc.related] = charge_capacitance(charge[1], charge[2], vdd)
         except CharacteriseError as error:

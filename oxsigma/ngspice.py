@@ -34,7 +34,8 @@ class Result:
 
 
 _VALUE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)")
-_PROBE = re.compile(r"^@([\w.]+)\[(\w+)\]\s+=\s+([-+0-9.eE]+)")
+_PROBE = re.compile(r"^@([\w.]+)\[(\w+)\]\s+=\s+([-+0-9.eE]+)\s*$")
+_PROBE_NAME = re.compile(r"^@([\w.]+)\[(\w+)\]")
 _MEAS_FAIL = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!", re.I)
 _HARD = re.compile(r"(^error|^\s*error:|timestep too small|singular matrix|no such vector|"
                    r"unknown subckt|could not find|aborted|fatal)", re.I)
@@ -43,7 +44,8 @@ _HARD = re.compile(r"(^error|^\s*error:|timestep too small|singular matrix|no su
 def parse_output(text, expected=None):
     """Measured values, failed measures and device probes from ngspice's output.
 
-    A failed `meas` makes a failed sample; every other error voids the run.
+    A failed `meas` makes a failed sample; every other error voids the run. A
+    device probe whose value cannot be read is kept as None, so that its sample fails.
     With `expected`, a name that is neither measured nor reported failed is an error.
     """
     result = Result()
@@ -52,7 +54,14 @@ def parse_output(text, expected=None):
     for number, line in enumerate(lines):
         probe = _PROBE.match(line)
         if probe:
-            result.probes[f"{probe.group(1)}[{probe.group(2)}]"] = float(probe.group(3))
+            try:
+                result.probes[f"{probe.group(1)}[{probe.group(2)}]"] = float(probe.group(3))
+            except ValueError:
+                result.probes[f"{probe.group(1)}[{probe.group(2)}]"] = None
+            continue
+        named = _PROBE_NAME.match(line)
+        if named:
+            result.probes[f"{named.group(1)}[{named.group(2)}]"] = None
             continue
         value = _VALUE.match(line)
         if value:

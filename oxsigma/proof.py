@@ -44,10 +44,10 @@ def expected_values(arc, i, j):
     if fine_i is None or fine_j is None:
         raise ProofError(f"{arc.cell} {arc.key}: the nominal index lacks the point [{i}, {j}]")
     for edge in ("rise", "fall"):
-        delay = stats.point_stats(arc.delay[edge][i, j], arc.nominal_delay[edge][i, j], arc.offset[edge][i, j],
-                                  with_bootstrap=False)
-        transition = stats.point_stats(arc.transition[edge][i, j], arc.nominal_transition[edge][i, j], 0.0,
-                                       with_bootstrap=False)
+        delay = stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
+                                  arc.offset[edge][i, j])
+        transition = stats.point_stats(arc.transition[edge][i, j], arc.shifts, arc.nominal_transition[edge][i, j],
+                                       0.0)
         nominal = {f"cell_{edge}": arc.nldm_delay[edge][fine_i, fine_j],
                    f"{edge}_transition": arc.nldm_transition[edge][fine_i, fine_j]}
         for group, point in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):

@@ -1,26 +1,64 @@
-"""Short per-corner report of what a characterisation run measured."""
+"""Short reports of what a characterisation run and a sigma proof measured."""
 
 import json
 
 import numpy as np
 
+from . import liberty
+from . import stats
+
 KINDS = ("std", "early", "late")
+QUANTITIES = ("delay", "transition")
 
 
-def summary(corner, cells, omitted, run_note):
-    arcs = []
-    widths = {(quantity, kind): [] for quantity in ("delay", "transition") for kind in KINDS}
+def bootstrap_indices(count, picks=4):
+    """Evenly spread indices of one axis, the first and the last included."""
+    return sorted({int(round(k)) for k in np.linspace(0, count - 1, picks)})
+
+
+def bootstrap_points(arc):
+    """The 16 fixed points per arc of the library run's bootstrap (4 slews by 4 loads of the kit's grid)."""
+    return [(i, j) for i in bootstrap_indices(len(arc.slews)) for j in bootstrap_indices(len(arc.loads))]
+
+
+def bootstraps(cells):
+    """Relative 95% half-widths at the fixed points of every arc, keyed by (cell, arc, edge, quantity, i, j)."""
+    found = {}
     for cell, statistics in cells:
         for arc in cell.arcs:
+            for (edge, quantity), table in statistics[arc.key].items():
+                for i, j in bootstrap_points(arc):
+                    if table[(i, j)] is None:
+                        continue
+                    point = liberty.point_stats(arc, edge, quantity, i, j, with_bootstrap=True)
+                    found[(cell.name, arc.key, edge, quantity, i, j)] = point.half_width
+    return found
+
+
+def _percentiles(widths):
+    """95th percentile of the half-width per table kind, and how many points exceed the bound."""
+    kinds = {}
+    for (quantity, kind), values in widths.items():
+        if values:
+            kinds[f"{quantity}_{kind}"] = {"p95": float(np.percentile(values, 95)), "points": len(values),
+                                           "over_10pct": int(np.sum(np.asarray(values) > 0.10))}
+    return kinds
+
+
+def summary(corner, cells, omitted, run_note, half_widths=None):
+    arcs = []
+    coefficients = []
+    for cell, statistics in cells:
+        for arc in cell.arcs:
+            middle = (len(arc.slews) // 2, len(arc.loads) // 2)
             for edge in ("rise", "fall"):
-                for quantity in ("delay", "transition"):
-                    points = [p for p in statistics[arc.key][(edge, quantity)].values() if p is not None]
+                for quantity in QUANTITIES:
+                    table = statistics[arc.key][(edge, quantity)]
+                    points = [p for p in table.values() if p is not None]
                     if not points:
                         continue
-                    for p in points:
-                        for kind in KINDS:
-                            widths[(quantity, kind)].append(p.half_width[kind])
                     split = [abs(p.fitted.late - p.fitted.early) / p.fitted.early for p in points]
+                    shares = [p.residual_share for p in points]
                     row = {
                         "cell": cell.name, "arc": arc.key, "edge": edge, "quantity": quantity,
                         "points": len(points),
@@ -31,37 +69,57 @@ def summary(corner, cells, omitted, run_note):
                         "std_min_ns": min(p.fitted.std for p in points),
                         "std_max_ns": max(p.fitted.std for p in points),
                         "early_late_split_max": max(split),
-                        "poor_fit_points": sum(p.poor_fit for p in points),
+                        "residual_share_max": max(shares),
+                        "residual_over_limit": sum(p.poor_fit for p in points),
+                        "higher_term_points": sum(len(p.fit.terms) > len(arc.devices) for p in points),
                         "sample_fit_std_worst": max(abs(p.sample_std / p.fitted.std - 1) for p in points),
-                        "half_width_p95": {k: float(np.percentile([p.half_width[k] for p in points], 95))
-                                           for k in KINDS},
+                        "sample_fit_mean_worst": max(abs(p.sample_mean - p.fitted.mean) / p.fitted.std
+                                                     for p in points),
+                        "sample_fit_skewness_worst": max(abs(p.sample_skewness - p.fitted.skewness)
+                                                         for p in points),
                     }
                     if quantity == "delay":
                         ratios = [p.sigma_over_mean for p in points if p.fitted.mean > 0]
                         row["sigma_over_mean_min"] = min(ratios) if ratios else None
                         row["sigma_over_mean_max"] = max(ratios) if ratios else None
                         row["negative_nominal_points"] = sum(p.nominal <= 0 for p in points)
-                        row["negative_sample_points"] = int(np.sum(np.any(arc.delay[edge] <= 0, axis=2)))
                     arcs.append(row)
+                    centre = table.get(middle)
+                    if centre is not None:
+                        coefficients.append({"cell": cell.name, "arc": arc.key, "edge": edge, "quantity": quantity,
+                                             "slew": arc.slews[middle[0]], "load": arc.loads[middle[1]],
+                                             "linear": dict(zip(arc.devices, centre.fit.linear))})
     capacitance = {f"{cell.name}.{pin}": value for cell, _ in cells for pin, value in cell.capacitance.items()}
     refinement = {f"{cell.name} {arc.key}": arc.refinement for cell, _ in cells for arc in cell.arcs}
-    return {
+    data = {
         "corner": corner.name,
         "run": run_note,
+        "term_rule": stats.TERM_RULE,
         "arcs": arcs,
+        "coefficients": coefficients,
         "omitted": omitted,
         "capacitance_pf": capacitance,
         "refinement": refinement,
-        "half_width_p95": {f"{q}_{k}": float(np.percentile(v, 95)) for (q, k), v in widths.items() if v},
-        "half_width_over_10pct": {f"{q}_{k}": int(np.sum(np.asarray(v) > 0.10)) for (q, k), v in widths.items()
-                                  if v},
     }
+    if half_widths is not None:
+        widths = {(q, k): [] for q in QUANTITIES for k in KINDS}
+        for (_, _, _, quantity, _, _), found in half_widths.items():
+            for kind in KINDS:
+                widths[(quantity, kind)].append(found[kind])
+        data["bootstrap"] = _percentiles(widths)
+    return data
 
 
 def markdown(data):
     lines = [f"# Characterisation of {data['corner']}", "", data["run"], ""]
+    lines += ["Each grid point's statistics come from a least-squares fit of ln(t + offset) as a polynomial in the "
+              "standardized threshold shifts of the cell's devices, evaluated on a fixed set of "
+              f"{stats.DRAWS:,} standard normal draws. The terms are linear in every device, with the "
+              f"{data['term_rule']}. A point fails where the rms residual of the fit exceeds "
+              f"{stats.RESIDUAL_SHARE:g} of its fitted standard deviation.", ""]
     lines += ["| cell | arc | edge | quantity | nominal (ns) | std (ns) | sigma/mean | early/late split | "
-              "poor fits | failed points |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "worst residual / std | points with higher terms | worst sample / fitted std | failed points |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in data["arcs"]:
         ratio = ""
         if row.get("sigma_over_mean_min") is not None:
@@ -69,14 +127,27 @@ def markdown(data):
         lines.append(f"| {row['cell']} | {row['arc']} | {row['edge']} | {row['quantity']} | "
                      f"{row['nominal_min_ns']:.4f} to {row['nominal_max_ns']:.4f} | "
                      f"{row['std_min_ns']:.5f} to {row['std_max_ns']:.5f} | {ratio} | "
-                     f"{100 * row['early_late_split_max']:.1f}% | {row['poor_fit_points']} | "
-                     f"{row['failed_points']} |")
-    lines += ["", "The 95th percentile of the bootstrap 95% half-width (1000 resamples) of each 200-sample "
-              "sigma estimator, relative to the estimate, over every grid point of the corner:", "",
-              "| quantity | estimator | 95th percentile | points above 10% |", "|---|---|---|---|"]
-    for name, value in data["half_width_p95"].items():
-        quantity, kind = name.split("_")
-        lines.append(f"| {quantity} | {kind} | {100 * value:.1f}% | {data['half_width_over_10pct'][name]} |")
+                     f"{100 * row['early_late_split_max']:.1f}% | {row['residual_share_max']:.3f} | "
+                     f"{row['higher_term_points']} of {row['points']} | "
+                     f"{100 * row['sample_fit_std_worst']:.1f}% | {row['failed_points']} |")
+    lines += ["", "Linear coefficient of ln(t + offset) in each device's standardized threshold shift, at the "
+              "middle point of the kit's grid:", "", "| cell | arc | edge | quantity | coefficients |",
+              "|---|---|---|---|---|"]
+    for row in data["coefficients"]:
+        text = ", ".join(f"{name} {value:+.4f}" for name, value in row["linear"].items())
+        lines.append(f"| {row['cell']} | {row['arc']} | {row['edge']} | {row['quantity']} | {text} |")
+    if "bootstrap" in data:
+        lines += ["", f"Bootstrap of the estimator ({stats.BOOTSTRAP_RESAMPLES} resamples of the 200 pairs, each "
+                  f"refitted and evaluated on {stats.BOOTSTRAP_DRAWS:,} fixed draws) at 16 fixed points per arc. The "
+                  "95th percentile of the relative 95% half-width, per table kind:", "",
+                  "| quantity | estimator | 95th percentile | points | points above 10% |", "|---|---|---|---|---|"]
+        for name, value in data["bootstrap"].items():
+            quantity, kind = name.split("_")
+            lines.append(f"| {quantity} | {kind} | {100 * value['p95']:.2f}% | {value['points']} | "
+                         f"{value['over_10pct']} |")
+    else:
+        lines += ["", "This run did not bootstrap the estimator. The sigma proof's report gives the bootstrap at its "
+                  "reference points."]
     lines += ["", "Index of the nominal tables of each arc. It starts from the kit's grid, and an interval is split "
               "where a nominal run at its middle misses the table's bilinear value by 80% of the arc bound "
               "(5% or 2 ps). The worst miss is that of the last round's probes, as a share of the bound. The LVF "
@@ -99,3 +170,66 @@ def write(folder, data):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{data['corner']}.json").write_text(json.dumps(data, indent=1, default=float) + "\n")
     (folder / f"{data['corner']}.md").write_text(markdown(data))
+
+
+# sigma proof
+
+def sigma_summary(corner, results, run_note, seconds, runner):
+    points = []
+    widths = {(q, k): [] for q in QUANTITIES for k in KINDS}
+    worst = {}
+    for result in results:
+        points.append({"point": result.point, "rows": result.rows, "coefficients": result.coefficients})
+        for row in result.rows:
+            widths[(row["quantity"], row["statistic"])].append(row["half_width"])
+            key = f"{row['statistic']} against {row['reference_samples']} samples"
+            if key not in worst or abs(row["error"]) > abs(worst[key]["error"]):
+                worst[key] = {"error": row["error"], "where": f"{result.point['where']} {row['edge']} "
+                                                             f"{row['quantity']}"}
+    return {"corner": corner.name, "run": run_note, "term_rule": stats.TERM_RULE, "points": points,
+            "worst": worst, "bootstrap": _percentiles(widths), "seconds": seconds,
+            "decks_simulated": runner.simulated, "decks_cached": runner.cached,
+            "ngspice_core_seconds": runner.seconds}
+
+
+def sigma_markdown(data):
+    lines = [f"# Sigma proof at {data['corner']}", "", data["run"], ""]
+    lines += ["Each 200-sample statistic is compared with the same statistic of a raw reference drawn from "
+              "sub-decks with their own seeds. The estimate is the polynomial in the drawn threshold shifts, "
+              f"linear in every device with the {data['term_rule']}. The first release's log-normal estimator is "
+              "given beside it on the same 200 samples. The bootstrap half-width is relative to the estimate "
+              f"({stats.BOOTSTRAP_RESAMPLES} resamples, {stats.BOOTSTRAP_DRAWS:,} draws).", ""]
+    lines += ["| point | edge | quantity | statistic | reference (ns) | samples | estimate (ns) | error | "
+              "linear terms only | log-normal | bootstrap half-width | residual / std | reference size the rule "
+              "asks |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for point in data["points"]:
+        for row in point["rows"]:
+            mark = "" if row["within"] else " (miss)"
+            lines.append(f"| {point['point']['where']} | {row['edge']} | {row['quantity']} | {row['statistic']} | "
+                         f"{row['reference']:.5g} | {row['reference_samples']} | {row['estimate']:.5g} | "
+                         f"{100 * row['error']:+.1f}%{mark} | {100 * row['linear_error']:+.1f}% | "
+                         f"{100 * row['lognormal_error']:+.1f}% | {100 * row['half_width']:.2f}% | "
+                         f"{row['residual_share']:.3f} | {row['required']} |")
+    lines += ["", "Worst error of each kind of check:", "", "| check | worst error | where |", "|---|---|---|"]
+    for name, found in data["worst"].items():
+        lines.append(f"| {name} | {100 * found['error']:+.1f}% | {found['where']} |")
+    lines += ["", "95th percentile of the bootstrap half-width at these points, per table kind:", "",
+              "| quantity | estimator | 95th percentile | values |", "|---|---|---|---|"]
+    for name, value in data["bootstrap"].items():
+        quantity, kind = name.split("_")
+        lines.append(f"| {quantity} | {kind} | {100 * value['p95']:.2f}% | {value['points']} |")
+    lines += ["", "Linear coefficients of ln(t + offset) per device at each point:", "",
+              "| point | table | coefficients |", "|---|---|---|"]
+    for point in data["points"]:
+        for table, found in point["coefficients"].items():
+            text = ", ".join(f"{name} {value:+.4f}" for name, value in found.items())
+            lines.append(f"| {point['point']['where']} | {table} | {text} |")
+    lines += ["", f"{data['decks_simulated']} decks were simulated ({data['ngspice_core_seconds']:.0f} ngspice "
+              f"core-seconds) and {data['decks_cached']} taken from the cache, in {data['seconds']:.0f} s."]
+    return "\n".join(lines) + "\n"
+
+
+def write_sigma(folder, name, data):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps(data, indent=1, default=float) + "\n")
+    (folder / f"{name}.md").write_text(sigma_markdown(data))

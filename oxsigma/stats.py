@@ -1,20 +1,39 @@
-"""Log-normal statistics of one grid point.
+"""Statistics of one grid point, from the drawn threshold shifts of its samples.
 
-A delay is fitted as a known offset plus a log-normal part. The offset is the
-time from the start of the input ramp to the input threshold, so the fitted
-variable is the time from the start of the ramp to the output crossing, which
-is positive for every sample even where a slow ramp makes the delay itself
-negative. Transitions have no offset. m and s are the mean and the standard
-deviation (n - 1) of the logarithm; no third sample moment is used.
+Each sample's inputs are known: the deck prints the threshold shift of every
+device, and z is that shift less the kit's nominal shift, over the kit's
+standard deviation. ln(t + offset) is fitted by least squares as a polynomial in
+z (linear in every device, with the higher terms that TERM_RULE adds), and the
+statistics are those of the fitted polynomial under standard normal z, taken
+on a fixed set of 2^20 quasi-random draws. The offset is the time from the start of the input
+ramp to its threshold, so t + offset is positive even where a slow ramp makes
+the delay negative. Transitions have no offset.
 """
 
+import functools
+import itertools
 import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.stats import f as f_distribution
+from scipy.stats import norm, qmc
 
-BOOTSTRAP_RESAMPLES = 1000
+DRAWS = 2 ** 20
+DRAW_SEED = 20261220
+BOOTSTRAP_RESAMPLES = 200
+BOOTSTRAP_DRAWS = 2 ** 16
 BOOTSTRAP_SEED = 20261219
+# a point fails where the rms residual of the fit exceeds this share of its fitted standard deviation
+RESIDUAL_SHARE = 0.1
+QUANTILES = (0.00135, 0.99865)
+
+# higher terms: the full quadratic of the six devices of largest linear coefficient, then the full cubic of
+# the four largest, each stage kept only where an F-test finds it significant at this level
+TERM_DEVICES = {2: 6, 3: 4}
+TERM_SIGNIFICANCE = 0.001
+TERM_RULE = ("full quadratic of the six devices of largest linear coefficient and then full cubic of the four "
+             f"largest, each stage kept where an F-test finds it significant at {TERM_SIGNIFICANCE:g}")
 
 
 class StatsError(ValueError):
@@ -26,32 +45,207 @@ class Moments:
     mean: float
     std: float
     skewness: float
-    early: float
-    late: float
-    median: float
+    kurtosis: float
+    low: float
+    high: float
+
+    @property
+    def early(self):
+        return (self.mean - self.low) / 3
+
+    @property
+    def late(self):
+        return (self.high - self.mean) / 3
 
 
-def lognormal_fit(samples, offset=0.0):
-    values = np.asarray(samples, dtype=float) + offset
-    if values.ndim != 1 or values.size < 3:
-        raise StatsError(f"need at least 3 samples, got {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise StatsError("a sample is missing or not a number")
-    if np.any(values <= 0):
-        raise StatsError(f"{int(np.sum(values <= 0))} samples are not after the start of the ramp")
-    logs = np.log(values)
-    return float(np.mean(logs)), float(np.std(logs, ddof=1))
+@dataclass
+class Fit:
+    # every term after the constant, as the devices whose standardized shifts multiply in it: (0, 0, 1) is z0^2 z1
+    terms: tuple
+    coefficients: np.ndarray
+    offset: float
+    # rms residual of t itself (n - k degrees of freedom)
+    residual: float
+    count: int
+
+    @property
+    def linear(self):
+        """Linear coefficient of every device, in the order of z's columns."""
+        return [float(c) for term, c in sorted(zip(self.terms, self.coefficients[1:])) if len(term) == 1]
 
 
-def moments(m, s, offset=0.0):
-    """Mean, standard deviation, skewness and the 3-sigma early and late sigmas of offset-shifted log-normal."""
-    variance_factor = math.exp(s * s)
-    mean_shifted = math.exp(m + s * s / 2)
-    std = mean_shifted * math.sqrt(variance_factor - 1)
-    skewness = (variance_factor + 2) * math.sqrt(variance_factor - 1)
-    late = (math.exp(m + 3 * s) - mean_shifted) / 3
-    early = (mean_shifted - math.exp(m - 3 * s)) / 3
-    return Moments(mean_shifted - offset, std, skewness, early, late, math.exp(m) - offset)
+def _clean(samples, shifts, offset):
+    values = np.asarray(samples, dtype=float)
+    z = np.asarray(shifts, dtype=float)
+    if values.ndim != 1 or z.ndim != 2 or z.shape[0] != values.size:
+        raise StatsError(f"samples {values.shape} and threshold shifts {z.shape} do not pair up")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(z)):
+        raise StatsError("a sample or a threshold shift is missing or not a number")
+    if np.any(values + offset <= 0):
+        raise StatsError(f"{int(np.sum(values + offset <= 0))} samples are not after the start of the ramp")
+    return values, z
+
+
+def design(z, terms):
+    columns = [np.ones(z.shape[0])]
+    for term in terms:
+        column = np.ones(z.shape[0])
+        for device in term:
+            column = column * z[:, device]
+        columns.append(column)
+    return np.column_stack(columns)
+
+
+def linear_terms(devices):
+    return tuple((device,) for device in range(devices))
+
+
+def _residual_square_sum(z, logs, terms):
+    matrix = design(z, terms)
+    coefficients = _solve(matrix, logs)
+    return float(np.sum((logs - matrix @ coefficients) ** 2)), matrix.shape[1]
+
+
+def significant(before, after, added, count):
+    """F-test: do `added` more terms, which take the residual sum of squares from `before` to `after`, matter?"""
+    freedom = count - after[1]
+    if after[0] <= 0:
+        return before[0] > 0
+    statistic = (before[0] - after[0]) / added / (after[0] / freedom)
+    return statistic > f_distribution.ppf(1 - TERM_SIGNIFICANCE, added, freedom)
+
+
+def choose_terms(z, logs):
+    """Linear in every device, then the stages of TERM_RULE that are significant."""
+    terms = linear_terms(z.shape[1])
+    coefficients = _solve(design(z, terms), logs)[1:]
+    order = sorted(range(z.shape[1]), key=lambda device: (-abs(coefficients[device]), device))
+    before = _residual_square_sum(z, logs, terms)
+    # a fit already exact to rounding has nothing left for higher terms to explain
+    spread = float(np.sum((logs - np.mean(logs)) ** 2))
+    if before[0] <= 1e-20 * spread:
+        return terms
+    for degree in (2, 3):
+        stage = tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[degree]]), degree))
+        trial = terms + stage
+        if len(trial) + 1 >= z.shape[0]:
+            break
+        after = _residual_square_sum(z, logs, trial)
+        if not significant(before, after, len(stage), z.shape[0]):
+            break
+        terms, before = trial, after
+    return terms
+
+
+def _solve(matrix, logs):
+    if matrix.shape[0] <= matrix.shape[1]:
+        raise StatsError(f"{matrix.shape[0]} samples cannot fit {matrix.shape[1]} terms")
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, logs, rcond=None)
+    if rank < matrix.shape[1]:
+        raise StatsError(f"the threshold shifts leave the fit singular (rank {rank} of {matrix.shape[1]})")
+    return coefficients
+
+
+def fit(samples, shifts, offset=0.0, terms=None):
+    values, z = _clean(samples, shifts, offset)
+    logs = np.log(values + offset)
+    if terms is None:
+        terms = choose_terms(z, logs)
+    matrix = design(z, terms)
+    coefficients = _solve(matrix, logs)
+    predicted = np.exp(matrix @ coefficients) - offset
+    residual = math.sqrt(float(np.sum((values - predicted) ** 2)) / (values.size - len(coefficients)))
+    return Fit(tuple(terms), coefficients, offset, residual, values.size)
+
+
+@functools.lru_cache(maxsize=8)
+def standard_draws(dimensions, count=DRAWS, seed=DRAW_SEED):
+    """Standard normal draws from a scrambled Sobol sequence with a fixed seed.
+
+    Its moments and 3-sigma quantiles are within about 1e-4 of the normal's, where plain
+    pseudo-random draws of the same count gave a skewness 1% off.
+    """
+    exponent = int(round(math.log2(count)))
+    if 2 ** exponent != count:
+        raise StatsError(f"a Sobol set holds a power of 2 draws, not {count}")
+    uniform = qmc.Sobol(dimensions, scramble=True, seed=seed).random_base2(exponent)
+    # column-major, so that one device's draws lie together
+    draws = np.asfortranarray(norm.ppf(uniform))
+    draws.flags.writeable = False
+    return draws
+
+
+def distribution_moments(values):
+    values = np.asarray(values, dtype=float)
+    mean = float(np.mean(values))
+    centred = values - mean
+    square = centred * centred
+    variance = float(np.mean(square))
+    if not variance > 0:
+        raise StatsError("the distribution has no spread")
+    std = math.sqrt(variance)
+    skewness = float(np.dot(square, centred)) / values.size / std ** 3
+    kurtosis = float(np.dot(square, square)) / values.size / variance ** 2
+    low, high = np.quantile(values, QUANTILES)
+    return Moments(mean, std, skewness, kurtosis, float(low), float(high))
+
+
+def _pair_products(draws, devices):
+    """Every product z_j z_k (j <= k) of the given devices' draws, as columns, and the column of each pair."""
+    pairs = list(itertools.combinations_with_replacement(devices, 2))
+    products = np.empty((draws.shape[0], len(pairs)), order="F")
+    for n, (j, k) in enumerate(pairs):
+        np.multiply(draws[:, j], draws[:, k], out=products[:, n])
+    return products, {pair: n for n, pair in enumerate(pairs)}
+
+
+@functools.lru_cache(maxsize=4)
+def _standard_pair_products(dimensions, count, devices):
+    return _pair_products(standard_draws(dimensions, count), devices)
+
+
+def evaluate(fitted, draws):
+    """The fitted polynomial's t on standard normal draws of every device.
+
+    The arrays are large, so the pair products of the fixed draws are kept, and the
+    quadratic terms are one product with them and the cubic terms one per first factor.
+    """
+    linear = np.zeros(draws.shape[1])
+    higher = []
+    for term, coefficient in zip(fitted.terms, fitted.coefficients[1:]):
+        if len(term) == 1:
+            linear[term[0]] = coefficient
+        elif len(term) in (2, 3):
+            higher.append((term, coefficient))
+        else:
+            raise StatsError(f"term {term} is above the third degree")
+    logs = draws @ linear
+    logs += fitted.coefficients[0]
+    if higher:
+        devices = tuple(sorted({device for term, _ in higher for device in term}))
+        count = draws.shape[0]
+        if count & (count - 1) == 0 and draws is standard_draws(draws.shape[1], count):
+            products, column = _standard_pair_products(draws.shape[1], draws.shape[0], devices)
+        else:
+            products, column = _pair_products(draws, devices)
+        firsts = sorted({term[0] for term, _ in higher if len(term) == 3})
+        weights = np.zeros((len(column), 1 + len(firsts)))
+        for term, coefficient in higher:
+            if len(term) == 2:
+                weights[column[term], 0] += coefficient
+            else:
+                weights[column[term[1:]], 1 + firsts.index(term[0])] += coefficient
+        parts = products @ weights
+        logs += parts[:, 0]
+        for n, first in enumerate(firsts):
+            logs += parts[:, 1 + n] * draws[:, first]
+    np.exp(logs, out=logs)
+    logs -= fitted.offset
+    return logs
+
+
+def fitted_moments(fitted, dimensions, count=DRAWS):
+    return distribution_moments(evaluate(fitted, standard_draws(dimensions, count)))
 
 
 def sample_moments(samples):
@@ -63,25 +257,26 @@ def sample_moments(samples):
     return mean, std, skew
 
 
-def bootstrap(samples, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTRAP_SEED):
-    """Relative 95% half-width of the std, early and late estimators over resamples."""
-    values = np.log(np.asarray(samples, dtype=float) + offset)
+def bootstrap(samples, shifts, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTRAP_SEED,
+              count=BOOTSTRAP_DRAWS):
+    """Relative 95% half-width of the std, early and late estimators over resampled (shift, t) pairs.
+
+    Each resample is refitted, terms chosen again, and evaluated on the same fixed draws.
+    """
+    values, z = _clean(samples, shifts, offset)
+    draws = standard_draws(z.shape[1], count)
     rng = np.random.default_rng(seed)
-    picks = values[rng.integers(0, values.size, size=(resamples, values.size))]
-    m = picks.mean(axis=1)
-    s = picks.std(axis=1, ddof=1)
-    mean_shifted = np.exp(m + s * s / 2)
-    estimates = {
-        "std": mean_shifted * np.sqrt(np.exp(s * s) - 1),
-        "late": (np.exp(m + 3 * s) - mean_shifted) / 3,
-        "early": (mean_shifted - np.exp(m - 3 * s)) / 3,
-    }
-    fitted = moments(*lognormal_fit(samples, offset), offset)
+    estimates = {"std": [], "early": [], "late": []}
+    for _ in range(resamples):
+        pick = rng.integers(0, values.size, size=values.size)
+        moments = distribution_moments(evaluate(fit(values[pick], z[pick], offset), draws))
+        for name in estimates:
+            estimates[name].append(getattr(moments, name))
+    centre = distribution_moments(evaluate(fit(values, z, offset), draws))
     widths = {}
-    for name, values_of in estimates.items():
-        low, high = np.percentile(values_of, [2.5, 97.5])
-        centre = getattr(fitted, name)
-        widths[name] = float((high - low) / 2 / centre) if centre > 0 else math.inf
+    for name, found in estimates.items():
+        low, high = np.percentile(found, [2.5, 97.5])
+        widths[name] = float((high - low) / 2 / getattr(centre, name))
     return widths
 
 
@@ -90,8 +285,7 @@ class PointStats:
     count: int
     offset: float
     nominal: float
-    m: float
-    s: float
+    fit: Fit
     fitted: Moments
     sample_mean: float
     sample_std: float
@@ -107,14 +301,42 @@ class PointStats:
         return self.fitted.std / self.fitted.mean if self.fitted.mean > 0 else math.nan
 
     @property
+    def residual_share(self):
+        return self.fit.residual / self.fitted.std
+
+    @property
     def poor_fit(self):
-        """Sample and fitted standard deviations differ by more than the bootstrap half-width."""
-        return abs(self.sample_std - self.fitted.std) > self.half_width["std"] * self.fitted.std
+        """The fit leaves more than RESIDUAL_SHARE of the fitted standard deviation unexplained."""
+        return self.residual_share > RESIDUAL_SHARE
 
 
-def point_stats(samples, nominal, offset=0.0, with_bootstrap=True):
-    m, s = lognormal_fit(samples, offset)
-    fitted = moments(m, s, offset)
+def point_stats(samples, shifts, nominal, offset=0.0, with_bootstrap=False):
+    fitted = fit(samples, shifts, offset)
+    dimensions = np.asarray(shifts).shape[1]
+    moments = fitted_moments(fitted, dimensions)
     mean, std, skew = sample_moments(samples)
-    widths = bootstrap(samples, offset) if with_bootstrap else {}
-    return PointStats(len(samples), offset, nominal, m, s, fitted, mean, std, skew, widths)
+    widths = bootstrap(samples, shifts, offset) if with_bootstrap else {}
+    return PointStats(len(samples), offset, nominal, fitted, moments, mean, std, skew, widths)
+
+
+# the first release's estimator, kept for the comparison at the reference points
+
+def lognormal_fit(samples, offset=0.0):
+    values = np.asarray(samples, dtype=float) + offset
+    if values.ndim != 1 or values.size < 3:
+        raise StatsError(f"need at least 3 samples, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise StatsError("a sample is missing or not a number")
+    if np.any(values <= 0):
+        raise StatsError(f"{int(np.sum(values <= 0))} samples are not after the start of the ramp")
+    logs = np.log(values)
+    return float(np.mean(logs)), float(np.std(logs, ddof=1))
+
+
+def lognormal_moments(m, s, offset=0.0):
+    """Mean, std and the 3-sigma early and late sigma of an offset-shifted log-normal."""
+    mean_shifted = math.exp(m + s * s / 2)
+    std = mean_shifted * math.sqrt(math.exp(s * s) - 1)
+    late = (math.exp(m + 3 * s) - mean_shifted) / 3
+    early = (mean_shifted - math.exp(m - 3 * s)) / 3
+    return {"mean": mean_shifted - offset, "std": std, "early": early, "late": late}

@@ -32,7 +32,7 @@ class StandIn:
                     times = [float(x) for x in source.split()[0::2]]
                     start, stop = times[1], times[3]
                     self.windows.setdefault((int(number), retry), []).append(stop - start)
-                    for name in job.expected:
+                    for name in (item.name for item in job.measures):
                         if name.startswith(f"p{number}_c{edge}_"):
                             values[name] = start + 0.4 * (stop - start)
                         elif name.startswith(f"p{number}_t{edge}_"):

@@ -12,27 +12,24 @@ would a factor of 2.
 import numpy as np
 import pytest
 
-from oxsigma import cells, decks, libread, montecarlo, ngspice, stats
+from oxsigma import cells, decks, jobs, libread, montecarlo, ngspice, stats
 
 SLEW, LOAD = 0.122474, 0.00133517
 TOLERANCE = 0.10
 
 
 class Direct:
+    """Runs every job without the cache, in folders of its own."""
+
     def __init__(self, folder):
         self.folder = folder
         self.count = 0
 
-    def run(self, jobs):
+    def run(self, jobs_):
         entries = []
-        for job in jobs:
+        for job in jobs_:
             self.count += 1
-            folder = self.folder / f"run{self.count}"
-            folder.mkdir()
-            (folder / "cell.sp").write_text(job.netlist)
-            result = ngspice.run(job.deck, folder, job.expected)
-            entries.append({"label": job.label, "values": result.values, "failed": result.failed,
-                            "probes": result.probes})
+            entries.append(jobs._simulate(job, f"{self.count:016d}", str(self.folder)))
         return entries
 
 
@@ -62,11 +59,14 @@ def both(kit, corner, tmp_path_factory, needs_ngspice):
     nominal = engine.nominal(bench, [point], netlist)
     samples, failed, probes = engine.montecarlo(bench, [point], nominal, netlist, [LOAD])
     assert failed == {0: 0}
+    shifts, unread = montecarlo.threshold_shifts(bench, engine.device_shifts(cell), probes,
+                                                 montecarlo.subdeck_counts(200, len(bench.devices)), engine.seed)
+    assert unread == []
     product = {}
     for number, edge in ((1, "fall"), (2, "rise")):
         delays = np.array([samples[0][number][k]["delay"] for k in range(200)])
-        product[edge] = stats.point_stats(delays * 1e9, nominal[0][number]["delay"] * 1e9,
-                                          nominal[0][number]["offset"] * 1e9, with_bootstrap=False)
+        product[edge] = stats.point_stats(delays * 1e9, shifts, nominal[0][number]["delay"] * 1e9,
+                                          nominal[0][number]["offset"] * 1e9)
     second = {}
     second_probes = {}
     for section in ("tt_mm", "tt"):

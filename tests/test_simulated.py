@@ -68,7 +68,7 @@ def test_pin_capacitance_of_a_known_capacitor(kit, tmp_path, needs_ngspice, inv)
                         (("fall", "rise"), ("rise", "fall")), (("c1", "capacitor"),))
     point = decks.Point(0, 0.1, 0.005, 25.0, 1.8)
     edges = decks.planned(point, thresholds, {1: 1e-11, 2: 1e-11}, {1: 1e-10, 2: 1e-10}, 40)
-    deck = decks.render_nominal(bench, [point], {0: edges}, thresholds, str(kit.models), "tt", "cell.sp")
+    deck = decks.render_nominal(bench, [point], {0: edges}, thresholds, str(kit.models), "tt", "cell.sp", charge={0})
     (tmp_path / "cell.sp").write_text(FAKE_CELL)
     values = ngspice.run(deck, tmp_path).values
     found = montecarlo.charge_capacitance(values["p0_q1"], values["p0_q2"], point.vdd)

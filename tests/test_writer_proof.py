@@ -21,14 +21,18 @@ def synthetic_cell():
     slews, loads = [0.01, 0.1], [0.001, 0.01, 0.1]
     arc = montecarlo.ArcData("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate", {}, slews, loads)
     shape = (2, 3)
+    arc.devices = ["x0", "x1"]
+    arc.shifts = rng.standard_normal((200, 2))
     for k, edge in enumerate(("rise", "fall")):
         nominal = 0.02 + 0.1 * np.add.outer(np.arange(2), np.arange(3)) + 0.01 * k
         arc.nominal_delay[edge] = nominal
         arc.nominal_transition[edge] = 0.8 * nominal
         arc.offset[edge] = np.full(shape, 0.005)
-        # s = 0.12, so early and late differ by about a third
-        arc.delay[edge] = nominal[..., None] * np.exp(rng.normal(0.0, 0.12, shape + (200,))) - 0.005
-        arc.transition[edge] = 0.8 * nominal[..., None] * np.exp(rng.normal(0.0, 0.1, shape + (200,)))
+        # ln t spreads by about 0.12 (one device rising, the other falling), so early and late differ by a third
+        spread = (0.12 if edge == "rise" else -0.12) * arc.shifts[:, k] + 0.02 * arc.shifts[:, 1 - k]
+        noise = rng.normal(0.0, 0.002, shape + (200,))
+        arc.delay[edge] = nominal[..., None] * np.exp(spread + noise) - 0.005
+        arc.transition[edge] = 0.8 * nominal[..., None] * np.exp(0.8 * spread + noise)
         arc.failed[edge] = np.zeros(shape, dtype=int)
         # the nominal tables carry one more slew, between the first two
         arc.nldm_delay[edge] = np.insert(nominal, 1, nominal[0] + 0.013, axis=0)

@@ -1,7 +1,9 @@
 * input $edge
 destroy all
 delete all
+$saves
 $stop_when
 alter @vin[pwl] = [ $source ]
 tran $step $stop 0 $step
+write $raw
 $measures

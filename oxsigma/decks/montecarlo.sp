@@ -9,6 +9,7 @@ $instances
 $done
 $saves
 .control
+set filetype=binary
 $points
 $probes
 .endc

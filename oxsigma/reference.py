@@ -1,0 +1,267 @@
+"""Sigma proof against the raw samples of larger runs.
+
+At a fixed list of points, the 200-sample statistics (the Liberty run's own at
+its corner, or a run with the same seeds at another supply and temperature)
+are compared with the raw standard deviation or the raw 0.135% and 99.865%
+quantiles of a reference drawn from sub-decks with their own seeds. Each
+reference's size is checked against what the point's fitted distribution asks
+for, so that the reference's own standard error is at most a third of the bound.
+"""
+
+import json
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import cells as cellmod
+from . import decks
+from . import kit as kitmod
+from . import montecarlo
+from . import stats
+
+BOUND = 0.10
+OWN_ERROR = BOUND / 3
+# first seed of the reference sub-decks; the Liberty runs use 11 onwards and the calibration 5000 onwards
+REFERENCE_SEED = 100_000
+CHECKS = ("std", "quantiles")
+QUANTITIES = ("delay", "transition")
+
+
+class ReferenceError(ValueError):
+    pass
+
+
+def load_points(path):
+    try:
+        points = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReferenceError(f"cannot read the reference points {path}: {error}") from None
+    wanted = {"cell", "related", "output", "index", "check", "samples"}
+    for point in points:
+        keys = set(point)
+        if not wanted <= keys or keys - wanted - {"vdd", "temp", "tables"}:
+            raise ReferenceError(f"garbled reference point {point}")
+        if point["check"] not in CHECKS or len(point["index"]) != 2 or int(point["samples"]) < 2:
+            raise ReferenceError(f"garbled reference point {point}")
+        for table in point.get("tables", []):
+            if len(table) != 2 or table[0] not in ("rise", "fall") or table[1] not in QUANTITIES:
+                raise ReferenceError(f"garbled table {table} of reference point {point}")
+    return points
+
+
+def tables_of(point):
+    """The (output edge, quantity) tables that a point compares, every one unless it names some."""
+    named = point.get("tables")
+    if not named:
+        return [(edge, quantity) for edge in ("rise", "fall") for quantity in QUANTITIES]
+    return [tuple(table) for table in named]
+
+
+def std_size(kurtosis, own_error=OWN_ERROR):
+    """Samples whose standard deviation has a relative standard error of own_error, for this kurtosis."""
+    if not kurtosis >= 1:
+        raise ReferenceError(f"kurtosis {kurtosis} is not a kurtosis")
+    return math.ceil((kurtosis - 1) / (4 * own_error ** 2))
+
+
+def quantile_size(values, probability, own_error=OWN_ERROR):
+    """Samples whose 3-sigma statistic at `probability` has a relative standard error of own_error.
+
+    The quantile's standard error is sqrt(p (1 - p) / n) / f(q), with the density f taken
+    from the fitted distribution's values around q, and the mean's sigma / sqrt(n) is added to it.
+    """
+    values = np.asarray(values, dtype=float)
+    # a narrow secant: the density changes fast in the tail
+    spread = min(probability, 1 - probability) / 20
+    low, centre, high = np.quantile(values, [probability - spread, probability, probability + spread])
+    if not high > low:
+        raise ReferenceError("the fitted distribution has no density at its quantile")
+    density = 2 * spread / (high - low)
+    distance = abs(centre - np.mean(values))
+    numerator = math.sqrt(probability * (1 - probability)) / density + np.std(values)
+    return math.ceil((numerator / (own_error * distance)) ** 2)
+
+
+def required_size(point_stats, check, dimensions):
+    """What the rule asks of a reference for one table at one point, from its 200-sample fit."""
+    if check == "std":
+        return std_size(point_stats.fitted.kurtosis)
+    values = stats.evaluate(point_stats.fit, stats.standard_draws(dimensions))
+    return max(quantile_size(values, p) for p in stats.QUANTILES)
+
+
+def check_size(samples, required, where):
+    if samples < required:
+        raise ReferenceError(f"{where}: a reference of {samples} samples is smaller than the {required} "
+                             f"that its rule asks for")
+
+
+def raw_statistics(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ReferenceError("the reference samples are missing or not numbers")
+    mean = float(np.mean(values))
+    low, high = np.quantile(values, stats.QUANTILES)
+    return {"count": int(values.size), "mean": mean, "std": float(np.std(values, ddof=1)),
+            "early": (mean - float(low)) / 3, "late": (float(high) - mean) / 3}
+
+
+def compare(estimate, reference, bound=BOUND):
+    """Relative error of an estimate against its reference, and whether it is within the bound."""
+    if not reference > 0:
+        raise ReferenceError(f"reference value {reference} is not positive")
+    error = estimate / reference - 1
+    return error, abs(error) <= bound
+
+
+@dataclass
+class Result:
+    point: dict
+    rows: list = field(default_factory=list)
+    coefficients: dict = field(default_factory=dict)
+
+    @property
+    def misses(self):
+        return [row for row in self.rows if not row["within"]]
+
+
+def _condition(corner, point):
+    vdd = float(point.get("vdd", corner.vdd))
+    temp = float(point.get("temp", corner.temp))
+    if vdd == corner.vdd and temp == corner.temp:
+        return corner
+    name = f"{corner.process}_{temp:g}C_{vdd:g}V"
+    return kitmod.Corner(name, corner.process, vdd, temp, False)
+
+
+class Prover:
+    def __init__(self, kit, corner, runner, header):
+        self.kit = kit
+        self.corner = corner
+        self.runner = runner
+        self.header = header
+        self._cells = {}
+
+    def _corner_arc(self, engine, cell_name, related, output):
+        if cell_name not in self._cells:
+            self._cells[cell_name] = engine.cell(cell_name)
+        for arc in self._cells[cell_name].arcs:
+            if (arc.related, arc.output) == (related, output):
+                return arc
+        raise ReferenceError(f"{cell_name} has no arc {related}->{output}")
+
+    def prove(self, point, plan=False):
+        """The point's comparisons, or with `plan` only the reference size its rule asks for (no reference run)."""
+        condition = _condition(self.corner, point)
+        engine = montecarlo.Characteriser(self.kit, condition, self.runner, self.header)
+        full = self.kit.full_name(point["cell"])
+        cell, netlist, grids, _ = montecarlo.describe(self.kit, condition, full)
+        arc = next((a for a in cellmod.arcs(cell) if (a.related, a.output) == (point["related"], point["output"])),
+                   None)
+        if arc is None:
+            raise ReferenceError(f"{full} has no arc {point['related']}->{point['output']}")
+        bench = decks.bench_for(cell, arc, self.kit.full_name)
+        grid = grids[(arc.related, arc.output)]
+        i, j = point["index"]
+        slew, load = grid.slews[i], grid.loads[j]
+        place = decks.Point(0, slew, load, condition.temp, condition.vdd)
+        where = f"{full} {arc.related}->{arc.output} at {condition.vdd:g} V, {condition.temp:g} C, slew {slew:g}, " \
+                f"load {load:g}"
+        device_shifts = engine.device_shifts(cell)
+        tables = tables_of(point)
+        numbers = tuple(sorted({n for n in (1, 2) for edge, _ in tables if bench.output_edge(n) == edge}))
+
+        # the 200-sample statistics that the Liberty holds, or would hold at this condition
+        if condition is self.corner:
+            data = self._corner_arc(engine, full, arc.related, arc.output)
+            if data.failed["rise"][i, j] or data.failed["fall"][i, j] or data.shift_failures:
+                raise ReferenceError(f"{where}: the Liberty run has failed samples at this point")
+            nominal = None
+            estimates = {(edge, quantity): (_values(data, edge, quantity, i, j), data.shifts,
+                                            _nominal(data, edge, quantity, i, j), _offset(data, edge, quantity, i, j))
+                         for edge, quantity in tables}
+        else:
+            nominal = engine.nominal(bench, [place], netlist)
+            found, failed, probes = engine.montecarlo(bench, [place], nominal, netlist, [load], numbers=numbers)
+            if failed[0]:
+                raise ReferenceError(f"{where}: {failed[0]} of the 200 samples failed")
+            shifts, unread = montecarlo.threshold_shifts(
+                bench, device_shifts, probes, montecarlo.subdeck_counts(engine.samples, len(bench.devices)),
+                engine.seed)
+            if unread:
+                raise ReferenceError(f"{where}: threshold shifts not read, first {unread[0]}")
+            estimates = {}
+            for number in numbers:
+                edge = bench.output_edge(number)
+                for quantity in QUANTITIES:
+                    if (edge, quantity) not in tables:
+                        continue
+                    values = np.array([found[0][number][k][quantity] for k in range(engine.samples)]) * 1e9
+                    offset = found[0][number][0]["offset"] * 1e9 if quantity == "delay" else 0.0
+                    estimates[(edge, quantity)] = (values, shifts, nominal[0][number][quantity] * 1e9, offset)
+
+        # sizes first, so that a reference too small for its rule is refused before it runs
+        fitted = {}
+        asked = {}
+        for key, (values, shifts, nominal_value, offset) in estimates.items():
+            fitted[key] = stats.point_stats(values, shifts, nominal_value, offset)
+            asked[key] = required_size(fitted[key], point["check"], shifts.shape[1])
+        if plan:
+            return Result(dict(point, where=where), [{"edge": edge, "quantity": quantity, "required": size}
+                                                     for (edge, quantity), size in asked.items()])
+        for key, size in asked.items():
+            check_size(int(point["samples"]), size, f"{where} {key[0]} {key[1]}")
+
+        if nominal is None:
+            nominal = engine.nominal(bench, [place], netlist)
+        found, failed, _ = engine.montecarlo(bench, [place], nominal, netlist, [load], samples=int(point["samples"]),
+                                             seed=REFERENCE_SEED, numbers=numbers)
+        if failed[0]:
+            raise ReferenceError(f"{where}: {failed[0]} reference samples failed")
+
+        result = Result(dict(point, where=where))
+        for number in numbers:
+            edge = bench.output_edge(number)
+            for quantity in QUANTITIES:
+                if (edge, quantity) not in tables:
+                    continue
+                raw = raw_statistics(np.array([found[0][number][k][quantity]
+                                               for k in range(int(point["samples"]))]) * 1e9)
+                values, shifts, _, offset = estimates[(edge, quantity)]
+                new = fitted[(edge, quantity)]
+                old = stats.lognormal_moments(*stats.lognormal_fit(values, offset), offset)
+                linear = stats.fitted_moments(stats.fit(values, shifts, offset, stats.linear_terms(shifts.shape[1])),
+                                              shifts.shape[1])
+                widths = stats.bootstrap(values, shifts, offset)
+                kinds = ("std",) if point["check"] == "std" else ("early", "late")
+                for kind in kinds:
+                    error, within = compare(getattr(new.fitted, kind), raw[kind])
+                    result.rows.append({
+                        "edge": edge, "quantity": quantity, "statistic": kind, "reference": raw[kind],
+                        "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
+                        "within": within, "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
+                        "linear_error": getattr(linear, kind) / raw[kind] - 1,
+                        "sample": float(np.std(values, ddof=1)) if kind == "std" else None,
+                        "half_width": widths[kind], "residual_share": new.residual_share,
+                        "terms": len(new.fit.terms),
+                        "required": required_size(new, point["check"], shifts.shape[1]),
+                        "kurtosis": new.fitted.kurtosis, "skewness": new.fitted.skewness})
+                result.coefficients[f"{edge} {quantity}"] = dict(zip(data_devices(bench), new.fit.linear))
+        return result
+
+
+def data_devices(bench):
+    return [name for name, _ in bench.devices]
+
+
+def _values(arc, edge, quantity, i, j):
+    return (arc.delay if quantity == "delay" else arc.transition)[edge][i, j]
+
+
+def _nominal(arc, edge, quantity, i, j):
+    return (arc.nominal_delay if quantity == "delay" else arc.nominal_transition)[edge][i, j]
+
+
+def _offset(arc, edge, quantity, i, j):
+    return arc.offset[edge][i, j] if quantity == "delay" else 0.0

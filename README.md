@@ -2,9 +2,10 @@
 
 OxSigmaPredict characterises sky130_fd_sc_hd cells under the kit's transistor
 mismatch and writes Liberty with LVF tables. It runs ngspice Monte Carlo decks
-of each cell under `tt_mm`, fits a log-normal to the 200 samples of every grid
-point, and writes nominal NLDM tables beside the mean shift, standard
-deviation, skewness and early and late sigma of every delay and transition.
+of each cell under `tt_mm`, fits the 200 samples of every grid point as a
+polynomial in the threshold shifts that the kit drew for each transistor, and
+writes nominal NLDM tables beside the mean shift, standard deviation, skewness
+and early and late sigma of every delay and transition.
 
 This is Release 1, the direct characteriser, on its first two cells
 (`sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nor2_2`) at the shipped corner
@@ -20,15 +21,20 @@ On a fresh machine with the tools below, these two commands do all the set-up:
 | `scripts/test` | installs the same and runs the tests (`pytest`), some of which run ngspice |
 
 `.ci/run` runs both, then maps a small design with Yosys, times it with
-OpenSTA, proves the writer against the cache and runs `signoff run
-signoff/oxsigma.toml` whole on the Liberty it has just written.
+OpenSTA, proves the writer against the cache, proves the sigma tables against
+raw references and runs `signoff run signoff/oxsigma.toml` whole on the
+Liberty it has just written.
 
 The package runs from this tree as `build/venv/bin/python -m oxsigma`:
 
     python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2 [--jobs N]
     python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2 \
         --lib build/lib/tt_025C_1v80.lib --points tests/cases/writer_points.json
+    python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json
     python -m oxsigma check-pending signoff/pending --omitted build/lib/tt_025C_1v80.omitted
+
+`characterise --bootstrap` adds the bootstrap of the estimator at 16 fixed
+points per arc to the corner's report, as the committed report has it.
 
 ## Tools it needs
 
@@ -57,21 +63,62 @@ interval is split where the table misses 80% of the arc bound (5% or 2 ps).
 The Monte Carlo decks hold 200 instances of the cell under `tt_mm` with
 `.option seed=11`, so every instance is one mismatch sample, at most 2000
 transistors a deck. A deck covers the slews of one load, and every deck of a
-bench draws exactly the same samples, which the decks' `delvto` probes show.
-Each edge runs its own `tran`, which stops once every output has switched, and
-`.measure` gives each output crossing and transition. A sample that does not
-cross within its window is run once more with a window four times longer. A
-point that still has a failed sample gets no value. A cell with such a point,
-or with a nominal table that still misses between points after three rounds of
-refinement, is left out of the Liberty and written with its reason to
-`build/lib/CORNER.omitted`, and CI fails unless `signoff/pending` names it.
+bench draws exactly the same samples. Each edge runs its own `tran`, which
+stops once every output has switched and writes the outputs to a binary raw
+file. The crossings are measured from that file by a cubic through the four
+time points around each crossing, because ngspice's linear `meas` was off by
+as much as the spread of the fastest transitions. A sample that does not cross
+within its window is run once more with a window four times longer. A point
+that still has a failed sample gets no value.
 
-Delays are fitted as a log-normal in log space after adding the time from the
-start of the input ramp to its threshold, because on slow ramps the delay
-itself is often negative. Transitions are fitted as they are. The mean shift,
-standard deviation, skewness and 3-sigma early and late sigma follow from the
-fitted m and s, and the report gives the sample moments and the bootstrap 95%
-half-width of each sigma estimator beside them.
+Every deck also prints the threshold shift (`delvto`) that the kit drew for
+each transistor of each instance. The kit gives each transistor exactly one
+mismatch variable, and its standard deviation follows from the kit's own
+expression for the device's type, W, L and multiplier, which
+`oxsigma/mismatch.py` evaluates from the model files. A test draws 20,000
+instances of each device of inv_1 and holds the sample standard deviation
+within 1.5% of it.
+
+At each grid point, ln(t + offset) is fitted by least squares as a polynomial
+in the standardized shifts z of the cell's devices, where the offset is the
+time from the start of the input ramp to its threshold (so every sample is
+positive, even where a slow ramp makes the delay negative). The fit is linear
+in every device. The full quadratic and then the full cubic of the two devices
+of largest linear coefficient are added, each stage only where an F-test finds
+it significant at 0.001. The statistics are those of the fitted polynomial
+under standard normal z, on 2^20 scrambled Sobol draws with a fixed seed:
+mean, standard deviation, skewness, and the 0.135% and 99.865% quantiles, from
+which early sigma = (mean - low quantile) / 3 and late sigma = (high quantile -
+mean) / 3. A point whose rms fit residual exceeds a tenth of its fitted
+standard deviation is run again with a step four times finer, and if it still
+exceeds it, it fails with both figures in the report.
+
+A cell with a failed point, or with a nominal table that still misses between
+points after three rounds of refinement, is left out of the Liberty and written
+with its reason to `build/lib/CORNER.omitted`, and CI fails unless
+`signoff/pending` names it.
+
+## Sigma proof
+
+`prove-sigma` compares the 200-sample statistics with raw references drawn
+from sub-decks with their own seeds (100,000 onwards). A reference's size is
+checked against what the point's fitted distribution asks for, so that its own
+standard error is at most a third of the 10% bound: (kurtosis - 1) / (4 e^2)
+samples for the standard deviation, with e = 0.033, and for each 3-sigma
+quantile the standard error sqrt(p (1 - p) / n) / f(q) of the quantile plus
+that of the mean, with the density f at the quantile taken from the fitted
+distribution. A reference smaller than its rule asks is refused before it
+runs, and `prove-sigma --plan` prints what the rule asks at every point
+without running a reference.
+
+| points | where |
+|---|---|
+| `tests/cases/sigma_points_ci.json`: the standard deviation of inv_1 (last slew) and nor2_2 at 1.8 V, 2000 samples each, and early and late sigma of inv_1's rising output at 0.6 V and 25 C, 23,000 samples | CI |
+| `tests/cases/sigma_points_library.json`: early and late sigma at two points per cell at 1.8 V (25,000 samples), and at one point per cell at 0.6 V and 25 C (60,000 of inv_1 and 40,000 of nor2_2) | library run, `reports/tt_025C_1v80_sigma_library.md` |
+
+The report gives, at each reference point, the estimate, the raw reference,
+the fit with linear terms only, the first release's log-normal on the same
+samples and the bootstrap half-width of the estimator.
 
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
 deck, the ngspice version line and the content of every included file.
