@@ -1,4 +1,4 @@
-"""Checks on signoff/pending: every row readable, no accuracy gate on it, every left-out cell on it."""
+"""Checks on signoff/pending: every row readable, no accuracy gate on it, every left-out cell and arc on it."""
 
 import re
 
@@ -35,10 +35,12 @@ def check(rows, omitted_cells, corner):
         parts = key.split(":")
         if len(parts) >= 2 and parts[1] in ACCURACY_CHECKS:
             problems.append(f"{key}: an accuracy gate can never be pending")
-    for cell in omitted_cells:
-        wanted = f"oxsigma:liberty:{cell}/{corner}/present"
+    for entry in omitted_cells:
+        cell, _, arc = entry.partition(" ")
+        # a left-out cell fails signoff's presence item; a left-out arc is the project's own row
+        wanted = f"library:{corner}:{cell}/{arc}" if arc else f"oxsigma:liberty:{cell}/{corner}/present"
         if wanted not in keys:
-            problems.append(f"{cell} was left out of the {corner} Liberty but {wanted} is not pending")
+            problems.append(f"{entry} was left out of the {corner} Liberty but {wanted} is not pending")
     return problems
 
 
@@ -52,7 +54,8 @@ def read_omitted(path):
         if not line.strip():
             continue
         name, _, reason = line.partition("\t")
-        if not name.startswith("sky130_") or not reason:
+        cell, _, arc = name.partition(" ")
+        if not cell.startswith("sky130_") or not reason or (arc and not re.fullmatch(r"\w+->\w+", arc)):
             raise PendingError(f"{path}: garbled line '{line}'")
         cells.append(name)
     return cells

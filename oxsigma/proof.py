@@ -111,8 +111,12 @@ def widest_split(cells, points):
     return best
 
 
-def prove_writer(path, cells, points):
-    """Failures (text lines) and the number of values compared."""
+def prove_writer(path, cells, points, left_out=()):
+    """Failures (text lines) and the number of values compared.
+
+    A point on an arc that `left_out` names ("CELL RELATED->OUTPUT", or a whole cell) must find
+    no timing group for it in the Liberty.
+    """
     tables = read_tables(path)
     arcs = {(cell.name, arc.related, arc.output): arc for cell, _ in cells for arc in cell.arcs}
     failures = []
@@ -122,6 +126,11 @@ def prove_writer(path, cells, points):
         key = (cell, point["related"], point["output"])
         if key not in arcs:
             raise ProofError(f"proof point {point} names an arc that was not characterised")
+        if cell in left_out or f"{cell} {point['related']}->{point['output']}" in left_out:
+            checked += 1
+            if key in tables:
+                failures.append(f"{key}: left out, but the Liberty still has its timing group")
+            continue
         if key not in tables:
             failures.append(f"{key}: no timing group in {path}")
             continue

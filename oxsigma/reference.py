@@ -251,6 +251,25 @@ class Prover:
         return result
 
 
+def misses_of(path, kit):
+    """Arcs that missed a raw reference in a sigma proof's report, keyed by (cell, arc), with the measured errors."""
+    try:
+        data = json.loads(path.read_text())
+        found = {}
+        for point in data["points"]:
+            where = point["point"]
+            for row in point["rows"]:
+                if row["within"]:
+                    continue
+                key = (kit.full_name(where["cell"]), f"{where['related']}->{where['output']}")
+                found.setdefault(key, []).append(
+                    f"{row['statistic']} of the {row['edge']} {row['quantity']} at {where['where'].split(' at ', 1)[1]} "
+                    f"is {100 * row['error']:+.1f}% off {row['reference_samples']} raw samples ({path})")
+    except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
+        raise ReferenceError(f"cannot read the sigma proof's report {path}: {error}") from None
+    return {key: "; ".join(reasons) for key, reasons in found.items()}
+
+
 def data_devices(bench):
     return [name for name, _ in bench.devices]
 

@@ -70,6 +70,8 @@ def summary(corner, cells, omitted, run_note, half_widths=None):
                         "std_max_ns": max(p.fitted.std for p in points),
                         "early_late_split_max": max(split),
                         "residual_share_max": max(shares),
+                        "residual_share": [[None if table[(i, j)] is None else table[(i, j)].residual_share
+                                            for j in range(len(arc.loads))] for i in range(len(arc.slews))],
                         "residual_over_limit": sum(p.poor_fit for p in points),
                         "higher_term_points": sum(len(p.fit.terms) > len(arc.devices) for p in points),
                         "sample_fit_std_worst": max(abs(p.sample_std / p.fitted.std - 1) for p in points),

@@ -11,8 +11,12 @@ the delay negative. Transitions have no offset.
 """
 
 import functools
+import hashlib
 import itertools
 import math
+import os
+import pickle
+from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
@@ -310,7 +314,58 @@ class PointStats:
         return self.residual_share > RESIDUAL_SHARE
 
 
+class Memo:
+    """Statistics kept on disk, keyed by the samples, the shifts and the text of this module.
+
+    A characterisation, the writer proof and a planted fault's rebuild all take the
+    statistics of the same samples, and each point costs a tenth of a second or more.
+    A change to this module's code changes every key.
+    """
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def key(self, samples, shifts, nominal, offset, with_bootstrap):
+        digest = hashlib.sha256(_SOURCE)
+        for array in (samples, shifts):
+            digest.update(np.ascontiguousarray(array, dtype=float).tobytes())
+        digest.update(repr((np.shape(shifts), float(nominal), float(offset), bool(with_bootstrap))).encode())
+        return digest.hexdigest()
+
+    def get(self, key):
+        path = self.folder / key[:2] / f"{key}.pickle"
+        if not path.is_file():
+            return None
+        try:
+            return pickle.loads(path.read_bytes())
+        except (OSError, pickle.UnpicklingError, EOFError, AttributeError) as error:
+            raise StatsError(f"statistics cache entry {path} is garbled: {error}") from None
+
+    def put(self, key, value):
+        path = self.folder / key[:2] / f"{key}.pickle"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_bytes(pickle.dumps(value))
+        temporary.replace(path)
+
+
+# set by the command line to a Memo in the build folder; tests run without one
+MEMO = None
+_SOURCE = Path(__file__).read_bytes()
+
+
 def point_stats(samples, shifts, nominal, offset=0.0, with_bootstrap=False):
+    if MEMO is None:
+        return _point_stats(samples, shifts, nominal, offset, with_bootstrap)
+    key = MEMO.key(samples, shifts, nominal, offset, with_bootstrap)
+    found = MEMO.get(key)
+    if found is None:
+        found = _point_stats(samples, shifts, nominal, offset, with_bootstrap)
+        MEMO.put(key, found)
+    return found
+
+
+def _point_stats(samples, shifts, nominal, offset, with_bootstrap):
     fitted = fit(samples, shifts, offset)
     dimensions = np.asarray(shifts).shape[1]
     moments = fitted_moments(fitted, dimensions)

@@ -114,3 +114,21 @@ def test_early_and_late_exchanged_in_the_statistics_fail_at_a_skewed_point(tmp_p
     assert patch.read_text().startswith("Deliberate test bug")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     assert run_skewed(copy) == {"early": False, "late": False}
+
+
+def test_the_misses_of_a_sigma_report_name_their_arcs(kit, tmp_path):
+    row = {"edge": "fall", "quantity": "transition", "statistic": "late", "reference_samples": 25000}
+    point = {"cell": "nor2_2", "related": "A", "output": "Y", "where": "nor2_2 A->Y at 1.8 V, slew 0.05"}
+    report = {"points": [{"point": point, "rows": [dict(row, within=True, error=0.02),
+                                                   dict(row, within=False, error=0.109)]},
+                         {"point": dict(point, related="B"), "rows": [dict(row, within=True, error=-0.05)]}]}
+    path = tmp_path / "sigma.json"
+    path.write_text(json.dumps(report))
+    misses = reference.misses_of(path, kit)
+    assert list(misses) == [("sky130_fd_sc_hd__nor2_2", "A->Y")]
+    assert "+10.9%" in misses[("sky130_fd_sc_hd__nor2_2", "A->Y")]
+    path.write_text('{"points": [{"rows": []}]}')
+    with pytest.raises(reference.ReferenceError):
+        reference.misses_of(path, kit)
+    with pytest.raises(reference.ReferenceError):
+        reference.misses_of(tmp_path / "absent.json", kit)

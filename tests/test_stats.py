@@ -171,3 +171,20 @@ def test_the_lognormal_of_the_first_release_is_kept_for_comparison():
     assert found["mean"] == pytest.approx(samples.mean(), rel=2e-3)
     assert found["std"] == pytest.approx(samples.std(), rel=5e-3)
     assert found["late"] * 3 + found["mean"] == pytest.approx(math.exp(math.log(0.1) + 0.9), rel=2e-3)
+
+
+def test_the_statistics_memo_keys_on_every_input(tmp_path, monkeypatch):
+    z = shifts()
+    t = np.exp(0.1 * z[:, 0])
+    monkeypatch.setattr(stats, "MEMO", stats.Memo(tmp_path))
+    first = stats.point_stats(t, z, nominal=1.0)
+    assert len(list(tmp_path.rglob("*.pickle"))) == 1
+    again = stats.point_stats(t, z, nominal=1.0)
+    assert again.fitted == first.fitted
+    stats.point_stats(t, z, nominal=1.1)
+    stats.point_stats(t * 1.01, z, nominal=1.0)
+    assert len(list(tmp_path.rglob("*.pickle"))) == 3
+    for path in tmp_path.rglob("*.pickle"):
+        path.write_bytes(b"garbled")
+    with pytest.raises(stats.StatsError):
+        stats.point_stats(t, z, nominal=1.0)

@@ -107,3 +107,15 @@ def test_a_missing_table_or_garbled_points_fail(tmp_path, setting):
     points.write_text("{garbled")
     with pytest.raises(proof.ProofError):
         proof.load_points(points)
+
+
+def test_a_left_out_arc_must_be_absent(tmp_path, setting):
+    corner, header, cells = setting
+    path = tmp_path / "lib.lib"
+    liberty.write(path, corner, header, cells, "synthetic samples")
+    failures, _ = proof.prove_writer(path, cells, POINTS, ["sky130_fd_sc_hd__inv_1 A->Y"])
+    assert failures and all("left out" in line for line in failures)
+    liberty.write(path, corner, header, [], "synthetic samples")
+    for name in ("sky130_fd_sc_hd__inv_1 A->Y", "sky130_fd_sc_hd__inv_1"):
+        failures, checked = proof.prove_writer(path, cells, POINTS, [name])
+        assert failures == [] and checked == len(POINTS)

@@ -120,6 +120,16 @@ The report gives, at each reference point, the estimate, the raw reference,
 the fit with linear terms only, the first release's log-normal on the same
 samples and the bootstrap half-width of the estimator.
 
+An arc that misses a raw reference of the library run is left out of the
+Liberty: `scripts/characterise` passes the committed report
+`reports/tt_025C_1v80_sigma_library.json` to `characterise --sigma-report`,
+which drops the arc's timing group and lists it in `build/lib/CORNER.omitted`,
+and `signoff/pending` must name it under `library:CORNER:CELL/ARC`. The writer
+proof then checks that the arc is absent. In the library run of
+`reports/tt_025C_1v80_sigma_library.md`, 47 of 48 values were within 10%, and
+nor2_2's A->Y arc is left out for the 48th (late sigma of the fall transition
+at slew 0.0531 ns and load 3.29 fF, +10.9%).
+
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
 deck, the ngspice version line and the content of every included file.
 
