@@ -102,7 +102,7 @@ def command_characterise(arguments):
     omitted_file = out.with_suffix(".omitted")
     omitted_file.write_text("".join(f"{name}\t{reason}\n" for name, reason in omitted.items()))
     half_widths = report.bootstraps(cells) if arguments.bootstrap else None
-    data = report.summary(corner, cells, omitted, note, half_widths)
+    data = report.summary(corner, cells, omitted, note, half_widths, runner.used_seconds)
     report.write(build / "reports", data)
     print(f"wrote {out} with {len(written)} cells ({runner.simulated} decks simulated, {runner.cached} cached, "
           f"{time.time() - started:.0f} s)")

@@ -36,8 +36,9 @@ class Runner:
         self.offline = offline
         self.simulated = 0
         self.cached = 0
-        # ngspice seconds of the decks simulated here, summed over workers
+        # ngspice seconds of the decks simulated here, and of every deck used (cached ones at their first run)
         self.seconds = 0.0
+        self.used_seconds = 0.0
         self._included = None
 
     def included(self):
@@ -80,6 +81,7 @@ class Runner:
                 results[i] = entry
                 self.seconds += entry["seconds"]
             self.simulated += len(todo)
+        self.used_seconds += sum(entry.get("seconds", 0.0) for entry in results)
         return results
 
 

@@ -45,7 +45,7 @@ def _percentiles(widths):
     return kinds
 
 
-def summary(corner, cells, omitted, run_note, half_widths=None):
+def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=None):
     arcs = []
     coefficients = []
     for cell, statistics in cells:
@@ -102,6 +102,7 @@ def summary(corner, cells, omitted, run_note, half_widths=None):
         "omitted": omitted,
         "capacitance_pf": capacitance,
         "refinement": refinement,
+        "ngspice_core_seconds_used": core_seconds,
     }
     if half_widths is not None:
         widths = {(q, k): [] for q in QUANTITIES for k in KINDS}
@@ -162,6 +163,9 @@ def markdown(data):
     lines += ["", "Input pin capacitance by charge over swing (pF):", "", "| pin | rise | fall |", "|---|---|---|"]
     for pin, value in data["capacitance_pf"].items():
         lines.append(f"| {pin} | {value['rise']:.6f} | {value['fall']:.6f} |")
+    if data.get("ngspice_core_seconds_used") is not None:
+        lines += ["", f"The decks of this run took {data['ngspice_core_seconds_used']:.0f} ngspice core-seconds when "
+                  "they ran."]
     if data["omitted"]:
         lines += ["", "Left out of the Liberty file:", ""]
         lines += [f"- {name}: {reason}" for name, reason in data["omitted"].items()]
@@ -191,7 +195,7 @@ def sigma_summary(corner, results, run_note, seconds, runner):
     return {"corner": corner.name, "run": run_note, "term_rule": stats.TERM_RULE, "points": points,
             "worst": worst, "bootstrap": _percentiles(widths), "seconds": seconds,
             "decks_simulated": runner.simulated, "decks_cached": runner.cached,
-            "ngspice_core_seconds": runner.seconds}
+            "ngspice_core_seconds": runner.seconds, "ngspice_core_seconds_used": runner.used_seconds}
 
 
 def sigma_markdown(data):
@@ -227,7 +231,8 @@ def sigma_markdown(data):
             text = ", ".join(f"{name} {value:+.4f}" for name, value in found.items())
             lines.append(f"| {point['point']['where']} | {table} | {text} |")
     lines += ["", f"{data['decks_simulated']} decks were simulated ({data['ngspice_core_seconds']:.0f} ngspice "
-              f"core-seconds) and {data['decks_cached']} taken from the cache, in {data['seconds']:.0f} s."]
+              f"core-seconds) and {data['decks_cached']} taken from the cache, in {data['seconds']:.0f} s. Every deck "
+              f"used took {data['ngspice_core_seconds_used']:.0f} ngspice core-seconds when it ran."]
     return "\n".join(lines) + "\n"
 
 
