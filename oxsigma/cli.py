@@ -182,7 +182,7 @@ def command_check_pending(arguments):
     if problems:
         print(f"pending check FAILED: {len(problems)} problems in {arguments.pending}")
         return 1
-    print(f"pending check passed: {len(rows)} rows, none an accuracy gate, every left-out cell listed")
+    print(f"pending check passed: {len(rows)} rows, none an accuracy gate, every left-out cell and arc listed")
     return 0
 
 
