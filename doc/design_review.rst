@@ -2,8 +2,9 @@ Design review
 =============
 
 This table holds every finding of the design review of the architecture
-(DR1 to DR16, the last five from its second review) and the cases of the
-review of the first release (R2-1 to R2-6) that held for it. Each row gives the failing case, its severity, the fix, and
+(DR1 to DR16, the last five from its second review), the cases of the
+review of the first release (R2-1 to R2-6) that held for it, and what the
+runs of the statistics release found (S-1 to S-3). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -194,3 +195,34 @@ for it while the part is not built.
      - ``tests/test_reference.py``, including the planted
        ``tests/faults/swap_early_late_stats.patch``, which fails the
        comparison at a skewed point. The CI and library sigma proofs.
+   * - S-1
+     - With ngspice's linear ``meas`` and a step of a tenth of the output
+       transition, the measured transition was off by as much as its mismatch
+       spread where that spread is below a tenth of a picosecond (inv_1 rise
+       transition at 0.053 ns and 0.5 fF: 0.047 ps rms against a 0.061 ps
+       spread, measured against a run with a 20 times finer step).
+     - high
+     - Crossings are measured from the deck's raw file by a cubic through four
+       samples, and a point whose fit residual still exceeds a tenth of its
+       fitted standard deviation runs again with a step four times finer.
+     - ``tests/test_measure.py`` (an RC crossing against the hand
+       calculation), ``tests/test_finer.py``.
+   * - S-2
+     - ``delete all``, which each edge gives to clear the previous stop
+       condition, also cleared the saves, so ngspice kept every node and each
+       ``meas`` and ``print`` took several times longer (a 1000-instance deck
+       at 0.6 V took 214 s instead of 78 s, with the same results).
+     - medium
+     - Each edge gives its ``save`` commands again, in groups that ngspice
+       accepts, and one ``print`` takes a hundred values.
+     - ``tests/test_decks.py`` and the CI step times.
+   * - S-3
+     - At nor2_2's A->Y fall transition at 0.0531 ns and 3.29 fF, where the
+       spread is 0.05 ps, the quadratic terms in six devices carry the upper
+       tail 10.9% above 25,000 raw samples (library run), while linear terms
+       alone leave more of the spread unexplained than the residual limit
+       allows.
+     - high
+     - None yet: the arc is left out of the Liberty and stands in
+       ``signoff/pending`` with its error.
+     - ``reports/tt_025C_1v80_sigma_library.md``.

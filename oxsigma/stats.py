@@ -5,9 +5,9 @@ device, and z is that shift less the kit's nominal shift, over the kit's
 standard deviation. ln(t + offset) is fitted by least squares as a polynomial in
 z (linear in every device, with the higher terms that TERM_RULE adds), and the
 statistics are those of the fitted polynomial under standard normal z, taken
-on a fixed set of 2^20 quasi-random draws. The offset is the time from the start of the input
-ramp to its threshold, so t + offset is positive even where a slow ramp makes
-the delay negative. Transitions have no offset.
+on a fixed set of 2^20 quasi-random draws. The offset is the time from the
+start of the input ramp to its threshold, so t + offset is positive even where
+a slow ramp makes the delay negative. Transitions have no offset.
 """
 
 import functools
@@ -16,8 +16,8 @@ import itertools
 import math
 import os
 import pickle
-from pathlib import Path
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.stats import f as f_distribution

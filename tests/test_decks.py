@@ -58,3 +58,21 @@ def test_every_run_gets_the_startup_file(tmp_path, needs_ngspice):
     log = (tmp_path / "ngspice.log").read_text()
     # ngspice says so when it reads ngbehavior=hsa
     assert "Compatibility modes selected: hs a" in log
+
+
+def test_every_edge_saves_its_outputs_again_after_delete_all(kit, corner, thresholds):
+    bench, netlist, grid = benches(kit, corner)[1]
+    points = [p for p in montecarlo._points(grid, corner) if p.load == grid.loads[0]][:2]
+    deck = decks.render_montecarlo(bench, points, {p.index: nominal_edges(p, thresholds) for p in points},
+                                   thresholds, str(kit.models), "tt_mm", "cell.sp", 11, 120)
+    control = deck.split(".control")[1]
+    blocks = control.split("delete all")[1:]
+    assert len(blocks) == 4
+    for block in blocks:
+        saved = " ".join(line[5:] for line in block.splitlines() if line.startswith("save "))
+        assert saved.split() == decks.saved(120)
+        assert all(len(line.split()) <= decks.SAVE_ARGUMENTS + 1 for line in block.splitlines()
+                   if line.startswith("save "))
+    prints = [line for line in control.splitlines() if line.startswith("print ")]
+    assert sum(len(line.split()) - 1 for line in prints) == 120 * len(bench.devices)
+    assert all(len(line.split()) <= decks.PRINT_ARGUMENTS + 1 for line in prints)

@@ -9,7 +9,9 @@ and early and late sigma of every delay and transition.
 
 This is Release 1, the direct characteriser, on its first two cells
 (`sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nor2_2`) at the shipped corner
-`tt_025C_1v80`. What is not built yet stands in `signoff/pending`.
+`tt_025C_1v80`. nor2_2's A->Y arc is left out of the Liberty because it missed
+a raw sigma reference (see "Sigma proof"). What is not built yet, and what is
+left out, stands in `signoff/pending`.
 
 ## Commands
 
@@ -27,10 +29,12 @@ Liberty it has just written.
 
 The package runs from this tree as `build/venv/bin/python -m oxsigma`:
 
-    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2 [--jobs N]
+    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2 \
+        --sigma-report reports/tt_025C_1v80_sigma_library.json [--jobs N] [--bootstrap]
     python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2 \
-        --lib build/lib/tt_025C_1v80.lib --points tests/cases/writer_points.json
-    python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json
+        --lib build/lib/tt_025C_1v80.lib --points tests/cases/writer_points.json \
+        --omitted build/lib/tt_025C_1v80.omitted
+    python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json [--plan]
     python -m oxsigma check-pending signoff/pending --omitted build/lib/tt_025C_1v80.omitted
 
 `characterise --bootstrap` adds the bootstrap of the estimator at 16 fixed
