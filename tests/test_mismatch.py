@@ -6,7 +6,7 @@ from oxsigma import cells, decks, kit as kitmod, mismatch, ngspice
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
-# the kit's delvto written out by hand for inv_1's devices (w and l in um, mult 1)
+# the kit's delvto expression for inv_1's devices, written out in this test as a hand calculation (w and l in um, mult 1)
 HAND = {
     NFET: ({"w": "650000u", "l": "150000u"}, 0.0,
            3.356e-3 / math.sqrt(0.15 * 0.65) * (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 0.65 + 0.965)
