@@ -178,28 +178,21 @@ class Prover:
             if data.failed["rise"][i, j] or data.failed["fall"][i, j] or data.shift_failures:
                 raise ReferenceError(f"{where}: the Liberty run has failed samples at this point")
             nominal = None
+            # the reference runs with the step that the Liberty's samples of this point had
+            share = decks.STEP_SHARE_MONTECARLO * (montecarlo.FINER_STEP if (i, j) in data.finer else 1)
             estimates = {(edge, quantity): (_values(data, edge, quantity, i, j), data.shifts,
                                             _nominal(data, edge, quantity, i, j), _offset(data, edge, quantity, i, j))
                          for edge, quantity in tables}
         else:
             nominal = engine.nominal(bench, [place], netlist)
-            found, failed, probes = engine.montecarlo(bench, [place], nominal, netlist, [load], numbers=numbers)
-            if failed[0]:
-                raise ReferenceError(f"{where}: {failed[0]} of the 200 samples failed")
-            shifts, unread = montecarlo.threshold_shifts(
-                bench, device_shifts, probes, montecarlo.subdeck_counts(engine.samples, len(bench.devices)),
-                engine.seed)
-            if unread:
-                raise ReferenceError(f"{where}: threshold shifts not read, first {unread[0]}")
-            estimates = {}
-            for number in numbers:
-                edge = bench.output_edge(number)
-                for quantity in QUANTITIES:
-                    if (edge, quantity) not in tables:
-                        continue
-                    values = np.array([found[0][number][k][quantity] for k in range(engine.samples)]) * 1e9
-                    offset = found[0][number][0]["offset"] * 1e9 if quantity == "delay" else 0.0
-                    estimates[(edge, quantity)] = (values, shifts, nominal[0][number][quantity] * 1e9, offset)
+            share = decks.STEP_SHARE_MONTECARLO
+            estimates = self._estimates(engine, bench, place, nominal, netlist, numbers, tables, device_shifts,
+                                        share, where)
+            # as in a characterisation, a fit that leaves too much unexplained runs again with a finer step
+            if any(stats.point_stats(*found).poor_fit for found in estimates.values()):
+                share *= montecarlo.FINER_STEP
+                estimates = self._estimates(engine, bench, place, nominal, netlist, numbers, tables, device_shifts,
+                                            share, where)
 
         # sizes first, so that a reference too small for its rule is refused before it runs
         fitted = {}
@@ -216,7 +209,7 @@ class Prover:
         if nominal is None:
             nominal = engine.nominal(bench, [place], netlist)
         found, failed, _ = engine.montecarlo(bench, [place], nominal, netlist, [load], samples=int(point["samples"]),
-                                             seed=REFERENCE_SEED, numbers=numbers)
+                                             seed=REFERENCE_SEED, numbers=numbers, share=share)
         if failed[0]:
             raise ReferenceError(f"{where}: {failed[0]} reference samples failed")
 
@@ -249,6 +242,28 @@ class Prover:
                         "kurtosis": new.fitted.kurtosis, "skewness": new.fitted.skewness})
                 result.coefficients[f"{edge} {quantity}"] = dict(zip(data_devices(bench), new.fit.linear))
         return result
+
+
+    def _estimates(self, engine, bench, place, nominal, netlist, numbers, tables, device_shifts, share, where):
+        """The 200 samples of each table at a point off the corner, with the seeds of the Liberty runs."""
+        found, failed, probes = engine.montecarlo(bench, [place], nominal, netlist, [place.load], numbers=numbers,
+                                                  share=share)
+        if failed[0]:
+            raise ReferenceError(f"{where}: {failed[0]} of the 200 samples failed")
+        shifts, unread = montecarlo.threshold_shifts(
+            bench, device_shifts, probes, montecarlo.subdeck_counts(engine.samples, len(bench.devices)), engine.seed)
+        if unread:
+            raise ReferenceError(f"{where}: threshold shifts not read, first {unread[0]}")
+        estimates = {}
+        for number in numbers:
+            edge = bench.output_edge(number)
+            for quantity in QUANTITIES:
+                if (edge, quantity) not in tables:
+                    continue
+                values = np.array([found[0][number][k][quantity] for k in range(engine.samples)]) * 1e9
+                offset = found[0][number][0]["offset"] * 1e9 if quantity == "delay" else 0.0
+                estimates[(edge, quantity)] = (values, shifts, nominal[0][number][quantity] * 1e9, offset)
+        return estimates
 
 
 def misses_of(path, kit):
