@@ -139,26 +139,28 @@ deck, the ngspice version line and the content of every included file.
 
 ## CI step times
 
-Measured by `.ci/run` on a clean clone whose tree equals commit 933236e (the
-"Liberty sample and report" commit) with an empty HOME, confined to two cores
-with `taskset -c 0,1`, so the ngspice pool ran two workers as on a two-core
-machine. The whole run took 33 min 15 s.
+Measured by `.ci/run` on a clean clone of commit 029cc86 with an empty HOME,
+confined to two cores with `taskset -c 0,1`, so the ngspice pool ran two
+workers as on a two-core machine. The whole run took 42 min 1 s and ended with
+SIGNOFF PASS.
 
 | step | seconds |
 |---|---|
-| install (apt packages, virtual environment, PyPI packages) | 42 |
-| tests (`scripts/test`, 74 tests; most of the time goes to the two test files that run ngspice) | 171 |
-| characterise (`scripts/characterise`, nominal, index refinement and Monte Carlo decks) | 1733 |
-| synth (Yosys) | 0 |
+| install (apt packages, virtual environment, PyPI packages) | 51 |
+| tests (`scripts/test`, 131 tests; the two 20,000-instance calibration draws and the ngspice tests take most of it) | 452 |
+| characterise (`scripts/characterise`, nominal, index refinement, Monte Carlo and finer-step decks, and the statistics) | 1394 |
+| synth (Yosys) | 1 |
 | sta (OpenSTA, twice) | 0 |
-| writer proof | 10 |
-| pending check | 1 |
-| signoff (`signoff run` whole, with the planted fault) | 38 |
+| writer proof | 7 |
+| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`) | 566 |
+| pending check | 3 |
+| signoff (`signoff run` whole, with the planted fault) | 47 |
 
-Of the characterise step, the 21 Monte Carlo decks took 1910 s and the
-nominal and refinement decks 1231 s, summed per deck while two ran at a time.
-A two-core machine like this one therefore runs CI in about 35 minutes, within
-the 60 minutes that the OxSigmaPredict specification (section 8) allows.
+The characterise step's decks took 2362 ngspice core-seconds and the sigma
+proof's 43 decks 964, summed per deck while two ran at a time. The library
+run's sigma proof (`tests/cases/sigma_points_library.json`) simulated 490 decks
+in 20,052 core-seconds (3702 s on six workers, at commit bbf1e17), which is
+why it is not part of CI.
 
 ## Layout
 
