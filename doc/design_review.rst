@@ -3,8 +3,9 @@ Design review
 
 This table holds every finding of the design review of the architecture
 (DR1 to DR16, the last five from its second review), the cases of the
-review of the first release (R2-1 to R2-6) that held for it, and what the
-runs of the statistics release found (S-1 to S-3). Each row gives the failing case, its severity, the fix, and
+review of the first release (R2-1 to R2-6) that held for it, what the
+runs of the statistics release found (S-1 to S-4), and what the release of
+a21oi_2 and mux2i_1 found (C-1 to C-3). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -226,3 +227,59 @@ for it while the part is not built.
      - None yet: the arc is left out of the Liberty and stands in
        ``signoff/pending`` with its error.
      - ``reports/tt_025C_1v80_sigma_library.md``.
+   * - S-4
+     - a21oi_2 (12 devices): at six transition points of its A1->Y and A2->Y
+       arcs, where the output follows a slow input and the mismatch spread
+       is 0.1 to 0.4 ps on 60 to 120 ps, the fit leaves a residual of 0.10
+       to 0.24 of the fitted standard deviation even after the finer-step
+       run (library run of tt_025C_1v80). At A1->Y rise transition [5, 2]
+       the residual correlated with the squared shifts of x0 and x6
+       (correlation 0.19 and 0.17), two devices of small linear coefficient
+       that the term rule's six leave out. Adding the squares of every
+       device brought two of the six points under the limit and moved the
+       fitted standard deviation and early and late sigma by at most 3%.
+       A step 16 times finer than the first run gave 0.03 at one point and
+       64 times finer 0.24 again; a relative tolerance of 1e-4 changed
+       nothing (probes, not product code).
+     - high
+     - None yet: the two arcs are left out of the Liberty and stand in
+       ``signoff/pending`` with their figures. The limit stands.
+     - ``reports/tt_025C_1v80.md`` (residual per arc), ``signoff/pending``.
+   * - C-1
+     - Yosys's default ABC script maps with ``&nf``, which stopped with "ABC
+       failed with status B" on a library of inv_1, nor2_2, a21oi_2 and
+       mux2i_1, and on the kit's own Liberty cut to the same four cells (ABC:
+       "genlib library reader cannot detect the buffer gate"). With two cells
+       ABC refused the library outright.
+     - medium
+     - ``synth/map.tcl`` maps with ``abc -liberty`` and the classic mapper
+       (``+strash;dch,-f;map,-M,1;topo``), which maps the small design onto
+       the library's cells; the ``abc -g NOR`` stand-in and its pending row
+       are gone.
+     - The synth and sta steps of ``.ci/run``, on the sample and on the
+       committed library.
+   * - C-2
+     - mux2i_1's internal inverter (the inverted select) drives gates, so a
+       switch-level reading that settles only the output found Y floating at
+       A0 = A1 = 0, S = 1.
+     - high
+     - Internal nodes that drive gates are settled first, stage by stage,
+       until no node changes, and a node that still floats or fights is an
+       error.
+     - ``tests/test_kit_and_cells.py`` (the senses and side states of
+       a21oi_2 and mux2i_1, a floating internal node).
+   * - C-3
+     - Where an arc has several sensitising ways, a table that took the
+       slowest way per point could hold one way's delay beside another way's
+       transition, and a capacitance from one side state could be the
+       smallest.
+     - medium
+     - Each output edge's delay, transition and LVF tables all come from the
+       way of greatest nominal delay at that point (the Monte Carlo runs only
+       that way), the index refinement judges that combined table between
+       points, and the pin capacitance is the largest over the side states of
+       the pin's first arc. The report gives the way at every point.
+     - ``tests/test_side_states.py`` (the slowest way first and last, and
+       the non_unate ways of S), ``tests/test_second_simulation_mux.py`` (the
+       same choice and samples from a deck of another form), and signoff's
+       arcs check on the sample and the library.

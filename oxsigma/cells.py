@@ -1,10 +1,12 @@
 """Cell logic from the transistor netlist.
 
-A static CMOS cell is evaluated at switch level for every input vector: an
-output is 1 when a path of conducting transistors joins it to the supply and
-0 when one joins it to ground. The truth table gives the function string, the
-timing sense of every arc and the side states that sensitise it, and the
-function is cross-checked against the function string of the kit's Liberty.
+A static CMOS cell is evaluated at switch level for every input vector: a
+node is 1 when a path of conducting transistors joins it to the supply and 0
+when one joins it to ground. Internal nodes that drive gates (the inverted
+select of a multiplexer) are settled first, stage by stage, until no node
+changes. The truth table gives the function string, the timing sense of every
+arc and every side state that sensitises it, and the function is cross-checked
+against the function string of the kit's Liberty.
 """
 
 import itertools
@@ -40,13 +42,20 @@ class Device:
 
 
 @dataclass
+class State:
+    """Levels of the side inputs under which the related pin switches the output."""
+    side: dict
+    # output edge for each input edge
+    edges: dict
+
+
+@dataclass
 class Arc:
     related: str
     output: str
     sense: str
-    side: dict
-    # output edge for each input edge
-    edges: dict = field(default_factory=dict)
+    # every sensitising side state, in the order of the truth table
+    states: list
 
     @property
     def key(self):
@@ -120,18 +129,39 @@ def _reaches(start, targets, devices, levels):
     return False
 
 
+def _settle(devices, node, levels):
+    """1 or 0 where conducting devices join the node to one rail only, None where to neither."""
+    up = _reaches(node, set(SUPPLY), devices, levels)
+    down = _reaches(node, set(GROUND), devices, levels)
+    if up and down:
+        return "fight"
+    return 1 if up else (0 if down else None)
+
+
 def evaluate(devices, inputs, outputs, vector):
     levels = dict(zip(inputs, vector))
     levels.update({pin: 1 for pin in SUPPLY})
     levels.update({pin: 0 for pin in GROUND})
+    # internal nodes that drive gates take their level before the nodes they drive
+    internal = sorted({d.gate for d in devices} - set(levels) - set(outputs))
+    for _ in range(len(internal) + 1):
+        changed = False
+        for node in internal:
+            level = _settle(devices, node, levels)
+            if level in (0, 1) and levels.get(node) != level:
+                levels[node] = level
+                changed = True
+        if not changed:
+            break
     result = {}
-    for output in outputs:
-        up = _reaches(output, set(SUPPLY), devices, levels)
-        down = _reaches(output, set(GROUND), devices, levels)
-        if up == down:
-            state = "fight" if up else "float"
-            raise CellError(f"output {output} would {state} at {dict(zip(inputs, vector))}")
-        result[output] = 1 if up else 0
+    for node in internal + list(outputs):
+        level = _settle(devices, node, levels)
+        if level not in (0, 1):
+            state = "fight" if level == "fight" else "float"
+            raise CellError(f"{'output' if node in outputs else 'node'} {node} would {state} at "
+                            f"{dict(zip(inputs, vector))}")
+        if node in outputs:
+            result[node] = level
     return result
 
 
@@ -148,31 +178,43 @@ def from_netlist(text):
     return Cell(name, ports, devices, inputs, outputs, table)
 
 
+def sensitising_states(cell, pin, output):
+    """Every side state under which `pin` switches `output`, each with its output edge per input edge."""
+    others = [p for p in cell.inputs if p != pin]
+    states = []
+    for side in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, side))
+        low = cell.value(output, {**state, pin: 0})
+        high = cell.value(output, {**state, pin: 1})
+        if low != high:
+            edges = {"rise": "rise", "fall": "fall"} if high > low else {"rise": "fall", "fall": "rise"}
+            states.append(State(state, edges))
+    return states
+
+
+def check_state(cell, pin, output, side):
+    """A side state given from outside must tie every other input and sensitise the arc."""
+    others = sorted(p for p in cell.inputs if p != pin)
+    if sorted(side) != others:
+        raise CellError(f"{cell.name} {pin}->{output}: side state {side} does not tie exactly the inputs {others}")
+    for state in sensitising_states(cell, pin, output):
+        if state.side == dict(side):
+            return state
+    raise CellError(f"{cell.name} {pin}->{output}: side state {side} does not sensitise the arc")
+
+
 def arcs(cell):
+    """Every arc with its sense and sensitising side states; non_unate where the states give both senses."""
     found = []
     for output in cell.outputs:
         for pin in cell.inputs:
-            others = [p for p in cell.inputs if p != pin]
-            rising = falling = False
-            sides = []
-            for side in itertools.product((0, 1), repeat=len(others)):
-                state = dict(zip(others, side))
-                low = cell.value(output, {**state, pin: 0})
-                high = cell.value(output, {**state, pin: 1})
-                if low != high:
-                    sides.append(state)
-                    rising |= high > low
-                    falling |= high < low
-            if not sides:
+            states = sensitising_states(cell, pin, output)
+            if not states:
                 continue
+            rising = any(s.edges["rise"] == "rise" for s in states)
+            falling = any(s.edges["rise"] == "fall" for s in states)
             sense = "non_unate" if rising and falling else ("positive_unate" if rising else "negative_unate")
-            if sense == "non_unate":
-                raise CellError(f"{cell.name}: non-unate arc {pin}->{output} needs a side-state search, not built")
-            if len(sides) > 1:
-                raise CellError(f"{cell.name}: arc {pin}->{output} has {len(sides)} side states; "
-                                "the slowest-state search is not built")
-            edges = {"rise": "rise", "fall": "fall"} if rising else {"rise": "fall", "fall": "rise"}
-            found.append(Arc(pin, output, sense, sides[0], edges))
+            found.append(Arc(pin, output, sense, states))
     return found
 
 

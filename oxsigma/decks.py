@@ -124,6 +124,8 @@ class Bench:
     side: tuple
     edges: tuple
     devices: tuple
+    # the cell's input pins: each is the switching pin or a tied side pin, never left open
+    inputs: tuple = ()
 
     @property
     def vector(self):
@@ -134,10 +136,13 @@ class Bench:
         return dict(self.edges)[EDGES[number]]
 
 
-def bench_for(cell, arc, kit_name_of):
+def bench_for(cell, arc, kit_name_of, state=0):
+    """The bench of one of the arc's sensitising side states (the first by default)."""
     devices = tuple((d.name.lower(), d.model) for d in cell.devices)
+    chosen = arc.states[state]
     return Bench(kit_name_of(cell.name), tuple(cell.ports), arc.related, arc.output,
-                 tuple(sorted(arc.side.items())), tuple(sorted(arc.edges.items())), devices)
+                 tuple(sorted(chosen.side.items())), tuple(sorted(chosen.edges.items())), devices,
+                 tuple(cell.inputs))
 
 
 def _node(bench, port, index):
@@ -146,6 +151,9 @@ def _node(bench, port, index):
         return "in"
     if port in side:
         return "vpwr" if side[port] else "0"
+    if port in bench.inputs:
+        raise DeckError(f"{bench.cell} vector {bench.vector}: input {port} is neither the switching pin nor "
+                        "tied to a rail, and a deck never leaves a side pin open")
     if port in ("VGND", "VNB"):
         return "0"
     if port in ("VPWR", "VPB"):

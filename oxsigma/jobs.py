@@ -1,13 +1,22 @@
-"""Deck jobs: a cache look-up, else one single-threaded ngspice run in its own folder."""
+"""Deck jobs: a cache look-up, else one single-threaded ngspice run in its own folder.
 
+One pool of worker processes serves every caller, so the arcs and cells that a
+characterisation runs side by side (in threads) keep every worker busy. Each
+finished deck prints one progress line to standard error.
+"""
+
+import multiprocessing
 import os
 import shutil
+import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cache as cachemod
+from . import decks
 from . import kit as kitmod
 from . import measure
 from . import ngspice
@@ -28,60 +37,97 @@ class Job:
 
 
 class Runner:
-    def __init__(self, build, models, workers=None, offline=False):
+    def __init__(self, build, models, workers=None, offline=False, progress=sys.stderr):
         self.build = Path(build)
         self.cache = cachemod.Cache(self.build / "cache")
         self.models = Path(models)
         self.workers = workers
         self.offline = offline
+        self.progress = progress
         self.simulated = 0
         self.cached = 0
         # ngspice seconds of the decks simulated here, and of every deck used (cached ones at their first run)
         self.seconds = 0.0
         self.used_seconds = 0.0
+        self.submitted = 0
+        # ngspice seconds of every deck used, by the cell that the label names first
+        self.used_by_cell = {}
         self._included = None
+        self._pool = None
+        self._lock = threading.Lock()
 
     def included(self):
         """Digests of the model files, read once a run: the kit does not change under a run."""
-        if self._included is None:
-            self._included = [kitmod.file_digest(p) for p in kitmod.include_closure(self.models)]
-        return self._included
+        with self._lock:
+            if self._included is None:
+                self._included = [kitmod.file_digest(p) for p in kitmod.include_closure(self.models)]
+            return self._included
 
     def key(self, job):
         # the cell netlist is written beside the deck, so its text stands for its digest
         return cachemod.key_from_digests(job.deck + "\n" + job.netlist + "\n" + measure.METHOD, self.included())
 
-    def pool_size(self, jobs):
+    def pool_size(self):
+        """The workers given, else the cores, as far as free memory holds decks of MAX_DEVICES devices."""
         if self.workers:
             return self.workers
         cores = len(os.sched_getaffinity(0))
-        largest = max(job.devices for job in jobs) * MEGABYTES_PER_DEVICE + MEGABYTES_PER_RUN
-        return max(1, min(cores, int(_available_megabytes() // largest), len(jobs)))
+        largest = decks.MAX_DEVICES * MEGABYTES_PER_DEVICE + MEGABYTES_PER_RUN
+        return max(1, min(cores, int(_available_megabytes() // largest)))
+
+    def _executor(self):
+        with self._lock:
+            if self._pool is None and self.pool_size() > 1:
+                # forkserver: the callers are threads, and forking a threaded process can hang
+                self._pool = ProcessPoolExecutor(max_workers=self.pool_size(),
+                                                 mp_context=multiprocessing.get_context("forkserver"))
+            return self._pool
+
+    def close(self):
+        if self._pool is not None:
+            self._pool.shutdown()
+            self._pool = None
+
+    def _finished(self, entry):
+        with self._lock:
+            self.simulated += 1
+            self.seconds += entry["seconds"]
+            line = (f"oxsigma: {self.simulated} decks done, {self.submitted - self.simulated} left, "
+                    f"{self.seconds:.0f} core-s so far ({entry['label']}, {entry['seconds']:.1f} s)")
+        if self.progress is not None:
+            print(line, file=self.progress, flush=True)
 
     def run(self, jobs):
-        """Results of every job, in order; cached entries are not simulated again."""
+        """Results of every job, in order; cached entries are not simulated again. Callers may be threads."""
         keys = [self.key(job) for job in jobs]
         results = [self.cache.get(key) for key in keys]
         todo = [i for i, result in enumerate(results) if result is None]
-        self.cached += len(jobs) - len(todo)
+        with self._lock:
+            self.cached += len(jobs) - len(todo)
         if todo and self.offline:
             missing = ", ".join(jobs[i].label for i in todo[:5])
             raise ngspice.NgspiceError(f"{len(todo)} decks are not in the cache ({missing}) "
                                        "and this step must not simulate")
         if todo:
-            size = self.pool_size([jobs[i] for i in todo])
-            arguments = [(jobs[i], keys[i], str(self.build)) for i in todo]
-            if size == 1:
-                done = [_simulate(*a) for a in arguments]
+            with self._lock:
+                self.submitted += len(todo)
+            pool = self._executor()
+            if pool is None:
+                for i in todo:
+                    results[i] = _simulate(jobs[i], keys[i], str(self.build))
+                    self.cache.put(keys[i], results[i])
+                    self._finished(results[i])
             else:
-                with ProcessPoolExecutor(max_workers=size) as pool:
-                    done = list(pool.map(_simulate, *zip(*arguments)))
-            for i, entry in zip(todo, done):
-                self.cache.put(keys[i], entry)
-                results[i] = entry
-                self.seconds += entry["seconds"]
-            self.simulated += len(todo)
-        self.used_seconds += sum(entry.get("seconds", 0.0) for entry in results)
+                futures = [(i, pool.submit(_simulate, jobs[i], keys[i], str(self.build))) for i in todo]
+                for i, future in futures:
+                    results[i] = future.result()
+                    self.cache.put(keys[i], results[i])
+                    self._finished(results[i])
+        with self._lock:
+            for job, entry in zip(jobs, results):
+                cell = job.label.split()[0]
+                self.used_by_cell[cell] = self.used_by_cell.get(cell, 0.0) + entry.get("seconds", 0.0)
+                self.used_seconds += entry.get("seconds", 0.0)
         return results
 
 

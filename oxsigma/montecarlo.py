@@ -9,6 +9,7 @@ point whose samples do not all cross is run once more with a window four times
 longer; a point that still has a failed sample gets no value.
 """
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -23,6 +24,8 @@ from . import mismatch
 from . import tables
 
 SAMPLES = 200
+# the tables of an arc: output edge and quantity
+TABLES = (("rise", "delay"), ("rise", "transition"), ("fall", "delay"), ("fall", "transition"))
 BASE_SEED = 11
 RETRY_WINDOW = 4
 NOMINAL_WIDENINGS = 6
@@ -56,7 +59,6 @@ class ArcData:
     delay: dict = field(default_factory=dict)
     transition: dict = field(default_factory=dict)
     failed: dict = field(default_factory=dict)
-    charge: dict = field(default_factory=dict)
     # z of every sample (rows) and device (columns, in the order of `devices`); NaN where unread
     shifts: np.ndarray = None
     devices: list = field(default_factory=list)
@@ -70,6 +72,12 @@ class ArcData:
     nldm_loads: list = field(default_factory=list)
     nldm_delay: dict = field(default_factory=dict)
     nldm_transition: dict = field(default_factory=dict)
+    # every sensitising side state, and per table (output edge, quantity) the way (state, input edge number)
+    # of greatest nominal value at each Monte Carlo point (keyed by (i, j)) and at each point of the nominal
+    # index (rows of slews)
+    states: list = field(default_factory=list)
+    choice: dict = field(default_factory=dict)
+    nldm_choice: dict = field(default_factory=dict)
 
     @property
     def key(self):
@@ -88,6 +96,8 @@ class CellData:
     functions: dict
     arcs: list
     capacitance: dict = field(default_factory=dict)
+    # input charges (C) of every input pin, keyed by pin and input edge number
+    charges: dict = field(default_factory=dict)
 
 
 def _points(grid, corner):
@@ -231,19 +241,24 @@ class Characteriser:
         found = self.nominal(bench, points, netlist, estimates, with_charge)
         return {(p.slew, p.load): found[p.index] for p in points}
 
-    def refine(self, bench, grid, netlist):
+    def refine(self, benches, grid, netlist):
         """Add index points until every nominal table holds between its points.
 
-        At the middle of every index interval (on each axis, and at the centre
-        of every cell) the nominal run is compared with the bilinear value of
+        The table of an output edge holds, at each point, the slowest of the
+        arc's ways to that edge (side state and input edge). At the middle of
+        every index interval (on each axis, and at the centre of every cell)
+        the slowest way's nominal run is compared with the bilinear value of
         the table. Where it misses REFINE_MARGIN of the arc bound (5% or 2 ps),
-        the interval is split, for at most REFINE_ROUNDS rounds.
+        the interval is split, for at most REFINE_ROUNDS rounds. Returns the
+        index, each bench's nominal results keyed by (slew, load), and the record.
         """
         slews, loads = list(grid.slews), list(grid.loads)
-        known = self._at(bench, [(s, l) for s in slews for l in loads], netlist, charge={middle_pair(slews, loads)})
+        pairs = [(s, l) for s in slews for l in loads]
+        knowns = _each(lambda bench: self._at(bench, pairs, netlist), benches)
+        ways = ways_of(benches)
         record = []
         for round_number in range(REFINE_ROUNDS + 1):
-            split_slews, split_loads, worst = self._between(bench, slews, loads, known, netlist)
+            split_slews, split_loads, worst = self._between(benches, ways, slews, loads, knowns, netlist)
             record.append({"round": round_number, "slews": len(slews), "loads": len(loads),
                            "worst_share_of_bound": worst, "split_slews": split_slews, "split_loads": split_loads})
             if not split_slews and not split_loads:
@@ -252,15 +267,18 @@ class Characteriser:
                 break
             slews = sorted(set(slews) | {_middle(slews, i) for i in split_slews})
             loads = sorted(set(loads) | {_middle(loads, j) for j in split_loads})
-            new = [(s, l) for s in slews for l in loads if (s, l) not in known]
-            known.update(self._at(bench, new, netlist, known))
-        return slews, loads, known, record
+            def extend(bench, known):
+                new = [(s, l) for s in slews for l in loads if (s, l) not in known]
+                known.update(self._at(bench, new, netlist, known))
+            _each(lambda pair: extend(*pair), list(zip(benches, knowns)))
+        return slews, loads, knowns, record
 
-    def _between(self, bench, slews, loads, known, netlist):
+    def _between(self, benches, ways, slews, loads, knowns, netlist):
         probes = between_probes(slews, loads)
-        simulated = self._at(bench, list(probes), netlist, known)
-        scores = {pair: max(_miss(known, slews, loads, simulated[pair], pair, number, quantity)
-                            for number in (1, 2) for quantity in ("delay", "transition"))
+        simulated = _each(lambda pair: self._at(pair[0], list(probes), netlist, pair[1]), list(zip(benches, knowns)))
+        table = {(s, l): combine(ways, knowns, (s, l)) for s in slews for l in loads}
+        scores = {pair: max(_miss(table, slews, loads, combine(ways, simulated, pair), pair, edge, quantity)
+                            for edge in ("rise", "fall") for quantity in ("delay", "transition"))
                   for pair in probes}
         split_slews, split_loads = choose_splits(slews, loads, probes, scores)
         return split_slews, split_loads, max(scores.values()) * REFINE_MARGIN
@@ -357,80 +375,217 @@ class Characteriser:
 
     # a whole cell
 
-    def _fill(self, arc_data, arc, points, nominal, samples, failed, unread):
-        """Nominal values, samples (ns) and failed counts of the given points, into the arc's arrays."""
+    def _fill(self, arc_data, edge, quantity, number, points, nominal, samples, failed, unread):
+        """Nominal values, samples (ns) and failed counts of one table (output edge and quantity) at the given
+        points, from the runs of the input edge `number` of the way chosen there. Failed counts of an edge
+        are the largest of its two tables'."""
         shape = (len(arc_data.slews), len(arc_data.loads))
-        for number in (1, 2):
-            edge = arc.edges["rise" if number == 1 else "fall"]
-            if edge not in arc_data.delay:
-                for table in (arc_data.nominal_delay, arc_data.nominal_transition, arc_data.offset):
-                    table[edge] = np.full(shape, np.nan)
-                arc_data.delay[edge] = np.full(shape + (self.samples,), np.nan)
-                arc_data.transition[edge] = np.full(shape + (self.samples,), np.nan)
-                arc_data.failed[edge] = np.zeros(shape, dtype=int)
-            for point in points:
-                i, j = divmod(point.index, len(arc_data.loads))
-                arc_data.nominal_delay[edge][i, j] = nominal[point.index][number]["delay"] * 1e9
-                arc_data.nominal_transition[edge][i, j] = nominal[point.index][number]["transition"] * 1e9
+        if edge not in arc_data.delay:
+            for table in (arc_data.nominal_delay, arc_data.nominal_transition, arc_data.offset):
+                table[edge] = np.full(shape, np.nan)
+            arc_data.delay[edge] = np.full(shape + (self.samples,), np.nan)
+            arc_data.transition[edge] = np.full(shape + (self.samples,), np.nan)
+            arc_data.failed[edge] = np.zeros(shape, dtype=int)
+        values = arc_data.delay if quantity == "delay" else arc_data.transition
+        nominals = arc_data.nominal_delay if quantity == "delay" else arc_data.nominal_transition
+        for point in points:
+            i, j = divmod(point.index, len(arc_data.loads))
+            nominals[edge][i, j] = nominal[point.index][number][quantity] * 1e9
+            if quantity == "delay":
                 arc_data.offset[edge][i, j] = nominal[point.index][number]["offset"] * 1e9
-                arc_data.failed[edge][i, j] = failed[point.index] + unread
-                arc_data.delay[edge][i, j] = np.nan
-                arc_data.transition[edge][i, j] = np.nan
-                for sample, read in samples[point.index][number].items():
-                    arc_data.delay[edge][i, j, sample] = read["delay"] * 1e9
-                    arc_data.transition[edge][i, j, sample] = read["transition"] * 1e9
+            arc_data.failed[edge][i, j] = max(arc_data.failed[edge][i, j], failed[point.index] + unread)
+            values[edge][i, j] = np.nan
+            for sample, read in samples[point.index][number].items():
+                values[edge][i, j, sample] = read[quantity] * 1e9
 
-    def cell(self, cell_name):
+    def _runs(self, benches, choice, points, nominals, netlist, places, columns, share=decks.STEP_SHARE_MONTECARLO):
+        """Monte Carlo runs of the chosen ways at the given places, grouped by bench and the input edges needed.
+
+        Returns {(state, number): (samples, failed)} and the probes, which every bench must share."""
+        needed = {}
+        for i, j in places:
+            for table in TABLES:
+                state, number = choice[table][(i, j)]
+                needed.setdefault((i, j, state), set()).add(number)
+        groups = {}
+        for (i, j, state), numbers in needed.items():
+            groups.setdefault((state, tuple(sorted(numbers))), []).append(points[i * columns + j])
+        found, probes = {}, None
+        for (state, numbers), group in sorted(groups.items()):
+            group = sorted(group, key=lambda p: p.index)
+            samples, failed, drawn = self.montecarlo(benches[state], group, nominals[state], netlist,
+                                                     sorted({p.load for p in group}), numbers=numbers, share=share)
+            if probes is None:
+                probes = drawn
+            elif any(drawn[k] != probes[k] for k in drawn if k in probes):
+                raise CharacteriseError(f"{benches[state].cell}: the benches of side state {benches[state].vector} "
+                                        "drew other mismatch samples than the arc's other benches")
+            else:
+                probes.update({k: v for k, v in drawn.items() if k not in probes})
+            # a way can run in several groups (with one input edge at some points and both at others)
+            for number in numbers:
+                merged_samples, merged_failed = found.setdefault((state, number), ({}, {}))
+                for point in group:
+                    merged_samples[point.index] = samples[point.index]
+                    merged_failed[point.index] = failed[point.index]
+        return found, probes
+
+    def cell(self, cell_name, arcs=None):
+        """A characterised cell: every arc, or only those whose keys ('A->Y') are in `arcs`."""
         full = self.kit.full_name(cell_name)
         cell, netlist, grids, functions = describe(self.kit, self.corner, full)
         data = CellData(full, kitmod.cell_area(self.kit, full), cell.inputs, cell.outputs, functions, [])
         device_shifts = self.device_shifts(cell)
-        for arc in cellmod.arcs(cell):
-            grid = grids.get((arc.related, arc.output))
-            if grid is None:
+        found = cellmod.arcs(cell)
+        for arc in found:
+            if (arc.related, arc.output) not in grids:
                 raise CharacteriseError(f"{full}: the kit's Liberty has no grid for arc {arc.key}")
-            bench = decks.bench_for(cell, arc, self.kit.full_name)
-            fine_slews, fine_loads, known, record = self.refine(bench, grid, netlist)
-            # the Monte Carlo runs keep the kit's index; only the nominal tables need the finer one
-            slews, loads = list(grid.slews), list(grid.loads)
-            points = [decks.Point(i * len(loads) + j, s, l, self.corner.temp, self.corner.vdd)
-                      for i, s in enumerate(slews) for j, l in enumerate(loads)]
-            nominal = {p.index: known[(p.slew, p.load)] for p in points}
-            samples, failed, probes = self.montecarlo(bench, points, nominal, netlist, loads)
-            arc_data = ArcData(full, arc.related, arc.output, arc.sense, arc.side, slews, loads)
-            arc_data.refinement = record
-            arc_data.nldm_slews, arc_data.nldm_loads = fine_slews, fine_loads
-            for number in (1, 2):
-                out_edge = arc.edges["rise" if number == 1 else "fall"]
-                for quantity, target in (("delay", arc_data.nldm_delay), ("transition", arc_data.nldm_transition)):
-                    target[out_edge] = np.array(_table(known, fine_slews, fine_loads, number, quantity)) * 1e9
-            arc_data.devices = [name for name, _ in bench.devices]
-            arc_data.shifts, arc_data.shift_failures = threshold_shifts(
-                bench, device_shifts, probes, subdeck_counts(self.samples, len(bench.devices)), self.seed)
-            unread = int(np.sum(np.any(np.isnan(arc_data.shifts), axis=1)))
-            self._fill(arc_data, arc, points, nominal, samples, failed, unread)
-            arc_data.statistics = liberty.arc_statistics(arc_data)
+        if arcs is not None:
+            unknown = sorted(set(arcs) - {arc.key for arc in found})
+            if unknown:
+                raise CharacteriseError(f"{full} has no arc {', '.join(unknown)}")
+            found = [arc for arc in found if arc.key in arcs]
+        # arcs run side by side in threads, which share the runner's pool of ngspice workers
+        with ThreadPoolExecutor(max_workers=max(1, len(found))) as pool:
+            data.arcs = list(pool.map(lambda arc: self.arc(cell, arc, grids[(arc.related, arc.output)], netlist,
+                                                           device_shifts), found))
+        # every pin's capacitance, from one-point nominal runs of each of its first arc's side states at the
+        # middle of that arc's grid, so that a run of some arcs only measures it as a run of all arcs does
+        firsts = {}
+        for arc in cellmod.arcs(cell):
+            firsts.setdefault(arc.related, arc)
+        runs = [(pin, arc, k) for pin, arc in firsts.items() for k in range(len(arc.states))]
 
-            # a point whose fit leaves too much unexplained runs again with a finer step
-            poor = sorted({place for table in arc_data.statistics.values() for place, found in table.items()
-                           if found is not None and found.poor_fit})
-            if poor:
-                again = [points[i * len(loads) + j] for i, j in poor]
-                samples, failed, rerun = self.montecarlo(bench, again, nominal, netlist,
-                                                         sorted({p.load for p in again}),
-                                                         share=decks.STEP_SHARE_MONTECARLO * FINER_STEP)
-                if any(rerun[k] != probes[k] for k in rerun):
-                    raise CharacteriseError(f"{full} {arc.key}: the finer runs drew other mismatch samples")
-                self._fill(arc_data, arc, again, nominal, samples, failed, unread)
-                arc_data.finer = poor
-                for (edge, quantity), table in arc_data.statistics.items():
-                    for i, j in poor:
-                        failed_here = arc_data.failed[edge][i, j]
-                        table[(i, j)] = None if failed_here else liberty.point_stats(arc_data, edge, quantity, i, j)
-            arc_data.charge = known[middle_pair(slews, loads)]["charge"]
-            data.arcs.append(arc_data)
+        def charge(run):
+            pin, arc, k = run
+            grid = grids[(arc.related, arc.output)]
+            middle = middle_pair(list(grid.slews), list(grid.loads))
+            bench = decks.bench_for(cell, arc, self.kit.full_name, k)
+            return self._at(bench, [middle], netlist, charge={middle})[middle]["charge"]
+
+        found_charges = _each(charge, runs)
+        for pin in firsts:
+            data.charges[pin] = largest_charge([c for (p, _, _), c in zip(runs, found_charges) if p == pin])
         data.capacitance = capacitances(data, self.corner.vdd)
         return data
+
+    def arc(self, cell, arc, grid, netlist, device_shifts):
+        """One arc: nominal runs of every sensitising way, the slowest way per point and table, and the Monte
+        Carlo runs of the chosen ways."""
+        full = self.kit.full_name(cell.name)
+        benches = [decks.bench_for(cell, arc, self.kit.full_name, k) for k in range(len(arc.states))]
+        ways = ways_of(benches)
+        fine_slews, fine_loads, knowns, record = self.refine(benches, grid, netlist)
+        # the Monte Carlo runs keep the kit's index; only the nominal tables need the finer one
+        slews, loads = list(grid.slews), list(grid.loads)
+        points = [decks.Point(i * len(loads) + j, s, l, self.corner.temp, self.corner.vdd)
+                  for i, s in enumerate(slews) for j, l in enumerate(loads)]
+        nominals = [{p.index: known[(p.slew, p.load)] for p in points} for known in knowns]
+        choice = {table: {} for table in TABLES}
+        for i, j in ((i, j) for i in range(len(slews)) for j in range(len(loads))):
+            combined = combine(ways, knowns, (slews[i], loads[j]))
+            for edge, quantity in TABLES:
+                choice[(edge, quantity)][(i, j)] = combined[edge]["ways"][quantity]
+        places = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+        runs, probes = self._runs(benches, choice, points, nominals, netlist, places, len(loads))
+        arc_data = ArcData(full, arc.related, arc.output, arc.sense, arc.states[0].side, slews, loads)
+        arc_data.states = [dict(state.side) for state in arc.states]
+        arc_data.choice = choice
+        arc_data.refinement = record
+        arc_data.nldm_slews, arc_data.nldm_loads = fine_slews, fine_loads
+        fine = {(s, l): combine(ways, knowns, (s, l)) for s in fine_slews for l in fine_loads}
+        for edge in ("rise", "fall"):
+            for quantity, target in (("delay", arc_data.nldm_delay), ("transition", arc_data.nldm_transition)):
+                target[edge] = np.array(_table(fine, fine_slews, fine_loads, edge, quantity)) * 1e9
+                arc_data.nldm_choice[(edge, quantity)] = [[fine[(s, l)][edge]["ways"][quantity] for l in fine_loads]
+                                                          for s in fine_slews]
+        arc_data.devices = [name for name, _ in benches[0].devices]
+        arc_data.shifts, arc_data.shift_failures = threshold_shifts(
+            benches[0], device_shifts, probes, subdeck_counts(self.samples, len(benches[0].devices)), self.seed)
+        unread = int(np.sum(np.any(np.isnan(arc_data.shifts), axis=1)))
+        self._fill_chosen(arc_data, choice, points, nominals, runs, places, unread)
+        arc_data.statistics = liberty.arc_statistics(arc_data)
+
+        # a point whose fit leaves too much unexplained runs again with a finer step
+        poor = sorted({place for table in arc_data.statistics.values() for place, found in table.items()
+                       if found is not None and found.poor_fit})
+        if poor:
+            runs, rerun = self._runs(benches, choice, points, nominals, netlist, poor, len(loads),
+                                     share=decks.STEP_SHARE_MONTECARLO * FINER_STEP)
+            if any(rerun[k] != probes[k] for k in rerun):
+                raise CharacteriseError(f"{full} {arc.key}: the finer runs drew other mismatch samples")
+            self._fill_chosen(arc_data, choice, points, nominals, runs, poor, unread)
+            arc_data.finer = poor
+            for (edge, quantity), table in arc_data.statistics.items():
+                for i, j in poor:
+                    failed_here = arc_data.failed[edge][i, j]
+                    table[(i, j)] = None if failed_here else liberty.point_stats(arc_data, edge, quantity, i, j)
+        return arc_data
+
+    def _fill_chosen(self, arc_data, choice, points, nominals, runs, places, unread):
+        for edge in arc_data.failed:
+            for i, j in places:
+                arc_data.failed[edge][i, j] = 0
+        for edge, quantity in TABLES:
+            by_way = {}
+            for place in places:
+                by_way.setdefault(choice[(edge, quantity)][place], []).append(place)
+            for (state, number), chosen in sorted(by_way.items()):
+                samples, failed = runs[(state, number)]
+                at = [points[i * len(arc_data.loads) + j] for i, j in chosen]
+                self._fill(arc_data, edge, quantity, number, at, nominals[state], samples, failed, unread)
+
+
+def _each(work, items):
+    """work(item) for every item, side by side in threads that share the runner's pool; results in order."""
+    if len(items) == 1:
+        return [work(items[0])]
+    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+        return list(pool.map(work, items))
+
+
+def largest_charge(charges):
+    """The charge of the largest capacitance on each input edge, among the states' charges (C).
+
+    The source delivers -charge on a rising input (number 1) and +charge on a falling one (2).
+    """
+    return {1: min(c[1] for c in charges), 2: max(c[2] for c in charges)}
+
+
+def ways_of(benches):
+    """For each output edge, the (state, input edge number) pairs that end in it, in state order."""
+    ways = {"rise": [], "fall": []}
+    for k, bench in enumerate(benches):
+        for number in (1, 2):
+            ways[bench.output_edge(number)].append((k, number))
+    return ways
+
+
+def slowest(candidates):
+    """The way of greatest nominal value (a delay or a transition) among (way, value) pairs; the first of
+    equal ones."""
+    if not candidates:
+        raise CharacteriseError("no sensitising way to choose the slowest from")
+    best_way, best_delay = candidates[0]
+    for way, delay in candidates:
+        if not np.isfinite(delay):
+            raise CharacteriseError(f"way {way} has no nominal value ({delay})")
+        if delay > best_delay:
+            best_way, best_delay = way, delay
+    return best_way
+
+
+def combine(ways, knowns, pair):
+    """At one (slew, load), per output edge: the greatest nominal delay and the greatest nominal transition
+    among the ways to that edge, each with its way (the delay's offset is that of the delay's way)."""
+    found = {}
+    for edge, options in ways.items():
+        chosen = {quantity: slowest([(w, knowns[w[0]][pair][w[1]][quantity]) for w in options])
+                  for quantity in ("delay", "transition")}
+        delay, transition = (knowns[chosen[q][0]][pair][chosen[q][1]] for q in ("delay", "transition"))
+        found[edge] = {"delay": delay["delay"], "offset": delay["offset"], "transition": transition["transition"],
+                       "ways": chosen}
+    return found
 
 
 def subdeck_counts(samples, devices):
@@ -564,14 +719,14 @@ def middle_pair(slews, loads):
 
 
 def capacitances(data, vdd):
-    """Input pin capacitance (pF) by charge over swing, at the middle point of the pin's grid."""
+    """Input pin capacitance (pF) by charge over swing, from the charges at the middle point of the pin's grid."""
     found = {}
-    for arc in data.arcs:
-        if arc.related in found:
-            continue
-        charge = arc.charge
+    for pin, charge in data.charges.items():
         try:
-            found[arc.related] = charge_capacitance(charge[1], charge[2], vdd)
+            found[pin] = charge_capacitance(charge[1], charge[2], vdd)
         except CharacteriseError as error:
-            raise CharacteriseError(f"{data.name}.{arc.related}: {error}") from None
+            raise CharacteriseError(f"{data.name}.{pin}: {error}") from None
+    missing = sorted(set(data.inputs) - set(found))
+    if missing:
+        raise CharacteriseError(f"{data.name}: no capacitance measured for {', '.join(missing)}")
     return found

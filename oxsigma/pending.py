@@ -1,5 +1,6 @@
 """Checks on signoff/pending: every row readable, no accuracy gate on it, every left-out cell and arc on it."""
 
+import fnmatch
 import re
 
 # checks whose miss can never be pending: the kit median, the arcs against ngspice, and the own proofs
@@ -28,7 +29,8 @@ def read(path):
     return rows
 
 
-def check(rows, omitted_cells, corner):
+def check(rows, omitted_cells, corner, name="oxsigma"):
+    """Problems of the rows against one configuration's .omitted list; `name` is the configuration's name."""
     problems = []
     keys = {key for key, _ in rows}
     for key, _ in rows:
@@ -38,8 +40,9 @@ def check(rows, omitted_cells, corner):
     for entry in omitted_cells:
         cell, _, arc = entry.partition(" ")
         # a left-out cell fails signoff's presence item; a left-out arc is the project's own row
-        wanted = f"library:{corner}:{cell}/{arc}" if arc else f"oxsigma:liberty:{cell}/{corner}/present"
-        if wanted not in keys:
+        wanted = f"library:{corner}:{cell}/{arc}" if arc else f"{name}:liberty:{cell}/{corner}/present"
+        # signoff allows * in a row's NAME
+        if not any(fnmatch.fnmatchcase(wanted, key) if "*" in key.split(":")[0] else wanted == key for key in keys):
             problems.append(f"{entry} was left out of the {corner} Liberty but {wanted} is not pending")
     return problems
 

@@ -144,9 +144,11 @@ class Prover:
         self._cells = {}
 
     def _corner_arc(self, engine, cell_name, related, output):
-        if cell_name not in self._cells:
-            self._cells[cell_name] = engine.cell(cell_name)
-        for arc in self._cells[cell_name].arcs:
+        # only the arc asked for: its runs are those of a characterisation of every arc
+        key = (cell_name, f"{related}->{output}")
+        if key not in self._cells:
+            self._cells[key] = engine.cell(cell_name, arcs=[key[1]])
+        for arc in self._cells[key].arcs:
             if (arc.related, arc.output) == (related, output):
                 return arc
         raise ReferenceError(f"{cell_name} has no arc {related}->{output}")
@@ -161,7 +163,7 @@ class Prover:
                    None)
         if arc is None:
             raise ReferenceError(f"{full} has no arc {point['related']}->{point['output']}")
-        bench = decks.bench_for(cell, arc, self.kit.full_name)
+        benches = [decks.bench_for(cell, arc, self.kit.full_name, k) for k in range(len(arc.states))]
         grid = grids[(arc.related, arc.output)]
         i, j = point["index"]
         slew, load = grid.slews[i], grid.loads[j]
@@ -170,29 +172,33 @@ class Prover:
                 f"load {load:g}"
         device_shifts = engine.device_shifts(cell)
         tables = tables_of(point)
-        numbers = tuple(sorted({n for n in (1, 2) for edge, _ in tables if bench.output_edge(n) == edge}))
 
-        # the 200-sample statistics that the Liberty holds, or would hold at this condition
+        # the 200-sample statistics that the Liberty holds, or would hold at this condition, and the way
+        # (side state, input edge) of each table there
+        nominals = {}
         if condition is self.corner:
             data = self._corner_arc(engine, full, arc.related, arc.output)
             if data.failed["rise"][i, j] or data.failed["fall"][i, j] or data.shift_failures:
                 raise ReferenceError(f"{where}: the Liberty run has failed samples at this point")
-            nominal = None
+            choice = {table: tuple(data.choice[table][(i, j)]) for table in tables}
             # the reference runs with the step that the Liberty's samples of this point had
             share = decks.STEP_SHARE_MONTECARLO * (montecarlo.FINER_STEP if (i, j) in data.finer else 1)
             estimates = {(edge, quantity): (_values(data, edge, quantity, i, j), data.shifts,
                                             _nominal(data, edge, quantity, i, j), _offset(data, edge, quantity, i, j))
                          for edge, quantity in tables}
         else:
-            nominal = engine.nominal(bench, [place], netlist)
+            nominals = {k: engine.nominal(bench, [place], netlist) for k, bench in enumerate(benches)}
+            knowns = [{(slew, load): nominals[k][0]} for k in range(len(benches))]
+            combined = montecarlo.combine(montecarlo.ways_of(benches), knowns, (slew, load))
+            choice = {(edge, quantity): combined[edge]["ways"][quantity] for edge, quantity in tables}
             share = decks.STEP_SHARE_MONTECARLO
-            estimates = self._estimates(engine, bench, place, nominal, netlist, numbers, tables, device_shifts,
+            estimates = self._estimates(engine, benches, choice, place, nominals, netlist, tables, device_shifts,
                                         share, where)
             # as in a characterisation, a fit that leaves too much unexplained runs again with a finer step
             if any(stats.point_stats(*found).poor_fit for found in estimates.values()):
                 share *= montecarlo.FINER_STEP
-                estimates = self._estimates(engine, bench, place, nominal, netlist, numbers, tables, device_shifts,
-                                            share, where)
+                estimates = self._estimates(engine, benches, choice, place, nominals, netlist, tables,
+                                            device_shifts, share, where)
 
         # sizes first, so that a reference too small for its rule is refused before it runs
         fitted = {}
@@ -206,64 +212,91 @@ class Prover:
         for key, size in asked.items():
             check_size(int(point["samples"]), size, f"{where} {key[0]} {key[1]}")
 
-        if nominal is None:
-            nominal = engine.nominal(bench, [place], netlist)
-        found, failed, _ = engine.montecarlo(bench, [place], nominal, netlist, [load], samples=int(point["samples"]),
-                                             seed=REFERENCE_SEED, numbers=numbers, share=share)
-        if failed[0]:
-            raise ReferenceError(f"{where}: {failed[0]} reference samples failed")
+        count = int(point["samples"])
+        raw = {}
+        for state, numbers in _groups(choice, tables):
+            if state not in nominals:
+                nominals[state] = engine.nominal(benches[state], [place], netlist)
+            found, failed, _ = engine.montecarlo(benches[state], [place], nominals[state], netlist, [load],
+                                                 samples=count, seed=REFERENCE_SEED, numbers=numbers, share=share)
+            if failed[0]:
+                raise ReferenceError(f"{where}: {failed[0]} reference samples failed")
+            for number in numbers:
+                raw[(state, number)] = found[0][number]
 
-        result = Result(dict(point, where=where))
-        for number in numbers:
-            edge = bench.output_edge(number)
-            for quantity in QUANTITIES:
-                if (edge, quantity) not in tables:
-                    continue
-                raw = raw_statistics(np.array([found[0][number][k][quantity]
-                                               for k in range(int(point["samples"]))]) * 1e9)
-                values, shifts, _, offset = estimates[(edge, quantity)]
-                new = fitted[(edge, quantity)]
-                old = stats.lognormal_moments(*stats.lognormal_fit(values, offset), offset)
-                linear = stats.fitted_moments(stats.fit(values, shifts, offset, stats.linear_terms(shifts.shape[1])),
-                                              shifts.shape[1])
-                widths = stats.bootstrap(values, shifts, offset)
-                kinds = ("std",) if point["check"] == "std" else ("early", "late")
-                for kind in kinds:
-                    error, within = compare(getattr(new.fitted, kind), raw[kind])
-                    result.rows.append({
-                        "edge": edge, "quantity": quantity, "statistic": kind, "reference": raw[kind],
-                        "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
-                        "within": within, "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
-                        "linear_error": getattr(linear, kind) / raw[kind] - 1,
-                        "sample": float(np.std(values, ddof=1)) if kind == "std" else None,
-                        "half_width": widths[kind], "residual_share": new.residual_share,
-                        "terms": len(new.fit.terms),
-                        "required": required_size(new, point["check"], shifts.shape[1]),
-                        "kurtosis": new.fitted.kurtosis, "skewness": new.fitted.skewness})
-                result.coefficients[f"{edge} {quantity}"] = dict(zip(data_devices(bench), new.fit.linear))
+        result = Result(dict(point, where=where, ways={f"{edge} {quantity}": list(way)
+                                                       for (edge, quantity), way in choice.items()}))
+        for state, numbers in _groups(choice, tables):
+            for number in numbers:
+                for edge, quantity in _tables_of_way(choice, tables, (state, number)):
+                    reference = raw_statistics(np.array([raw[(state, number)][k][quantity]
+                                                         for k in range(count)]) * 1e9)
+                    self._compare(result, point, edge, quantity, estimates[(edge, quantity)],
+                                  fitted[(edge, quantity)], reference, benches[state])
         return result
 
+    @staticmethod
+    def _compare(result, point, edge, quantity, estimate, new, raw, bench):
+        values, shifts, _, offset = estimate
+        old = stats.lognormal_moments(*stats.lognormal_fit(values, offset), offset)
+        linear = stats.fitted_moments(stats.fit(values, shifts, offset, stats.linear_terms(shifts.shape[1])),
+                                      shifts.shape[1])
+        widths = stats.bootstrap(values, shifts, offset)
+        kinds = ("std",) if point["check"] == "std" else ("early", "late")
+        for kind in kinds:
+            error, within = compare(getattr(new.fitted, kind), raw[kind])
+            result.rows.append({
+                "edge": edge, "quantity": quantity, "statistic": kind, "reference": raw[kind],
+                "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
+                "within": within, "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
+                "linear_error": getattr(linear, kind) / raw[kind] - 1,
+                "sample": float(np.std(values, ddof=1)) if kind == "std" else None,
+                "half_width": widths[kind], "residual_share": new.residual_share,
+                "terms": len(new.fit.terms),
+                "required": required_size(new, point["check"], shifts.shape[1]),
+                "kurtosis": new.fitted.kurtosis, "skewness": new.fitted.skewness})
+        result.coefficients[f"{edge} {quantity}"] = dict(zip(data_devices(bench), new.fit.linear))
 
-    def _estimates(self, engine, bench, place, nominal, netlist, numbers, tables, device_shifts, share, where):
+    def _estimates(self, engine, benches, choice, place, nominals, netlist, tables, device_shifts, share, where):
         """The 200 samples of each table at a point off the corner, with the seeds of the Liberty runs."""
-        found, failed, probes = engine.montecarlo(bench, [place], nominal, netlist, [place.load], numbers=numbers,
-                                                  share=share)
-        if failed[0]:
-            raise ReferenceError(f"{where}: {failed[0]} of the 200 samples failed")
-        shifts, unread = montecarlo.threshold_shifts(
-            bench, device_shifts, probes, montecarlo.subdeck_counts(engine.samples, len(bench.devices)), engine.seed)
-        if unread:
-            raise ReferenceError(f"{where}: threshold shifts not read, first {unread[0]}")
         estimates = {}
-        for number in numbers:
-            edge = bench.output_edge(number)
-            for quantity in QUANTITIES:
-                if (edge, quantity) not in tables:
-                    continue
-                values = np.array([found[0][number][k][quantity] for k in range(engine.samples)]) * 1e9
-                offset = found[0][number][0]["offset"] * 1e9 if quantity == "delay" else 0.0
-                estimates[(edge, quantity)] = (values, shifts, nominal[0][number][quantity] * 1e9, offset)
+        shifts = None
+        for state, numbers in _groups(choice, tables):
+            bench = benches[state]
+            found, failed, probes = engine.montecarlo(bench, [place], nominals[state], netlist, [place.load],
+                                                      numbers=numbers, share=share)
+            if failed[0]:
+                raise ReferenceError(f"{where}: {failed[0]} of the 200 samples failed")
+            drawn, unread = montecarlo.threshold_shifts(
+                bench, device_shifts, probes, montecarlo.subdeck_counts(engine.samples, len(bench.devices)),
+                engine.seed)
+            if unread:
+                raise ReferenceError(f"{where}: threshold shifts not read, first {unread[0]}")
+            if shifts is not None and not np.array_equal(drawn, shifts):
+                raise ReferenceError(f"{where}: the benches of two side states drew other mismatch samples")
+            shifts = drawn
+            for number in numbers:
+                for edge, quantity in _tables_of_way(choice, tables, (state, number)):
+                    values = np.array([found[0][number][k][quantity] for k in range(engine.samples)]) * 1e9
+                    offset = found[0][number][0]["offset"] * 1e9 if quantity == "delay" else 0.0
+                    estimates[(edge, quantity)] = (values, shifts, nominals[state][0][number][quantity] * 1e9,
+                                                   offset)
         return estimates
+
+
+def _groups(choice, tables):
+    """(state, input edge numbers) to run for the tables' ways, in a fixed order."""
+    wanted = {}
+    for table in tables:
+        state, number = choice[table]
+        wanted.setdefault(state, set()).add(number)
+    return [(state, tuple(sorted(numbers))) for state, numbers in sorted(wanted.items())]
+
+
+def _tables_of_way(choice, tables, way):
+    """The tables whose chosen way is `way`, in the order (rise, fall) then (delay, transition) of the way's edge."""
+    return [(edge, quantity) for edge in ("rise", "fall") for quantity in QUANTITIES
+            if (edge, quantity) in tables and tuple(choice[(edge, quantity)]) == tuple(way)]
 
 
 def misses_of(path, kit):

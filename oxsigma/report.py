@@ -45,7 +45,34 @@ def _percentiles(widths):
     return kinds
 
 
-def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=None):
+def way_name(arc, way):
+    """A chosen way as text: the side levels and the input edge, as 'A0=1 A1=0, S fall'."""
+    state, number = way
+    side = " ".join(f"{pin}={level}" for pin, level in sorted(arc.states[state].items()))
+    return f"{side + ', ' if side else ''}{arc.related} {'rise' if number == 1 else 'fall'}"
+
+
+def side_state_record(arc):
+    """Per table, the way chosen at each Monte Carlo point (rows of slews), and how many points took each."""
+    found = {}
+    for edge in ("rise", "fall"):
+        for quantity in QUANTITIES:
+            table = (edge, quantity)
+            grid = [[way_name(arc, arc.choice[table][(i, j)]) for j in range(len(arc.loads))]
+                    for i in range(len(arc.slews))]
+            counts, fine = {}, {}
+            for row in grid:
+                for name in row:
+                    counts[name] = counts.get(name, 0) + 1
+            for row in arc.nldm_choice.get(table, []):
+                for way in row:
+                    name = way_name(arc, way)
+                    fine[name] = fine.get(name, 0) + 1
+            found[f"{edge} {quantity}"] = {"grid": grid, "counts": counts, "nominal_index_counts": fine}
+    return found
+
+
+def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=None, by_cell=None):
     arcs = []
     coefficients = []
     for cell, statistics in cells:
@@ -92,6 +119,8 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
                                              "slew": arc.slews[middle[0]], "load": arc.loads[middle[1]],
                                              "linear": dict(zip(arc.devices, centre.fit.linear))})
     capacitance = {f"{cell.name}.{pin}": value for cell, _ in cells for pin, value in cell.capacitance.items()}
+    side_states = {f"{cell.name} {arc.key}": side_state_record(arc) for cell, _ in cells for arc in cell.arcs
+                   if len(arc.states) > 1 or arc.sense == "non_unate"}
     refinement = {f"{cell.name} {arc.key}": arc.refinement for cell, _ in cells for arc in cell.arcs}
     data = {
         "corner": corner.name,
@@ -102,7 +131,9 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
         "omitted": omitted,
         "capacitance_pf": capacitance,
         "refinement": refinement,
+        "side_states": side_states,
         "ngspice_core_seconds_used": core_seconds,
+        "ngspice_core_seconds_by_cell": by_cell,
     }
     if half_widths is not None:
         widths = {(q, k): [] for q in QUANTITIES for k in KINDS}
@@ -160,12 +191,33 @@ def markdown(data):
         last = record[-1]
         lines.append(f"| {name} | {len(record)} | {last['slews']} x {last['loads']} | "
                      f"{100 * last['worst_share_of_bound']:.0f}% |")
-    lines += ["", "Input pin capacitance by charge over swing (pF):", "", "| pin | rise | fall |", "|---|---|---|"]
+    if data.get("side_states"):
+        lines += ["", "Side states. Where several side states (or both input edges) sensitise an arc, every way runs "
+                  "nominally at every point. Each delay table, with its LVF tables, takes the way of greatest "
+                  "nominal delay, and each transition table, with its LVF tables, the way of greatest nominal "
+                  "transition; only the chosen ways run with mismatch. The way chosen at each point of the kit's "
+                  "grid (rows: slews, columns: loads), and how many points of the nominal tables' index took each "
+                  "way:"]
+        for name, record in data["side_states"].items():
+            for table, found in record.items():
+                counts = ", ".join(f"{way}: {count}" for way, count in sorted(found["counts"].items()))
+                fine = ", ".join(f"{way}: {count}" for way, count in sorted(found["nominal_index_counts"].items()))
+                lines += ["", f"{name}, output {table} (Monte Carlo points {counts}; nominal index {fine}):", ""]
+                columns = len(found["grid"][0])
+                lines += ["| slew \\ load | " + " | ".join(str(j) for j in range(columns)) + " |",
+                          "|---" * (columns + 1) + "|"]
+                for i, row in enumerate(found["grid"]):
+                    lines.append(f"| {i} | " + " | ".join(row) + " |")
+    lines += ["", "Input pin capacitance by charge over swing (pF), the largest over the side states of the pin's "
+              "first arc, at the middle point of its grid:", "", "| pin | rise | fall |", "|---|---|---|"]
     for pin, value in data["capacitance_pf"].items():
         lines.append(f"| {pin} | {value['rise']:.6f} | {value['fall']:.6f} |")
     if data.get("ngspice_core_seconds_used") is not None:
         lines += ["", f"The decks of this run took {data['ngspice_core_seconds_used']:.0f} ngspice core-seconds when "
                   "they ran."]
+        if data.get("ngspice_core_seconds_by_cell"):
+            lines += ["", "| cell | ngspice core-seconds |", "|---|---|"]
+            lines += [f"| {cell} | {seconds:.0f} |" for cell, seconds in data["ngspice_core_seconds_by_cell"].items()]
     if data["omitted"]:
         lines += ["", "Left out of the Liberty file:", ""]
         lines += [f"- {name}: {reason}" for name, reason in data["omitted"].items()]

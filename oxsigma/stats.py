@@ -15,6 +15,7 @@ import hashlib
 import itertools
 import math
 import os
+import threading
 import pickle
 from dataclasses import dataclass
 from pathlib import Path
@@ -344,7 +345,7 @@ class Memo:
     def put(self, key, value):
         path = self.folder / key[:2] / f"{key}.pickle"
         path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         temporary.write_bytes(pickle.dumps(value))
         temporary.replace(path)
 

@@ -1,4 +1,4 @@
-# Maps synth/small.v onto the Liberty file named by OXSIGMA_LIB.
+# Maps synth/small.v onto the Liberty file named by OXSIGMA_LIB with ABC's Liberty mapper.
 yosys -import
 set lib $::env(OXSIGMA_LIB)
 
@@ -6,12 +6,11 @@ read_liberty -lib $lib
 read_verilog synth/small.v
 synth -top small -flatten
 
-# ABC's Liberty mapper fails on a library of only an inverter and a NOR gate
-# ("Current library is not available", also with the kit's own file cut to
-# those two cells), so ABC maps to its NOR and NOT gates and a techmap names
-# the cells.
-abc -g NOR
-techmap -map synth/cells_map.v
+# Yosys's default ABC script maps with &nf, which stopped with "ABC failed with status B"
+# on these libraries (they hold no buffer: "genlib library reader cannot detect the buffer
+# gate"), both on the written Liberty and on the kit's own file cut to the same cells. The
+# classic mapper `map` takes the same library and gates.
+abc -liberty $lib -script {+strash;dch,-f;map,-M,1;topo}
 opt_clean
 stat -liberty $lib
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Yosys maps synth/small.v onto a written Liberty file.
+# Yosys maps synth/small.v onto a written Liberty file with abc -liberty.
 set -euo pipefail
 lib=$1
 mkdir -p build/synth
@@ -10,4 +10,5 @@ if ! OXSIGMA_LIB=$lib TMPDIR=/tmp yosys -c synth/map.tcl > build/synth/map.log 2
     exit 1
 fi
 cells=$(grep -c "sky130_fd_sc_hd__" build/synth/small_mapped.v || true)
-echo "synth: Yosys mapped synth/small.v onto $lib ($cells cell instances)"
+kinds=$(grep -o "sky130_fd_sc_hd__[a-z0-9_]*" build/synth/small_mapped.v | sort -u | tr '\n' ' ')
+echo "synth: Yosys mapped synth/small.v onto $lib ($cells cell instances: $kinds)"

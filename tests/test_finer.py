@@ -17,15 +17,17 @@ class Fake:
         self.stays_noisy = stays_noisy
         self.shares = []
 
-    def refine(self, bench, grid, netlist):
+    def refine(self, benches, grid, netlist):
         known = {}
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):
                 delay = 2e-11 + 1e-10 * slew + 5e-9 * load
                 known[(slew, load)] = {n: {"delay": delay, "transition": 0.8 * delay, "offset": 1e-12}
                                        for n in (1, 2)}
-                known[(slew, load)]["charge"] = {1: -4e-15, 2: 4e-15}
-        return list(grid.slews), list(grid.loads), known, [{"worst_share_of_bound": 0.5}]
+        return list(grid.slews), list(grid.loads), [known] * len(benches), [{"worst_share_of_bound": 0.5}]
+
+    def at(self, bench, pairs, netlist, known=None, charge=()):
+        return {pair: {"charge": {1: -4e-15, 2: 4e-15}} for pair in pairs}
 
     def montecarlo(self, bench, points, nominal, netlist, loads, share=decks.STEP_SHARE_MONTECARLO, **_):
         self.shares.append(share)
@@ -61,6 +63,7 @@ def characterise(kit, corner, stays_noisy, monkeypatch):
     engine = montecarlo.Characteriser(kit, corner, None, libread.read_header(kit.liberty("tt_025C_1v80")))
     fake = Fake(engine, stays_noisy)
     monkeypatch.setattr(engine, "refine", fake.refine)
+    monkeypatch.setattr(engine, "_at", fake.at)
     monkeypatch.setattr(engine, "montecarlo", fake.montecarlo)
     monkeypatch.setattr(engine, "device_shifts", lambda cell: [(0.0, 0.0142), (-0.014, 0.0142)])
     return engine.cell("inv_1"), fake
@@ -81,3 +84,13 @@ def test_a_point_still_noisy_after_the_finer_run_fails_with_both_figures(kit, co
     reasons = cli.poor_fits(data, {arc.key: arc.statistics})
     assert reasons and all(f"at [{NOISY[0]}, {NOISY[1]}]" in line for line in reasons)
     assert all("fit residual" in line and "fitted standard deviation" in line for line in reasons)
+
+
+def test_an_arc_still_noisy_is_left_out_by_name(kit, corner, monkeypatch):
+    data, _ = characterise(kit, corner, True, monkeypatch)
+    arc = data.arcs[0]
+    omitted = cli.arc_omissions(data, {arc.key: arc.statistics})
+    assert list(omitted) == ["sky130_fd_sc_hd__inv_1 A->Y"]
+    assert "fit residual" in omitted["sky130_fd_sc_hd__inv_1 A->Y"]
+    clean, _ = characterise(kit, corner, False, monkeypatch)
+    assert cli.arc_omissions(clean, {clean.arcs[0].key: clean.arcs[0].statistics}) == {}

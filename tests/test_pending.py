@@ -40,6 +40,11 @@ def test_a_left_out_cell_must_be_listed(tmp_path):
     assert pending.check([], omitted, "tt_025C_1v80")
     row = ("oxsigma:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "12% over")
     assert pending.check([row], omitted, "tt_025C_1v80") == []
+    # the row names the configuration that judges the Liberty, or any with *
+    assert pending.check([row], omitted, "tt_025C_1v80", "library")
+    star = ("*:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "12% over")
+    assert pending.check([star], omitted, "tt_025C_1v80", "library") == []
+    assert pending.check([star], omitted, "tt_025C_0v90", "library")
     with pytest.raises(pending.PendingError):
         pending.read_omitted(write(tmp_path, "garbled\n", "bad.omitted"))
 

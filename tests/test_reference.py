@@ -84,7 +84,7 @@ def test_garbled_reference_points_fail(tmp_path, text):
 
 
 def test_the_committed_reference_points_are_readable():
-    for name in ("sigma_points_ci.json", "sigma_points_library.json"):
+    for name in ("sigma_points_ci.json", "sigma_points_library.json", "sigma_points_library_mux.json"):
         points = reference.load_points(ROOT / "tests" / "cases" / name)
         assert points
 
