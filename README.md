@@ -7,11 +7,11 @@ polynomial in the threshold shifts that the kit drew for each transistor, and
 writes nominal NLDM tables beside the mean shift, standard deviation, skewness
 and early and late sigma of every delay and transition.
 
-This is Release 1, the direct characteriser, on its first two cells
-(`sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nor2_2`) at the shipped corner
-`tt_025C_1v80`. nor2_2's A->Y arc is left out of the Liberty because it missed
-a raw sigma reference (see "Sigma proof"). What is not built yet, and what is
-left out, stands in `signoff/pending`.
+This is Release 1, the direct characteriser, on four cells at the shipped
+corner `tt_025C_1v80`: `sky130_fd_sc_hd__inv_1`, `nor2_2`, `a21oi_2` and
+`mux2i_1`. nor2_2's A->Y arc is left out of the Liberty because it missed a raw
+sigma reference (see "Sigma proof"). What is not built yet, and what is left
+out, stands in `signoff/pending`.
 
 ## Commands
 
@@ -19,26 +19,43 @@ On a fresh machine with the tools below, these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `scripts/characterise` | installs the Python dependencies into `build/venv` and writes `build/lib/tt_025C_1v80.lib`, with its report in `build/reports/` |
+| `scripts/characterise` | installs the Python dependencies into `build/venv` and characterises the CI sample, written to `build/lib/sample/tt_025C_1v80.lib` with its report in `build/reports/sample/` |
 | `scripts/test` | installs the same and runs the tests (`pytest`), some of which run ngspice |
 
-`.ci/run` runs both, then maps a small design with Yosys, times it with
-OpenSTA, proves the writer against the cache, proves the sigma tables against
-raw references and runs `signoff run signoff/oxsigma.toml` whole on the
-Liberty it has just written.
+The library run is `scripts/characterise --library [--jobs N]`. It
+characterises every built cell at `tt_025C_1v80` into
+`liberty/tt_025C_1v80.lib`, with its report (bootstrap included) in
+`reports/tt_025C_1v80.md`, and then writes the sample from the same cache into
+`liberty/sample/` and `reports/sample/`, so the committed library and the
+committed sample come from one commit. It is resumable: a killed run starts
+again from its cache. Both runs print one line per finished deck to standard
+error, with the decks done and left and the ngspice core-seconds so far.
 
-The package runs from this tree as `build/venv/bin/python -m oxsigma`:
+The CI sample is fixed here and in `scripts/characterise`: every arc of inv_1,
+nor2_2's B->Y and mux2i_1's S->Y (two side states and the non_unate arc, so
+the side-state search runs in CI), at `tt_025C_1v80`, with the input pin
+capacitances of all three cells.
 
-    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2 \
-        --sigma-report reports/tt_025C_1v80_sigma_library.json [--jobs N] [--bootstrap]
-    python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2 \
-        --lib build/lib/tt_025C_1v80.lib --points tests/cases/writer_points.json \
-        --omitted build/lib/tt_025C_1v80.omitted
+`.ci/run` runs both commands, then maps a small design with Yosys
+(`abc -liberty`) and times it with OpenSTA on the sample and on the committed
+library, proves the sample's writer against the cache, proves its sigma tables
+against raw references, and runs `signoff run signoff/sample.toml` (the sample
+CI has just written, with its planted fault and a [[rebuilt]] entry against
+`liberty/sample/`) and `signoff run signoff/library.toml` (the committed
+library) whole.
+
+The package runs from this tree as `build/venv/bin/python -m oxsigma`. A
+`--cells` item is CELL for every arc of a cell, or CELL:PIN[,PIN] for the arcs
+from some pins:
+
+    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
+        --sigma-report reports/tt_025C_1v80_sigma_library.json [--out DIR] [--reports DIR] \
+        [--jobs N] [--bootstrap] [--offline]
+    python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
+        --lib build/lib/sample/tt_025C_1v80.lib --points tests/cases/writer_points.json \
+        --omitted build/lib/sample/tt_025C_1v80.omitted
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json [--plan]
-    python -m oxsigma check-pending signoff/pending --omitted build/lib/tt_025C_1v80.omitted
-
-`characterise --bootstrap` adds the bootstrap of the estimator at 16 fixed
-points per arc to the corner's report, as the committed report has it.
+    python -m oxsigma check-pending signoff/pending --omitted build/lib/sample/tt_025C_1v80.omitted --name sample
 
 ## Tools it needs
 
@@ -52,17 +69,28 @@ points per arc to the corner's report, as the committed report has it.
 
 ## How a corner is characterised
 
-Each arc is a bench: the switching pin, the side pins at the level that
-sensitises the arc, and the output. Arcs, senses and the function string come
-from a switch-level reading of the kit's transistor netlist and are checked
-against the function string of the kit's Liberty. Thresholds, units and the
+Each arc is a set of benches: the switching pin, the side pins tied to the
+rails in one sensitising state, and the output. Arcs, senses, every side state
+that sensitises an arc and the function string come from a switch-level
+reading of the kit's transistor netlist (internal nodes, such as mux2i_1's
+inverted select, settled stage by stage) and are checked against the function
+string of the kit's Liberty. A deck that would leave a side pin open is
+refused. Where several side states sensitise an arc (a21oi_2's B1 has three,
+mux2i_1's A0, A1 and S two each), or both input edges give the same output
+edge (mux2i_1's S, non_unate), every way runs nominally at every point, each
+output edge's tables take the slowest way by nominal delay, and only that way
+runs with mismatch. The report gives the way chosen at every point. Thresholds, units and the
 index grids come from the shipped Liberty header, read with liberty-parser.
 
-A mismatch-free deck (`tt`) runs every grid point first. Its delays and
+A mismatch-free deck (`tt`) runs every grid point of every side state first. Its delays and
 transitions size each point's window and time step. The index is then checked
 between its points: at the middle of every interval, and at the centre of every
 cell, a nominal run is compared with the bilinear value of the table, and an
-interval is split where the table misses 80% of the arc bound (5% or 2 ps).
+interval is split where the table (the slowest way at each point) misses 80%
+of the arc bound (5% or 2 ps). Each input pin's capacitance is the charge
+drawn from the input source over a full ramp divided by the swing, from
+one-point nominal runs of every side state of the pin's first arc at the
+middle of its grid, the largest on each edge.
 
 The Monte Carlo decks hold 200 instances of the cell under `tt_mm` with
 `.option seed=11`, so every instance is one mismatch sample, at most 2000
@@ -99,7 +127,7 @@ exceeds it, it fails with both figures in the report.
 
 A cell with a failed point, or with a nominal table that still misses between
 points after three rounds of refinement, is left out of the Liberty and written
-with its reason to `build/lib/CORNER.omitted`, and CI fails unless
+with its reason to `CORNER.omitted` beside the Liberty file, and CI fails unless
 `signoff/pending` names it.
 
 ## Sigma proof
@@ -117,8 +145,9 @@ without running a reference.
 
 | points | where |
 |---|---|
-| `tests/cases/sigma_points_ci.json`: the standard deviation of inv_1 (last slew) and nor2_2 at 1.8 V, 2000 samples each, and early and late sigma of inv_1's rising output at 0.6 V and 25 C, 23,000 samples | CI |
-| `tests/cases/sigma_points_library.json`: early and late sigma at two points per cell at 1.8 V (25,000 samples), and at one point per cell at 0.6 V and 25 C (60,000 of inv_1 and 40,000 of nor2_2) | library run, `reports/tt_025C_1v80_sigma_library.md` |
+| `tests/cases/sigma_points_ci.json`: the standard deviation of inv_1 (last slew), nor2_2's B->Y and mux2i_1's S->Y at 1.8 V, 2000 samples each, and early and late sigma of inv_1's rising output at 0.6 V and 25 C, 23,000 samples | CI |
+| `tests/cases/sigma_points_library.json`: early and late sigma at two points of inv_1 and two of nor2_2 at 1.8 V (25,000 samples), and at one point of each at 0.6 V and 25 C (60,000 of inv_1 and 40,000 of nor2_2), for the inverter and NOR/AOI classes | library run, `reports/tt_025C_1v80_sigma_library.md` |
+| `tests/cases/sigma_points_library_mux.json`: early and late sigma at mux2i_1's S->Y and A0->Y at 1.8 V (15,000 samples), and at S->Y at 0.6 V and 25 C (30,000 samples, the rise tables and the fall delay), for the MUX class | library run, `reports/tt_025C_1v80_sigma_library_mux.md` |
 
 The report gives, at each reference point, the estimate, the raw reference,
 the fit with linear terms only, the first release's log-normal on the same
@@ -127,7 +156,7 @@ samples and the bootstrap half-width of the estimator.
 An arc that misses a raw reference of the library run is left out of the
 Liberty: `scripts/characterise` passes the committed report
 `reports/tt_025C_1v80_sigma_library.json` to `characterise --sigma-report`,
-which drops the arc's timing group and lists it in `build/lib/CORNER.omitted`,
+which drops the arc's timing group and lists it in `CORNER.omitted`,
 and `signoff/pending` must name it under `library:CORNER:CELL/ARC`. The writer
 proof then checks that the arc is absent. In the library run of
 `reports/tt_025C_1v80_sigma_library.md`, 47 of 48 values were within 10%, and
@@ -168,7 +197,7 @@ why it is not part of CI.
 |---|---|
 | `oxsigma/` | the package, with the deck templates in `oxsigma/decks/` |
 | `sta/`, `synth/` | the OpenSTA and Yosys scripts that CI runs on the written Liberty |
-| `signoff/` | the sign-off configuration and the pending list |
-| `reports/`, `liberty/` | committed short reports and Liberty samples, each naming the run that made it |
+| `signoff/` | the sign-off configurations (`sample.toml` for the CI sample, `library.toml` for the committed library) and the pending list |
+| `liberty/`, `reports/` | the committed library and its reports, with the committed sample in `liberty/sample/` and `reports/sample/`, each naming the run that made it |
 | `doc/design_review.rst` | the project's table of review findings |
 | `tests/` | tests, with own inputs in `tests/cases/` and deliberate test bugs in `tests/faults/` |
