@@ -27,8 +27,9 @@ from . import stats
 def _revision():
     try:
         done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True)
+        # the written Liberty and reports are this command's output, not its code
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!liberty",
+                                ":!reports"], capture_output=True, text=True)
     except OSError:
         return "unknown commit"
     if done.returncode != 0:
