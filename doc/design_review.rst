@@ -5,7 +5,7 @@ This table holds every finding of the design review of the architecture
 (DR1 to DR16, the last five from its second review), the cases of the
 review of the first release (R2-1 to R2-6) that held for it, what the
 runs of the statistics release found (S-1 to S-4), and what the release of
-a21oi_2 and mux2i_1 found (C-1 to C-3). Each row gives the failing case, its severity, the fix, and
+a21oi_2 and mux2i_1 found (C-1 to C-4). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -283,3 +283,13 @@ for it while the part is not built.
        the non_unate ways of S), ``tests/test_second_simulation_mux.py`` (the
        same choice and samples from a deck of another form), and signoff's
        arcs check on the sample and the library.
+   * - C-4
+     - ``signoff`` takes a pending row whose key starts with a
+       configuration's file name as one of that configuration's own, so with
+       ``signoff/library.toml`` the project's rows ``library:CORNER:CELL/ARC``
+       stopped the run ("must name one check of this configuration"), and the
+       plan's ``library:CORNER stale`` row would do the same.
+     - medium
+     - The project's rows for a left-out arc are ``omitted:CORNER:CELL/ARC``,
+       and a stale library will stand as ``stale:CORNER``.
+     - ``tests/test_pending.py`` and the pending checks of ``.ci/run``.

@@ -40,7 +40,7 @@ def check(rows, omitted_cells, corner, name="oxsigma"):
     for entry in omitted_cells:
         cell, _, arc = entry.partition(" ")
         # a left-out cell fails signoff's presence item; a left-out arc is the project's own row
-        wanted = f"library:{corner}:{cell}/{arc}" if arc else f"{name}:liberty:{cell}/{corner}/present"
+        wanted = f"omitted:{corner}:{cell}/{arc}" if arc else f"{name}:liberty:{cell}/{corner}/present"
         # signoff allows * in a row's NAME
         if not any(fnmatch.fnmatchcase(wanted, key) if "*" in key.split(":")[0] else wanted == key for key in keys):
             problems.append(f"{entry} was left out of the {corner} Liberty but {wanted} is not pending")

@@ -55,7 +55,7 @@ def test_a_left_out_arc_must_be_listed_under_its_own_key(tmp_path):
     assert omitted == ["sky130_fd_sc_hd__nor2_2 A->Y"]
     cell_row = ("oxsigma:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present", "left out")
     assert pending.check([cell_row], omitted, "tt_025C_1v80")
-    arc_row = ("library:tt_025C_1v80:sky130_fd_sc_hd__nor2_2/A->Y", "late sigma +10.9%")
+    arc_row = ("omitted:tt_025C_1v80:sky130_fd_sc_hd__nor2_2/A->Y", "late sigma +10.9%")
     assert pending.check([arc_row], omitted, "tt_025C_1v80") == []
     with pytest.raises(pending.PendingError):
         pending.read_omitted(write(tmp_path, "sky130_fd_sc_hd__nor2_2 A-Y\treason\n", "bad.omitted"))

@@ -157,7 +157,7 @@ An arc that misses a raw reference of the library run is left out of the
 Liberty: `scripts/characterise` passes the committed report
 `reports/tt_025C_1v80_sigma_library.json` to `characterise --sigma-report`,
 which drops the arc's timing group and lists it in `CORNER.omitted`,
-and `signoff/pending` must name it under `library:CORNER:CELL/ARC`. The writer
+and `signoff/pending` must name it under `omitted:CORNER:CELL/ARC` (signoff takes a row that starts with a configuration's file name, `library` among them, as one of its own). The writer
 proof then checks that the arc is absent. In the library run of
 `reports/tt_025C_1v80_sigma_library.md`, 47 of 48 values were within 10%, and
 nor2_2's A->Y arc is left out for the 48th (late sigma of the fall transition
