@@ -247,15 +247,19 @@ for it while the part is not built.
      - ``reports/tt_025C_1v80.md`` (residual per arc), ``signoff/pending``.
    * - C-1
      - Yosys's default ABC script maps with ``&nf``, which stopped with "ABC
-       failed with status B" on a library of inv_1, nor2_2, a21oi_2 and
-       mux2i_1, and on the kit's own Liberty cut to the same four cells (ABC:
-       "genlib library reader cannot detect the buffer gate"). With two cells
-       ABC refused the library outright.
+       failed with status B" on the kit's own Liberty cut to inv_1, nor2_2,
+       a21oi_2 and mux2i_1 (ABC: "genlib library reader cannot detect the
+       buffer gate"). The classic mapper (``+strash;dch,-f;map,-M,1;topo``)
+       maps onto that cut, but on the written library ABC stops with
+       "Assertion `Delay > 0' failed", because nor2_2's A->Y and a21oi_2's
+       A1->Y and A2->Y are left out. Taking nor2_2's A timing group out of
+       the kit's cut gives the same assertion. Without the two cells, the
+       two left are too few classes for ABC.
      - medium
-     - ``synth/map.tcl`` maps with ``abc -liberty`` and the classic mapper
-       (``+strash;dch,-f;map,-M,1;topo``), which maps the small design onto
-       the library's cells; the ``abc -g NOR`` stand-in and its pending row
-       are gone.
+     - None yet: ``synth/map.tcl`` keeps the ``abc -g NOR`` stand-in with
+       its techmap onto inv_1 and nor2_2, whose A pin the timed design uses
+       without an arc, and ``spec:ci:yosys_liberty_mapping`` stays pending
+       until the left-out arcs pass.
      - The synth and sta steps of ``.ci/run``, on the sample and on the
        committed library.
    * - C-2

@@ -1,4 +1,4 @@
-# Maps synth/small.v onto the Liberty file named by OXSIGMA_LIB with ABC's Liberty mapper.
+# Maps synth/small.v onto the Liberty file named by OXSIGMA_LIB.
 yosys -import
 set lib $::env(OXSIGMA_LIB)
 
@@ -6,11 +6,13 @@ read_liberty -lib $lib
 read_verilog synth/small.v
 synth -top small -flatten
 
-# Yosys's default ABC script maps with &nf, which stopped with "ABC failed with status B"
-# on these libraries (they hold no buffer: "genlib library reader cannot detect the buffer
-# gate"), both on the written Liberty and on the kit's own file cut to the same cells. The
-# classic mapper `map` takes the same library and gates.
-abc -liberty $lib -script {+strash;dch,-f;map,-M,1;topo}
+# ABC's Liberty mapper stops on a cell whose input has no timing arc
+# ("Assertion `Delay > 0' failed", also with the kit's own file with nor2_2's
+# A timing group taken out), and the written library leaves arcs of nor2_2 and
+# a21oi_2 out, while its two whole cells are too few classes for ABC. So ABC
+# maps to its NOR and NOT gates and a techmap names the cells.
+abc -g NOR
+techmap -map synth/cells_map.v
 opt_clean
 stat -liberty $lib
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Yosys maps synth/small.v onto a written Liberty file with abc -liberty.
+# Yosys maps synth/small.v onto a written Liberty file.
 set -euo pipefail
 lib=$1
 mkdir -p build/synth

@@ -1,5 +1,5 @@
-// Two-bit magnitude comparator with an equality output, mapped by ABC onto the
-// cells of a written Liberty file.
+// Two-bit magnitude comparator with an equality output, small enough to map
+// onto inverters and two-input NOR gates alone.
 module small (
     input  [1:0] a,
     input  [1:0] b,

@@ -36,9 +36,10 @@ nor2_2's B->Y and mux2i_1's S->Y (two side states and the non_unate arc, so
 the side-state search runs in CI), at `tt_025C_1v80`, with the input pin
 capacitances of all three cells.
 
-`.ci/run` runs both commands, then maps a small design with Yosys
-(`abc -liberty`) and times it with OpenSTA on the sample and on the committed
-library, proves the sample's writer against the cache, proves its sigma tables
+`.ci/run` runs both commands, then maps a small design with Yosys (ABC's
+NOR and NOT gates named as nor2_2 and inv_1 by a techmap, because ABC's
+Liberty mapper stops on a cell with a left-out arc) and times it with OpenSTA
+on the sample and on the committed library, proves the sample's writer against the cache, proves its sigma tables
 against raw references, and runs `signoff run signoff/sample.toml` (the sample
 CI has just written, with its planted fault and a [[rebuilt]] entry against
 `liberty/sample/`) and `signoff run signoff/library.toml` (the committed
