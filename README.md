@@ -167,30 +167,57 @@ at slew 0.0531 ns and load 3.29 fF, +10.9%).
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
 deck, the ngspice version line and the content of every included file.
 
+## Library run
+
+The committed library `liberty/tt_025C_1v80.lib` comes from
+`scripts/characterise --library --jobs 6` at commit 22a173b, whose header and
+`reports/tt_025C_1v80.md` name it. Its decks took 10,188 ngspice core-seconds
+(inv_1 496, nor2_2 1400, a21oi_2 3839, mux2i_1 4454), and the sample's 3015 of
+them. `signoff run signoff/library.toml` passed on it with a kit median error
+of 6.70%. Per cell, recomputed from signoff's reference table as the median of
+|own - kit| / |kit|, it is 11.3% for inv_1, 4.9% for nor2_2, 4.9% for a21oi_2
+and 7.3% for mux2i_1.
+
+The library leaves out three arcs, each in `signoff/pending` with its
+figures. nor2_2's A->Y missed a raw sigma reference. a21oi_2's A1->Y and
+A2->Y keep transition points whose fit residual exceeds a tenth of the fitted
+standard deviation after the finer-step run (0.10 to 0.24 of it, where the
+spread is 0.1 to 0.4 ps).
+
+The MUX class references (`reports/tt_025C_1v80_sigma_library_mux.md`) put
+all 22 values within 10%. The worst at 1.8 V was -3.9% (early and late, 15,000
+samples) and at 0.6 V +1.2% early and -2.1% late (30,000 samples). Their first
+run simulated 531 decks in 11,950 core-seconds (2126 s on six workers), and the
+committed report was written again from its cache at commit 8ad03c7. At 0.6 V
+the fall transition is not referenced, because its rule asks for 72,280
+samples.
+
 ## CI step times
 
-Measured by `.ci/run` on a clean clone of commit 029cc86 with an empty HOME,
+Measured by `.ci/run` on a clean clone of commit 94d756f with an empty HOME,
 confined to two cores with `taskset -c 0,1`, so the ngspice pool ran two
-workers as on a two-core machine. The whole run took 42 min 1 s and ended with
-SIGNOFF PASS.
+workers as on a two-core machine, while the other cores ran other work. The
+whole run took 47 min 20 s and ended with SIGNOFF PASS for both
+configurations.
 
 | step | seconds |
 |---|---|
-| install (apt packages, virtual environment, PyPI packages) | 51 |
-| tests (`scripts/test`, 131 tests; the two 20,000-instance calibration draws and the ngspice tests take most of it) | 452 |
-| characterise (`scripts/characterise`, nominal, index refinement, Monte Carlo and finer-step decks, and the statistics) | 1394 |
-| synth (Yosys) | 1 |
-| sta (OpenSTA, twice) | 0 |
-| writer proof | 7 |
-| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`) | 566 |
-| pending check | 3 |
-| signoff (`signoff run` whole, with the planted fault) | 47 |
+| install (apt packages, virtual environment, PyPI packages) | 31 |
+| tests (`scripts/test`, 160 tests and 4 listed misses; the calibration draws and the ngspice tests take most of it) | 578 |
+| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the capacitance decks and the statistics) | 1516 |
+| synth and sta, on the sample and on the committed library | 1 |
+| writer proof | 6 |
+| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`) | 669 |
+| pending checks (sample and library) | 3 |
+| `signoff run signoff/sample.toml` whole, with the planted fault | 30 |
+| `signoff run signoff/library.toml` whole | 5 |
 
-The characterise step's decks took 2362 ngspice core-seconds and the sigma
-proof's 43 decks 964, summed per deck while two ran at a time. The library
-run's sigma proof (`tests/cases/sigma_points_library.json`) simulated 490 decks
-in 20,052 core-seconds (3702 s on six workers, at commit bbf1e17), which is
-why it is not part of CI.
+The characterise step ran 167 decks in 2949 ngspice core-seconds and the
+sigma proof 65 decks in 1176, summed per deck while two ran at a time. The
+library run's sigma proofs are not part of CI. That of the inverter and
+NOR/AOI classes (`tests/cases/sigma_points_library.json`) simulated 490 decks
+in 20,052 core-seconds (3702 s on six workers, at commit bbf1e17), and that of
+the MUX class 531 decks in 11,950 core-seconds.
 
 ## Layout
 
