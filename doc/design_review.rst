@@ -273,20 +273,25 @@ for it while the part is not built.
      - ``tests/test_kit_and_cells.py`` (the senses and side states of
        a21oi_2 and mux2i_1, a floating internal node).
    * - C-3
-     - Where an arc has several sensitising ways, a table that took the
-       slowest way per point could hold one way's delay beside another way's
-       transition, and a capacitance from one side state could be the
-       smallest.
-     - medium
-     - Each output edge's delay, transition and LVF tables all come from the
-       way of greatest nominal delay at that point (the Monte Carlo runs only
-       that way), the index refinement judges that combined table between
-       points, and the pin capacitance is the largest over the side states of
-       the pin's first arc. The report gives the way at every point.
-     - ``tests/test_side_states.py`` (the slowest way first and last, and
-       the non_unate ways of S), ``tests/test_second_simulation_mux.py`` (the
-       same choice and samples from a deck of another form), and signoff's
-       arcs check on the sample and the library.
+     - Where an arc has several sensitising ways (side state and input
+       edge), tables that all took the way of greatest nominal delay put
+       that way's transition in the transition table. At mux2i_1's S->Y the
+       transition jumped by up to 40% where the chosen way changed, and the
+       nominal tables still missed between points by 404% of the arc bound
+       after three refinement rounds (first library run).
+     - high
+     - Each delay table, with its LVF tables, takes the way of greatest
+       nominal delay, and each transition table, with its LVF tables, the way
+       of greatest nominal transition, at every point. Only the chosen ways
+       run with mismatch, the index refinement judges those tables between
+       points, and the report gives the way at every point. The pin
+       capacitance is the largest over the side states of the pin's first
+       arc.
+     - ``tests/test_side_states.py`` (the slowest way first and last, each
+       table its own way, the non_unate ways of S), and
+       ``tests/test_second_simulation_mux.py`` (the same choice and samples
+       from a deck of another form). signoff's arcs check passed 57 of 57
+       items on the committed library.
    * - C-4
      - ``signoff`` takes a pending row whose key starts with a
        configuration's file name as one of that configuration's own, so with
