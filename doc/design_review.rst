@@ -276,7 +276,9 @@ for it while the part is not built.
      - Where an arc has several sensitising ways (side state and input
        edge), tables that all took the way of greatest nominal delay put
        that way's transition in the transition table. At mux2i_1's S->Y the
-       transition jumped by up to 40% where the chosen way changed, and the
+       two ways to a falling Y differ in transition by up to a factor of 4.1
+       (137 ps against 33 ps for the way of greater delay, at 1.5 ns and
+       0.5 fF), so the table jumped where the chosen way changed, and the
        nominal tables still missed between points by 404% of the arc bound
        after three refinement rounds (first library run).
      - high
