@@ -56,10 +56,13 @@ class Arc:
     sense: str
     # every sensitising side state, in the order of the truth table
     states: list
+    # Liberty's timing_type: combinational, three_state_enable or three_state_disable
+    kind: str = "combinational"
 
     @property
     def key(self):
-        return f"{self.related}->{self.output}"
+        suffix = {"combinational": "", "three_state_enable": ":enable", "three_state_disable": ":disable"}
+        return f"{self.related}->{self.output}{suffix[self.kind]}"
 
 
 @dataclass
@@ -72,7 +75,11 @@ class Cell:
     table: dict
 
     def value(self, output, vector):
+        """1, 0, or None where the output floats (a three-state output whose driver is off)."""
         return self.table[tuple(vector[pin] for pin in self.inputs)][output]
+
+    def three_state(self, output):
+        return any(outs[output] is None for outs in self.table.values())
 
 
 def parse_subckt(text):
@@ -156,7 +163,8 @@ def evaluate(devices, inputs, outputs, vector):
     result = {}
     for node in internal + list(outputs):
         level = _settle(devices, node, levels)
-        if level not in (0, 1):
+        # an output may float (a three-state output, None); an internal node that drives gates may not
+        if level not in (0, 1) and not (node in outputs and level is None):
             state = "fight" if level == "fight" else "float"
             raise CellError(f"{'output' if node in outputs else 'node'} {node} would {state} at "
                             f"{dict(zip(inputs, vector))}")
@@ -175,6 +183,13 @@ def from_netlist(text):
     table = {}
     for vector in itertools.product((0, 1), repeat=len(inputs)):
         table[vector] = evaluate(devices, inputs, outputs, vector)
+    for output in outputs:
+        # an output that floats somewhere is three-state only if it is driven to both levels elsewhere
+        levels = {outs[output] for outs in table.values()}
+        if None in levels and not {0, 1} <= levels:
+            vector = next(v for v, outs in sorted(table.items()) if outs[output] is None)
+            raise CellError(f"output {output} would float at {dict(zip(inputs, vector))}, and it is not driven "
+                            "to both levels elsewhere, as a three-state output is")
     return Cell(name, ports, devices, inputs, outputs, table)
 
 
@@ -186,10 +201,32 @@ def sensitising_states(cell, pin, output):
         state = dict(zip(others, side))
         low = cell.value(output, {**state, pin: 0})
         high = cell.value(output, {**state, pin: 1})
-        if low != high:
+        if low is not None and high is not None and low != high:
             edges = {"rise": "rise", "fall": "fall"} if high > low else {"rise": "fall", "fall": "rise"}
             states.append(State(state, edges))
     return states
+
+
+def three_state_states(cell, pin, output):
+    """Side states under which `pin` turns a three-state output's driver on and off.
+
+    Returns the enable states and the disable states. An enable state maps the input edge that
+    turns the driver on to the edge Z then makes from the opposite rail; a disable state maps the
+    edge that turns it off to Liberty's name for it: 'rise' for 0 to Z and 'fall' for 1 to Z.
+    """
+    others = [p for p in cell.inputs if p != pin]
+    enable, disable = [], []
+    for side in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, side))
+        low = cell.value(output, {**state, pin: 0})
+        high = cell.value(output, {**state, pin: 1})
+        if (low is None) == (high is None):
+            continue
+        driven_edge, driven = ("fall", low) if high is None else ("rise", high)
+        other_edge = "rise" if driven_edge == "fall" else "fall"
+        enable.append(State(state, {driven_edge: "rise" if driven else "fall"}))
+        disable.append(State(state, {other_edge: "fall" if driven else "rise"}))
+    return enable, disable
 
 
 def check_state(cell, pin, output, side):
@@ -215,6 +252,19 @@ def arcs(cell):
             falling = any(s.edges["rise"] == "fall" for s in states)
             sense = "non_unate" if rising and falling else ("positive_unate" if rising else "negative_unate")
             found.append(Arc(pin, output, sense, states))
+        if not cell.three_state(output):
+            continue
+        for pin in cell.inputs:
+            enable, disable = three_state_states(cell, pin, output)
+            for kind, states in (("three_state_enable", enable), ("three_state_disable", disable)):
+                if not states:
+                    continue
+                edges = {edge for s in states for edge in s.edges}
+                if len(edges) != 1:
+                    raise CellError(f"{cell.name}: {pin} gives {output} a {kind} on both of its edges")
+                # the sense of a three-state arc is that of the input edge (the kit's convention)
+                sense = "positive_unate" if edges == {"rise"} else "negative_unate"
+                found.append(Arc(pin, output, sense, states, kind))
     return found
 
 
@@ -222,11 +272,12 @@ def _minterms(cell, output, want):
     return [vector for vector, outs in sorted(cell.table.items()) if outs[output] == want]
 
 
-def _sop(inputs, terms):
+def _sop(inputs, terms, free=()):
+    """Sum of products covering `terms`, free to cover the vectors in `free` (where the output floats)."""
     if not terms:
         return None
     # merge implicants one variable at a time (Quine-McCluskey), enough for a few inputs
-    current = {tuple(t) for t in terms}
+    current = {tuple(t) for t in terms} | {tuple(t) for t in free}
     primes = set()
     while current:
         merged = set()
@@ -257,8 +308,10 @@ def _sop(inputs, terms):
 
 
 def function_string(cell, output):
-    ones = _sop(cell.inputs, _minterms(cell, output, 1))
-    zeros = _sop(cell.inputs, _minterms(cell, output, 0))
+    """The output's function where it is driven; vectors where it floats are free."""
+    floating = _minterms(cell, output, None)
+    ones = _sop(cell.inputs, _minterms(cell, output, 1), floating)
+    zeros = _sop(cell.inputs, _minterms(cell, output, 0), floating)
     if ones is None:
         return "0"
     if zeros is None:
@@ -350,8 +403,28 @@ def evaluate_function(text, levels):
     return result
 
 
-def check_function(cell, output, text):
+def three_state_string(cell, output):
+    """Liberty's three_state condition: where the output floats."""
+    return _sop_string(_sop(cell.inputs, _minterms(cell, output, None)))
+
+
+def _sop_string(products):
+    text = "|".join(f"({p})" if "&" in p and len(products) > 1 else p for p in products)
+    return f"({text})"
+
+
+def check_three_state(cell, output, text):
     for vector, outs in cell.table.items():
         levels = dict(zip(cell.inputs, vector))
+        if evaluate_function(text, levels) != (outs[output] is None):
+            raise CellError(f"{cell.name}.{output}: three_state '{text}' disagrees with the netlist at {levels}")
+
+
+def check_function(cell, output, text):
+    """The function must agree wherever the output is driven."""
+    for vector, outs in cell.table.items():
+        levels = dict(zip(cell.inputs, vector))
+        if outs[output] is None:
+            continue
         if evaluate_function(text, levels) != outs[output]:
             raise CellError(f"{cell.name}.{output}: function '{text}' disagrees with the netlist at {levels}")

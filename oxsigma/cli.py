@@ -45,29 +45,46 @@ class UsageError(ValueError):
     pass
 
 
+KINDS = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
+
+
 def cell_specs(items):
-    """(cell, related pins or None) of each '--cells' item: CELL for every arc, CELL:PIN[,PIN] for some."""
+    """(cell, arc selections or None) of each '--cells' item: CELL for every arc, CELL:ARC[,ARC] for some.
+
+    An ARC is PIN for every arc from the pin, PIN/OUTPUT for those to one output, and PIN/OUTPUT/KIND
+    for one timing type (combinational, enable or disable)."""
     found = []
     for item in items:
         name, colon, pins = item.partition(":")
         chosen = [pin for pin in pins.split(",") if pin] if colon else None
         if not name or (colon and not chosen):
-            raise UsageError(f"cannot read the cell '{item}': give CELL or CELL:PIN[,PIN]")
+            raise UsageError(f"cannot read the cell '{item}': give CELL or CELL:PIN[/OUTPUT[/KIND]][,...]")
+        for pin in chosen or []:
+            parts = pin.split("/")
+            if len(parts) > 3 or not all(parts) or (len(parts) == 3 and parts[2] not in KINDS):
+                raise UsageError(f"cannot read the cell '{item}': give CELL or CELL:PIN[/OUTPUT[/KIND]][,...], "
+                                 f"KIND one of {', '.join(KINDS)}")
         found.append((name, chosen))
     return found
 
 
+def _selects(selection, arc):
+    parts = selection.split("/")
+    return (arc.related == parts[0] and (len(parts) < 2 or arc.output == parts[1])
+            and (len(parts) < 3 or arc.kind == KINDS[parts[2]]))
+
+
 def characterise_cell(engine, name, pins):
-    """One cell, every arc or the arcs of the given related pins."""
+    """One cell, every arc or the arcs that the selections name."""
     if pins is None:
         return engine.cell(name)
     full = engine.kit.full_name(name)
     cell, _, _, _ = montecarlo.describe(engine.kit, engine.corner, full)
-    keys = [arc.key for arc in cellmod.arcs(cell) if arc.related in pins]
-    unknown = sorted(set(pins) - {key.split("->")[0] for key in keys})
+    arcs = cellmod.arcs(cell)
+    unknown = [selection for selection in pins if not any(_selects(selection, arc) for arc in arcs)]
     if unknown:
         raise montecarlo.CharacteriseError(f"{full} has no arc from {', '.join(unknown)}")
-    return engine.cell(name, arcs=keys)
+    return engine.cell(name, arcs=[arc.key for arc in arcs if any(_selects(selection, arc) for selection in pins)])
 
 
 def characterise(kit, corner, specs, build, workers=None, offline=False):

@@ -11,7 +11,7 @@ import shutil
 import sys
 import threading
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +19,7 @@ from . import cache as cachemod
 from . import decks
 from . import kit as kitmod
 from . import measure
+from . import models as modelsmod
 from . import ngspice
 
 MEGABYTES_PER_DEVICE = 0.68
@@ -34,6 +35,10 @@ class Job:
     expected: list
     devices: int
     measures: list = field(default_factory=list)
+    # the model subset (oxsigma.models) copied beside the deck as models.sp, and its digest; None where the
+    # deck names the kit's library itself
+    models: str = None
+    models_digest: str = ""
 
 
 class Runner:
@@ -41,6 +46,7 @@ class Runner:
         self.build = Path(build)
         self.cache = cachemod.Cache(self.build / "cache")
         self.models = Path(models)
+        self.subsets = modelsmod.Store(self.models, self.build / "models")
         self.workers = workers
         self.offline = offline
         self.progress = progress
@@ -65,7 +71,8 @@ class Runner:
 
     def key(self, job):
         # the cell netlist is written beside the deck, so its text stands for its digest
-        return cachemod.key_from_digests(job.deck + "\n" + job.netlist + "\n" + measure.METHOD, self.included())
+        return cachemod.key_from_digests(job.deck + "\n" + job.netlist + "\n" + measure.METHOD + "\n"
+                                         + job.models_digest, self.included())
 
     def pool_size(self):
         """The workers given, else the cores, as far as free memory holds decks of MAX_DEVICES devices."""
@@ -118,8 +125,10 @@ class Runner:
                     self.cache.put(keys[i], results[i])
                     self._finished(results[i])
             else:
-                futures = [(i, pool.submit(_simulate, jobs[i], keys[i], str(self.build))) for i in todo]
-                for i, future in futures:
+                futures = {pool.submit(_simulate, jobs[i], keys[i], str(self.build)): i for i in todo}
+                # each deck is cached and reported as it finishes, not in the order it was given
+                for future in as_completed(futures):
+                    i = futures[future]
                     results[i] = future.result()
                     self.cache.put(keys[i], results[i])
                     self._finished(results[i])
@@ -137,6 +146,8 @@ def _simulate(job, key, build):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "cell.sp").write_text(job.netlist)
+    if job.models:
+        shutil.copyfile(job.models, folder / "models.sp")
     started = time.time()
     result = ngspice.run(job.deck, folder, job.expected)
     values, failed = measure.measure(folder, job.measures)

@@ -23,12 +23,11 @@ def number(value):
 def arc_statistics(arc):
     """Per output edge and quantity ('delay', 'transition'): a PointStats for every grid point, None where it failed."""
     found = {}
-    for edge in ("rise", "fall"):
-        for quantity in ("delay", "transition"):
-            table = {}
-            for i, j in arc.points():
-                table[(i, j)] = None if arc.failed[edge][i, j] else point_stats(arc, edge, quantity, i, j)
-            found[(edge, quantity)] = table
+    for edge, quantity in arc.tables:
+        table = {}
+        for i, j in arc.points():
+            table[(i, j)] = None if arc.failed[edge][i, j] else point_stats(arc, edge, quantity, i, j)
+        found[(edge, quantity)] = table
     return found
 
 
@@ -61,6 +60,8 @@ def tables(arc, statistics):
     for edge in ("rise", "fall"):
         for quantity, groups, nominal in (("delay", DELAY_GROUPS, arc.nldm_delay),
                                           ("transition", TRANSITION_GROUPS, arc.nldm_transition)):
+            if (edge, quantity) not in arc.tables:
+                continue
             group = groups[edge]
             lvf = (arc.slews, arc.loads)
             found.append((group, None, arc.nldm_slews, arc.nldm_loads, nominal[edge]))
@@ -91,8 +92,19 @@ def _table(lines, indent, group, template, sigma_type, slews, loads, values):
     lines.append(f"{pad}}}")
 
 
+class WriterError(ValueError):
+    pass
+
+
 def write(path, corner, header, cells, run_note):
-    """Write the Liberty file of one corner. Cells hold their arcs; a cell with a failed point is not given."""
+    """Write the Liberty file of one corner. Cells hold their arcs; a cell with a failed point is not given.
+
+    A three-state output must come with its capacitance measured with the driver off."""
+    for cell, _ in cells:
+        for output in cell.three_states:
+            if output not in cell.output_capacitance:
+                raise WriterError(f"{cell.name}.{output} is three-state, but no capacitance with its driver off "
+                                  "was measured")
     lines = [f"/* {run_note} */",
              f"library (\"oxsigma_sky130_fd_sc_hd__{corner.name}\") {{",
              "  technology (cmos);",
@@ -163,15 +175,20 @@ def _cell(lines, cell, statistics, corner):
         arcs = [arc for arc in cell.arcs if arc.output == output]
         lines += [f"    pin (\"{output}\") {{",
                   "      direction : output;",
-                  f"      function : \"{cell.functions[output]}\";",
-                  "      related_power_pin : \"VPWR\";",
-                  "      related_ground_pin : \"VGND\";",
-                  f"      max_capacitance : {number(max(arcs[0].loads))};"]
+                  f"      function : \"{cell.functions[output]}\";"]
+        if output in cell.three_states:
+            capacitance = cell.output_capacitance[output]
+            lines += [f"      three_state : \"{cell.three_states[output]}\";",
+                      f"      capacitance : {number(max(capacitance['rise'], capacitance['fall']))};"]
+        lines += ["      related_power_pin : \"VPWR\";",
+                  "      related_ground_pin : \"VGND\";"]
+        if arcs:
+            lines.append(f"      max_capacitance : {number(max(arcs[0].loads))};")
         for arc in arcs:
             lines += ["      timing () {",
                       f"        related_pin : \"{arc.related}\";",
                       f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.kind};"]
             for group, sigma_type, slews, loads, values in tables(arc, statistics[arc.key]):
                 _table(lines, 8, group, template_name(slews, loads), sigma_type, slews, loads, values)
             lines.append("      }")

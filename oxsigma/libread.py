@@ -121,7 +121,12 @@ def _floats(group, name):
 
 
 def read_cell(path, cell):
-    """Per related pin: the index grid of the delay tables, and each output's function string."""
+    """The index grid of every timing group's delay tables, each output's function string, and each
+    three-state output's three_state condition.
+
+    Grids are keyed by (related pin, output) for combinational groups and by (related pin, output,
+    timing_type) for three_state_enable and three_state_disable. A scalar table has no grid.
+    """
     library = _parse(path, cell)
     group = library.get_groups("cell", cell)
     if not group:
@@ -133,16 +138,22 @@ def read_cell(path, cell):
         templates[_strip(template.args[0])] = variables
     grids = {}
     functions = {}
+    three_states = {}
     for pin in group.get_groups("pin"):
         name = _strip(pin.args[0])
         if pin.get("function") is not None:
             functions[name] = _strip(pin["function"])
+        if pin.get("three_state") is not None:
+            three_states[name] = _strip(pin["three_state"])
         for timing in pin.get_groups("timing"):
             related = _strip(timing["related_pin"])
+            timing_type = _strip(timing["timing_type"]) if timing.get("timing_type") is not None else "combinational"
             found = None
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 for table in timing.get_groups(kind):
                     template = _strip(table.args[0])
+                    if template == "scalar":
+                        continue
                     grid = Grid(template, _floats(table, "index_1"), _floats(table, "index_2"),
                                 templates.get(template))
                     if found is None:
@@ -153,5 +164,10 @@ def read_cell(path, cell):
                 raise LibertyReadError(f"{cell} {related}->{name}: no delay table")
             if found.variables != ("input_net_transition", "total_output_net_capacitance"):
                 raise LibertyReadError(f"{cell}: template {found.template} has variables {found.variables}")
-            grids[(related, name)] = found
-    return grids, functions
+            if timing_type == "combinational":
+                grids[(related, name)] = found
+            elif timing_type in ("three_state_enable", "three_state_disable"):
+                grids[(related, name, timing_type)] = found
+            else:
+                raise LibertyReadError(f"{cell} {related}->{name}: timing_type {timing_type} is not read here")
+    return grids, functions, three_states

@@ -12,7 +12,8 @@ from dataclasses import dataclass
 import numpy as np
 
 # part of every cache key, so that a change of method simulates again
-METHOD = "first crossing after td, cubic through the four samples around it"
+METHOD = ("first crossing after td, cubic through the four samples around it; a departure from the level "
+          "at td, by linear interpolation there")
 
 
 class MeasureError(ValueError):
@@ -40,6 +41,29 @@ class Transition:
     second: float
     direction: str
     after: float
+
+
+@dataclass(frozen=True)
+class Departure:
+    """Time of the first crossing after `after` of the level `change` (V) away from the node's level at
+    `after`, in `direction`. With `far` (V), the time from that crossing to the later crossing of the
+    level `far` away from the same start instead."""
+    name: str
+    raw: str
+    node: str
+    change: float
+    direction: str
+    after: float
+    far: float = None
+
+
+def departure_time(time, values, change, direction, after):
+    """First crossing of the level `change` away from the value at `after`, or None."""
+    if not time[0] <= after <= time[-1]:
+        return None
+    start = float(np.interp(after, time, values))
+    level = start + change if direction == "rise" else start - change
+    return crossing_time(time, values, level, direction, after)
 
 
 def read_raw(path):
@@ -130,6 +154,11 @@ def measure(folder, measures):
         time, trace = wave["time"], wave[node]
         if isinstance(item, Crossing):
             found = crossing_time(time, trace, item.level, item.direction, item.after)
+        elif isinstance(item, Departure):
+            found = departure_time(time, trace, item.change, item.direction, item.after)
+            if found is not None and item.far is not None:
+                far = departure_time(time, trace, item.far, item.direction, item.after)
+                found = None if far is None else far - found
         else:
             first = crossing_time(time, trace, item.first, item.direction, item.after)
             second = crossing_time(time, trace, item.second, item.direction, item.after)

@@ -1,12 +1,14 @@
 """Nominal and Monte Carlo runs of one cell at one corner.
 
-Each arc is a bench (the switching pin, the side levels, the output). Its
-nominal deck runs first, with a generous window, and again with the window and
-step that the architecture's rule gives from the nominal delay and transition.
-The Monte Carlo decks then run the grid in rows of one slew, each with the same
-seeds and instances, so every row sees exactly the same mismatch samples. A
-point whose samples do not all cross is run once more with a window four times
-longer; a point that still has a failed sample gets no value.
+Each arc is a set of benches (the switching pin, the side levels, the outputs).
+Their nominal decks run first, with a generous window, and again with the window
+and step that the architecture's rule gives from the nominal delay and
+transition. The Monte Carlo runs of a bench are split into sub-decks of at most
+MAX_DEVICES devices, each with its own seed and every point of the bench, so
+every point sees exactly the same mismatch samples. The arcs of one input pin
+share their Monte Carlo runs. A point whose samples do not all cross is run once
+more with a window four times longer; a point that still has a failed sample
+gets no value.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -26,6 +28,18 @@ from . import tables
 SAMPLES = 200
 # the tables of an arc: output edge and quantity
 TABLES = (("rise", "delay"), ("rise", "transition"), ("fall", "delay"), ("fall", "transition"))
+# a disable arc has delay tables only: its Z is released, not driven through a transition
+DISABLE_TABLES = (("rise", "delay"), ("fall", "delay"))
+
+
+def tables_of(kind):
+    """The (output edge, quantity) tables of an arc of this Liberty timing_type."""
+    return DISABLE_TABLES if kind == "three_state_disable" else TABLES
+
+
+def grid_key(arc):
+    """How the kit's Liberty keys the arc's timing group (oxsigma.libread.read_cell)."""
+    return (arc.related, arc.output) if arc.kind == "combinational" else (arc.related, arc.output, arc.kind)
 BASE_SEED = 11
 RETRY_WINDOW = 4
 NOMINAL_WIDENINGS = 6
@@ -72,6 +86,8 @@ class ArcData:
     nldm_loads: list = field(default_factory=list)
     nldm_delay: dict = field(default_factory=dict)
     nldm_transition: dict = field(default_factory=dict)
+    # Liberty's timing_type of the arc
+    kind: str = "combinational"
     # every sensitising side state, and per table (output edge, quantity) the way (state, input edge number)
     # of greatest nominal value at each Monte Carlo point (keyed by (i, j)) and at each point of the nominal
     # index (rows of slews)
@@ -81,7 +97,12 @@ class ArcData:
 
     @property
     def key(self):
-        return f"{self.related}->{self.output}"
+        suffix = {"combinational": "", "three_state_enable": ":enable", "three_state_disable": ":disable"}
+        return f"{self.related}->{self.output}{suffix[self.kind]}"
+
+    @property
+    def tables(self):
+        return tables_of(self.kind)
 
     def points(self):
         return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
@@ -98,6 +119,9 @@ class CellData:
     capacitance: dict = field(default_factory=dict)
     # input charges (C) of every input pin, keyed by pin and input edge number
     charges: dict = field(default_factory=dict)
+    # three_state condition of every three-state output, and its capacitance (pF per edge) with the driver off
+    three_states: dict = field(default_factory=dict)
+    output_capacitance: dict = field(default_factory=dict)
 
 
 def _points(grid, corner):
@@ -117,7 +141,7 @@ def describe(kit, corner, cell_name):
     full = kit.full_name(cell_name)
     netlist = kitmod.cell_subckt(kit, full)
     cell = cellmod.from_netlist(netlist)
-    grids, shipped_functions = libread.read_cell(kit.liberty(corner.grid_source), full)
+    grids, shipped_functions, shipped_three_states = libread.read_cell(kit.liberty(corner.grid_source), full)
     functions = {}
     for output in cell.outputs:
         text = cellmod.function_string(cell, output)
@@ -126,7 +150,32 @@ def describe(kit, corner, cell_name):
             raise CharacteriseError(f"{full}: the kit's Liberty has no function for {output}")
         cellmod.check_function(cell, output, shipped_functions[output])
         functions[output] = text
+        if cell.three_state(output) != (output in shipped_three_states):
+            raise CharacteriseError(f"{full}: {output} is {'' if cell.three_state(output) else 'not '}three-state "
+                                    "in the netlist, but the kit's Liberty says otherwise")
+        if cell.three_state(output):
+            cellmod.check_three_state(cell, output, shipped_three_states[output])
     return cell, netlist, grids, functions
+
+
+@dataclass
+class Plan:
+    """One arc before its Monte Carlo runs: its benches (one per side state), ways, nominal results keyed by
+    (slew, load), refinement record and refined index, the kit's index with its points, the nominal results of
+    those points per state, and the way chosen for each table at each point."""
+    arc: object
+    benches: list
+    ways: dict
+    knowns: list
+    record: list
+    fine_slews: list
+    fine_loads: list
+    slews: list
+    loads: list
+    points: list
+    nominals: list
+    choice: dict
+    tables: tuple = TABLES
 
 
 class Characteriser:
@@ -138,7 +187,7 @@ class Characteriser:
         self.samples = samples
         self.seed = seed
 
-    def _job(self, bench, label, deck, count, points, netlist, timings, charge=()):
+    def _job(self, bench, label, deck, count, points, netlist, timings, section, charge=()):
         expected = [name for point in points if point.index in charge for name in decks.charge_names(point.index)]
         measures = decks.deck_measurements(bench, points, timings, self.thresholds, count)
         devices = decks.device_count(bench, count)
@@ -146,7 +195,9 @@ class Characteriser:
         if found != devices:
             raise decks.DeckError(f"{label}: the deck holds {found} devices, but {count} instances of the "
                                   f"netlist's {len(bench.devices)} devices make {devices}")
-        return jobs.Job(label, deck, netlist, expected, devices, measures)
+        # the deck reads the subset of the kit's section that holds the bench's device models (oxsigma.models)
+        path, digest = self.runner.subsets.get(section, sorted({model for _, model in bench.devices}))
+        return jobs.Job(label, deck, netlist, expected, devices, measures, str(path), digest)
 
     def device_shifts(self, cell):
         """Nominal threshold shift and its standard deviation (V) of every device, from the kit's models."""
@@ -178,7 +229,7 @@ class Characteriser:
             points = [p for p in points if p.index not in final]
             if not points:
                 return final
-        timings = {p.index: decks.first_guess(p, self.thresholds) for p in points}
+        timings = {p.index: decks.first_guess(p, self.thresholds, bench.numbers) for p in points}
         values = {}
         todo = list(points)
         for widening in range(NOMINAL_WIDENINGS + 1):
@@ -210,10 +261,10 @@ class Characteriser:
         jobs_ = []
         for start in range(0, len(points), NOMINAL_POINTS):
             chunk = points[start:start + NOMINAL_POINTS]
-            deck = decks.render_nominal(bench, chunk, timings, self.thresholds, str(self.kit.models),
+            deck = decks.render_nominal(bench, chunk, timings, self.thresholds, decks.MODELS,
                                         self.corner.process, "cell.sp", charge)
             jobs_.append(self._job(bench, f"{bench.cell} {bench.vector} {what}", deck, 1, chunk, netlist, timings,
-                                   charge))
+                                   self.corner.process, charge))
         merged = {"label": f"{bench.cell} {bench.vector} {what}", "values": {}, "failed": [], "probes": {}}
         for entry in self.runner.run(jobs_):
             merged["values"].update(entry["values"])
@@ -223,7 +274,7 @@ class Characteriser:
     def _nominal_read(self, entry, point, edges, charge):
         found = self._read(entry["values"], point, edges, 0)
         if point.index in charge:
-            found["charge"] = {n: entry["values"][f"p{point.index}_q{n}"] for n in (1, 2)}
+            found["charge"] = {n: entry["values"][f"p{point.index}_q{n}"] for n in edges}
         return found
 
     # index refinement
@@ -241,7 +292,7 @@ class Characteriser:
         found = self.nominal(bench, points, netlist, estimates, with_charge)
         return {(p.slew, p.load): found[p.index] for p in points}
 
-    def refine(self, benches, grid, netlist):
+    def refine(self, benches, grid, netlist, tables=TABLES):
         """Add index points until every nominal table holds between its points.
 
         The table of an output edge holds, at each point, the slowest of the
@@ -258,7 +309,7 @@ class Characteriser:
         ways = ways_of(benches)
         record = []
         for round_number in range(REFINE_ROUNDS + 1):
-            split_slews, split_loads, worst = self._between(benches, ways, slews, loads, knowns, netlist)
+            split_slews, split_loads, worst = self._between(benches, ways, slews, loads, knowns, netlist, tables)
             record.append({"round": round_number, "slews": len(slews), "loads": len(loads),
                            "worst_share_of_bound": worst, "split_slews": split_slews, "split_loads": split_loads})
             if not split_slews and not split_loads:
@@ -273,39 +324,40 @@ class Characteriser:
             _each(lambda pair: extend(*pair), list(zip(benches, knowns)))
         return slews, loads, knowns, record
 
-    def _between(self, benches, ways, slews, loads, knowns, netlist):
+    def _between(self, benches, ways, slews, loads, knowns, netlist, tables):
         probes = between_probes(slews, loads)
         simulated = _each(lambda pair: self._at(pair[0], list(probes), netlist, pair[1]), list(zip(benches, knowns)))
         table = {(s, l): combine(ways, knowns, (s, l)) for s in slews for l in loads}
         scores = {pair: max(_miss(table, slews, loads, combine(ways, simulated, pair), pair, edge, quantity)
-                            for edge in ("rise", "fall") for quantity in ("delay", "transition"))
+                            for edge, quantity in tables)
                   for pair in probes}
         split_slews, split_loads = choose_splits(slews, loads, probes, scores)
         return split_slews, split_loads, max(scores.values()) * REFINE_MARGIN
 
     def _plan(self, point, found, share):
-        return decks.planned(point, self.thresholds, {n: found[n]["delay"] for n in (1, 2)},
-                             {n: found[n]["transition"] * self.thresholds.derate for n in (1, 2)}, share)
+        numbers = [n for n in found if n != "charge"]
+        return decks.planned(point, self.thresholds, {n: found[n]["delay"] for n in numbers},
+                             {n: found[n]["transition"] * self.thresholds.derate for n in numbers}, share)
 
-    def _inside(self, entry, point, edges, index):
-        """Both output crossings of one instance were measured, inside their edge's run."""
+    def _inside(self, entry, point, edges, index, k=0):
+        """Every output crossing of one instance (of watched output k) was measured, inside its edge's run."""
         for number, edge in edges.items():
-            crossing = entry["values"].get(f"p{point.index}_c{number}_{index}")
-            if crossing is None or f"p{point.index}_t{number}_{index}" not in entry["values"]:
+            crossing = entry["values"].get(decks.crossing_name(point.index, number, index, k))
+            if crossing is None or decks.transition_name(point.index, number, index, k) not in entry["values"]:
                 return False
             if not edge.start <= crossing <= edge.stop:
                 return False
         return True
 
-    def _read(self, values, point, edges, index):
+    def _read(self, values, point, edges, index, k=0):
         out = {}
         for number, edge in edges.items():
             offset = self.thresholds.input_crossing(decks.EDGES[number], edge.ramp)
-            crossing = values[f"p{point.index}_c{number}_{index}"]
+            crossing = values[decks.crossing_name(point.index, number, index, k)]
             out[number] = {
                 "delay": crossing - edge.start - offset,
                 "offset": offset,
-                "transition": values[f"p{point.index}_t{number}_{index}"] / self.thresholds.derate,
+                "transition": values[decks.transition_name(point.index, number, index, k)] / self.thresholds.derate,
             }
         return out
 
@@ -318,14 +370,30 @@ class Characteriser:
         `samples` instances are split into sub-decks of at most MAX_DEVICES devices, whose seeds
         follow `seed`. Only the input edges in `numbers` are run.
         """
+        found, failed, probes = self.watched(bench, points, {bench.output: nominal}, netlist, loads, samples, seed,
+                                             numbers, share)
+        return found[bench.output], failed, probes
+
+    def watched(self, bench, points, nominals, netlist, loads, samples=None, seed=None, numbers=(1, 2),
+                share=decks.STEP_SHARE_MONTECARLO):
+        """As montecarlo(), for every output the bench watches: `nominals` and the samples are keyed by output.
+
+        Each point's run of an input edge takes the finest step and the longest window that any
+        watched output's nominal values ask for. A sample that fails on one output fails the point.
+        """
         total = samples or self.samples
         seed = self.seed if seed is None else seed
         per_deck = min(total, decks.MAX_DEVICES // len(bench.devices))
         counts = subdeck_counts(total, len(bench.devices))
-        timings = {p.index: {n: e for n, e in self._plan(p, nominal[p.index], share).items()
-                             if n in numbers} for p in points}
-        rows = [[p for p in points if p.load == load] for load in loads]
-        found = {p.index: {n: {} for n in numbers} for p in points}
+        outputs = [output for output, _ in bench.watched]
+        timings = {}
+        for p in points:
+            plans = [{n: e for n, e in self._plan(p, nominals[output][p.index], share).items() if n in numbers}
+                     for output in outputs]
+            timings[p.index] = decks.joined(plans)
+        # one deck a sub-deck, its points in order of load
+        rows = [sorted(points, key=lambda p: (p.load, p.index))]
+        found = {output: {p.index: {n: {} for n in numbers} for p in points} for output in outputs}
         failed = {p.index: 0 for p in points}
         probes = {}
         retry = []
@@ -334,31 +402,33 @@ class Characteriser:
             for row in rows:
                 jobs_.append(self._mc_job(bench, row, timings, netlist, seed + k, count))
                 where.append((k, count, row))
-        self._collect(jobs_, where, timings, found, probes, retry, per_deck, seed)
+        self._collect(bench, jobs_, where, timings, found, probes, retry, per_deck, seed)
         if retry:
             longer = {p.index: {n: e.scaled(RETRY_WINDOW) for n, e in timings[p.index].items()}
                       for _, _, p in retry}
             jobs_, where = [], []
             for k, count in enumerate(counts):
-                for load in loads:
-                    row = sorted({p for kk, _, p in retry if kk == k and p.load == load}, key=lambda p: p.index)
-                    if row:
-                        jobs_.append(self._mc_job(bench, row, longer, netlist, seed + k, count, retry=True))
-                        where.append((k, count, row))
+                row = sorted({p for kk, _, p in retry if kk == k}, key=lambda p: (p.load, p.index))
+                if row:
+                    jobs_.append(self._mc_job(bench, row, longer, netlist, seed + k, count, retry=True))
+                    where.append((k, count, row))
             still = []
-            self._collect(jobs_, where, longer, found, probes, still, per_deck, seed)
+            self._collect(bench, jobs_, where, longer, found, probes, still, per_deck, seed)
             for _, _, point in still:
                 failed[point.index] += 1
         return found, failed, probes
 
     def _mc_job(self, bench, row, timings, netlist, seed, count, retry=False):
-        deck = decks.render_montecarlo(bench, row, timings, self.thresholds, str(self.kit.models),
+        deck = decks.render_montecarlo(bench, row, timings, self.thresholds, decks.MODELS,
                                        self.corner.mismatch_section, "cell.sp", seed, count)
-        label = f"{bench.cell} {bench.vector} seed {seed} load {row[0].load:g}" + (" longer window" if retry else "")
-        return self._job(bench, label, deck, count, row, netlist, timings)
+        watched = "".join(f"+{output}" for output, _ in bench.others)
+        label = (f"{bench.cell} {bench.vector}{watched} seed {seed}, {len(row)} points"
+                 + (" longer window" if retry else ""))
+        return self._job(bench, label, deck, count, row, netlist, timings, self.corner.mismatch_section)
 
-    def _collect(self, jobs_, where, timings, samples, probes, retry, per_deck, seed):
+    def _collect(self, bench, jobs_, where, timings, samples, probes, retry, per_deck, seed):
         entries = self.runner.run(jobs_)
+        outputs = [output for output, _ in bench.watched]
         for entry, (k, count, row) in zip(entries, where):
             seen = probes.setdefault(k, entry["probes"])
             if seen != entry["probes"]:
@@ -366,12 +436,14 @@ class Characteriser:
                                         f"({entry['label']})")
             for point in row:
                 for index in range(count):
-                    if not self._inside(entry, point, timings[point.index], index):
+                    if not all(self._inside(entry, point, timings[point.index], index, w)
+                               for w in range(len(outputs))):
                         retry.append((k, index, point))
                         continue
-                    read = self._read(entry["values"], point, timings[point.index], index)
-                    for number, value in read.items():
-                        samples[point.index][number][k * per_deck + index] = value
+                    for w, output in enumerate(outputs):
+                        read = self._read(entry["values"], point, timings[point.index], index, w)
+                        for number, value in read.items():
+                            samples[output][point.index][number][k * per_deck + index] = value
 
     # a whole cell
 
@@ -398,143 +470,232 @@ class Characteriser:
             for sample, read in samples[point.index][number].items():
                 values[edge][i, j, sample] = read[quantity] * 1e9
 
-    def _runs(self, benches, choice, points, nominals, netlist, places, columns, share=decks.STEP_SHARE_MONTECARLO):
-        """Monte Carlo runs of the chosen ways at the given places, grouped by bench and the input edges needed.
+    def _runs(self, benches, choice, points, nominals, netlist, places, columns, share=decks.STEP_SHARE_MONTECARLO,
+              tables=TABLES):
+        """Monte Carlo runs of one arc's chosen ways at the given places, grouped by bench and the input edges
+        needed. Returns {(state, number): (samples, failed)} and the probes, which every bench must share."""
+        member = Plan(None, benches, None, None, [], [], [], [], [], points, nominals, choice, tables)
+        found, probes, ids = self._shared([member], netlist, places, columns, share)
+        return {(k, number): found[(ids[0][k], number, 0)] for k in range(len(benches)) for number in (1, 2)
+                if (ids[0][k], number, 0) in found}, probes
 
-        Returns {(state, number): (samples, failed)} and the probes, which every bench must share."""
+    def _shared(self, plans, netlist, places, columns, share):
+        """Monte Carlo runs of the chosen ways of several arcs of one input pin. Each side state's runs watch
+        every output of those arcs that the state switches, so that the arcs share samples and decks.
+
+        Returns {(state, number, member): (samples, failed)} over the group's side states, the probes, and
+        for each member the group's state of each of its own states."""
+        states, ids = [], []
+        for plan in plans:
+            mine = []
+            for bench in plan.benches:
+                if bench.side not in states:
+                    states.append(bench.side)
+                mine.append(states.index(bench.side))
+            ids.append(mine)
         needed = {}
-        for i, j in places:
-            for table in TABLES:
-                state, number = choice[table][(i, j)]
-                needed.setdefault((i, j, state), set()).add(number)
+        for plan, mine in zip(plans, ids):
+            for i, j in places:
+                for table in plan.tables:
+                    state, number = plan.choice[table][(i, j)]
+                    needed.setdefault((i, j, mine[state]), set()).add(number)
         groups = {}
         for (i, j, state), numbers in needed.items():
-            groups.setdefault((state, tuple(sorted(numbers))), []).append(points[i * columns + j])
+            groups.setdefault((state, tuple(sorted(numbers))), []).append(i * columns + j)
         found, probes = {}, None
-        for (state, numbers), group in sorted(groups.items()):
-            group = sorted(group, key=lambda p: p.index)
-            samples, failed, drawn = self.montecarlo(benches[state], group, nominals[state], netlist,
-                                                     sorted({p.load for p in group}), numbers=numbers, share=share)
+        for (state, numbers), indexes in sorted(groups.items()):
+            holders = [(m, mine.index(state)) for m, mine in enumerate(ids) if state in mine]
+            first, k = holders[0]
+            bench = plans[first].benches[k].with_others(
+                [(plans[m].benches[kk].output, plans[m].benches[kk].edges) for m, kk in holders[1:]])
+            group = sorted((plans[first].points[index] for index in set(indexes)), key=lambda p: p.index)
+            loads = sorted({p.load for p in group})
+            if bench.others:
+                nominals = {plans[m].benches[kk].output: plans[m].nominals[kk] for m, kk in holders}
+                samples, failed, drawn = self.watched(bench, group, nominals, netlist, loads, numbers=numbers,
+                                                      share=share)
+            else:
+                primary, failed, drawn = self.montecarlo(bench, group, plans[first].nominals[k], netlist, loads,
+                                                         numbers=numbers, share=share)
+                samples = {bench.output: primary}
             if probes is None:
                 probes = drawn
-            elif any(drawn[k] != probes[k] for k in drawn if k in probes):
-                raise CharacteriseError(f"{benches[state].cell}: the benches of side state {benches[state].vector} "
+            elif any(drawn[key] != probes[key] for key in drawn if key in probes):
+                raise CharacteriseError(f"{bench.cell}: the benches of side state {bench.vector} "
                                         "drew other mismatch samples than the arc's other benches")
             else:
-                probes.update({k: v for k, v in drawn.items() if k not in probes})
+                probes.update({key: value for key, value in drawn.items() if key not in probes})
             # a way can run in several groups (with one input edge at some points and both at others)
             for number in numbers:
-                merged_samples, merged_failed = found.setdefault((state, number), ({}, {}))
-                for point in group:
-                    merged_samples[point.index] = samples[point.index]
-                    merged_failed[point.index] = failed[point.index]
-        return found, probes
+                for m, kk in holders:
+                    output = plans[m].benches[kk].output
+                    merged_samples, merged_failed = found.setdefault((state, number, m), ({}, {}))
+                    for point in group:
+                        merged_samples[point.index] = samples[output][point.index]
+                        merged_failed[point.index] = failed[point.index]
+        return found, probes, ids
+
+    def plan(self, cell, arc, grids, netlist):
+        """An arc's nominal runs of every sensitising way, its refined index and the way of each table at
+        each point of the kit's index, before any Monte Carlo run."""
+        grid = grids[grid_key(arc)]
+        tables = tables_of(arc.kind)
+        benches = [decks.bench_for(cell, arc, self.kit.full_name, k, grids) for k in range(len(arc.states))]
+        ways = ways_of(benches)
+        fine_slews, fine_loads, knowns, record = self.refine(benches, grid, netlist, tables)
+        # the Monte Carlo runs keep the kit's index; only the nominal tables need the finer one
+        slews, loads = list(grid.slews), list(grid.loads)
+        points = [decks.Point(i * len(loads) + j, s, l, self.corner.temp, self.corner.vdd)
+                  for i, s in enumerate(slews) for j, l in enumerate(loads)]
+        nominals = [{p.index: known[(p.slew, p.load)] for p in points} for known in knowns]
+        choice = {table: {} for table in tables}
+        for i, j in ((i, j) for i in range(len(slews)) for j in range(len(loads))):
+            combined = combine(ways, knowns, (slews[i], loads[j]))
+            for edge, quantity in tables:
+                choice[(edge, quantity)][(i, j)] = combined[edge]["ways"][quantity]
+        return Plan(arc, benches, ways, knowns, record, fine_slews, fine_loads, slews, loads, points, nominals,
+                    choice, tables)
+
+    def group(self, plans, netlist, device_shifts):
+        """The Monte Carlo runs and statistics of the arcs of one input pin, which share their runs."""
+        full = plans[0].benches[0].cell
+        columns = len(plans[0].loads)
+        places = [(i, j) for i in range(len(plans[0].slews)) for j in range(columns)]
+        runs, probes, ids = self._shared(plans, netlist, places, columns, decks.STEP_SHARE_MONTECARLO)
+        found = []
+        for m, plan in enumerate(plans):
+            arc = plan.arc
+            arc_data = ArcData(full, arc.related, arc.output, arc.sense, arc.states[0].side, plan.slews, plan.loads)
+            arc_data.kind = arc.kind
+            arc_data.states = [dict(state.side) for state in arc.states]
+            arc_data.choice = plan.choice
+            arc_data.refinement = plan.record
+            arc_data.nldm_slews, arc_data.nldm_loads = plan.fine_slews, plan.fine_loads
+            fine = {(s, l): combine(plan.ways, plan.knowns, (s, l)) for s in plan.fine_slews for l in plan.fine_loads}
+            for edge, quantity in plan.tables:
+                target = arc_data.nldm_delay if quantity == "delay" else arc_data.nldm_transition
+                target[edge] = np.array(_table(fine, plan.fine_slews, plan.fine_loads, edge, quantity)) * 1e9
+                arc_data.nldm_choice[(edge, quantity)] = [[fine[(s, l)][edge]["ways"][quantity]
+                                                           for l in plan.fine_loads] for s in plan.fine_slews]
+            bench = plan.benches[0]
+            arc_data.devices = [name for name, _ in bench.devices]
+            arc_data.shifts, arc_data.shift_failures = threshold_shifts(
+                bench, device_shifts, probes, subdeck_counts(self.samples, len(bench.devices)), self.seed)
+            unread = int(np.sum(np.any(np.isnan(arc_data.shifts), axis=1)))
+            self._fill_chosen(arc_data, plan, runs, ids[m], m, places, unread)
+            arc_data.statistics = liberty.arc_statistics(arc_data)
+            found.append((arc_data, unread))
+
+        # a point whose fit leaves too much unexplained, in any arc of the group, runs again with a finer step
+        poor = sorted({place for arc_data, _ in found for table in arc_data.statistics.values()
+                       for place, point in table.items() if point is not None and point.poor_fit})
+        if poor:
+            runs, rerun, ids = self._shared(plans, netlist, poor, columns, decks.STEP_SHARE_MONTECARLO * FINER_STEP)
+            if any(rerun[k] != probes[k] for k in rerun):
+                raise CharacteriseError(f"{full} {plans[0].arc.related}: the finer runs drew other mismatch samples")
+            for m, (plan, (arc_data, unread)) in enumerate(zip(plans, found)):
+                self._fill_chosen(arc_data, plan, runs, ids[m], m, poor, unread)
+                arc_data.finer = poor
+                for (edge, quantity), table in arc_data.statistics.items():
+                    for i, j in poor:
+                        failed_here = arc_data.failed[edge][i, j]
+                        table[(i, j)] = None if failed_here else liberty.point_stats(arc_data, edge, quantity, i, j)
+        return [arc_data for arc_data, _ in found]
 
     def cell(self, cell_name, arcs=None):
         """A characterised cell: every arc, or only those whose keys ('A->Y') are in `arcs`."""
         full = self.kit.full_name(cell_name)
         cell, netlist, grids, functions = describe(self.kit, self.corner, full)
         data = CellData(full, kitmod.cell_area(self.kit, full), cell.inputs, cell.outputs, functions, [])
+        data.three_states = {output: cellmod.three_state_string(cell, output) for output in cell.outputs
+                             if cell.three_state(output)}
         device_shifts = self.device_shifts(cell)
         found = cellmod.arcs(cell)
         for arc in found:
-            if (arc.related, arc.output) not in grids:
+            if grid_key(arc) not in grids:
                 raise CharacteriseError(f"{full}: the kit's Liberty has no grid for arc {arc.key}")
         if arcs is not None:
             unknown = sorted(set(arcs) - {arc.key for arc in found})
             if unknown:
                 raise CharacteriseError(f"{full} has no arc {', '.join(unknown)}")
             found = [arc for arc in found if arc.key in arcs]
-        # arcs run side by side in threads, which share the runner's pool of ngspice workers
-        with ThreadPoolExecutor(max_workers=max(1, len(found))) as pool:
-            data.arcs = list(pool.map(lambda arc: self.arc(cell, arc, grids[(arc.related, arc.output)], netlist,
-                                                           device_shifts), found))
-        # every pin's capacitance, from one-point nominal runs of each of its first arc's side states at the
-        # middle of that arc's grid, so that a run of some arcs only measures it as a run of all arcs does
+        # arcs run side by side in threads, which share the runner's pool of ngspice workers; the
+        # combinational arcs of one input pin then share their Monte Carlo runs
+        plans = _each(lambda arc: self.plan(cell, arc, grids, netlist), found) if found else []
+        groups = share_groups(plans)
+        done = _each(lambda group: self.group(group, netlist, device_shifts), groups) if groups else []
+        by_key = {arc_data.key: arc_data for arcs_ in done for arc_data in arcs_}
+        data.arcs = [by_key[arc.key] for arc in found]
+        # every pin's capacitance, from one-point nominal runs of each of its first combinational arc's side
+        # states at the middle of that arc's grid, so that a run of some arcs only measures it as a run of all
+        # arcs does; a pin with three-state arcs only takes its first arc's side states on a charge bench
         firsts = {}
+        for arc in cellmod.arcs(cell):
+            if arc.kind == "combinational":
+                firsts.setdefault(arc.related, arc)
         for arc in cellmod.arcs(cell):
             firsts.setdefault(arc.related, arc)
         runs = [(pin, arc, k) for pin, arc in firsts.items() for k in range(len(arc.states))]
 
         def charge(run):
             pin, arc, k = run
-            grid = grids[(arc.related, arc.output)]
+            grid = grids[grid_key(arc)]
             middle = middle_pair(list(grid.slews), list(grid.loads))
-            bench = decks.bench_for(cell, arc, self.kit.full_name, k)
+            if arc.kind != "combinational":
+                return self.charge(charge_bench(cell, pin, arc.states[k].side, self.kit.full_name), middle,
+                                   netlist)
+            bench = decks.bench_for(cell, arc, self.kit.full_name, k, grids)
             return self._at(bench, [middle], netlist, charge={middle})[middle]["charge"]
 
-        found_charges = _each(charge, runs)
+        # a three-state output's capacitance with its driver off, driven by the source itself
+        outputs = []
+        for output in data.three_states:
+            arc = next(a for a in cellmod.arcs(cell) if a.output == output)
+            grid = grids[grid_key(arc)]
+            for side in floating_states(cell, output):
+                outputs.append((output, side, middle_pair(list(grid.slews), list(grid.loads))))
+
+        found_charges = _each(charge, runs) if runs else []
+        output_charges = _each(lambda run: self.charge(charge_bench(cell, run[0], run[1], self.kit.full_name),
+                                                       run[2], netlist), outputs) if outputs else []
         for pin in firsts:
             data.charges[pin] = largest_charge([c for (p, _, _), c in zip(runs, found_charges) if p == pin])
         data.capacitance = capacitances(data, self.corner.vdd)
+        for output in data.three_states:
+            largest = largest_charge([c for (o, _, _), c in zip(outputs, output_charges) if o == output])
+            try:
+                data.output_capacitance[output] = charge_capacitance(largest[1], largest[2], self.corner.vdd)
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{full}.{output} with its driver off: {error}") from None
         return data
 
-    def arc(self, cell, arc, grid, netlist, device_shifts):
-        """One arc: nominal runs of every sensitising way, the slowest way per point and table, and the Monte
-        Carlo runs of the chosen ways."""
-        full = self.kit.full_name(cell.name)
-        benches = [decks.bench_for(cell, arc, self.kit.full_name, k) for k in range(len(arc.states))]
-        ways = ways_of(benches)
-        fine_slews, fine_loads, knowns, record = self.refine(benches, grid, netlist)
-        # the Monte Carlo runs keep the kit's index; only the nominal tables need the finer one
-        slews, loads = list(grid.slews), list(grid.loads)
-        points = [decks.Point(i * len(loads) + j, s, l, self.corner.temp, self.corner.vdd)
-                  for i, s in enumerate(slews) for j, l in enumerate(loads)]
-        nominals = [{p.index: known[(p.slew, p.load)] for p in points} for known in knowns]
-        choice = {table: {} for table in TABLES}
-        for i, j in ((i, j) for i in range(len(slews)) for j in range(len(loads))):
-            combined = combine(ways, knowns, (slews[i], loads[j]))
-            for edge, quantity in TABLES:
-                choice[(edge, quantity)][(i, j)] = combined[edge]["ways"][quantity]
-        places = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-        runs, probes = self._runs(benches, choice, points, nominals, netlist, places, len(loads))
-        arc_data = ArcData(full, arc.related, arc.output, arc.sense, arc.states[0].side, slews, loads)
-        arc_data.states = [dict(state.side) for state in arc.states]
-        arc_data.choice = choice
-        arc_data.refinement = record
-        arc_data.nldm_slews, arc_data.nldm_loads = fine_slews, fine_loads
-        fine = {(s, l): combine(ways, knowns, (s, l)) for s in fine_slews for l in fine_loads}
-        for edge in ("rise", "fall"):
-            for quantity, target in (("delay", arc_data.nldm_delay), ("transition", arc_data.nldm_transition)):
-                target[edge] = np.array(_table(fine, fine_slews, fine_loads, edge, quantity)) * 1e9
-                arc_data.nldm_choice[(edge, quantity)] = [[fine[(s, l)][edge]["ways"][quantity] for l in fine_loads]
-                                                          for s in fine_slews]
-        arc_data.devices = [name for name, _ in benches[0].devices]
-        arc_data.shifts, arc_data.shift_failures = threshold_shifts(
-            benches[0], device_shifts, probes, subdeck_counts(self.samples, len(benches[0].devices)), self.seed)
-        unread = int(np.sum(np.any(np.isnan(arc_data.shifts), axis=1)))
-        self._fill_chosen(arc_data, choice, points, nominals, runs, places, unread)
-        arc_data.statistics = liberty.arc_statistics(arc_data)
+    def charge(self, bench, pair, netlist):
+        """Charge drawn from the source over each full edge of a charge bench at (slew, load), with the
+        window of a first guess: nothing is measured that could size it."""
+        point = decks.Point(0, pair[0], pair[1], self.corner.temp, self.corner.vdd)
+        timings = {0: decks.first_guess(point, self.thresholds)}
+        deck = decks.render_nominal(bench, [point], timings, self.thresholds, decks.MODELS, self.corner.process,
+                                    "cell.sp", charge={0})
+        job = self._job(bench, f"{bench.cell} {bench.vector} charge", deck, 1, [point], netlist, timings,
+                        self.corner.process, charge={0})
+        entry, = self.runner.run([job])
+        missing = [name for name in decks.charge_names(0) if name not in entry["values"]]
+        if missing:
+            raise CharacteriseError(f"{bench.cell} {bench.vector}: no charge measured ({', '.join(missing)})")
+        return {n: entry["values"][f"p0_q{n}"] for n in (1, 2)}
 
-        # a point whose fit leaves too much unexplained runs again with a finer step
-        poor = sorted({place for table in arc_data.statistics.values() for place, found in table.items()
-                       if found is not None and found.poor_fit})
-        if poor:
-            runs, rerun = self._runs(benches, choice, points, nominals, netlist, poor, len(loads),
-                                     share=decks.STEP_SHARE_MONTECARLO * FINER_STEP)
-            if any(rerun[k] != probes[k] for k in rerun):
-                raise CharacteriseError(f"{full} {arc.key}: the finer runs drew other mismatch samples")
-            self._fill_chosen(arc_data, choice, points, nominals, runs, poor, unread)
-            arc_data.finer = poor
-            for (edge, quantity), table in arc_data.statistics.items():
-                for i, j in poor:
-                    failed_here = arc_data.failed[edge][i, j]
-                    table[(i, j)] = None if failed_here else liberty.point_stats(arc_data, edge, quantity, i, j)
-        return arc_data
-
-    def _fill_chosen(self, arc_data, choice, points, nominals, runs, places, unread):
+    def _fill_chosen(self, arc_data, plan, runs, ids, member, places, unread):
         for edge in arc_data.failed:
             for i, j in places:
                 arc_data.failed[edge][i, j] = 0
-        for edge, quantity in TABLES:
+        for edge, quantity in plan.tables:
             by_way = {}
             for place in places:
-                by_way.setdefault(choice[(edge, quantity)][place], []).append(place)
+                by_way.setdefault(plan.choice[(edge, quantity)][place], []).append(place)
             for (state, number), chosen in sorted(by_way.items()):
-                samples, failed = runs[(state, number)]
-                at = [points[i * len(arc_data.loads) + j] for i, j in chosen]
-                self._fill(arc_data, edge, quantity, number, at, nominals[state], samples, failed, unread)
-
+                samples, failed = runs[(ids[state], number, member)]
+                at = [plan.points[i * len(arc_data.loads) + j] for i, j in chosen]
+                self._fill(arc_data, edge, quantity, number, at, plan.nominals[state], samples, failed, unread)
 
 def _each(work, items):
     """work(item) for every item, side by side in threads that share the runner's pool; results in order."""
@@ -556,9 +717,43 @@ def ways_of(benches):
     """For each output edge, the (state, input edge number) pairs that end in it, in state order."""
     ways = {"rise": [], "fall": []}
     for k, bench in enumerate(benches):
-        for number in (1, 2):
+        for number in bench.numbers:
             ways[bench.output_edge(number)].append((k, number))
     return ways
+
+
+def share_groups(plans):
+    """Plans that share their Monte Carlo runs: the combinational arcs of one input pin whose index has the
+    same slews and as many loads; every other plan alone. In the order of the plans."""
+    groups = []
+    for plan in plans:
+        for group in groups:
+            first = group[0]
+            if (plan.arc.kind == "combinational" and first.arc.kind == "combinational"
+                    and plan.arc.related == first.arc.related and plan.slews == first.slews
+                    and len(plan.loads) == len(first.loads)):
+                group.append(plan)
+                break
+        else:
+            groups.append([plan])
+    return groups
+
+
+def charge_bench(cell, pin, side, kit_name_of):
+    """A bench that only integrates the charge that the source drives into `pin`, with the others tied."""
+    devices = tuple((d.name.lower(), d.model) for d in cell.devices)
+    return decks.Bench(kit_name_of(cell.name), tuple(cell.ports), pin, pin if pin in cell.outputs else cell.outputs[0],
+                       tuple(sorted(side.items())), (("fall", "fall"), ("rise", "rise")), devices, tuple(cell.inputs),
+                       "charge")
+
+
+def floating_states(cell, output):
+    """Every input vector under which a three-state output floats, as side levels of every input."""
+    found = []
+    for vector, outs in sorted(cell.table.items()):
+        if outs[output] is None:
+            found.append(dict(zip(cell.inputs, vector)))
+    return found
 
 
 def slowest(candidates):
@@ -632,7 +827,7 @@ def misses(data):
         if arc.shift_failures:
             reasons.append(f"{arc.key}: {len(arc.shift_failures)} threshold shifts not read, first "
                            f"{arc.shift_failures[0]}")
-        for edge in ("rise", "fall"):
+        for edge in sorted(arc.failed, reverse=True):
             points = int((arc.failed[edge] > 0).sum())
             if points:
                 reasons.append(f"{arc.key} {edge}: {points} points with failed samples")
@@ -691,8 +886,9 @@ def _table(known, slews, loads, number, quantity):
 def _estimate(known, slew, load):
     slews = sorted({s for s, _ in known})
     loads = sorted({l for _, l in known})
+    numbers = [n for n in known[(slews[0], loads[0])] if n != "charge"]
     return {n: {q: tables.bilinear(slews, loads, _table(known, slews, loads, n, q), slew, load)
-                for q in ("delay", "transition")} for n in (1, 2)}
+                for q in ("delay", "transition")} for n in numbers}
 
 
 def _miss(known, slews, loads, simulated, pair, number, quantity):

@@ -7,6 +7,8 @@ import re
 ACCURACY_CHECKS = {"reference", "arcs", "writer", "sampling", "surrogate_mean", "surrogate_sigma", "path", "yield"}
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+# an arc's key: related pin, output and, for a three-state arc, its kind
+ARC = r"\w+->\w+(:enable|:disable)?"
 
 
 class PendingError(ValueError):
@@ -58,7 +60,7 @@ def read_omitted(path):
             continue
         name, _, reason = line.partition("\t")
         cell, _, arc = name.partition(" ")
-        if not cell.startswith("sky130_") or not reason or (arc and not re.fullmatch(r"\w+->\w+", arc)):
+        if not cell.startswith("sky130_") or not reason or (arc and not re.fullmatch(ARC, arc)):
             raise PendingError(f"{path}: garbled line '{line}'")
         cells.append(name)
     return cells

@@ -25,7 +25,12 @@ def load_points(path):
     except (OSError, ValueError) as error:
         raise ProofError(f"cannot read the proof points {path}: {error}") from None
     for point in points:
-        if set(point) != {"cell", "related", "output", "index"} or len(point["index"]) != 2:
+        keys = set(point)
+        if not {"cell", "related", "output", "index"} <= keys or keys - {"cell", "related", "output", "index",
+                                                                          "timing_type"} \
+                or len(point["index"]) != 2 \
+                or point.get("timing_type", "combinational") not in ("combinational", "three_state_enable",
+                                                                      "three_state_disable"):
             raise ProofError(f"garbled proof point {point}")
     return points
 
@@ -44,14 +49,17 @@ def expected_values(arc, i, j):
     if fine_i is None or fine_j is None:
         raise ProofError(f"{arc.cell} {arc.key}: the nominal index lacks the point [{i}, {j}]")
     for edge in ("rise", "fall"):
-        delay = stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
-                                  arc.offset[edge][i, j])
-        transition = stats.point_stats(arc.transition[edge][i, j], arc.shifts, arc.nominal_transition[edge][i, j],
-                                       0.0)
-        nominal = {f"cell_{edge}": arc.nldm_delay[edge][fine_i, fine_j],
-                   f"{edge}_transition": arc.nldm_transition[edge][fine_i, fine_j]}
-        for group, point in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
-            found[(group, None)] = nominal[group]
+        kinds = []
+        if (edge, "delay") in arc.tables:
+            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][fine_i, fine_j],
+                          stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
+                                            arc.offset[edge][i, j])))
+        if (edge, "transition") in arc.tables:
+            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][fine_i, fine_j],
+                          stats.point_stats(arc.transition[edge][i, j], arc.shifts,
+                                            arc.nominal_transition[edge][i, j], 0.0)))
+        for group, nominal, point in kinds:
+            found[(group, None)] = nominal
             found[(f"ocv_sigma_{group}", "early")] = point.fitted.early
             found[(f"ocv_sigma_{group}", "late")] = point.fitted.late
             found[(f"ocv_mean_shift_{group}", None)] = point.fitted.mean - point.nominal
@@ -72,7 +80,7 @@ def _floats(group, name):
 
 
 def read_tables(path):
-    """Tables of a written Liberty: {(cell, related, output): {(group, sigma_type): array}}."""
+    """Tables of a written Liberty: {(cell, related, output, timing_type): {(group, sigma_type): array}}."""
     try:
         library = parse_liberty(path.read_text())
     except OSError as error:
@@ -83,9 +91,12 @@ def read_tables(path):
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                key = (_strip(cell.args[0]), _strip(timing["related_pin"]), _strip(pin.args[0]))
+                kind = _strip(timing["timing_type"]) if timing.get("timing_type") is not None else "combinational"
+                key = (_strip(cell.args[0]), _strip(timing["related_pin"]), _strip(pin.args[0]), kind)
                 tables = found.setdefault(key, {})
                 for group in timing.groups:
+                    if group.group_name not in TABLE_GROUPS:
+                        raise ProofError(f"{key}: group {group.group_name} is not a table this writer writes")
                     sigma_type = group.get("sigma_type")
                     name = (group.group_name, _strip(sigma_type) if sigma_type is not None else None)
                     if name in tables:
@@ -94,13 +105,23 @@ def read_tables(path):
     return found
 
 
+TABLE_GROUPS = {f"{prefix}{group}" for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                for prefix in ("", "ocv_sigma_", "ocv_mean_shift_", "ocv_std_dev_", "ocv_skewness_")}
+
+
+def point_key(point):
+    """(cell, related, output, timing_type) of a proof point; timing_type is combinational unless it names one."""
+    cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
+    return (cell, point["related"], point["output"], point.get("timing_type", "combinational"))
+
+
 def widest_split(cells, points):
     """The proved point whose early and late sigma differ most, and that relative difference."""
-    arcs = {(cell.name, arc.related, arc.output): arc for cell, _ in cells for arc in cell.arcs}
+    arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
     best = (None, -1.0)
     for point in points:
         cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
-        arc = arcs[(cell, point["related"], point["output"])]
+        arc = arcs[point_key(point)]
         for (group, sigma_type), value in expected_values(arc, *point["index"]).items():
             if sigma_type != "late":
                 continue
@@ -118,15 +139,15 @@ def prove_writer(path, cells, points, left_out=()):
     no timing group for it in the Liberty.
     """
     tables = read_tables(path)
-    arcs = {(cell.name, arc.related, arc.output): arc for cell, _ in cells for arc in cell.arcs}
+    arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
     failures = []
     checked = 0
     for point in points:
-        cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
-        key = (cell, point["related"], point["output"])
+        key = point_key(point)
+        cell = key[0]
         if key not in arcs:
             raise ProofError(f"proof point {point} names an arc that was not characterised")
-        if cell in left_out or f"{cell} {point['related']}->{point['output']}" in left_out:
+        if cell in left_out or f"{cell} {arcs[key].key}" in left_out:
             checked += 1
             if key in tables:
                 failures.append(f"{key}: left out, but the Liberty still has its timing group")

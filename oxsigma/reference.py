@@ -159,11 +159,12 @@ class Prover:
         engine = montecarlo.Characteriser(self.kit, condition, self.runner, self.header)
         full = self.kit.full_name(point["cell"])
         cell, netlist, grids, _ = montecarlo.describe(self.kit, condition, full)
-        arc = next((a for a in cellmod.arcs(cell) if (a.related, a.output) == (point["related"], point["output"])),
-                   None)
+        # the combinational arc: a three-state arc has no reference points yet
+        arc = next((a for a in cellmod.arcs(cell) if (a.related, a.output) == (point["related"], point["output"])
+                    and a.kind == "combinational"), None)
         if arc is None:
             raise ReferenceError(f"{full} has no arc {point['related']}->{point['output']}")
-        benches = [decks.bench_for(cell, arc, self.kit.full_name, k) for k in range(len(arc.states))]
+        benches = [decks.bench_for(cell, arc, self.kit.full_name, k, grids) for k in range(len(arc.states))]
         grid = grids[(arc.related, arc.output)]
         i, j = point["index"]
         slew, load = grid.slews[i], grid.loads[j]

@@ -55,20 +55,19 @@ def way_name(arc, way):
 def side_state_record(arc):
     """Per table, the way chosen at each Monte Carlo point (rows of slews), and how many points took each."""
     found = {}
-    for edge in ("rise", "fall"):
-        for quantity in QUANTITIES:
-            table = (edge, quantity)
-            grid = [[way_name(arc, arc.choice[table][(i, j)]) for j in range(len(arc.loads))]
-                    for i in range(len(arc.slews))]
-            counts, fine = {}, {}
-            for row in grid:
-                for name in row:
-                    counts[name] = counts.get(name, 0) + 1
-            for row in arc.nldm_choice.get(table, []):
-                for way in row:
-                    name = way_name(arc, way)
-                    fine[name] = fine.get(name, 0) + 1
-            found[f"{edge} {quantity}"] = {"grid": grid, "counts": counts, "nominal_index_counts": fine}
+    for table in arc.tables:
+        edge, quantity = table
+        grid = [[way_name(arc, arc.choice[table][(i, j)]) for j in range(len(arc.loads))]
+                for i in range(len(arc.slews))]
+        counts, fine = {}, {}
+        for row in grid:
+            for name in row:
+                counts[name] = counts.get(name, 0) + 1
+        for row in arc.nldm_choice.get(table, []):
+            for way in row:
+                name = way_name(arc, way)
+                fine[name] = fine.get(name, 0) + 1
+        found[f"{edge} {quantity}"] = {"grid": grid, "counts": counts, "nominal_index_counts": fine}
     return found
 
 
@@ -78,47 +77,50 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
     for cell, statistics in cells:
         for arc in cell.arcs:
             middle = (len(arc.slews) // 2, len(arc.loads) // 2)
-            for edge in ("rise", "fall"):
-                for quantity in QUANTITIES:
-                    table = statistics[arc.key][(edge, quantity)]
-                    points = [p for p in table.values() if p is not None]
-                    if not points:
-                        continue
-                    split = [abs(p.fitted.late - p.fitted.early) / p.fitted.early for p in points]
-                    shares = [p.residual_share for p in points]
-                    row = {
-                        "cell": cell.name, "arc": arc.key, "edge": edge, "quantity": quantity,
-                        "points": len(points),
-                        "failed_points": int(np.sum(arc.failed[edge] > 0)),
-                        "failed_samples": int(np.sum(arc.failed[edge])),
-                        "nominal_min_ns": min(p.nominal for p in points),
-                        "nominal_max_ns": max(p.nominal for p in points),
-                        "std_min_ns": min(p.fitted.std for p in points),
-                        "std_max_ns": max(p.fitted.std for p in points),
-                        "early_late_split_max": max(split),
-                        "residual_share_max": max(shares),
-                        "residual_share": [[None if table[(i, j)] is None else table[(i, j)].residual_share
-                                            for j in range(len(arc.loads))] for i in range(len(arc.slews))],
-                        "residual_over_limit": sum(p.poor_fit for p in points),
-                        "higher_term_points": sum(len(p.fit.terms) > len(arc.devices) for p in points),
-                        "sample_fit_std_worst": max(abs(p.sample_std / p.fitted.std - 1) for p in points),
-                        "sample_fit_mean_worst": max(abs(p.sample_mean - p.fitted.mean) / p.fitted.std
+            for edge, quantity in arc.tables:
+                table = statistics[arc.key][(edge, quantity)]
+                points = [p for p in table.values() if p is not None]
+                if not points:
+                    continue
+                split = [abs(p.fitted.late - p.fitted.early) / p.fitted.early for p in points]
+                shares = [p.residual_share for p in points]
+                row = {
+                    "cell": cell.name, "arc": arc.key, "edge": edge, "quantity": quantity,
+                    "points": len(points),
+                    "failed_points": int(np.sum(arc.failed[edge] > 0)),
+                    "failed_samples": int(np.sum(arc.failed[edge])),
+                    "nominal_min_ns": min(p.nominal for p in points),
+                    "nominal_max_ns": max(p.nominal for p in points),
+                    "std_min_ns": min(p.fitted.std for p in points),
+                    "std_max_ns": max(p.fitted.std for p in points),
+                    "early_late_split_max": max(split),
+                    "residual_share_max": max(shares),
+                    "residual_share": [[None if table[(i, j)] is None else table[(i, j)].residual_share
+                                        for j in range(len(arc.loads))] for i in range(len(arc.slews))],
+                    "residual_over_limit": sum(p.poor_fit for p in points),
+                    "higher_term_points": sum(len(p.fit.terms) > len(arc.devices) for p in points),
+                    # fitted coefficients, the constant included, against the samples that carry them
+                    "fit_terms_max": max(len(p.fit.terms) + 1 for p in points),
+                    "samples": int(max(p.fit.count for p in points)),
+                    "sample_fit_std_worst": max(abs(p.sample_std / p.fitted.std - 1) for p in points),
+                    "sample_fit_mean_worst": max(abs(p.sample_mean - p.fitted.mean) / p.fitted.std
+                                                 for p in points),
+                    "sample_fit_skewness_worst": max(abs(p.sample_skewness - p.fitted.skewness)
                                                      for p in points),
-                        "sample_fit_skewness_worst": max(abs(p.sample_skewness - p.fitted.skewness)
-                                                         for p in points),
-                    }
-                    if quantity == "delay":
-                        ratios = [p.sigma_over_mean for p in points if p.fitted.mean > 0]
-                        row["sigma_over_mean_min"] = min(ratios) if ratios else None
-                        row["sigma_over_mean_max"] = max(ratios) if ratios else None
-                        row["negative_nominal_points"] = sum(p.nominal <= 0 for p in points)
-                    arcs.append(row)
-                    centre = table.get(middle)
-                    if centre is not None:
-                        coefficients.append({"cell": cell.name, "arc": arc.key, "edge": edge, "quantity": quantity,
-                                             "slew": arc.slews[middle[0]], "load": arc.loads[middle[1]],
-                                             "linear": dict(zip(arc.devices, centre.fit.linear))})
+                }
+                if quantity == "delay":
+                    ratios = [p.sigma_over_mean for p in points if p.fitted.mean > 0]
+                    row["sigma_over_mean_min"] = min(ratios) if ratios else None
+                    row["sigma_over_mean_max"] = max(ratios) if ratios else None
+                    row["negative_nominal_points"] = sum(p.nominal <= 0 for p in points)
+                arcs.append(row)
+                centre = table.get(middle)
+                if centre is not None:
+                    coefficients.append({"cell": cell.name, "arc": arc.key, "edge": edge, "quantity": quantity,
+                                         "slew": arc.slews[middle[0]], "load": arc.loads[middle[1]],
+                                         "linear": dict(zip(arc.devices, centre.fit.linear))})
     capacitance = {f"{cell.name}.{pin}": value for cell, _ in cells for pin, value in cell.capacitance.items()}
+    outputs = {f"{cell.name}.{pin}": value for cell, _ in cells for pin, value in cell.output_capacitance.items()}
     side_states = {f"{cell.name} {arc.key}": side_state_record(arc) for cell, _ in cells for arc in cell.arcs
                    if len(arc.states) > 1 or arc.sense == "non_unate"}
     refinement = {f"{cell.name} {arc.key}": arc.refinement for cell, _ in cells for arc in cell.arcs}
@@ -130,6 +132,7 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
         "coefficients": coefficients,
         "omitted": omitted,
         "capacitance_pf": capacitance,
+        "output_capacitance_pf": outputs,
         "refinement": refinement,
         "side_states": side_states,
         "ngspice_core_seconds_used": core_seconds,
@@ -152,8 +155,9 @@ def markdown(data):
               f"{data['term_rule']}. A point fails where the rms residual of the fit exceeds "
               f"{stats.RESIDUAL_SHARE:g} of its fitted standard deviation.", ""]
     lines += ["| cell | arc | edge | quantity | nominal (ns) | std (ns) | sigma/mean | early/late split | "
-              "worst residual / std | points with higher terms | worst sample / fitted std | failed points |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "worst residual / std | points with higher terms | most fit terms | worst sample / fitted std | "
+              "failed points |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in data["arcs"]:
         ratio = ""
         if row.get("sigma_over_mean_min") is not None:
@@ -163,6 +167,7 @@ def markdown(data):
                      f"{row['std_min_ns']:.5f} to {row['std_max_ns']:.5f} | {ratio} | "
                      f"{100 * row['early_late_split_max']:.1f}% | {row['residual_share_max']:.3f} | "
                      f"{row['higher_term_points']} of {row['points']} | "
+                     f"{row['fit_terms_max']} of {row['samples']} samples | "
                      f"{100 * row['sample_fit_std_worst']:.1f}% | {row['failed_points']} |")
     lines += ["", "Linear coefficient of ln(t + offset) in each device's standardized threshold shift, at the "
               "middle point of the kit's grid:", "", "| cell | arc | edge | quantity | coefficients |",
@@ -212,6 +217,13 @@ def markdown(data):
               "first arc, at the middle point of its grid:", "", "| pin | rise | fall |", "|---|---|---|"]
     for pin, value in data["capacitance_pf"].items():
         lines.append(f"| {pin} | {value['rise']:.6f} | {value['fall']:.6f} |")
+    if data.get("output_capacitance_pf"):
+        lines += ["", "Three-state output capacitance with the driver off (pF), charge over swing with the source on "
+                  "the output, the largest over the input levels that turn the driver off, at the middle point of "
+                  "the output's first grid. The Liberty's capacitance is the larger edge:", "",
+                  "| pin | rise | fall |", "|---|---|---|"]
+        for pin, value in data["output_capacitance_pf"].items():
+            lines.append(f"| {pin} | {value['rise']:.6f} | {value['fall']:.6f} |")
     if data.get("ngspice_core_seconds_used") is not None:
         lines += ["", f"The decks of this run took {data['ngspice_core_seconds_used']:.0f} ngspice core-seconds when "
                   "they ran."]

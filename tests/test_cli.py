@@ -1,4 +1,5 @@
-"""The command line's cell items: CELL for every arc, CELL:PIN[,PIN] for some, anything else refused."""
+"""The command line's cell items: CELL for every arc, CELL:PIN[/OUTPUT[/KIND]][,...] for some, anything else
+refused."""
 
 import pytest
 
@@ -6,11 +7,13 @@ from oxsigma import cli, libread, montecarlo
 
 
 def test_cell_items_are_read():
-    assert cli.cell_specs(["inv_1", "nor2_2:B", "mux2i_1:A0,S"]) == [
-        ("inv_1", None), ("nor2_2", ["B"]), ("mux2i_1", ["A0", "S"])]
+    assert cli.cell_specs(["inv_1", "nor2_2:B", "mux2i_1:A0,S", "fa_1:CIN/COUT", "ebufn_8:TE_B/Z/enable"]) == [
+        ("inv_1", None), ("nor2_2", ["B"]), ("mux2i_1", ["A0", "S"]), ("fa_1", ["CIN/COUT"]),
+        ("ebufn_8", ["TE_B/Z/enable"])]
 
 
-@pytest.mark.parametrize("item", ["mux2i_1:", ":S", "", "nor2_2:,"])
+@pytest.mark.parametrize("item", ["mux2i_1:", ":S", "", "nor2_2:,", "fa_1:CIN/", "ebufn_8:TE_B/Z/tristate",
+                                  "ebufn_8:TE_B/Z/enable/1"])
 def test_a_garbled_cell_item_is_refused(item):
     with pytest.raises(cli.UsageError, match="cannot read the cell"):
         cli.cell_specs([item])
@@ -26,3 +29,15 @@ def test_a_pin_without_an_arc_is_refused_before_anything_runs(kit, corner):
 def test_the_command_refuses_a_garbled_item_with_a_message(capsys):
     assert cli.main(["characterise", "--corner", "tt_025C_1v80", "--cells", "nor2_2:", "--offline"]) == 2
     assert "cannot read the cell 'nor2_2:'" in capsys.readouterr().err
+
+
+def test_a_selection_names_the_arcs_of_one_output_and_timing_type(kit, corner):
+    engine = montecarlo.Characteriser(kit, corner, None, libread.read_header(kit.liberty("tt_025C_1v80")))
+    asked = []
+    engine.cell = lambda name, arcs=None: asked.append(arcs)
+    cli.characterise_cell(engine, "fa_1", ["CIN/COUT"])
+    cli.characterise_cell(engine, "ebufn_8", ["TE_B/Z/enable"])
+    cli.characterise_cell(engine, "ebufn_8", ["TE_B"])
+    assert asked == [["CIN->COUT"], ["TE_B->Z:enable"], ["TE_B->Z:enable", "TE_B->Z:disable"]]
+    with pytest.raises(montecarlo.CharacteriseError, match="has no arc from A/Z/enable"):
+        cli.characterise_cell(engine, "ebufn_8", ["A/Z/enable"])

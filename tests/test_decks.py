@@ -70,7 +70,7 @@ def test_every_edge_saves_its_outputs_again_after_delete_all(kit, corner, thresh
     assert len(blocks) == 4
     for block in blocks:
         saved = " ".join(line[5:] for line in block.splitlines() if line.startswith("save "))
-        assert saved.split() == decks.saved(120)
+        assert saved.split() == decks.saved(bench, 120)
         assert all(len(line.split()) <= decks.SAVE_ARGUMENTS + 1 for line in block.splitlines()
                    if line.startswith("save "))
     prints = [line for line in control.splitlines() if line.startswith("print ")]

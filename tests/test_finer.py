@@ -17,7 +17,7 @@ class Fake:
         self.stays_noisy = stays_noisy
         self.shares = []
 
-    def refine(self, benches, grid, netlist):
+    def refine(self, benches, grid, netlist, tables=montecarlo.TABLES):
         known = {}
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):

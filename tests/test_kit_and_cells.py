@@ -56,9 +56,9 @@ def test_a_netlist_that_disagrees_with_the_shipped_function_fails(kit, corner, m
     real = libread.read_cell
 
     def wrong(path, name):
-        grids, functions = real(path, name)
+        grids, functions, three_states = real(path, name)
         # the shipped string of a21oi_2 with its AND turned into an OR
-        return grids, {"Y": "(!A1&!B1) & (!A2&!B1)"}
+        return grids, {"Y": "(!A1&!B1) & (!A2&!B1)"}, three_states
 
     monkeypatch.setattr(libread, "read_cell", wrong)
     with pytest.raises(cells.CellError, match="sky130_fd_sc_hd__a21oi_2.Y: function .* disagrees with the netlist"):

@@ -19,6 +19,8 @@ class StandIn:
         self.lost_again = lost_again
         self.labels = []
         self.windows = {}
+        # no deck runs here, so no model subset is written
+        self.subsets = type("NoSubsets", (), {"get": staticmethod(lambda section, devices: ("models.sp", ""))})()
 
     def run(self, jobs):
         entries = []
@@ -80,20 +82,25 @@ def test_a_sample_that_fails_twice_fails_its_point_only(setting):
 
 
 def test_decks_of_one_seed_with_other_samples_are_refused(setting):
+    """A sample runs again with a longer window in a deck of its own seed, which must draw the same samples."""
     class Drifting(StandIn):
+        decks = 0
+
         def run(self, jobs):
             entries = super().run(jobs)
-            for k, entry in enumerate(entries):
-                entry["probes"] = {"m.x0[delvto]": 0.01 * (k + 1)}
+            for entry in entries:
+                self.decks += 1
+                entry["probes"] = {"m.x0[delvto]": 0.01 * self.decks}
             return entries
 
     kit, corner, header, bench, netlist, points, nominal = setting
-    two_loads = points + [decks.Point(2, 0.05, 0.05, 25.0, 1.8)]
-    nominal = dict(nominal)
-    nominal[2] = nominal[0]
-    engine = montecarlo.Characteriser(kit, corner, Drifting([], []), header, samples=4)
+    engine = montecarlo.Characteriser(kit, corner, Drifting(["p1_t1_0"], []), header, samples=4)
     with pytest.raises(montecarlo.CharacteriseError, match="different mismatch samples"):
-        engine.montecarlo(bench, two_loads, nominal, netlist, [0.005, 0.05])
+        engine.montecarlo(bench, points, nominal, netlist, [0.005])
+    # the same retry with the same samples passes
+    engine = montecarlo.Characteriser(kit, corner, StandIn(["p1_t1_0"], []), header, samples=4)
+    _, failed, _ = engine.montecarlo(bench, points, nominal, netlist, [0.005])
+    assert failed == {0: 0, 1: 0}
 
 
 def test_a_cell_that_misses_is_named_with_its_reason():

@@ -12,7 +12,7 @@ would a factor of 2.
 import numpy as np
 import pytest
 
-from oxsigma import cells, decks, jobs, libread, montecarlo, ngspice, stats
+from oxsigma import cells, decks, jobs, libread, models, montecarlo, ngspice, stats
 
 SLEW, LOAD = 0.122474, 0.00133517
 TOLERANCE = 0.10
@@ -21,9 +21,10 @@ TOLERANCE = 0.10
 class Direct:
     """Runs every job without the cache, in folders of its own."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, library):
         self.folder = folder
         self.count = 0
+        self.subsets = models.Store(library, folder / "models")
 
     def run(self, jobs_):
         entries = []
@@ -54,7 +55,7 @@ def both(kit, corner, tmp_path_factory, needs_ngspice):
     cell, netlist, _, _ = montecarlo.describe(kit, corner, "inv_1")
     bench = decks.bench_for(cell, cells.arcs(cell)[0], kit.full_name)
     header = libread.read_header(kit.liberty("tt_025C_1v80"))
-    engine = montecarlo.Characteriser(kit, corner, Direct(folder), header)
+    engine = montecarlo.Characteriser(kit, corner, Direct(folder, kit.models), header)
     point = decks.Point(0, SLEW, LOAD, 25.0, 1.8)
     nominal = engine.nominal(bench, [point], netlist)
     samples, failed, probes = engine.montecarlo(bench, [point], nominal, netlist, [LOAD])

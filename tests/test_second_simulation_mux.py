@@ -57,7 +57,7 @@ def both(kit, corner, tmp_path_factory, needs_ngspice):
     arc = next(a for a in cells.arcs(cell) if a.related == "S")
     benches = [decks.bench_for(cell, arc, kit.full_name, k) for k in range(len(arc.states))]
     header = libread.read_header(kit.liberty("tt_025C_1v80"))
-    engine = montecarlo.Characteriser(kit, corner, Direct(folder), header, samples=COUNT)
+    engine = montecarlo.Characteriser(kit, corner, Direct(folder, kit.models), header, samples=COUNT)
     point = decks.Point(0, SLEW, LOAD, 25.0, VDD)
     nominals = [engine.nominal(bench, [point], netlist) for bench in benches]
     pair = (SLEW, LOAD)

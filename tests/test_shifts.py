@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from oxsigma import cells, decks, libread, montecarlo, ngspice
+from oxsigma import cells, decks, jobs, libread, montecarlo, ngspice
 
 SHIFTS = [(0.0, 0.032), (-0.014, 0.0142)]
 
@@ -75,16 +75,17 @@ def test_shifts_of_devices_the_netlist_lacks_are_an_error(inverter):
         montecarlo.threshold_shifts(bench, SHIFTS, probes, [2], 11)
 
 
-def test_a_deck_whose_device_count_differs_from_the_netlist_is_refused(kit, corner, inverter):
+def test_a_deck_whose_device_count_differs_from_the_netlist_is_refused(kit, corner, inverter, tmp_path):
     cell, bench, netlist = inverter
     thresholds = decks.Thresholds.from_header(libread.read_header(kit.liberty("tt_025C_1v80")))
-    engine = montecarlo.Characteriser(kit, corner, None, libread.read_header(kit.liberty("tt_025C_1v80")))
+    runner = jobs.Runner(tmp_path, kit.models, workers=1, progress=None)
+    engine = montecarlo.Characteriser(kit, corner, runner, libread.read_header(kit.liberty("tt_025C_1v80")))
     point = decks.Point(0, 0.05, 0.005, 25.0, 1.8)
     edges = decks.planned(point, thresholds, {1: 2e-11, 2: 3e-11}, {1: 2e-11, 2: 3e-11}, 10)
     deck = decks.render_montecarlo(bench, [point], {0: edges}, thresholds, str(kit.models), "tt_mm", "cell.sp",
                                    11, 4)
-    assert engine._job(bench, "inv_1", deck, 4, [point], netlist, {0: edges}).devices == 8
+    assert engine._job(bench, "inv_1", deck, 4, [point], netlist, {0: edges}, "tt_mm").devices == 8
     # the netlist gains a transistor that the bench does not know
     grown = netlist.replace(".ends", "X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends")
     with pytest.raises(decks.DeckError, match="12 devices"):
-        engine._job(bench, "inv_1", deck, 4, [point], grown, {0: edges})
+        engine._job(bench, "inv_1", deck, 4, [point], grown, {0: edges}, "tt_mm")

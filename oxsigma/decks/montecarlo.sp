@@ -1,10 +1,13 @@
-* oxsigma Monte Carlo deck: $cell, vector $vector, seed $seed, $count instances at $load pF
+* oxsigma Monte Carlo deck: $cell, vector $vector, seed $seed, $count instances, first at $load pF
 .lib "$models" $section
 .include "$netlist"
 .option seed=$seed
 .option temp=$temp
+* KLU: on one fa_1 Monte Carlo deck its crossings agreed with Sparse 1.3 within 3e-8 in half the time
+.option klu
 vdd vpwr 0 $vdd
 vin in 0 pwl(0 0 1 0)
+$fixture
 $instances
 $done
 $saves

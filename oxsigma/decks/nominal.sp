@@ -2,8 +2,11 @@
 .lib "$models" $section
 .include "$netlist"
 .option temp=$temp
+* KLU: on one fa_1 Monte Carlo deck its crossings agreed with Sparse 1.3 within 3e-8 in half the time
+.option klu
 vdd vpwr 0 $vdd
 vin in 0 pwl(0 0 1 0)
+$fixture
 $instances
 $done
 $saves
