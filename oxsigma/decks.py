@@ -186,6 +186,9 @@ class Bench:
         if output == self.output:
             return load
         index = dict(self.companions)[output]
+        if not self.loads[0] <= load <= self.loads[-1]:
+            raise DeckError(f"{self.cell}: load {load:g} pF lies outside {self.output}'s index, so {output} has "
+                            "no load of its own there")
         return float(np.interp(load, self.loads, index))
 
 

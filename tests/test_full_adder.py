@@ -133,8 +133,24 @@ def test_the_arcs_of_one_pin_share_their_runs(kit, corner, adder):
     assert calls == [("CIN_A1_B0", ("COUT", "SUM"), (0,), (1,)), ("CIN_A1_B1", ("SUM",), (0,), (1,))]
     assert ids == [[0, 1], [2, 0, 1, 3]]
     assert set(found) == {(1, 1, 0), (1, 1, 1), (3, 1, 1)}
-    # a COUT bench loads SUM with SUM's own load at the same place of its index
-    cout = plans[0].benches[0]
-    assert cout.load_of("SUM", cout.loads[3]) == pytest.approx(grids[("CIN", "SUM")].loads[3])
-    assert cout.load_of("SUM", (cout.loads[3] + cout.loads[4]) / 2) == pytest.approx(
-        (grids[("CIN", "SUM")].loads[3] + grids[("CIN", "SUM")].loads[4]) / 2)
+
+
+def test_an_other_output_carries_the_load_at_the_same_place_of_its_own_index(kit, adder):
+    cell, _, grids, _ = adder
+    arc = next(a for a in cells.arcs(cell) if a.key == "CIN->COUT")
+    cout = decks.bench_for(cell, arc, kit.full_name, 0, grids)
+    own, other = grids[("CIN", "COUT")].loads, grids[("CIN", "SUM")].loads
+    assert own != other
+    assert cout.load_of("COUT", own[2]) == own[2]
+    assert cout.load_of("SUM", own[3]) == pytest.approx(other[3])
+    # a third of the way into the fourth interval, and into the last one
+    for k in (3, 5):
+        load = own[k] + (own[k + 1] - own[k]) / 3
+        assert cout.load_of("SUM", load) == pytest.approx(other[k] + (other[k + 1] - other[k]) / 3)
+    assert cout.load_of("SUM", own[-1]) == pytest.approx(other[-1])
+    for outside in (own[0] * 0.99, own[-1] * 1.01):
+        with pytest.raises(decks.DeckError, match="outside COUT's index"):
+            cout.load_of("SUM", outside)
+    # the deck of a COUT bench loads SUM that way
+    text = decks.instances(cout, 1, own[3])
+    assert f"c0_sum y0_sum 0 {other[3] * 1e-12:.6e}" in text and f"c0 y0 0 {own[3] * 1e-12:.6e}" in text
