@@ -4,8 +4,9 @@ Design review
 This table holds every finding of the design review of the architecture
 (DR1 to DR16, the last five from its second review), the cases of the
 review of the first release (R2-1 to R2-6) that held for it, what the
-runs of the statistics release found (S-1 to S-4), and what the release of
-a21oi_2 and mux2i_1 found (C-1 to C-4). Each row gives the failing case, its severity, the fix, and
+runs of the statistics release found (S-1 to S-4), what the release of
+a21oi_2 and mux2i_1 found (C-1 to C-4), and what the release of fa_1 and
+ebufn_8 found (T-1 to T-4). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -42,7 +43,11 @@ for it while the part is not built.
      - high
      - Enable from Z held at the opposite rail by a switch, disable through a
        pull resistor to a 10% change, checked against a hand calculation.
-     - Not built (``spec:cell:sky130_fd_sc_hd__ebufn_8``).
+     - ``tests/test_three_state.py``: the switch opens before the TE_B edge,
+       a bench that holds Z at the rail it is driven to fails its point, the
+       disable delay against RC ln(V0 / (V0 - 0.1 VDD)) at 0.39 pF and with
+       a resistor ten times larger, and Z's capacitance against a charge
+       through a resistor in a deck of another form.
    * - DR4
      - CI lacked the chain's cells, and one configuration could not hold them.
      - high
@@ -58,7 +63,9 @@ for it while the part is not built.
        sized by memory, and a start-up file with every run.
      - ``tests/test_decks.py``: every deck of a run within the cap, a deck over
        it refused, and a run whose log shows that ngspice read the start-up
-       file.
+       file. ``tests/test_full_adder.py``: every fa_1 deck of a run within the
+       cap, its three sub-decks with seeds 11 to 13, and the second sub-deck
+       at 1.8 V and 1.2 V printing the same shifts.
    * - DR6
      - One supply at three temperatures cannot identify the fitted parameters.
      - medium
@@ -304,3 +311,45 @@ for it while the part is not built.
      - The project's rows for a left-out arc are ``omitted:CORNER:CELL/ARC``,
        and a stale library will stand as ``stale:CORNER``.
      - ``tests/test_pending.py`` and the pending checks of ``.ci/run``.
+   * - T-1
+     - Reading the kit's whole model section took ngspice about 7 s of every
+       deck (an empty deck 7.2 s, on one core), 80% of an inv_1 Monte Carlo
+       deck and most of every nominal deck.
+     - high
+     - Each deck reads a subset of the section with only the cell's device
+       subcircuits, written from the kit's text, and solves with KLU.
+     - ``tests/test_models.py``: one deck on the subset and on the kit's
+       library gives the same values and shifts, and a device or section the
+       library lacks is refused. The cost before and after is in the README.
+   * - T-2
+     - Against the disable bench's 10 kOhm pull resistor a driven Z sits at
+       1.61 V, not at the supply, so a stop when Z had fallen to 0.7 of the
+       supply came before Z had changed by a fifth of the supply, and the
+       planning run at 0.39 pF failed its point.
+     - medium
+     - The delay and the planning change are taken from Z's level at the
+       start of the edge, and a disable run stops only once Z is 0.45 of the
+       supply from its rail.
+     - ``tests/test_three_state.py`` (the hand calculation uses the driven
+       level that the run shows).
+   * - T-3
+     - ebufn_8 (38 devices) and fa_1 (28): at slow input slews some
+       transition points keep a fit residual of 0.14 to 0.77 of the fitted
+       standard deviation after the finer-step run, where the spread is 0.2%
+       of the transition (the enable bench's rise transition at [6, 0] of
+       the first run of that arc). The same residual came out at the finer
+       step, and adding the squares of all 38 devices halved it, so it is
+       neither the step nor only the term rule's six devices (S-4).
+     - high
+     - None yet: such an arc is left out of the Liberty and stands in
+       ``signoff/pending`` by name with its figures.
+     - The library run's report and ``CORNER.omitted``.
+   * - T-4
+     - A sample of these cells costs 14 to 19 times an inv_1 sample per grid
+       point and edge (28 and 38 devices against 2), so a CI sample with one
+       arc of each costs more core-seconds than inv_1, nor2_2 and mux2i_1
+       together.
+     - high
+     - The CI sample takes fa_1's CIN->COUT and ebufn_8's disable arc, whose
+       tables are delays only, and the README gives the measured CI step times.
+     - CI timing on two cores.

@@ -33,12 +33,14 @@ BOOTSTRAP_SEED = 20261219
 RESIDUAL_SHARE = 0.1
 QUANTILES = (0.00135, 0.99865)
 
-# higher terms: the full quadratic of the six devices of largest linear coefficient, then the full cubic of
-# the four largest, each stage kept only where an F-test finds it significant at this level
+# higher terms: the full quadratic of the six devices of largest linear coefficient, the squares of every
+# other device, then the full cubic of the four largest, each stage kept only where an F-test against the
+# terms kept before it finds it significant at this level
 TERM_DEVICES = {2: 6, 3: 4}
 TERM_SIGNIFICANCE = 0.001
-TERM_RULE = ("full quadratic of the six devices of largest linear coefficient and then full cubic of the four "
-             f"largest, each stage kept where an F-test finds it significant at {TERM_SIGNIFICANCE:g}")
+TERM_RULE = ("full quadratic of the six devices of largest linear coefficient, the squares of every other device "
+             "and the full cubic of the four largest, each stage kept where an F-test against the terms kept "
+             f"before it finds it significant at {TERM_SIGNIFICANCE:g}")
 
 
 class StatsError(ValueError):
@@ -128,17 +130,19 @@ def choose_terms(z, logs):
     before = _residual_square_sum(z, logs, terms)
     # a fit already exact to rounding has nothing left for higher terms to explain
     spread = float(np.sum((logs - np.mean(logs)) ** 2))
-    if before[0] <= 1e-20 * spread:
-        return terms
-    for degree in (2, 3):
-        stage = tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[degree]]), degree))
+    stages = (tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[2]]), 2)),
+              tuple((device, device) for device in sorted(order[TERM_DEVICES[2]:])),
+              tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[3]]), 3)))
+    for stage in stages:
+        if before[0] <= 1e-20 * spread:
+            break
         trial = terms + stage
-        if len(trial) + 1 >= z.shape[0]:
-            break
+        # a stage that the samples cannot carry beside the terms kept is not tried
+        if not stage or len(trial) + 1 >= z.shape[0]:
+            continue
         after = _residual_square_sum(z, logs, trial)
-        if not significant(before, after, len(stage), z.shape[0]):
-            break
-        terms, before = trial, after
+        if significant(before, after, len(stage), z.shape[0]):
+            terms, before = trial, after
     return terms
 
 

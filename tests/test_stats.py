@@ -82,6 +82,18 @@ def test_higher_terms_go_to_the_strongest_devices_only_where_they_matter(order):
     assert not set(ranked[6:]) & {device for term in found if len(term) > 1 for device in term}
 
 
+def test_a_weak_device_takes_its_square_when_the_stronger_ones_need_no_higher_term():
+    z = shifts(devices=8)
+    ranked = sorted(range(8), key=lambda k: -STRENGTHS[k])
+    weak = ranked[7]
+    logs = sum(c * z[:, k] for k, c in enumerate(STRENGTHS)) + 0.003 * z[:, weak] ** 2
+    found = stats.choose_terms(z, logs)
+    # the full quadratic of the six strongest adds nothing, the squares stage does, and the cubic is tried after
+    assert {term for term in found if len(term) > 1} == {(d, d) for d in ranked[6:]}
+    # a square that the data do not hold leaves the stage out
+    assert stats.choose_terms(z, logs - 0.003 * z[:, weak] ** 2) == stats.linear_terms(8)
+
+
 def test_a_term_stage_is_kept_only_past_the_significance_level():
     from scipy.stats import f
 

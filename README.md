@@ -7,11 +7,12 @@ polynomial in the threshold shifts that the kit drew for each transistor, and
 writes nominal NLDM tables beside the mean shift, standard deviation, skewness
 and early and late sigma of every delay and transition.
 
-This is Release 1, the direct characteriser, on four cells at the shipped
-corner `tt_025C_1v80`: `sky130_fd_sc_hd__inv_1`, `nor2_2`, `a21oi_2` and
-`mux2i_1`. nor2_2's A->Y arc is left out of the Liberty because it missed a raw
-sigma reference (see "Sigma proof"). What is not built yet, and what is left
-out, stands in `signoff/pending`.
+This is Release 1, the direct characteriser, on the six cells of the
+specification at the shipped corner `tt_025C_1v80`: `sky130_fd_sc_hd__inv_1`,
+`nor2_2`, `a21oi_2`, `mux2i_1`, the full adder `fa_1` (two outputs) and the
+three-state buffer `ebufn_8`. Arcs whose fits or references miss are left out
+of the Liberty (see "Library run"). What is not built yet, and what is left out,
+stands in `signoff/pending`.
 
 ## Commands
 
@@ -32,9 +33,11 @@ again from its cache. Both runs print one line per finished deck to standard
 error, with the decks done and left and the ngspice core-seconds so far.
 
 The CI sample is fixed here and in `scripts/characterise`: every arc of inv_1,
-nor2_2's B->Y and mux2i_1's S->Y (two side states and the non_unate arc, so
-the side-state search runs in CI), at `tt_025C_1v80`, with the input pin
-capacitances of all three cells.
+nor2_2's B->Y, mux2i_1's S->Y (two side states and the non_unate arc, so the
+side-state search runs in CI) and ebufn_8's TE_B->Z disable arc (a three-state
+bench, in four sub-decks), at `tt_025C_1v80`, with the input pin capacitances
+of all four cells and Z's capacitance. fa_1 has no arc in it (see "CI step
+times"), and its sub-decks run in CI only in the tests.
 
 `.ci/run` runs both commands, then maps a small design with Yosys (ABC's
 NOR and NOT gates named as nor2_2 and inv_1 by a techmap, because ABC's
@@ -46,8 +49,10 @@ CI has just written, with its planted fault and a [[rebuilt]] entry against
 library) whole.
 
 The package runs from this tree as `build/venv/bin/python -m oxsigma`. A
-`--cells` item is CELL for every arc of a cell, or CELL:PIN[,PIN] for the arcs
-from some pins:
+`--cells` item is CELL for every arc of a cell, or CELL:ARC[,ARC] for some. An
+ARC is PIN for the arcs from a pin, PIN/OUTPUT for those to one output, and
+PIN/OUTPUT/KIND for one timing type (combinational, enable or disable), as in
+`fa_1:CIN/COUT` and `ebufn_8:TE_B/Z/disable`:
 
     python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
         --sigma-report reports/tt_025C_1v80_sigma_library.json [--out DIR] [--reports DIR] \
@@ -71,7 +76,7 @@ from some pins:
 ## How a corner is characterised
 
 Each arc is a set of benches: the switching pin, the side pins tied to the
-rails in one sensitising state, and the output. Arcs, senses, every side state
+rails in one sensitising state, and the outputs. Arcs, senses, every side state
 that sensitises an arc and the function string come from a switch-level
 reading of the kit's transistor netlist (internal nodes, such as mux2i_1's
 inverted select, settled stage by stage) and are checked against the function
@@ -83,6 +88,28 @@ output edge's tables take the slowest way by nominal delay, and only that way
 runs with mismatch. The report gives the way chosen at every point. Thresholds, units and the
 index grids come from the shipped Liberty header, read with liberty-parser.
 
+fa_1 has two outputs. Each output carries its own load in every deck, at the
+same place of its own index as the measured output's load in its index (the
+COUT and SUM indexes differ in the fourth digit). The arcs of one input pin
+share their Monte Carlo runs: the decks of a side state that switches both
+COUT and SUM measure both, with the finer of their two steps and the longer of
+their two windows, so the two arcs of that state share samples and runs.
+
+ebufn_8's Z is three-state (`three_state : "(TE_B)"`, from the vectors where
+the netlist leaves Z floating). A->Z is a combinational arc with TE_B low.
+TE_B->Z has two arcs. The enable bench (`three_state_enable`, TE_B falling)
+holds Z at the rail opposite its driven level through a switch
+(`oxsigma/decks/hold.sp`) that opens halfway to the start of the TE_B ramp,
+because a disabled Z otherwise floats at a level set by leakage. The disable
+bench (`three_state_disable`, TE_B rising) pulls Z toward the opposite rail
+through the 10 kOhm resistor of `oxsigma/decks/pull.sp`, and its delay runs to
+a change of Z of a tenth of the supply from the level it was driven to. Against
+that resistor a driven Z sits at 1.61 V (A high) rather than 1.8 V. Following
+Liberty, the disable arc's `cell_rise` is Z leaving 0 and its `cell_fall` Z
+leaving 1, and it has no transition tables. Z's `capacitance` is the charge over
+swing with the driver off and the source on Z itself, the larger of the two
+levels of A.
+
 A mismatch-free deck (`tt`) runs every grid point of every side state first. Its delays and
 transitions size each point's window and time step. The index is then checked
 between its points: at the middle of every interval, and at the centre of every
@@ -90,19 +117,30 @@ cell, a nominal run is compared with the bilinear value of the table, and an
 interval is split where the table (the slowest way at each point) misses 80%
 of the arc bound (5% or 2 ps). Each input pin's capacitance is the charge
 drawn from the input source over a full ramp divided by the swing, from
-one-point nominal runs of every side state of the pin's first arc at the
-middle of its grid, the largest on each edge.
+one-point nominal runs of every side state of the pin's first combinational
+arc at the middle of its grid, the largest on each edge. TE_B, which has
+three-state arcs only, takes its charge with both levels of A.
 
 The Monte Carlo decks hold 200 instances of the cell under `tt_mm` with
 `.option seed=11`, so every instance is one mismatch sample, at most 2000
-transistors a deck. A deck covers the slews of one load, and every deck of a
-bench draws exactly the same samples. Each edge runs its own `tran`, which
+transistors a deck. A cell with more devices splits its samples into sub-decks
+of their own seeds (fa_1: 71, 71 and 58 instances with seeds 11 to 13;
+ebufn_8: 52, 52, 52 and 44 with seeds 11 to 14), and a sample is named by its
+sub-deck's seed and its instance. A deck holds every point of its sub-deck, and
+its load capacitors are altered where the load changes. Each edge runs its own `tran`, which
 stops once every output has switched and writes the outputs to a binary raw
 file. The crossings are measured from that file by a cubic through the four
 time points around each crossing, because ngspice's linear `meas` was off by
 as much as the spread of the fastest transitions. A sample that does not cross
 within its window is run once more with a window four times longer. A point
 that still has a failed sample gets no value.
+
+Every deck reads the kit's model section (`tt` or `tt_mm`) through a subset
+that `oxsigma/models.py` writes from the kit's text with only the cell's own
+device subcircuits, because reading the whole section took ngspice about 7 s
+of every deck. A test runs one deck on both and finds the same values and
+threshold shifts. Every deck solves with KLU, which on an fa_1 deck of 1988
+transistors gave the crossings of Sparse 1.3 within 3e-8 in half the time.
 
 Every deck also prints the threshold shift (`delvto`) that the kit drew for
 each transistor of each instance. The kit gives each transistor exactly one
@@ -116,9 +154,11 @@ At each grid point, ln(t + offset) is fitted by least squares as a polynomial
 in the standardized shifts z of the cell's devices, where the offset is the
 time from the start of the input ramp to its threshold (so every sample is
 positive, even where a slow ramp makes the delay negative). The fit is linear
-in every device. The full quadratic and then the full cubic of the two devices
-of largest linear coefficient are added, each stage only where an F-test finds
-it significant at 0.001. The statistics are those of the fitted polynomial
+in every device. The full quadratic of the six devices of largest linear
+coefficient and then the full cubic of the four largest are added, each stage
+only where an F-test finds it significant at 0.001. The report gives the most
+coefficients that a table's fits took, against the 200 samples that carry
+them (fa_1: 28 devices, at most 70 coefficients; ebufn_8: 38, at most 80). The statistics are those of the fitted polynomial
 under standard normal z, on 2^20 scrambled Sobol draws with a fixed seed:
 mean, standard deviation, skewness, and the 0.135% and 99.865% quantiles, from
 which early sigma = (mean - low quantile) / 3 and late sigma = (high quantile -
@@ -126,10 +166,12 @@ mean) / 3. A point whose rms fit residual exceeds a tenth of its fitted
 standard deviation is run again with a step four times finer, and if it still
 exceeds it, it fails with both figures in the report.
 
-A cell with a failed point, or with a nominal table that still misses between
-points after three rounds of refinement, is left out of the Liberty and written
-with its reason to `CORNER.omitted` beside the Liberty file, and CI fails unless
-`signoff/pending` names it.
+An arc with a failed point, a fit over the residual limit after the
+finer-step run, or a nominal table that still misses between points after
+three rounds of refinement is left out of the Liberty and written with its
+reason to `CORNER.omitted` beside the Liberty file, and CI fails unless
+`signoff/pending` names it. A cell is left out once every arc of one of its
+outputs is.
 
 ## Sigma proof
 
