@@ -199,25 +199,17 @@ def distribution_moments(values):
     return Moments(mean, std, skewness, kurtosis, float(low), float(high))
 
 
-def _pair_products(draws, devices):
-    """Every product z_j z_k (j <= k) of the given devices' draws, as columns, and the column of each pair."""
-    pairs = list(itertools.combinations_with_replacement(devices, 2))
-    products = np.empty((draws.shape[0], len(pairs)), order="F")
-    for n, (j, k) in enumerate(pairs):
-        np.multiply(draws[:, j], draws[:, k], out=products[:, n])
-    return products, {pair: n for n, pair in enumerate(pairs)}
-
-
-@functools.lru_cache(maxsize=4)
-def _standard_pair_products(dimensions, count, devices):
-    return _pair_products(standard_draws(dimensions, count), devices)
+# draws are evaluated in blocks of this many rows, so that the products of every device pair that the
+# terms hold (up to 741 pairs of 38 devices) never stand for all draws at once
+BLOCK = 2 ** 16
 
 
 def evaluate(fitted, draws):
     """The fitted polynomial's t on standard normal draws of every device.
 
-    The arrays are large, so the pair products of the fixed draws are kept, and the
-    quadratic terms are one product with them and the cubic terms one per first factor.
+    In each block of draws, the products of the device pairs that the quadratic terms and the
+    last two factors of the cubic terms need are formed once, the quadratic terms are one product
+    with them, and the cubic terms one per first factor.
     """
     linear = np.zeros(draws.shape[1])
     higher = []
@@ -228,29 +220,32 @@ def evaluate(fitted, draws):
             higher.append((term, coefficient))
         else:
             raise StatsError(f"term {term} is above the third degree")
-    logs = draws @ linear
-    logs += fitted.coefficients[0]
-    if higher:
-        devices = tuple(sorted({device for term, _ in higher for device in term}))
-        count = draws.shape[0]
-        if count & (count - 1) == 0 and draws is standard_draws(draws.shape[1], count):
-            products, column = _standard_pair_products(draws.shape[1], draws.shape[0], devices)
+    pairs = sorted({term if len(term) == 2 else term[1:] for term, _ in higher})
+    column = {pair: n for n, pair in enumerate(pairs)}
+    firsts = sorted({term[0] for term, _ in higher if len(term) == 3})
+    weights = np.zeros((len(pairs), 1 + len(firsts)))
+    for term, coefficient in higher:
+        if len(term) == 2:
+            weights[column[term], 0] += coefficient
         else:
-            products, column = _pair_products(draws, devices)
-        firsts = sorted({term[0] for term, _ in higher if len(term) == 3})
-        weights = np.zeros((len(column), 1 + len(firsts)))
-        for term, coefficient in higher:
-            if len(term) == 2:
-                weights[column[term], 0] += coefficient
-            else:
-                weights[column[term[1:]], 1 + firsts.index(term[0])] += coefficient
-        parts = products @ weights
-        logs += parts[:, 0]
-        for n, first in enumerate(firsts):
-            logs += parts[:, 1 + n] * draws[:, first]
-    np.exp(logs, out=logs)
-    logs -= fitted.offset
-    return logs
+            weights[column[term[1:]], 1 + firsts.index(term[0])] += coefficient
+    found = np.empty(draws.shape[0])
+    for start in range(0, draws.shape[0], BLOCK):
+        block = draws[start:start + BLOCK]
+        logs = block @ linear
+        logs += fitted.coefficients[0]
+        if pairs:
+            products = np.empty((block.shape[0], len(pairs)), order="F")
+            for n, (j, k) in enumerate(pairs):
+                np.multiply(block[:, j], block[:, k], out=products[:, n])
+            parts = products @ weights
+            logs += parts[:, 0]
+            for n, first in enumerate(firsts):
+                logs += parts[:, 1 + n] * block[:, first]
+        np.exp(logs, out=logs)
+        logs -= fitted.offset
+        found[start:start + block.shape[0]] = logs
+    return found
 
 
 def fitted_moments(fitted, dimensions, count=DRAWS):
