@@ -118,6 +118,18 @@ def arc_omissions(data, statistics):
     return found
 
 
+def written_arcs(cell, left_out, omitted):
+    """The arcs of a cell that go into the Liberty, or None where the cell must stay out.
+
+    An output is timed through its combinational arcs, and a three-state arc alone does not time its data,
+    so a cell stays out once every combinational arc of one of its outputs is left out."""
+    arcs = [arc for arc in cell.arcs
+            if (cell.name, arc.key) not in left_out and f"{cell.name} {arc.key}" not in omitted]
+    if {arc.output for arc in arcs if arc.kind == "combinational"} != set(cell.outputs):
+        return None
+    return arcs
+
+
 def poor_fits(data, statistics):
     """Points whose fit leaves more than stats.RESIDUAL_SHARE of the fitted standard deviation, with both figures."""
     reasons = []
@@ -157,12 +169,11 @@ def command_characterise(arguments):
             f"ngspice Monte Carlo runs (seed {montecarlo.BASE_SEED}) and nominal runs; do not edit")
     written = []
     for cell, statistics in cells:
-        arcs = [arc for arc in cell.arcs
-                if (cell.name, arc.key) not in left_out and f"{cell.name} {arc.key}" not in omitted]
-        if {arc.output for arc in arcs} != set(cell.outputs):
-            omitted[cell.name] = "every arc of an output was left out"
+        kept = written_arcs(cell, left_out, omitted)
+        if kept is None:
+            omitted[cell.name] = "every combinational arc of an output was left out"
             continue
-        written.append((dataclasses.replace(cell, arcs=arcs), statistics))
+        written.append((dataclasses.replace(cell, arcs=kept), statistics))
     for (name, arc), reason in left_out.items():
         if name not in omitted:
             key, text = f"{name} {arc}", f"the arc missed its raw reference: {reason}"

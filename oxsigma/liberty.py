@@ -191,6 +191,10 @@ def _cell(lines, cell, statistics, corner):
                       f"        timing_type : {arc.kind};"]
             for group, sigma_type, slews, loads, values in tables(arc, statistics[arc.key]):
                 _table(lines, 8, group, template_name(slews, loads), sigma_type, slews, loads, values)
+            if arc.kind == "three_state_disable":
+                # a released Z makes no transition, and OpenSTA warns on a disable arc without these
+                for group in TRANSITION_GROUPS.values():
+                    lines += [f"        {group} (\"scalar\") {{", "          values (\"0\");", "        }"]
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -41,3 +41,19 @@ def test_a_selection_names_the_arcs_of_one_output_and_timing_type(kit, corner):
     assert asked == [["CIN->COUT"], ["TE_B->Z:enable"], ["TE_B->Z:enable", "TE_B->Z:disable"]]
     with pytest.raises(montecarlo.CharacteriseError, match="has no arc from A/Z/enable"):
         cli.characterise_cell(engine, "ebufn_8", ["A/Z/enable"])
+
+
+def test_a_cell_stays_out_once_an_output_keeps_no_combinational_arc():
+    def arc(related, output, kind="combinational"):
+        found = montecarlo.ArcData("sky130_fd_sc_hd__ebufn_8", related, output, "positive_unate", {}, [], [])
+        found.kind = kind
+        return found
+
+    arcs = [arc("A", "Z"), arc("TE_B", "Z", "three_state_enable"), arc("TE_B", "Z", "three_state_disable")]
+    cell = montecarlo.CellData("sky130_fd_sc_hd__ebufn_8", 26.3, ["A", "TE_B"], ["Z"], {"Z": "(A)"}, arcs)
+    assert [a.key for a in cli.written_arcs(cell, {}, {})] == ["A->Z", "TE_B->Z:enable", "TE_B->Z:disable"]
+    kept = cli.written_arcs(cell, {}, {"sky130_fd_sc_hd__ebufn_8 TE_B->Z:enable": "poor fit"})
+    assert [a.key for a in kept] == ["A->Z", "TE_B->Z:disable"]
+    # the data arc left out, by a poor fit or by a missed reference: the three-state arcs alone stay out
+    assert cli.written_arcs(cell, {}, {"sky130_fd_sc_hd__ebufn_8 A->Z": "poor fit"}) is None
+    assert cli.written_arcs(cell, {("sky130_fd_sc_hd__ebufn_8", "A->Z"): "missed"}, {}) is None

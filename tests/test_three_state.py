@@ -224,3 +224,20 @@ def test_a_departure_is_measured_from_the_level_at_its_start():
     # a rising departure of a falling node is never found
     assert measure.departure_time(time, values, 0.18, "rise", 1e-10) is None
     assert measure.departure_time(time, values, 0.18, "fall", 2e-9) is None
+
+
+def test_a_disable_arc_is_written_with_zero_scalar_transitions(kit, tmp_path):
+    from test_writer_proof import synthetic_cell
+    header = libread.read_header(kit.liberty("tt_025C_1v80"))
+    corner = type("C", (), {"name": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0})()
+    data = synthetic_cell()
+    arc = data.arcs[0]
+    arc.kind = "three_state_disable"
+    for edge in ("rise", "fall"):
+        arc.nldm_transition.pop(edge)
+    liberty.write(tmp_path / "x.lib", corner, header, [(data, {arc.key: liberty.arc_statistics(arc)})], "test")
+    text = (tmp_path / "x.lib").read_text()
+    group = text[text.index("timing_type : three_state_disable"):]
+    assert 'rise_transition ("scalar") {\n          values ("0");' in group
+    assert 'fall_transition ("scalar") {\n          values ("0");' in group
+    assert "ocv_sigma_rise_transition" not in group and "cell_rise" in group
