@@ -333,23 +333,31 @@ for it while the part is not built.
      - ``tests/test_three_state.py`` (the hand calculation uses the driven
        level that the run shows).
    * - T-3
-     - ebufn_8 (38 devices) and fa_1 (28): at slow input slews some
-       transition points keep a fit residual of 0.14 to 0.77 of the fitted
-       standard deviation after the finer-step run, where the spread is 0.2%
-       of the transition (the enable bench's rise transition at [6, 0] of
-       the first run of that arc). The same residual came out at the finer
-       step, and adding the squares of all 38 devices halved it, so it is
-       neither the step nor only the term rule's six devices (S-4).
+     - ebufn_8 (38 devices) and fa_1 (28): transition points keep a fit
+       residual past a tenth of the fitted standard deviation after the
+       finer-step run, mostly at slow input slews (ebufn_8's enable rise
+       transition at [6, 0]: 1.01e-04 ns against 4.10e-04 ns, where the
+       spread is 0.2% of the transition). A probe on the cached samples found
+       the same residual at the finer step. At fa_1's CIN->COUT fall
+       transition [5, 0] the residuals have a kurtosis near 10, a few samples
+       five times the rms above the fit. The squares of every device halved
+       ebufn_8's residual at [6, 0] and brought its disable delay at [1, 0]
+       from 0.19 to 0.046.
      - high
-     - None yet: such an arc is left out of the Liberty and stands in
-       ``signoff/pending`` by name with its figures.
-     - The library run's report and ``CORNER.omitted``.
+     - The term rule takes the squares of every device outside the six
+       largest as a stage of its own. Arcs that still miss are left out of
+       the Liberty and stand in ``signoff/pending`` by name with their
+       figures, and a cell stays out once an output keeps no combinational
+       arc (fa_1 and ebufn_8 in the library run of tt_025C_1v80).
+     - ``tests/test_stats.py`` (a weak device takes its square), the library
+       run's report and ``CORNER.omitted``.
    * - T-4
-     - A sample of these cells costs 14 to 19 times an inv_1 sample per grid
-       point and edge (28 and 38 devices against 2), so a CI sample with one
-       arc of each costs more core-seconds than inv_1, nor2_2 and mux2i_1
-       together.
+     - Per 200-sample grid point and input edge, fa_1 took 17 to 22 s and
+       ebufn_8 12 to 24 s in the library run, against 0.6 s for inv_1. A run
+       of the CI sample with fa_1's CIN->COUT and ebufn_8's disable arc took
+       7000 core-seconds, 3761 of them for fa_1.
      - high
-     - The CI sample takes fa_1's CIN->COUT and ebufn_8's disable arc, whose
-       tables are delays only, and the README gives the measured CI step times.
+     - The CI sample takes ebufn_8's disable arc (a three-state bench in four
+       sub-decks) and no fa_1 arc, which stands in ``signoff/pending``, and the
+       README gives the measured CI step times.
      - CI timing on two cores.

@@ -211,20 +211,34 @@ deck, the ngspice version line and the content of every included file.
 
 ## Library run
 
-The committed library `liberty/tt_025C_1v80.lib` comes from
-`scripts/characterise --library --jobs 6` at commit 22a173b, whose header and
-`reports/tt_025C_1v80.md` name it. Its decks took 10,188 ngspice core-seconds
-(inv_1 496, nor2_2 1400, a21oi_2 3839, mux2i_1 4454), and the sample's 3015 of
-them. `signoff run signoff/library.toml` passed on it with a kit median error
-of 6.70%. Per cell, recomputed from signoff's reference table as the median of
+The committed library `liberty/tt_025C_1v80.lib` and `reports/tt_025C_1v80.md`
+were written by `scripts/characterise --library --jobs 7 --offline` at commit
+4e87d86, whose header and report name it, from the cache of two runs of the same
+decks. The first (`--jobs 6` at commit 108eb78) simulated every nominal and
+Monte Carlo deck and was stopped after 88 minutes and 30,280 core-seconds,
+once the term rule gained its squares stage, whose different finer-step points
+the second (`--jobs 7` at commit 74daaa0) simulated in 31 minutes and 10,659
+core-seconds. The decks that the library used took 35,461 ngspice
+core-seconds, 9.9 core-hours (inv_1 90, nor2_2 494, a21oi_2 1308, mux2i_1
+1939, fa_1 21,694, ebufn_8 9935), so a fresh run on seven workers takes about
+85 minutes of simulation. The sample's decks took 2988 of them.
+
+`signoff run signoff/library.toml` gives SIGNOFF OPEN on it, with only the
+pending rows of the two left-out cells open, and a kit median error of 6.70%.
+Per cell, recomputed from signoff's reference table as the median of
 |own - kit| / |kit|, it is 11.3% for inv_1, 4.9% for nor2_2, 4.9% for a21oi_2
 and 7.3% for mux2i_1.
 
-The library leaves out three arcs, each in `signoff/pending` with its
-figures. nor2_2's A->Y missed a raw sigma reference. a21oi_2's A1->Y and
-A2->Y keep transition points whose fit residual exceeds a tenth of the fitted
-standard deviation after the finer-step run (0.10 to 0.24 of it, where the
-spread is 0.1 to 0.4 ps).
+The library holds four of the six cells. fa_1 and ebufn_8 are left out, each
+with its figures in `signoff/pending`. fa_1's three arcs to COUT and its B->SUM
+keep transition points whose fit residual exceeds a tenth of the fitted
+standard deviation after the finer-step run (its A->SUM and CIN->SUM passed),
+and a cell goes in only with a combinational arc to every output. ebufn_8's
+A->Z and enable arc fail the same way at slow input slews, and its disable arc
+passed. Z's capacitance with the driver off came out at 0.0127 pF (A high,
+rising), against 0.0098 pF in the kit's Liberty. nor2_2's A->Y missed a raw
+sigma reference, and a21oi_2's A1->Y and A2->Y keep transition points past the
+residual limit.
 
 The MUX class references (`reports/tt_025C_1v80_sigma_library_mux.md`) put
 all 22 values within 10%. The worst at 1.8 V was -3.9% (early and late, 15,000
@@ -233,6 +247,26 @@ run simulated 531 decks in 11,950 core-seconds (2126 s on six workers), and the
 committed report was written again from its cache at commit 8ad03c7. At 0.6 V
 the fall transition is not referenced, because its rule asks for 72,280
 samples.
+
+## Cost of a deck
+
+The same decks of inv_1 rendered by commit 514ab9a (before this work) and by
+commit 108eb78, each run alone on one core with `taskset` while other cores ran
+the library run, and timed as the CPU seconds of ngspice plus, for the later
+decks, of measuring the crossings from their raw files:
+
+| deck | before | after |
+|---|---|---|
+| Monte Carlo, 200 instances, per grid point and input edge | 1.55 s (load 9.5 fF, 7 slews, 21.7 s) | 0.46 s (every point, 98 runs, 29.8 s of ngspice and 15.1 s of measuring) |
+| nominal, per grid point (25 points from [0, 0]) | 0.50 s (12.4 s) | 0.038 s (0.9 s) |
+| nominal, per grid point (24 points from [3, 4]) | 0.40 s (9.7 s) | 0.106 s (2.5 s) |
+
+Most of the cut is the model subset (every deck read the kit's whole section in
+about 7 s) and the measurement from raw files instead of 5600 `meas` commands;
+the transient step is unchanged. Per 200-sample grid point and input edge, the
+library run's Monte Carlo decks (seven at a time on eight cores) took 0.6 s for
+inv_1, 2.0 s for nor2_2, 2.7 to 3.2 s for a21oi_2 and mux2i_1, 17 s for fa_1
+with one output measured and 22 s with both, and 12 to 24 s for ebufn_8.
 
 ## CI step times
 
