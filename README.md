@@ -155,10 +155,12 @@ in the standardized shifts z of the cell's devices, where the offset is the
 time from the start of the input ramp to its threshold (so every sample is
 positive, even where a slow ramp makes the delay negative). The fit is linear
 in every device. The full quadratic of the six devices of largest linear
-coefficient and then the full cubic of the four largest are added, each stage
-only where an F-test finds it significant at 0.001. The report gives the most
+coefficient, the squares of every other device and the full cubic of the four
+largest are added, each stage only where an F-test against the terms kept
+before it finds it significant at 0.001. The report gives the most
 coefficients that a table's fits took, against the 200 samples that carry
-them (fa_1: 28 devices, at most 70 coefficients; ebufn_8: 38, at most 80). The statistics are those of the fitted polynomial
+them (in the library run fa_1's 28 devices took up to 92, ebufn_8's 38 up to
+112). The statistics are those of the fitted polynomial
 under standard normal z, on 2^20 scrambled Sobol draws with a fixed seed:
 mean, standard deviation, skewness, and the 0.135% and 99.865% quantiles, from
 which early sigma = (mean - low quantile) / 3 and late sigma = (high quantile -
@@ -270,30 +272,33 @@ with one output measured and 22 s with both, and 12 to 24 s for ebufn_8.
 
 ## CI step times
 
-Measured by `.ci/run` on a clean clone of commit 94d756f with an empty HOME,
+Measured by `.ci/run` on a clean clone of commit e527ea7 with an empty HOME,
 confined to two cores with `taskset -c 0,1`, so the ngspice pool ran two
-workers as on a two-core machine, while the other cores ran other work. The
-whole run took 47 min 20 s and ended with SIGNOFF PASS for both
-configurations.
+workers as on a two-core machine, while the other cores ran the test suite for
+part of the time. The whole run took 46 min 50 s and ended with SIGNOFF OPEN for
+both configurations, open only on the pending rows of the cells left out.
 
 | step | seconds |
 |---|---|
-| install (apt packages, virtual environment, PyPI packages) | 31 |
-| tests (`scripts/test`, 160 tests and 4 listed misses; the calibration draws and the ngspice tests take most of it) | 578 |
-| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the capacitance decks and the statistics) | 1516 |
-| synth and sta, on the sample and on the committed library | 1 |
-| writer proof | 6 |
-| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`) | 669 |
-| pending checks (sample and library) | 3 |
-| `signoff run signoff/sample.toml` whole, with the planted fault | 30 |
+| install (apt packages, virtual environment, PyPI packages) | 38 |
+| tests (`scripts/test`, 185 tests and 4 listed misses; the second simulation of mux2i_1, the calibration draws and the ngspice tests take most of it) | 604 |
+| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the capacitance decks and the statistics) | 1752 |
+| synth and sta, on the sample and on the committed library | under 1 |
+| writer proof (363 values) | 9 |
+| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values) | 350 |
+| pending checks (sample and library) | 4 |
+| `signoff run signoff/sample.toml` whole, with the planted fault | 44 |
 | `signoff run signoff/library.toml` whole | 5 |
 
-The characterise step ran 167 decks in 2949 ngspice core-seconds and the
-sigma proof 65 decks in 1176, summed per deck while two ran at a time. The
+The characterise step ran 224 decks in 3373 ngspice core-seconds, 2128 of them
+for ebufn_8 (its disable arc in four sub-decks, and its capacitances), and the sigma proof 65 decks in
+599, summed per deck while two ran at a time. A sample that also held fa_1's
+CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
+fa_1, which is why the sample holds no fa_1 arc (design review T-4). The
 library run's sigma proofs are not part of CI. That of the inverter and
 NOR/AOI classes (`tests/cases/sigma_points_library.json`) simulated 490 decks
 in 20,052 core-seconds (3702 s on six workers, at commit bbf1e17), and that of
-the MUX class 531 decks in 11,950 core-seconds.
+the MUX class 531 decks in 11,950 core-seconds, both before the model subset.
 
 ## Layout
 
