@@ -275,7 +275,7 @@ with one output measured and 22 s with both, and 12 to 24 s for ebufn_8.
 Measured by `.ci/run` on a clean clone of commit e527ea7 with an empty HOME,
 confined to two cores with `taskset -c 0,1`, so the ngspice pool ran two
 workers as on a two-core machine, while the other cores ran the test suite for
-part of the time. The whole run took 46 min 50 s and ended with SIGNOFF OPEN for
+part of the time. The whole run took 46 min 43 s and ended with SIGNOFF OPEN for
 both configurations, open only on the pending rows of the cells left out.
 
 | step | seconds |
