@@ -337,7 +337,8 @@ for it while the part is not built.
        residual past a tenth of the fitted standard deviation after the
        finer-step run, mostly at slow input slews (ebufn_8's enable rise
        transition at [6, 0]: 1.01e-04 ns against 4.10e-04 ns, where the
-       spread is 0.2% of the transition). A probe on the cached samples found
+       spread is 0.2% of the transition, in the library run written at commit
+       4e87d86). A probe on the cached samples found
        the same residual at the finer step. At fa_1's CIN->COUT fall
        transition [5, 0] the residuals have a kurtosis near 10, a few samples
        five times the rms above the fit. The squares of every device halved
@@ -353,9 +354,10 @@ for it while the part is not built.
        run's report and ``CORNER.omitted``.
    * - T-4
      - Per 200-sample grid point and input edge, fa_1 took 17 to 22 s and
-       ebufn_8 12 to 24 s in the library run, against 0.6 s for inv_1. A run
-       of the CI sample with fa_1's CIN->COUT and ebufn_8's disable arc took
-       7000 core-seconds, 3761 of them for fa_1.
+       ebufn_8 12 to 24 s in the library run's decks (commit 108eb78), against
+       0.6 s for inv_1. A run of the CI sample with fa_1's CIN->COUT and
+       ebufn_8's disable arc at the same commit took 7000 core-seconds, 3761 of
+       them for fa_1.
      - high
      - The CI sample takes ebufn_8's disable arc (a three-state bench in four
        sub-decks) and no fa_1 arc, which stands in ``signoff/pending``, and the
