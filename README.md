@@ -104,7 +104,8 @@ because a disabled Z otherwise floats at a level set by leakage. The disable
 bench (`three_state_disable`, TE_B rising) pulls Z toward the opposite rail
 through the 10 kOhm resistor of `oxsigma/decks/pull.sp`, and its delay runs to
 a change of Z of a tenth of the supply from the level it was driven to. Against
-that resistor a driven Z sits at 1.61 V (A high) rather than 1.8 V. Following
+that resistor a driven Z sits at 1.61 V (A high) rather than 1.8 V (nominal run
+at slew 0.01 ns and 0.39 pF, as `tests/test_three_state.py` runs it). Following
 Liberty, the disable arc's `cell_rise` is Z leaving 0 and its `cell_fall` Z
 leaving 1, and it has no transition tables. Z's `capacitance` is the charge over
 swing with the driver off and the source on Z itself, the larger of the two
@@ -138,9 +139,11 @@ that still has a failed sample gets no value.
 Every deck reads the kit's model section (`tt` or `tt_mm`) through a subset
 that `oxsigma/models.py` writes from the kit's text with only the cell's own
 device subcircuits, because reading the whole section took ngspice about 7 s
-of every deck. A test runs one deck on both and finds the same values and
-threshold shifts. Every deck solves with KLU, which on an fa_1 deck of 1988
-transistors gave the crossings of Sparse 1.3 within 3e-8 in half the time.
+of every deck (7.2 s for a deck with no instance, alone on one core, at commit
+108eb78). A test runs one deck on both and finds the same values and threshold
+shifts. Every deck solves with KLU, which on one fa_1 Monte Carlo deck of 1988
+transistors of the same commit gave the crossings of Sparse 1.3 within 3e-8 in
+half the analysis time.
 
 Every deck also prints the threshold shift (`delvto`) that the kit drew for
 each transistor of each instance. The kit gives each transistor exactly one
