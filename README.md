@@ -139,11 +139,12 @@ that still has a failed sample gets no value.
 Every deck reads the kit's model section (`tt` or `tt_mm`) through a subset
 that `oxsigma/models.py` writes from the kit's text with only the cell's own
 device subcircuits, because reading the whole section took ngspice about 7 s
-of every deck (7.2 s for a deck with no instance, alone on one core, at commit
-108eb78). A test runs one deck on both and finds the same values and threshold
-shifts. Every deck solves with KLU, which on one fa_1 Monte Carlo deck of 1988
-transistors of the same commit gave the crossings of Sparse 1.3 within 3e-8 in
-half the analysis time.
+of every deck (7.2 s for an inv_1 Monte Carlo deck of commit 5ac8530 with its
+instances taken out, on one core while another run used two). A test runs one
+deck on both and finds the same values and threshold shifts. Every deck solves
+with KLU, which on one point of an fa_1 Monte Carlo deck of 1988 transistors,
+from a run of this release before commit 108eb78, gave the crossings of Sparse
+1.3 within 3e-8 in half the analysis time.
 
 Every deck also prints the threshold shift (`delvto`) that the kit drew for
 each transistor of each instance. The kit gives each transistor exactly one
