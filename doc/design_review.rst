@@ -5,8 +5,9 @@ This table holds every finding of the design review of the architecture
 (DR1 to DR16, the last five from its second review), the cases of the
 review of the first release (R2-1 to R2-6) that held for it, what the
 runs of the statistics release found (S-1 to S-4), what the release of
-a21oi_2 and mux2i_1 found (C-1 to C-4), and what the release of fa_1 and
-ebufn_8 found (T-1 to T-4). Each row gives the failing case, its severity, the fix, and
+a21oi_2 and mux2i_1 found (C-1 to C-4), what the release of fa_1 and
+ebufn_8 found (T-1 to T-4), and the findings of the third review that the
+whole first release takes up (DR19, DR21, DR23 and DR24). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -363,3 +364,49 @@ for it while the part is not built.
        sub-decks) and no fa_1 arc, which stands in ``signoff/pending``, and the
        README gives the measured CI step times.
      - CI timing on two cores.
+   * - DR19
+     - ABC's Liberty mapper stops with "Assertion `Delay > 0' failed" on a
+       cell with a left-out arc. With ``-dont_use`` for each such cell it
+       skips them, and then refuses a library of only two whole
+       single-output cells. Our own runs found a further need: with three
+       classes and no whole two-input AND or OR (inv_1, a21oi_2 and
+       mux2i_1), the classic mapper stops with "Could not match both phases
+       of AIG node 4", and Yosys's default ``&nf`` script fails on any
+       library without a buffer.
+     - medium
+     - ``oxsigma/mapping.py`` reads the written Liberty, passes every cell
+       with a left-out arc to ``abc -liberty`` as ``-dont_use`` and runs the
+       classic mapper where the whole single-output cells make three classes
+       with a two-input gate among them. A Liberty short of that keeps the
+       ``abc -g NOR`` stand-in, and ``synth/run.sh`` names the cells with a
+       left-out arc that the stand-in used.
+     - ``tests/test_mapping.py`` and the synth steps of ``.ci/run``.
+   * - DR21
+     - A residual limit of a tenth left out fa_1, ebufn_8 and a21oi_2's A1->Y
+       and A2->Y, although raw references at their worst points (review
+       runs) put every value within 10%.
+     - high
+     - The limit is one figure per cell class and corner. It starts at a
+       tenth and rises to the highest residual share among the class's raw
+       references at that corner when every value they compare is within
+       10%. Each class's reference list holds its worst residual point at
+       1.8 V, and a point past its class's limit still fails.
+     - ``tests/test_limits.py`` and the class reports of the library run's
+       sigma proof.
+   * - DR23
+     - One passing reference at a high residual share would raise a class's
+       limit while another reference of the class missed (nor2_2's A->Y,
+       +10.9% late at a share of 0.032).
+     - high
+     - A class's limit at a corner rises only when every reference of that
+       class at that corner passes. A class with a miss keeps a tenth.
+     - ``tests/test_limits.py`` (a pass at 0.239 and a miss at 0.032, in
+       both orders).
+   * - DR24
+     - References at the larger cells' worst points cost hours (a review run
+       put ebufn_8's A->Z at [5, 0] at about 13,000 core-seconds).
+     - high
+     - References run as their own ``prove-sigma`` runs, one a cell class,
+       each priced with ``--plan`` first. Each report gives its core-hours.
+       The three-hour limit is the characterisation's.
+     - The class reports under ``reports/`` and the README's cost table.

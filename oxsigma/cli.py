@@ -17,6 +17,7 @@ from . import pending
 from . import kit as kitmod
 from . import libread
 from . import liberty
+from . import limits as limitmod
 from . import montecarlo
 from . import proof
 from . import reference
@@ -87,7 +88,7 @@ def characterise_cell(engine, name, pins):
     return engine.cell(name, arcs=[arc.key for arc in arcs if any(_selects(selection, arc) for selection in pins)])
 
 
-def characterise(kit, corner, specs, build, workers=None, offline=False):
+def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None):
     _memo(build)
     header = libread.read_header(kit.liberty(corner.grid_source))
     runner = jobs.Runner(build, kit.models, workers=workers, offline=offline)
@@ -101,18 +102,19 @@ def characterise(kit, corner, specs, build, workers=None, offline=False):
     cells, omitted = [], {}
     for data in done:
         statistics = {arc.key: arc.statistics for arc in data.arcs}
-        omitted.update(arc_omissions(data, statistics))
+        limit = limits[limitmod.class_of(data.name)].value if limits else limitmod.START
+        omitted.update(arc_omissions(data, statistics, limit))
         cells.append((data, statistics))
     return header, cells, omitted, runner
 
 
-def arc_omissions(data, statistics):
-    """The arcs of a cell to leave out, keyed 'CELL ARC': a failed point, a poor fit, or a table that misses
-    between points."""
+def arc_omissions(data, statistics, limit=limitmod.START):
+    """The arcs of a cell to leave out, keyed 'CELL ARC': a failed point, a fit past the residual limit of the
+    cell's class, or a table that misses between points."""
     found = {}
     for arc in data.arcs:
         alone = dataclasses.replace(data, arcs=[arc])
-        reasons = montecarlo.misses(alone) + poor_fits(alone, statistics)
+        reasons = montecarlo.misses(alone) + poor_fits(alone, statistics, limit)
         if reasons:
             found[f"{data.name} {arc.key}"] = "; ".join(reasons)
     return found
@@ -130,16 +132,16 @@ def written_arcs(cell, left_out, omitted):
     return arcs
 
 
-def poor_fits(data, statistics):
-    """Points whose fit leaves more than stats.RESIDUAL_SHARE of the fitted standard deviation, with both figures."""
+def poor_fits(data, statistics, limit=limitmod.START):
+    """Points whose fit leaves more than `limit` of the fitted standard deviation, with both figures."""
     reasons = []
     for arc in data.arcs:
         for (edge, quantity), table in statistics[arc.key].items():
             for (i, j), point in sorted(table.items()):
-                if point is not None and point.poor_fit:
+                if point is not None and limitmod.over(point, limit):
                     reasons.append(f"{arc.key} {edge} {quantity} at [{i}, {j}]: fit residual "
                                    f"{point.fit.residual:.3g} ns against a fitted standard deviation of "
-                                   f"{point.fitted.std:.3g} ns")
+                                   f"{point.fitted.std:.3g} ns (share {point.residual_share:.3f}, limit {limit:.3f})")
     return reasons
 
 
@@ -151,8 +153,10 @@ def command_characterise(arguments):
     # the commit of the code that runs, not of whatever the tree holds when it ends
     revision = _revision()
     specs = cell_specs(arguments.cells)
+    # the class limits first, so that a bad report fails before anything runs
+    limits = limitmod.class_limits([Path(path) for path in arguments.sigma_report or []], corner.name)
     header, cells, omitted, runner = characterise(kit, corner, specs, build, arguments.jobs,
-                                                  offline=arguments.offline)
+                                                  offline=arguments.offline, limits=limits)
     left_out = {}
     for path in arguments.sigma_report or []:
         for key, reason in reference.misses_of(Path(path), kit).items():
@@ -184,7 +188,8 @@ def command_characterise(arguments):
     omitted_file = out.with_suffix(".omitted")
     omitted_file.write_text("".join(f"{name}\t{reason}\n" for name, reason in omitted.items()))
     half_widths = report.bootstraps(cells) if arguments.bootstrap else None
-    data = report.summary(corner, cells, omitted, note, half_widths, runner.used_seconds, runner.used_by_cell)
+    data = report.summary(corner, cells, omitted, note, half_widths, runner.used_seconds, runner.used_by_cell,
+                          limits)
     report.write(Path(arguments.reports or build / "reports"), data)
     print(f"wrote {out} with {len(written)} cells ({runner.simulated} decks simulated, {runner.cached} cached, "
           f"{time.time() - started:.0f} s)")
@@ -225,6 +230,13 @@ def command_prove_sigma(arguments):
     runner = jobs.Runner(build, kit.models, workers=arguments.jobs)
     prover = reference.Prover(kit, corner, runner, header)
     points = reference.load_points(Path(arguments.points))
+    if arguments.cell_class:
+        if arguments.cell_class not in limitmod.CLASSES:
+            raise UsageError(f"no cell class '{arguments.cell_class}': give one of {', '.join(limitmod.CLASSES)}")
+        foreign = [point["cell"] for point in points if limitmod.class_of(point["cell"]) != arguments.cell_class]
+        if foreign:
+            raise UsageError(f"{arguments.points} holds points of {', '.join(sorted(set(foreign)))}, which are not "
+                             f"of the {arguments.cell_class} class")
     revision = _revision()
     if arguments.plan:
         for point in points:
@@ -235,9 +247,12 @@ def command_prove_sigma(arguments):
         return 0
     started = time.time()
     results = [prover.prove(point) for point in points]
+    flags = f" --class {arguments.cell_class}" if arguments.cell_class else ""
+    if arguments.name:
+        flags += f" --name {arguments.name}"
     note = (f"Generated by 'oxsigma prove-sigma --kit {arguments.kit} --corner {corner.name} --points "
-            f"{arguments.points}' at commit {revision}; do not edit")
-    data = report.sigma_summary(corner, results, note, time.time() - started, runner)
+            f"{arguments.points}{flags}' at commit {revision}; do not edit")
+    data = report.sigma_summary(corner, results, note, time.time() - started, runner, arguments.cell_class)
     report.write_sigma(build / "reports", arguments.name or f"{corner.name}_sigma", data)
     misses = [(result, row) for result in results for row in result.misses]
     for result in results:
@@ -299,6 +314,8 @@ def main(argv=None):
                                 help="compare the 200-sample sigma statistics with raw references")
     sigma.add_argument("--points", required=True)
     sigma.add_argument("--name", default=None, help="report name (default: CORNER_sigma)")
+    sigma.add_argument("--class", dest="cell_class", default=None,
+                       help="the cell class whose residual limit the report sets; every point must be of it")
     sigma.add_argument("--jobs", type=int, default=None)
     sigma.add_argument("--plan", action="store_true",
                        help="print the reference size that each point's rule asks for, and run no reference")
@@ -313,7 +330,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (kitmod.KitError, libread.LibertyReadError, proof.ProofError, pending.PendingError,
             cachemod.CacheError, ngspice.NgspiceError, montecarlo.CharacteriseError, reference.ReferenceError,
-            stats.StatsError, UsageError, cellmod.CellError, decks.DeckError) as error:
+            stats.StatsError, UsageError, cellmod.CellError, decks.DeckError, limitmod.LimitError) as error:
         print(f"oxsigma: {error}", file=sys.stderr)
         return 2
 

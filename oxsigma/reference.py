@@ -26,6 +26,8 @@ OWN_ERROR = BOUND / 3
 REFERENCE_SEED = 100_000
 CHECKS = ("std", "quantiles")
 QUANTITIES = ("delay", "transition")
+# a point's "kind" names its arc's Liberty timing_type
+KINDS = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
 
 
 class ReferenceError(ValueError):
@@ -40,22 +42,51 @@ def load_points(path):
     wanted = {"cell", "related", "output", "index", "check", "samples"}
     for point in points:
         keys = set(point)
-        if not wanted <= keys or keys - wanted - {"vdd", "temp", "tables"}:
+        if not wanted <= keys or keys - wanted - {"vdd", "temp", "tables", "kind"}:
             raise ReferenceError(f"garbled reference point {point}")
         if point["check"] not in CHECKS or len(point["index"]) != 2 or int(point["samples"]) < 2:
             raise ReferenceError(f"garbled reference point {point}")
+        if point.get("kind", "combinational") not in KINDS:
+            raise ReferenceError(f"garbled reference point {point}: kind is one of {', '.join(KINDS)}")
+        kind = KINDS[point.get("kind", "combinational")]
         for table in point.get("tables", []):
-            if len(table) != 2 or table[0] not in ("rise", "fall") or table[1] not in QUANTITIES:
+            if (len(table) != 2 or table[0] not in ("rise", "fall") or table[1] not in QUANTITIES
+                    or tuple(table) not in montecarlo.tables_of(kind)):
                 raise ReferenceError(f"garbled table {table} of reference point {point}")
     return points
 
 
 def tables_of(point):
-    """The (output edge, quantity) tables that a point compares, every one unless it names some."""
+    """The (output edge, quantity) tables that a point compares, every one of its arc's unless it names some."""
     named = point.get("tables")
     if not named:
-        return [(edge, quantity) for edge in ("rise", "fall") for quantity in QUANTITIES]
+        return list(montecarlo.tables_of(KINDS[point.get("kind", "combinational")]))
     return [tuple(table) for table in named]
+
+
+def arc_of(cell, point):
+    """The arc of the cell that a reference point names, by pins and kind, or an error."""
+    kind = KINDS[point.get("kind", "combinational")]
+    for arc in cellmod.arcs(cell):
+        if (arc.related, arc.output, arc.kind) == (point["related"], point["output"], kind):
+            return arc
+    raise ReferenceError(f"{cell.name} has no {kind} arc {point['related']}->{point['output']}")
+
+
+def companions(cell, arc, grids):
+    """The other arcs whose Liberty runs watch the same decks as this arc's: the combinational arcs of the same
+    input pin whose index has the same slews and as many loads (oxsigma.montecarlo.share_groups)."""
+    if arc.kind != "combinational":
+        return []
+    own = grids[montecarlo.grid_key(arc)]
+    found = []
+    for other in cellmod.arcs(cell):
+        if other.kind != "combinational" or other.related != arc.related or other.output == arc.output:
+            continue
+        grid = grids[montecarlo.grid_key(other)]
+        if list(grid.slews) == list(own.slews) and len(grid.loads) == len(own.loads):
+            found.append(other)
+    return found
 
 
 def std_size(kurtosis, own_error=OWN_ERROR):
@@ -143,15 +174,15 @@ class Prover:
         self.header = header
         self._cells = {}
 
-    def _corner_arc(self, engine, cell_name, related, output):
-        # only the arc asked for: its runs are those of a characterisation of every arc
-        key = (cell_name, f"{related}->{output}")
-        if key not in self._cells:
-            self._cells[key] = engine.cell(cell_name, arcs=[key[1]])
-        for arc in self._cells[key].arcs:
-            if (arc.related, arc.output) == (related, output):
-                return arc
-        raise ReferenceError(f"{cell_name} has no arc {related}->{output}")
+    def _corner_arc(self, engine, cell_name, arc, sharing):
+        # the arc with those that share its runs, whose decks are then those of a characterisation of every arc
+        keys = tuple(sorted([arc.key] + [other.key for other in sharing]))
+        if (cell_name, keys) not in self._cells:
+            self._cells[(cell_name, keys)] = engine.cell(cell_name, arcs=list(keys))
+        for data in self._cells[(cell_name, keys)].arcs:
+            if data.key == arc.key:
+                return data
+        raise ReferenceError(f"{cell_name} has no arc {arc.key}")
 
     def prove(self, point, plan=False):
         """The point's comparisons, or with `plan` only the reference size its rule asks for (no reference run)."""
@@ -159,18 +190,17 @@ class Prover:
         engine = montecarlo.Characteriser(self.kit, condition, self.runner, self.header)
         full = self.kit.full_name(point["cell"])
         cell, netlist, grids, _ = montecarlo.describe(self.kit, condition, full)
-        # the combinational arc: a three-state arc has no reference points yet
-        arc = next((a for a in cellmod.arcs(cell) if (a.related, a.output) == (point["related"], point["output"])
-                    and a.kind == "combinational"), None)
-        if arc is None:
-            raise ReferenceError(f"{full} has no arc {point['related']}->{point['output']}")
+        arc = arc_of(cell, point)
+        sharing = companions(cell, arc, grids)
         benches = [decks.bench_for(cell, arc, self.kit.full_name, k, grids) for k in range(len(arc.states))]
-        grid = grids[(arc.related, arc.output)]
+        grid = grids[montecarlo.grid_key(arc)]
         i, j = point["index"]
+        if not (0 <= i < len(grid.slews) and 0 <= j < len(grid.loads)):
+            raise ReferenceError(f"{full} {arc.key}: index {point['index']} lies outside its "
+                                 f"{len(grid.slews)} x {len(grid.loads)} grid")
         slew, load = grid.slews[i], grid.loads[j]
         place = decks.Point(0, slew, load, condition.temp, condition.vdd)
-        where = f"{full} {arc.related}->{arc.output} at {condition.vdd:g} V, {condition.temp:g} C, slew {slew:g}, " \
-                f"load {load:g}"
+        where = f"{full} {arc.key} at {condition.vdd:g} V, {condition.temp:g} C, slew {slew:g}, load {load:g}"
         device_shifts = engine.device_shifts(cell)
         tables = tables_of(point)
 
@@ -178,8 +208,8 @@ class Prover:
         # (side state, input edge) of each table there
         nominals = {}
         if condition is self.corner:
-            data = self._corner_arc(engine, full, arc.related, arc.output)
-            if data.failed["rise"][i, j] or data.failed["fall"][i, j] or data.shift_failures:
+            data = self._corner_arc(engine, full, arc, sharing)
+            if any(data.failed[edge][i, j] for edge in data.failed) or data.shift_failures:
                 raise ReferenceError(f"{where}: the Liberty run has failed samples at this point")
             choice = {table: tuple(data.choice[table][(i, j)]) for table in tables}
             # the reference runs with the step that the Liberty's samples of this point had
@@ -218,15 +248,29 @@ class Prover:
         for state, numbers in _groups(choice, tables):
             if state not in nominals:
                 nominals[state] = engine.nominal(benches[state], [place], netlist)
-            found, failed, _ = engine.montecarlo(benches[state], [place], nominals[state], netlist, [load],
-                                                 samples=count, seed=REFERENCE_SEED, numbers=numbers, share=share)
+            # the bench watches every output that the Liberty run of this side state watched, so the reference
+            # runs with the same step and window rule as the samples it judges
+            bench, watched = benches[state], {arc.output: nominals[state]}
+            if condition is self.corner:
+                others = []
+                for other in sharing:
+                    for k, state_other in enumerate(other.states):
+                        if state_other.side == arc.states[state].side:
+                            other_bench = decks.bench_for(cell, other, self.kit.full_name, k, grids)
+                            other_grid = grids[montecarlo.grid_key(other)]
+                            other_place = decks.Point(0, slew, other_grid.loads[j], condition.temp, condition.vdd)
+                            watched[other.output] = engine.nominal(other_bench, [other_place], netlist)
+                            others.append((other_bench.output, other_bench.edges))
+                bench = bench.with_others(others)
+            found, failed, _ = engine.watched(bench, [place], watched, netlist, [load], samples=count,
+                                              seed=REFERENCE_SEED, numbers=numbers, share=share)
             if failed[0]:
                 raise ReferenceError(f"{where}: {failed[0]} reference samples failed")
             for number in numbers:
-                raw[(state, number)] = found[0][number]
+                raw[(state, number)] = found[arc.output][0][number]
 
-        result = Result(dict(point, where=where, ways={f"{edge} {quantity}": list(way)
-                                                       for (edge, quantity), way in choice.items()}))
+        result = Result(dict(point, where=where, condition=condition.name, arc=arc.key,
+                             ways={f"{edge} {quantity}": list(way) for (edge, quantity), way in choice.items()}))
         for state, numbers in _groups(choice, tables):
             for number in numbers:
                 for edge, quantity in _tables_of_way(choice, tables, (state, number)):
@@ -310,7 +354,7 @@ def misses_of(path, kit):
             for row in point["rows"]:
                 if row["within"]:
                     continue
-                key = (kit.full_name(where["cell"]), f"{where['related']}->{where['output']}")
+                key = (kit.full_name(where["cell"]), where["arc"])
                 found.setdefault(key, []).append(
                     f"{row['statistic']} of the {row['edge']} {row['quantity']} at {where['where'].split(' at ', 1)[1]} "
                     f"is {100 * row['error']:+.1f}% off {row['reference_samples']} raw samples ({path})")

@@ -5,6 +5,7 @@ import json
 import numpy as np
 
 from . import liberty
+from . import limits as limitmod
 from . import stats
 
 KINDS = ("std", "early", "late")
@@ -71,10 +72,11 @@ def side_state_record(arc):
     return found
 
 
-def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=None, by_cell=None):
+def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=None, by_cell=None, limits=None):
     arcs = []
     coefficients = []
     for cell, statistics in cells:
+        limit = limits[limitmod.class_of(cell.name)].value if limits else limitmod.START
         for arc in cell.arcs:
             middle = (len(arc.slews) // 2, len(arc.loads) // 2)
             for edge, quantity in arc.tables:
@@ -97,7 +99,8 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
                     "residual_share_max": max(shares),
                     "residual_share": [[None if table[(i, j)] is None else table[(i, j)].residual_share
                                         for j in range(len(arc.loads))] for i in range(len(arc.slews))],
-                    "residual_over_limit": sum(p.poor_fit for p in points),
+                    "residual_limit": limit,
+                    "residual_over_limit": sum(limitmod.over(p, limit) for p in points),
                     "higher_term_points": sum(len(p.fit.terms) > len(arc.devices) for p in points),
                     # fitted coefficients, the constant included, against the samples that carry them
                     "fit_terms_max": max(len(p.fit.terms) + 1 for p in points),
@@ -137,6 +140,11 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
         "side_states": side_states,
         "ngspice_core_seconds_used": core_seconds,
         "ngspice_core_seconds_by_cell": by_cell,
+        "limits": {name: {"limit": limit.value, "reason": limit.reason,
+                          "references": [{"where": r.where, "edge": r.edge, "quantity": r.quantity,
+                                          "residual_share": r.share, "errors": r.errors, "within": r.within}
+                                         for r in limit.references]}
+                   for name, limit in (limits or {}).items()},
     }
     if half_widths is not None:
         widths = {(q, k): [] for q in QUANTITIES for k in KINDS}
@@ -152,8 +160,9 @@ def markdown(data):
     lines += ["Each grid point's statistics come from a least-squares fit of ln(t + offset) as a polynomial in the "
               "standardized threshold shifts of the cell's devices, evaluated on a fixed set of "
               f"{stats.DRAWS:,} standard normal draws. The terms are linear in every device, with the "
-              f"{data['term_rule']}. A point fails where the rms residual of the fit exceeds "
-              f"{stats.RESIDUAL_SHARE:g} of its fitted standard deviation.", ""]
+              f"{data['term_rule']}. A point whose rms fit residual exceeds {stats.RESIDUAL_SHARE:g} of its "
+              "fitted standard deviation runs again with a step four times finer, and fails where it then exceeds "
+              "its cell class's limit (below).", ""]
     lines += ["| cell | arc | edge | quantity | nominal (ns) | std (ns) | sigma/mean | early/late split | "
               "worst residual / std | points with higher terms | most fit terms | worst sample / fitted std | "
               "failed points |",
@@ -169,6 +178,19 @@ def markdown(data):
                      f"{row['higher_term_points']} of {row['points']} | "
                      f"{row['fit_terms_max']} of {row['samples']} samples | "
                      f"{100 * row['sample_fit_std_worst']:.1f}% | {row['failed_points']} |")
+    if data.get("limits"):
+        lines += ["", "Residual limit of each cell class at this corner. Every class starts at "
+                  f"{stats.RESIDUAL_SHARE:g}, and its limit rises to the highest residual share among its raw "
+                  "references at this corner only when every value that they compare is within 10%:", "",
+                  "| class | limit | references at this corner | reason |", "|---|---|---|---|"]
+        for name, limit in data["limits"].items():
+            lines.append(f"| {name} | {limit['limit']:.3f} | {len(limit['references'])} tables | {limit['reason']} |")
+        lines += ["", "| class | reference point | table | residual / std | errors |", "|---|---|---|---|---|"]
+        for name, limit in data["limits"].items():
+            for found in limit["references"]:
+                errors = ", ".join(f"{kind} {100 * error:+.1f}%" for kind, error in found["errors"].items())
+                lines.append(f"| {name} | {found['where']} | {found['edge']} {found['quantity']} | "
+                             f"{found['residual_share']:.3f} | {errors}{'' if found['within'] else ' (miss)'} |")
     lines += ["", "Linear coefficient of ln(t + offset) in each device's standardized threshold shift, at the "
               "middle point of the kit's grid:", "", "| cell | arc | edge | quantity | coefficients |",
               "|---|---|---|---|---|"]
@@ -244,7 +266,7 @@ def write(folder, data):
 
 # sigma proof
 
-def sigma_summary(corner, results, run_note, seconds, runner):
+def sigma_summary(corner, results, run_note, seconds, runner, cell_class=None):
     points = []
     widths = {(q, k): [] for q in QUANTITIES for k in KINDS}
     worst = {}
@@ -256,14 +278,16 @@ def sigma_summary(corner, results, run_note, seconds, runner):
             if key not in worst or abs(row["error"]) > abs(worst[key]["error"]):
                 worst[key] = {"error": row["error"], "where": f"{result.point['where']} {row['edge']} "
                                                              f"{row['quantity']}"}
-    return {"corner": corner.name, "run": run_note, "term_rule": stats.TERM_RULE, "points": points,
+    return {"corner": corner.name, "class": cell_class, "run": run_note, "term_rule": stats.TERM_RULE,
+            "points": points,
             "worst": worst, "bootstrap": _percentiles(widths), "seconds": seconds,
             "decks_simulated": runner.simulated, "decks_cached": runner.cached,
             "ngspice_core_seconds": runner.seconds, "ngspice_core_seconds_used": runner.used_seconds}
 
 
 def sigma_markdown(data):
-    lines = [f"# Sigma proof at {data['corner']}", "", data["run"], ""]
+    title = f"# Sigma proof at {data['corner']}" + (f", {data['class']} class" if data.get("class") else "")
+    lines = [title, "", data["run"], ""]
     lines += ["Each 200-sample statistic is compared with the same statistic of a raw reference drawn from "
               "sub-decks with their own seeds. The estimate is the polynomial in the drawn threshold shifts, "
               f"linear in every device with the {data['term_rule']}. The first release's log-normal estimator is "
@@ -296,7 +320,8 @@ def sigma_markdown(data):
             lines.append(f"| {point['point']['where']} | {table} | {text} |")
     lines += ["", f"{data['decks_simulated']} decks were simulated ({data['ngspice_core_seconds']:.0f} ngspice "
               f"core-seconds) and {data['decks_cached']} taken from the cache, in {data['seconds']:.0f} s. Every deck "
-              f"used took {data['ngspice_core_seconds_used']:.0f} ngspice core-seconds when it ran."]
+              f"used took {data['ngspice_core_seconds_used']:.0f} ngspice core-seconds "
+              f"({data['ngspice_core_seconds_used'] / 3600:.2f} core-hours) when it ran."]
     return "\n".join(lines) + "\n"
 
 

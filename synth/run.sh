@@ -2,13 +2,41 @@
 # Yosys maps synth/small.v onto a written Liberty file.
 set -euo pipefail
 lib=$1
-mkdir -p build/synth
+out=${2:-build/synth}
+mkdir -p "$out"
+
+if ! build/venv/bin/python -m oxsigma.mapping "$lib" > "$out/plan"; then
+    echo "synth: cannot tell which cells of $lib ABC may map onto"
+    exit 1
+fi
+field() {
+    awk -v key="$1" '$1 == key { $1 = ""; sub(/^ /, ""); print }' "$out/plan" | sed 's/sky130_fd_sc_hd__//g'
+}
+
 # abc hangs where TMPDIR is long
-if ! OXSIGMA_LIB=$lib TMPDIR=/tmp yosys -c synth/map.tcl > build/synth/map.log 2>&1; then
-    tail -20 build/synth/map.log
+if ! OXSIGMA_LIB=$lib OXSIGMA_OUT=$out OXSIGMA_PLAN=$out/plan TMPDIR=/tmp \
+        yosys -c synth/map.tcl > "$out/map.log" 2>&1; then
+    tail -20 "$out/map.log"
     echo "synth: Yosys failed to map synth/small.v onto $lib"
     exit 1
 fi
-cells=$(grep -c "sky130_fd_sc_hd__" build/synth/small_mapped.v || true)
-kinds=$(grep -o "sky130_fd_sc_hd__[a-z0-9_]*" build/synth/small_mapped.v | sort -u | tr '\n' ' ')
-echo "synth: Yosys mapped synth/small.v onto $lib ($cells cell instances: $kinds)"
+
+cells=$(grep -c "sky130_fd_sc_hd__" "$out/small_mapped.v" || true)
+kinds=$(grep -o "sky130_fd_sc_hd__[a-z0-9_]*" "$out/small_mapped.v" | sort | uniq -c \
+    | awk '{ sub(/sky130_fd_sc_hd__/, "", $2); printf "%s%s x%s", (NR > 1 ? ", " : ""), $2, $1 }')
+if [ "$(field mapper)" = liberty ]; then
+    dont_use=$(field dont_use)
+    echo "synth: ABC mapped synth/small.v onto $lib with its Liberty mapper" \
+        "($cells cell instances: $kinds; dont_use: ${dont_use:-none})"
+    exit 0
+fi
+used=()
+for cell in $(field dont_use); do
+    if grep -q "sky130_fd_sc_hd__$cell " "$out/small_mapped.v"; then
+        used+=("$cell")
+    fi
+done
+echo "synth: $lib has $(field classes) class(es) of whole single-output cells ($(field whole))," \
+    "and ABC's Liberty mapper needs three with a two-input AND or OR among them," \
+    "so Yosys used the abc -g NOR stand-in ($cells cell instances: $kinds;" \
+    "with a left-out arc: ${used[*]:-none})"

@@ -84,7 +84,9 @@ def test_garbled_reference_points_fail(tmp_path, text):
 
 
 def test_the_committed_reference_points_are_readable():
-    for name in ("sigma_points_ci.json", "sigma_points_library.json", "sigma_points_library_mux.json"):
+    for name in ("sigma_points_ci.json", "sigma_points_library_inverter.json", "sigma_points_library_nor_aoi.json",
+                 "sigma_points_library_mux.json", "sigma_points_library_adder.json",
+                 "sigma_points_library_three_state.json"):
         points = reference.load_points(ROOT / "tests" / "cases" / name)
         assert points
 
@@ -118,10 +120,10 @@ def test_early_and_late_exchanged_in_the_statistics_fail_at_a_skewed_point(tmp_p
 
 def test_the_misses_of_a_sigma_report_name_their_arcs(kit, tmp_path):
     row = {"edge": "fall", "quantity": "transition", "statistic": "late", "reference_samples": 25000}
-    point = {"cell": "nor2_2", "related": "A", "output": "Y", "where": "nor2_2 A->Y at 1.8 V, slew 0.05"}
+    point = {"cell": "nor2_2", "related": "A", "output": "Y", "arc": "A->Y", "where": "nor2_2 A->Y at 1.8 V, slew 0.05"}
     report = {"points": [{"point": point, "rows": [dict(row, within=True, error=0.02),
                                                    dict(row, within=False, error=0.109)]},
-                         {"point": dict(point, related="B"), "rows": [dict(row, within=True, error=-0.05)]}]}
+                         {"point": dict(point, related="B", arc="B->Y"), "rows": [dict(row, within=True, error=-0.05)]}]}
     path = tmp_path / "sigma.json"
     path.write_text(json.dumps(report))
     misses = reference.misses_of(path, kit)

@@ -1,0 +1,130 @@
+"""Residual limits of the cell classes, set by the raw references of the sigma proof.
+
+A grid point's fit fails where its rms residual exceeds its class's limit, as a share of the fitted standard
+deviation. Every class starts at a tenth. At a corner, the limit rises to the largest residual share among the
+class's references there, but only when every value that every one of them compares is within the bound. The
+residual share does not order the errors, so one miss keeps the whole class at a tenth.
+"""
+
+import json
+from dataclasses import dataclass, field
+
+from . import stats
+
+START = stats.RESIDUAL_SHARE
+CLASSES = {
+    "inverter": ("inv_1",),
+    "NOR/AOI": ("nor2_2", "a21oi_2"),
+    "MUX": ("mux2i_1",),
+    "adder": ("fa_1",),
+    "three-state": ("ebufn_8",),
+}
+
+
+class LimitError(ValueError):
+    pass
+
+
+def class_of(cell):
+    """The class of a cell, by its short or full name."""
+    short = cell.split("__")[-1]
+    for name, members in CLASSES.items():
+        if short in members:
+            return name
+    raise LimitError(f"{cell} belongs to no cell class ({', '.join(CLASSES)})")
+
+
+@dataclass
+class Reference:
+    """One table compared at one reference point: its residual share and the errors of its statistics."""
+    cell: str
+    arc: str
+    condition: str
+    where: str
+    edge: str
+    quantity: str
+    share: float
+    errors: dict
+    within: bool
+
+
+@dataclass
+class Limit:
+    name: str
+    value: float = START
+    references: list = field(default_factory=list)
+    reason: str = ""
+
+
+def read_report(path):
+    """The class, corner and compared tables of a sigma proof's report.
+
+    A report that is missing or garbled, that names no class, or that holds a point of another class is an error.
+    """
+    try:
+        data = json.loads(path.read_text())
+        name = data["class"]
+        if name not in CLASSES:
+            raise LimitError(f"the sigma proof's report {path} names no cell class (class {name!r})")
+        found = []
+        for point in data["points"]:
+            where = point["point"]
+            if class_of(where["cell"]) != name:
+                raise LimitError(f"the {name} class's sigma proof report {path} holds a point of "
+                                 f"{where['cell']}, of the {class_of(where['cell'])} class")
+            tables = {}
+            for row in point["rows"]:
+                share = float(row["residual_share"])
+                error = float(row["error"])
+                if not (share >= 0 and abs(error) < float("inf")) or not isinstance(row["within"], bool):
+                    raise LimitError(f"garbled row {row} in the sigma proof's report {path}")
+                tables.setdefault((row["edge"], row["quantity"]), []).append(row)
+            if not tables:
+                raise LimitError(f"the sigma proof's report {path} compares nothing at {where['where']}")
+            for (edge, quantity), rows in tables.items():
+                found.append(Reference(where["cell"], where["arc"], where["condition"], where["where"], edge,
+                                       quantity, max(float(row["residual_share"]) for row in rows),
+                                       {row["statistic"]: float(row["error"]) for row in rows},
+                                       all(row["within"] for row in rows)))
+        corner = data["corner"]
+    except OSError as error:
+        raise LimitError(f"cannot read the sigma proof's report {path}: {error}") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        if isinstance(error, LimitError):
+            raise
+        raise LimitError(f"garbled sigma proof report {path}: {error!r}") from None
+    if not found:
+        raise LimitError(f"the sigma proof's report {path} holds no reference point")
+    return name, corner, found
+
+
+def class_limits(paths, corner):
+    """The residual limit of every class at a corner, from the references that the reports hold there."""
+    gathered = {name: [] for name in CLASSES}
+    for path in paths:
+        name, _, found = read_report(path)
+        gathered[name] += [reference for reference in found if reference.condition == corner]
+    limits = {}
+    for name, references in gathered.items():
+        limit = Limit(name, START, references)
+        misses = [reference for reference in references if not reference.within]
+        if not references:
+            limit.reason = "no raw reference at this corner"
+        elif misses:
+            worst = max(misses, key=lambda r: max(abs(e) for e in r.errors.values()))
+            error = max(worst.errors.values(), key=abs)
+            limit.reason = (f"{len(misses)} of {len(references)} referenced tables miss, worst "
+                            f"{100 * error:+.1f}% at {worst.where} {worst.edge} {worst.quantity}")
+        else:
+            highest = max(references, key=lambda r: r.share)
+            limit.value = max(START, highest.share)
+            limit.reason = (f"every value of {len(references)} referenced tables within the bound, the highest "
+                            f"residual share {highest.share:.3f} at {highest.where} {highest.edge} "
+                            f"{highest.quantity}")
+        limits[name] = limit
+    return limits
+
+
+def over(point, limit):
+    """The point's fit leaves more than the limit's share of its fitted standard deviation unexplained."""
+    return point.residual_share > limit

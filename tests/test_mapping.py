@@ -1,0 +1,141 @@
+"""Yosys's mapping of synth/small.v onto written Liberty files, and the finder of cells with left-out arcs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from oxsigma import mapping
+from oxsigma.libread import LibertyReadError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "mapping.lib"
+PREFIX = "sky130_fd_sc_hd__"
+
+
+def without_arc(text, cell, related):
+    start = text.index(f'cell ("{PREFIX}{cell}")')
+    end = text.find('  cell ("', start + 1)
+    body = re.sub(rf'      timing \(\) \{{\n        related_pin : "{related}";.*?\n      \}}\n', "", text[start:end],
+                  count=1, flags=re.S)
+    return text[:start] + body + text[end:]
+
+
+def only(text, *cells):
+    for name in re.findall(rf'  cell \("{PREFIX}(\w+)"\)', text):
+        if name not in cells:
+            start = text.index(f'  cell ("{PREFIX}{name}")')
+            text = text[:start] + text[text.index("\n  }\n", start) + 5:]
+    return text
+
+
+def liberty(tmp_path, text):
+    path = tmp_path / "cells.lib"
+    path.write_text(text)
+    return path
+
+
+def synth(tmp_path, path):
+    result = subprocess.run(["synth/run.sh", str(path), str(tmp_path / "synth")], cwd=ROOT,
+                            capture_output=True, text=True)
+    netlist = tmp_path / "synth" / "small_mapped.v"
+    kinds = set(re.findall(r"^\s+(\S+) \S+ \($", netlist.read_text(), re.M)) if result.returncode == 0 else None
+    return result, kinds
+
+
+# finder of left-out arcs
+def test_cell_missing_one_arc(tmp_path):
+    path = liberty(tmp_path, without_arc(CASE.read_text(), "nor2_2", "A"))
+    cells = {cell.name: cell for cell in mapping.read_cells(path)}
+    assert cells[PREFIX + "nor2_2"].missing == [("A", "Y")]
+    assert mapping.plan(path).dont_use == [PREFIX + "nor2_2"]
+
+
+def test_cell_with_every_arc():
+    cells = mapping.read_cells(CASE)
+    assert [cell.name for cell in cells if not cell.whole] == []
+    assert mapping.plan(CASE).whole == [PREFIX + name for name in ("inv_1", "nor2_2", "a21oi_2", "mux2i_1")]
+
+
+def test_three_state_cell(tmp_path):
+    ebufn = {cell.name: cell for cell in mapping.read_cells(CASE)}[PREFIX + "ebufn_8"]
+    assert ebufn.whole and ebufn.three_state and not ebufn.single_output
+    plan = mapping.plan(liberty(tmp_path, without_arc(CASE.read_text(), "ebufn_8", "TE_B")))
+    assert plan.dont_use == [PREFIX + "ebufn_8"]
+
+
+def test_garbled_or_missing_liberty(tmp_path):
+    with pytest.raises(LibertyReadError, match="liberty-parser cannot read"):
+        mapping.read_cells(liberty(tmp_path, CASE.read_text()[:20000]))
+    with pytest.raises(LibertyReadError, match="cannot read .*absent.lib"):
+        mapping.read_cells(tmp_path / "absent.lib")
+    result = subprocess.run(["synth/run.sh", str(tmp_path / "absent.lib"), str(tmp_path / "synth")], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "cannot tell which cells" in result.stdout
+
+
+def test_functions():
+    assert mapping.truth_table("(!(B1|(A1&A2)))", ["A1", "A2", "B1"]) == (
+        True, False, True, False, True, False, False, False)
+    assert mapping.truth_table("A^B C", ["A", "B", "C"]) == (False, False, False, True, False, True, False, False)
+    assert mapping.truth_table("(A+B)'", ["A", "B"]) == (True, False, False, False)
+    with pytest.raises(LibertyReadError, match="no input"):
+        mapping.truth_table("(!X)", ["A"])
+
+
+# mapping with Yosys
+def test_mapped_netlist_uses_only_library_cells(tmp_path):
+    result, kinds = synth(tmp_path, CASE)
+    assert result.returncode == 0, result.stdout
+    assert "with its Liberty mapper" in result.stdout
+    assert kinds and kinds <= {cell.name for cell in mapping.read_cells(CASE)}
+
+
+def test_left_out_inverter_is_never_mapped(tmp_path):
+    path = liberty(tmp_path, without_arc(CASE.read_text(), "inv_1", "A"))
+    assert mapping.plan(path).dont_use == [PREFIX + "inv_1"]
+    result, kinds = synth(tmp_path, path)
+    assert result.returncode == 0, result.stdout
+    assert kinds == {PREFIX + "nor2_2"}
+
+
+@pytest.mark.xfail(strict=True, reason="without nor2_2 the whole cells (inv_1, a21oi_2, mux2i_1) hold no "
+                   "two-input AND or OR, and ABC's map stops with 'Could not match both phases of AIG node 4', "
+                   "so this Liberty takes the abc -g NOR stand-in, whose netlist has 8 nor2_2 and 6 inv_1")
+def test_left_out_nor2_is_never_mapped(tmp_path):
+    path = liberty(tmp_path, without_arc(CASE.read_text(), "nor2_2", "A"))
+    assert PREFIX + "nor2_2" in mapping.plan(path).dont_use
+    result, kinds = synth(tmp_path, path)
+    assert result.returncode == 0, result.stdout
+    assert PREFIX + "nor2_2" not in kinds
+
+
+def test_abc_needs_a_two_input_gate(tmp_path):
+    path = liberty(tmp_path, without_arc(CASE.read_text(), "nor2_2", "A"))
+    plan = mapping.plan(path)
+    assert plan.mapper == "stand-in" and plan.classes == 3
+    plan.mapper = "liberty"
+    (tmp_path / "plan").write_text(mapping.plan_text(plan))
+    environment = {"OXSIGMA_LIB": str(path), "OXSIGMA_OUT": str(tmp_path), "OXSIGMA_PLAN": str(tmp_path / "plan"),
+                   "TMPDIR": "/tmp"}
+    result = subprocess.run(["yosys", "-c", "synth/map.tcl"], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, **environment})
+    assert result.returncode != 0
+    assert "Could not match both phases" in result.stdout
+
+
+def test_two_whole_cells_take_the_stand_in(tmp_path):
+    path = liberty(tmp_path, only(CASE.read_text(), "inv_1", "nor2_2"))
+    assert mapping.plan(path).classes == 2
+    result, kinds = synth(tmp_path, path)
+    assert result.returncode == 0, result.stdout
+    assert "abc -g NOR stand-in" in result.stdout and "(inv_1 nor2_2)" in result.stdout
+    assert kinds == {PREFIX + "inv_1", PREFIX + "nor2_2"}
+
+
+def test_stand_in_fails_without_its_cells(tmp_path):
+    result, _ = synth(tmp_path, liberty(tmp_path, only(CASE.read_text(), "inv_1", "mux2i_1")))
+    assert result.returncode == 1 and "Yosys failed" in result.stdout
+    assert "selection is not empty: t:* t:sky130_fd_sc_hd__inv_1 %d" in (tmp_path / "synth" / "map.log").read_text()

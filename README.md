@@ -39,14 +39,18 @@ bench, in four sub-decks), at `tt_025C_1v80`, with the input pin capacitances
 of all four cells and Z's capacitance. fa_1 has no arc in it (see "CI step
 times"), and its sub-decks run in CI only in the tests.
 
-`.ci/run` runs both commands, then maps a small design with Yosys (ABC's
-NOR and NOT gates named as nor2_2 and inv_1 by a techmap, because ABC's
-Liberty mapper stops on a cell with a left-out arc) and times it with OpenSTA
-on the sample and on the committed library, proves the sample's writer against the cache, proves its sigma tables
-against raw references, and runs `signoff run signoff/sample.toml` (the sample
-CI has just written, with its planted fault and a [[rebuilt]] entry against
-`liberty/sample/`) and `signoff run signoff/library.toml` (the committed
-library) whole.
+`.ci/run` runs both commands, then maps a small design with Yosys and times it
+with OpenSTA on the sample and on the committed library, proves the sample's
+writer against the cache, proves its sigma tables against raw references, and
+runs `signoff run signoff/sample.toml` (the sample CI has just written, with
+its planted fault and a [[rebuilt]] entry against `liberty/sample/`) and
+`signoff run signoff/library.toml` (the committed library) whole. Yosys maps
+with ABC's Liberty mapper and passes every cell with a left-out arc as
+`-dont_use`, because ABC stops on an input without a timing arc. ABC also needs
+three classes of whole single-output cells with a two-input AND or OR among
+them, so a Liberty short of that (both committed ones at present) is mapped
+to ABC's NOR and NOT gates, which a techmap names nor2_2 and inv_1, and
+`synth/run.sh` says so.
 
 The package runs from this tree as `build/venv/bin/python -m oxsigma`. A
 `--cells` item is CELL for every arc of a cell, or CELL:ARC[,ARC] for some. An
@@ -169,15 +173,37 @@ under standard normal z, on 2^20 scrambled Sobol draws with a fixed seed:
 mean, standard deviation, skewness, and the 0.135% and 99.865% quantiles, from
 which early sigma = (mean - low quantile) / 3 and late sigma = (high quantile -
 mean) / 3. A point whose rms fit residual exceeds a tenth of its fitted
-standard deviation is run again with a step four times finer, and if it still
-exceeds it, it fails with both figures in the report.
+standard deviation is run again with a step four times finer. If it then
+exceeds its cell class's residual limit (see "Residual limits"), it fails with
+both figures in the report.
 
-An arc with a failed point, a fit over the residual limit after the
+An arc with a failed point, a fit over its class's residual limit after the
 finer-step run, or a nominal table that still misses between points after
 three rounds of refinement is left out of the Liberty and written with its
 reason to `CORNER.omitted` beside the Liberty file, and CI fails unless
 `signoff/pending` names it. A cell is left out once every arc of one of its
 outputs is.
+
+## Residual limits
+
+The residual share of a point (rms fit residual over fitted standard
+deviation) is only a proxy for the estimator's error, while a raw reference
+measures that error itself. Every cell class (inverter: inv_1, NOR/AOI:
+nor2_2 and a21oi_2, MUX: mux2i_1, adder: fa_1, three-state: ebufn_8) starts
+at a limit of a tenth. At a corner, a class's limit rises to the highest
+residual share among its raw references at that corner, but only when every
+value that every one of those references compares is within 10%. One miss
+keeps the whole class at a tenth, because the share does not order the
+errors. A point past its class's limit still fails. The finer-step
+rerun still starts at a tenth, so the samples that a reference judges are
+those of the finer step wherever the share passed a tenth.
+
+`oxsigma/limits.py` reads the limits from the class reports of the library
+run's sigma proof (`prove-sigma --class CLASS`), which `scripts/characterise`
+passes to `characterise --sigma-report`. A report that is missing or garbled,
+or that holds a point of another class, stops the run before anything is
+simulated. The characterisation report gives each class's limit with the
+references that set it.
 
 ## Sigma proof
 
