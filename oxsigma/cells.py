@@ -49,6 +49,10 @@ class State:
     edges: dict
 
 
+# the arc kinds of a command line or a reference point, and their Liberty timing_type
+KINDS = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
+
+
 @dataclass
 class Arc:
     related: str

@@ -46,7 +46,7 @@ class UsageError(ValueError):
     pass
 
 
-KINDS = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
+KINDS = cellmod.KINDS
 
 
 def cell_specs(items):

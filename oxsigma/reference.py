@@ -26,8 +26,7 @@ OWN_ERROR = BOUND / 3
 REFERENCE_SEED = 100_000
 CHECKS = ("std", "quantiles")
 QUANTITIES = ("delay", "transition")
-# a point's "kind" names its arc's Liberty timing_type
-KINDS = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
+KINDS = cellmod.KINDS
 
 
 class ReferenceError(ValueError):

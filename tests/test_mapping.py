@@ -139,3 +139,12 @@ def test_stand_in_fails_without_its_cells(tmp_path):
     result, _ = synth(tmp_path, liberty(tmp_path, only(CASE.read_text(), "inv_1", "mux2i_1")))
     assert result.returncode == 1 and "Yosys failed" in result.stdout
     assert "selection is not empty: t:* t:sky130_fd_sc_hd__inv_1 %d" in (tmp_path / "synth" / "map.log").read_text()
+
+
+def test_stand_in_without_an_inverter_ties_a_nor(tmp_path):
+    path = liberty(tmp_path, only(CASE.read_text(), "nor2_2", "mux2i_1"))
+    assert mapping.plan(path).mapper == "stand-in"
+    result, kinds = synth(tmp_path, path)
+    assert result.returncode == 0, result.stdout
+    assert kinds == {PREFIX + "nor2_2"}
+    assert re.search(r"\.A\((\S+)\),\s*\.B\(\1\)", (tmp_path / "synth" / "small_mapped.v").read_text())

@@ -221,8 +221,16 @@ without running a reference.
 | points | where |
 |---|---|
 | `tests/cases/sigma_points_ci.json`: the standard deviation of inv_1 (last slew), nor2_2's B->Y and mux2i_1's S->Y at 1.8 V, 2000 samples each, and early and late sigma of inv_1's rising output at 0.6 V and 25 C, 23,000 samples | CI |
-| `tests/cases/sigma_points_library.json`: early and late sigma at two points of inv_1 and two of nor2_2 at 1.8 V (25,000 samples), and at one point of each at 0.6 V and 25 C (60,000 of inv_1 and 40,000 of nor2_2), for the inverter and NOR/AOI classes | library run, `reports/tt_025C_1v80_sigma_library.md` |
-| `tests/cases/sigma_points_library_mux.json`: early and late sigma at mux2i_1's S->Y and A0->Y at 1.8 V (15,000 samples), and at S->Y at 0.6 V and 25 C (30,000 samples, the rise tables and the fall delay), for the MUX class | library run, `reports/tt_025C_1v80_sigma_library_mux.md` |
+| `tests/cases/sigma_points_library_inverter.json`: early and late sigma at inv_1 [1, 1] (25,000 samples) and at the class's worst residual point, the rise transition at [2, 0] (40,000), at 1.8 V, and at [0, 1] at 0.6 V and 25 C (60,000) | library run, `reports/tt_025C_1v80_sigma_library_inverter.md` |
+| `tests/cases/sigma_points_library_nor_aoi.json`: nor2_2's A->Y at [2, 2] and B->Y at [5, 4] (25,000 samples) and the class's worst residual point, a21oi_2's A1->Y rise transition at [5, 2] (19,000), at 1.8 V, and nor2_2's A->Y at [0, 1] at 0.6 V (40,000) | library run, `reports/tt_025C_1v80_sigma_library_nor_aoi.md` |
+| `tests/cases/sigma_points_library_mux.json`: mux2i_1's S->Y at [2, 2], A0->Y at [5, 4] and the class's worst residual point, A1->Y's fall transition at [2, 0] (15,000 samples), at 1.8 V, and S->Y at [0, 1] at 0.6 V (30,000, the rise tables and the fall delay) | library run, `reports/tt_025C_1v80_sigma_library_mux.md` |
+| `tests/cases/sigma_points_library_adder.json`: the fall tables of fa_1's CIN->COUT at [5, 0], the class's worst residual point, and of B->SUM at [4, 2], at 1.8 V | library run, `reports/tt_025C_1v80_sigma_library_adder.md` |
+| `tests/cases/sigma_points_library_three_state.json`: ebufn_8's A->Z at [5, 0] at 1.8 V (10,400 samples) | library run, `reports/tt_025C_1v80_sigma_library_three_state.md` |
+
+Each class file runs as `prove-sigma --class CLASS --name tt_025C_1v80_sigma_library_NAME`. A point names
+its arc by pins and, for a three-state arc, `"kind": "enable"` or `"disable"`. At the corner, a reference
+runs the bench that the Liberty run used, watching every output that its side state switched there (fa_1's
+COUT and SUM), so its step and window follow the same rule as the samples it judges.
 
 The report gives, at each reference point, the estimate, the raw reference,
 the fit with linear terms only, the first release's log-normal on the same
