@@ -7,7 +7,8 @@ review of the first release (R2-1 to R2-6) that held for it, what the
 runs of the statistics release found (S-1 to S-4), what the release of
 a21oi_2 and mux2i_1 found (C-1 to C-4), what the release of fa_1 and
 ebufn_8 found (T-1 to T-4), and the findings of the third review that the
-whole first release takes up (DR19, DR21, DR23 and DR24). Each row gives the failing case, its severity, the fix, and
+whole first release takes up (DR19, DR21, DR23 and DR24), with what its runs
+found (W-1 and W-2). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -264,10 +265,10 @@ for it while the part is not built.
        the kit's cut gives the same assertion. Without the two cells, the
        two left are too few classes for ABC.
      - medium
-     - None yet: ``synth/map.tcl`` keeps the ``abc -g NOR`` stand-in with
-       its techmap onto inv_1 and nor2_2, whose A pin the timed design uses
-       without an arc, and ``spec:ci:yosys_liberty_mapping`` stays pending
-       until the left-out arcs pass.
+     - ``abc -liberty`` with ``-dont_use`` where the Liberty allows it
+       (DR19). A Liberty without three whole classes keeps the ``abc -g
+       NOR`` stand-in, and ``spec:ci:yosys_liberty_mapping`` stays pending
+       while the committed ones do.
      - The synth and sta steps of ``.ci/run``, on the sample and on the
        committed library.
    * - C-2
@@ -392,7 +393,12 @@ for it while the part is not built.
        10%. Each class's reference list holds its worst residual point at
        1.8 V, and a point past its class's limit still fails.
      - ``tests/test_limits.py`` and the class reports of the library run's
-       sigma proof.
+       sigma proof. In this library run no class limit rose: the inverter
+       and NOR/AOI classes each hold a miss, the adder class has no
+       reference yet. The three-state class rose to 0.119 on its one
+       reference (ebufn_8's A->Z at [5, 0], every value within 8.4%), and its
+       worst point, the enable arc's at 0.288, waits for its own
+       (``signoff/pending``).
    * - DR23
      - One passing reference at a high residual share would raise a class's
        limit while another reference of the class missed (nor2_2's A->Y,
@@ -401,7 +407,10 @@ for it while the part is not built.
      - A class's limit at a corner rises only when every reference of that
        class at that corner passes. A class with a miss keeps a tenth.
      - ``tests/test_limits.py`` (a pass at 0.239 and a miss at 0.032, in
-       both orders).
+       both orders). The library run's NOR/AOI references gave exactly that
+       case: a21oi_2's A1->Y at [5, 2] (share 0.239) within 4.1% of 19,000
+       raw samples, and nor2_2's A->Y at [2, 2] (share 0.032) 10.9% above
+       25,000 on late sigma, so the class keeps a tenth.
    * - DR24
      - References at the larger cells' worst points cost hours (a review run
        put ebufn_8's A->Z at [5, 0] at about 13,000 core-seconds).
@@ -410,3 +419,29 @@ for it while the part is not built.
        each priced with ``--plan`` first. Each report gives its core-hours.
        The three-hour limit is the characterisation's.
      - The class reports under ``reports/`` and the README's cost table.
+   * - W-1
+     - At the inverter class's worst residual point, inv_1's rise
+       transition at slew 0.0531 ns and 0.5 fF ([2, 0], residual share
+       0.081, under the starting limit), early sigma came out 58% above the
+       raw 0.135% quantile of 40,000 samples (0.120 ps against 0.076 ps),
+       while late sigma was within 2%. Linear terms alone were 41% low and
+       the log-normal 20% low. Both linear coefficients are near zero
+       (-0.0022 and 0.0003), so the left tail comes from the cubic terms fitted
+       to 200 samples (fitted skewness -1.69, kurtosis 9.4), and the
+       estimator's bootstrap half-width there is 13%.
+     - high
+     - None yet: inv_1's A->Y is left out of the library and of the CI
+       sample and stands in ``signoff/pending`` with its error. A residual
+       share under the limit does not bound the tail error where the
+       linear sensitivity vanishes (near the sign change of DR27).
+     - ``reports/tt_025C_1v80_sigma_library_inverter.md``.
+   * - W-2
+     - Each run sizes its pool of ngspice workers by the free memory when it
+       starts, and every Monte Carlo deck holds about 1.3 GB (2000 devices).
+       A library run and three reference runs started side by side held 16
+       decks at once, and the kernel's OOM killer ended the library run and
+       one of its decks.
+     - medium
+     - None in the code. Runs that share the machine are given ``--jobs``
+       so that their decks together fit its memory (at most 13 here).
+     - The README's cost section.

@@ -175,7 +175,11 @@ def command_characterise(arguments):
     for cell, statistics in cells:
         kept = written_arcs(cell, left_out, omitted)
         if kept is None:
-            omitted[cell.name] = "every combinational arc of an output was left out"
+            # the reasons of arcs that a raw reference left out, since the cell's entry stands for them
+            missed = [f"{arc.key} missed its raw reference: {left_out[(cell.name, arc.key)]}" for arc in cell.arcs
+                      if (cell.name, arc.key) in left_out]
+            omitted[cell.name] = "every combinational arc of an output was left out" + (
+                f" ({'; '.join(missed)})" if missed else "")
             continue
         written.append((dataclasses.replace(cell, arcs=kept), statistics))
     for (name, arc), reason in left_out.items():

@@ -85,7 +85,8 @@ def test_garbled_reference_points_fail(tmp_path, text):
 
 def test_the_committed_reference_points_are_readable():
     for name in ("sigma_points_ci.json", "sigma_points_library_inverter.json", "sigma_points_library_nor_aoi.json",
-                 "sigma_points_library_mux.json", "sigma_points_library_adder.json",
+                 "sigma_points_library_mux.json", "sigma_points_library_mux_subthreshold.json",
+                 "sigma_points_library_adder.json",
                  "sigma_points_library_three_state.json"):
         points = reference.load_points(ROOT / "tests" / "cases" / name)
         assert points

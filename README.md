@@ -37,7 +37,10 @@ nor2_2's B->Y, mux2i_1's S->Y (two side states and the non_unate arc, so the
 side-state search runs in CI) and ebufn_8's TE_B->Z disable arc (a three-state
 bench, in four sub-decks), at `tt_025C_1v80`, with the input pin capacitances
 of all four cells and Z's capacitance. fa_1 has no arc in it (see "CI step
-times"), and its sub-decks run in CI only in the tests.
+times"), and its sub-decks run in CI only in the tests. The sample applies the
+library run's class reports as the library does, so inv_1, which missed its
+inverter class reference, is characterised in CI but left out of the sample's
+Liberty.
 
 `.ci/run` runs both commands, then maps a small design with Yosys and times it
 with OpenSTA on the sample and on the committed library, proves the sample's
@@ -49,7 +52,8 @@ with ABC's Liberty mapper and passes every cell with a left-out arc as
 `-dont_use`, because ABC stops on an input without a timing arc. ABC also needs
 three classes of whole single-output cells with a two-input AND or OR among
 them, so a Liberty short of that (both committed ones at present) is mapped
-to ABC's NOR and NOT gates, which a techmap names nor2_2 and inv_1, and
+to ABC's NOR and NOT gates, which a techmap names nor2_2 and inv_1 (a NOT
+becomes a nor2_2 with tied inputs where the Liberty has no inv_1), and
 `synth/run.sh` says so.
 
 The package runs from this tree as `build/venv/bin/python -m oxsigma`. A
@@ -237,14 +241,25 @@ the fit with linear terms only, the first release's log-normal on the same
 samples and the bootstrap half-width of the estimator.
 
 An arc that misses a raw reference of the library run is left out of the
-Liberty: `scripts/characterise` passes the committed report
-`reports/tt_025C_1v80_sigma_library.json` to `characterise --sigma-report`,
-which drops the arc's timing group and lists it in `CORNER.omitted`,
-and `signoff/pending` must name it under `omitted:CORNER:CELL/ARC` (signoff takes a row that starts with a configuration's file name, `library` among them, as one of its own). The writer
-proof then checks that the arc is absent. In the library run of
-`reports/tt_025C_1v80_sigma_library.md`, 47 of 48 values were within 10%, and
-nor2_2's A->Y arc is left out for the 48th (late sigma of the fall transition
-at slew 0.0531 ns and load 3.29 fF, +10.9%).
+Liberty: `scripts/characterise` passes the committed class reports
+(`reports/tt_025C_1v80_sigma_library_CLASS.json`) to `characterise
+--sigma-report`, which drops the arc's timing group and lists it in
+`CORNER.omitted`, and `signoff/pending` must name it under
+`omitted:CORNER:CELL/ARC` (signoff takes a row that starts with a
+configuration's file name, `library` among them, as one of its own), or under
+the cell's presence row where the cell goes with it. The writer proof then
+checks that the arc is absent.
+
+The class reports of this library run, each from its own `prove-sigma` run at
+the commit its first line names:
+
+| class | points at 1.8 V | sub-threshold point | worst error | outcome |
+|---|---|---|---|---|
+| inverter | inv_1 [1, 1] and its worst residual point [2, 0] | [0, 1] at 0.6 V | +58.2% (early sigma of the rise transition at [2, 0], 40,000 samples) | inv_1's only arc is left out, limit a tenth |
+| NOR/AOI | nor2_2 A->Y [2, 2], B->Y [5, 4], a21oi_2 A1->Y [5, 2] (its worst point, share 0.239) | nor2_2 A->Y [0, 1] at 0.6 V | +10.9% (late sigma of nor2_2's A->Y fall transition at [2, 2], 25,000 samples) | nor2_2's A->Y is left out, limit a tenth, so a21oi_2's A1->Y and A2->Y stay out although its worst point passed (within 4.1%) |
+| MUX | MUX_POINTS | not run again (see `signoff/pending`) | MUX_WORST | MUX_OUTCOME |
+| adder | none (the run was stopped, see `signoff/pending`) | none | | limit a tenth, fa_1 out |
+| three-state | ebufn_8 A->Z [5, 0] (10,400 samples) | none | +8.4% (late sigma of the fall transition) | every value within 10%, so the limit rises to the point's share, 0.119, and ebufn_8 goes in with A->Z and its disable arc |
 
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
 deck, the ngspice version line and the content of every included file.
@@ -252,42 +267,33 @@ deck, the ngspice version line and the content of every included file.
 ## Library run
 
 The committed library `liberty/tt_025C_1v80.lib` and `reports/tt_025C_1v80.md`
-were written by `scripts/characterise --library --jobs 7 --offline` at commit
-4e87d86, whose header and report name it, from the cache of two runs of the same
-decks. The first (`--jobs 6` at commit 108eb78) simulated every nominal and
-Monte Carlo deck and was stopped after 88 minutes and 30,280 core-seconds,
-once the term rule gained its squares stage, whose different finer-step points
-the second (`--jobs 7` at commit 74daaa0) simulated in 31 minutes and 10,659
-core-seconds. The decks that the library used took 35,461 ngspice
-core-seconds, 9.9 core-hours (inv_1 90, nor2_2 494, a21oi_2 1308, mux2i_1
-1939, fa_1 21,694, ebufn_8 9935), so a fresh run on seven workers takes about
-85 minutes of simulation. The sample's decks took 2988 of them.
+were written by `scripts/characterise --library --jobs 8 --offline` at commit
+LIB_COMMIT, whose header and report name it, from the cache of one run of
+every deck. That run (`scripts/characterise --library --jobs 6` at commit
+be482c3) was ended by the kernel's OOM killer near its end, while reference
+runs shared the machine (design review W-2), and fa_1's last decks were run
+again by `oxsigma characterise --cells fa_1 --jobs 4`. The report gives the
+ngspice seconds of every deck used, LIB_CORE_S core-seconds (LIB_CORE_H
+core-hours). These are wall-clock seconds per deck while up to 16 decks shared
+eight cores, so they are about twice the cost of the same decks run alone
+(35,461 core-seconds in the library run of commit 4e87d86, with one worker a
+core).
 
-`signoff run signoff/library.toml` gives SIGNOFF OPEN on it, with only the
-pending rows of the two left-out cells open, and a kit median error of 6.70%.
-Per cell, recomputed from signoff's reference table as the median of
-|own - kit| / |kit|, it is 11.3% for inv_1, 4.9% for nor2_2, 4.9% for a21oi_2
-and 7.3% for mux2i_1.
+`signoff run signoff/library.toml` gives LIB_VERDICT on it, with a kit median
+error of LIB_MEDIAN.
 
-The library holds four of the six cells. fa_1 and ebufn_8 are left out, each
-with its figures in `signoff/pending`. fa_1's three arcs to COUT and its B->SUM
-keep transition points whose fit residual exceeds a tenth of the fitted
-standard deviation after the finer-step run (its A->SUM and CIN->SUM passed),
-and a cell goes in only with a combinational arc to every output. ebufn_8's
-A->Z and enable arc fail the same way at slow input slews, and its disable arc
-passed. Z's capacitance with the driver off came out at 0.0127 pF (A high,
-rising), against 0.0098 pF in the kit's Liberty. nor2_2's A->Y missed a raw
-sigma reference, and a21oi_2's A1->Y and A2->Y keep transition points past the
-residual limit.
+The library holds LIB_CELLS. What is left out stands in `signoff/pending` by
+name with its figures:
 
-The MUX class references (`reports/tt_025C_1v80_sigma_library_mux.md`) put
-all 22 values within 10%. The worst at 1.8 V was -3.9% (early and late, 15,000
-samples) and at 0.6 V +1.2% early and -2.1% late (30,000 samples). Their first
-run simulated 531 decks in 11,950 core-seconds (2126 s on six workers), and the
-committed report was written again from its cache at commit 8ad03c7. At 0.6 V
-the fall transition is not referenced, because its rule asks for 72,280
-samples.
+| cell | left out | why |
+|---|---|---|
+| inv_1 | the cell (its only arc) | early sigma of the rise transition at [2, 0] is 58% above 40,000 raw samples (design review W-1) |
+| nor2_2 | A->Y | late sigma of the fall transition at [2, 2] is 10.9% above 25,000 raw samples |
+| a21oi_2 | A1->Y and A2->Y | transition points at residual shares of 0.101 to 0.239, past the NOR/AOI class's limit of a tenth, which nor2_2's miss keeps there |
+| fa_1 | the cell (every arc to COUT, and B->SUM) | residual shares of 0.109 to 0.186 past the adder class's limit of a tenth, since the class has no reference yet |
+| ebufn_8 | TE_B->Z enable arc | transition points at slow slews with residual shares up to 0.288, past the three-state class's limit of 0.119, which its one reference (A->Z at [5, 0]) set. The class's worst point has no reference yet |
 
+## Cost of a deck
 ## Cost of a deck
 
 The same decks of inv_1 rendered by commit 514ab9a (before this work) and by
@@ -332,11 +338,19 @@ The characterise step ran 224 decks in 3373 ngspice core-seconds, 2128 of them
 for ebufn_8 (its disable arc in four sub-decks, and its capacitances), and the sigma proof 65 decks in
 599, summed per deck while two ran at a time. A sample that also held fa_1's
 CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
-fa_1, which is why the sample holds no fa_1 arc (design review T-4). The
-library run's sigma proofs are not part of CI. That of the inverter and
-NOR/AOI classes (`tests/cases/sigma_points_library.json`) simulated 490 decks
-in 20,052 core-seconds (3702 s on six workers, at commit bbf1e17), and that of
-the MUX class 531 decks in 11,950 core-seconds, both before the model subset.
+fa_1, which is why the sample holds no fa_1 arc (design review T-4).
+
+The library run's class references are not part of CI. Each report gives the
+ngspice core-seconds of the decks it used, which are wall-clock seconds per
+deck while other runs shared the eight cores:
+
+| class run | decks | ngspice core-seconds |
+|---|---|---|
+REF_COST_ROWS
+
+A test run of this release's suite (`scripts/test` on a clean clone of commit
+e46b2f9 with an empty HOME, `taskset -c 6,7` while reference runs used the
+other cores) gave 215 passed and 5 listed misses in 1831 s.
 
 ## Layout
 
