@@ -235,7 +235,8 @@ for it while the part is not built.
      - high
      - None yet: the arc is left out of the Liberty and stands in
        ``signoff/pending`` with its error.
-     - ``reports/tt_025C_1v80_sigma_library.md``.
+     - ``reports/tt_025C_1v80_sigma_library_nor_aoi.md`` (the same +10.9%
+       with the squares stage of the term rule).
    * - S-4
      - a21oi_2 (12 devices): at six transition points of its A1->Y and A2->Y
        arcs, where the output follows a slow input and the mismatch spread

@@ -63,12 +63,14 @@ PIN/OUTPUT/KIND for one timing type (combinational, enable or disable), as in
 `fa_1:CIN/COUT` and `ebufn_8:TE_B/Z/disable`:
 
     python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
-        --sigma-report reports/tt_025C_1v80_sigma_library.json [--out DIR] [--reports DIR] \
+        --sigma-report reports/tt_025C_1v80_sigma_library_inverter.json ... [--out DIR] [--reports DIR] \
         [--jobs N] [--bootstrap] [--offline]
     python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
         --lib build/lib/sample/tt_025C_1v80.lib --points tests/cases/writer_points.json \
         --omitted build/lib/sample/tt_025C_1v80.omitted
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json [--plan]
+    python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_library_mux.json \
+        --class MUX --name tt_025C_1v80_sigma_library_mux [--jobs N] [--plan]
     python -m oxsigma check-pending signoff/pending --omitted build/lib/sample/tt_025C_1v80.omitted --name sample
 
 ## Tools it needs
@@ -257,9 +259,14 @@ the commit its first line names:
 |---|---|---|---|---|
 | inverter | inv_1 [1, 1] and its worst residual point [2, 0] | [0, 1] at 0.6 V | +58.2% (early sigma of the rise transition at [2, 0], 40,000 samples) | inv_1's only arc is left out, limit a tenth |
 | NOR/AOI | nor2_2 A->Y [2, 2], B->Y [5, 4], a21oi_2 A1->Y [5, 2] (its worst point, share 0.239) | nor2_2 A->Y [0, 1] at 0.6 V | +10.9% (late sigma of nor2_2's A->Y fall transition at [2, 2], 25,000 samples) | nor2_2's A->Y is left out, limit a tenth, so a21oi_2's A1->Y and A2->Y stay out although its worst point passed (within 4.1%) |
-| MUX | MUX_POINTS | not run again (see `signoff/pending`) | MUX_WORST | MUX_OUTCOME |
+| MUX | mux2i_1 S->Y [2, 2], A0->Y [5, 4] and its worst residual point, A1->Y [2, 0] (share 0.044), 15,000 samples | not run again (see `signoff/pending`) | +5.1% (early sigma of A1->Y's rise transition at [2, 0]) | every value within 10%, limit a tenth, since no share passes it |
 | adder | none (the run was stopped, see `signoff/pending`) | none | | limit a tenth, fa_1 out |
 | three-state | ebufn_8 A->Z [5, 0] (10,400 samples) | none | +8.4% (late sigma of the fall transition) | every value within 10%, so the limit rises to the point's share, 0.119, and ebufn_8 goes in with A->Z and its disable arc |
+
+The inverter, NOR/AOI and three-state reports name commit e7883a8 "with
+uncommitted changes", and the MUX report names e46b2f9 so. The uncommitted
+parts were the class points files, as each report lists its points, and edits
+committed in e46b2f9 and 8755c47 that change no reference deck or statistic.
 
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
 deck, the ngspice version line and the content of every included file.
@@ -268,21 +275,26 @@ deck, the ngspice version line and the content of every included file.
 
 The committed library `liberty/tt_025C_1v80.lib` and `reports/tt_025C_1v80.md`
 were written by `scripts/characterise --library --jobs 8 --offline` at commit
-LIB_COMMIT, whose header and report name it, from the cache of one run of
+8755c47, whose header and report name it, from the cache of one run of
 every deck. That run (`scripts/characterise --library --jobs 6` at commit
 be482c3) was ended by the kernel's OOM killer near its end, while reference
 runs shared the machine (design review W-2), and fa_1's last decks were run
 again by `oxsigma characterise --cells fa_1 --jobs 4`. The report gives the
-ngspice seconds of every deck used, LIB_CORE_S core-seconds (LIB_CORE_H
-core-hours). These are wall-clock seconds per deck while up to 16 decks shared
+ngspice seconds of every deck used, 58,403 core-seconds (16.2
+core-hours: inv_1 152, nor2_2 950, a21oi_2 2870, mux2i_1 3300, fa_1 37,176,
+ebufn_8 13,955). These are wall-clock seconds per deck while up to 16 decks shared
 eight cores, so they are about twice the cost of the same decks run alone
 (35,461 core-seconds in the library run of commit 4e87d86, with one worker a
 core).
 
-`signoff run signoff/library.toml` gives LIB_VERDICT on it, with a kit median
-error of LIB_MEDIAN.
+`signoff run signoff/library.toml` gives SIGNOFF OPEN on it, with only the presence
+rows of inv_1 and fa_1 open (logic 4 of 4, arcs 58 of 58), and a kit median
+error of 6.30%. Per cell, recomputed from signoff's reference table as the
+median of |own - kit| / |kit|, it is 4.9% for nor2_2 (B->Y), 4.9% for a21oi_2
+(B1->Y), 7.3% for mux2i_1 and 12.4% for ebufn_8 (A->Z).
 
-The library holds LIB_CELLS. What is left out stands in `signoff/pending` by
+The library holds four of the six cells: nor2_2 with B->Y, a21oi_2 with B1->Y,
+mux2i_1 whole and ebufn_8 with A->Z and its disable arc. What is left out stands in `signoff/pending` by
 name with its figures:
 
 | cell | left out | why |
@@ -294,6 +306,12 @@ name with its figures:
 | ebufn_8 | TE_B->Z enable arc | transition points at slow slews with residual shares up to 0.288, past the three-state class's limit of 0.119, which its one reference (A->Z at [5, 0]) set. The class's worst point has no reference yet |
 
 ## Cost of a deck
+
+Every Monte Carlo deck holds up to 2000 devices, about 1.3 GB in ngspice, and
+each run sizes its worker pool by the memory free when it starts. Runs that
+share the machine must therefore be given `--jobs` so that their decks fit
+together (at most 13 on this machine's 24 GB), or the kernel ends one of them
+(design review W-2).
 ## Cost of a deck
 
 The same decks of inv_1 rendered by commit 514ab9a (before this work) and by
@@ -346,7 +364,10 @@ deck while other runs shared the eight cores:
 
 | class run | decks | ngspice core-seconds |
 |---|---|---|
-REF_COST_ROWS
+| inverter (`reports/tt_025C_1v80_sigma_library_inverter.md`) | 69 simulated, 125 from the cache | 2,194 simulated here, 4,957 for every deck used |
+| NOR/AOI (`reports/tt_025C_1v80_sigma_library_nor_aoi.md`) | 91 simulated, 504 from the cache | 4,552 simulated here, 20,999 for every deck used |
+| MUX (`reports/tt_025C_1v80_sigma_library_mux.md`) | 385 simulated, 131 from the cache | 6,721 simulated here, 10,040 for every deck used |
+| three-state (`reports/tt_025C_1v80_sigma_library_three_state.md`) | 170 simulated, 55 from the cache | 19,557 simulated here, 27,516 for every deck used |
 
 A test run of this release's suite (`scripts/test` on a clean clone of commit
 e46b2f9 with an empty HOME, `taskset -c 6,7` while reference runs used the
