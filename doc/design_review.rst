@@ -374,15 +374,27 @@ for it while the part is not built.
        classes and no whole two-input AND or OR (inv_1, a21oi_2 and
        mux2i_1), the classic mapper stops with "Could not match both phases
        of AIG node 4", and Yosys's default ``&nf`` script fails on any
-       library without a buffer.
+       library without a buffer. A SAT proof of the mapped netlist against
+       the design, added later, found that with inv_1 as ``-dont_use`` the
+       classic mapper returned eight nor2_2 that do not compute the design,
+       and no check had seen it. Once nor2_2's B->Y also missed its
+       reference, the library and the CI sample held no nor2_2 for the
+       stand-in.
      - medium
      - ``oxsigma/mapping.py`` reads the written Liberty, passes every cell
        with a left-out arc to ``abc -liberty`` as ``-dont_use`` and runs the
        classic mapper where the whole single-output cells make three classes
-       with a two-input gate among them. A Liberty short of that keeps the
-       ``abc -g NOR`` stand-in, and ``synth/run.sh`` names the cells with a
-       left-out arc that the stand-in used.
-     - ``tests/test_mapping.py`` and the synth steps of ``.ci/run``.
+       with a two-input gate and an inverter among them. A Liberty short of
+       that keeps the ``abc -g NOR`` stand-in, whose techmap the plan writes:
+       the NOR on nor2_2 or on mux2i_1 (S and A1 on one input, A0 on the
+       other), the NOT on inv_1 or on the NOR cell with its inputs tied, a
+       whole cell first. ``synth/run.sh`` names the cells with a left-out arc
+       that the stand-in used, and ``synth/equiv.tcl`` proves every mapped
+       netlist against ``synth/small.v`` with the cells' Liberty functions.
+     - ``tests/test_mapping.py`` (the forced Liberty mapper without a whole
+       inverter fails the proof, the planted patch
+       ``tests/faults/stand_in_mux_pins.patch`` fails it, and the stand-in's
+       choice in both orders) and the synth steps of ``.ci/run``.
    * - DR21
      - A residual limit of a tenth left out fa_1, ebufn_8 and a21oi_2's A1->Y
        and A2->Y, although raw references at their worst points (review
@@ -429,13 +441,39 @@ for it while the part is not built.
        the log-normal 20% low. Both linear coefficients are near zero
        (-0.0022 and 0.0003), so the left tail comes from the cubic terms fitted
        to 200 samples (fitted skewness -1.69, kurtosis 9.4), and the
-       estimator's bootstrap half-width there is 13%.
+       estimator's bootstrap half-width there is 13%. A study on the cached
+       samples (the Liberty run's 200 and the reference's 40,000 with their
+       drawn shifts, nothing simulated, from scratch scripts of the
+       2026-12-21 session that are not committed) found the cause in the
+       model form, not in the sample count: the transition levels off for
+       a low nfet shift and has a flat maximum near zero pfet shift, which
+       a cubic in the shifts cannot follow. The same term rule fitted to
+       the first 1000, 5000 and all 40,000 reference samples still puts
+       early sigma 28% high, and on 200 disjoint 200-sample groups of the
+       reference every group misses (median +39%). A full quartic in the
+       two shifts gives +10.0% on the Liberty samples and +3.5% on the
+       40,000. The raw values are not quantised (all distinct, a degree-8
+       surface leaves 0.8 fs rms on a 60 fs spread). The bootstrap cannot
+       see this error, since it resamples the same model.
      - high
      - None yet: inv_1's A->Y is left out of the library and of the CI
        sample and stands in ``signoff/pending`` with its error. A residual
        share under the limit does not bound the tail error where the
-       linear sensitivity vanishes (near the sign change of DR27).
-     - ``reports/tt_025C_1v80_sigma_library_inverter.md``.
+       linear sensitivity vanishes (near the sign change of DR27). The
+       study's signs, computed from the 200 samples alone (the linear fit's
+       standard deviation below 0.8 of the rule's, the fitted 3-sigma reach
+       past 1.7 times the sample's, or quartic terms moving a sigma by more
+       than 15%), named three more points, and their raw references, now in
+       the class lists, all missed with the present rule: nor2_2's B->Y fall
+       transition at [1, 1] (late +33.2%, 26,500 samples) and at [6, 0]
+       (late +11.2%, 20,400), and inv_1's fall transition at [2, 2] (late
+       +15.2%, 38,000). nor2_2 therefore leaves the library and the CI
+       sample. A quartic stage in the term rule is the candidate fix. It is
+       not built: the points that would judge it are the ones that chose
+       it, so it needs references at points its signs did not pick, and
+       the signs are not yet a rule that flags a point before its reference.
+     - ``reports/tt_025C_1v80_sigma_library_inverter.md`` and
+       ``reports/tt_025C_1v80_sigma_library_nor_aoi.md``.
    * - W-2
      - Each run sizes its pool of ngspice workers by the free memory when it
        starts, and every Monte Carlo deck holds about 1.3 GB (2000 devices).

@@ -19,21 +19,19 @@ synth -top small -flatten
 # mapper stops on an input without a timing arc ("Assertion `Delay > 0'
 # failed"). We run ABC's classic mapper, because the default &nf crashes on a
 # library without a buffer. A Liberty whose whole cells are too few for ABC
-# keeps the stand-in, ABC's NOR and NOT gates named nor2_2 and inv_1 by a
-# techmap (a NOT becomes a nor2_2 with tied inputs where the Liberty has no
-# inv_1), and nor2_2 may have a left-out arc there.
+# keeps the stand-in: ABC's NOR and NOT gates, named by the techmap that
+# oxsigma.mapping wrote from the plan (nor2_2, or mux2i_1 as a NOR; inv_1, or
+# the NOR cell with its inputs tied, as a NOT), whose cells may have a
+# left-out arc there.
 if {[dict get $plan mapper] eq "liberty"} {
     set dont_use {}
     foreach cell [dict get $plan dont_use] {
         lappend dont_use -dont_use $cell
     }
     abc -liberty $lib -script {+strash;dch,-f;map;topo} {*}$dont_use
-} elseif {"sky130_fd_sc_hd__inv_1" in [dict get $plan cells]} {
-    abc -g NOR
-    techmap -map synth/cells_map.v
 } else {
     abc -g NOR
-    techmap -map synth/cells_map_nor.v
+    techmap -map $out/stand_in_map.v
 }
 opt_clean
 stat -liberty $lib

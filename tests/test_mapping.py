@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -101,15 +102,13 @@ def test_left_out_inverter_is_never_mapped(tmp_path):
     assert kinds == {PREFIX + "nor2_2"}
 
 
-@pytest.mark.xfail(strict=True, reason="without nor2_2 the whole cells (inv_1, a21oi_2, mux2i_1) hold no "
-                   "two-input AND or OR, and ABC's map stops with 'Could not match both phases of AIG node 4', "
-                   "so this Liberty takes the abc -g NOR stand-in, whose netlist has 8 nor2_2 and 6 inv_1")
 def test_left_out_nor2_is_never_mapped(tmp_path):
     path = liberty(tmp_path, without_arc(CASE.read_text(), "nor2_2", "A"))
     assert PREFIX + "nor2_2" in mapping.plan(path).dont_use
     result, kinds = synth(tmp_path, path)
     assert result.returncode == 0, result.stdout
-    assert PREFIX + "nor2_2" not in kinds
+    # the stand-in takes the whole mux2i_1 for its NOR where nor2_2 has a left-out arc
+    assert PREFIX + "nor2_2" not in kinds and "its NOR on mux2i_1" in result.stdout
 
 
 def test_abc_needs_a_two_input_gate(tmp_path):
@@ -135,12 +134,6 @@ def test_two_whole_cells_take_the_stand_in(tmp_path):
     assert kinds == {PREFIX + "inv_1", PREFIX + "nor2_2"}
 
 
-def test_stand_in_fails_without_its_cells(tmp_path):
-    result, _ = synth(tmp_path, liberty(tmp_path, only(CASE.read_text(), "inv_1", "mux2i_1")))
-    assert result.returncode == 1 and "Yosys failed" in result.stdout
-    assert "selection is not empty: t:* t:sky130_fd_sc_hd__inv_1 %d" in (tmp_path / "synth" / "map.log").read_text()
-
-
 def test_stand_in_without_an_inverter_ties_a_nor(tmp_path):
     path = liberty(tmp_path, only(CASE.read_text(), "nor2_2", "mux2i_1"))
     assert mapping.plan(path).mapper == "stand-in"
@@ -148,3 +141,82 @@ def test_stand_in_without_an_inverter_ties_a_nor(tmp_path):
     assert result.returncode == 0, result.stdout
     assert kinds == {PREFIX + "nor2_2"}
     assert re.search(r"\.A\((\S+)\),\s*\.B\(\1\)", (tmp_path / "synth" / "small_mapped.v").read_text())
+
+
+def test_stand_in_on_mux_alone_ties_its_inputs(tmp_path):
+    path = liberty(tmp_path, only(CASE.read_text(), "mux2i_1", "a21oi_2"))
+    plan = mapping.plan(path)
+    assert (plan.mapper, plan.nor, plan.inverter) == ("stand-in", PREFIX + "mux2i_1", PREFIX + "mux2i_1")
+    result, kinds = synth(tmp_path, path)
+    assert result.returncode == 0, result.stdout
+    assert kinds == {PREFIX + "mux2i_1"}
+    assert "its NOR on mux2i_1 and its NOT on mux2i_1" in result.stdout
+    assert re.search(r"\.A0\((\S+)\),\s*\.A1\(\1\),\s*\.S\(\1\)", (tmp_path / "synth" / "small_mapped.v").read_text())
+    assert "SUCCESS" in (tmp_path / "synth" / "equiv.log").read_text()
+
+
+def test_stand_in_on_mux_and_inverter(tmp_path):
+    path = liberty(tmp_path, only(CASE.read_text(), "inv_1", "mux2i_1"))
+    result, kinds = synth(tmp_path, path)
+    assert result.returncode == 0, result.stdout
+    assert kinds == {PREFIX + "inv_1", PREFIX + "mux2i_1"}
+
+
+def cells_of(**whole):
+    return [mapping.Cell(PREFIX + name, ["A"], {"Y": "!A"}, missing=[] if ok else [("A", "Y")])
+            for name, ok in whole.items()]
+
+
+def test_stand_in_takes_a_whole_cell_first():
+    # nor2_2 before mux2i_1 where both are whole, and the whole one where one has a left-out arc, in both orders
+    assert mapping.stand_in(cells_of(nor2_2=True, mux2i_1=True)) == (PREFIX + "nor2_2",) * 2
+    assert mapping.stand_in(cells_of(mux2i_1=True, nor2_2=False)) == (PREFIX + "mux2i_1",) * 2
+    assert mapping.stand_in(cells_of(nor2_2=False, mux2i_1=True)) == (PREFIX + "mux2i_1",) * 2
+    assert mapping.stand_in(cells_of(mux2i_1=False, nor2_2=True)) == (PREFIX + "nor2_2",) * 2
+    # a whole inverter before a tied NOR cell, and a tied whole NOR cell before an inverter with a left-out arc
+    assert mapping.stand_in(cells_of(nor2_2=True, inv_1=True)) == (PREFIX + "nor2_2", PREFIX + "inv_1")
+    assert mapping.stand_in(cells_of(inv_1=False, nor2_2=True)) == (PREFIX + "nor2_2", PREFIX + "nor2_2")
+    assert mapping.stand_in(cells_of(inv_1=False, nor2_2=False)) == (PREFIX + "nor2_2", PREFIX + "inv_1")
+    # only cells with a left-out arc: they are used, and synth/run.sh names them
+    assert mapping.stand_in(cells_of(mux2i_1=False)) == (PREFIX + "mux2i_1",) * 2
+
+
+def test_stand_in_needs_a_nor_cell(tmp_path):
+    with pytest.raises(mapping.MappingError, match="has none of"):
+        mapping.stand_in(cells_of(inv_1=True, a21oi_2=True))
+    result, _ = synth(tmp_path, liberty(tmp_path, only(CASE.read_text(), "inv_1", "a21oi_2")))
+    assert result.returncode == 1 and "cannot tell which cells" in result.stdout
+    assert "has none of" in result.stderr
+
+
+def test_wrong_pins_of_the_stand_in_fail_the_equivalence_proof(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("oxsigma", "synth"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "build").symlink_to(ROOT / "build")
+    patch = ROOT / "tests" / "faults" / "stand_in_mux_pins.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    path = liberty(tmp_path, only(CASE.read_text(), "mux2i_1"))
+    result = subprocess.run(["synth/run.sh", str(path), str(tmp_path / "synth")], cwd=copy, capture_output=True,
+                            text=True)
+    assert result.returncode == 1, result.stdout
+    assert "does not compute synth/small.v" in result.stdout
+
+
+def test_liberty_mapper_without_a_whole_inverter_fails_the_proof(tmp_path):
+    # ABC's classic mapper with inv_1 as -dont_use returns a netlist of nor2_2 alone that does not compute the
+    # design, so the plan takes the stand-in there, and the proof catches the netlist where it is forced
+    path = liberty(tmp_path, without_arc(CASE.read_text(), "inv_1", "A"))
+    plan = mapping.plan(path)
+    assert plan.mapper == "stand-in" and plan.classes == 3 and plan.two_input
+    plan.mapper = "liberty"
+    (tmp_path / "plan").write_text(mapping.plan_text(plan))
+    environment = {**os.environ, "OXSIGMA_LIB": str(path), "OXSIGMA_OUT": str(tmp_path),
+                   "OXSIGMA_PLAN": str(tmp_path / "plan"), "TMPDIR": "/tmp"}
+    mapped = subprocess.run(["yosys", "-c", "synth/map.tcl"], cwd=ROOT, capture_output=True, text=True,
+                            env=environment)
+    assert mapped.returncode == 0, mapped.stdout[-2000:]
+    proof = subprocess.run(["yosys", "-c", "synth/equiv.tcl"], cwd=ROOT, capture_output=True, text=True,
+                           env=environment)
+    assert proof.returncode != 0 and "proof did fail" in proof.stderr

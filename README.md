@@ -305,13 +305,14 @@ name with its figures:
 | fa_1 | the cell (every arc to COUT, and B->SUM) | residual shares of 0.109 to 0.186 past the adder class's limit of a tenth, since the class has no reference yet |
 | ebufn_8 | TE_B->Z enable arc | transition points at slow slews with residual shares up to 0.288, past the three-state class's limit of 0.119, which its one reference (A->Z at [5, 0]) set. The class's worst point has no reference yet |
 
-## Cost of a deck
+## Memory of a deck
 
 Every Monte Carlo deck holds up to 2000 devices, about 1.3 GB in ngspice, and
 each run sizes its worker pool by the memory free when it starts. Runs that
 share the machine must therefore be given `--jobs` so that their decks fit
 together (at most 13 on this machine's 24 GB), or the kernel ends one of them
 (design review W-2).
+
 ## Cost of a deck
 
 The same decks of inv_1 rendered by commit 514ab9a (before this work) and by
