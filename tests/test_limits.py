@@ -1,10 +1,12 @@
 """Residual limits per cell class, set by raw references."""
 
+import dataclasses
 import json
 from types import SimpleNamespace
 
 import pytest
 
+from oxsigma import cells as cellmod
 from oxsigma import cli, limits, montecarlo, reference
 
 CORNER = "tt_025C_1v80"
@@ -186,3 +188,28 @@ def test_the_worst_miss_is_named_in_both_orders(tmp_path):
         found = limits.class_limits([write(tmp_path, "nor", "NOR/AOI", order)], CORNER)["NOR/AOI"]
         assert found.value == 0.1
         assert "-14.0%" in found.reason and "a21oi_2" in found.reason
+
+
+@dataclasses.dataclass
+class RunCell:
+    name: str
+    outputs: list
+    arcs: list
+
+
+def run_cell(name, *related):
+    return RunCell(name, ["Y"], [cellmod.Arc(pin, "Y", "negative_unate", []) for pin in related])
+
+
+def test_reference_misses_leave_out_only_arcs_of_the_run():
+    # nor2_2's B->Y missed and is in the run, A->Y missed but the run did not characterise it, and fa_1 is not in it
+    left_out = {("nor2_2", "B->Y"): "late +33.2%", ("nor2_2", "A->Y"): "late +10.9%", ("fa_1", "B->SUM"): "-10.2%"}
+    omitted = {}
+    written = cli.leave_out([(run_cell("nor2_2", "B"), {}), (run_cell("a21oi_2", "B1"), {})], left_out, omitted)
+    assert [cell.name for cell, _ in written] == ["a21oi_2"]
+    assert omitted == {"nor2_2": "every combinational arc of an output was left out (B->Y missed its raw "
+                                 "reference: late +33.2%)"}
+    omitted = {"mux2i_1 A0->Y": "fit residual"}
+    written = cli.leave_out([(run_cell("mux2i_1", "S", "A0", "A1"), {})], {("mux2i_1", "S->Y"): "+12%"}, omitted)
+    assert [arc.key for arc in written[0][0].arcs] == ["A1->Y"]
+    assert omitted == {"mux2i_1 A0->Y": "fit residual", "mux2i_1 S->Y": "the arc missed its raw reference: +12%"}
