@@ -406,12 +406,14 @@ for it while the part is not built.
        10%. Each class's reference list holds its worst residual point at
        1.8 V, and a point past its class's limit still fails.
      - ``tests/test_limits.py`` and the class reports of the library run's
-       sigma proof. In this library run no class limit rose: the inverter
-       and NOR/AOI classes each hold a miss, the adder class has no
-       reference yet. The three-state class rose to 0.119 on its one
-       reference (ebufn_8's A->Z at [5, 0], every value within 8.4%), and its
-       worst point, the enable arc's at 0.288, waits for its own
-       (``signoff/pending``).
+       sigma proof. In this library run one class limit rose: the
+       three-state class to 0.288, on ebufn_8's A->Z at [5, 0] (every value
+       within 8.4% of 10,400 raw samples) and its worst residual point, the
+       enable arc's rise transition at [6, 3] (within 2.7% of 14,600), so
+       the enable arc is written. The inverter, NOR/AOI and adder classes
+       each hold a miss and keep a tenth (the adder's: fa_1's B->SUM fall
+       transition at [4, 2], early sigma 10.2% below 11,200 raw samples).
+       The MUX class passed everywhere but its highest share is 0.044.
    * - DR23
      - One passing reference at a high residual share would raise a class's
        limit while another reference of the class missed (nor2_2's A->Y,
@@ -430,8 +432,13 @@ for it while the part is not built.
      - high
      - References run as their own ``prove-sigma`` runs, one a cell class,
        each priced with ``--plan`` first. Each report gives its core-hours.
-       The three-hour limit is the characterisation's.
-     - The class reports under ``reports/`` and the README's cost table.
+       The three-hour limit is the characterisation's. Points of one class
+       may run as separate runs into the cache (never two runs on one deck),
+       and the class report is then written from the cache.
+     - The class reports under ``reports/`` and the README's cost table
+       (the references of the 2026-12-21 session: 80,782 ngspice
+       core-seconds, 22.4 core-hours, wall-clock per deck while up to eleven
+       decks shared eight cores).
    * - W-1
      - At the inverter class's worst residual point, inv_1's rise
        transition at slew 0.0531 ns and 0.5 fF ([2, 0], residual share

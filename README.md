@@ -38,9 +38,10 @@ side-state search runs in CI) and ebufn_8's TE_B->Z disable arc (a three-state
 bench, in four sub-decks), at `tt_025C_1v80`, with the input pin capacitances
 of all four cells and Z's capacitance. fa_1 has no arc in it (see "CI step
 times"), and its sub-decks run in CI only in the tests. The sample applies the
-library run's class reports as the library does, so inv_1, which missed its
-inverter class reference, is characterised in CI but left out of the sample's
-Liberty.
+library run's class reports as the library does, so inv_1 and nor2_2's B->Y,
+which missed their class references, are characterised in CI but left out of
+the sample's Liberty, and ebufn_8 goes with them since its disable arc alone
+does not time Z. The sample's Liberty therefore holds mux2i_1's S->Y alone.
 
 `.ci/run` runs both commands, then maps a small design with Yosys and times it
 with OpenSTA on the sample and on the committed library, proves the sample's
@@ -50,11 +51,14 @@ its planted fault and a [[rebuilt]] entry against `liberty/sample/`) and
 `signoff run signoff/library.toml` (the committed library) whole. Yosys maps
 with ABC's Liberty mapper and passes every cell with a left-out arc as
 `-dont_use`, because ABC stops on an input without a timing arc. ABC also needs
-three classes of whole single-output cells with a two-input AND or OR among
-them, so a Liberty short of that (both committed ones at present) is mapped
-to ABC's NOR and NOT gates, which a techmap names nor2_2 and inv_1 (a NOT
-becomes a nor2_2 with tied inputs where the Liberty has no inv_1), and
-`synth/run.sh` says so.
+three classes of whole single-output cells with a two-input AND or OR and an
+inverter among them, so a Liberty short of that (both committed ones at
+present) is mapped to ABC's NOR and NOT gates, which a techmap written from
+the Liberty names: the NOR is nor2_2, or mux2i_1 with S and A1 on one input
+and A0 on the other, and the NOT is inv_1, or the NOR cell with its inputs
+tied, a whole cell first. `synth/run.sh` says which, and `synth/equiv.tcl`
+proves every mapped netlist against `synth/small.v` by SAT, reading each
+cell's function from the Liberty.
 
 The package runs from this tree as `build/venv/bin/python -m oxsigma`. A
 `--cells` item is CELL for every arc of a cell, or CELL:ARC[,ARC] for some. An
@@ -227,11 +231,17 @@ without running a reference.
 | points | where |
 |---|---|
 | `tests/cases/sigma_points_ci.json`: the standard deviation of inv_1 (last slew), nor2_2's B->Y and mux2i_1's S->Y at 1.8 V, 2000 samples each, and early and late sigma of inv_1's rising output at 0.6 V and 25 C, 23,000 samples | CI |
-| `tests/cases/sigma_points_library_inverter.json`: early and late sigma at inv_1 [1, 1] (25,000 samples) and at the class's worst residual point, the rise transition at [2, 0] (40,000), at 1.8 V, and at [0, 1] at 0.6 V and 25 C (60,000) | library run, `reports/tt_025C_1v80_sigma_library_inverter.md` |
-| `tests/cases/sigma_points_library_nor_aoi.json`: nor2_2's A->Y at [2, 2] and B->Y at [5, 4] (25,000 samples) and the class's worst residual point, a21oi_2's A1->Y rise transition at [5, 2] (19,000), at 1.8 V, and nor2_2's A->Y at [0, 1] at 0.6 V (40,000) | library run, `reports/tt_025C_1v80_sigma_library_nor_aoi.md` |
-| `tests/cases/sigma_points_library_mux.json`: mux2i_1's S->Y at [2, 2], A0->Y at [5, 4] and the class's worst residual point, A1->Y's fall transition at [2, 0] (15,000 samples), at 1.8 V, and S->Y at [0, 1] at 0.6 V (30,000, the rise tables and the fall delay) | library run, `reports/tt_025C_1v80_sigma_library_mux.md` |
-| `tests/cases/sigma_points_library_adder.json`: the fall tables of fa_1's CIN->COUT at [5, 0], the class's worst residual point, and of B->SUM at [4, 2], at 1.8 V | library run, `reports/tt_025C_1v80_sigma_library_adder.md` |
-| `tests/cases/sigma_points_library_three_state.json`: ebufn_8's A->Z at [5, 0] at 1.8 V (10,400 samples) | library run, `reports/tt_025C_1v80_sigma_library_three_state.md` |
+| `tests/cases/sigma_points_library_inverter.json`: early and late sigma at inv_1 [1, 1] (25,000 samples) and at the class's worst residual point, the rise transition at [2, 0] (40,000), the fall transition at [2, 2] (38,000), at 1.8 V, and at [0, 1] at 0.6 V and 25 C (60,000) | library run, `reports/tt_025C_1v80_sigma_library_inverter.md` |
+| `tests/cases/sigma_points_library_nor_aoi.json`: nor2_2's A->Y at [2, 2] and B->Y at [5, 4] (25,000 samples), the class's worst residual point, a21oi_2's A1->Y rise transition at [5, 2] (19,000), and nor2_2's B->Y fall transition at [1, 1] (26,500) and [6, 0] (20,400), at 1.8 V, and nor2_2's A->Y at [0, 1] at 0.6 V (40,000) | library run, `reports/tt_025C_1v80_sigma_library_nor_aoi.md` |
+| `tests/cases/sigma_points_library_mux.json`: mux2i_1's S->Y at [2, 2], A0->Y at [5, 4] and the class's worst residual point, A1->Y's fall transition at [2, 0] (15,000 samples), at 1.8 V | library run, `reports/tt_025C_1v80_sigma_library_mux.md` |
+| `tests/cases/sigma_points_library_mux_subthreshold.json`: mux2i_1's S->Y at [0, 1] at 0.6 V and 25 C, every table (72,300 samples, which the fall transition's rule asks) | library run, `reports/tt_025C_1v80_sigma_library_mux_subthreshold.md` |
+| `tests/cases/sigma_points_library_adder.json`: the fall tables of fa_1's CIN->COUT at [5, 0], the class's worst residual point (10,900 samples), and of B->SUM at [4, 2] (11,200), at 1.8 V | library run, `reports/tt_025C_1v80_sigma_library_adder.md` |
+| `tests/cases/sigma_points_library_three_state.json`: ebufn_8's A->Z at [5, 0] (10,400 samples) and the class's worst residual point, the enable arc's rise transition at [6, 3] (14,600), at 1.8 V | library run, `reports/tt_025C_1v80_sigma_library_three_state.md` |
+
+The fall transition of inv_1 at [2, 2] and nor2_2's B->Y points are not worst
+residual points. A study of the inverter's miss (design review W-1) named them
+from signs in the 200 samples, and their references were run to test those
+signs.
 
 Each class file runs as `prove-sigma --class CLASS --name tt_025C_1v80_sigma_library_NAME`. A point names
 its arc by pins and, for a three-state arc, `"kind": "enable"` or `"disable"`. At the corner, a reference
@@ -252,21 +262,17 @@ configuration's file name, `library` among them, as one of its own), or under
 the cell's presence row where the cell goes with it. The writer proof then
 checks that the arc is absent.
 
-The class reports of this library run, each from its own `prove-sigma` run at
-the commit its first line names:
+The class reports of this library run, each written from the cache by its own
+`prove-sigma` run at commit dc3da71, which their first lines name. The decks
+were simulated by earlier runs of the same points (the cost table below):
 
 | class | points at 1.8 V | sub-threshold point | worst error | outcome |
 |---|---|---|---|---|
-| inverter | inv_1 [1, 1] and its worst residual point [2, 0] | [0, 1] at 0.6 V | +58.2% (early sigma of the rise transition at [2, 0], 40,000 samples) | inv_1's only arc is left out, limit a tenth |
-| NOR/AOI | nor2_2 A->Y [2, 2], B->Y [5, 4], a21oi_2 A1->Y [5, 2] (its worst point, share 0.239) | nor2_2 A->Y [0, 1] at 0.6 V | +10.9% (late sigma of nor2_2's A->Y fall transition at [2, 2], 25,000 samples) | nor2_2's A->Y is left out, limit a tenth, so a21oi_2's A1->Y and A2->Y stay out although its worst point passed (within 4.1%) |
-| MUX | mux2i_1 S->Y [2, 2], A0->Y [5, 4] and its worst residual point, A1->Y [2, 0] (share 0.044), 15,000 samples | not run again (see `signoff/pending`) | +5.1% (early sigma of A1->Y's rise transition at [2, 0]) | every value within 10%, limit a tenth, since no share passes it |
-| adder | none (the run was stopped, see `signoff/pending`) | none | | limit a tenth, fa_1 out |
-| three-state | ebufn_8 A->Z [5, 0] (10,400 samples) | none | +8.4% (late sigma of the fall transition) | every value within 10%, so the limit rises to the point's share, 0.119, and ebufn_8 goes in with A->Z and its disable arc |
-
-The inverter, NOR/AOI and three-state reports name commit e7883a8 "with
-uncommitted changes", and the MUX report names e46b2f9 so. The uncommitted
-parts were the class points files, as each report lists its points, and edits
-committed in e46b2f9 and 8755c47 that change no reference deck or statistic.
+| inverter | inv_1 [1, 1], its worst residual point [2, 0] and the fall transition at [2, 2] | [0, 1] at 0.6 V | +58.2% (early sigma of the rise transition at [2, 0], 40,000 samples), and +15.2% (late sigma of the fall transition at [2, 2], 38,000) | inv_1's only arc is left out, limit a tenth |
+| NOR/AOI | nor2_2 A->Y [2, 2], B->Y [5, 4], [1, 1] and [6, 0], a21oi_2 A1->Y [5, 2] (the class's worst point, share 0.239) | nor2_2 A->Y [0, 1] at 0.6 V | +33.2% (late sigma of nor2_2's B->Y fall transition at [1, 1], 26,500 samples); +11.2% at B->Y [6, 0] and +10.9% at A->Y [2, 2] | nor2_2 is left out (both arcs), limit a tenth, so a21oi_2's A1->Y and A2->Y stay out although its worst point passed (within 4.1%) |
+| MUX | mux2i_1 S->Y [2, 2], A0->Y [5, 4] and its worst residual point, A1->Y [2, 0] (share 0.044), 15,000 samples | S->Y [0, 1] at 0.6 V, every table, 72,300 samples | +5.1% (early sigma of A1->Y's rise transition at [2, 0]); at 0.6 V +4.0% | every value within 10%, limit a tenth, since no share passes it |
+| adder | fa_1 CIN->COUT [5, 0] (its worst residual point, share 0.186) and B->SUM [4, 2], fall tables | none (DR24) | -10.2% (early sigma of B->SUM's fall transition at [4, 2], 11,200 samples); CIN->COUT within 7.2% of 10,900 | one miss keeps a tenth, so fa_1 stays out |
+| three-state | ebufn_8 A->Z [5, 0] (10,400 samples) and its worst residual point, TE_B->Z enable rise transition [6, 3] (share 0.288, 14,600) | none (DR24) | +8.4% (late sigma of A->Z's fall transition) | every value within 10%, so the limit rises to 0.288 and ebufn_8 is written whole |
 
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
 deck, the ngspice version line and the content of every included file.
@@ -274,36 +280,35 @@ deck, the ngspice version line and the content of every included file.
 ## Library run
 
 The committed library `liberty/tt_025C_1v80.lib` and `reports/tt_025C_1v80.md`
-were written by `scripts/characterise --library --jobs 8 --offline` at commit
-8755c47, whose header and report name it, from the cache of one run of
-every deck. That run (`scripts/characterise --library --jobs 6` at commit
-be482c3) was ended by the kernel's OOM killer near its end, while reference
-runs shared the machine (design review W-2), and fa_1's last decks were run
-again by `oxsigma characterise --cells fa_1 --jobs 4`. The report gives the
-ngspice seconds of every deck used, 58,403 core-seconds (16.2
-core-hours: inv_1 152, nor2_2 950, a21oi_2 2870, mux2i_1 3300, fa_1 37,176,
-ebufn_8 13,955). These are wall-clock seconds per deck while up to 16 decks shared
-eight cores, so they are about twice the cost of the same decks run alone
-(35,461 core-seconds in the library run of commit 4e87d86, with one worker a
-core).
+were written by `scripts/characterise --library --offline` at commit dc3da71,
+whose header and report name it, from the cache of one run of every deck
+(`scripts/characterise --library --jobs 6` at commit be482c3, ended by the
+kernel's OOM killer near its end while reference runs shared the machine,
+design review W-2, and fa_1's last decks run again by `oxsigma characterise
+--cells fa_1 --jobs 4`). The report gives the ngspice seconds of every deck
+used, 58,403 core-seconds (16.2 core-hours: inv_1 152, nor2_2 950, a21oi_2 2870,
+mux2i_1 3300, fa_1 37,176, ebufn_8 13,955). These are wall-clock seconds per
+deck while up to 16 decks shared eight cores, so they are about twice the
+cost of the same decks run alone (35,461 core-seconds in the library run of
+commit 4e87d86, with one worker a core). The offline write took 69 s.
 
-`signoff run signoff/library.toml` gives SIGNOFF OPEN on it, with only the presence
-rows of inv_1 and fa_1 open (logic 4 of 4, arcs 58 of 58), and a kit median
-error of 6.30%. Per cell, recomputed from signoff's reference table as the
-median of |own - kit| / |kit|, it is 4.9% for nor2_2 (B->Y), 4.9% for a21oi_2
-(B1->Y), 7.3% for mux2i_1 and 12.4% for ebufn_8 (A->Z).
+`signoff run signoff/library.toml` gives SIGNOFF OPEN on it, with only the
+presence rows of inv_1, nor2_2 and fa_1 open (logic 3 of 3, arcs 56 of 56), and a kit
+median error of 7.34% over 1716 entries. Per cell, recomputed from signoff's reference table
+(`build/signoff/library/models/reference.tt_025C_1v80.csv`) as the median of
+|own - kit| / |kit|, it is 4.9% for a21oi_2 (B1->Y), 7.3% for mux2i_1 and
+14.3% for ebufn_8 (12.4% on A->Z, 16.3% on the enable arc).
 
-The library holds four of the six cells: nor2_2 with B->Y, a21oi_2 with B1->Y,
-mux2i_1 whole and ebufn_8 with A->Z and its disable arc. What is left out stands in `signoff/pending` by
-name with its figures:
+The library holds three of the six cells: a21oi_2 with B1->Y, mux2i_1 whole
+and ebufn_8 whole. What is left out stands in `signoff/pending` by name with
+its figures:
 
 | cell | left out | why |
 |---|---|---|
-| inv_1 | the cell (its only arc) | early sigma of the rise transition at [2, 0] is 58% above 40,000 raw samples (design review W-1) |
-| nor2_2 | A->Y | late sigma of the fall transition at [2, 2] is 10.9% above 25,000 raw samples |
-| a21oi_2 | A1->Y and A2->Y | transition points at residual shares of 0.101 to 0.239, past the NOR/AOI class's limit of a tenth, which nor2_2's miss keeps there |
-| fa_1 | the cell (every arc to COUT, and B->SUM) | residual shares of 0.109 to 0.186 past the adder class's limit of a tenth, since the class has no reference yet |
-| ebufn_8 | TE_B->Z enable arc | transition points at slow slews with residual shares up to 0.288, past the three-state class's limit of 0.119, which its one reference (A->Z at [5, 0]) set. The class's worst point has no reference yet |
+| inv_1 | the cell (its only arc) | early sigma of the rise transition at [2, 0] is 58.2% above 40,000 raw samples, and late sigma of the fall transition at [2, 2] 15.2% above 38,000 (design review W-1) |
+| nor2_2 | the cell (A->Y and B->Y) | late sigma of the fall transition 10.9% above 25,000 raw samples at A->Y [2, 2], and 33.2% and 11.2% above them at B->Y [1, 1] and [6, 0] |
+| a21oi_2 | A1->Y and A2->Y | transition points at residual shares of 0.101 to 0.239, past the NOR/AOI class's limit of a tenth, which nor2_2's misses keep there |
+| fa_1 | the cell (every arc to COUT, and B->SUM) | B->SUM's early fall transition sigma at [4, 2] is 10.2% below 11,200 raw samples, while CIN->COUT's worst residual point passed (within 7.2% of 10,900), so the adder class keeps a tenth and residual shares of 0.109 to 0.186 fail |
 
 ## Memory of a deck
 
@@ -360,19 +365,33 @@ CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
 fa_1, which is why the sample holds no fa_1 arc (design review T-4).
 
 The library run's class references are not part of CI. Each report gives the
-ngspice core-seconds of the decks it used, which are wall-clock seconds per
-deck while other runs shared the eight cores:
+ngspice core-seconds of every deck it used, as each deck took when it ran.
+These are wall-clock seconds per deck while other runs shared the eight cores:
 
-| class run | decks | ngspice core-seconds |
+| class report | decks used | ngspice core-seconds of every deck used |
 |---|---|---|
-| inverter (`reports/tt_025C_1v80_sigma_library_inverter.md`) | 69 simulated, 125 from the cache | 2,194 simulated here, 4,957 for every deck used |
-| NOR/AOI (`reports/tt_025C_1v80_sigma_library_nor_aoi.md`) | 91 simulated, 504 from the cache | 4,552 simulated here, 20,999 for every deck used |
-| MUX (`reports/tt_025C_1v80_sigma_library_mux.md`) | 385 simulated, 131 from the cache | 6,721 simulated here, 10,040 for every deck used |
-| three-state (`reports/tt_025C_1v80_sigma_library_three_state.md`) | 170 simulated, 55 from the cache | 19,557 simulated here, 27,516 for every deck used |
+| inverter (`reports/tt_025C_1v80_sigma_library_inverter.md`) | 234 | 5,731 |
+| NOR/AOI (`reports/tt_025C_1v80_sigma_library_nor_aoi.md`) | 787 | 25,718 |
+| MUX (`reports/tt_025C_1v80_sigma_library_mux.md`) | 516 | 10,040 |
+| MUX at 0.6 V (`reports/tt_025C_1v80_sigma_library_mux_subthreshold.md`) | 738 | 17,292 |
+| adder (`reports/tt_025C_1v80_sigma_library_adder.md`) | 694 | 78,684 |
+| three-state (`reports/tt_025C_1v80_sigma_library_three_state.md`) | 548 | 46,185 |
 
-A test run of this release's suite (`scripts/test` on a clean clone of commit
-e46b2f9 with an empty HOME, `taskset -c 6,7` while reference runs used the
-other cores) gave 215 passed and 5 listed misses in 1831 s.
+The reference decks that the 2026-12-21 session simulated, each run priced
+with `prove-sigma --plan` first and run with `--jobs` so that at most eleven
+decks shared the machine:
+
+| run | decks simulated | ngspice core-seconds |
+|---|---|---|
+| mux2i_1 S->Y at 0.6 V, 30,000 samples, then 72,300 | 128 and 424 | 3,753 and 10,250 |
+| ebufn_8 enable rise transition at [6, 3], 14,600 samples | 283 | 11,029 |
+| the study's three points (nor2_2 B->Y [1, 1] and [6, 0], inv_1 [2, 2]) | 232 | 5,493 |
+| fa_1 B->SUM at [4, 2], 11,200 samples | 160 | 8,308 |
+| fa_1 CIN->COUT at [5, 0], 10,900 samples (both side states) | 302, in three runs (two were stopped to change their worker count) | 41,949 |
+
+The test suite (`scripts/test` in the work tree at commit dc3da71, while five
+reference decks ran on the other cores) gave 221 passed and 4 listed misses in
+981 s.
 
 ## Layout
 
