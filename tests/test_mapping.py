@@ -220,3 +220,7 @@ def test_liberty_mapper_without_a_whole_inverter_fails_the_proof(tmp_path):
     proof = subprocess.run(["yosys", "-c", "synth/equiv.tcl"], cwd=ROOT, capture_output=True, text=True,
                            env=environment)
     assert proof.returncode != 0 and "proof did fail" in proof.stderr
+
+
+def test_every_nor_cell_has_a_tied_form():
+    assert set(mapping.TIED) == set(mapping.NOR_CELLS)

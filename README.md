@@ -280,7 +280,7 @@ deck, the ngspice version line and the content of every included file.
 ## Library run
 
 The committed library `liberty/tt_025C_1v80.lib` and `reports/tt_025C_1v80.md`
-were written by `scripts/characterise --library --offline` at commit dc3da71,
+were written by `scripts/characterise --library --offline` at commit ee37ecb,
 whose header and report name it, from the cache of one run of every deck
 (`scripts/characterise --library --jobs 6` at commit be482c3, ended by the
 kernel's OOM killer near its end while reference runs shared the machine,
@@ -340,27 +340,30 @@ with one output measured and 22 s with both, and 12 to 24 s for ebufn_8.
 
 ## CI step times
 
-Measured by `.ci/run` on a clean clone of commit e527ea7 with an empty HOME,
+Measured by `.ci/run` on a clean clone of commit b7fdd41 with an empty HOME,
 confined to two cores with `taskset -c 0,1`, so the ngspice pool ran two
-workers as on a two-core machine, while the other cores ran the test suite for
-part of the time. The whole run took 46 min 43 s and ended with SIGNOFF OPEN for
-both configurations, open only on the pending rows of the cells left out.
+workers as on a two-core machine, with nothing else running. The whole run
+took 58 min 57 s (3537 s), 63 s inside the 60 minutes, and ended with SIGNOFF
+OPEN for both configurations, open only on the pending rows of the cells left
+out. The same run at commit e527ea7 took 46 min 43 s (characterise 1752 s,
+sigma proof 350 s, tests 604 s).
 
 | step | seconds |
 |---|---|
-| install (apt packages, virtual environment, PyPI packages) | 38 |
-| tests (`scripts/test`, 185 tests and 4 listed misses; the second simulation of mux2i_1, the calibration draws and the ngspice tests take most of it) | 604 |
-| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the capacitance decks and the statistics) | 1752 |
-| synth and sta, on the sample and on the committed library | under 1 |
-| writer proof (363 values) | 9 |
-| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values) | 350 |
-| pending checks (sample and library) | 4 |
-| `signoff run signoff/sample.toml` whole, with the planted fault | 44 |
-| `signoff run signoff/library.toml` whole | 5 |
+| install (apt packages, virtual environment, PyPI packages) | 42 |
+| tests (`scripts/test`, 222 tests and 4 listed misses; the second simulation of mux2i_1, the calibration draws and the ngspice tests take most of it) | 846 |
+| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the capacitance decks and the statistics) | 2052 |
+| synth and sta, on the sample and on the committed library (mapping and its SAT proof) | 5 |
+| writer proof (110 values) | 13 |
+| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values) | 492 |
+| pending checks (sample and library) | 7 |
+| `signoff run signoff/sample.toml` whole, with the planted fault | 73 |
+| `signoff run signoff/library.toml` whole | 7 |
 
-The characterise step ran 224 decks in 3373 ngspice core-seconds, 2128 of them
-for ebufn_8 (its disable arc in four sub-decks, and its capacitances), and the sigma proof 65 decks in
-599, summed per deck while two ran at a time. A sample that also held fa_1's
+In that run the characterise step ran 224 decks in 3930 ngspice core-seconds
+and the sigma proof 65 decks in 826, summed per deck while two ran at a time
+(3373 and 599 at e527ea7, 2128 of the 3373 for ebufn_8's disable arc in four
+sub-decks and its capacitances). A sample that also held fa_1's
 CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
 fa_1, which is why the sample holds no fa_1 arc (design review T-4).
 
