@@ -8,6 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import between as betweenmod
 from . import cache as cachemod
 from . import cells as cellmod
 from . import decks
@@ -88,11 +89,12 @@ def characterise_cell(engine, name, pins):
     return engine.cell(name, arcs=[arc.key for arc in arcs if any(_selects(selection, arc) for selection in pins)])
 
 
-def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None):
+def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None, between=None):
     _memo(build)
     header = libread.read_header(kit.liberty(corner.grid_source))
     runner = jobs.Runner(build, kit.models, workers=workers, offline=offline)
     engine = montecarlo.Characteriser(kit, corner, runner, header)
+    engine.between = between
     # cells run side by side in threads that share the runner's pool of ngspice workers
     try:
         with ThreadPoolExecutor(max_workers=max(1, len(specs))) as pool:
@@ -108,6 +110,50 @@ def characterise(kit, corner, specs, build, workers=None, offline=False, limits=
     return header, cells, omitted, runner
 
 
+def between_setting(arguments, kit, limits, left_out):
+    """How the run treats its LVF tables between grid points, from its options, or None.
+
+    --lvf-index-out checks every centre of every arc that is not left out already and refines the LVF index;
+    --lvf-index replays a committed index, and --centres checks its listed centres."""
+    if arguments.lvf_index_out and (arguments.lvf_index or arguments.centres):
+        raise UsageError("--lvf-index-out builds its own LVF index and checks every centre: give it without "
+                         "--lvf-index and --centres")
+    if arguments.centres and not arguments.lvf_index:
+        raise UsageError("--centres checks centres of the committed LVF index: give --lvf-index too")
+    if not (arguments.lvf_index_out or arguments.lvf_index):
+        return None
+
+    def limit(cell_name):
+        return limits[limitmod.class_of(cell_name)].value if limits else limitmod.START
+
+    def skip(cell_name, outputs, arcs):
+        found = {}
+        for arc in arcs:
+            data = montecarlo.CellData(cell_name, 0.0, [], [], {}, [arc])
+            reasons = montecarlo.misses(data) + poor_fits(data, {arc.key: arc.statistics}, limit(cell_name))
+            if (cell_name, arc.key) in left_out:
+                reasons.append(f"the arc missed its raw reference: {left_out[(cell_name, arc.key)]}")
+            if reasons:
+                found[arc.key] = "; ".join(reasons)
+        # an output whose combinational arcs are all left out takes its cell out (written_arcs)
+        timed = {arc.output for arc in arcs if arc.kind == "combinational" and arc.key not in found}
+        lost = sorted(set(outputs) - timed)
+        if lost:
+            for arc in arcs:
+                found.setdefault(arc.key, f"the cell is left out: no combinational arc to {', '.join(lost)} is kept")
+        return found
+
+    setting = betweenmod.Setting(limit=limit, skip=skip)
+    if arguments.lvf_index_out:
+        setting.check = "all"
+    else:
+        setting.index = betweenmod.read_index(Path(arguments.lvf_index))
+        if arguments.centres:
+            setting.check = "listed"
+            setting.centres = betweenmod.read_centres(Path(arguments.centres), kit)
+    return setting
+
+
 def arc_omissions(data, statistics, limit=limitmod.START):
     """The arcs of a cell to leave out, keyed 'CELL ARC': a failed point, a fit past the residual limit of the
     cell's class, or a table that misses between points."""
@@ -117,6 +163,13 @@ def arc_omissions(data, statistics, limit=limitmod.START):
         reasons = montecarlo.misses(alone) + poor_fits(alone, statistics, limit)
         if reasons:
             found[f"{data.name} {arc.key}"] = "; ".join(reasons)
+            continue
+        # an output edge's LVF tables that miss between grid points, left out with the arc kept
+        for name, lines in sorted(((arc.between or {}).get("left_out_tables") or {}).items()):
+            edge, quantity = name.split(" ")
+            found[f"{data.name} {arc.key}/{edge}_{quantity}"] = (
+                f"the LVF tables of the {name} are left out, its nominal table kept: they miss between grid "
+                f"points ({'; '.join(lines)})")
     return found
 
 
@@ -177,12 +230,13 @@ def command_characterise(arguments):
     specs = cell_specs(arguments.cells)
     # the class limits first, so that a bad report fails before anything runs
     limits = limitmod.class_limits([Path(path) for path in arguments.sigma_report or []], corner.name)
-    header, cells, omitted, runner = characterise(kit, corner, specs, build, arguments.jobs,
-                                                  offline=arguments.offline, limits=limits)
     left_out = {}
     for path in arguments.sigma_report or []:
         for key, reason in reference.misses_of(Path(path), kit).items():
             left_out[key] = f"{left_out[key]}; {reason}" if key in left_out else reason
+    between = between_setting(arguments, kit, limits, left_out)
+    header, cells, omitted, runner = characterise(kit, corner, specs, build, arguments.jobs,
+                                                  offline=arguments.offline, limits=limits, between=between)
     flags = " --bootstrap" if arguments.bootstrap else ""
     if arguments.sigma_report:
         flags += f" --sigma-report {' '.join(arguments.sigma_report)}"
@@ -190,6 +244,9 @@ def command_characterise(arguments):
         flags += f" --out {arguments.out}"
     if arguments.reports:
         flags += f" --reports {arguments.reports}"
+    for option in ("lvf_index", "lvf_index_out", "centres"):
+        if getattr(arguments, option):
+            flags += f" --{option.replace('_', '-')} {getattr(arguments, option)}"
     note = (f"Generated by 'oxsigma characterise --kit {arguments.kit} --corner {corner.name} --cells "
             f"{' '.join(arguments.cells)}{flags}' at commit {revision}, from {montecarlo.SAMPLES}-sample "
             f"ngspice Monte Carlo runs (seed {montecarlo.BASE_SEED}) and nominal runs; do not edit")
@@ -201,12 +258,36 @@ def command_characterise(arguments):
     omitted_file.write_text("".join(f"{name}\t{reason}\n" for name, reason in omitted.items()))
     half_widths = report.bootstraps(cells) if arguments.bootstrap else None
     data = report.summary(corner, cells, omitted, note, half_widths, runner.used_seconds, runner.used_by_cell,
-                          limits)
+                          limits, runner.used_by_stage)
     report.write(Path(arguments.reports or build / "reports"), data)
+    if arguments.lvf_index_out:
+        records = {f"{cell.name} {arc.key}": arc.between for cell, _ in cells for arc in cell.arcs}
+        betweenmod.write_index(Path(arguments.lvf_index_out), records, note)
     print(f"wrote {out} with {len(written)} cells ({runner.simulated} decks simulated, {runner.cached} cached, "
           f"{time.time() - started:.0f} s)")
     for name, reason in omitted.items():
         print(f"left out {name}: {reason}")
+    listed = [f"{cell.name} {arc.key}: {line}" for cell, _ in cells for arc in cell.arcs
+              if arc.between and arc.between.get("listed") for line in arc.between.get("failed") or []]
+    if between is not None and between.check == "listed":
+        checked = sum(len(arc.between["checks"]) for cell, _ in cells for arc in cell.arcs
+                      if arc.between and arc.between.get("listed"))
+        wanted = {key for key, cells_ in (between.centres or {}).items() if cells_}
+        found = {f"{cell.name} {arc.key}" for cell, _ in cells for arc in cell.arcs}
+        unknown = sorted(wanted - found)
+        for key in unknown:
+            listed.append(f"{key}: the listed centres name an arc that this run did not characterise")
+        if listed:
+            for line in listed:
+                print(f"MISS between grid points: {line}")
+            print(f"between-points check FAILED: {len(listed)} listed centres miss or cannot be decided")
+            return 1
+        for cell, _ in cells:
+            for arc in cell.arcs:
+                if arc.between and arc.between.get("listed") and arc.between.get("skipped"):
+                    print(f"not checked between grid points: {cell.name} {arc.key}, left out already "
+                          f"({arc.between['skipped']})")
+        print(f"between-points check passed: {checked} tables at the listed centres within their bounds")
     return 0
 
 
@@ -216,6 +297,9 @@ def command_prove_writer(arguments):
     header = libread.read_header(kit.liberty(corner.grid_source))
     _memo(arguments.build)
     engine = montecarlo.Characteriser(kit, corner, jobs.Runner(Path(arguments.build), kit.models, offline=True), header)
+    if arguments.lvf_index:
+        # the LVF tables on the committed index that the characterisation used, from the cache
+        engine.between = betweenmod.Setting(index=betweenmod.read_index(Path(arguments.lvf_index)))
     # the proof recomputes the statistics of its own points only
     cells = [(characterise_cell(engine, name, pins), None) for name, pins in cell_specs(arguments.cells)]
     points = proof.load_points(Path(arguments.points))
@@ -314,11 +398,18 @@ def main(argv=None):
                      help="sigma proofs' JSON reports; every arc with a miss in one is left out of the Liberty")
     run.add_argument("--out", default=None, help="folder of the Liberty file and its .omitted list (default: BUILD/lib)")
     run.add_argument("--reports", default=None, help="folder of the short reports (default: BUILD/reports)")
+    run.add_argument("--lvf-index-out", default=None,
+                     help="check every grid-cell centre, refine each arc's LVF index where one misses, and write "
+                          "the index here")
+    run.add_argument("--lvf-index", default=None, help="build the LVF tables on this committed LVF index")
+    run.add_argument("--centres", default=None,
+                     help="check these centres of the committed LVF index and fail on a miss")
     run.set_defaults(handler=command_characterise)
     prove = commands.add_parser("prove-writer", parents=[common],
                                 help="compare a written Liberty with statistics recomputed from the cache")
     prove.add_argument("--lib", required=True)
     prove.add_argument("--points", required=True)
+    prove.add_argument("--lvf-index", default=None, help="the committed LVF index that the Liberty was built on")
     prove.add_argument("--omitted", default=None,
                        help="the .omitted list that characterise wrote: its arcs must be absent from the Liberty")
     prove.set_defaults(handler=command_prove_writer)
@@ -342,7 +433,8 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (kitmod.KitError, libread.LibertyReadError, proof.ProofError, pending.PendingError,
             cachemod.CacheError, ngspice.NgspiceError, montecarlo.CharacteriseError, reference.ReferenceError,
-            stats.StatsError, UsageError, cellmod.CellError, decks.DeckError, limitmod.LimitError) as error:
+            stats.StatsError, UsageError, cellmod.CellError, decks.DeckError, limitmod.LimitError,
+            betweenmod.BetweenError) as error:
         print(f"oxsigma: {error}", file=sys.stderr)
         return 2
 

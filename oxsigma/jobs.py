@@ -56,8 +56,9 @@ class Runner:
         self.seconds = 0.0
         self.used_seconds = 0.0
         self.submitted = 0
-        # ngspice seconds of every deck used, by the cell that the label names first
+        # ngspice seconds of every deck used, by the cell that the label names first, and by cell and stage
         self.used_by_cell = {}
+        self.used_by_stage = {}
         self._included = None
         self._pool = None
         self._lock = threading.Lock()
@@ -104,7 +105,7 @@ class Runner:
         if self.progress is not None:
             print(line, file=self.progress, flush=True)
 
-    def run(self, jobs):
+    def run(self, jobs, stage="characterise"):
         """Results of every job, in order; cached entries are not simulated again. Callers may be threads."""
         keys = [self.key(job) for job in jobs]
         results = [self.cache.get(key) for key in keys]
@@ -136,8 +137,24 @@ class Runner:
             for job, entry in zip(jobs, results):
                 cell = job.label.split()[0]
                 self.used_by_cell[cell] = self.used_by_cell.get(cell, 0.0) + entry.get("seconds", 0.0)
+                self.used_by_stage[(cell, stage)] = self.used_by_stage.get((cell, stage), 0.0) + entry.get("seconds", 0.0)
                 self.used_seconds += entry.get("seconds", 0.0)
         return results
+
+
+class Staged:
+    """A runner whose decks count under a stage of their own (oxsigma.between's runs, say)."""
+
+    def __init__(self, runner, stage):
+        self.runner = runner
+        self.stage = stage
+
+    @property
+    def subsets(self):
+        return self.runner.subsets
+
+    def run(self, jobs):
+        return self.runner.run(jobs, self.stage)
 
 
 def _simulate(job, key, build):

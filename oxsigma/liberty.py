@@ -46,10 +46,12 @@ def template_name(slews, loads):
 def tables(arc, statistics):
     """Every table of an arc, as (group, sigma_type or None, slews, loads, grid of values).
 
-    The nominal tables use the refined index; the LVF tables use the kit's index of the Monte Carlo runs.
+    The nominal tables use the refined index; the LVF tables use the arc's LVF index, that of its Monte Carlo
+    runs. An output edge's LVF tables that the between-points check left out (oxsigma.between) are not written.
     """
     shape = (len(arc.slews), len(arc.loads))
     found = []
+    left_out = left_out_tables(arc)
 
     def grid(edge, quantity, pick):
         values = np.empty(shape)
@@ -65,12 +67,20 @@ def tables(arc, statistics):
             group = groups[edge]
             lvf = (arc.slews, arc.loads)
             found.append((group, None, arc.nldm_slews, arc.nldm_loads, nominal[edge]))
+            if (edge, quantity) in left_out:
+                continue
             found.append((f"ocv_sigma_{group}", "early", *lvf, grid(edge, quantity, lambda p: p.fitted.early)))
             found.append((f"ocv_sigma_{group}", "late", *lvf, grid(edge, quantity, lambda p: p.fitted.late)))
             found.append((f"ocv_mean_shift_{group}", None, *lvf, grid(edge, quantity, lambda p: p.mean_shift)))
             found.append((f"ocv_std_dev_{group}", None, *lvf, grid(edge, quantity, lambda p: p.fitted.std)))
             found.append((f"ocv_skewness_{group}", None, *lvf, grid(edge, quantity, lambda p: p.fitted.skewness)))
     return found
+
+
+def left_out_tables(arc):
+    """The (output edge, quantity) tables of an arc whose LVF tables are left out."""
+    names = ((getattr(arc, "between", None) or {}).get("left_out_tables") or {})
+    return {tuple(name.split(" ")) for name in names}
 
 
 def _index(values):

@@ -9,6 +9,8 @@ ACCURACY_CHECKS = {"reference", "arcs", "writer", "sampling", "surrogate_mean", 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 # an arc's key: related pin, output and, for a three-state arc, its kind
 ARC = r"\w+->\w+(:enable|:disable)?"
+# an output edge's LVF tables left out of an arc that is kept
+TABLE = ARC + r"/(rise|fall)_(delay|transition)"
 
 
 class PendingError(ValueError):
@@ -60,7 +62,8 @@ def read_omitted(path):
             continue
         name, _, reason = line.partition("\t")
         cell, _, arc = name.partition(" ")
-        if not cell.startswith("sky130_") or not reason or (arc and not re.fullmatch(ARC, arc)):
+        if not cell.startswith("sky130_") or not reason or (arc and not (re.fullmatch(ARC, arc)
+                                                                         or re.fullmatch(TABLE, arc))):
             raise PendingError(f"{path}: garbled line '{line}'")
         cells.append(name)
     return cells

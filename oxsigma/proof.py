@@ -46,26 +46,33 @@ def expected_values(arc, i, j):
     """Every table value of one point of the kit's index, keyed by (group, sigma_type)."""
     found = {}
     fine_i, fine_j = _position(arc.nldm_slews, arc.slews[i]), _position(arc.nldm_loads, arc.loads[j])
-    if fine_i is None or fine_j is None:
-        raise ProofError(f"{arc.cell} {arc.key}: the nominal index lacks the point [{i}, {j}]")
+    # a point that the LVF index added between the kit's points has no nominal table value of its own
+    on_nominal = fine_i is not None and fine_j is not None
     for edge in ("rise", "fall"):
         kinds = []
         if (edge, "delay") in arc.tables:
-            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][fine_i, fine_j],
+            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][fine_i, fine_j] if on_nominal else None,
                           stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
                                             arc.offset[edge][i, j])))
         if (edge, "transition") in arc.tables:
-            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][fine_i, fine_j],
+            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][fine_i, fine_j] if on_nominal else None,
                           stats.point_stats(arc.transition[edge][i, j], arc.shifts,
                                             arc.nominal_transition[edge][i, j], 0.0)))
         for group, nominal, point in kinds:
-            found[(group, None)] = nominal
+            if on_nominal:
+                found[(group, None)] = nominal
             found[(f"ocv_sigma_{group}", "early")] = point.fitted.early
             found[(f"ocv_sigma_{group}", "late")] = point.fitted.late
             found[(f"ocv_mean_shift_{group}", None)] = point.fitted.mean - point.nominal
             found[(f"ocv_std_dev_{group}", None)] = point.fitted.std
             found[(f"ocv_skewness_{group}", None)] = point.fitted.skewness
     return found
+
+
+def _group_of(table):
+    """The Liberty group of an 'EDGE_QUANTITY' table: cell_rise, fall_transition and so on."""
+    edge, quantity = table.split("_")
+    return f"cell_{edge}" if quantity == "delay" else f"{edge}_transition"
 
 
 def _strip(value):
@@ -157,7 +164,16 @@ def prove_writer(path, cells, points, left_out=()):
             continue
         i, j = point["index"]
         arc = arcs[key]
+        # an output edge's LVF tables that the between-points check left out must be absent
+        out = {f"{edge}_{quantity}" for entry in left_out if entry.startswith(f"{cell} {arc.key}/")
+               for edge, quantity in [entry.rsplit("/", 1)[1].split("_")]}
         for name, value in expected_values(arc, i, j).items():
+            group = name[0]
+            if group.startswith("ocv_") and any(group.endswith(_group_of(table)) for table in out):
+                checked += 1
+                if name in tables[key]:
+                    failures.append(f"{key} {name}: left out between grid points, but the Liberty still has it")
+                continue
             checked += 1
             if name not in tables[key]:
                 failures.append(f"{key} {name}: table missing")

@@ -4,6 +4,7 @@ import json
 
 import numpy as np
 
+from . import between as betweenmod
 from . import liberty
 from . import limits as limitmod
 from . import stats
@@ -72,7 +73,8 @@ def side_state_record(arc):
     return found
 
 
-def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=None, by_cell=None, limits=None):
+def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=None, by_cell=None, limits=None,
+            by_stage=None):
     arcs = []
     coefficients = []
     for cell, statistics in cells:
@@ -127,6 +129,8 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
     side_states = {f"{cell.name} {arc.key}": side_state_record(arc) for cell, _ in cells for arc in cell.arcs
                    if len(arc.states) > 1 or arc.sense == "non_unate"}
     refinement = {f"{cell.name} {arc.key}": arc.refinement for cell, _ in cells for arc in cell.arcs}
+    between = {f"{cell.name} {arc.key}": betweenmod.summary(arc.between, arc.slews, arc.loads)
+               for cell, _ in cells for arc in cell.arcs if arc.between is not None}
     data = {
         "corner": corner.name,
         "run": run_note,
@@ -137,6 +141,9 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
         "capacitance_pf": capacitance,
         "output_capacitance_pf": outputs,
         "refinement": refinement,
+        "between": between,
+        "ngspice_core_seconds_between_by_cell": {cell: seconds for (cell, stage), seconds in (by_stage or {}).items()
+                                                 if stage == "between"},
         "side_states": side_states,
         "ngspice_core_seconds_used": core_seconds,
         "ngspice_core_seconds_by_cell": by_cell,
@@ -212,12 +219,13 @@ def markdown(data):
     lines += ["", "Index of the nominal tables of each arc. It starts from the kit's grid, and an interval is split "
               "where a nominal run at its middle misses the table's bilinear value by 80% of the arc bound "
               "(5% or 2 ps). The worst miss is that of the last round's probes, as a share of the bound. The LVF "
-              "tables keep the kit's grid of the Monte Carlo runs.", "",
+              "tables have an index of their own (below).", "",
               "| arc | rounds | slews x loads | worst miss between points |", "|---|---|---|---|"]
     for name, record in data["refinement"].items():
         last = record[-1]
         lines.append(f"| {name} | {len(record)} | {last['slews']} x {last['loads']} | "
                      f"{100 * last['worst_share_of_bound']:.0f}% |")
+    lines += _between_markdown(data)
     if data.get("side_states"):
         lines += ["", "Side states. Where several side states (or both input edges) sensitise an arc, every way runs "
                   "nominally at every point. Each delay table, with its LVF tables, takes the way of greatest "
@@ -256,6 +264,69 @@ def markdown(data):
         lines += ["", "Left out of the Liberty file:", ""]
         lines += [f"- {name}: {reason}" for name, reason in data["omitted"].items()]
     return "\n".join(lines) + "\n"
+
+
+def _percent(value):
+    return "" if value is None else f"{100 * value:.1f}%"
+
+
+def _between_markdown(data):
+    found = data.get("between") or {}
+    if not found:
+        return ["", "This run did not check its LVF tables between grid points."]
+    lines = ["", "LVF tables between grid points. At the centre of a grid cell of an arc's LVF index (the geometric "
+             "mean of its two slews and of its two loads), a Monte Carlo run on the Liberty runs' seeds gives the "
+             "direct statistics of the cell's way, which are compared with the bilinear value of the written tables: "
+             "standard deviation, early and late sigma within 10% relative, and the mean (NLDM value plus mean shift) "
+             "within 5% or 2 ps. Where a centre misses and its cell's four corners share one way, its slew and load "
+             "join the arc's LVF index, for at most three rounds. Sigma error is the largest of the three sigmas' "
+             "relative errors; mean error is relative to the direct mean. 'Before' is the first check (every cell "
+             "of the kit's index, or the listed centres), 'after' the cells of the final index.", "",
+             "| arc | quantity | centres before | sigma worst / median before | mean worst before | centres after | "
+             "sigma worst / median after | mean worst after | LVF index | added slews, loads | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, record in found.items():
+        result = "left out" if record["failed"] else ("not checked: " + record["skipped"] if record["skipped"]
+                                                       else "holds")
+        if not record["tables"]:
+            lines.append(f"| {name} | | | | | | | | {record['slews']} x {record['loads']} | "
+                         f"{record['added_slews']}, {record['added_loads']} | {result} |")
+            continue
+        for quantity, figures in record["tables"].items():
+            before, after = figures["before"] or {}, figures["after"] or {}
+            lines.append(
+                f"| {name} | {quantity} | {before.get('centres', 0)} ({before.get('misses', 0)} miss) | "
+                f"{_percent(before.get('sigma_worst'))} / {_percent(before.get('sigma_median'))} | "
+                f"{_percent(before.get('mean_worst'))} | {after.get('centres', 0)} ({after.get('misses', 0)} miss) | "
+                f"{_percent(after.get('sigma_worst'))} / {_percent(after.get('sigma_median'))} | "
+                f"{_percent(after.get('mean_worst'))} | {record['slews']} x {record['loads']} | "
+                f"{record['added_slews']}, {record['added_loads']} | {result} |")
+    failed = [(name, record) for name, record in found.items() if record["failed"]]
+    if failed:
+        lines += ["", "Arcs whose LVF tables miss between grid points, with every centre that misses:", ""]
+        for name, record in failed:
+            lines.append(f"- {name}: {'; '.join(record['failed'])}")
+    straddling = [(name, item) for name, record in found.items() for item in record["straddling"]]
+    if straddling:
+        lines += ["", "Cells that straddle a change of the chosen way (never refined, design review DR25): the "
+                  "bilinear value beside each way's direct value at the centre. The error named is that against "
+                  "the way of larger nominal value at the centre.", "",
+                  "| arc | cell | table | statistic | bilinear (ns) | ways' direct values (ns) | error |",
+                  "|---|---|---|---|---|---|---|"]
+        for name, item in straddling:
+            for kind in ("std", "early", "late", "mean"):
+                values = ", ".join(f"{entry['way']}: {entry['direct'][kind]:.6f}" for entry in item["ways"])
+                own = next(entry for entry in item["ways"] if entry["way"] == item["centre_way"])
+                error = (f"{100 * own['errors'][kind]:+.1f}%" if kind != "mean"
+                         else f"{1e3 * own['mean_error']:+.2f} ps")
+                lines.append(f"| {name} | {item['cell']} | {item['edge']} {item['quantity']} | {kind} | "
+                             f"{item['bilinear'][kind]:.6f} | {values} | {error} |")
+    seconds = data.get("ngspice_core_seconds_between_by_cell") or {}
+    if seconds:
+        lines += ["", "ngspice core-seconds of the runs between grid points (centres and added points):", "",
+                  "| cell | core-seconds |", "|---|---|"]
+        lines += [f"| {cell} | {value:.0f} |" for cell, value in seconds.items()]
+    return lines
 
 
 def write(folder, data):

@@ -1,0 +1,628 @@
+"""LVF tables between their grid points: the check at grid-cell centres and the LVF index refined where one misses.
+
+A timer reads every `ocv_*` table bilinearly. At the centre of a grid cell of an
+arc's LVF index (the geometric mean of its two slews and of its two loads), a
+Monte Carlo run on the Liberty runs' own seeds gives the 200-sample statistics
+of the cell's way, and they are compared with the bilinear value of the written
+tables: standard deviation, early and late sigma within 10% relative, and the
+mean (the NLDM value plus the mean shift) within 5% or 2 ps, whichever is
+larger. Both sides use the same mismatch samples, so the difference is the
+interpolation's error (the architecture, section "Sigma proof", "Between grid
+points").
+
+Where a delay table misses at a centre and the four corners of its cell share
+one way (side state and input edge), the centre's slew and load join the arc's
+LVF index, for at most ROUNDS rounds. A cell whose corners take more than one
+way straddles a change of the chosen way, which no added point removes (design
+review DR25): its centre runs every one of those ways and is reported, never
+refined. An arc whose delay tables still miss after the last round, or whose
+delay check cannot be decided (a failed sample, a fit past its class's residual
+limit), is left out. A transition table that misses at a centre of the final
+index has its LVF tables left out and its nominal table kept: where the
+transition's sensitivity to a threshold changes sign, its sigma has a narrow
+valley that added points do not close (design review B-1).
+
+The library run records each arc's added points by round (the LVF index), and a
+run given that index replays the same rounds, so that its decks are those of
+the library run, and checks only a fixed list of centres (design review DR26).
+"""
+
+import json
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from . import decks
+from . import liberty
+from . import stats
+from . import tables as tablemod
+
+SIGMA_BOUND = 0.10
+MEAN_SHARE = 0.05
+# ns
+MEAN_SECONDS = 0.002
+ROUNDS = 3
+SIGMAS = ("std", "early", "late")
+# the tables whose misses add points to the LVF index; a transition table that misses is left out instead
+REFINED = ("delay",)
+MODES = ("all", "listed")
+
+
+class BetweenError(ValueError):
+    pass
+
+
+def centre(low, high):
+    """The geometric mean of two index points, rounded as the writer prints an index."""
+    if not (low > 0 and high > low):
+        raise BetweenError(f"no centre between {low} and {high}")
+    return round(math.sqrt(low * high), liberty.DIGITS)
+
+
+def cells_of(slews, loads):
+    """Every grid cell as (i, j, slew low, slew high, load low, load high)."""
+    return [(i, j, slews[i], slews[i + 1], loads[j], loads[j + 1])
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+def sigma_errors(bilinear, direct):
+    """Relative error of each bilinear sigma against the direct one; a direct value that is not positive
+    cannot be compared."""
+    found = {}
+    for kind in SIGMAS:
+        if not direct[kind] > 0:
+            raise BetweenError(f"the direct {kind} is {direct[kind]}, not a positive sigma")
+        found[kind] = bilinear[kind] / direct[kind] - 1
+    return found
+
+
+def mean_score(bilinear_mean, direct_mean):
+    """The mean's error over its bound (5% of the direct mean or 2 ps, whichever is larger): above 1 misses."""
+    bound = max(MEAN_SHARE * abs(direct_mean), MEAN_SECONDS)
+    return (bilinear_mean - direct_mean) / bound
+
+
+def judge(bilinear, direct):
+    """Errors of one table at one centre, and whether it misses: sigmas by SIGMA_BOUND relative, the mean by
+    mean_score. `bilinear` and `direct` hold std, early, late and mean (ns)."""
+    errors = sigma_errors(bilinear, direct)
+    score = mean_score(bilinear["mean"], direct["mean"])
+    missed = any(abs(errors[kind]) > SIGMA_BOUND for kind in SIGMAS) or abs(score) > 1
+    worst = max(abs(errors[kind]) for kind in SIGMAS)
+    return {"errors": errors, "mean_score": score, "mean_error": bilinear["mean"] - direct["mean"],
+            "worst_sigma": worst, "missed": missed}
+
+
+def shared_way(ways):
+    """The one way of a cell's four corners, or None where they take more than one."""
+    found = {tuple(way) for way in ways}
+    return found.pop() if len(found) == 1 else None
+
+
+def additions(misses):
+    """The slews and loads that missed centres add to the index: each missed centre's slew and load, in order."""
+    return sorted({slew for slew, _ in misses}), sorted({load for _, load in misses})
+
+
+@dataclass
+class Place:
+    """One table at one (slew, load): its way, nominal value and offset (ns), samples (ns) and failed count."""
+    way: tuple
+    nominal: float
+    offset: float
+    values: np.ndarray
+    failed: int
+    finer: bool = False
+    _stats: object = None
+
+    def statistics(self, shifts):
+        if self.failed:
+            return None
+        if self._stats is None:
+            self._stats = stats.point_stats(self.values, shifts, self.nominal, self.offset)
+        return self._stats
+
+
+def direct_values(point):
+    return {"std": point.fitted.std, "early": point.fitted.early, "late": point.fitted.late,
+            "mean": point.fitted.mean}
+
+
+@dataclass
+class Grid:
+    """An arc's LVF index and the places of every table on it."""
+    slews: list
+    loads: list
+    places: dict = field(default_factory=dict)
+
+    def table(self, table, shifts, pick):
+        rows = []
+        for s in self.slews:
+            row = []
+            for l in self.loads:
+                point = self.places[table][(s, l)].statistics(shifts)
+                if point is None:
+                    return None
+                row.append(pick(point))
+            rows.append(row)
+        return rows
+
+    def bilinear(self, table, shifts, slew, load, nldm):
+        """The bilinear value of every LVF statistic of one table at (slew, load), as a timer reads it, and the
+        mean as the NLDM value plus the mean shift; None where a place has no statistics."""
+        found = {}
+        for kind in SIGMAS:
+            values = self.table(table, shifts, lambda p, kind=kind: getattr(p.fitted, kind))
+            if values is None:
+                return None
+            found[kind] = tablemod.bilinear(self.slews, self.loads, values, slew, load)
+        shift = self.table(table, shifts, lambda p: p.mean_shift)
+        found["mean"] = tablemod.bilinear(*nldm, slew, load) + tablemod.bilinear(self.slews, self.loads, shift,
+                                                                                   slew, load)
+        return found
+
+
+def from_arc(arc):
+    """The grid of an arc characterised on the kit's index."""
+    grid = Grid(list(arc.slews), list(arc.loads))
+    for edge, quantity in arc.tables:
+        values = arc.delay if quantity == "delay" else arc.transition
+        nominals = arc.nominal_delay if quantity == "delay" else arc.nominal_transition
+        table = {}
+        for i, s in enumerate(arc.slews):
+            for j, l in enumerate(arc.loads):
+                offset = float(arc.offset[edge][i, j]) if quantity == "delay" else 0.0
+                table[(s, l)] = Place(tuple(arc.choice[(edge, quantity)][(i, j)]), float(nominals[edge][i, j]),
+                                      offset, values[edge][i, j].copy(), int(arc.failed[edge][i, j]),
+                                      (i, j) in arc.finer)
+        grid.places[(edge, quantity)] = table
+    return grid
+
+
+def to_arc(arc, grid, record):
+    """The arc with its LVF tables on the grid's index, the places' statistics and the between-points record."""
+    shape = (len(grid.slews), len(grid.loads))
+    delay, transition, nominal_delay, nominal_transition, offset, failed = {}, {}, {}, {}, {}, {}
+    choice, finer = {}, set()
+    for edge, quantity in arc.tables:
+        values = np.full(shape + (arc.shifts.shape[0],), np.nan)
+        nominal = np.full(shape, np.nan)
+        table_choice = {}
+        for i, s in enumerate(grid.slews):
+            for j, l in enumerate(grid.loads):
+                place = grid.places[(edge, quantity)][(s, l)]
+                values[i, j] = place.values
+                nominal[i, j] = place.nominal
+                table_choice[(i, j)] = place.way
+                if place.finer:
+                    finer.add((i, j))
+                failed.setdefault(edge, np.zeros(shape, dtype=int))
+                failed[edge][i, j] = max(failed[edge][i, j], place.failed)
+                if quantity == "delay":
+                    offset.setdefault(edge, np.full(shape, np.nan))[i, j] = place.offset
+        (delay if quantity == "delay" else transition)[edge] = values
+        (nominal_delay if quantity == "delay" else nominal_transition)[edge] = nominal
+        choice[(edge, quantity)] = table_choice
+    for edge in delay:
+        transition.setdefault(edge, np.full(delay[edge].shape, np.nan))
+        nominal_transition.setdefault(edge, np.full(shape, np.nan))
+    updated = replace(arc, slews=list(grid.slews), loads=list(grid.loads), delay=delay, transition=transition,
+                      nominal_delay=nominal_delay, nominal_transition=nominal_transition, offset=offset,
+                      failed=failed, choice=choice, finer=sorted(finer), between=record)
+    updated.statistics = {}
+    for edge, quantity in arc.tables:
+        table = {}
+        for i, s in enumerate(grid.slews):
+            for j, l in enumerate(grid.loads):
+                table[(i, j)] = grid.places[(edge, quantity)][(s, l)].statistics(arc.shifts)
+        updated.statistics[(edge, quantity)] = table
+    return updated
+
+
+@dataclass
+class Setting:
+    """How a run treats its LVF tables between grid points.
+
+    index: the committed LVF index ({"CELL ARC": {"slews", "loads", "rounds"}}), whose rounds are replayed;
+    check: "all" (every centre of every arc that is not left out already, refining up to ROUNDS rounds) or
+    "listed" (the centres in `centres` only, no refinement) or None; centres: {"CELL ARC": [(i, j), ...]};
+    limit: the residual limit of a cell's class, given the cell's name; skip: why arcs are left out already,
+    given the cell's name, its outputs and its arcs, as {arc key: reason}.
+    """
+    index: dict = None
+    check: str = None
+    centres: dict = None
+    limit: object = None
+    skip: object = None
+
+
+def read_index(path):
+    try:
+        data = json.loads(path.read_text())
+        arcs = data["arcs"]
+        for key, entry in arcs.items():
+            for axis in ("slews", "loads"):
+                if not all(isinstance(v, (int, float)) for v in entry[axis]):
+                    raise BetweenError(f"{key}: {axis} are not numbers")
+            if not all(isinstance(name, str) and isinstance(reasons, list)
+                       for name, reasons in entry["left_out_tables"].items()):
+                raise BetweenError(f"{key}: garbled left-out tables")
+            for added in entry["rounds"]:
+                if set(added) != {"slews", "loads"}:
+                    raise BetweenError(f"{key}: a round names {sorted(added)}, not slews and loads")
+                for axis in ("slews", "loads"):
+                    if not all(isinstance(v, (int, float)) for v in added[axis]):
+                        raise BetweenError(f"{key}: added {axis} are not numbers")
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BetweenError(f"cannot read the LVF index {path}: {error}") from None
+    return arcs
+
+
+def read_centres(path, kit):
+    """A fixed list of centres: [{"cell", "arc", "cell_index": [i, j]}], i and j counted from the end where
+    negative. Keyed by 'FULLCELL ARC'."""
+    try:
+        items = json.loads(path.read_text())
+        found = {}
+        for item in items:
+            if set(item) != {"cell", "arc", "cell_index"} or len(item["cell_index"]) != 2:
+                raise BetweenError(f"garbled centre {item}")
+            i, j = item["cell_index"]
+            if not (isinstance(i, int) and isinstance(j, int)):
+                raise BetweenError(f"garbled centre {item}")
+            found.setdefault(f"{kit.full_name(item['cell'])} {item['arc']}", []).append((i, j))
+    except (OSError, ValueError, TypeError, AttributeError) as error:
+        raise BetweenError(f"cannot read the centres {path}: {error}") from None
+    return found
+
+
+def write_index(path, records, note):
+    arcs = {key: {"slews": record["base_slews"], "loads": record["base_loads"], "rounds": record["rounds"],
+                  "left_out_tables": record.get("left_out_tables", {})}
+            for key, record in sorted(records.items())}
+    path.write_text(json.dumps({"generated_by": note, "arcs": arcs}, indent=1) + "\n")
+
+
+class Checker:
+    """The runs of one arc between its grid points, through the characteriser's nominal and Monte Carlo runs."""
+
+    def __init__(self, engine, plan, arc, netlist, device_shifts, key):
+        self.engine = engine
+        self.plan = plan
+        self.arc = arc
+        self.netlist = netlist
+        self.device_shifts = device_shifts
+        self.key = key
+        self.nominals = [dict() for _ in plan.benches]
+
+    def _nominal(self, pairs, fresh=False):
+        """Nominal results of every way at the pairs, planned from the arc's nominal index. With `fresh`, every
+        pair runs, known or not, so that the decks of added points do not depend on the centres run before."""
+        from .montecarlo import _each
+        todo = list(pairs) if fresh else [pair for pair in pairs if pair not in self.nominals[0]]
+        if todo:
+            found = _each(lambda k: self.engine._at(self.plan.benches[k], todo, self.netlist, self.plan.knowns[k]),
+                          list(range(len(self.plan.benches))))
+            for k, results in enumerate(found):
+                self.nominals[k].update(results)
+
+    def samples(self, wanted, share=decks.STEP_SHARE_MONTECARLO):
+        """Samples (ns) and failed counts of (pair, way, quantity) items: {(pair, way): (runs, failed)}, run by
+        side state with the input edges each needs, on the Liberty runs' seeds."""
+        from . import montecarlo
+        self._nominal(sorted({pair for pair, _ in wanted}))
+        by_state = {}
+        for pair, (state, number) in wanted:
+            by_state.setdefault(state, {}).setdefault(pair, set()).add(number)
+        found = {}
+        for state in sorted(by_state):
+            numbers = tuple(sorted({n for ns in by_state[state].values() for n in ns}))
+            pairs = sorted(by_state[state])
+            points = [decks.Point(k, s, l, self.engine.corner.temp, self.engine.corner.vdd)
+                      for k, (s, l) in enumerate(pairs)]
+            bench = self.plan.benches[state]
+            nominal = {p.index: self.nominals[state][pair] for p, pair in zip(points, pairs)}
+            runs, failed, probes = self.engine.montecarlo(bench, points, nominal, self.netlist,
+                                                          sorted({l for _, l in pairs}), numbers=numbers, share=share)
+            drawn, unread = montecarlo.threshold_shifts(
+                bench, self.device_shifts, probes, montecarlo.subdeck_counts(self.engine.samples, len(bench.devices)),
+                self.engine.seed)
+            if not np.array_equal(drawn, self.arc.shifts, equal_nan=True):
+                raise montecarlo.CharacteriseError(f"{self.key}: the runs between grid points drew other mismatch "
+                                                   "samples than the Liberty runs")
+            for p, pair in zip(points, pairs):
+                for number in numbers:
+                    found[(pair, (state, number))] = (runs[p.index][number], failed[p.index] + len(unread))
+        return found
+
+    def place(self, pair, way, quantity, run):
+        samples, failed = run
+        count = self.engine.samples
+        values = np.full(count, np.nan)
+        for sample, read in samples.items():
+            values[sample] = read[quantity] * 1e9
+        result = self.nominals[way[0]][pair][way[1]]
+        offset = result["offset"] * 1e9 if quantity == "delay" else 0.0
+        return Place(tuple(way), result[quantity] * 1e9, offset, values, failed)
+
+    def places(self, wanted, limit):
+        """Places of (pair, way, table) items, each run again with a finer step where its fit is poor."""
+        needed = {(pair, way) for pair, way, _ in wanted}
+        runs = self.samples(needed)
+        found = {}
+        for pair, way, (edge, quantity) in wanted:
+            found[(pair, way, (edge, quantity))] = self.place(pair, way, quantity, runs[(pair, way)])
+        poor = {(pair, way) for (pair, way, _), place in found.items()
+                if place.statistics(self.arc.shifts) is not None and place.statistics(self.arc.shifts).poor_fit}
+        if poor:
+            from . import montecarlo
+            runs = self.samples(poor, decks.STEP_SHARE_MONTECARLO * montecarlo.FINER_STEP)
+            for pair, way, table in wanted:
+                if (pair, way) in poor:
+                    place = self.place(pair, way, table[1], runs[(pair, way)])
+                    place.finer = True
+                    found[(pair, way, table)] = place
+        return found
+
+    def extend(self, grid, slews, loads, limit):
+        """Add slews and loads to the grid: every new point runs every way nominally and its slowest way with
+        mismatch, as the kit's points did."""
+        from . import montecarlo
+        grid.slews = sorted(set(grid.slews) | set(slews))
+        grid.loads = sorted(set(grid.loads) | set(loads))
+        first = next(iter(grid.places.values()))
+        new = [(s, l) for s in grid.slews for l in grid.loads if (s, l) not in first]
+        if not new:
+            return
+        self._nominal(new, fresh=True)
+        wanted = []
+        for pair in new:
+            combined = montecarlo.combine(self.plan.ways, self.nominals, pair)
+            for edge, quantity in self.arc.tables:
+                wanted.append((pair, tuple(combined[edge]["ways"][quantity]), (edge, quantity)))
+        for (pair, way, table), place in self.places(wanted, limit).items():
+            grid.places[table][pair] = place
+
+
+def _nldm(arc, edge, quantity):
+    nominal = arc.nldm_delay if quantity == "delay" else arc.nldm_transition
+    return arc.nldm_slews, arc.nldm_loads, nominal[edge].tolist()
+
+
+def check_cells(checker, grid, cells, limit):
+    """Check the centres of the given cells of every table. Returns the records of each cell and table."""
+    arc = checker.arc
+    wanted, plan = [], []
+    for i, j, s0, s1, l0, l1 in cells:
+        pair = (centre(s0, s1), centre(l0, l1))
+        for table in arc.tables:
+            corners = [grid.places[table][(s, l)].way for s in (s0, s1) for l in (l0, l1)]
+            way = shared_way(corners)
+            ways = [way] if way is not None else sorted({tuple(w) for w in corners})
+            for w in ways:
+                wanted.append((pair, w, table))
+            plan.append((i, j, s0, s1, l0, l1, pair, table, way, ways))
+    places = checker.places(wanted, limit) if wanted else {}
+    records = []
+    for i, j, s0, s1, l0, l1, pair, table, way, ways in plan:
+        edge, quantity = table
+        bilinear = grid.bilinear(table, arc.shifts, *pair, _nldm(arc, edge, quantity))
+        record = {"cell": [i, j], "slews": [s0, s1], "loads": [l0, l1], "centre": list(pair),
+                  "edge": edge, "quantity": quantity, "straddles": way is None, "ways": [], "undecided": None}
+        if bilinear is None:
+            record["undecided"] = "a corner of the cell has no statistics (failed samples)"
+            records.append(record)
+            continue
+        record["bilinear"] = bilinear
+        for w in ways:
+            place = places[(pair, w, table)]
+            entry = {"way": list(w), "finer": place.finer}
+            point = place.statistics(arc.shifts)
+            if point is None:
+                record["undecided"] = f"{place.failed} samples failed at the centre"
+            elif point.residual_share > limit:
+                record["undecided"] = (f"the centre's fit leaves {point.residual_share:.3f} of its standard deviation, "
+                                       f"past the class's limit of {limit:.3f}")
+            else:
+                entry["direct"] = direct_values(point)
+                entry["residual_share"] = point.residual_share
+                try:
+                    entry.update(judge(bilinear, entry["direct"]))
+                except BetweenError as error:
+                    record["undecided"] = str(error)
+            record["ways"].append(entry)
+        if record["undecided"] is None and not record["straddles"]:
+            record.update({k: record["ways"][0][k] for k in ("errors", "mean_score", "mean_error", "worst_sigma",
+                                                             "missed")})
+        elif record["undecided"] is None:
+            # the way that the method would choose at the centre: the slowest by nominal value
+            own = checker.nominals
+            values = [(w, own[w[0]][pair][w[1]][quantity]) for w in ways]
+            chosen = max(values, key=lambda item: item[1])[0]
+            record["centre_way"] = list(chosen)
+            mine = next(entry for entry in record["ways"] if entry["way"] == list(chosen))
+            record.update({k: mine[k] for k in ("errors", "mean_score", "mean_error", "worst_sigma")})
+            record["missed"] = mine["missed"]
+        records.append(record)
+    return records
+
+
+def cell_key(record):
+    return (*record["slews"], *record["loads"])
+
+
+def _bad(item):
+    """A decided miss of a cell whose corners share a way, or a check that cannot be decided."""
+    return bool(item["undecided"]) or (item["missed"] and not item["straddles"])
+
+
+def refine(checker, grid, limit, rounds=ROUNDS):
+    """Check every centre of the grid, adding the slew and load of each centre that a delay table misses for up
+    to `rounds` rounds. Returns the grid and the record.
+
+    A delay table's miss after the last round, or a delay centre that cannot be decided, fails the arc. A
+    transition table that misses at a centre of the final index, or cannot be decided there, has its LVF tables
+    left out (design review B-1): added points do not close the valley where its sensitivity changes sign.
+    """
+    record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
+              "failed": None, "left_out_tables": {}}
+    checked = set()
+    for number in range(rounds + 1):
+        todo = [c for c in cells_of(grid.slews, grid.loads) if (c[2], c[3], c[4], c[5]) not in checked]
+        found = check_cells(checker, grid, todo, limit)
+        for item in found:
+            item["round"] = number
+            checked.add(cell_key(item))
+        record["checks"] += found
+        delay = [item for item in found if item["quantity"] in REFINED]
+        undecided = [item for item in delay if item["undecided"]]
+        if undecided:
+            record["failed"] = [_describe(item) for item in undecided]
+            break
+        misses = [tuple(item["centre"]) for item in delay if _bad(item)]
+        if not misses:
+            break
+        if number == rounds:
+            record["failed"] = [_describe(item) for item in delay if _bad(item)]
+            break
+        slews, loads = additions(misses)
+        record["rounds"].append({"slews": slews, "loads": loads})
+        checker.extend(grid, slews, loads, limit)
+    record["left_out_tables"] = left_out_tables(record["checks"], grid.slews, grid.loads)
+    return grid, record
+
+
+def left_out_tables(checks, slews, loads):
+    """Transition tables that miss, or cannot be decided, at a centre of the final index: {"EDGE transition":
+    every such centre described}."""
+    final = {(s0, s1, l0, l1) for _, _, s0, s1, l0, l1 in cells_of(slews, loads)}
+    latest = {}
+    for item in checks:
+        latest[(cell_key(item), item["edge"], item["quantity"])] = item
+    found = {}
+    for (key, edge, quantity), item in sorted(latest.items(), key=lambda entry: entry[1]["cell"]):
+        if quantity not in REFINED and key in final and _bad(item):
+            found.setdefault(f"{edge} {quantity}", []).append(_describe(item))
+    return found
+
+
+def replay(checker, arc, entry, limit):
+    """The arc on a committed LVF index: its rounds' points run as the library run ran them, and the transition
+    tables that the library run left out left out again."""
+    grid = from_arc(arc)
+    if [float(v) for v in entry["slews"]] != grid.slews or [float(v) for v in entry["loads"]] != grid.loads:
+        raise BetweenError(f"{checker.key}: the committed LVF index starts from another grid than the kit's")
+    for added in entry["rounds"]:
+        checker.extend(grid, [float(v) for v in added["slews"]], [float(v) for v in added["loads"]], limit)
+    record = {"base_slews": list(entry["slews"]), "base_loads": list(entry["loads"]),
+              "rounds": [dict(added) for added in entry["rounds"]], "checks": [], "failed": None,
+              "left_out_tables": {name: list(reasons) for name, reasons in entry["left_out_tables"].items()}}
+    return grid, record
+
+
+def check_listed(checker, grid, record, listed, limit):
+    """Check the listed cells of the grid (i and j counted from the end where negative); any miss fails."""
+    count_s, count_l = len(grid.slews) - 1, len(grid.loads) - 1
+    cells = []
+    for i, j in listed:
+        ii, jj = (i + count_s if i < 0 else i), (j + count_l if j < 0 else j)
+        if not (0 <= ii < count_s and 0 <= jj < count_l):
+            raise BetweenError(f"{checker.key}: no grid cell [{i}, {j}] in its {count_s} x {count_l} cells")
+        cells.append((ii, jj, grid.slews[ii], grid.slews[ii + 1], grid.loads[jj], grid.loads[jj + 1]))
+    found = check_cells(checker, grid, cells, limit)
+    for item in found:
+        item["round"] = "listed"
+    record["checks"] += found
+    # a table whose LVF tables the committed index leaves out is reported, not judged
+    written = [item for item in found if f"{item['edge']} {item['quantity']}" not in record["left_out_tables"]]
+    bad = [item for item in written if _bad(item)]
+    if bad:
+        record["failed"] = [_describe(item) for item in bad]
+    record["listed"] = True
+    return record
+
+
+def _describe(item):
+    where = (f"{item['edge']} {item['quantity']} at the centre of cell {item['cell']} (slew {item['centre'][0]:g}, "
+             f"load {item['centre'][1]:g})")
+    if item["undecided"]:
+        return f"{where}: undecided, {item['undecided']}"
+    errors = ", ".join(f"{kind} {100 * item['errors'][kind]:+.1f}%" for kind in SIGMAS)
+    return (f"{where}: bilinear against direct {errors}, mean {1e3 * item['mean_error']:+.2f} ps "
+            f"({abs(item['mean_score']):.2f} of its bound)")
+
+
+def apply(engine, cell_name, plan, arc, netlist, device_shifts, setting, reason=None):
+    """The arc after the between-points treatment that the setting asks for. `reason` says why the arc is left
+    out already (its own failed points or fits, a raw reference, its cell), so that its centres are not run."""
+    key = f"{cell_name} {arc.key}"
+    checker = Checker(engine, plan, arc, netlist, device_shifts, key)
+    limit = setting.limit(cell_name) if setting.limit else stats.RESIDUAL_SHARE
+    if setting.index is not None:
+        if key not in setting.index:
+            raise BetweenError(f"the committed LVF index has no entry for {key}")
+        grid, record = replay(checker, arc, setting.index[key], limit)
+    else:
+        grid = from_arc(arc)
+        record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
+                  "failed": None, "left_out_tables": {}}
+    if setting.check == "all":
+        if setting.index is not None:
+            raise BetweenError("a run that checks every centre builds its own LVF index")
+        if reason:
+            record["skipped"] = reason
+        else:
+            grid, record = refine(checker, from_arc(arc), limit)
+    elif setting.check == "listed":
+        listed = (setting.centres or {}).get(key, [])
+        if listed and reason:
+            # an arc that is left out already has no tables to check, as in the run that made the index
+            record["skipped"] = reason
+            record["listed"] = True
+        elif listed:
+            check_listed(checker, grid, record, listed, limit)
+    return to_arc(arc, grid, record)
+
+
+def _figures(records):
+    """Worst and median error of sigma (the largest of std, early and late, relative) and of the mean (over the
+    direct mean) among decided, unstraddled records; None where there are none."""
+    decided = [r for r in records if not r["undecided"] and not r["straddles"]]
+    if not decided:
+        return None
+    sigma = [r["worst_sigma"] for r in decided]
+    mean = [abs(r["mean_error"]) / abs(r["ways"][0]["direct"]["mean"]) for r in decided]
+    return {"centres": len(decided), "sigma_worst": max(sigma), "sigma_median": float(np.median(sigma)),
+            "mean_worst": max(mean), "mean_median": float(np.median(mean)),
+            "misses": sum(r["missed"] for r in decided)}
+
+
+def summary(record, slews, loads):
+    """What the check of one arc found: per quantity, the figures of the first check (the kit's index) and of
+    the cells of the final index, the points added, the straddling cells and why it failed or was skipped."""
+    found = {"rounds": record.get("rounds", []), "slews": len(slews), "loads": len(loads),
+             "added_slews": len(slews) - len(record.get("base_slews", slews)),
+             "added_loads": len(loads) - len(record.get("base_loads", loads)),
+             "failed": record.get("failed"), "skipped": record.get("skipped"), "listed": record.get("listed", False),
+             "left_out_tables": record.get("left_out_tables", {}),
+             "tables": {}, "straddling": []}
+    checks = record.get("checks", [])
+    latest = {}
+    for item in checks:
+        latest[(cell_key(item), item["edge"], item["quantity"])] = item
+    final = {(s0, s1, l0, l1) for _, _, s0, s1, l0, l1 in cells_of(slews, loads)}
+    for quantity in ("delay", "transition"):
+        before = [r for r in checks if r["quantity"] == quantity and r["round"] in (0, "listed")]
+        after = [r for (key, _, q), r in latest.items() if q == quantity and key in final]
+        if before:
+            found["tables"][quantity] = {"before": _figures(before), "after": _figures(after)}
+    for item in checks:
+        if item["straddles"] and not item["undecided"]:
+            found["straddling"].append({
+                "cell": item["cell"], "centre": item["centre"], "edge": item["edge"], "quantity": item["quantity"],
+                "bilinear": item["bilinear"], "centre_way": item["centre_way"],
+                "ways": [{"way": entry["way"], "direct": entry["direct"], "errors": entry["errors"],
+                          "mean_error": entry["mean_error"]} for entry in item["ways"]],
+                "worst_sigma": item["worst_sigma"], "missed": item["missed"]})
+    return found

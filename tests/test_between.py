@@ -1,0 +1,457 @@
+"""The check of the LVF tables between grid points, and the refinement of the LVF index (oxsigma.between)."""
+
+import json
+import re
+import shutil
+import subprocess
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from oxsigma import between
+from oxsigma import libread
+from oxsigma import liberty
+from oxsigma import tables
+
+SLEWS = [1.0, 2.0, 4.0]
+LOADS = [1.0, 4.0, 16.0]
+TABLE = ("rise", "delay")
+WAY = (0, 1)
+OTHER = (1, 1)
+
+
+class Point:
+    """Stands for the statistics of one place: every sigma equal, the mean at the nominal value."""
+
+    def __init__(self, sigma, mean=1.0, residual_share=0.01):
+        self.fitted = SimpleNamespace(std=sigma, early=sigma, late=sigma, mean=mean)
+        self.nominal = 1.0
+        self.residual_share = residual_share
+
+    @property
+    def mean_shift(self):
+        return self.fitted.mean - self.nominal
+
+    @property
+    def poor_fit(self):
+        return self.residual_share > 0.1
+
+
+def place(sigma, way=WAY, failed=0, mean=1.0, residual_share=0.01):
+    found = between.Place(tuple(way), 1.0, 0.0, None, failed)
+    found._stats = Point(sigma, mean, residual_share)
+    return found
+
+
+class Checker:
+    """Stands for the runs of one arc: each place's sigma from `truth`, its way from `way_of`."""
+
+    def __init__(self, truth, way_of=lambda s, l: WAY, failed=(), residual=None, nominal=None, table=TABLE):
+        self.table = table
+        self.truth = truth
+        self.way_of = way_of
+        self.failed = set(failed)
+        self.residual = residual or {}
+        big = [0.001, 1000.0]
+        self.arc = SimpleNamespace(tables=(table,), shifts=None, nldm_slews=big, nldm_loads=big,
+                                   nldm_delay={e: np.ones((2, 2)) for e in ("rise", "fall")},
+                                   nldm_transition={e: np.ones((2, 2)) for e in ("rise", "fall")})
+        nominal = nominal or (lambda way: 1.0)
+        self.nominals = {state: _Nominals(state, nominal) for state in (0, 1)}
+        self.extended = []
+
+    def places(self, wanted, limit):
+        return {(pair, way, table): place(self.truth(*pair, way), way, int(pair in self.failed),
+                                          residual_share=self.residual.get(pair, 0.01))
+                for pair, way, table in wanted}
+
+    def extend(self, grid, slews, loads, limit):
+        self.extended.append((list(slews), list(loads)))
+        grid.slews = sorted(set(grid.slews) | set(slews))
+        grid.loads = sorted(set(grid.loads) | set(loads))
+        for s in grid.slews:
+            for l in grid.loads:
+                if (s, l) not in grid.places[self.table]:
+                    way = self.way_of(s, l)
+                    grid.places[self.table][(s, l)] = place(self.truth(s, l, way), way)
+
+
+class _Nominals(dict):
+    def __init__(self, state, nominal):
+        super().__init__()
+        self.state = state
+        self.nominal = nominal
+
+    def __missing__(self, pair):
+        return {number: {"delay": self.nominal((self.state, number))} for number in (1, 2)}
+
+
+def grid_of(checker, slews=SLEWS, loads=LOADS):
+    grid = between.Grid(list(slews), list(loads))
+    grid.places[checker.table] = {}
+    for s in slews:
+        for l in loads:
+            way = checker.way_of(s, l)
+            grid.places[checker.table][(s, l)] = place(checker.truth(s, l, way), way)
+    return grid
+
+
+def centre_of(i, j, slews=SLEWS, loads=LOADS):
+    return between.centre(slews[i], slews[i + 1]), between.centre(loads[j], loads[j + 1])
+
+
+def flat_but(centres):
+    """Sigma 1 everywhere, except at the given centres."""
+    def truth(s, l, way):
+        return centres.get((s, l), 1.0)
+    return truth
+
+
+# the bilinear value at a centre, worked by hand
+
+
+def test_the_bilinear_value_at_the_centre_of_the_last_cell_of_a_table_whose_corners_all_differ():
+    slews, loads = [0.01, 0.04, 0.16], [0.001, 0.004, 0.016]
+    values = [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]]
+    s, l = between.centre(0.04, 0.16), between.centre(0.004, 0.016)
+    assert (s, l) == (0.08, 0.008)
+    # u = (0.08 - 0.04) / 0.12 = 1/3 and v = (0.008 - 0.004) / 0.012 = 1/3 in the last cell, whose corners are
+    # 5, 9, 8 and 15: (4/9) 5 + (2/9) 9 + (2/9) 8 + (1/9) 15 = 69/9
+    assert tables.bilinear(slews, loads, values, s, l) == pytest.approx(69 / 9, rel=1e-12)
+    # off the grid in the first cell: centre (0.02, 0.002), u = 1/3, v = 1/3 between 1, 3, 2 and 5
+    s, l = between.centre(0.01, 0.04), between.centre(0.001, 0.004)
+    assert tables.bilinear(slews, loads, values, s, l) == pytest.approx((4 * 1 + 2 * 3 + 2 * 2 + 5) / 9, rel=1e-12)
+
+
+def test_the_centre_is_the_geometric_mean():
+    assert between.centre(0.01, 0.04) == 0.02
+    for low, high in ((0.0, 1.0), (2.0, 1.0), (1.0, 1.0)):
+        with pytest.raises(between.BetweenError):
+            between.centre(low, high)
+
+
+def _opensta_table_value(tmp_path, slew, load):
+    lib = tmp_path / "t.lib"
+    lib.write_text("""library (t) {
+  delay_model : table_lookup;
+  time_unit : "1ns"; voltage_unit : "1V"; current_unit : "1mA"; capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20; slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20; slew_upper_threshold_pct_fall : 80;
+  nom_voltage : 1.8; nom_temperature : 25; nom_process : 1;
+  lu_table_template (t3) {
+    variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3"); index_2 ("1, 2, 3");
+  }
+  cell (x) {
+    pin (A) { direction : input; capacitance : 0; }
+    pin (Y) { direction : output; function : "!A";
+      timing () { related_pin : "A"; timing_sense : negative_unate;
+        cell_rise (t3) { index_1 ("0.01, 0.04, 0.16"); index_2 ("0.001, 0.004, 0.016");
+          values ("1, 2, 4", "3, 5, 8", "6, 9, 15"); }
+        cell_fall (t3) { index_1 ("0.01, 0.04, 0.16"); index_2 ("0.001, 0.004, 0.016");
+          values ("1, 2, 4", "3, 5, 8", "6, 9, 15"); }
+        rise_transition (t3) { index_1 ("0.01, 0.04, 0.16"); index_2 ("0.001, 0.004, 0.016");
+          values ("0.1, 0.1, 0.1", "0.1, 0.1, 0.1", "0.1, 0.1, 0.1"); }
+        fall_transition (t3) { index_1 ("0.01, 0.04, 0.16"); index_2 ("0.001, 0.004, 0.016");
+          values ("0.1, 0.1, 0.1", "0.1, 0.1, 0.1", "0.1, 0.1, 0.1"); }
+      }
+    }
+  }
+}
+""")
+    (tmp_path / "t.v").write_text("module top (a, y); input a; output y; x u1 (.A(a), .Y(y)); endmodule\n")
+    (tmp_path / "t.tcl").write_text(f"""read_liberty {lib}
+read_verilog {tmp_path / 't.v'}
+link_design top
+set_input_transition {slew} [get_ports a]
+set_load {load} [get_ports y]
+report_dcalc -from u1/A -to u1/Y -digits 8
+""")
+    done = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "t.tcl")], capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert not re.search(r"warning|error", done.stdout + done.stderr, re.I), done.stdout + done.stderr
+    return [float(v) for v in re.findall(r"Table value = ([-0-9.e]+)", done.stdout)]
+
+
+def test_opensta_reads_the_centre_of_a_table_whose_corners_all_differ_as_our_bilinear_value(tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    found = _opensta_table_value(tmp_path, 0.08, 0.008)
+    # the first table value of the arc is its delay (cell_rise or cell_fall, both hold the same table)
+    assert found, "OpenSTA printed no table value"
+    ours = tables.bilinear([0.01, 0.04, 0.16], [0.001, 0.004, 0.016],
+                           [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]], 0.08, 0.008)
+    assert found[0] == pytest.approx(ours, rel=1e-6)
+
+
+# the bounds
+
+
+@pytest.mark.parametrize("direct, inside", [(1 / 1.0999, True), (1 / 1.1001, False), (1 / 0.9001, True),
+                                            (1 / 0.8999, False)])
+def test_a_sigma_just_past_ten_percent_misses_and_one_just_inside_does_not(direct, inside):
+    judged = between.judge({"std": 1.0, "early": 1.0, "late": 1.0, "mean": 1.0},
+                           {"std": direct, "early": direct, "late": direct, "mean": 1.0})
+    assert judged["missed"] is (not inside)
+
+
+@pytest.mark.parametrize("kind", ["std", "early", "late"])
+def test_each_sigma_is_judged(kind):
+    direct = {"std": 1.0, "early": 1.0, "late": 1.0, "mean": 1.0}
+    bilinear = dict(direct, **{kind: 1.2})
+    assert between.judge(bilinear, direct)["missed"]
+
+
+@pytest.mark.parametrize("direct, bilinear, missed", [
+    (1.0, 1.0499, False), (1.0, 1.0501, True), (1.0, 0.9501, False), (1.0, 0.9499, True),
+    # below 40 ps, 2 ps is the larger bound
+    (0.01, 0.01199, False), (0.01, 0.01201, True)])
+def test_a_mean_just_past_five_percent_or_two_picoseconds_misses(direct, bilinear, missed):
+    sigmas = {"std": 1.0, "early": 1.0, "late": 1.0}
+    judged = between.judge(dict(sigmas, mean=bilinear), dict(sigmas, mean=direct))
+    assert judged["missed"] is missed
+
+
+def test_a_sigma_that_is_not_positive_cannot_be_judged():
+    with pytest.raises(between.BetweenError):
+        between.judge({"std": 1.0, "early": 1.0, "late": 1.0, "mean": 1.0},
+                      {"std": 0.0, "early": 1.0, "late": 1.0, "mean": 1.0})
+
+
+# the refinement
+
+
+def test_a_centre_just_past_ten_percent_adds_its_point_and_one_just_inside_does_not():
+    c = centre_of(0, 0)
+    checker = Checker(flat_but({c: 1 / 1.1001}))
+    grid, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["rounds"] == [{"slews": [c[0]], "loads": [c[1]]}]
+    assert record["failed"] is None
+    assert c[0] in grid.slews and c[1] in grid.loads
+    checker = Checker(flat_but({c: 1 / 1.0999}))
+    grid, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["rounds"] == [] and record["failed"] is None
+    assert grid.slews == SLEWS and grid.loads == LOADS
+
+
+@pytest.mark.parametrize("low, high", [(0.8, 0.6), (0.6, 0.8)])
+def test_two_missed_centres_add_both_points_in_either_order(low, high):
+    first, second = centre_of(0, 0), centre_of(1, 1)
+    checker = Checker(flat_but({first: low, second: high}))
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["rounds"][0] == {"slews": [first[0], second[0]], "loads": [first[1], second[1]]}
+    assert between.additions([second, first]) == between.additions([first, second])
+
+
+def test_an_arc_that_still_misses_after_the_last_round_fails_with_its_errors():
+    # the centre of every cell misses by 30%, however small the cell
+    def truth(s, l, way):
+        return 1.0 if s in checker_points["slews"] and l in checker_points["loads"] else 1 / 1.3
+    checker_points = {"slews": set(SLEWS), "loads": set(LOADS)}
+    checker = Checker(truth)
+    grid = grid_of(checker)
+
+    original = checker.extend
+
+    def extend(grid, slews, loads, limit):
+        checker_points["slews"].update(slews)
+        checker_points["loads"].update(loads)
+        original(grid, slews, loads, limit)
+    checker.extend = extend
+    _, record = between.refine(checker, grid, 0.1, rounds=2)
+    assert len(record["rounds"]) == 2
+    assert record["failed"] and "+30.0%" in record["failed"][0]
+
+
+def test_a_transition_table_that_misses_is_left_out_and_adds_no_point():
+    c = centre_of(1, 1)
+    checker = Checker(flat_but({c: 0.5}), table=("fall", "transition"))
+    grid, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["rounds"] == [] and record["failed"] is None
+    assert list(record["left_out_tables"]) == ["fall transition"]
+    assert "cell [1, 1]" in record["left_out_tables"]["fall transition"][0]
+    checker = Checker(flat_but({c: 1 / 1.0999}), table=("fall", "transition"))
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["left_out_tables"] == {}
+
+
+def test_a_transition_centre_with_a_failed_sample_leaves_its_table_out():
+    c = centre_of(0, 0)
+    checker = Checker(flat_but({}), failed={c}, table=("rise", "transition"))
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["failed"] is None and "undecided" in record["left_out_tables"]["rise transition"][0]
+
+
+def test_a_centre_with_a_failed_sample_fails_the_check_rather_than_passing_it():
+    c = centre_of(1, 0)
+    checker = Checker(flat_but({}), failed={c})
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["failed"] and "undecided" in record["failed"][0] and "failed" in record["failed"][0]
+    assert record["rounds"] == []
+
+
+@pytest.mark.parametrize("share, decided", [(0.0999, True), (0.1001, False)])
+def test_a_centre_fit_just_past_the_class_limit_cannot_decide_the_check(share, decided):
+    c = centre_of(0, 1)
+    checker = Checker(flat_but({}), residual={c: share})
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert (record["failed"] is None) is decided
+
+
+def test_a_cell_whose_corners_take_two_ways_straddles_and_is_never_refined():
+    # slews below 2 take one way and slews above it another, so the cells of the first slew interval straddle
+    def way_of(s, l):
+        return WAY if s < 2.0 else OTHER
+    c = centre_of(0, 0)
+    checker = Checker(flat_but({c: 0.5}), way_of=way_of)
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    first = [item for item in record["checks"] if item["cell"] == [0, 0]][0]
+    assert first["straddles"] and first["missed"]
+    assert sorted(tuple(entry["way"]) for entry in first["ways"]) == [WAY, OTHER]
+    assert record["rounds"] == [] and record["failed"] is None
+
+
+def test_a_cell_whose_corners_share_a_way_is_refined():
+    def way_of(s, l):
+        return WAY if s < 2.0 else OTHER
+    c = centre_of(1, 1)
+    checker = Checker(flat_but({c: 0.5}), way_of=way_of)
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["rounds"] and record["rounds"][0] == {"slews": [c[0]], "loads": [c[1]]}
+
+
+@pytest.mark.parametrize("slower", [WAY, OTHER])
+def test_a_straddling_cell_is_judged_on_the_way_of_larger_nominal_value_in_either_order(slower):
+    def way_of(s, l):
+        return WAY if s < 2.0 else OTHER
+    c = centre_of(0, 0)
+
+    def truth(s, l, way):
+        # the two ways' direct values differ at the centre
+        return {WAY: 0.5, OTHER: 1.0}[way] if (s, l) == c else 1.0
+    checker = Checker(truth, way_of=way_of, nominal=lambda way: 2.0 if tuple(way) == slower else 1.0)
+    record = between.check_cells(checker, grid_of(checker), [(0, 0, 1.0, 2.0, 1.0, 4.0)], 0.1)[0]
+    assert tuple(record["centre_way"]) == slower
+    assert record["missed"] is (slower == WAY)
+
+
+def test_a_listed_centre_that_misses_fails_and_one_that_holds_passes():
+    c = centre_of(1, 1)
+    checker = Checker(flat_but({c: 0.5}))
+    checker.key = "x"
+    record = {"checks": [], "failed": None, "rounds": [], "left_out_tables": {}}
+    between.check_listed(checker, grid_of(checker), record, [(-1, -1)], 0.1)
+    assert record["failed"] and "cell [1, 1]" in record["failed"][0]
+    record = {"checks": [], "failed": None, "rounds": [], "left_out_tables": {}}
+    between.check_listed(checker, grid_of(checker), record, [(0, 0)], 0.1)
+    assert record["failed"] is None and len(record["checks"]) == 1
+    with pytest.raises(between.BetweenError):
+        between.check_listed(checker, grid_of(checker), record, [(2, 0)], 0.1)
+
+
+# the committed index and the listed centres
+
+
+def test_a_missing_or_garbled_index_fails(tmp_path):
+    with pytest.raises(between.BetweenError):
+        between.read_index(tmp_path / "none.json")
+    for text in ("{", '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": []}}}',
+                 '{"arcs": {"x A->Y": {"slews": ["a"], "loads": [1], "rounds": [], "left_out_tables": {}}}}',
+                 '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": [{"slews": [2]}], '
+                 '"left_out_tables": {}}}}',
+                 '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": [], "left_out_tables": {"a": 1}}}}'):
+        path = tmp_path / "index.json"
+        path.write_text(text)
+        with pytest.raises(between.BetweenError):
+            between.read_index(path)
+
+
+def test_a_missing_or_garbled_centre_list_fails(tmp_path, kit):
+    with pytest.raises(between.BetweenError):
+        between.read_centres(tmp_path / "none.json", kit)
+    for text in ("[", '[{"cell": "inv_1", "arc": "A->Y"}]', '[{"cell": "inv_1", "arc": "A->Y", "cell_index": [1]}]',
+                 '[{"cell": "inv_1", "arc": "A->Y", "cell_index": [1.5, 0]}]'):
+        path = tmp_path / "centres.json"
+        path.write_text(text)
+        with pytest.raises(between.BetweenError):
+            between.read_centres(path, kit)
+
+
+def test_the_index_is_written_and_read_back(tmp_path):
+    records = {"sky130_fd_sc_hd__inv_1 A->Y": {"base_slews": SLEWS, "base_loads": LOADS,
+                                                "rounds": [{"slews": [1.41421356], "loads": [2.0]}],
+                                                "left_out_tables": {"fall transition": ["why"]}}}
+    path = tmp_path / "index.json"
+    between.write_index(path, records, "test")
+    assert between.read_index(path)["sky130_fd_sc_hd__inv_1 A->Y"]["rounds"][0]["loads"] == [2.0]
+    assert json.loads(path.read_text())["generated_by"] == "test"
+
+
+# a refined arc in the Liberty
+
+
+def test_a_refined_arc_writes_lvf_tables_whose_index_lists_the_added_points_in_order(kit, tmp_path):
+    from test_writer_proof import synthetic_cell
+    data = synthetic_cell()
+    arc = data.arcs[0]
+    arc.choice = {table: {(i, j): WAY for i in range(len(arc.slews)) for j in range(len(arc.loads))}
+                  for table in arc.tables}
+    grid = between.from_arc(arc)
+    added_slew, added_load = between.centre(0.01, 0.1), between.centre(0.01, 0.1)
+    grid.slews = sorted(grid.slews + [added_slew])
+    grid.loads = sorted(grid.loads + [added_load])
+    for table, places in grid.places.items():
+        # the added points carry the samples of their nearest kit point, scaled, so that every value is new
+        for s in grid.slews:
+            for l in grid.loads:
+                if (s, l) not in places:
+                    near = places[(min(arc.slews, key=lambda v: abs(v - s)), min(arc.loads, key=lambda v: abs(v - l)))]
+                    places[(s, l)] = between.Place(near.way, near.nominal * 1.1, near.offset, near.values * 1.1, 0)
+    refined = between.to_arc(arc, grid, {"rounds": [{"slews": [added_slew], "loads": [added_load]}]})
+    assert refined.slews == [0.01, added_slew, 0.1] and refined.loads == [0.001, 0.01, added_load, 0.1]
+    data.arcs = [refined]
+    header = libread.read_header(kit.liberty("tt_025C_1v80"))
+    corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temp=25.0)
+    path = tmp_path / "refined.lib"
+    liberty.write(path, corner, header, [(data, {refined.key: refined.statistics})], "test")
+    text = path.read_text()
+    for group in ("ocv_sigma_cell_rise", "ocv_std_dev_fall_transition", "ocv_skewness_cell_fall",
+                  "ocv_mean_shift_rise_transition"):
+        block = re.search(group + r' \("[^"]+"\) \{.*?index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\)', text, re.S)
+        assert [float(v) for v in block.group(1).split(", ")] == refined.slews
+        assert [float(v) for v in block.group(2).split(", ")] == refined.loads
+    # the nominal tables keep their own index
+    block = re.search(r'cell_rise \("[^"]+"\) \{\s*index_1 \("([^"]+)"\)', text)
+    assert [float(v) for v in block.group(1).split(", ")] == arc.nldm_slews
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"sta::set_pocv_mode normal\nread_liberty {path}\n")
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and not re.search(r"warning|error", done.stdout + done.stderr, re.I), \
+        done.stdout + done.stderr
+
+
+def test_a_left_out_transition_table_is_not_written_and_its_nominal_table_is(kit, tmp_path):
+    from test_writer_proof import synthetic_cell
+    data = synthetic_cell()
+    arc = data.arcs[0]
+    arc.between = {"left_out_tables": {"fall transition": ["why"]}}
+    header = libread.read_header(kit.liberty("tt_025C_1v80"))
+    corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temp=25.0)
+    path = tmp_path / "out.lib"
+    liberty.write(path, corner, header, [(data, {arc.key: liberty.arc_statistics(arc)})], "test")
+    text = path.read_text()
+    assert "fall_transition (" in text and "ocv_sigma_rise_transition" in text
+    assert "ocv_sigma_fall_transition" not in text and "ocv_std_dev_fall_transition" not in text
+    from oxsigma import proof
+    points = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "output": "Y", "index": [1, 2]}]
+    failures, _ = proof.prove_writer(path, [(data, None)], points, ["sky130_fd_sc_hd__inv_1 A->Y/fall_transition"])
+    assert failures == []
+    # without the entry, the proof misses the tables
+    failures, _ = proof.prove_writer(path, [(data, None)], points, [])
+    assert failures and all("fall_transition" in line for line in failures)
