@@ -554,33 +554,33 @@ def _describe(item):
 
 
 def apply(engine, cell_name, plan, arc, netlist, device_shifts, setting, reason=None):
-    """The arc after the between-points treatment that the setting asks for. `reason` says why the arc is left
-    out already (its own failed points or fits, a raw reference, its cell), so that its centres are not run."""
+    """The arc after the between-points treatment that the setting asks for.
+
+    `reason` says why the arc is left out already (its own failed points or fits, a raw reference, its cell).
+    Such an arc writes no LVF table, so neither its centres nor a committed index's added points are run: it
+    keeps the kit's index and the record says why.
+    """
     key = f"{cell_name} {arc.key}"
     checker = Checker(engine, plan, arc, netlist, device_shifts, key)
     limit = setting.limit(cell_name) if setting.limit else stats.RESIDUAL_SHARE
+    if setting.check == "all" and setting.index is not None:
+        raise BetweenError("a run that checks every centre builds its own LVF index")
+    if setting.index is not None and key not in setting.index:
+        raise BetweenError(f"the committed LVF index has no entry for {key}")
+    grid = from_arc(arc)
+    record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
+              "failed": None, "left_out_tables": {}}
+    if reason:
+        record["skipped"] = reason
+        record["listed"] = setting.check == "listed" and bool((setting.centres or {}).get(key))
+        return to_arc(arc, grid, record)
     if setting.index is not None:
-        if key not in setting.index:
-            raise BetweenError(f"the committed LVF index has no entry for {key}")
         grid, record = replay(checker, arc, setting.index[key], limit)
-    else:
-        grid = from_arc(arc)
-        record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
-                  "failed": None, "left_out_tables": {}}
     if setting.check == "all":
-        if setting.index is not None:
-            raise BetweenError("a run that checks every centre builds its own LVF index")
-        if reason:
-            record["skipped"] = reason
-        else:
-            grid, record = refine(checker, from_arc(arc), limit)
+        grid, record = refine(checker, grid, limit)
     elif setting.check == "listed":
         listed = (setting.centres or {}).get(key, [])
-        if listed and reason:
-            # an arc that is left out already has no tables to check, as in the run that made the index
-            record["skipped"] = reason
-            record["listed"] = True
-        elif listed:
+        if listed:
             check_listed(checker, grid, record, listed, limit)
     return to_arc(arc, grid, record)
 

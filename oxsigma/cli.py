@@ -297,13 +297,17 @@ def command_prove_writer(arguments):
     header = libread.read_header(kit.liberty(corner.grid_source))
     _memo(arguments.build)
     engine = montecarlo.Characteriser(kit, corner, jobs.Runner(Path(arguments.build), kit.models, offline=True), header)
+    left_out = pending.read_omitted(Path(arguments.omitted)) if arguments.omitted else []
     if arguments.lvf_index:
-        # the LVF tables on the committed index that the characterisation used, from the cache
-        engine.between = betweenmod.Setting(index=betweenmod.read_index(Path(arguments.lvf_index)))
+        # the LVF tables on the committed index that the characterisation used, from the cache; an arc or cell
+        # that it left out wrote no LVF table, so its added points were not run
+        def skip(cell_name, outputs, arcs):
+            return {arc.key: "left out" for arc in arcs
+                    if cell_name in left_out or f"{cell_name} {arc.key}" in left_out}
+        engine.between = betweenmod.Setting(index=betweenmod.read_index(Path(arguments.lvf_index)), skip=skip)
     # the proof recomputes the statistics of its own points only
     cells = [(characterise_cell(engine, name, pins), None) for name, pins in cell_specs(arguments.cells)]
     points = proof.load_points(Path(arguments.points))
-    left_out = pending.read_omitted(Path(arguments.omitted)) if arguments.omitted else []
     failures, checked = proof.prove_writer(Path(arguments.lib), cells, points, left_out)
     where, split = proof.widest_split(cells, points)
     print(f"widest early/late split among the proved points: {100 * split:.1f}% ({where})")

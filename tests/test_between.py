@@ -455,3 +455,24 @@ def test_a_left_out_transition_table_is_not_written_and_its_nominal_table_is(kit
     # without the entry, the proof misses the tables
     failures, _ = proof.prove_writer(path, [(data, None)], points, [])
     assert failures and all("fall_transition" in line for line in failures)
+
+
+def test_an_arc_left_out_already_runs_neither_centres_nor_added_points(monkeypatch):
+    from test_writer_proof import synthetic_cell
+    arc = synthetic_cell().arcs[0]
+    arc.choice = {table: {(i, j): WAY for i in range(len(arc.slews)) for j in range(len(arc.loads))}
+                  for table in arc.tables}
+    arc.statistics = {}
+
+    class Untouched:
+        def __getattr__(self, name):
+            raise AssertionError(f"the checker of a left-out arc was asked for {name}")
+    monkeypatch.setattr(between, "Checker", lambda *args: Untouched())
+    key = f"{arc.cell} {arc.key}"
+    index = {key: {"slews": arc.slews, "loads": arc.loads, "rounds": [{"slews": [0.03], "loads": [0.003]}],
+                   "left_out_tables": {}}}
+    for setting in (between.Setting(index=index, check="listed", centres={key: [(0, 0)]}),
+                    between.Setting(check="all")):
+        found = between.apply(None, arc.cell, None, arc, None, None, setting, reason="its reference missed")
+        assert found.between["skipped"] == "its reference missed"
+        assert found.slews == arc.slews and found.loads == arc.loads
