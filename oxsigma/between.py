@@ -46,6 +46,9 @@ ROUNDS = 3
 SIGMAS = ("std", "early", "late")
 # the tables whose misses add points to the LVF index; a transition table that misses is left out instead
 REFINED = ("delay",)
+# an arc's LVF index holds at most this many times the points of the kit's index, so that the library run of a
+# corner keeps within its three hours (design review B-2): a round that would pass it is not run
+POINT_FACTOR = 4
 MODES = ("all", "listed")
 
 
@@ -487,6 +490,13 @@ def refine(checker, grid, limit, rounds=ROUNDS):
             record["failed"] = [_describe(item) for item in delay if _bad(item)]
             break
         slews, loads = additions(misses)
+        size = (len(set(grid.slews) | set(slews)), len(set(grid.loads) | set(loads)))
+        budget = POINT_FACTOR * len(record["base_slews"]) * len(record["base_loads"])
+        if size[0] * size[1] > budget:
+            record["failed"] = [f"round {number + 1} would take the LVF index to {size[0]} x {size[1]} points, past "
+                                f"{budget} ({POINT_FACTOR} times the kit's)"]
+            record["failed"] += [_describe(item) for item in delay if _bad(item)]
+            break
         record["rounds"].append({"slews": slews, "loads": loads})
         checker.extend(grid, slews, loads, limit)
     record["left_out_tables"] = left_out_tables(record["checks"], grid.slews, grid.loads)

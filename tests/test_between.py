@@ -247,7 +247,9 @@ def test_two_missed_centres_add_both_points_in_either_order(low, high):
     assert between.additions([second, first]) == between.additions([first, second])
 
 
-def test_an_arc_that_still_misses_after_the_last_round_fails_with_its_errors():
+def test_an_arc_that_still_misses_after_the_last_round_fails_with_its_errors(monkeypatch):
+    # the point budget is set out of reach, so that the rounds alone stop the refinement
+    monkeypatch.setattr(between, "POINT_FACTOR", 100)
     # the centre of every cell misses by 30%, however small the cell
     def truth(s, l, way):
         return 1.0 if s in checker_points["slews"] and l in checker_points["loads"] else 1 / 1.3
@@ -476,3 +478,16 @@ def test_an_arc_left_out_already_runs_neither_centres_nor_added_points(monkeypat
         found = between.apply(None, arc.cell, None, arc, None, None, setting, reason="its reference missed")
         assert found.between["skipped"] == "its reference missed"
         assert found.slews == arc.slews and found.loads == arc.loads
+
+
+@pytest.mark.parametrize("factor, refined", [(4, True), (1, False)])
+def test_a_round_past_the_point_budget_is_not_run_and_the_arc_fails(monkeypatch, factor, refined):
+    # one missed centre takes the 3 by 3 index to 4 by 4 points: within four times its 9 points, past once
+    monkeypatch.setattr(between, "POINT_FACTOR", factor)
+    c = centre_of(0, 0)
+    checker = Checker(flat_but({c: 1 / 1.1001}))
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert bool(record["rounds"]) is refined
+    assert (record["failed"] is None) is refined
+    if not refined:
+        assert "4 x 4 points, past 9" in record["failed"][0] and "cell [0, 0]" in record["failed"][1]
