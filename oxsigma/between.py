@@ -554,7 +554,8 @@ def check_listed(checker, grid, record, listed, limit):
 
 
 def _describe(item):
-    where = (f"{item['edge']} {item['quantity']} at the centre of cell {item['cell']} (slew {item['centre'][0]:g}, "
+    index = "the listed cell" if item.get("round") == "listed" else f"round {item.get('round', 0)}'s cell"
+    where = (f"{item['edge']} {item['quantity']} at the centre of {index} {item['cell']} (slew {item['centre'][0]:g}, "
              f"load {item['centre'][1]:g})")
     if item["undecided"]:
         return f"{where}: undecided, {item['undecided']}"
@@ -602,7 +603,8 @@ def _figures(records):
     if not decided:
         return None
     sigma = [r["worst_sigma"] for r in decided]
-    mean = [abs(r["mean_error"]) / abs(r["ways"][0]["direct"]["mean"]) for r in decided]
+    # the mean's error as a share of its bound (5% of the direct mean or 2 ps)
+    mean = [abs(r["mean_score"]) for r in decided]
     return {"centres": len(decided), "sigma_worst": max(sigma), "sigma_median": float(np.median(sigma)),
             "mean_worst": max(mean), "mean_median": float(np.median(mean)),
             "misses": sum(r["missed"] for r in decided)}

@@ -270,6 +270,10 @@ def _percent(value):
     return "" if value is None else f"{100 * value:.1f}%"
 
 
+def _share(value):
+    return "" if value is None else f"{value:.2f}"
+
+
 def _between_markdown(data):
     found = data.get("between") or {}
     if not found:
@@ -278,16 +282,22 @@ def _between_markdown(data):
              "mean of its two slews and of its two loads), a Monte Carlo run on the Liberty runs' seeds gives the "
              "direct statistics of the cell's way, which are compared with the bilinear value of the written tables: "
              "standard deviation, early and late sigma within 10% relative, and the mean (NLDM value plus mean shift) "
-             "within 5% or 2 ps. Where a centre misses and its cell's four corners share one way, its slew and load "
-             "join the arc's LVF index, for at most three rounds. Sigma error is the largest of the three sigmas' "
-             "relative errors; mean error is relative to the direct mean. 'Before' is the first check (every cell "
-             "of the kit's index, or the listed centres), 'after' the cells of the final index.", "",
-             "| arc | quantity | centres before | sigma worst / median before | mean worst before | centres after | "
-             "sigma worst / median after | mean worst after | LVF index | added slews, loads | result |",
+             "within 5% or 2 ps. Where a delay table misses at a centre whose cell's four corners share one way, "
+             "the centre's slew and load join the arc's LVF index, for at most three rounds and at most "
+             f"{betweenmod.POINT_FACTOR} times the kit's points; an output edge's transition tables that miss at a "
+             "centre of the final index have their LVF tables left out. Sigma error is the largest of the three "
+             "sigmas' relative errors over the centres whose corners share a way; the mean's error is given as a "
+             "share of its bound. 'Before' is the first check (every cell of the kit's index, or the listed "
+             "centres), 'after' the cells of the final index.", "",
+             "| arc | quantity | centres before | sigma worst / median before | mean worst before (share of bound) | "
+             "centres after | sigma worst / median after | mean worst after (share of bound) | LVF index | "
+             "added slews, loads | result |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, record in found.items():
         result = "left out" if record["failed"] else ("not checked: " + record["skipped"] if record["skipped"]
-                                                       else "holds")
+                                                       else "delay holds")
+        if record.get("left_out_tables") and not record["failed"]:
+            result += "; LVF left out: " + ", ".join(sorted(record["left_out_tables"]))
         if not record["tables"]:
             lines.append(f"| {name} | | | | | | | | {record['slews']} x {record['loads']} | "
                          f"{record['added_slews']}, {record['added_loads']} | {result} |")
@@ -297,20 +307,24 @@ def _between_markdown(data):
             lines.append(
                 f"| {name} | {quantity} | {before.get('centres', 0)} ({before.get('misses', 0)} miss) | "
                 f"{_percent(before.get('sigma_worst'))} / {_percent(before.get('sigma_median'))} | "
-                f"{_percent(before.get('mean_worst'))} | {after.get('centres', 0)} ({after.get('misses', 0)} miss) | "
+                f"{_share(before.get('mean_worst'))} | {after.get('centres', 0)} ({after.get('misses', 0)} miss) | "
                 f"{_percent(after.get('sigma_worst'))} / {_percent(after.get('sigma_median'))} | "
-                f"{_percent(after.get('mean_worst'))} | {record['slews']} x {record['loads']} | "
+                f"{_share(after.get('mean_worst'))} | {record['slews']} x {record['loads']} | "
                 f"{record['added_slews']}, {record['added_loads']} | {result} |")
     failed = [(name, record) for name, record in found.items() if record["failed"]]
     if failed:
         lines += ["", "Arcs whose LVF tables miss between grid points, with every centre that misses:", ""]
         for name, record in failed:
             lines.append(f"- {name}: {'; '.join(record['failed'])}")
-    straddling = [(name, item) for name, record in found.items() for item in record["straddling"]]
-    if straddling:
-        lines += ["", "Cells that straddle a change of the chosen way (never refined, design review DR25): the "
-                  "bilinear value beside each way's direct value at the centre. The error named is that against "
-                  "the way of larger nominal value at the centre.", "",
+    every = [(name, item) for name, record in found.items() for item in record["straddling"]]
+    straddling = [(name, item) for name, item in every if item["missed"]]
+    if every:
+        worst = max(every, key=lambda entry: entry[1]["worst_sigma"])
+        lines += ["", f"{len(every)} cell centres and tables straddle a change of the chosen way (never refined, "
+                  f"design review DR25), {len(straddling)} of them past a bound; the worst sigma error is "
+                  f"{100 * worst[1]['worst_sigma']:.1f}% ({worst[0]}, {worst[1]['edge']} {worst[1]['quantity']} at "
+                  f"cell {worst[1]['cell']}). Those past a bound, with the bilinear value beside each way's direct "
+                  "value at the centre; the error named is that against the way of larger nominal value there:", "",
                   "| arc | cell | table | statistic | bilinear (ns) | ways' direct values (ns) | error |",
                   "|---|---|---|---|---|---|---|"]
         for name, item in straddling:
