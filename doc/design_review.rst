@@ -8,7 +8,9 @@ runs of the statistics release found (S-1 to S-4), what the release of
 a21oi_2 and mux2i_1 found (C-1 to C-4), what the release of fa_1 and
 ebufn_8 found (T-1 to T-4), and the findings of the third review that the
 whole first release takes up (DR19, DR21, DR23 and DR24), with what its runs
-found (W-1 and W-2). Each row gives the failing case, its severity, the fix, and
+found (W-1 and W-2), and the findings on the LVF tables between grid points
+(DR17, DR18, DR25 and DR26 of the third review, with what the check's runs
+found, B-1 and B-2). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -491,3 +493,90 @@ for it while the part is not built.
      - None in the code. Runs that share the machine are given ``--jobs``
        so that their decks together fit its memory (at most 13 here).
      - The README's cost section.
+   * - DR17
+     - LVF tables do not interpolate across a sparser grid: rebuilding each
+       LVF table of the committed tt_025C_1v80 library bilinearly from every
+       second point of the kit's index missed the left-out points by a
+       median of 2% to 24% per cell and table kind, and by up to 640% for
+       transition sigma at fast slews (the architecture's third review).
+     - high
+     - Every cell is to be fitted at every grid point that its predicted
+       tables hold (the surrogate, not built yet).
+     - ``spec:release2:surrogate`` in ``signoff/pending``.
+   * - DR18
+     - Nobody had measured the LVF tables between their grid points, while a
+       timer interpolates every ``ocv_*`` table bilinearly.
+     - high
+     - ``oxsigma/between.py``: at the centre of every grid cell of every arc
+       that is not left out already (the geometric mean of its slews and of
+       its loads), a Monte Carlo run on the Liberty runs' seeds gives the
+       direct statistics, compared with the bilinear value of the written
+       tables (sigmas within 10% relative, the mean within 5% or 2 ps).
+       OpenSTA's table value at a cell centre equals ours
+       (``tests/test_between.py``).
+     - ``tests/test_between.py``; the library run's report
+       (``reports/tt_025C_1v80.md``, "LVF tables between grid points").
+   * - DR25
+     - mux2i_1's S->Y takes the S-rise way at the first slews and the S-fall
+       way at the others, and a cell that straddles the change compares a
+       bilinear mix of two ways with one way's value, which no added point
+       removes.
+     - high
+     - A cell whose four corners do not share one way is run at its centre
+       with every one of their ways, reported with the bilinear value beside
+       each way's direct value, and never refined. Its design
+       (state-dependent timing groups, or the way of larger late quantile)
+       is not built.
+     - ``tests/test_between.py``; the report's straddling table;
+       ``spec:release1:lvf_straddling_way_change`` in ``signoff/pending``.
+   * - DR26
+     - CI cannot check every centre and rebuild the committed sample within
+       its hour, and a sample refined on a shorter list of centres would not
+       match the committed one.
+     - medium
+     - The library run writes each arc's LVF index, with the points added in
+       each round and the transition tables it left out,
+       to ``liberty/tt_025C_1v80.lvf_index.json``. Every other run (the CI
+       sample, the writer proof, the sample written by the library run)
+       replays those rounds, so its decks are the library run's, and CI
+       checks the fixed centres of ``tests/cases/centres_ci.json`` and fails
+       on a miss.
+     - ``.ci/run`` and the ``[[rebuilt]]`` entry of ``signoff/sample.toml``.
+   * - B-1
+     - Transition sigma has a narrow valley where the transition's
+       sensitivity to a device's threshold changes sign (DR27), and the
+       bilinear value of the kit's seven by seven points overestimates it
+       there. At the first check of every centre of the kit's index, the
+       library run's arcs missed 10% on transition sigma at 10 to 20
+       centres each (worst 37% to 151%; report of the library run). On inv_1 one round of points at every missed centre (13 by
+       13 points) left 53 of 286 transition centres missing (worst 310%,
+       against 33 of 72 and 541% before), while every delay centre passed
+       (worst 9.8%), so added points do not close the valley at any
+       affordable count (a run of inv_1 alone with every missed centre
+       refining, from a scratch script in ``build/``, not committed). One
+       such round for the library arcs would cost, estimated from what
+       their centres cost, about 45,000 core-seconds, past the library
+       run's three hours.
+     - high
+     - Only a delay table's miss adds points to the LVF index (up to three
+       rounds). A transition table that misses at a centre of the final
+       index has its LVF tables left out, and its nominal table kept. Each
+       such table stands in ``signoff/pending`` with every centre that
+       missed, and the writer proof checks that it is absent. A model of
+       transition sigma that follows the valley is open, with DR27.
+     - ``tests/test_between.py``; ``spec:release1:transition_sigma_between_points``
+       in ``signoff/pending``.
+   * - B-2
+     - Delay tables with a sharp change between points ask for many rounds:
+       ebufn_8's A->Z still missed at 20 of 260 centres after two rounds
+       (worst 25.6%), and its disable arc at 15 of 160 after one (worst
+       73.7%), and the runs of those rounds took decks of 200 to 400 points
+       at 600 to 1500 s each, on course to pass the library run's three
+       hours.
+     - high
+     - An arc's LVF index holds at most four times the kit's points. A round
+       that would pass it is not run, and the arc's delay misses leave it
+       out with the size the round asked for. ebufn_8's A->Z and disable arc
+       are out on it, and ebufn_8 with them.
+     - ``tests/test_between.py``; ``omitted:tt_025C_1v80:sky130_fd_sc_hd__ebufn_8/A->Z``
+       in ``signoff/pending``.

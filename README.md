@@ -12,7 +12,10 @@ specification at the shipped corner `tt_025C_1v80`: `sky130_fd_sc_hd__inv_1`,
 `nor2_2`, `a21oi_2`, `mux2i_1`, the full adder `fa_1` (two outputs) and the
 three-state buffer `ebufn_8`. Arcs whose fits or references miss are left out
 of the Liberty (see "Library run"). What is not built yet, and what is left out,
-stands in `signoff/pending`.
+stands in `signoff/pending`. The LVF tables are checked between their grid
+points (see "LVF tables between grid points"): an arc's LVF index gains points
+where a delay table misses there, and an output edge's transition LVF tables
+that miss are left out of the arc, which keeps its nominal tables.
 
 ## Commands
 
@@ -20,13 +23,14 @@ On a fresh machine with the tools below, these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `scripts/characterise` | installs the Python dependencies into `build/venv` and characterises the CI sample, written to `build/lib/sample/tt_025C_1v80.lib` with its report in `build/reports/sample/` |
+| `scripts/characterise` | installs the Python dependencies into `build/venv` and characterises the CI sample on the committed LVF index, with its fixed centres checked between grid points, written to `build/lib/sample/tt_025C_1v80.lib` with its report in `build/reports/sample/` |
 | `scripts/test` | installs the same and runs the tests (`pytest`), some of which run ngspice |
 
 The library run is `scripts/characterise --library [--jobs N]`. It
 characterises every built cell at `tt_025C_1v80` into
-`liberty/tt_025C_1v80.lib`, with its report (bootstrap included) in
-`reports/tt_025C_1v80.md`, and then writes the sample from the same cache into
+`liberty/tt_025C_1v80.lib`, checks its LVF tables at every grid-cell centre
+and writes each arc's LVF index to `liberty/tt_025C_1v80.lvf_index.json`, with
+its report in `reports/tt_025C_1v80.md`, and then writes the sample from the same cache into
 `liberty/sample/` and `reports/sample/`, so the committed library and the
 committed sample come from one commit. It is resumable: a killed run starts
 again from its cache. Both runs print one line per finished deck to standard
@@ -41,7 +45,15 @@ times"), and its sub-decks run in CI only in the tests. The sample applies the
 library run's class reports as the library does, so inv_1 and nor2_2's B->Y,
 which missed their class references, are characterised in CI but left out of
 the sample's Liberty, and ebufn_8 goes with them since its disable arc alone
-does not time Z. The sample's Liberty therefore holds mux2i_1's S->Y alone.
+does not time Z. The sample's Liberty therefore holds mux2i_1's S->Y alone,
+without its transition LVF tables, which miss between grid points. The sample
+is built on the committed LVF index, and CI checks the centres of
+`tests/cases/centres_ci.json`: the last grid cell of every sample arc and
+mux2i_1's S->Y cell [0, 1]. The centres of inv_1, nor2_2 and ebufn_8's disable
+arc are not run, because those arcs are left out of the sample already, and
+the run prints so; mux2i_1's two centres are checked, and its last cell
+straddles a change of the chosen way for the fall delay. Tests and the sample
+run side by side in `.ci/run`.
 
 `.ci/run` runs both commands, then maps a small design with Yosys and times it
 with OpenSTA on the sample and on the committed library, proves the sample's
@@ -68,10 +80,10 @@ PIN/OUTPUT/KIND for one timing type (combinational, enable or disable), as in
 
     python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
         --sigma-report reports/tt_025C_1v80_sigma_library_inverter.json ... [--out DIR] [--reports DIR] \
-        [--jobs N] [--bootstrap] [--offline]
+        [--jobs N] [--bootstrap] [--offline] [--lvf-index-out FILE | --lvf-index FILE [--centres FILE]]
     python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
         --lib build/lib/sample/tt_025C_1v80.lib --points tests/cases/writer_points.json \
-        --omitted build/lib/sample/tt_025C_1v80.omitted
+        --omitted build/lib/sample/tt_025C_1v80.omitted --lvf-index liberty/tt_025C_1v80.lvf_index.json
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json [--plan]
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_library_mux.json \
         --class MUX --name tt_025C_1v80_sigma_library_mux [--jobs N] [--plan]
@@ -194,6 +206,62 @@ reason to `CORNER.omitted` beside the Liberty file, and CI fails unless
 `signoff/pending` names it. A cell is left out once every arc of one of its
 outputs is.
 
+## LVF tables between grid points
+
+A timer reads every `ocv_*` table bilinearly, so a sigma that is right at the
+grid points and wrong between them is wrong on every path that lands between
+them. The library run therefore checks its LVF tables between their points
+(`oxsigma/between.py`; the architecture, section "Sigma proof", "Between grid
+points"). At the centre of every grid cell of an arc's LVF index (the
+geometric mean of the cell's two slews and of its two loads), a Monte Carlo run
+on the Liberty runs' own seeds draws the same 200 mismatch samples, and their
+statistics are compared with the bilinear value of the written tables, as
+OpenSTA computes it (`tests/test_between.py` compares the two at a table whose
+corners all differ): standard deviation, early and late sigma within 10%
+relative, and the mean (the NLDM value plus the mean shift) within 5% or 2 ps,
+whichever is larger. Because both sides use the same samples, the difference
+is the interpolation's error, not sampling noise. A centre whose fit leaves
+more than its class's residual limit after the finer-step run, or that has a
+failed sample, cannot decide the check, which then fails.
+
+- Where a delay table misses at a centre and the four corners of the centre's
+  cell share one way (side state and input edge), the centre's slew and load
+  join the arc's LVF index, for at most three rounds, and every new point runs
+  as the kit's points did (every way nominally, the slowest with mismatch). An
+  arc whose delay tables still miss after the third round is left out and
+  listed by name with every centre that missed. The LVF index of an arc can so
+  differ from its NLDM index, and every LVF table writes its own `index_1` and
+  `index_2`; the skewness table follows the others.
+- A transition table that misses at a centre of the final index has its LVF
+  tables left out of the arc, which keeps its nominal transition table, and
+  stands in `signoff/pending` as `omitted:CORNER:CELL/ARC/EDGE_transition`
+  with every centre that missed. Added points do not close those misses:
+  transition sigma has a narrow valley where the transition's sensitivity to a
+  threshold changes sign (design review B-1 and DR27).
+- A cell whose corners take more than one way straddles a change of the chosen
+  way (mux2i_1's S->Y, design review DR25). No added point removes that jump,
+  so such a cell is run at its centre with each of its ways and reported with
+  the bilinear value beside both ways' direct values, never refined. The error
+  named is that against the way of larger nominal value at the centre. Its
+  design (state-dependent timing groups, or the way of larger late quantile)
+  is not built, and `spec:release1:lvf_straddling_way_change` says so.
+- An arc that is left out already (a failed point, a fit past its class's
+  limit, a missed raw reference, or its cell left out) writes no LVF table, so
+  its centres are not run; the report says so for each.
+
+The library run writes each arc's LVF index, with the points added in each
+round and the transition tables it left out, to
+`liberty/tt_025C_1v80.lvf_index.json`. The CI sample, the sample that the
+library run writes and the writer proof replay its rounds, so their decks are
+the library run's (design review DR26). CI then checks the fixed centres of
+`tests/cases/centres_ci.json` (one per arc of the sample in the last interval
+of both axes, and mux2i_1's S->Y cell [0, 1]) and fails on a miss of a table
+that the index keeps.
+
+The LVF tables are thus proven at their grid points against the raw
+references of the sigma proof (below), exactly against the cached samples by
+the writer proof, and between their grid points by this check.
+
 ## Residual limits
 
 The residual share of a point (rms fit residual over fitted standard
@@ -279,29 +347,51 @@ deck, the ngspice version line and the content of every included file.
 
 ## Library run
 
-The committed library `liberty/tt_025C_1v80.lib` and `reports/tt_025C_1v80.md`
-were written by `scripts/characterise --library --offline` at commit ee37ecb,
-whose header and report name it, from the cache of one run of every deck
-(`scripts/characterise --library --jobs 6` at commit be482c3, ended by the
-kernel's OOM killer near its end while reference runs shared the machine,
-design review W-2, and fa_1's last decks run again by `oxsigma characterise
---cells fa_1 --jobs 4`). The report gives the ngspice seconds of every deck
-used, 58,403 core-seconds (16.2 core-hours: inv_1 152, nor2_2 950, a21oi_2 2870,
-mux2i_1 3300, fa_1 37,176, ebufn_8 13,955). These are wall-clock seconds per
-deck while up to 16 decks shared eight cores, so they are about twice the
-cost of the same decks run alone (35,461 core-seconds in the library run of
-commit 4e87d86, with one worker a core). The offline write took 69 s.
+The committed library `liberty/tt_025C_1v80.lib`, its LVF index
+`liberty/tt_025C_1v80.lvf_index.json` and `reports/tt_025C_1v80.md` were
+written by `scripts/characterise --library --offline` at commit 0c3f5ef,
+whose header and report name it, from the cache of `scripts/characterise
+--library --jobs 8` at commits 35acf5f and 889b43d (the first was stopped
+while ebufn_8's A->Z and disable arcs ran further rounds of index points, which
+the point budget of 889b43d then forbade; the second ran no deck that the
+cache did not hold). The cache held the characterisation decks of
+the earlier library run (commit be482c3, 58,403 core-seconds as they ran
+then). The report gives the ngspice seconds of every deck used: 82,003
+core-seconds, of which the runs between grid points took 23,599 (mux2i_1
+3463, a21oi_2 1073, ebufn_8 19,063), wall-clock seconds per deck while seven
+or eight decks shared eight cores. On eight cores that is 2 h 51 min for a run
+from an empty cache, within the three hours of the architecture's budget, and
+the point budget of four times the kit's points per arc is what keeps it
+there.
 
 `signoff run signoff/library.toml` gives SIGNOFF OPEN on it, with only the
-presence rows of inv_1, nor2_2 and fa_1 open (logic 3 of 3, arcs 56 of 56), and a kit
-median error of 7.34% over 1716 entries. Per cell, recomputed from signoff's reference table
+presence rows of inv_1, nor2_2, fa_1 and ebufn_8 open (logic 2 of 2, arcs 38
+of 38), and a kit median error of 6.25% over 1324 entries. Per cell, recomputed
+from signoff's reference table
 (`build/signoff/library/models/reference.tt_025C_1v80.csv`) as the median of
-|own - kit| / |kit|, it is 4.9% for a21oi_2 (B1->Y), 7.3% for mux2i_1 and
-14.3% for ebufn_8 (12.4% on A->Z, 16.3% on the enable arc).
+|own - kit| / |kit|, it is 4.9% for a21oi_2 (B1->Y) and 7.3% for mux2i_1.
 
-The library holds three of the six cells: a21oi_2 with B1->Y, mux2i_1 whole
-and ebufn_8 whole. What is left out stands in `signoff/pending` by name with
-its figures:
+Between grid points (the report's section "LVF tables between grid points";
+sigma error is the largest of the standard deviation's, early and late
+sigma's relative errors at a centre whose cell's corners share a way):
+
+| arc | delay sigma, worst / median, first check | delay, after | points added (slews, loads) | transition sigma, worst / median, first check and after | outcome |
+|---|---|---|---|---|---|
+| a21oi_2 B1->Y | 14.6% / 0.9% (3 of 72 miss) | 7.9% / 0.8% (0 of 144) | 3, 2 | 94.4% / 3.9%, then 135.4% / 2.3% (23 of 144 miss) | written; transition LVF left out |
+| mux2i_1 A0->Y | 10.1% / 0.8% (1 of 72) | 9.7% / 0.6% (0 of 98) | 1, 1 | 46.3% / 3.7%, then 46.3% / 3.4% (18 of 98) | written; transition LVF left out |
+| mux2i_1 A1->Y | 10.1% / 0.9% (1 of 72) | 9.6% / 0.6% (0 of 98) | 1, 1 | 47.2% / 4.0%, then 47.1% / 3.4% (18 of 98) | written; transition LVF left out |
+| mux2i_1 S->Y | 10.9% / 1.4% (1 of 65) | 8.6% / 1.3% (0 of 90) | 1, 1 | 65.0% / 5.5%, then 75.8% / 1.1% (23 of 69) | written; transition LVF left out; 45 straddling centre tables, worst 31.4% |
+| ebufn_8 A->Z | 32.8% / 0.9% (3 of 72) | 25.6% / 0.4% (20 of 260) | 7, 4 in two rounds | 37.5% / 1.1%, then 38.5% / 0.2% | left out: a third round would take its index to 23 x 16 points, past 196 |
+| ebufn_8 TE_B->Z enable | 8.1% / 0.7% (0 of 72) | the same | 0, 0 | 151.3% / 1.2% (17 of 72) | out with its cell |
+| ebufn_8 TE_B->Z disable | 55.0% / 1.2% (7 of 72) | 73.7% / 1.0% (15 of 160) | 4, 2 | none (delay tables only) | left out: a second round would take its index to 20 x 12 points |
+
+The mean (NLDM value plus mean shift) is within its bound at every centre
+whose cell's corners share a way, at most 0.71 of it. The arcs of inv_1, nor2_2, fa_1 and a21oi_2's A1->Y and A2->Y were
+left out already and their centres were not run.
+
+The library holds two of the six cells: a21oi_2 with B1->Y and mux2i_1 whole,
+both without their transition LVF tables. What is left out stands in
+`signoff/pending` by name with its figures:
 
 | cell | left out | why |
 |---|---|---|
@@ -309,6 +399,8 @@ its figures:
 | nor2_2 | the cell (A->Y and B->Y) | late sigma of the fall transition 10.9% above 25,000 raw samples at A->Y [2, 2], and 33.2% and 11.2% above them at B->Y [1, 1] and [6, 0] |
 | a21oi_2 | A1->Y and A2->Y | transition points at residual shares of 0.101 to 0.239, past the NOR/AOI class's limit of a tenth, which nor2_2's misses keep there |
 | fa_1 | the cell (every arc to COUT, and B->SUM) | B->SUM's early fall transition sigma at [4, 2] is 10.2% below 11,200 raw samples, while CIN->COUT's worst residual point passed (within 7.2% of 10,900), so the adder class keeps a tenth and residual shares of 0.109 to 0.186 fail |
+| ebufn_8 | the cell (A->Z and the disable arc) | their delay LVF tables miss between grid points within the point budget (above) |
+| a21oi_2, mux2i_1 | the transition LVF tables of every written arc | they miss between grid points (design review B-1) |
 
 ## Memory of a deck
 
