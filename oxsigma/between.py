@@ -494,7 +494,7 @@ def refine(checker, grid, limit, rounds=ROUNDS):
         budget = POINT_FACTOR * len(record["base_slews"]) * len(record["base_loads"])
         if size[0] * size[1] > budget:
             record["failed"] = [f"round {number + 1} would take the LVF index to {size[0]} x {size[1]} points, past "
-                                f"{budget} ({POINT_FACTOR} times the kit's)"]
+                                f"{budget:g} ({POINT_FACTOR:g} times the kit's)"]
             record["failed"] += [_describe(item) for item in delay if _bad(item)]
             break
         record["rounds"].append({"slews": slews, "loads": loads})

@@ -43,7 +43,7 @@ def _position(index, value):
 
 
 def expected_values(arc, i, j):
-    """Every table value of one point of the kit's index, keyed by (group, sigma_type)."""
+    """Every table value of one point of the arc's LVF index, keyed by (group, sigma_type)."""
     found = {}
     fine_i, fine_j = _position(arc.nldm_slews, arc.slews[i]), _position(arc.nldm_loads, arc.loads[j])
     # a point that the LVF index added between the kit's points has no nominal table value of its own

@@ -304,12 +304,14 @@ def test_a_centre_fit_just_past_the_class_limit_cannot_decide_the_check(share, d
     assert (record["failed"] is None) is decided
 
 
+def two_ways(s, l):
+    """Slews below 2 take one way and slews above it another, so the cells of the first slew interval straddle."""
+    return WAY if s < 2.0 else OTHER
+
+
 def test_a_cell_whose_corners_take_two_ways_straddles_and_is_never_refined():
-    # slews below 2 take one way and slews above it another, so the cells of the first slew interval straddle
-    def way_of(s, l):
-        return WAY if s < 2.0 else OTHER
     c = centre_of(0, 0)
-    checker = Checker(flat_but({c: 0.5}), way_of=way_of)
+    checker = Checker(flat_but({c: 0.5}), way_of=two_ways)
     _, record = between.refine(checker, grid_of(checker), 0.1)
     first = [item for item in record["checks"] if item["cell"] == [0, 0]][0]
     assert first["straddles"] and first["missed"]
@@ -318,24 +320,20 @@ def test_a_cell_whose_corners_take_two_ways_straddles_and_is_never_refined():
 
 
 def test_a_cell_whose_corners_share_a_way_is_refined():
-    def way_of(s, l):
-        return WAY if s < 2.0 else OTHER
     c = centre_of(1, 1)
-    checker = Checker(flat_but({c: 0.5}), way_of=way_of)
+    checker = Checker(flat_but({c: 0.5}), way_of=two_ways)
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert record["rounds"] and record["rounds"][0] == {"slews": [c[0]], "loads": [c[1]]}
 
 
 @pytest.mark.parametrize("slower", [WAY, OTHER])
 def test_a_straddling_cell_is_judged_on_the_way_of_larger_nominal_value_in_either_order(slower):
-    def way_of(s, l):
-        return WAY if s < 2.0 else OTHER
     c = centre_of(0, 0)
 
     def truth(s, l, way):
         # the two ways' direct values differ at the centre
         return {WAY: 0.5, OTHER: 1.0}[way] if (s, l) == c else 1.0
-    checker = Checker(truth, way_of=way_of, nominal=lambda way: 2.0 if tuple(way) == slower else 1.0)
+    checker = Checker(truth, way_of=two_ways, nominal=lambda way: 2.0 if tuple(way) == slower else 1.0)
     record = between.check_cells(checker, grid_of(checker), [(0, 0, 1.0, 2.0, 1.0, 4.0)], 0.1)[0]
     assert tuple(record["centre_way"]) == slower
     assert record["missed"] is (slower == WAY)
@@ -480,9 +478,9 @@ def test_an_arc_left_out_already_runs_neither_centres_nor_added_points(monkeypat
         assert found.slews == arc.slews and found.loads == arc.loads
 
 
-@pytest.mark.parametrize("factor, refined", [(4, True), (1, False)])
+@pytest.mark.parametrize("factor, refined", [(16 / 9, True), (15.99 / 9, False)])
 def test_a_round_past_the_point_budget_is_not_run_and_the_arc_fails(monkeypatch, factor, refined):
-    # one missed centre takes the 3 by 3 index to 4 by 4 points: within four times its 9 points, past once
+    # one missed centre takes the 3 by 3 index to 4 by 4 points: a budget of 16 points holds it, one of 15.99 not
     monkeypatch.setattr(between, "POINT_FACTOR", factor)
     c = centre_of(0, 0)
     checker = Checker(flat_but({c: 1 / 1.1001}))
@@ -490,4 +488,4 @@ def test_a_round_past_the_point_budget_is_not_run_and_the_arc_fails(monkeypatch,
     assert bool(record["rounds"]) is refined
     assert (record["failed"] is None) is refined
     if not refined:
-        assert "4 x 4 points, past 9" in record["failed"][0] and "cell [0, 0]" in record["failed"][1]
+        assert "4 x 4 points, past 15.99" in record["failed"][0] and "cell [0, 0]" in record["failed"][1]

@@ -59,3 +59,17 @@ def test_a_left_out_arc_must_be_listed_under_its_own_key(tmp_path):
     assert pending.check([arc_row], omitted, "tt_025C_1v80") == []
     with pytest.raises(pending.PendingError):
         pending.read_omitted(write(tmp_path, "sky130_fd_sc_hd__nor2_2 A-Y\treason\n", "bad.omitted"))
+
+
+def test_left_out_lvf_tables_of_a_kept_arc_must_be_listed_under_their_own_key(tmp_path):
+    omitted = pending.read_omitted(write(tmp_path, "sky130_fd_sc_hd__mux2i_1 S->Y/fall_transition\tmiss between\n",
+                                         "tt_025C_1v80.omitted"))
+    assert omitted == ["sky130_fd_sc_hd__mux2i_1 S->Y/fall_transition"]
+    # the arc's own row does not stand for one of its tables
+    arc_row = ("omitted:tt_025C_1v80:sky130_fd_sc_hd__mux2i_1/S->Y", "why")
+    assert pending.check([arc_row], omitted, "tt_025C_1v80")
+    table_row = ("omitted:tt_025C_1v80:sky130_fd_sc_hd__mux2i_1/S->Y/fall_transition", "why")
+    assert pending.check([table_row], omitted, "tt_025C_1v80") == []
+    for garbled in ("sky130_fd_sc_hd__mux2i_1 S->Y/up_transition\twhy\n", "sky130_fd_sc_hd__mux2i_1 S->Y/fall\twhy\n"):
+        with pytest.raises(pending.PendingError):
+            pending.read_omitted(write(tmp_path, garbled, "bad.omitted"))
