@@ -312,7 +312,8 @@ from signs in the 200 samples, and their references were run to test those
 signs.
 
 Each class file runs as `prove-sigma --class CLASS --name tt_025C_1v80_sigma_library_NAME`. A point names
-its arc by pins and, for a three-state arc, `"kind": "enable"` or `"disable"`. At the corner, a reference
+its arc by pins and, for a three-state arc, `"kind": "enable"` or `"disable"`, and its `[i, j]` counts on the
+kit's index, whatever points the arc's LVF index adds. At the corner, a reference
 runs the bench that the Liberty run used, watching every output that its side state switched there (fa_1's
 COUT and SUM), so its step and window follow the same rule as the samples it judges.
 
@@ -495,6 +496,6 @@ reference decks ran on the other cores) gave 221 passed and 4 listed misses in
 | `oxsigma/` | the package, with the deck templates in `oxsigma/decks/` |
 | `sta/`, `synth/` | the OpenSTA and Yosys scripts that CI runs on the written Liberty |
 | `signoff/` | the sign-off configurations (`sample.toml` for the CI sample, `library.toml` for the committed library) and the pending list |
-| `liberty/`, `reports/` | the committed library and its reports, with the committed sample in `liberty/sample/` and `reports/sample/`, each naming the run that made it |
+| `liberty/`, `reports/` | the committed library, its LVF index (`tt_025C_1v80.lvf_index.json`, written by the library run and naming its command) and its reports, with the committed sample in `liberty/sample/` and `reports/sample/`, each naming the run that made it |
 | `doc/design_review.rst` | the project's table of review findings |
 | `tests/` | tests, with own inputs in `tests/cases/` and deliberate test bugs in `tests/faults/` |
