@@ -37,23 +37,21 @@ again from its cache. Both runs print one line per finished deck to standard
 error, with the decks done and left and the ngspice core-seconds so far.
 
 The CI sample is fixed here and in `scripts/characterise`: every arc of inv_1,
-nor2_2's B->Y, mux2i_1's S->Y (two side states and the non_unate arc, so the
-side-state search runs in CI) and ebufn_8's TE_B->Z disable arc (a three-state
-bench, in four sub-decks), at `tt_025C_1v80`, with the input pin capacitances
-of all four cells and Z's capacitance. fa_1 has no arc in it (see "CI step
-times"), and its sub-decks run in CI only in the tests. The sample applies the
-library run's class reports as the library does, so inv_1 and nor2_2's B->Y,
-which missed their class references, are characterised in CI but left out of
-the sample's Liberty, and ebufn_8 goes with them since its disable arc alone
-does not time Z. The sample's Liberty therefore holds mux2i_1's S->Y alone,
-without its transition LVF tables, which miss between grid points. The sample
-is built on the committed LVF index, and CI checks the centres of
+nor2_2's B->Y and mux2i_1's S->Y (two side states and the non_unate arc, so the
+side-state search runs in CI), at `tt_025C_1v80`, with the input pin
+capacitances of the three cells. fa_1 and ebufn_8 have no arc in it (see "CI
+step times"), and their sub-decks run in CI only in the tests
+(`tests/test_full_adder.py`, `tests/test_three_state.py`). The sample applies
+the library run's class reports as the library does, so inv_1 and nor2_2's
+B->Y, which missed their class references, are characterised in CI but left
+out of the sample's Liberty. The sample's Liberty therefore holds mux2i_1's
+S->Y alone, without its transition LVF tables, which miss between grid points.
+The sample is built on the committed LVF index, and CI checks the centres of
 `tests/cases/centres_ci.json`: the last grid cell of every sample arc and
-mux2i_1's S->Y cell [0, 1]. The centres of inv_1, nor2_2 and ebufn_8's disable
-arc are not run, because those arcs are left out of the sample already, and
-the run prints so; mux2i_1's two centres are checked, and its last cell
-straddles a change of the chosen way for the fall delay. Tests and the sample
-run side by side in `.ci/run`.
+mux2i_1's S->Y cell [0, 1]. The centres of inv_1 and nor2_2 are not run,
+because those arcs are left out of the sample already, and the run prints so;
+mux2i_1's two centres are checked, and its last cell straddles a change of the
+chosen way for the fall delay. The tests run beside the sample in `.ci/run`.
 
 `.ci/run` runs both commands, then maps a small design with Yosys and times it
 with OpenSTA on the sample and on the committed library, proves the sample's
@@ -350,7 +348,7 @@ deck, the ngspice version line and the content of every included file.
 
 The committed library `liberty/tt_025C_1v80.lib`, its LVF index
 `liberty/tt_025C_1v80.lvf_index.json` and `reports/tt_025C_1v80.md` were
-written by `scripts/characterise --library --offline` at commit 0c3f5ef,
+written by `scripts/characterise --library --offline` at commit b135274,
 whose header and report name it, from the cache of `scripts/characterise
 --library --jobs 8` at commits 35acf5f and 889b43d (the first was stopped
 while ebufn_8's A->Z and disable arcs ran further rounds of index points, which
