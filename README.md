@@ -431,31 +431,25 @@ with one output measured and 22 s with both, and 12 to 24 s for ebufn_8.
 
 ## CI step times
 
-Measured by `.ci/run` on a clean clone of commit b7fdd41 with an empty HOME,
-confined to two cores with `taskset -c 0,1`, so the ngspice pool ran two
-workers as on a two-core machine, with nothing else running. The whole run
-took 58 min 57 s (3537 s), 63 s inside the 60 minutes, and ended with SIGNOFF
-OPEN for both configurations, open only on the pending rows of the cells left
-out. The same run at commit e527ea7 took 46 min 43 s (characterise 1752 s,
-sigma proof 350 s, tests 604 s).
+`.ci/run` runs the tests beside the sample's characterisation, so that the
+second core works while the other step runs one deck at a time. Each run
+below is a clean clone with an empty HOME, confined to two cores with
+`taskset`, so the ngspice pool ran two workers as on a two-core machine.
 
-| step | seconds |
-|---|---|
-| install (apt packages, virtual environment, PyPI packages) | 42 |
-| tests (`scripts/test`, 222 tests and 4 listed misses; the second simulation of mux2i_1, the calibration draws and the ngspice tests take most of it) | 846 |
-| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the capacitance decks and the statistics) | 2052 |
-| synth and sta, on the sample and on the committed library (mapping and its SAT proof) | 5 |
-| writer proof (110 values) | 13 |
-| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values) | 492 |
-| pending checks (sample and library) | 7 |
-| `signoff run signoff/sample.toml` whole, with the planted fault | 73 |
-| `signoff run signoff/library.toml` whole | 7 |
+At commit 831d119 the sample still held ebufn_8's TE_B->Z disable arc, and
+the sample's fixed centres between grid points and mux2i_1's refined LVF index
+had joined it. The whole run took 57 min 43 s (3463 s), 2 min 17 s inside the
+60 minutes: install 31 s, characterise 2864 s (5494 ngspice core-seconds, with
+the tests beside it, which took 1769 s by pytest's count), synth and sta 4 s,
+writer proof 14 s, sigma proof 470 s, pending checks 6 s, `signoff run
+signoff/sample.toml` 67 s and `signoff run signoff/library.toml` 7 s. Both
+ended SIGNOFF OPEN, open only on pending rows. The disable arc took 2853
+ngspice core-seconds of the library run's sample, was out of the sample's
+Liberty (its cell has no combinational arc there) and so was not checked
+between grid points. It was moved out of the sample to leave more than two
+minutes of margin, and `spec:ci:three_state_in_sample` says so.
 
-In that run the characterise step ran 224 decks in 3930 ngspice core-seconds
-and the sigma proof 65 decks in 826, summed per deck while two ran at a time
-(3373 and 599 at e527ea7, 2128 of the 3373 for ebufn_8's disable arc in four
-sub-decks and its capacitances). A sample that also held fa_1's
-CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
+A sample that also held fa_1's CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
 fa_1, which is why the sample holds no fa_1 arc (design review T-4).
 
 The library run's class references are not part of CI. Each report gives the
