@@ -108,7 +108,7 @@ def flat_but(centres):
     return truth
 
 
-# the bilinear value at a centre, worked by hand
+# the bilinear value at a centre, against the arithmetic written out in the test
 
 
 def test_the_bilinear_value_at_the_centre_of_the_last_cell_of_a_table_whose_corners_all_differ():

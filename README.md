@@ -250,8 +250,8 @@ failed sample, cannot decide the check, which then fails.
 The library run writes each arc's LVF index, with the points added in each
 round and the transition tables it left out, to
 `liberty/tt_025C_1v80.lvf_index.json`. The CI sample, the sample that the
-library run writes and the writer proof replay its rounds, so their decks are
-the library run's (design review DR26). CI then checks the fixed centres of
+library run writes and the writer proof replay its rounds for the arcs they
+keep, so their decks are the library run's (design review DR26). CI then checks the fixed centres of
 `tests/cases/centres_ci.json` (one per arc of the sample in the last interval
 of both axes, and mux2i_1's S->Y cell [0, 1]) and fails on a miss of a table
 that the index keeps.
@@ -448,6 +448,27 @@ ngspice core-seconds of the library run's sample, was out of the sample's
 Liberty (its cell has no combinational arc there) and so was not checked
 between grid points. It was moved out of the sample to leave more than two
 minutes of margin, and `spec:ci:three_state_in_sample` says so.
+
+The sample without it, at commit e3594ab, on cores 2 and 3 (the run of
+831d119 used two other cores for its first five minutes, and a run of 853e28c
+four others from its eighth minute to its end):
+
+| step | seconds |
+|---|---|
+| install (apt packages, virtual environment, PyPI packages) | 40 |
+| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the LVF index's added points, the fixed centres, the capacitance decks and the statistics; 140 decks, 2643 ngspice core-seconds) | 1865 |
+| tests (`scripts/test`, 263 tests and 4 listed misses, beside characterise; 1568 s by pytest's count, and the 1865 s that this run's `.ci/run` printed was its wait for both) | 1568 |
+| synth and sta, on the sample and on the committed library (mapping and its SAT proof) | 3 |
+| writer proof (151 values) | 8 |
+| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values; 65 decks, 766 ngspice core-seconds) | 461 |
+| pending checks (sample and library) | 5 |
+| `signoff run signoff/sample.toml` whole, with the planted fault | 50 |
+| `signoff run signoff/library.toml` whole | 6 |
+
+The whole run took 40 min 38 s (2438 s) and ended with SIGNOFF OPEN for both
+configurations, open only on pending rows. `.ci/run` now times the tests
+themselves (commit 853e28c), and its run of 853e28c on four cores took 29 min
+(characterise 1321 s, tests 1136 s beside it, sigma proof 293 s).
 
 A sample that also held fa_1's CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
 fa_1, which is why the sample holds no fa_1 arc (design review T-4).
