@@ -10,7 +10,8 @@ ebufn_8 found (T-1 to T-4), and the findings of the third review that the
 whole first release takes up (DR19, DR21, DR23 and DR24), with what its runs
 found (W-1 and W-2), and the findings on the LVF tables between grid points
 (DR17, DR18, DR25 and DR26 of the third review, with what the check's runs
-found, B-1 and B-2). Each row gives the failing case, its severity, the fix, and
+found, B-1 and B-2), and the faults that a review of that check's landed
+work found (V-1 to V-7, the first two being DR31 of the fourth review). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -580,3 +581,82 @@ for it while the part is not built.
        are out on it, and ebufn_8 with them.
      - ``tests/test_between.py``; ``omitted:tt_025C_1v80:sky130_fd_sc_hd__ebufn_8/A->Z``
        in ``signoff/pending``.
+   * - V-1 (DR31)
+     - A run given the committed LVF index replayed ebufn_8's A->Z and
+       disable arc, which the library run had measured 25.6% and 73.7% off
+       between grid points, and wrote them with delay LVF tables: the index
+       kept no outcome. Its report then said "delay holds" for records that
+       held no check (mux2i_1's S->Y in ``reports/sample/``), and arcs that
+       the library run never checked looked like arcs that passed.
+     - high
+     - Every entry of the LVF index carries its outcome (passed, failed with
+       its reasons, not checked with the reason), and an entry without one
+       stops the run. Only an arc that passed replays its rounds; one that
+       failed or was not checked is left out with those reasons. The report
+       says "not checked in this run" for a record with no check of its own.
+       The committed index took its outcomes from the report and ``.omitted``
+       list of its own run (``oxsigma index-outcomes``), because that run's
+       cache was not on the machine.
+     - ``tests/test_between.py``: an arc that fails ``refine``, written to an
+       index, read back and replayed, is left out with the same reasons; an
+       entry without an outcome fails; the committed index's outcomes equal
+       what its report and ``.omitted`` give.
+   * - V-2 (DR31)
+     - The check of CI's listed centres accepted ``[]`` and ``{}``, and passed
+       with "0 tables" when every listed arc was left out already. Its pass
+       line counted records it never judged (8 for CI's list, 3 judged).
+     - high
+     - An empty list is refused. The pass line counts only decided records of
+       written tables whose cell does not straddle, and a run that counts none
+       fails.
+     - ``tests/test_between.py``: an empty list, a list whose arcs are all
+       left out, and the count of a list that mixes decided, straddling and
+       left-out records.
+   * - V-3
+     - The writer proof dropped the nominal comparison at any point off the
+       nominal index, kit points included, so a change that lost a kit slew
+       from the nominal index still passed.
+     - high
+     - Only the points that the LVF index's rounds added go without a nominal
+       comparison, and the proof prints how many values it left and why. A
+       kit point that the nominal index lacks fails.
+     - ``tests/test_writer_proof.py``: a Liberty whose nominal table lacks
+       one kit slew fails; ``tests/test_between.py``: a refined arc leaves
+       exactly its added point's four nominal values uncompared.
+   * - V-4
+     - No test caught a signed ``worst_sigma`` or a report that named the
+       least error rather than the largest, while the largest error measured
+       is negative (mux2i_1's S->Y, late sigma -31.4%).
+     - medium
+     - ``judge`` names the sigma of largest error in size, and the report
+       gives that error with its sign and statistic.
+     - ``tests/test_between.py``: the S->Y figures worked by hand, and the
+       figures, the summary and the report with unequal records in both
+       orders.
+   * - V-5
+     - ``spec:release1:lvf_straddling_way_change`` gave 31.4% as the error of
+       the standard deviation, which is -30.4% there; 31.4% is late sigma's.
+     - low
+     - The row names each statistic with its sign and values.
+     - ``signoff/pending``.
+   * - V-6
+     - A failed characterisation in ``.ci/run`` killed only the subshell of
+       the tests, so pytest and its ngspice runs went on writing
+       ``build/ci-tests.log`` after CI ended, and both commands ran
+       ``scripts/setup`` into one ``build/venv`` at once.
+     - medium
+     - The tests run in a process group of their own (``setsid``), killed and
+       waited for on any exit, and ``scripts/setup`` takes a lock.
+     - ``tests/test_ci_run.py``, which makes the characterisation of a copy
+       of ``.ci/run`` fail and finds no process of the test job left; the
+       same test fails on the ``.ci/run`` before this fix.
+   * - V-7
+     - ``oxsigma/between.py`` and ``oxsigma/montecarlo.py`` imported each
+       other, and three modules took apart the left-out table's key
+       (CELL ARC/EDGE_QUANTITY) each in its own way.
+     - low
+     - ``montecarlo`` no longer imports ``between``: the command line gives
+       the characteriser the treatment between grid points
+       (``between.stage``). ``oxsigma/omission.py`` owns every left-out name.
+     - ``tests/test_pending.py`` and ``tests/test_between.py``, which read
+       and write those names.

@@ -35,6 +35,8 @@ import numpy as np
 
 from . import decks
 from . import liberty
+from . import montecarlo
+from . import omission
 from . import stats
 from . import tables as tablemod
 
@@ -50,6 +52,8 @@ REFINED = ("delay",)
 # corner keeps within its three hours (design review B-2): a round that would pass it is not run
 POINT_FACTOR = 4
 MODES = ("all", "listed")
+# what judge() gives a record
+JUDGED = ("errors", "mean_score", "mean_error", "worst_sigma", "worst_kind", "missed")
 
 
 class BetweenError(ValueError):
@@ -92,9 +96,10 @@ def judge(bilinear, direct):
     errors = sigma_errors(bilinear, direct)
     score = mean_score(bilinear["mean"], direct["mean"])
     missed = any(abs(errors[kind]) > SIGMA_BOUND for kind in SIGMAS) or abs(score) > 1
-    worst = max(abs(errors[kind]) for kind in SIGMAS)
+    # the sigma of largest error in size, whichever its sign
+    kind = max(SIGMAS, key=lambda kind: abs(errors[kind]))
     return {"errors": errors, "mean_score": score, "mean_error": bilinear["mean"] - direct["mean"],
-            "worst_sigma": worst, "missed": missed}
+            "worst_sigma": abs(errors[kind]), "worst_kind": kind, "missed": missed}
 
 
 def shared_way(ways):
@@ -240,10 +245,47 @@ class Setting:
     skip: object = None
 
 
-def read_index(path):
+PASSED, FAILED, NOT_CHECKED = "passed", "failed", "not checked"
+
+
+def outcome(record):
+    """The outcome of one arc's check in a run that checked every centre, as the LVF index carries it: passed,
+    failed with its reasons, or not checked with the reason. A record that holds neither a check nor a reason
+    has no outcome."""
+    if record.get("skipped"):
+        return {"status": NOT_CHECKED, "reason": record["skipped"]}
+    if record.get("failed"):
+        return {"status": FAILED, "reasons": list(record["failed"])}
+    if record.get("checks"):
+        return {"status": PASSED}
+    raise BetweenError("the record holds no check of its own and no reason why, so it has no outcome")
+
+
+def read_outcome(key, found):
+    """An index entry's outcome, checked; an entry without one fails."""
+    if found is None:
+        raise BetweenError(f"{key}: the LVF index entry carries no outcome of the run that wrote it, so nothing "
+                           "says whether its LVF tables held between grid points")
+    status = found.get("status") if isinstance(found, dict) else None
+    if status == PASSED and set(found) == {"status"}:
+        return found
+    if status == FAILED and set(found) == {"status", "reasons"} and isinstance(found["reasons"], list) \
+            and found["reasons"] and all(isinstance(line, str) and line for line in found["reasons"]):
+        return found
+    if status == NOT_CHECKED and set(found) == {"status", "reason"} and isinstance(found["reason"], str) \
+            and found["reason"]:
+        return found
+    raise BetweenError(f"{key}: garbled outcome {found}")
+
+
+def read_index(path, outcomes=True):
+    """The arcs of a committed LVF index. Every entry must carry its outcome unless `outcomes` is false (an index
+    that is being given its outcomes)."""
     try:
         data = json.loads(path.read_text())
         arcs = data["arcs"]
+        if not isinstance(arcs, dict) or not arcs:
+            raise BetweenError("it holds no arc")
         for key, entry in arcs.items():
             for axis in ("slews", "loads"):
                 if not all(isinstance(v, (int, float)) for v in entry[axis]):
@@ -251,15 +293,98 @@ def read_index(path):
             if not all(isinstance(name, str) and isinstance(reasons, list)
                        for name, reasons in entry["left_out_tables"].items()):
                 raise BetweenError(f"{key}: garbled left-out tables")
+            for name in entry["left_out_tables"]:
+                omission.read_table_name(name)
             for added in entry["rounds"]:
                 if set(added) != {"slews", "loads"}:
                     raise BetweenError(f"{key}: a round names {sorted(added)}, not slews and loads")
                 for axis in ("slews", "loads"):
                     if not all(isinstance(v, (int, float)) for v in added[axis]):
                         raise BetweenError(f"{key}: added {axis} are not numbers")
+            if outcomes or "outcome" in entry:
+                read_outcome(key, entry.get("outcome"))
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise BetweenError(f"cannot read the LVF index {path}: {error}") from None
     return arcs
+
+
+def _report_rows(text):
+    """The between-points table of a corner report: {"CELL ARC": [result of each row]}, and the failed arcs'
+    reasons: {"CELL ARC": [reason, ...]}."""
+    lines = text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.startswith("| arc | quantity | centres before |")]
+    if len(heads) != 1:
+        raise BetweenError(f"the report has {len(heads)} tables of the LVF tables between grid points, not one")
+    rows = {}
+    for line in lines[heads[0] + 2:]:
+        if not line.startswith("|"):
+            break
+        columns = [column.strip() for column in line.strip().strip("|").split("|")]
+        if len(columns) != 11 or not columns[0] or not columns[-1]:
+            raise BetweenError(f"cannot read the report's row '{line}'")
+        rows.setdefault(columns[0], []).append(columns[-1])
+    failed = {}
+    starts = [k for k, line in enumerate(lines) if line.startswith("Arcs whose LVF tables miss between grid points")]
+    if len(starts) > 1:
+        raise BetweenError("the report lists the failed arcs twice")
+    for line in lines[starts[0] + 2:] if starts else []:
+        if not line.startswith("- "):
+            break
+        name, colon, reasons = line[2:].partition(": ")
+        if not colon or not reasons or name in failed:
+            raise BetweenError(f"cannot read the report's failed arc '{line}'")
+        failed[name] = reasons.split("; ")
+    return rows, failed
+
+
+def outcomes_from_report(index, note, report_text, omitted):
+    """The outcome of every arc of an LVF index without outcomes, read from the corner report and the left-out
+    list (name to reason) that the run which wrote the index wrote beside it. Every arc must have one result in
+    the report, and the left-out list must agree with it."""
+    generated = [line for line in report_text.splitlines() if line.startswith("Generated by ")]
+    if generated != [note]:
+        raise BetweenError("the report was not written by the run that wrote the LVF index")
+    rows, failed = _report_rows(report_text)
+    if set(rows) != set(index):
+        raise BetweenError(f"the report's arcs differ from the LVF index's: only in the report "
+                           f"{sorted(set(rows) - set(index))}, only in the index {sorted(set(index) - set(rows))}")
+    if set(failed) - set(rows):
+        raise BetweenError(f"the report lists failed arcs that its table lacks: {sorted(set(failed) - set(rows))}")
+    found = {}
+    for key, results in sorted(rows.items()):
+        if len(set(results)) != 1:
+            raise BetweenError(f"{key}: the report's rows give different results ({results})")
+        result = results[0]
+        cell, arc, _ = omission.read_key(key)
+        entry = index[key]
+        if result == "left out":
+            if key not in failed:
+                raise BetweenError(f"{key}: left out, but the report lists no reason")
+            joined = "; ".join(failed[key])
+            if joined not in omitted.get(key, ""):
+                raise BetweenError(f"{key}: the left-out list does not give the report's reasons")
+            found[key] = {"status": FAILED, "reasons": failed[key]}
+            continue
+        if key in failed:
+            raise BetweenError(f"{key}: listed as failed, but its result is '{result}'")
+        if result.startswith("not checked: "):
+            if key not in omitted and cell not in omitted:
+                raise BetweenError(f"{key}: not checked, but the left-out list names neither the arc nor its cell")
+            found[key] = {"status": NOT_CHECKED, "reason": result[len("not checked: "):]}
+            continue
+        held, _, tables = result.partition("; LVF left out: ")
+        if held != "delay holds":
+            raise BetweenError(f"{key}: cannot read the result '{result}'")
+        named = sorted(tables.split(", ")) if tables else []
+        if named != sorted(entry["left_out_tables"]):
+            raise BetweenError(f"{key}: the report leaves out {named}, the LVF index {sorted(entry['left_out_tables'])}")
+        for name in named:
+            if omission.key(cell, arc, omission.read_table_name(name)) not in omitted:
+                raise BetweenError(f"{key}: the {name} LVF tables are left out, but the left-out list lacks them")
+        if key in omitted:
+            raise BetweenError(f"{key}: its delay held, but the left-out list names the arc")
+        found[key] = {"status": PASSED}
+    return found
 
 
 def read_centres(path, kit):
@@ -267,6 +392,8 @@ def read_centres(path, kit):
     negative. Keyed by 'FULLCELL ARC'."""
     try:
         items = json.loads(path.read_text())
+        if not isinstance(items, list) or not items:
+            raise BetweenError(f"{items!r} lists no centre")
         found = {}
         for item in items:
             if set(item) != {"cell", "arc", "cell_index"} or len(item["cell_index"]) != 2:
@@ -280,11 +407,22 @@ def read_centres(path, kit):
     return found
 
 
-def write_index(path, records, note):
-    arcs = {key: {"slews": record["base_slews"], "loads": record["base_loads"], "rounds": record["rounds"],
-                  "left_out_tables": record.get("left_out_tables", {})}
-            for key, record in sorted(records.items())}
-    path.write_text(json.dumps({"generated_by": note, "arcs": arcs}, indent=1) + "\n")
+def write_index(path, records, note, outcomes_by=None):
+    """Each arc's LVF index with the outcome of its check. `outcomes_by` says how the outcomes were added, where a
+    command other than the run that checked the centres added them."""
+    arcs = {}
+    for key, record in sorted(records.items()):
+        try:
+            found = record.get("outcome") or outcome(record)
+        except BetweenError as error:
+            raise BetweenError(f"{key}: {error}") from None
+        arcs[key] = {"slews": record["base_slews"], "loads": record["base_loads"], "rounds": record["rounds"],
+                     "left_out_tables": record.get("left_out_tables", {}), "outcome": read_outcome(key, found)}
+    data = {"generated_by": note}
+    if outcomes_by:
+        data["outcomes_by"] = outcomes_by
+    data["arcs"] = arcs
+    path.write_text(json.dumps(data, indent=1) + "\n")
 
 
 class Checker:
@@ -302,18 +440,16 @@ class Checker:
     def _nominal(self, pairs, fresh=False):
         """Nominal results of every way at the pairs, planned from the arc's nominal index. With `fresh`, every
         pair runs, known or not, so that the decks of added points do not depend on the centres run before."""
-        from .montecarlo import _each
         todo = list(pairs) if fresh else [pair for pair in pairs if pair not in self.nominals[0]]
         if todo:
-            found = _each(lambda k: self.engine._at(self.plan.benches[k], todo, self.netlist, self.plan.knowns[k]),
-                          list(range(len(self.plan.benches))))
+            found = montecarlo._each(lambda k: self.engine._at(self.plan.benches[k], todo, self.netlist,
+                                                               self.plan.knowns[k]), list(range(len(self.plan.benches))))
             for k, results in enumerate(found):
                 self.nominals[k].update(results)
 
     def samples(self, wanted, share=decks.STEP_SHARE_MONTECARLO):
         """Samples (ns) and failed counts of (pair, way, quantity) items: {(pair, way): (runs, failed)}, run by
         side state with the input edges each needs, on the Liberty runs' seeds."""
-        from . import montecarlo
         self._nominal(sorted({pair for pair, _ in wanted}))
         by_state = {}
         for pair, (state, number) in wanted:
@@ -359,7 +495,6 @@ class Checker:
         poor = {(pair, way) for (pair, way, _), place in found.items()
                 if place.statistics(self.arc.shifts) is not None and place.statistics(self.arc.shifts).poor_fit}
         if poor:
-            from . import montecarlo
             runs = self.samples(poor, decks.STEP_SHARE_MONTECARLO * montecarlo.FINER_STEP)
             for pair, way, table in wanted:
                 if (pair, way) in poor:
@@ -371,7 +506,6 @@ class Checker:
     def extend(self, grid, slews, loads, limit):
         """Add slews and loads to the grid: every new point runs every way nominally and its slowest way with
         mismatch, as the kit's points did."""
-        from . import montecarlo
         grid.slews = sorted(set(grid.slews) | set(slews))
         grid.loads = sorted(set(grid.loads) | set(loads))
         first = next(iter(grid.places.values()))
@@ -436,8 +570,7 @@ def check_cells(checker, grid, cells, limit):
                     record["undecided"] = str(error)
             record["ways"].append(entry)
         if record["undecided"] is None and not record["straddles"]:
-            record.update({k: record["ways"][0][k] for k in ("errors", "mean_score", "mean_error", "worst_sigma",
-                                                             "missed")})
+            record.update({k: record["ways"][0][k] for k in JUDGED})
         elif record["undecided"] is None:
             # the way that the method would choose at the centre: the slowest by nominal value
             own = checker.nominals
@@ -445,8 +578,7 @@ def check_cells(checker, grid, cells, limit):
             chosen = max(values, key=lambda item: item[1])[0]
             record["centre_way"] = list(chosen)
             mine = next(entry for entry in record["ways"] if entry["way"] == list(chosen))
-            record.update({k: mine[k] for k in ("errors", "mean_score", "mean_error", "worst_sigma")})
-            record["missed"] = mine["missed"]
+            record.update({k: mine[k] for k in JUDGED})
         records.append(record)
     return records
 
@@ -513,22 +645,53 @@ def left_out_tables(checks, slews, loads):
     found = {}
     for (key, edge, quantity), item in sorted(latest.items(), key=lambda entry: entry[1]["cell"]):
         if quantity not in REFINED and key in final and _bad(item):
-            found.setdefault(f"{edge} {quantity}", []).append(_describe(item))
+            found.setdefault(omission.table_name(edge, quantity), []).append(_describe(item))
     return found
 
 
 def replay(checker, arc, entry, limit):
-    """The arc on a committed LVF index: its rounds' points run as the library run ran them, and the transition
-    tables that the library run left out left out again."""
+    """The arc on a committed LVF index whose run passed it: its rounds' points run as that run ran them, and the
+    transition tables that it left out are left out again."""
+    found = read_outcome(checker.key, entry.get("outcome"))
+    if found["status"] != PASSED:
+        raise BetweenError(f"{checker.key}: the committed LVF index's outcome is '{found['status']}', not passed")
     grid = from_arc(arc)
-    if [float(v) for v in entry["slews"]] != grid.slews or [float(v) for v in entry["loads"]] != grid.loads:
-        raise BetweenError(f"{checker.key}: the committed LVF index starts from another grid than the kit's")
+    _same_start(checker.key, grid, entry)
     for added in entry["rounds"]:
         checker.extend(grid, [float(v) for v in added["slews"]], [float(v) for v in added["loads"]], limit)
-    record = {"base_slews": list(entry["slews"]), "base_loads": list(entry["loads"]),
-              "rounds": [dict(added) for added in entry["rounds"]], "checks": [], "failed": None,
-              "left_out_tables": {name: list(reasons) for name, reasons in entry["left_out_tables"].items()}}
-    return grid, record
+    return grid, _replayed(entry, found)
+
+
+def left_out_by_index(key, arc, entry):
+    """The record of an arc that the committed LVF index's run failed or did not check, or None where it passed.
+    Such an arc is left out with that run's reasons and runs no added point: nothing says that its LVF tables hold
+    between grid points."""
+    found = read_outcome(key, entry.get("outcome"))
+    if found["status"] == PASSED:
+        return None
+    _same_start(key, from_arc(arc), entry)
+    record = _replayed(entry, found)
+    if found["status"] == FAILED:
+        record["failed"] = list(found["reasons"])
+        record["headline"] = (f"the LVF tables missed between grid points in the run that wrote the LVF index, with "
+                              f"{len(entry['rounds'])} rounds of LVF index refinement")
+    else:
+        record["failed"] = [found["reason"]]
+        record["headline"] = ("the run that wrote the LVF index did not check its LVF tables between grid points, "
+                              "because it left the arc out already")
+    return record
+
+
+def _same_start(key, grid, entry):
+    if [float(v) for v in entry["slews"]] != grid.slews or [float(v) for v in entry["loads"]] != grid.loads:
+        raise BetweenError(f"{key}: the committed LVF index starts from another grid than the kit's")
+
+
+def _replayed(entry, found):
+    return {"base_slews": list(entry["slews"]), "base_loads": list(entry["loads"]),
+            "rounds": [dict(added) for added in entry["rounds"]], "checks": [], "failed": None,
+            "left_out_tables": {name: list(reasons) for name, reasons in entry["left_out_tables"].items()},
+            "index_outcome": found}
 
 
 def check_listed(checker, grid, record, listed, limit):
@@ -545,12 +708,16 @@ def check_listed(checker, grid, record, listed, limit):
         item["round"] = "listed"
     record["checks"] += found
     # a table whose LVF tables the committed index leaves out is reported, not judged
-    written = [item for item in found if f"{item['edge']} {item['quantity']}" not in record["left_out_tables"]]
+    written = [item for item in found if _written(item, record)]
     bad = [item for item in written if _bad(item)]
     if bad:
         record["failed"] = [_describe(item) for item in bad]
     record["listed"] = True
     return record
+
+
+def _written(item, record):
+    return omission.table_name(item["edge"], item["quantity"]) not in record.get("left_out_tables", {})
 
 
 def _describe(item):
@@ -572,7 +739,6 @@ def apply(engine, cell_name, plan, arc, netlist, device_shifts, setting, reason=
     keeps the kit's index and the record says why.
     """
     key = f"{cell_name} {arc.key}"
-    checker = Checker(engine, plan, arc, netlist, device_shifts, key)
     limit = setting.limit(cell_name) if setting.limit else stats.RESIDUAL_SHARE
     if setting.check == "all" and setting.index is not None:
         raise BetweenError("a run that checks every centre builds its own LVF index")
@@ -581,19 +747,82 @@ def apply(engine, cell_name, plan, arc, netlist, device_shifts, setting, reason=
     grid = from_arc(arc)
     record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
               "failed": None, "left_out_tables": {}}
+    listed = (setting.centres or {}).get(key, []) if setting.check == "listed" else []
     if reason:
         record["skipped"] = reason
-        record["listed"] = setting.check == "listed" and bool((setting.centres or {}).get(key))
+        record["listed"] = bool(listed)
         return to_arc(arc, grid, record)
+    if setting.index is not None:
+        out = left_out_by_index(key, arc, setting.index[key])
+        if out is not None:
+            # reported with its listed centres, not checked
+            out["listed"] = bool(listed)
+            return to_arc(arc, grid, out)
+    checker = Checker(engine, plan, arc, netlist, device_shifts, key)
     if setting.index is not None:
         grid, record = replay(checker, arc, setting.index[key], limit)
     if setting.check == "all":
         grid, record = refine(checker, grid, limit)
-    elif setting.check == "listed":
-        listed = (setting.centres or {}).get(key, [])
-        if listed:
-            check_listed(checker, grid, record, listed, limit)
+    elif listed:
+        check_listed(checker, grid, record, listed, limit)
     return to_arc(arc, grid, record)
+
+
+def listed_verdict(records, centres):
+    """What a run that checks listed centres prints, and whether it passed.
+
+    `records` holds the between-points record of every arc that the run characterised, by "CELL ARC", and
+    `centres` the listed centres by the same key. A listed arc that the run did not characterise, a miss or a
+    centre that cannot be decided fails. An arc that is left out already, by this run or by the committed LVF
+    index, is reported and not judged. Only decided records of written tables whose cell does not straddle a
+    change of way count, and a run that counts none fails.
+    """
+    lines, misses = [], []
+    decided = straddling = unwritten = 0
+    for key in sorted(key for key, cells in centres.items() if cells):
+        record = records.get(key)
+        if record is None:
+            misses.append(f"{key}: the listed centres name an arc that this run did not characterise")
+            continue
+        if record.get("skipped"):
+            lines.append(f"not checked between grid points: {key}, left out already ({record['skipped']})")
+            continue
+        if (record.get("index_outcome") or {}).get("status") in (FAILED, NOT_CHECKED):
+            lines.append(f"not checked between grid points: {key}, left out by the committed LVF index "
+                         f"({'; '.join(record['failed'])})")
+            continue
+        listed = [item for item in record.get("checks", []) if item.get("round") == "listed"]
+        if not listed:
+            misses.append(f"{key}: no listed centre of it was checked")
+        misses += [f"{key}: {line}" for line in record.get("failed") or []]
+        for item in listed:
+            if not _written(item, record):
+                unwritten += 1
+            elif item["straddles"]:
+                straddling += 1
+            elif not item["undecided"]:
+                decided += 1
+    lines += [f"MISS between grid points: {line}" for line in misses]
+    if misses:
+        lines.append(f"between-points check FAILED: {len(misses)} listed arcs or centres miss or cannot be decided")
+        return lines, False
+    if not decided:
+        lines.append("between-points check FAILED: the listed centres decided no written table")
+        return lines, False
+    lines.append(f"between-points check passed: {decided} written tables decided at the listed centres, each within "
+                 f"its bounds ({straddling} straddling a change of way and {unwritten} of left-out LVF tables "
+                 "reported, not judged)")
+    return lines, True
+
+
+def stage(setting):
+    """The characteriser's treatment of a cell's arcs between grid points under `setting`: every arc that its
+    `skip` leaves out already keeps the kit's index, and every other arc is replayed, checked or refined."""
+    def treat(engine, cell_name, plans, data, netlist, device_shifts):
+        skipped = setting.skip(cell_name, data.outputs, data.arcs) if setting.skip else {}
+        return montecarlo._each(lambda arc: apply(engine, cell_name, plans[arc.key], arc, netlist, device_shifts,
+                                                  setting, skipped.get(arc.key)), data.arcs)
+    return treat
 
 
 def _figures(records):
@@ -617,8 +846,9 @@ def summary(record, slews, loads):
              "added_slews": len(slews) - len(record.get("base_slews", slews)),
              "added_loads": len(loads) - len(record.get("base_loads", loads)),
              "failed": record.get("failed"), "skipped": record.get("skipped"), "listed": record.get("listed", False),
-             "left_out_tables": record.get("left_out_tables", {}),
-             "tables": {}, "straddling": []}
+             "left_out_tables": record.get("left_out_tables", {}), "headline": record.get("headline"),
+             "index_outcome": (record.get("index_outcome") or {}).get("status"),
+             "checked": bool(record.get("checks")), "tables": {}, "straddling": []}
     checks = record.get("checks", [])
     latest = {}
     for item in checks:
@@ -636,5 +866,5 @@ def summary(record, slews, loads):
                 "bilinear": item["bilinear"], "centre_way": item["centre_way"],
                 "ways": [{"way": entry["way"], "direct": entry["direct"], "errors": entry["errors"],
                           "mean_error": entry["mean_error"]} for entry in item["ways"]],
-                "worst_sigma": item["worst_sigma"], "missed": item["missed"]})
+                "worst_sigma": item["worst_sigma"], "worst_kind": item["worst_kind"], "missed": item["missed"]})
     return found

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import json
 import subprocess
 import sys
 import time
@@ -14,6 +15,7 @@ from . import cells as cellmod
 from . import decks
 from . import jobs
 from . import ngspice
+from . import omission
 from . import pending
 from . import kit as kitmod
 from . import libread
@@ -94,7 +96,7 @@ def characterise(kit, corner, specs, build, workers=None, offline=False, limits=
     header = libread.read_header(kit.liberty(corner.grid_source))
     runner = jobs.Runner(build, kit.models, workers=workers, offline=offline)
     engine = montecarlo.Characteriser(kit, corner, runner, header)
-    engine.between = between
+    engine.lvf = betweenmod.stage(between) if between is not None else None
     # cells run side by side in threads that share the runner's pool of ngspice workers
     try:
         with ThreadPoolExecutor(max_workers=max(1, len(specs))) as pool:
@@ -166,8 +168,7 @@ def arc_omissions(data, statistics, limit=limitmod.START):
             continue
         # an output edge's LVF tables that miss between grid points, left out with the arc kept
         for name, lines in sorted(((arc.between or {}).get("left_out_tables") or {}).items()):
-            edge, quantity = name.split(" ")
-            found[f"{data.name} {arc.key}/{edge}_{quantity}"] = (
+            found[omission.key(data.name, arc.key, omission.read_table_name(name))] = (
                 f"the LVF tables of the {name} are left out, its nominal table kept: they miss between grid "
                 f"points ({'; '.join(lines)})")
     return found
@@ -267,27 +268,13 @@ def command_characterise(arguments):
           f"{time.time() - started:.0f} s)")
     for name, reason in omitted.items():
         print(f"left out {name}: {reason}")
-    listed = [f"{cell.name} {arc.key}: {line}" for cell, _ in cells for arc in cell.arcs
-              if arc.between and arc.between.get("listed") for line in arc.between.get("failed") or []]
     if between is not None and between.check == "listed":
-        checked = sum(len(arc.between["checks"]) for cell, _ in cells for arc in cell.arcs
-                      if arc.between and arc.between.get("listed"))
-        wanted = {key for key, cells_ in (between.centres or {}).items() if cells_}
-        found = {f"{cell.name} {arc.key}" for cell, _ in cells for arc in cell.arcs}
-        unknown = sorted(wanted - found)
-        for key in unknown:
-            listed.append(f"{key}: the listed centres name an arc that this run did not characterise")
-        if listed:
-            for line in listed:
-                print(f"MISS between grid points: {line}")
-            print(f"between-points check FAILED: {len(listed)} listed centres miss or cannot be decided")
+        records = {f"{cell.name} {arc.key}": arc.between for cell, _ in cells for arc in cell.arcs}
+        lines, passed = betweenmod.listed_verdict(records, between.centres or {})
+        for line in lines:
+            print(line)
+        if not passed:
             return 1
-        for cell, _ in cells:
-            for arc in cell.arcs:
-                if arc.between and arc.between.get("listed") and arc.between.get("skipped"):
-                    print(f"not checked between grid points: {cell.name} {arc.key}, left out already "
-                          f"({arc.between['skipped']})")
-        print(f"between-points check passed: {checked} tables at the listed centres within their bounds")
     return 0
 
 
@@ -304,13 +291,19 @@ def command_prove_writer(arguments):
         def skip(cell_name, outputs, arcs):
             return {arc.key: "left out" for arc in arcs
                     if cell_name in left_out or f"{cell_name} {arc.key}" in left_out}
-        engine.between = betweenmod.Setting(index=betweenmod.read_index(Path(arguments.lvf_index)), skip=skip)
+        engine.lvf = betweenmod.stage(betweenmod.Setting(index=betweenmod.read_index(Path(arguments.lvf_index)),
+                                                         skip=skip))
     # the proof recomputes the statistics of its own points only
     cells = [(characterise_cell(engine, name, pins), None) for name, pins in cell_specs(arguments.cells)]
     points = proof.load_points(Path(arguments.points))
-    failures, checked = proof.prove_writer(Path(arguments.lib), cells, points, left_out)
+    failures, checked, uncompared = proof.prove_writer(Path(arguments.lib), cells, points, left_out)
     where, split = proof.widest_split(cells, points)
     print(f"widest early/late split among the proved points: {100 * split:.1f}% ({where})")
+    if uncompared:
+        print(f"{len(uncompared)} nominal values not compared: their points were added by the LVF index's rounds "
+              "and the nominal index does not hold them")
+        for line in uncompared:
+            print(f"  not compared: {line}")
     for line in failures[:40]:
         print(line)
     if failures:
@@ -366,6 +359,33 @@ def command_prove_sigma(arguments):
         return 1
     print(f"sigma proof passed: {sum(len(r.rows) for r in results)} values within {100 * reference.BOUND:g}% of "
           f"their raw references")
+    return 0
+
+
+def command_index_outcomes(arguments):
+    """Give a committed LVF index the outcome of every arc, from the report and left-out list that the run which
+    wrote the index wrote beside it, for an index whose run's cache is not at hand."""
+    path = Path(arguments.lvf_index)
+    index = betweenmod.read_index(path, outcomes=False)
+    try:
+        note = json.loads(path.read_text())["generated_by"]
+        text = Path(arguments.report).read_text()
+    except (OSError, ValueError, KeyError) as error:
+        raise UsageError(f"cannot read the index's note or the report: {error}") from None
+    omitted = pending.read_omitted_reasons(Path(arguments.omitted))
+    found = betweenmod.outcomes_from_report(index, note, text, omitted)
+    records = {key: {"base_slews": entry["slews"], "base_loads": entry["loads"], "rounds": entry["rounds"],
+                     "left_out_tables": entry["left_out_tables"], "outcome": found[key]}
+               for key, entry in index.items()}
+    by = (f"Outcomes added by 'oxsigma index-outcomes --lvf-index {arguments.lvf_index} --report {arguments.report} "
+          f"--omitted {arguments.omitted}' at commit {_revision()}, from the report and left-out list that the run "
+          "above wrote, because its cache was not at hand; do not edit")
+    betweenmod.write_index(path, records, note, outcomes_by=by)
+    counts = {}
+    for outcome in found.values():
+        counts[outcome["status"]] = counts.get(outcome["status"], 0) + 1
+    print(f"wrote the outcomes of {len(found)} arcs into {path}: "
+          + ", ".join(f"{count} {status}" for status, count in sorted(counts.items())))
     return 0
 
 
@@ -427,6 +447,13 @@ def main(argv=None):
     sigma.add_argument("--plan", action="store_true",
                        help="print the reference size that each point's rule asks for, and run no reference")
     sigma.set_defaults(handler=command_prove_sigma)
+    outcomes = commands.add_parser("index-outcomes",
+                                   help="give a committed LVF index its outcomes from the report and .omitted list "
+                                        "of the run that wrote it")
+    outcomes.add_argument("--lvf-index", required=True)
+    outcomes.add_argument("--report", required=True, help="the corner report (markdown) of the run that wrote it")
+    outcomes.add_argument("--omitted", required=True, help="the .omitted list of the run that wrote it")
+    outcomes.set_defaults(handler=command_index_outcomes)
     rows = commands.add_parser("check-pending", help="check signoff/pending against the rules of the project")
     rows.add_argument("pending")
     rows.add_argument("--omitted", required=True, help="the .omitted list that characterise wrote")

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from . import omission
 from . import stats
 
 DIGITS = 8
@@ -80,7 +81,7 @@ def tables(arc, statistics):
 def left_out_tables(arc):
     """The (output edge, quantity) tables of an arc whose LVF tables are left out."""
     names = ((getattr(arc, "between", None) or {}).get("left_out_tables") or {})
-    return {tuple(name.split(" ")) for name in names}
+    return {omission.read_table_name(name) for name in names}
 
 
 def _index(values):

@@ -17,7 +17,6 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import between as betweenmod
 from . import cells as cellmod
 from . import decks
 from . import jobs
@@ -190,8 +189,9 @@ class Characteriser:
         self.thresholds = decks.Thresholds.from_header(header)
         self.samples = samples
         self.seed = seed
-        # how the LVF tables are treated between grid points (oxsigma.between.Setting), or None
-        self.between = None
+        # the caller's treatment of the LVF tables between grid points, or None: given this engine, the cell's
+        # name, its plans by arc key, its data, netlist and device shifts, it returns the cell's arcs
+        self.lvf = None
 
     def _job(self, bench, label, deck, count, points, netlist, timings, section, charge=()):
         expected = [name for point in points if point.index in charge for name in decks.charge_names(point.index)]
@@ -632,16 +632,11 @@ class Characteriser:
         done = _each(lambda group: self.group(group, netlist, device_shifts), groups) if groups else []
         by_key = {arc_data.key: arc_data for arcs_ in done for arc_data in arcs_}
         data.arcs = [by_key[arc.key] for arc in found]
-        if self.between is not None:
-            # the LVF index: replayed from a committed one, or checked at grid-cell centres and refined; its
-            # runs count apart in the runner's cost
-            plan_of = {plan.arc.key: plan for plan in plans}
+        if self.lvf is not None:
+            # the LVF index, replayed or checked at grid-cell centres; its runs count apart in the runner's cost
             tagged = copy.copy(self)
             tagged.runner = jobs.Staged(self.runner, "between")
-            skipped = self.between.skip(full, data.outputs, data.arcs) if self.between.skip else {}
-            data.arcs = _each(lambda arc_data: betweenmod.apply(tagged, full, plan_of[arc_data.key], arc_data, netlist,
-                                                                device_shifts, self.between,
-                                                                skipped.get(arc_data.key)), data.arcs)
+            data.arcs = self.lvf(tagged, full, {plan.arc.key: plan for plan in plans}, data, netlist, device_shifts)
         # every pin's capacitance, from one-point nominal runs of each of its first combinational arc's side
         # states at the middle of that arc's grid, so that a run of some arcs only measures it as a run of all
         # arcs does; a pin with three-state arcs only takes its first arc's side states on a charge bench
@@ -850,8 +845,9 @@ def misses(data):
         failed_between = (arc.between or {}).get("failed")
         if failed_between:
             rounds = len(arc.between["rounds"])
-            reasons.append(f"{arc.key}: the LVF tables miss between grid points with {rounds} rounds of LVF index "
-                           f"refinement ({'; '.join(failed_between)})")
+            headline = arc.between.get("headline") or (f"the LVF tables miss between grid points with {rounds} "
+                                                       "rounds of LVF index refinement")
+            reasons.append(f"{arc.key}: {headline} ({'; '.join(failed_between)})")
         worst = arc.refinement[-1]["worst_share_of_bound"] if arc.refinement else None
         if worst is None or worst > 1.0:
             found = "no refinement record" if worst is None else f"{100 * worst:.0f}% of the arc bound"

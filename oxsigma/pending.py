@@ -3,14 +3,12 @@
 import fnmatch
 import re
 
+from . import omission
+
 # checks whose miss can never be pending: the kit median, the arcs against ngspice, and the own proofs
 ACCURACY_CHECKS = {"reference", "arcs", "writer", "sampling", "surrogate_mean", "surrogate_sigma", "path", "yield"}
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
-# an arc's key: related pin, output and, for a three-state arc, its kind
-ARC = r"\w+->\w+(:enable|:disable)?"
-# an output edge's LVF tables left out of an arc that is kept
-TABLE = ARC + r"/(rise|fall)_(delay|transition)"
 
 
 class PendingError(ValueError):
@@ -42,9 +40,9 @@ def check(rows, omitted_cells, corner, name="oxsigma"):
         if len(parts) >= 2 and parts[1] in ACCURACY_CHECKS:
             problems.append(f"{key}: an accuracy gate can never be pending")
     for entry in omitted_cells:
-        cell, _, arc = entry.partition(" ")
-        # a left-out cell fails signoff's presence item; a left-out arc is the project's own row
-        wanted = f"omitted:{corner}:{cell}/{arc}" if arc else f"{name}:liberty:{cell}/{corner}/present"
+        cell, arc, _ = omission.read_key(entry)
+        # a left-out cell fails signoff's presence item; a left-out arc or table is the project's own row
+        wanted = f"omitted:{corner}:{omission.row_name(entry)}" if arc else f"{name}:liberty:{cell}/{corner}/present"
         # signoff allows * in a row's NAME
         if not any(fnmatch.fnmatchcase(wanted, key) if "*" in key.split(":")[0] else wanted == key for key in keys):
             problems.append(f"{entry} was left out of the {corner} Liberty but {wanted} is not pending")
@@ -52,18 +50,25 @@ def check(rows, omitted_cells, corner, name="oxsigma"):
 
 
 def read_omitted(path):
+    return list(read_omitted_reasons(path))
+
+
+def read_omitted_reasons(path):
+    """The left-out names of a .omitted list, each with its reason, in order."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise PendingError(f"cannot read {path}: {error}") from None
-    cells = []
+    found = {}
     for line in lines:
         if not line.strip():
             continue
         name, _, reason = line.partition("\t")
-        cell, _, arc = name.partition(" ")
-        if not cell.startswith("sky130_") or not reason or (arc and not (re.fullmatch(ARC, arc)
-                                                                         or re.fullmatch(TABLE, arc))):
+        try:
+            omission.read_key(name)
+        except omission.OmissionError:
+            reason = ""
+        if not reason or name in found:
             raise PendingError(f"{path}: garbled line '{line}'")
-        cells.append(name)
-    return cells
+        found[name] = reason
+    return found

@@ -12,6 +12,7 @@ import json
 from liberty.parser import parse_liberty
 
 from . import liberty as writer
+from . import omission
 from . import stats
 
 
@@ -42,24 +43,49 @@ def _position(index, value):
     return None
 
 
-def expected_values(arc, i, j):
-    """Every table value of one point of the arc's LVF index, keyed by (group, sigma_type)."""
-    found = {}
+def added_points(arc):
+    """The slews and loads that the rounds of the arc's LVF index added to the kit's points."""
+    rounds = (getattr(arc, "between", None) or {}).get("rounds") or []
+    return ([float(v) for added in rounds for v in added["slews"]],
+            [float(v) for added in rounds for v in added["loads"]])
+
+
+def nominal_place(arc, i, j):
+    """(row, column) of the arc's LVF point (i, j) in its nominal tables, or None where the LVF index's rounds added
+    the point and the nominal index lacks it. A point of the kit's index that the nominal index lacks fails."""
     fine_i, fine_j = _position(arc.nldm_slews, arc.slews[i]), _position(arc.nldm_loads, arc.loads[j])
-    # a point that the LVF index added between the kit's points has no nominal table value of its own
-    on_nominal = fine_i is not None and fine_j is not None
+    if fine_i is not None and fine_j is not None:
+        return fine_i, fine_j
+    slews, loads = added_points(arc)
+    lacking = []
+    if fine_i is None and _position(slews, arc.slews[i]) is None:
+        lacking.append(f"slew {arc.slews[i]:g}")
+    if fine_j is None and _position(loads, arc.loads[j]) is None:
+        lacking.append(f"load {arc.loads[j]:g}")
+    if lacking:
+        raise ProofError(f"{arc.cell} {arc.key} at [{i}, {j}]: the nominal index lacks {' and '.join(lacking)}, "
+                         "which no round of the LVF index added")
+    return None
+
+
+def expected_values(arc, i, j):
+    """Every table value of one point of the arc's LVF index, keyed by (group, sigma_type). A point that the LVF
+    index's rounds added between the kit's points has no nominal value of its own unless the nominal index holds
+    it too."""
+    found = {}
+    place = nominal_place(arc, i, j)
     for edge in ("rise", "fall"):
         kinds = []
         if (edge, "delay") in arc.tables:
-            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][fine_i, fine_j] if on_nominal else None,
+            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][place] if place else None,
                           stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
                                             arc.offset[edge][i, j])))
         if (edge, "transition") in arc.tables:
-            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][fine_i, fine_j] if on_nominal else None,
+            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][place] if place else None,
                           stats.point_stats(arc.transition[edge][i, j], arc.shifts,
                                             arc.nominal_transition[edge][i, j], 0.0)))
         for group, nominal, point in kinds:
-            if on_nominal:
+            if place:
                 found[(group, None)] = nominal
             found[(f"ocv_sigma_{group}", "early")] = point.fitted.early
             found[(f"ocv_sigma_{group}", "late")] = point.fitted.late
@@ -69,9 +95,13 @@ def expected_values(arc, i, j):
     return found
 
 
-def _group_of(table):
-    """The Liberty group of an 'EDGE_QUANTITY' table: cell_rise, fall_transition and so on."""
-    edge, quantity = table.split("_")
+def nominal_groups(arc):
+    """The nominal groups of an arc: cell_rise, rise_transition and so on."""
+    return [_group_of(edge, quantity) for edge, quantity in arc.tables]
+
+
+def _group_of(edge, quantity):
+    """The Liberty group of an output edge's table: cell_rise, fall_transition and so on."""
     return f"cell_{edge}" if quantity == "delay" else f"{edge}_transition"
 
 
@@ -139,22 +169,42 @@ def widest_split(cells, points):
     return best
 
 
-def prove_writer(path, cells, points, left_out=()):
-    """Failures (text lines) and the number of values compared.
+def _left_out(names):
+    """Cells, arcs and (cell, arc, edge, quantity) tables of the left-out names."""
+    cells, arcs, tables = set(), set(), set()
+    for name in names:
+        try:
+            cell, arc, table = omission.read_key(name)
+        except omission.OmissionError as error:
+            raise ProofError(f"cannot read the left-out list: {error}") from None
+        if arc is None:
+            cells.add(cell)
+        elif table is None:
+            arcs.add((cell, arc))
+        else:
+            tables.add((cell, arc, *table))
+    return cells, arcs, tables
 
-    A point on an arc that `left_out` names ("CELL RELATED->OUTPUT", or a whole cell) must find
-    no timing group for it in the Liberty.
+
+def prove_writer(path, cells, points, left_out=()):
+    """Failures (text lines), the number of values compared, and the values not compared with their reason.
+
+    A point on an arc that `left_out` names ("CELL RELATED->OUTPUT", or a whole cell) must find no timing group
+    for it in the Liberty, and an output edge's LVF tables that it names ("CELL ARC/EDGE_QUANTITY") must be
+    absent. Only the nominal values of points that the LVF index's rounds added go uncompared.
     """
     tables = read_tables(path)
     arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
+    cells_out, arcs_out, tables_out = _left_out(left_out)
     failures = []
     checked = 0
+    uncompared = []
     for point in points:
         key = point_key(point)
         cell = key[0]
         if key not in arcs:
             raise ProofError(f"proof point {point} names an arc that was not characterised")
-        if cell in left_out or f"{cell} {arcs[key].key}" in left_out:
+        if cell in cells_out or (cell, arcs[key].key) in arcs_out:
             checked += 1
             if key in tables:
                 failures.append(f"{key}: left out, but the Liberty still has its timing group")
@@ -164,12 +214,20 @@ def prove_writer(path, cells, points, left_out=()):
             continue
         i, j = point["index"]
         arc = arcs[key]
+        try:
+            expected = expected_values(arc, i, j)
+        except ProofError as error:
+            failures.append(str(error))
+            continue
+        if nominal_place(arc, i, j) is None:
+            uncompared += [f"{key} {group} at [{i}, {j}]: a point that the LVF index's rounds added, which the "
+                           "nominal index does not hold" for group in nominal_groups(arc)]
         # an output edge's LVF tables that the between-points check left out must be absent
-        out = {f"{edge}_{quantity}" for entry in left_out if entry.startswith(f"{cell} {arc.key}/")
-               for edge, quantity in [entry.rsplit("/", 1)[1].split("_")]}
-        for name, value in expected_values(arc, i, j).items():
+        out = {_group_of(edge, quantity) for owner, within, edge, quantity in tables_out
+               if (owner, within) == (cell, arc.key)}
+        for name, value in expected.items():
             group = name[0]
-            if group.startswith("ocv_") and any(group.endswith(_group_of(table)) for table in out):
+            if group.startswith("ocv_") and any(group.endswith(table) for table in out):
                 checked += 1
                 if name in tables[key]:
                     failures.append(f"{key} {name}: left out between grid points, but the Liberty still has it")
@@ -187,4 +245,4 @@ def prove_writer(path, cells, points, left_out=()):
             # the printed value is rounded to DIGITS decimals; allow that and the float error of reading it
             if abs(written - value) > writer.PRECISION * (1 + 1e-6) + 1e-15:
                 failures.append(f"{key} {name} at [{i}, {j}]: written {written:.8f}, samples give {value:.8f}")
-    return failures, checked
+    return failures, checked, uncompared

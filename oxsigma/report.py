@@ -274,6 +274,35 @@ def _share(value):
     return "" if value is None else f"{value:.2f}"
 
 
+STATISTICS = {"std": "the standard deviation", "early": "early sigma", "late": "late sigma"}
+
+
+def largest_straddling(every):
+    """The (arc, item) of largest sigma error in size among straddling items."""
+    return max(every, key=lambda entry: entry[1]["worst_sigma"])
+
+
+def between_result(record):
+    """What the check between grid points found for one arc, as the report's table says it."""
+    if record["failed"]:
+        if record.get("index_outcome") in (betweenmod.FAILED, betweenmod.NOT_CHECKED):
+            return f"left out: the committed LVF index's outcome is '{record['index_outcome']}'"
+        return "left out"
+    if record["skipped"]:
+        return "not checked: " + record["skipped"]
+    if not record.get("checked"):
+        result = "not checked in this run"
+        if record.get("index_outcome"):
+            result += f" (the committed LVF index's outcome: {record['index_outcome']})"
+    elif record["listed"]:
+        result = "holds at the listed centres"
+    else:
+        result = "delay holds"
+    if record.get("left_out_tables"):
+        result += "; LVF left out: " + ", ".join(sorted(record["left_out_tables"]))
+    return result
+
+
 def _between_markdown(data):
     found = data.get("between") or {}
     if not found:
@@ -294,10 +323,7 @@ def _between_markdown(data):
              "added slews, loads | result |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, record in found.items():
-        result = "left out" if record["failed"] else ("not checked: " + record["skipped"] if record["skipped"]
-                                                       else "delay holds")
-        if record.get("left_out_tables") and not record["failed"]:
-            result += "; LVF left out: " + ", ".join(sorted(record["left_out_tables"]))
+        result = between_result(record)
         if not record["tables"]:
             lines.append(f"| {name} | | | | | | | | {record['slews']} x {record['loads']} | "
                          f"{record['added_slews']}, {record['added_loads']} | {result} |")
@@ -313,17 +339,20 @@ def _between_markdown(data):
                 f"{record['added_slews']}, {record['added_loads']} | {result} |")
     failed = [(name, record) for name, record in found.items() if record["failed"]]
     if failed:
-        lines += ["", "Arcs whose LVF tables miss between grid points, with every centre that misses:", ""]
+        lines += ["", "Arcs whose LVF tables miss between grid points, with every centre that misses (or, for an "
+                  "arc that the committed LVF index leaves out, the reasons of the run that wrote it):", ""]
         for name, record in failed:
             lines.append(f"- {name}: {'; '.join(record['failed'])}")
     every = [(name, item) for name, record in found.items() for item in record["straddling"]]
     straddling = [(name, item) for name, item in every if item["missed"]]
     if every:
-        worst = max(every, key=lambda entry: entry[1]["worst_sigma"])
+        name, worst = largest_straddling(every)
+        kind = worst["worst_kind"]
+        own = next(entry for entry in worst["ways"] if entry["way"] == worst["centre_way"])
         lines += ["", f"{len(every)} cell centres and tables straddle a change of the chosen way (never refined, "
-                  f"design review DR25), {len(straddling)} of them past a bound; the worst sigma error is "
-                  f"{100 * worst[1]['worst_sigma']:.1f}% ({worst[0]}, {worst[1]['edge']} {worst[1]['quantity']} at "
-                  f"cell {worst[1]['cell']}). Those past a bound, with the bilinear value beside each way's direct "
+                  f"design review DR25), {len(straddling)} of them past a bound. The largest sigma error is that of "
+                  f"{STATISTICS[kind]}, {100 * own['errors'][kind]:+.1f}% ({name}, {worst['edge']} {worst['quantity']} "
+                  f"at cell {worst['cell']}). Those past a bound, with the bilinear value beside each way's direct "
                   "value at the centre; the error named is that against the way of larger nominal value there:", "",
                   "| arc | cell | table | statistic | bilinear (ns) | ways' direct values (ns) | error |",
                   "|---|---|---|---|---|---|---|"]

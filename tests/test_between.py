@@ -359,11 +359,16 @@ def test_a_listed_centre_that_misses_fails_and_one_that_holds_passes():
 def test_a_missing_or_garbled_index_fails(tmp_path):
     with pytest.raises(between.BetweenError):
         between.read_index(tmp_path / "none.json")
-    for text in ("{", '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": []}}}',
-                 '{"arcs": {"x A->Y": {"slews": ["a"], "loads": [1], "rounds": [], "left_out_tables": {}}}}',
+    passed = '"outcome": {"status": "passed"}'
+    for text in ("{", '{"arcs": {}}', '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": [], ' + passed + '}}}',
+                 '{"arcs": {"x A->Y": {"slews": ["a"], "loads": [1], "rounds": [], "left_out_tables": {}, '
+                 + passed + '}}}',
                  '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": [{"slews": [2]}], '
-                 '"left_out_tables": {}}}}',
-                 '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": [], "left_out_tables": {"a": 1}}}}'):
+                 '"left_out_tables": {}, ' + passed + '}}}',
+                 '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": [], "left_out_tables": {"a": 1}, '
+                 + passed + '}}}',
+                 '{"arcs": {"x A->Y": {"slews": [1], "loads": [1], "rounds": [], '
+                 '"left_out_tables": {"fall slope": []}, ' + passed + '}}}'):
         path = tmp_path / "index.json"
         path.write_text(text)
         with pytest.raises(between.BetweenError):
@@ -381,14 +386,31 @@ def test_a_missing_or_garbled_centre_list_fails(tmp_path, kit):
             between.read_centres(path, kit)
 
 
-def test_the_index_is_written_and_read_back(tmp_path):
+def test_the_index_is_written_and_read_back_with_each_arc_s_outcome(tmp_path):
     records = {"sky130_fd_sc_hd__inv_1 A->Y": {"base_slews": SLEWS, "base_loads": LOADS,
                                                 "rounds": [{"slews": [1.41421356], "loads": [2.0]}],
-                                                "left_out_tables": {"fall transition": ["why"]}}}
+                                                "left_out_tables": {"fall transition": ["why"]},
+                                                "checks": [{"cell": [0, 0]}], "failed": None},
+               "sky130_fd_sc_hd__inv_1 B->Y": {"base_slews": SLEWS, "base_loads": LOADS, "rounds": [],
+                                                "checks": [{"cell": [0, 0]}], "failed": ["cell [0, 0] misses"]},
+               "sky130_fd_sc_hd__nor2_2 A->Y": {"base_slews": SLEWS, "base_loads": LOADS, "rounds": [], "checks": [],
+                                                 "failed": None, "skipped": "its reference missed"}}
     path = tmp_path / "index.json"
     between.write_index(path, records, "test")
-    assert between.read_index(path)["sky130_fd_sc_hd__inv_1 A->Y"]["rounds"][0]["loads"] == [2.0]
+    index = between.read_index(path)
+    assert index["sky130_fd_sc_hd__inv_1 A->Y"]["rounds"][0]["loads"] == [2.0]
+    assert index["sky130_fd_sc_hd__inv_1 A->Y"]["outcome"] == {"status": "passed"}
+    assert index["sky130_fd_sc_hd__inv_1 B->Y"]["outcome"] == {"status": "failed", "reasons": ["cell [0, 0] misses"]}
+    assert index["sky130_fd_sc_hd__nor2_2 A->Y"]["outcome"] == {"status": "not checked",
+                                                                 "reason": "its reference missed"}
     assert json.loads(path.read_text())["generated_by"] == "test"
+
+
+def test_a_record_with_no_check_and_no_reason_writes_no_index():
+    records = {"sky130_fd_sc_hd__inv_1 A->Y": {"base_slews": SLEWS, "base_loads": LOADS, "rounds": [], "checks": [],
+                                                "failed": None, "left_out_tables": {}}}
+    with pytest.raises(between.BetweenError, match="no outcome"):
+        between.write_index(None, records, "test")
 
 
 # a refined arc in the Liberty
@@ -434,6 +456,14 @@ def test_a_refined_arc_writes_lvf_tables_whose_index_lists_the_added_points_in_o
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     assert done.returncode == 0 and not re.search(r"warning|error", done.stdout + done.stderr, re.I), \
         done.stdout + done.stderr
+    # the writer proof compares every value but the nominal ones of the added point, and says which it left
+    from oxsigma import proof
+    points = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "output": "Y", "index": index}
+              for index in ([1, 2], [0, 0], [2, 3])]
+    failures, checked, uncompared = proof.prove_writer(path, [(data, None)], points)
+    assert failures == [] and checked == 3 * 24 - 4
+    assert len(uncompared) == 4 and all("at [1, 2]: a point that the LVF index's rounds added" in line
+                                        for line in uncompared)
 
 
 def test_a_left_out_transition_table_is_not_written_and_its_nominal_table_is(kit, tmp_path):
@@ -450,10 +480,10 @@ def test_a_left_out_transition_table_is_not_written_and_its_nominal_table_is(kit
     assert "ocv_sigma_fall_transition" not in text and "ocv_std_dev_fall_transition" not in text
     from oxsigma import proof
     points = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "output": "Y", "index": [1, 2]}]
-    failures, _ = proof.prove_writer(path, [(data, None)], points, ["sky130_fd_sc_hd__inv_1 A->Y/fall_transition"])
+    failures, _, _ = proof.prove_writer(path, [(data, None)], points, ["sky130_fd_sc_hd__inv_1 A->Y/fall_transition"])
     assert failures == []
     # without the entry, the proof misses the tables
-    failures, _ = proof.prove_writer(path, [(data, None)], points, [])
+    failures, _, _ = proof.prove_writer(path, [(data, None)], points, [])
     assert failures and all("fall_transition" in line for line in failures)
 
 
@@ -489,3 +519,270 @@ def test_a_round_past_the_point_budget_is_not_run_and_the_arc_fails(monkeypatch,
     assert (record["failed"] is None) is refined
     if not refined:
         assert "4 x 4 points, past 15.99" in record["failed"][0] and "cell [0, 0]" in record["failed"][1]
+
+
+# each arc's outcome in the committed LVF index (design review DR31)
+
+
+def _synthetic_arc():
+    from test_writer_proof import synthetic_cell
+    data = synthetic_cell()
+    arc = data.arcs[0]
+    arc.choice = {table: {(i, j): WAY for i in range(len(arc.slews)) for j in range(len(arc.loads))}
+                  for table in arc.tables}
+    arc.statistics = liberty.arc_statistics(arc)
+    return data, arc
+
+
+def _index_of(tmp_path, arc, record):
+    path = tmp_path / "index.json"
+    between.write_index(path, {f"{arc.cell} {arc.key}": record}, "test")
+    return between.read_index(path)
+
+
+def test_an_arc_that_fails_refine_is_left_out_again_with_the_same_reasons_when_replayed(tmp_path, monkeypatch):
+    from oxsigma import cli, montecarlo
+    data, arc = _synthetic_arc()
+    # one missed centre asks for a round that the point budget does not hold, so the arc fails
+    monkeypatch.setattr(between, "POINT_FACTOR", 1)
+    checker = Checker(flat_but({centre_of(0, 0, arc.slews, arc.loads): 0.5}))
+    _, record = between.refine(checker, grid_of(checker, arc.slews, arc.loads), 0.1)
+    assert record["failed"]
+    index = _index_of(tmp_path, arc, record)
+    replayed = between.apply(None, arc.cell, None, arc, None, None, between.Setting(index=index))
+    assert replayed.between["failed"] == record["failed"]
+    data.arcs = [replayed]
+    left_out = cli.arc_omissions(data, {arc.key: arc.statistics})
+    reason = left_out[f"{arc.cell} {arc.key}"]
+    assert "; ".join(record["failed"]) in reason and "in the run that wrote the LVF index" in reason
+    assert montecarlo.misses(data)
+    # the same in a run that checks listed centres of the index: the arc is reported, not checked
+    listed = between.Setting(index=index, check="listed", centres={f"{arc.cell} {arc.key}": [(0, 0)]})
+    replayed = between.apply(None, arc.cell, None, arc, None, None, listed)
+    assert replayed.between["failed"] == record["failed"] and replayed.between["checks"] == []
+
+
+def test_an_arc_that_the_index_did_not_check_is_left_out_when_replayed(tmp_path):
+    from oxsigma import cli
+    data, arc = _synthetic_arc()
+    record = {"base_slews": arc.slews, "base_loads": arc.loads, "rounds": [], "checks": [], "failed": None,
+              "skipped": "its raw reference missed"}
+    index = _index_of(tmp_path, arc, record)
+    replayed = between.apply(None, arc.cell, None, arc, None, None, between.Setting(index=index))
+    data.arcs = [replayed]
+    reason = cli.arc_omissions(data, {arc.key: arc.statistics})[f"{arc.cell} {arc.key}"]
+    assert "did not check" in reason and "its raw reference missed" in reason
+
+
+def test_an_arc_that_passed_replays_its_rounds(tmp_path, monkeypatch):
+    data, arc = _synthetic_arc()
+    added = {"slews": [between.centre(0.01, 0.1)], "loads": [between.centre(0.001, 0.01)]}
+    record = {"base_slews": arc.slews, "base_loads": arc.loads, "rounds": [added], "checks": [{"cell": [0, 0]}],
+              "failed": None}
+    index = _index_of(tmp_path, arc, record)
+    extended = []
+
+    class Extends:
+        key = "x"
+
+        def extend(self, grid, slews, loads, limit):
+            extended.append((slews, loads))
+    monkeypatch.setattr(between, "Checker", lambda *args: Extends())
+    replayed = between.apply(None, arc.cell, None, arc, None, None, between.Setting(index=index))
+    assert extended == [(added["slews"], added["loads"])]
+    assert replayed.between["failed"] is None and replayed.between["index_outcome"] == {"status": "passed"}
+
+
+def test_an_index_entry_without_an_outcome_fails_with_a_clear_error(tmp_path):
+    data, arc = _synthetic_arc()
+    entry = {"slews": arc.slews, "loads": arc.loads, "rounds": [], "left_out_tables": {}}
+    path = tmp_path / "index.json"
+    path.write_text(json.dumps({"generated_by": "test", "arcs": {f"{arc.cell} {arc.key}": entry}}))
+    with pytest.raises(between.BetweenError, match="carries no outcome"):
+        between.read_index(path)
+    with pytest.raises(between.BetweenError, match="carries no outcome"):
+        between.apply(None, arc.cell, None, arc, None, None,
+                      between.Setting(index={f"{arc.cell} {arc.key}": entry}))
+
+
+@pytest.mark.parametrize("found", [{"status": "passed", "reasons": ["x"]}, {"status": "failed", "reasons": []},
+                                   {"status": "failed", "reasons": "x"}, {"status": "not checked"},
+                                   {"status": "held"}, "passed"])
+def test_a_garbled_outcome_fails(found):
+    with pytest.raises(between.BetweenError, match="garbled outcome"):
+        between.read_outcome("x A->Y", found)
+
+
+# the outcomes of an index whose run's cache is not at hand, from its report and left-out list
+
+def _committed():
+    from pathlib import Path
+    from oxsigma import pending
+    root = Path(__file__).resolve().parents[1]
+    path = root / "liberty" / "tt_025C_1v80.lvf_index.json"
+    data = json.loads(path.read_text())
+    index = between.read_index(path)
+    bare = {key: {k: v for k, v in entry.items() if k != "outcome"} for key, entry in index.items()}
+    report = (root / "reports" / "tt_025C_1v80.md").read_text()
+    omitted = pending.read_omitted_reasons(root / "liberty" / "tt_025C_1v80.omitted")
+    return index, bare, data["generated_by"], report, omitted
+
+
+def test_the_committed_index_holds_the_outcomes_that_its_run_s_report_and_left_out_list_give():
+    index, bare, note, report, omitted = _committed()
+    found = between.outcomes_from_report(bare, note, report, omitted)
+    assert found == {key: entry["outcome"] for key, entry in index.items()}
+    assert found["sky130_fd_sc_hd__ebufn_8 A->Z"]["status"] == "failed"
+    assert found["sky130_fd_sc_hd__mux2i_1 S->Y"] == {"status": "passed"}
+    assert found["sky130_fd_sc_hd__inv_1 A->Y"]["status"] == "not checked"
+
+
+def _without(omitted, key):
+    return {name: reason for name, reason in omitted.items() if name != key}
+
+
+def test_outcomes_from_a_report_that_disagrees_with_the_index_or_the_left_out_list_fail():
+    _, bare, note, report, omitted = _committed()
+    rows = [line for line in report.splitlines()
+            if line.startswith(("| sky130_fd_sc_hd__mux2i_1 S->Y | delay |", "| sky130_fd_sc_hd__mux2i_1 S->Y | transition |"))]
+    assert len(rows) == 2
+    dropped, renamed, one = report, report, report.replace(rows[0], rows[0].replace("delay holds", "delay held"))
+    for row in rows:
+        dropped = dropped.replace(row + "\n", "")
+        renamed = renamed.replace(row, row.replace("delay holds", "delay held"))
+    cases = [
+        (bare, "Generated by another run", report, omitted),
+        (bare, note, dropped, omitted),
+        (bare, note, renamed, omitted),
+        (bare, note, one, omitted),
+        (bare, note, report, _without(omitted, "sky130_fd_sc_hd__ebufn_8 A->Z")),
+        (bare, note, report, _without(omitted, "sky130_fd_sc_hd__mux2i_1 S->Y/fall_transition")),
+        (bare, note, report, _without(_without(omitted, "sky130_fd_sc_hd__inv_1 A->Y"), "sky130_fd_sc_hd__inv_1")),
+        (dict(bare, **{"sky130_fd_sc_hd__inv_1 B->Y": bare["sky130_fd_sc_hd__inv_1 A->Y"]}), note, report, omitted),
+        (bare, note, report.replace("- sky130_fd_sc_hd__ebufn_8 A->Z: ", "- sky130_fd_sc_hd__ebufn_8 A->Z "), omitted),
+    ]
+    for index, text_note, text, left in cases:
+        with pytest.raises(between.BetweenError):
+            between.outcomes_from_report(index, text_note, text, left)
+
+
+# the check of listed centres decides something, and counts only what it decided
+
+
+def test_an_empty_centre_list_fails(tmp_path, kit):
+    for text in ("[]", "{}"):
+        path = tmp_path / "centres.json"
+        path.write_text(text)
+        with pytest.raises(between.BetweenError, match="no centre"):
+            between.read_centres(path, kit)
+
+
+def _listed(checker, cells, left_out_tables=None):
+    checker.key = "x"
+    record = {"checks": [], "failed": None, "rounds": [], "left_out_tables": left_out_tables or {}}
+    return between.check_listed(checker, grid_of(checker), record, cells, 0.1)
+
+
+def test_a_list_whose_arcs_are_all_left_out_fails():
+    records = {"a A->Y": {"skipped": "its raw reference missed", "checks": [], "failed": None},
+               "b A->Y": {"failed": ["cell [0, 0] missed"], "index_outcome": {"status": "failed"}, "checks": []}}
+    lines, passed = between.listed_verdict(records, {"a A->Y": [(0, 0)], "b A->Y": [(-1, -1)]})
+    assert not passed and lines[-1] == "between-points check FAILED: the listed centres decided no written table"
+    assert sum(line.startswith("not checked between grid points") for line in lines) == 2
+
+
+def test_the_pass_line_counts_the_decided_tables_of_a_list_that_mixes_decided_straddling_and_left_out_records():
+    decided = _listed(Checker(flat_but({})), [(0, 0), (-1, -1)])
+    straddling = _listed(Checker(flat_but({centre_of(0, 0): 0.5}), way_of=two_ways), [(0, 0), (1, 1)])
+    unwritten = _listed(Checker(flat_but({centre_of(1, 1): 0.5})), [(1, 1)], {"rise delay": ["why"]})
+    skipped = {"skipped": "its raw reference missed", "checks": [], "failed": None}
+    records = {"a A->Y": decided, "b A->Y": straddling, "c A->Y": unwritten, "d A->Y": skipped}
+    lines, passed = between.listed_verdict(records, {key: [(0, 0)] for key in records})
+    assert passed, lines
+    # two of a, one of b ([1, 1] shares a way), none of c or d
+    assert lines[-1].startswith("between-points check passed: 3 written tables decided at the listed centres")
+    assert "(1 straddling a change of way and 1 of left-out LVF tables reported, not judged)" in lines[-1]
+
+
+def test_a_listed_miss_or_an_arc_the_run_did_not_characterise_fails():
+    missed = _listed(Checker(flat_but({centre_of(1, 1): 0.5})), [(1, 1)])
+    decided = _listed(Checker(flat_but({})), [(0, 0)])
+    lines, passed = between.listed_verdict({"a A->Y": missed, "b A->Y": decided}, {"a A->Y": [(1, 1)],
+                                                                                   "b A->Y": [(0, 0)]})
+    assert not passed and any(line.startswith("MISS between grid points: a A->Y") for line in lines)
+    lines, passed = between.listed_verdict({"b A->Y": decided}, {"b A->Y": [(0, 0)], "z A->Y": [(0, 0)]})
+    assert not passed and any("did not characterise" in line for line in lines)
+
+
+# the figures between grid points: the largest error in size, whichever its sign and order
+
+
+def test_the_worst_sigma_error_is_the_largest_in_size_when_it_is_negative():
+    # mux2i_1 S->Y, rise delay at the kit cell [2, 0]: the bilinear values against the direct ones of the way of
+    # larger nominal delay (reports/tt_025C_1v80.md); by hand, 0.001981 / 0.002888 - 1 = -0.31406
+    bilinear = {"std": 0.001979, "early": 0.001942, "late": 0.001981, "mean": 0.108466}
+    direct = {"std": 0.002845, "early": 0.002805, "late": 0.002888, "mean": 0.108388}
+    judged = between.judge(bilinear, direct)
+    assert judged["worst_kind"] == "late"
+    assert judged["worst_sigma"] == pytest.approx(0.31406, abs=1e-5)
+    assert judged["errors"]["std"] == pytest.approx(-0.30439, abs=1e-5)
+    assert judged["missed"]
+
+
+def _judged(bilinear_sigma, direct_sigma, mean_error=0.0):
+    sigmas = {"std": direct_sigma, "early": direct_sigma, "late": direct_sigma, "mean": 1.0}
+    found = between.judge(dict(sigmas, std=bilinear_sigma, mean=1.0 + mean_error), sigmas)
+    return dict(found, undecided=None, straddles=False, quantity="delay", round=0, edge="rise", cell=[0, 0],
+                slews=[1.0, 2.0], loads=[1.0, 4.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_figures_take_the_largest_error_in_size_in_either_order(order):
+    # errors of -30%, +5% and +8%, and means of 0.1, 0.5 and 0.3 of their bound
+    records = [_judged(0.7, 1.0, 0.005), _judged(1.05, 1.0, 0.025), _judged(1.08, 1.0, 0.015)][::order]
+    figures = between._figures(records)
+    assert figures["sigma_worst"] == pytest.approx(0.30)
+    assert figures["sigma_median"] == pytest.approx(0.08)
+    assert figures["mean_worst"] == pytest.approx(0.5)
+    assert figures["misses"] == 1
+    found = between.summary({"base_slews": SLEWS, "base_loads": LOADS, "rounds": [], "checks": records,
+                             "failed": None}, SLEWS, LOADS)
+    assert found["tables"]["delay"]["before"]["sigma_worst"] == pytest.approx(0.30)
+
+
+def _straddling(late_error, cell):
+    direct = {"std": 0.002, "early": 0.002, "late": 0.002, "mean": 0.1}
+    errors = {"std": 0.01, "early": 0.02, "late": late_error}
+    return {"cell": cell, "centre": [1.0, 1.0], "edge": "rise", "quantity": "delay",
+            "bilinear": dict(direct, late=0.002 * (1 + late_error)), "centre_way": [1, 1],
+            "ways": [{"way": [1, 1], "direct": direct, "errors": errors, "mean_error": 0.0},
+                     {"way": [0, 2], "direct": direct, "errors": errors, "mean_error": 0.0}],
+            "worst_sigma": abs(late_error), "worst_kind": "late", "missed": abs(late_error) > 0.1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_report_names_the_largest_straddling_error_with_its_sign_and_statistic_in_either_order(order):
+    from oxsigma import report
+    items = [_straddling(-0.314, [2, 0]), _straddling(0.15, [2, 1])][::order]
+    record = {"rounds": [], "slews": 3, "loads": 3, "added_slews": 0, "added_loads": 0, "failed": None,
+              "skipped": None, "listed": False, "left_out_tables": {}, "headline": None, "index_outcome": None,
+              "checked": True, "tables": {}, "straddling": items}
+    text = "\n".join(report._between_markdown({"between": {"sky130_fd_sc_hd__mux2i_1 S->Y": record}}))
+    assert "The largest sigma error is that of late sigma, -31.4% (sky130_fd_sc_hd__mux2i_1 S->Y, rise delay at " \
+           "cell [2, 0])" in text
+
+
+@pytest.mark.parametrize("record, result", [
+    ({"failed": None, "skipped": None, "checked": False, "listed": False, "index_outcome": "passed"},
+     "not checked in this run (the committed LVF index's outcome: passed)"),
+    ({"failed": None, "skipped": None, "checked": True, "listed": True, "index_outcome": "passed"},
+     "holds at the listed centres"),
+    ({"failed": ["x"], "skipped": None, "checked": False, "listed": False, "index_outcome": "failed"},
+     "left out: the committed LVF index's outcome is 'failed'"),
+    ({"failed": None, "skipped": "why", "checked": False, "listed": False, "index_outcome": None},
+     "not checked: why"),
+    ({"failed": None, "skipped": None, "checked": True, "listed": False, "index_outcome": None,
+      "left_out_tables": {"fall transition": ["x"]}}, "delay holds; LVF left out: fall transition")])
+def test_the_report_says_not_checked_in_this_run_for_a_record_with_no_check_of_its_own(record, result):
+    from oxsigma import report
+    assert report.between_result(record) == result

@@ -73,3 +73,24 @@ def test_left_out_lvf_tables_of_a_kept_arc_must_be_listed_under_their_own_key(tm
     for garbled in ("sky130_fd_sc_hd__mux2i_1 S->Y/up_transition\twhy\n", "sky130_fd_sc_hd__mux2i_1 S->Y/fall\twhy\n"):
         with pytest.raises(pending.PendingError):
             pending.read_omitted(write(tmp_path, garbled, "bad.omitted"))
+
+
+def test_left_out_names_are_written_and_read_by_one_module():
+    from oxsigma import omission
+    cell = "sky130_fd_sc_hd__ebufn_8"
+    assert omission.key(cell) == cell
+    assert omission.key(cell, "TE_B->Z:enable") == f"{cell} TE_B->Z:enable"
+    name = omission.key(cell, "TE_B->Z:enable", ("fall", "transition"))
+    assert name == f"{cell} TE_B->Z:enable/fall_transition"
+    assert omission.read_key(name) == (cell, "TE_B->Z:enable", ("fall", "transition"))
+    assert omission.row_name(name) == f"{cell}/TE_B->Z:enable/fall_transition"
+    assert omission.read_table_name(omission.table_name("rise", "delay")) == ("rise", "delay")
+    for garbled in ("nokit__inv_1", f"{cell} TE_B-Z", f"{cell} A->Z/up_delay", f"{cell} A->Z:hold", f"{cell} A->Z/",
+                    None):
+        with pytest.raises(omission.OmissionError):
+            omission.read_key(garbled)
+    for garbled in ("fall", "fall slope", "up delay", "fall transition extra"):
+        with pytest.raises(omission.OmissionError):
+            omission.read_table_name(garbled)
+    with pytest.raises(omission.OmissionError):
+        omission.key(cell, None, ("fall", "transition"))

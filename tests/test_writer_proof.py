@@ -55,7 +55,7 @@ def test_the_written_tables_equal_the_recomputed_statistics(tmp_path, setting):
     corner, header, cells = setting
     path = tmp_path / "lib.lib"
     liberty.write(path, corner, header, cells, "synthetic samples")
-    failures, checked = proof.prove_writer(path, cells, POINTS)
+    failures, checked, _ = proof.prove_writer(path, cells, POINTS)
     assert failures == []
     assert checked == len(POINTS) * 24
 
@@ -69,7 +69,7 @@ def test_a_doubled_value_fails(tmp_path, setting):
     first = block.group(1).split(", ")[0]
     doubled = liberty.number(2 * float(first))
     path.write_text(text[:block.start(1)] + doubled + text[block.start(1) + len(first):])
-    failures, _ = proof.prove_writer(path, cells, POINTS)
+    failures, _, _ = proof.prove_writer(path, cells, POINTS)
     assert len(failures) == 1 and "ocv_std_dev_cell_fall" in failures[0]
 
 
@@ -85,7 +85,7 @@ def test_exchanged_early_and_late_fail(tmp_path, setting):
               "corner, header, cells = pickle.loads(pathlib.Path('../input.pickle').read_bytes())\n"
               "w.write(pathlib.Path('../swapped.lib'), corner, header, cells, 'synthetic samples')\n")
     subprocess.run([sys.executable, "-c", script], cwd=copy, check=True)
-    failures, _ = proof.prove_writer(tmp_path / "swapped.lib", cells, POINTS)
+    failures, _, _ = proof.prove_writer(tmp_path / "swapped.lib", cells, POINTS)
     assert failures and all("ocv_sigma_" in line for line in failures)
     assert any("'early'" in line for line in failures) and any("'late'" in line for line in failures)
 
@@ -98,7 +98,7 @@ def test_a_missing_table_or_garbled_points_fail(tmp_path, setting):
     cut = re.sub(r'\s*ocv_skewness_rise_transition \("del_1_2_3"\) \{.*?\n        \}', "", text, flags=re.S)
     assert cut != text
     path.write_text(cut)
-    failures, _ = proof.prove_writer(path, cells, POINTS)
+    failures, _, _ = proof.prove_writer(path, cells, POINTS)
     assert any("table missing" in line for line in failures)
     points = tmp_path / "points.json"
     points.write_text('[{"cell": "inv_1", "index": [0]}]')
@@ -113,9 +113,28 @@ def test_a_left_out_arc_must_be_absent(tmp_path, setting):
     corner, header, cells = setting
     path = tmp_path / "lib.lib"
     liberty.write(path, corner, header, cells, "synthetic samples")
-    failures, _ = proof.prove_writer(path, cells, POINTS, ["sky130_fd_sc_hd__inv_1 A->Y"])
+    failures, _, _ = proof.prove_writer(path, cells, POINTS, ["sky130_fd_sc_hd__inv_1 A->Y"])
     assert failures and all("left out" in line for line in failures)
     liberty.write(path, corner, header, [], "synthetic samples")
     for name in ("sky130_fd_sc_hd__inv_1 A->Y", "sky130_fd_sc_hd__inv_1"):
-        failures, checked = proof.prove_writer(path, cells, POINTS, [name])
+        failures, checked, _ = proof.prove_writer(path, cells, POINTS, [name])
         assert failures == [] and checked == len(POINTS)
+
+
+def test_a_liberty_whose_nominal_table_lacks_a_kit_slew_fails(tmp_path, setting):
+    corner, header, _ = setting
+    cell = synthetic_cell()
+    arc = cell.arcs[0]
+    # a change that loses the kit's last slew from the nominal index, for the writer and the proof alike
+    arc.nldm_slews = arc.nldm_slews[:-1]
+    for edge in ("rise", "fall"):
+        arc.nldm_delay[edge] = arc.nldm_delay[edge][:-1]
+        arc.nldm_transition[edge] = arc.nldm_transition[edge][:-1]
+    cells = [(cell, {arc.key: liberty.arc_statistics(arc)})]
+    path = tmp_path / "lib.lib"
+    liberty.write(path, corner, header, cells, "synthetic samples")
+    assert 'index_1 ("0.01000000, 0.05500000");' in path.read_text()
+    failures, _, uncompared = proof.prove_writer(path, cells, POINTS)
+    # the two proof points at the last slew fail, the two at the first pass
+    assert len(failures) == 2 and uncompared == []
+    assert all("the nominal index lacks slew 0.1" in line for line in failures)

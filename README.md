@@ -86,6 +86,8 @@ PIN/OUTPUT/KIND for one timing type (combinational, enable or disable), as in
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_library_mux.json \
         --class MUX --name tt_025C_1v80_sigma_library_mux [--jobs N] [--plan]
     python -m oxsigma check-pending signoff/pending --omitted build/lib/sample/tt_025C_1v80.omitted --name sample
+    python -m oxsigma index-outcomes --lvf-index liberty/tt_025C_1v80.lvf_index.json \
+        --report reports/tt_025C_1v80.md --omitted liberty/tt_025C_1v80.omitted
 
 ## Tools it needs
 
@@ -247,18 +249,48 @@ failed sample, cannot decide the check, which then fails.
   limit, a missed raw reference, or its cell left out) writes no LVF table, so
   its centres are not run; the report says so for each.
 
-The library run writes each arc's LVF index, with the points added in each
-round and the transition tables it left out, to
-`liberty/tt_025C_1v80.lvf_index.json`. The CI sample, the sample that the
-library run writes and the writer proof replay its rounds for the arcs they
-keep, so their decks are the library run's (design review DR26). CI then checks the fixed centres of
-`tests/cases/centres_ci.json` (one per arc of the sample in the last interval
-of both axes, and mux2i_1's S->Y cell [0, 1]) and fails on a miss of a table
-that the index keeps.
+The library run writes each arc's LVF index to
+`liberty/tt_025C_1v80.lvf_index.json`, with the points added in each round,
+the transition tables it left out and the outcome of its check: passed,
+failed with every centre that missed, or not checked with the reason (the arc
+was left out already). The CI sample, the sample that the library run writes
+and the writer proof replay its rounds for the arcs that passed, so their
+decks are the library run's (design review DR26). An arc that failed or was
+not checked there is left out again with those reasons, and runs no added
+point, whatever this run finds, because nothing says that its LVF tables hold
+between grid points. An entry without an outcome stops the run (design review
+DR31). The report says "not checked in this run" for an arc that holds no
+check of its own, with the outcome that the index gives it.
+
+CI then checks the fixed centres of `tests/cases/centres_ci.json` (one per arc
+of the sample in the last interval of both axes, and mux2i_1's S->Y cell
+[0, 1]) and fails on a miss of a table that the index keeps, or on a centre
+that cannot be decided. An empty list is refused. The pass line counts only
+the decided tables that are written and whose cell does not straddle a change
+of way, and a run that decides none fails. On the sample that is three of the
+eight tables at mux2i_1's two centres (both delay tables at [0, 1] and the rise
+delay at the last cell, whose fall delay straddles); the four transition tables
+are left out and reported, and inv_1 and nor2_2 are left out already.
+
+The committed index was written by the library run at commit b135274, before
+it carried outcomes. Its outcomes were added offline by `python -m oxsigma
+index-outcomes`, which reads them from the report and the `.omitted` list that
+the same run wrote beside it (`reports/tt_025C_1v80.md`, table "LVF tables
+between grid points" and its list of failed arcs, and
+`liberty/tt_025C_1v80.omitted`), because that run's cache was not on the
+machine. It checks that the report names the index's run, that every arc has
+one result there, and that the `.omitted` list agrees with each: 5 arcs passed
+(a21oi_2's B1->Y, mux2i_1's three arcs and ebufn_8's enable arc), 2 failed
+(ebufn_8's A->Z and disable arc) and 11 were not checked. The index's
+`outcomes_by` names that command.
 
 The LVF tables are thus proven at their grid points against the raw
 references of the sigma proof (below), exactly against the cached samples by
-the writer proof, and between their grid points by this check.
+the writer proof, and between their grid points by this check. The writer
+proof compares every value at its points except the nominal value at a point
+that a round of the LVF index added and that the nominal index lacks, and it
+prints how many values it left and why. A point of the kit's index that the
+nominal index lacks fails it.
 
 ## Residual limits
 
@@ -379,7 +411,7 @@ sigma's relative errors at a centre whose cell's corners share a way):
 | a21oi_2 B1->Y | 14.6% / 0.9% (3 of 72 miss) | 7.9% / 0.8% (0 of 144) | 3, 2 | 94.4% / 3.9%, then 135.4% / 2.3% (23 of 144 miss) | written; transition LVF left out |
 | mux2i_1 A0->Y | 10.1% / 0.8% (1 of 72) | 9.7% / 0.6% (0 of 98) | 1, 1 | 46.3% / 3.7%, then 46.3% / 3.4% (18 of 98) | written; transition LVF left out |
 | mux2i_1 A1->Y | 10.1% / 0.9% (1 of 72) | 9.6% / 0.6% (0 of 98) | 1, 1 | 47.2% / 4.0%, then 47.1% / 3.4% (18 of 98) | written; transition LVF left out |
-| mux2i_1 S->Y | 10.9% / 1.4% (1 of 65) | 8.6% / 1.3% (0 of 90) | 1, 1 | 65.0% / 5.5%, then 75.8% / 1.1% (23 of 69) | written; transition LVF left out; 45 straddling centre tables, worst 31.4% |
+| mux2i_1 S->Y | 10.9% / 1.4% (1 of 65) | 8.6% / 1.3% (0 of 90) | 1, 1 | 65.0% / 5.5%, then 75.8% / 1.1% (23 of 69) | written; transition LVF left out; 45 straddling centre tables, the largest error late sigma's -31.4% |
 | ebufn_8 A->Z | 32.8% / 0.9% (3 of 72) | 25.6% / 0.4% (20 of 260) | 7, 4 in two rounds | 37.5% / 1.1%, then 38.5% / 0.2% | left out: a third round would take its index to 23 x 16 points, past 196 |
 | ebufn_8 TE_B->Z enable | 8.1% / 0.7% (0 of 72) | the same | 0, 0 | 151.3% / 1.2% (17 of 72) | out with its cell |
 | ebufn_8 TE_B->Z disable | 55.0% / 1.2% (7 of 72) | 73.7% / 1.0% (15 of 160) | 4, 2 | none (delay tables only) | left out: a second round would take its index to 20 x 12 points |
@@ -432,7 +464,12 @@ with one output measured and 22 s with both, and 12 to 24 s for ebufn_8.
 ## CI step times
 
 `.ci/run` runs the tests beside the sample's characterisation, so that the
-second core works while the other step runs one deck at a time. Each run
+second core works while the other step runs one deck at a time. The tests run
+in a process group of their own, which `.ci/run` kills and waits for when any
+step fails, so no pytest or ngspice run of theirs outlives CI
+(`tests/test_ci_run.py` makes the characterisation of a copy fail and looks
+for them). `scripts/setup` takes a lock, because both commands call it and
+must not install into `build/venv` at once. Each run
 below is a clean clone with an empty HOME, confined to two cores with
 `taskset`, so the ngspice pool ran two workers as on a two-core machine.
 
