@@ -630,7 +630,8 @@ for it while the part is not built.
      - medium
      - ``judge`` names the sigma of largest error in size, and the report
        gives that error with its sign and statistic.
-     - ``tests/test_between.py``: the S->Y figures worked by hand, and the
+     - ``tests/test_between.py``: the S->Y figures against their arithmetic
+       written out, and the
        figures, the summary and the report with unequal records in both
        orders.
    * - V-5

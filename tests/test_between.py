@@ -719,7 +719,7 @@ def test_a_listed_miss_or_an_arc_the_run_did_not_characterise_fails():
 
 def test_the_worst_sigma_error_is_the_largest_in_size_when_it_is_negative():
     # mux2i_1 S->Y, rise delay at the kit cell [2, 0]: the bilinear values against the direct ones of the way of
-    # larger nominal delay (reports/tt_025C_1v80.md); by hand, 0.001981 / 0.002888 - 1 = -0.31406
+    # larger nominal delay (reports/tt_025C_1v80.md); written out, 0.001981 / 0.002888 - 1 = -0.31406
     bilinear = {"std": 0.001979, "early": 0.001942, "late": 0.001981, "mean": 0.108466}
     direct = {"std": 0.002845, "early": 0.002805, "late": 0.002888, "mean": 0.108388}
     judged = between.judge(bilinear, direct)
