@@ -22,9 +22,11 @@ index has its LVF tables left out and its nominal table kept: where the
 transition's sensitivity to a threshold changes sign, its sigma has a narrow
 valley that added points do not close (design review B-1).
 
-The library run records each arc's added points by round (the LVF index), and a
-run given that index replays the same rounds, so that its decks are those of
-the library run, and checks only a fixed list of centres (design review DR26).
+The library run records each arc's added points by round, with the outcome of
+its check (the LVF index). A run given that index replays the rounds of every
+arc that passed there, so that its decks are those of the library run, and
+checks only a fixed list of centres (design review DR26). An arc that failed
+there, or that the library run did not check, is left out again (DR31).
 """
 
 import json
