@@ -282,7 +282,12 @@ machine. It checks that the report names the index's run, that every arc has
 one result there, and that the `.omitted` list agrees with each: 5 arcs passed
 (a21oi_2's B1->Y, mux2i_1's three arcs and ebufn_8's enable arc), 2 failed
 (ebufn_8's A->Z and disable arc) and 11 were not checked. The index's
-`outcomes_by` names that command.
+`outcomes_by` names that command and its commit (b2eac07). The committed
+sample's report (`reports/sample/`, from the same run at b135274) still says
+"delay holds" for mux2i_1's S->Y, which holds no check of its own there. The
+next library run rewrites it as "not checked in this run". CI's own sample
+report, whose run checks S->Y's listed centres, says "holds at the listed
+centres".
 
 The LVF tables are thus proven at their grid points against the raw
 references of the sigma proof (below), exactly against the cached samples by
@@ -486,26 +491,27 @@ Liberty (its cell has no combinational arc there) and so was not checked
 between grid points. It was moved out of the sample to leave more than two
 minutes of margin, and `spec:ci:three_state_in_sample` says so.
 
-The sample without it, at commit e3594ab, on cores 2 and 3 (the run of
-831d119 used two other cores for its first five minutes, and a run of 853e28c
-four others from its eighth minute to its end):
+The sample without it, at commit 35880f6, a clean clone with an empty HOME on
+cores 2 and 3 while the other cores stood idle:
 
 | step | seconds |
 |---|---|
 | install (apt packages, virtual environment, PyPI packages) | 40 |
-| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the LVF index's added points, the fixed centres, the capacitance decks and the statistics; 140 decks, 2643 ngspice core-seconds) | 1865 |
-| tests (`scripts/test`, 263 tests and 4 listed misses, beside characterise; 1568 s by pytest's count, and the 1865 s that this run's `.ci/run` printed was its wait for both) | 1568 |
+| characterise (`scripts/characterise`, the sample: nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the LVF index's added points, the fixed centres, the capacitance decks and the statistics; 140 decks, 2382 ngspice core-seconds) | 1569 |
+| tests (`scripts/test`, 293 tests and 4 listed misses, beside characterise; 1251 s by pytest's count) | 1253 |
 | synth and sta, on the sample and on the committed library (mapping and its SAT proof) | 3 |
-| writer proof (151 values) | 8 |
-| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values; 65 decks, 766 ngspice core-seconds) | 461 |
+| writer proof (151 values, and the 4 nominal values of S->Y's added point [2, 2] not compared) | 9 |
+| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values; 65 decks, 648 ngspice core-seconds) | 390 |
 | pending checks (sample and library) | 5 |
 | `signoff run signoff/sample.toml` whole, with the planted fault | 50 |
-| `signoff run signoff/library.toml` whole | 6 |
+| `signoff run signoff/library.toml` whole | 5 |
 
-The whole run took 40 min 38 s (2438 s) and ended with SIGNOFF OPEN for both
-configurations, open only on pending rows. `.ci/run` now times the tests
-themselves (commit 853e28c), and its run of 853e28c on four cores took 29 min
-(characterise 1321 s, tests 1136 s beside it, sigma proof 293 s).
+The whole run took 34 min 32 s (2072 s) and ended with SIGNOFF OPEN for both
+configurations, open only on pending rows. The between-points check passed on
+3 decided tables (1 straddling and 4 left-out transition tables reported). The
+run of e3594ab on the same two cores took 40 min 38 s (characterise 1865 s,
+tests 1568 s beside it, sigma proof 461 s), while other runs shared the
+machine for part of it.
 
 A sample that also held fa_1's CIN->COUT took 7000 core-seconds in a run at commit 108eb78, 3761 of them for
 fa_1, which is why the sample holds no fa_1 arc (design review T-4).
