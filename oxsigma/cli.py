@@ -465,7 +465,7 @@ def main(argv=None):
     except (kitmod.KitError, libread.LibertyReadError, proof.ProofError, pending.PendingError,
             cachemod.CacheError, ngspice.NgspiceError, montecarlo.CharacteriseError, reference.ReferenceError,
             stats.StatsError, UsageError, cellmod.CellError, decks.DeckError, limitmod.LimitError,
-            betweenmod.BetweenError) as error:
+            betweenmod.BetweenError, omission.OmissionError) as error:
         print(f"oxsigma: {error}", file=sys.stderr)
         return 2
 

@@ -77,15 +77,15 @@ def expected_values(arc, i, j):
     for edge in ("rise", "fall"):
         kinds = []
         if (edge, "delay") in arc.tables:
-            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][place] if place else None,
+            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][place] if place is not None else None,
                           stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
                                             arc.offset[edge][i, j])))
         if (edge, "transition") in arc.tables:
-            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][place] if place else None,
+            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][place] if place is not None else None,
                           stats.point_stats(arc.transition[edge][i, j], arc.shifts,
                                             arc.nominal_transition[edge][i, j], 0.0)))
         for group, nominal, point in kinds:
-            if place:
+            if place is not None:
                 found[(group, None)] = nominal
             found[(f"ocv_sigma_{group}", "early")] = point.fitted.early
             found[(f"ocv_sigma_{group}", "late")] = point.fitted.late
@@ -219,9 +219,8 @@ def prove_writer(path, cells, points, left_out=()):
         except ProofError as error:
             failures.append(str(error))
             continue
-        if nominal_place(arc, i, j) is None:
-            uncompared += [f"{key} {group} at [{i}, {j}]: a point that the LVF index's rounds added, which the "
-                           "nominal index does not hold" for group in nominal_groups(arc)]
+        uncompared += [f"{key} {group} at [{i}, {j}]: a point that the LVF index's rounds added, which the nominal "
+                       "index does not hold" for group in nominal_groups(arc) if (group, None) not in expected]
         # an output edge's LVF tables that the between-points check left out must be absent
         out = {_group_of(edge, quantity) for owner, within, edge, quantity in tables_out
                if (owner, within) == (cell, arc.key)}
