@@ -507,7 +507,9 @@ cores 2 and 3 while the other cores stood idle:
 | `signoff run signoff/library.toml` whole | 5 |
 
 The whole run took 34 min 32 s (2072 s) and ended with SIGNOFF OPEN for both
-configurations, open only on pending rows. The between-points check passed on
+configurations, open only on pending rows. A run of commit 99811c6 the same
+way took 39 min 52 s (2392 s: characterise 1851 s, tests 1517 s beside it,
+sigma proof 434 s), with the same verdicts and the same decks. The between-points check passed on
 3 decided tables (1 straddling and 4 left-out transition tables reported). The
 run of e3594ab on the same two cores took 40 min 38 s (characterise 1865 s,
 tests 1568 s beside it, sigma proof 461 s), while other runs shared the
