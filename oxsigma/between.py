@@ -117,7 +117,8 @@ def additions(misses):
 
 @dataclass
 class Place:
-    """One table at one (slew, load): its way, nominal value and offset (ns), samples (ns) and failed count."""
+    """One table at one (slew, load): its way, nominal value and offset (ns), samples (ns) and failed count, and
+    the terms of its table (the arc's, chosen once for the table on the kit's index: design review DR28)."""
     way: tuple
     nominal: float
     offset: float
@@ -125,12 +126,15 @@ class Place:
     failed: int
     finer: bool = False
     _stats: object = None
+    terms: tuple = None
 
     def statistics(self, shifts):
         if self.failed:
             return None
         if self._stats is None:
-            self._stats = stats.point_stats(self.values, shifts, self.nominal, self.offset)
+            if self.terms is None:
+                raise BetweenError("a place between grid points has no table terms to fit with")
+            self._stats = stats.point_stats(self.values, shifts, self.nominal, self.offset, terms=self.terms)
         return self._stats
 
 
@@ -185,7 +189,7 @@ def from_arc(arc):
                 offset = float(arc.offset[edge][i, j]) if quantity == "delay" else 0.0
                 table[(s, l)] = Place(tuple(arc.choice[(edge, quantity)][(i, j)]), float(nominals[edge][i, j]),
                                       offset, values[edge][i, j].copy(), int(arc.failed[edge][i, j]),
-                                      (i, j) in arc.finer)
+                                      (i, j) in arc.finer, terms=arc.terms.get((edge, quantity)))
         grid.places[(edge, quantity)] = table
     return grid
 
@@ -494,6 +498,7 @@ class Checker:
         found = {}
         for pair, way, (edge, quantity) in wanted:
             found[(pair, way, (edge, quantity))] = self.place(pair, way, quantity, runs[(pair, way)])
+            found[(pair, way, (edge, quantity))].terms = self.arc.terms.get((edge, quantity))
         poor = {(pair, way) for (pair, way, _), place in found.items()
                 if place.statistics(self.arc.shifts) is not None and place.statistics(self.arc.shifts).poor_fit}
         if poor:
@@ -502,6 +507,7 @@ class Checker:
                 if (pair, way) in poor:
                     place = self.place(pair, way, table[1], runs[(pair, way)])
                     place.finer = True
+                    place.terms = self.arc.terms.get(table)
                     found[(pair, way, table)] = place
         return found
 
@@ -554,6 +560,10 @@ def check_cells(checker, grid, cells, limit):
             records.append(record)
             continue
         record["bilinear"] = bilinear
+        # the plain 200-sample standard deviation beside the fitted one, so that a miss in the samples can be told
+        # from a miss in the fit
+        plain = grid.table(table, arc.shifts, lambda p: p.sample_std)
+        record["plain_bilinear_std"] = tablemod.bilinear(grid.slews, grid.loads, plain, *pair)
         for w in ways:
             place = places[(pair, w, table)]
             entry = {"way": list(w), "finer": place.finer}
@@ -566,13 +576,14 @@ def check_cells(checker, grid, cells, limit):
             else:
                 entry["direct"] = direct_values(point)
                 entry["residual_share"] = point.residual_share
+                entry["plain_std"] = point.sample_std
                 try:
                     entry.update(judge(bilinear, entry["direct"]))
                 except BetweenError as error:
                     record["undecided"] = str(error)
             record["ways"].append(entry)
         if record["undecided"] is None and not record["straddles"]:
-            record.update({k: record["ways"][0][k] for k in JUDGED})
+            record.update({k: record["ways"][0][k] for k in JUDGED + ("plain_std",)})
         elif record["undecided"] is None:
             # the way that the method would choose at the centre: the slowest by nominal value
             own = checker.nominals
@@ -580,7 +591,7 @@ def check_cells(checker, grid, cells, limit):
             chosen = max(values, key=lambda item: item[1])[0]
             record["centre_way"] = list(chosen)
             mine = next(entry for entry in record["ways"] if entry["way"] == list(chosen))
-            record.update({k: mine[k] for k in JUDGED})
+            record.update({k: mine[k] for k in JUDGED + ("plain_std",)})
         records.append(record)
     return records
 
@@ -729,8 +740,19 @@ def _describe(item):
     if item["undecided"]:
         return f"{where}: undecided, {item['undecided']}"
     errors = ", ".join(f"{kind} {100 * item['errors'][kind]:+.1f}%" for kind in SIGMAS)
-    return (f"{where}: bilinear against direct {errors}, mean {1e3 * item['mean_error']:+.2f} ps "
+    text = (f"{where}: bilinear against direct {errors}, mean {1e3 * item['mean_error']:+.2f} ps "
             f"({abs(item['mean_score']):.2f} of its bound)")
+    return text + plain_text(item)
+
+
+def plain_text(item):
+    """For a delay centre, its plain 200-sample standard deviation against the bilinear value of its corners'
+    plain values, or '' where the record lacks them (a record of a run before they were kept)."""
+    if item["quantity"] != "delay" or item.get("plain_std") is None or item.get("plain_bilinear_std") is None:
+        return ""
+    error = item["plain_bilinear_std"] / item["plain_std"] - 1
+    return (f"; plain 200-sample std {item['plain_std']:.6f} ns at the centre against "
+            f"{item['plain_bilinear_std']:.6f} ns bilinear of its corners' ({100 * error:+.1f}%)")
 
 
 def apply(engine, cell_name, plan, arc, netlist, device_shifts, setting, reason=None):

@@ -91,7 +91,8 @@ def characterise_cell(engine, name, pins):
     return engine.cell(name, arcs=[arc.key for arc in arcs if any(_selects(selection, arc) for selection in pins)])
 
 
-def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None, between=None):
+def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None, between=None,
+                 transition_misses=None):
     _memo(build)
     header = libread.read_header(kit.liberty(corner.grid_source))
     runner = jobs.Runner(build, kit.models, workers=workers, offline=offline)
@@ -107,6 +108,9 @@ def characterise(kit, corner, specs, build, workers=None, offline=False, limits=
     for data in done:
         statistics = {arc.key: arc.statistics for arc in data.arcs}
         limit = limits[limitmod.class_of(data.name)].value if limits else limitmod.START
+        missed = (transition_misses or {}).get(limitmod.class_of(data.name), [])
+        for arc in data.arcs:
+            arc.left_out_lvf = lvf_left_out(arc, statistics[arc.key], limit, missed)
         omitted.update(arc_omissions(data, statistics, limit))
         cells.append((data, statistics))
     return header, cells, omitted, runner
@@ -132,7 +136,9 @@ def between_setting(arguments, kit, limits, left_out):
         found = {}
         for arc in arcs:
             data = montecarlo.CellData(cell_name, 0.0, [], [], {}, [arc])
-            reasons = montecarlo.misses(data) + poor_fits(data, {arc.key: arc.statistics}, limit(cell_name))
+            # a transition table's miss leaves out its LVF tables, not the arc (design review DR29)
+            reasons = montecarlo.misses(data) + poor_fits(data, {arc.key: arc.statistics}, limit(cell_name),
+                                                          quantities=("delay",))
             if (cell_name, arc.key) in left_out:
                 reasons.append(f"the arc missed its raw reference: {left_out[(cell_name, arc.key)]}")
             if reasons:
@@ -156,21 +162,47 @@ def between_setting(arguments, kit, limits, left_out):
     return setting
 
 
+def lvf_left_out(arc, statistics, limit=limitmod.START, transition_misses=()):
+    """The LVF tables of an arc to leave out with its nominal tables kept, {"EDGE QUANTITY": [reasons]}.
+
+    A table that misses between grid points (oxsigma.between), a transition table one of whose points has a fit
+    past its class's residual limit, and every transition table of an arc whose class missed a transition
+    reference at this corner (`transition_misses`, the misses' descriptions): one transition miss says that the
+    estimator cannot be trusted for that kind of table in that class (design review DR29). A delay table's
+    misses leave out the whole arc instead (arc_omissions)."""
+    found = {}
+    for name, lines in sorted(((arc.between or {}).get("left_out_tables") or {}).items()):
+        found.setdefault(name, []).append(f"they miss between grid points ({'; '.join(lines)})")
+    for edge, quantity in arc.tables:
+        if quantity != "transition":
+            continue
+        name = omission.table_name(edge, quantity)
+        poor = _poor_points(arc.key, edge, quantity, statistics.get((edge, quantity), {}), limit)
+        if poor:
+            found.setdefault(name, []).append("fit residuals past the class's limit (" + "; ".join(poor) + ")")
+        if transition_misses:
+            found.setdefault(name, []).append("a transition reference of the cell's class missed at this corner ("
+                                              + "; ".join(transition_misses) + ")")
+    return found
+
+
 def arc_omissions(data, statistics, limit=limitmod.START):
-    """The arcs of a cell to leave out, keyed 'CELL ARC': a failed point, a fit past the residual limit of the
-    cell's class, or a table that misses between points."""
+    """What of a cell to leave out: an arc ('CELL ARC') with a failed point or a delay fit past the residual limit
+    of the cell's class, and the LVF tables of a kept arc ('CELL ARC/EDGE_QUANTITY') that lvf_left_out names in
+    the arc's `left_out_lvf` (or, where that is not set, that miss between grid points)."""
     found = {}
     for arc in data.arcs:
         alone = dataclasses.replace(data, arcs=[arc])
-        reasons = montecarlo.misses(alone) + poor_fits(alone, statistics, limit)
+        reasons = montecarlo.misses(alone) + poor_fits(alone, statistics, limit, quantities=("delay",))
         if reasons:
             found[f"{data.name} {arc.key}"] = "; ".join(reasons)
             continue
-        # an output edge's LVF tables that miss between grid points, left out with the arc kept
-        for name, lines in sorted(((arc.between or {}).get("left_out_tables") or {}).items()):
+        tables = getattr(arc, "left_out_lvf", None)
+        if tables is None:
+            tables = lvf_left_out(arc, {}, limit)
+        for name, lines in sorted(tables.items()):
             found[omission.key(data.name, arc.key, omission.read_table_name(name))] = (
-                f"the LVF tables of the {name} are left out, its nominal table kept: they miss between grid "
-                f"points ({'; '.join(lines)})")
+                f"the LVF tables of the {name} are left out, its nominal table kept: {'; '.join(lines)}")
     return found
 
 
@@ -208,17 +240,21 @@ def leave_out(cells, left_out, omitted):
     return written
 
 
-def poor_fits(data, statistics, limit=limitmod.START):
-    """Points whose fit leaves more than `limit` of the fitted standard deviation, with both figures."""
+def poor_fits(data, statistics, limit=limitmod.START, quantities=("delay", "transition")):
+    """Points of the given quantities' tables whose fit leaves more than `limit` of the fitted standard deviation,
+    with both figures."""
     reasons = []
     for arc in data.arcs:
         for (edge, quantity), table in statistics[arc.key].items():
-            for (i, j), point in sorted(table.items()):
-                if point is not None and limitmod.over(point, limit):
-                    reasons.append(f"{arc.key} {edge} {quantity} at [{i}, {j}]: fit residual "
-                                   f"{point.fit.residual:.3g} ns against a fitted standard deviation of "
-                                   f"{point.fitted.std:.3g} ns (share {point.residual_share:.3f}, limit {limit:.3f})")
+            if quantity in quantities:
+                reasons += _poor_points(arc.key, edge, quantity, table, limit)
     return reasons
+
+
+def _poor_points(key, edge, quantity, table, limit):
+    return [f"{key} {edge} {quantity} at [{i}, {j}]: fit residual {point.fit.residual:.3g} ns against a fitted "
+            f"standard deviation of {point.fitted.std:.3g} ns (share {point.residual_share:.3f}, limit {limit:.3f})"
+            for (i, j), point in sorted(table.items()) if point is not None and limitmod.over(point, limit)]
 
 
 def command_characterise(arguments):

@@ -21,8 +21,22 @@ def number(value):
     return "0." + "0" * DIGITS if text == "-0." + "0" * DIGITS else text
 
 
+def choose_table_terms(arc):
+    """Choose each table's terms once, from every point of the arc's index that has all its samples, into
+    `arc.terms` (stats.table_terms). A table none of whose points has its samples keeps no terms."""
+    arc.terms = {}
+    for edge, quantity in arc.tables:
+        points = [(_values(arc, edge, quantity, i, j), _offset(arc, edge, quantity, i, j))
+                  for i, j in arc.points() if not arc.failed[edge][i, j]]
+        if points:
+            arc.terms[(edge, quantity)] = stats.table_terms(arc.shifts, points)
+    return arc.terms
+
+
 def arc_statistics(arc):
-    """Per output edge and quantity ('delay', 'transition'): a PointStats for every grid point, None where it failed."""
+    """Per output edge and quantity ('delay', 'transition'): a PointStats for every grid point, None where it
+    failed, every point fitted with its table's terms, chosen here once for the table."""
+    choose_table_terms(arc)
     found = {}
     for edge, quantity in arc.tables:
         table = {}
@@ -32,12 +46,22 @@ def arc_statistics(arc):
     return found
 
 
+def _values(arc, edge, quantity, i, j):
+    return (arc.delay if quantity == "delay" else arc.transition)[edge][i, j]
+
+
+def _offset(arc, edge, quantity, i, j):
+    return float(arc.offset[edge][i, j]) if quantity == "delay" else 0.0
+
+
 def point_stats(arc, edge, quantity, i, j, with_bootstrap=False):
-    if quantity == "delay":
-        return stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
-                                 arc.offset[edge][i, j], with_bootstrap)
-    return stats.point_stats(arc.transition[edge][i, j], arc.shifts, arc.nominal_transition[edge][i, j], 0.0,
-                             with_bootstrap)
+    """One point's statistics, fitted with its table's terms (arc.terms, chosen by choose_table_terms)."""
+    terms = (getattr(arc, "terms", None) or {}).get((edge, quantity))
+    if terms is None:
+        raise stats.StatsError(f"{arc.key} {edge} {quantity}: the table's terms were not chosen")
+    nominal = arc.nominal_delay if quantity == "delay" else arc.nominal_transition
+    return stats.point_stats(_values(arc, edge, quantity, i, j), arc.shifts, nominal[edge][i, j],
+                             _offset(arc, edge, quantity, i, j), with_bootstrap, terms)
 
 
 def template_name(slews, loads):
@@ -79,8 +103,10 @@ def tables(arc, statistics):
 
 
 def left_out_tables(arc):
-    """The (output edge, quantity) tables of an arc whose LVF tables are left out."""
-    names = ((getattr(arc, "between", None) or {}).get("left_out_tables") or {})
+    """The (output edge, quantity) tables of an arc whose LVF tables are left out: those that miss between grid
+    points, and those that the run's own checks left out (`left_out_lvf`: transition references and residuals)."""
+    names = set((getattr(arc, "between", None) or {}).get("left_out_tables") or {})
+    names |= set(getattr(arc, "left_out_lvf", None) or {})
     return {omission.read_table_name(name) for name in names}
 
 

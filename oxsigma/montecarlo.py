@@ -78,8 +78,10 @@ class ArcData:
     shifts: np.ndarray = None
     devices: list = field(default_factory=list)
     shift_failures: list = field(default_factory=list)
-    # statistics of every table and point, and the points that ran again with a finer step
+    # statistics of every table and point, the terms of each table (stats.table_terms), and the points that ran
+    # again with a finer step
     statistics: dict = field(default_factory=dict)
+    terms: dict = field(default_factory=dict)
     finer: list = field(default_factory=list)
     refinement: list = field(default_factory=list)
     # the NLDM tables, on the kit's index with the intervals that refine() split
@@ -97,6 +99,9 @@ class ArcData:
     nldm_choice: dict = field(default_factory=dict)
     # the between-points record (oxsigma.between): the LVF index's added points by round, the centres checked
     between: dict = None
+    # the LVF tables that the run's own checks leave out with the arc kept, {"EDGE QUANTITY": [reasons]}
+    # (oxsigma.cli.lvf_left_out: transition references and residuals, and misses between grid points)
+    left_out_lvf: dict = None
 
     @property
     def key(self):
@@ -602,10 +607,8 @@ class Characteriser:
             for m, (plan, (arc_data, unread)) in enumerate(zip(plans, found)):
                 self._fill_chosen(arc_data, plan, runs, ids[m], m, poor, unread)
                 arc_data.finer = poor
-                for (edge, quantity), table in arc_data.statistics.items():
-                    for i, j in poor:
-                        failed_here = arc_data.failed[edge][i, j]
-                        table[(i, j)] = None if failed_here else liberty.point_stats(arc_data, edge, quantity, i, j)
+                # the table's terms are chosen again from its final samples, and every point is fitted with them
+                arc_data.statistics = liberty.arc_statistics(arc_data)
         return [arc_data for arc_data, _ in found]
 
     def cell(self, cell_name, arcs=None):

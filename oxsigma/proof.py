@@ -79,11 +79,12 @@ def expected_values(arc, i, j):
         if (edge, "delay") in arc.tables:
             kinds.append((f"cell_{edge}", arc.nldm_delay[edge][place] if place is not None else None,
                           stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
-                                            arc.offset[edge][i, j])))
+                                            arc.offset[edge][i, j], terms=_terms(arc, edge, "delay"))))
         if (edge, "transition") in arc.tables:
             kinds.append((f"{edge}_transition", arc.nldm_transition[edge][place] if place is not None else None,
                           stats.point_stats(arc.transition[edge][i, j], arc.shifts,
-                                            arc.nominal_transition[edge][i, j], 0.0)))
+                                            arc.nominal_transition[edge][i, j], 0.0,
+                                            terms=_terms(arc, edge, "transition"))))
         for group, nominal, point in kinds:
             if place is not None:
                 found[(group, None)] = nominal
@@ -92,6 +93,14 @@ def expected_values(arc, i, j):
             found[(f"ocv_mean_shift_{group}", None)] = point.fitted.mean - point.nominal
             found[(f"ocv_std_dev_{group}", None)] = point.fitted.std
             found[(f"ocv_skewness_{group}", None)] = point.fitted.skewness
+    return found
+
+
+def _terms(arc, edge, quantity):
+    """The terms that the characterisation chose for the table (design review DR28); a table without them fails."""
+    found = (getattr(arc, "terms", None) or {}).get((edge, quantity))
+    if found is None:
+        raise ProofError(f"{arc.cell} {arc.key} {edge} {quantity}: the characterisation chose no terms for the table")
     return found
 
 

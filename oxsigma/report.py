@@ -167,11 +167,15 @@ def markdown(data):
     lines += ["Each grid point's statistics come from a least-squares fit of ln(t + offset) as a polynomial in the "
               "standardized threshold shifts of the cell's devices, evaluated on a fixed set of "
               f"{stats.DRAWS:,} standard normal draws. The terms are linear in every device, with the "
-              f"{data['term_rule']}. A point whose rms fit residual exceeds {stats.RESIDUAL_SHARE:g} of its "
+              f"{data['term_rule']}. They are chosen once per table (an arc's output edge and quantity): the devices "
+              "are ranked once by the size of their linear coefficient averaged over the table's points, the rule "
+              "runs at every point of the table with that ranking, and every point, centre and added index point of "
+              "the table is fitted with every term that any of its points keeps (design review DR28). A point whose "
+              f"rms fit residual exceeds {stats.RESIDUAL_SHARE:g} of its "
               "fitted standard deviation runs again with a step four times finer, and fails where it then exceeds "
               "its cell class's limit (below).", ""]
     lines += ["| cell | arc | edge | quantity | nominal (ns) | std (ns) | sigma/mean | early/late split | "
-              "worst residual / std | points with higher terms | most fit terms | worst sample / fitted std | "
+              "worst residual / std | points with higher terms | fit terms of the table | worst sample / fitted std | "
               "failed points |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in data["arcs"]:

@@ -8,6 +8,12 @@ statistics are those of the fitted polynomial under standard normal z, taken
 on a fixed set of 2^20 quasi-random draws. The offset is the time from the
 start of the input ramp to its threshold, so t + offset is positive even where
 a slow ramp makes the delay negative. Transitions have no offset.
+
+The terms are chosen once for each table (table_terms): the devices are ranked
+once over the table's points, the F-test rule runs at each point with that
+ranking, and every point of the table is fitted with every term that any of its
+points keeps, so that the estimator does not jump between grid points where the
+F-test would keep another term (design review DR28).
 """
 
 import functools
@@ -122,18 +128,45 @@ def significant(before, after, added, count):
     return statistic > f_distribution.ppf(1 - TERM_SIGNIFICANCE, added, freedom)
 
 
-def choose_terms(z, logs):
-    """Linear in every device, then the stages of TERM_RULE that are significant."""
+def rank_devices(z, tables_logs):
+    """The devices in order of their linear coefficient's size, averaged over the given points' fits.
+
+    `tables_logs` holds ln(t + offset) of every point of one table, on the same samples. A device's linear
+    coefficient can change sign from one point of a table to another (a transition's sensitivity does), so
+    the sizes are averaged, not the signed coefficients. Ties go to the lower device number.
+    """
+    if not len(tables_logs):
+        raise StatsError("a table with no point has no devices to rank")
     terms = linear_terms(z.shape[1])
-    coefficients = _solve(design(z, terms), logs)[1:]
-    order = sorted(range(z.shape[1]), key=lambda device: (-abs(coefficients[device]), device))
+    matrix = design(z, terms)
+    size = np.zeros(z.shape[1])
+    for logs in tables_logs:
+        size += np.abs(_solve(matrix, logs)[1:])
+    size /= len(tables_logs)
+    return sorted(range(z.shape[1]), key=lambda device: (-size[device], device))
+
+
+def stages(order):
+    """The higher stages of TERM_RULE for devices ranked in `order`, each a tuple of terms."""
+    return (tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[2]]), 2)),
+            tuple((device, device) for device in sorted(order[TERM_DEVICES[2]:])),
+            tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[3]]), 3)))
+
+
+def choose_terms(z, logs, order=None):
+    """Linear in every device, then the stages of TERM_RULE that are significant at this point.
+
+    `order` ranks the devices for the higher stages; without it, this point's own linear coefficients rank them.
+    """
+    terms = linear_terms(z.shape[1])
+    if order is None:
+        order = rank_devices(z, [logs])
+    if sorted(order) != list(range(z.shape[1])):
+        raise StatsError(f"the device order {order} does not rank each of {z.shape[1]} devices once")
     before = _residual_square_sum(z, logs, terms)
     # a fit already exact to rounding has nothing left for higher terms to explain
     spread = float(np.sum((logs - np.mean(logs)) ** 2))
-    stages = (tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[2]]), 2)),
-              tuple((device, device) for device in sorted(order[TERM_DEVICES[2]:])),
-              tuple(itertools.combinations_with_replacement(sorted(order[:TERM_DEVICES[3]]), 3)))
-    for stage in stages:
+    for stage in stages(order):
         if before[0] <= 1e-20 * spread:
             break
         trial = terms + stage
@@ -144,6 +177,38 @@ def choose_terms(z, logs):
         if significant(before, after, len(stage), z.shape[0]):
             terms, before = trial, after
     return terms
+
+
+def table_terms(shifts, points):
+    """The terms of one table (an arc's output edge and quantity at a corner), chosen once for all its points.
+
+    `points` holds (samples, offset) of every point of the table's own index, all on the same samples' shifts.
+    The devices are ranked once, by rank_devices over those points, the F-test rule runs at every point with
+    that ranking, and the table's set is every term that any point keeps, kept whole: linear in every device,
+    then the kept terms in the order of the stages. It holds no more terms than the full rule names for the
+    devices, and every point, centre and added index point of the table is fitted with it (the architecture,
+    section "Statistics per grid point"; design review DR28).
+    """
+    if not points:
+        raise StatsError("a table with no point has no terms")
+    z = None
+    found = []
+    for samples, offset in points:
+        values, z = _clean(samples, shifts, offset)
+        found.append(np.log(values + offset))
+    order = rank_devices(z, found)
+    kept = set()
+    for logs in found:
+        kept.update(choose_terms(z, logs, order))
+    terms = linear_terms(z.shape[1])
+    for stage in stages(order):
+        terms += tuple(term for term in stage if term in kept)
+    return terms
+
+
+def full_rule_size(devices):
+    """How many terms the full rule names for this many devices: linear, every higher stage, no constant."""
+    return len(linear_terms(devices)) + sum(len(stage) for stage in stages(list(range(devices))))
 
 
 def _solve(matrix, logs):
@@ -262,10 +327,11 @@ def sample_moments(samples):
 
 
 def bootstrap(samples, shifts, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTRAP_SEED,
-              count=BOOTSTRAP_DRAWS):
+              count=BOOTSTRAP_DRAWS, terms=None):
     """Relative 95% half-width of the std, early and late estimators over resampled (shift, t) pairs.
 
-    Each resample is refitted, terms chosen again, and evaluated on the same fixed draws.
+    Each resample is refitted with the given terms (those of the point's table), or with terms chosen again
+    where none are given, and evaluated on the same fixed draws.
     """
     values, z = _clean(samples, shifts, offset)
     draws = standard_draws(z.shape[1], count)
@@ -273,10 +339,10 @@ def bootstrap(samples, shifts, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=B
     estimates = {"std": [], "early": [], "late": []}
     for _ in range(resamples):
         pick = rng.integers(0, values.size, size=values.size)
-        moments = distribution_moments(evaluate(fit(values[pick], z[pick], offset), draws))
+        moments = distribution_moments(evaluate(fit(values[pick], z[pick], offset, terms), draws))
         for name in estimates:
             estimates[name].append(getattr(moments, name))
-    centre = distribution_moments(evaluate(fit(values, z, offset), draws))
+    centre = distribution_moments(evaluate(fit(values, z, offset, terms), draws))
     widths = {}
     for name, found in estimates.items():
         low, high = np.percentile(found, [2.5, 97.5])
@@ -325,11 +391,12 @@ class Memo:
     def __init__(self, folder):
         self.folder = Path(folder)
 
-    def key(self, samples, shifts, nominal, offset, with_bootstrap):
+    def key(self, samples, shifts, nominal, offset, with_bootstrap, terms=None):
         digest = hashlib.sha256(_SOURCE)
         for array in (samples, shifts):
             digest.update(np.ascontiguousarray(array, dtype=float).tobytes())
-        digest.update(repr((np.shape(shifts), float(nominal), float(offset), bool(with_bootstrap))).encode())
+        digest.update(repr((np.shape(shifts), float(nominal), float(offset), bool(with_bootstrap),
+                            None if terms is None else tuple(tuple(int(d) for d in t) for t in terms))).encode())
         return digest.hexdigest()
 
     def get(self, key):
@@ -354,23 +421,26 @@ MEMO = None
 _SOURCE = Path(__file__).read_bytes()
 
 
-def point_stats(samples, shifts, nominal, offset=0.0, with_bootstrap=False):
+def point_stats(samples, shifts, nominal, offset=0.0, with_bootstrap=False, terms=None):
+    """The statistics of one point, fitted with `terms` (its table's, table_terms), or with terms chosen at
+    this point alone where none are given (a point of no table, such as a reference at a condition whose
+    table is not built)."""
     if MEMO is None:
-        return _point_stats(samples, shifts, nominal, offset, with_bootstrap)
-    key = MEMO.key(samples, shifts, nominal, offset, with_bootstrap)
+        return _point_stats(samples, shifts, nominal, offset, with_bootstrap, terms)
+    key = MEMO.key(samples, shifts, nominal, offset, with_bootstrap, terms)
     found = MEMO.get(key)
     if found is None:
-        found = _point_stats(samples, shifts, nominal, offset, with_bootstrap)
+        found = _point_stats(samples, shifts, nominal, offset, with_bootstrap, terms)
         MEMO.put(key, found)
     return found
 
 
-def _point_stats(samples, shifts, nominal, offset, with_bootstrap):
-    fitted = fit(samples, shifts, offset)
+def _point_stats(samples, shifts, nominal, offset, with_bootstrap, terms=None):
+    fitted = fit(samples, shifts, offset, terms)
     dimensions = np.asarray(shifts).shape[1]
     moments = fitted_moments(fitted, dimensions)
     mean, std, skew = sample_moments(samples)
-    widths = bootstrap(samples, shifts, offset) if with_bootstrap else {}
+    widths = bootstrap(samples, shifts, offset, terms=terms) if with_bootstrap else {}
     return PointStats(len(samples), offset, nominal, fitted, moments, mean, std, skew, widths)
 
 

@@ -28,6 +28,8 @@ class Point:
         self.fitted = SimpleNamespace(std=sigma, early=sigma, late=sigma, mean=mean)
         self.nominal = 1.0
         self.residual_share = residual_share
+        # the plain 200-sample standard deviation, here that of the fit
+        self.sample_std = sigma
 
     @property
     def mean_shift(self):
@@ -432,7 +434,8 @@ def test_a_refined_arc_writes_lvf_tables_whose_index_lists_the_added_points_in_o
             for l in grid.loads:
                 if (s, l) not in places:
                     near = places[(min(arc.slews, key=lambda v: abs(v - s)), min(arc.loads, key=lambda v: abs(v - l)))]
-                    places[(s, l)] = between.Place(near.way, near.nominal * 1.1, near.offset, near.values * 1.1, 0)
+                    places[(s, l)] = between.Place(near.way, near.nominal * 1.1, near.offset, near.values * 1.1, 0,
+                                                   terms=near.terms)
     refined = between.to_arc(arc, grid, {"rounds": [{"slews": [added_slew], "loads": [added_load]}]})
     assert refined.slews == [0.01, added_slew, 0.1] and refined.loads == [0.001, 0.01, added_load, 0.1]
     data.arcs = [refined]

@@ -38,6 +38,8 @@ def synthetic_cell():
         arc.nldm_delay[edge] = np.insert(nominal, 1, nominal[0] + 0.013, axis=0)
         arc.nldm_transition[edge] = 0.8 * arc.nldm_delay[edge]
     arc.nldm_slews, arc.nldm_loads = [0.01, 0.055, 0.1], loads
+    # each table's terms, chosen once for the table as a characterisation chooses them
+    liberty.choose_table_terms(arc)
     cell = montecarlo.CellData("sky130_fd_sc_hd__inv_1", 3.7536, ["A"], ["Y"], {"Y": "(!A)"}, [arc],
                                {"A": {"rise": 0.0021, "fall": 0.0020}})
     return cell
