@@ -2,13 +2,15 @@
 
 A grid point's fit fails where its rms residual exceeds its class's limit, as a share of the fitted standard
 deviation. Every class starts at a tenth. At a corner, the limit rises to the largest residual share among the
-class's references there, but only when every value that every one of them compares is within the bound. The
-residual share does not order the errors, so one miss keeps the whole class at a tenth.
+class's references there, but only when every value that every one of them compares is within the bound and
+decided at a quarter of its reference's step. The residual share does not order the errors, so one miss keeps the
+whole class at a tenth.
 """
 
 import json
 from dataclasses import dataclass, field
 
+from . import reference as referencemod
 from . import stats
 
 START = stats.RESIDUAL_SHARE
@@ -46,6 +48,8 @@ class Reference:
     share: float
     errors: dict
     within: bool
+    # why a compared value's reference did not decide at a quarter of its step
+    undecided: list = field(default_factory=list)
 
 
 @dataclass
@@ -60,6 +64,7 @@ def read_report(path):
     """The class, corner and compared tables of a sigma proof's report.
 
     A report that is missing or garbled, that names no class, or that holds a point of another class is an error.
+    A row undecided at a quarter of its reference's step, or without finer-step samples, is not within.
     """
     try:
         data = json.loads(path.read_text())
@@ -82,10 +87,17 @@ def read_report(path):
             if not tables:
                 raise LimitError(f"the sigma proof's report {path} compares nothing at {where['where']}")
             for (edge, quantity), rows in tables.items():
+                undecided = []
+                for row in rows:
+                    verdict = referencemod.step_verdict(row)
+                    if verdict and "step_move" in row:
+                        undecided.append(f"undecided: {row['statistic']} {verdict}")
+                    elif verdict:
+                        undecided.append(f"undecided: {verdict} for {row['statistic']}")
                 found.append(Reference(where["cell"], where["arc"], where["condition"], where["where"], edge,
                                        quantity, max(float(row["residual_share"]) for row in rows),
                                        {row["statistic"]: float(row["error"]) for row in rows},
-                                       all(row["within"] for row in rows)))
+                                       all(row["within"] for row in rows) and not undecided, undecided))
         corner = data["corner"]
     except OSError as error:
         raise LimitError(f"cannot read the sigma proof's report {path}: {error}") from None
@@ -111,10 +123,18 @@ def class_limits(paths, corner):
         if not references:
             limit.reason = "no raw reference at this corner"
         elif misses:
-            worst = max(misses, key=lambda r: max(abs(e) for e in r.errors.values()))
-            error = max(worst.errors.values(), key=abs)
-            limit.reason = (f"{len(misses)} of {len(references)} referenced tables miss, worst "
-                            f"{100 * error:+.1f}% at {worst.where} {worst.edge} {worst.quantity}")
+            parts = []
+            decided = [reference for reference in misses if not reference.undecided]
+            if decided:
+                worst = max(decided, key=lambda r: max(abs(e) for e in r.errors.values()))
+                error = max(worst.errors.values(), key=abs)
+                parts.append(f"worst {100 * error:+.1f}% at {worst.where} {worst.edge} {worst.quantity}")
+            undecided = [reference for reference in misses if reference.undecided]
+            if undecided:
+                first = undecided[0]
+                parts.append(f"{len(undecided)} undecided, first {first.undecided[0]} at {first.where} {first.edge} "
+                             f"{first.quantity}")
+            limit.reason = f"{len(misses)} of {len(references)} referenced tables miss, " + ", ".join(parts)
         else:
             highest = max(references, key=lambda r: r.share)
             limit.value = max(START, highest.share)

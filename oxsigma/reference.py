@@ -6,6 +6,11 @@ are compared with the raw standard deviation or the raw 0.135% and 99.865%
 quantiles of a reference drawn from sub-decks with their own seeds. Each
 reference's size is checked against what the point's fitted distribution asks
 for, so that the reference's own standard error is at most a third of the bound.
+The reference's first sub-decks, about 2000 samples, run again at a quarter of
+its step, and a compared statistic that moves by more than that third leaves the
+reference undecided, which fails. A run can take the raw figures of a committed
+report instead of its full reference and then simulates only those first
+sub-decks, at both steps.
 """
 
 import json
@@ -24,6 +29,8 @@ BOUND = 0.10
 OWN_ERROR = BOUND / 3
 # first seed of the reference sub-decks; the Liberty runs use 11 onwards and the calibration 5000 onwards
 REFERENCE_SEED = 100_000
+# the samples of every reference point that run again at a quarter of its step
+STEP_SAMPLES = 2000
 CHECKS = ("std", "quantiles")
 QUANTITIES = ("delay", "transition")
 KINDS = cellmod.KINDS
@@ -137,6 +144,43 @@ def raw_statistics(values):
             "early": (mean - float(low)) / 3, "late": (float(high) - mean) / 3}
 
 
+def step_samples(count, devices):
+    """The samples of the reference's first whole sub-decks that hold STEP_SAMPLES, at most the reference's count.
+
+    The sub-decks are those that the engine's watched() splits `count` samples into, so a run of this many samples
+    with the reference's seed draws exactly the reference's first samples.
+    """
+    per_deck = min(count, decks.MAX_DEVICES // devices)
+    if per_deck < 1:
+        raise ReferenceError(f"{count} samples of {devices} devices fit no sub-deck of {decks.MAX_DEVICES} devices")
+    return min(count, per_deck * math.ceil(STEP_SAMPLES / per_deck))
+
+
+def step_move(coarse, fine):
+    """Relative move of a raw statistic from the reference's step to a quarter of it, and whether the reference
+    decides, which it does where the move is at most its own error."""
+    if not coarse > 0 or not fine > 0:
+        raise ReferenceError(f"a statistic of {coarse} at the reference's step and {fine} at a quarter of it "
+                             "is not positive")
+    move = fine / coarse - 1
+    return move, abs(move) <= OWN_ERROR
+
+
+def step_verdict(row):
+    """None where a report row's reference decided at a quarter of its step, else why it did not.
+
+    A row without a step move has no finer-step samples and is undecided. A move and a decision that disagree
+    are a garbled row (ValueError).
+    """
+    if "step_move" not in row:
+        return "no finer-step samples"
+    move = float(row["step_move"])
+    decided = row["decided"]
+    if not math.isfinite(move) or not isinstance(decided, bool) or decided != (abs(move) <= OWN_ERROR):
+        raise ValueError(f"step move {row['step_move']!r} and decision {decided!r} disagree")
+    return None if decided else f"moved {100 * move:+.2f}% at a quarter of its step"
+
+
 def compare(estimate, reference, bound=BOUND):
     """Relative error of an estimate against its reference, and whether it is within the bound."""
     if not reference > 0:
@@ -150,10 +194,124 @@ class Result:
     point: dict
     rows: list = field(default_factory=list)
     coefficients: dict = field(default_factory=dict)
+    # the step check's runs: side state, input edges, samples and sub-decks
+    step_runs: list = field(default_factory=list)
 
     @property
     def misses(self):
         return [row for row in self.rows if not row["within"]]
+
+
+def _place(point, corner):
+    """Where a reference point lies: cell, pins, kind, index, supply and temperature (the corner's by default)."""
+    return (point["cell"].split("__")[-1], point["related"], point["output"], point.get("kind", "combinational"),
+            [int(k) for k in point["index"]], float(point.get("vdd", corner.vdd)),
+            float(point.get("temp", corner.temp)))
+
+
+def _named(point, corner):
+    cell, related, output, kind, index, vdd, temp = _place(point, corner)
+    return f"{cell} {related}->{output} ({kind}) at {index}, {vdd:g} V, {temp:g} C"
+
+
+def _kinds(point):
+    return ("std",) if point["check"] == "std" else ("early", "late")
+
+
+@dataclass
+class RawFigures:
+    """The raw reference figures of a committed sigma proof's report, for a run that does not simulate them again."""
+    path: object
+    corner: str
+    run: str
+    core_seconds: float
+    points: list
+
+    @property
+    def samples(self):
+        """The report's raw samples: the sum of its points' sample counts."""
+        return sum(int(found["point"]["samples"]) for found in self.points)
+
+    def rows_for(self, point, corner):
+        """Each compared (edge, quantity, statistic) of the point: its raw figure, sample count and the way
+        (side state, input edge) its reference ran. A point or row that the report lacks is an error."""
+        if self.corner != corner.name:
+            raise ReferenceError(f"{self.path} is a sigma proof of {self.corner}, not of {corner.name}")
+        place = _place(point, corner)
+        matched = [found for found in self.points if _place(found["point"], corner) == place]
+        if not matched:
+            raise ReferenceError(f"{self.path} holds no point {_named(point, corner)}, so it has no raw figures "
+                                 "for it")
+        rows = {}
+        for found in matched:
+            for row in found["rows"]:
+                key = (row["edge"], row["quantity"], row["statistic"])
+                if key in rows:
+                    raise ReferenceError(f"{self.path} holds two {key[2]} rows of the {key[0]} {key[1]} at "
+                                         f"{_named(point, corner)}")
+                rows[key] = (row, found["point"])
+        figures = {}
+        for edge, quantity in tables_of(point):
+            for kind in _kinds(point):
+                if (edge, quantity, kind) not in rows:
+                    raise ReferenceError(f"{self.path} holds no {kind} row of the {edge} {quantity} at "
+                                         f"{_named(point, corner)}")
+                row, owner = rows[(edge, quantity, kind)]
+                if row["reference_samples"] != int(point["samples"]):
+                    raise ReferenceError(f"{self.path} has {row['reference_samples']} raw samples for the {kind} of "
+                                         f"the {edge} {quantity} at {_named(point, corner)}, where the point asks "
+                                         f"{point['samples']}")
+                way = owner["ways"].get(f"{edge} {quantity}")
+                if not isinstance(way, list) or len(way) != 2:
+                    raise ReferenceError(f"{self.path} names no way of the {edge} {quantity} at "
+                                         f"{_named(point, corner)}")
+                figures[(edge, quantity, kind)] = {"reference": row["reference"],
+                                                   "reference_samples": row["reference_samples"], "way": tuple(way)}
+        return figures
+
+
+def read_raw(path):
+    """The raw figures of a sigma proof's report. A missing or garbled report is an error."""
+    try:
+        data = json.loads(path.read_text())
+        figures = RawFigures(path, data["corner"], data["run"], float(data["ngspice_core_seconds_used"]),
+                             data["points"])
+        if not isinstance(figures.corner, str) or not isinstance(figures.run, str) or not figures.run:
+            raise ValueError("no corner or run note")
+        if not (math.isfinite(figures.core_seconds) and figures.core_seconds >= 0):
+            raise ValueError(f"core-seconds {figures.core_seconds}")
+        if not isinstance(figures.points, list) or not figures.points:
+            raise ValueError("no points")
+        for found in figures.points:
+            where = found["point"]
+            if not (all(isinstance(where[key], str) for key in ("cell", "related", "output"))
+                    and isinstance(where["samples"], int) and where["samples"] >= 2 and len(where["index"]) == 2
+                    and isinstance(where["ways"], dict)):
+                raise ValueError(f"point {where}")
+            for row in found["rows"]:
+                value = row["reference"]
+                if not (row["edge"] in ("rise", "fall") and row["quantity"] in QUANTITIES
+                        and row["statistic"] in ("std", "early", "late")
+                        and isinstance(value, (int, float)) and not isinstance(value, bool)
+                        and math.isfinite(value) and value > 0
+                        and isinstance(row["reference_samples"], int)):
+                    raise ValueError(f"row {row}")
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ReferenceError(f"cannot read the raw figures of {path}: {error}") from None
+    return figures
+
+
+def step_price(figures, samples):
+    """Core-seconds of a point's step check priced from a report's own runs: its core-seconds over its raw samples,
+    times the samples for the run at the reference's step and times FINER_STEP as much for the quarter step.
+
+    An upper bound, because the report's core-seconds also hold its estimate and nominal decks and a quarter of
+    the step takes at most FINER_STEP times as many time points.
+    """
+    if not figures.samples > 0:
+        raise ReferenceError(f"{figures.path} holds no raw samples to price a run by")
+    rate = figures.core_seconds / figures.samples
+    return rate * samples, rate * samples * montecarlo.FINER_STEP
 
 
 def _condition(corner, point):
@@ -166,11 +324,15 @@ def _condition(corner, point):
 
 
 class Prover:
-    def __init__(self, kit, corner, runner, header):
+    """Proves reference points at a corner. With `raw` (the RawFigures of a committed report) each point's raw
+    figures are read from that report, and only the step check's first sub-decks are simulated, at both steps."""
+
+    def __init__(self, kit, corner, runner, header, raw=None):
         self.kit = kit
         self.corner = corner
         self.runner = runner
         self.header = header
+        self.raw = raw
         self._cells = {}
 
     def _corner_arc(self, engine, cell_name, arc, sharing):
@@ -184,7 +346,9 @@ class Prover:
         raise ReferenceError(f"{cell_name} has no arc {arc.key}")
 
     def prove(self, point, plan=False):
-        """The point's comparisons, or with `plan` only the reference size its rule asks for (no reference run)."""
+        """The point's comparisons, or with `plan` only the reference size its rule asks for and the step check's
+        runs (no reference run)."""
+        figures = self.raw.rows_for(point, self.corner) if self.raw else None
         condition = _condition(self.corner, point)
         engine = montecarlo.Characteriser(self.kit, condition, self.runner, self.header)
         full = self.kit.full_name(point["cell"])
@@ -230,21 +394,36 @@ class Prover:
                 estimates = self._estimates(engine, benches, choice, place, nominals, netlist, tables,
                                             device_shifts, share, where)
 
+        if figures:
+            for (edge, quantity, _), figure in figures.items():
+                if figure["way"] != tuple(choice[(edge, quantity)]):
+                    raise ReferenceError(f"{where} {edge} {quantity}: the reference of {self.raw.path} ran side state "
+                                         f"and input edge {list(figure['way'])}, where this run chooses "
+                                         f"{list(choice[(edge, quantity)])}")
+
         # sizes first, so that a reference too small for its rule is refused before it runs
         fitted = {}
         asked = {}
         for key, (values, shifts, nominal_value, offset) in estimates.items():
             fitted[key] = stats.point_stats(values, shifts, nominal_value, offset)
             asked[key] = required_size(fitted[key], point["check"], shifts.shape[1])
+        count = int(point["samples"])
+        step_runs = []
+        for state, numbers in _groups(choice, tables):
+            devices = len(benches[state].devices)
+            first = step_samples(count, devices)
+            step_runs.append({"state": state, "numbers": list(numbers), "samples": first,
+                              "subdecks": len(montecarlo.subdeck_counts(first, devices))})
         if plan:
             return Result(dict(point, where=where), [{"edge": edge, "quantity": quantity, "required": size}
-                                                     for (edge, quantity), size in asked.items()])
+                                                     for (edge, quantity), size in asked.items()],
+                          step_runs=step_runs)
         for key, size in asked.items():
-            check_size(int(point["samples"]), size, f"{where} {key[0]} {key[1]}")
+            check_size(count, size, f"{where} {key[0]} {key[1]}")
 
-        count = int(point["samples"])
-        raw = {}
-        for state, numbers in _groups(choice, tables):
+        finer = share * montecarlo.FINER_STEP
+        raw, coarse, fine = {}, {}, {}
+        for (state, numbers), planned in zip(_groups(choice, tables), step_runs):
             if state not in nominals:
                 nominals[state] = engine.nominal(benches[state], [place], netlist)
             # the bench watches every output that the Liberty run of this side state watched, so the reference
@@ -261,38 +440,65 @@ class Prover:
                             watched[other.output] = engine.nominal(other_bench, [other_place], netlist)
                             others.append((other_bench.output, other_bench.edges))
                 bench = bench.with_others(others)
-            found, failed, _ = engine.watched(bench, [place], watched, netlist, [load], samples=count,
-                                              seed=REFERENCE_SEED, numbers=numbers, share=share)
+            first = planned["samples"]
+
+            # the full reference, or with raw figures only its first sub-decks, at the reference's step
+            found, failed, probes = engine.watched(bench, [place], watched, netlist, [load],
+                                                   samples=first if figures else count, seed=REFERENCE_SEED,
+                                                   numbers=numbers, share=share)
             if failed[0]:
                 raise ReferenceError(f"{where}: {failed[0]} reference samples failed")
+
+            # step check: the same first sub-decks at a quarter of the step
+            rerun, failed, finer_probes = engine.watched(bench, [place], watched, netlist, [load], samples=first,
+                                                         seed=REFERENCE_SEED, numbers=numbers, share=finer)
+            if failed[0]:
+                raise ReferenceError(f"{where}: {failed[0]} reference samples failed at a quarter of the step")
+            for k, printed in finer_probes.items():
+                if probes.get(k) != printed:
+                    raise ReferenceError(f"{where}: sub-deck {k} of seed {REFERENCE_SEED + k} drew other mismatch "
+                                         "samples at a quarter of the step")
             for number in numbers:
                 raw[(state, number)] = found[arc.output][0][number]
+                coarse[(state, number)] = [found[arc.output][0][number][k] for k in range(first)]
+                fine[(state, number)] = [rerun[arc.output][0][number][k] for k in range(first)]
 
         result = Result(dict(point, where=where, condition=condition.name, arc=arc.key,
-                             ways={f"{edge} {quantity}": list(way) for (edge, quantity), way in choice.items()}))
+                             ways={f"{edge} {quantity}": list(way) for (edge, quantity), way in choice.items()}),
+                        step_runs=step_runs)
         for state, numbers in _groups(choice, tables):
             for number in numbers:
                 for edge, quantity in _tables_of_way(choice, tables, (state, number)):
-                    reference = raw_statistics(np.array([raw[(state, number)][k][quantity]
-                                                         for k in range(count)]) * 1e9)
+                    if figures:
+                        reference = {kind: figures[(edge, quantity, kind)]["reference"] for kind in _kinds(point)}
+                        reference["count"] = count
+                    else:
+                        reference = raw_statistics(np.array([raw[(state, number)][k][quantity]
+                                                             for k in range(count)]) * 1e9)
+                    step = [raw_statistics(np.array([sample[quantity] for sample in run[(state, number)]]) * 1e9)
+                            for run in (coarse, fine)]
                     self._compare(result, point, edge, quantity, estimates[(edge, quantity)],
-                                  fitted[(edge, quantity)], reference, benches[state])
+                                  fitted[(edge, quantity)], reference, benches[state], step, finer)
         return result
 
     @staticmethod
-    def _compare(result, point, edge, quantity, estimate, new, raw, bench):
+    def _compare(result, point, edge, quantity, estimate, new, raw, bench, step, finer):
         values, shifts, _, offset = estimate
         old = stats.lognormal_moments(*stats.lognormal_fit(values, offset), offset)
         linear = stats.fitted_moments(stats.fit(values, shifts, offset, stats.linear_terms(shifts.shape[1])),
                                       shifts.shape[1])
         widths = stats.bootstrap(values, shifts, offset)
-        kinds = ("std",) if point["check"] == "std" else ("early", "late")
-        for kind in kinds:
+        coarse, fine = step
+        for kind in _kinds(point):
             error, within = compare(getattr(new.fitted, kind), raw[kind])
+            move, decided = step_move(coarse[kind], fine[kind])
             result.rows.append({
                 "edge": edge, "quantity": quantity, "statistic": kind, "reference": raw[kind],
                 "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
-                "within": within, "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
+                "within": within and decided, "step_move": move, "step_samples": coarse["count"],
+                "step_share": finer, "step_coarse": coarse[kind], "step_fine": fine[kind], "decided": decided,
+                "undecided": not decided,
+                "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
                 "linear_error": getattr(linear, kind) / raw[kind] - 1,
                 "sample": float(np.std(values, ddof=1)) if kind == "std" else None,
                 "half_width": widths[kind], "residual_share": new.residual_share,
@@ -344,19 +550,30 @@ def _tables_of_way(choice, tables, way):
 
 
 def misses_of(path, kit):
-    """Arcs that missed a raw reference in a sigma proof's report, keyed by (cell, arc), with the measured errors."""
+    """Arcs that missed a raw reference in a sigma proof's report, keyed by (cell, arc), with the measured errors.
+
+    A row whose reference is undecided at a quarter of its step, or that has no finer-step samples, is a miss.
+    """
     try:
         data = json.loads(path.read_text())
         found = {}
         for point in data["points"]:
             where = point["point"]
             for row in point["rows"]:
-                if row["within"]:
+                verdict = step_verdict(row)
+                if row["within"] and verdict is None:
                     continue
                 key = (kit.full_name(where["cell"]), where["arc"])
-                found.setdefault(key, []).append(
-                    f"{row['statistic']} of the {row['edge']} {row['quantity']} at {where['where'].split(' at ', 1)[1]} "
-                    f"is {100 * row['error']:+.1f}% off {row['reference_samples']} raw samples ({path})")
+                place = where["where"].split(" at ", 1)[1]
+                value = f"{row['statistic']} of the {row['edge']} {row['quantity']} at {place}"
+                if verdict is None:
+                    reason = (f"{value} is {100 * row['error']:+.1f}% off {row['reference_samples']} raw samples "
+                              f"({path})")
+                elif "step_move" in row:
+                    reason = f"undecided: {value} {verdict} ({path})"
+                else:
+                    reason = f"undecided: {verdict} for the {value} ({path})"
+                found.setdefault(key, []).append(reason)
     except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
         raise ReferenceError(f"cannot read the sigma proof's report {path}: {error}") from None
     return {key: "; ".join(reasons) for key, reasons in found.items()}

@@ -7,6 +7,7 @@ import numpy as np
 from . import between as betweenmod
 from . import liberty
 from . import limits as limitmod
+from . import reference
 from . import stats
 
 KINDS = ("std", "early", "late")
@@ -380,23 +381,33 @@ def write(folder, data):
 
 # sigma proof
 
-def sigma_summary(corner, results, run_note, seconds, runner, cell_class=None):
+def sigma_summary(corner, results, run_note, seconds, runner, cell_class=None, raw=None):
+    """The sigma proof's report. With `raw` (the RawFigures whose raw figures the run read) the report names it,
+    and its core-seconds are those of this run's own decks."""
     points = []
     widths = {(q, k): [] for q in QUANTITIES for k in KINDS}
     worst = {}
+    largest_move = None
     for result in results:
-        points.append({"point": result.point, "rows": result.rows, "coefficients": result.coefficients})
+        points.append({"point": result.point, "rows": result.rows, "coefficients": result.coefficients,
+                       "step_runs": result.step_runs})
         for row in result.rows:
             widths[(row["quantity"], row["statistic"])].append(row["half_width"])
             key = f"{row['statistic']} against {row['reference_samples']} samples"
+            place = f"{result.point['where']} {row['edge']} {row['quantity']}"
             if key not in worst or abs(row["error"]) > abs(worst[key]["error"]):
-                worst[key] = {"error": row["error"], "where": f"{result.point['where']} {row['edge']} "
-                                                             f"{row['quantity']}"}
-    return {"corner": corner.name, "class": cell_class, "run": run_note, "term_rule": stats.TERM_RULE,
-            "points": points,
-            "worst": worst, "bootstrap": _percentiles(widths), "seconds": seconds,
-            "decks_simulated": runner.simulated, "decks_cached": runner.cached,
-            "ngspice_core_seconds": runner.seconds, "ngspice_core_seconds_used": runner.used_seconds}
+                worst[key] = {"error": row["error"], "where": place}
+            if largest_move is None or abs(row["step_move"]) > abs(largest_move["move"]):
+                largest_move = {"move": row["step_move"], "statistic": row["statistic"], "where": place}
+    found = {"corner": corner.name, "class": cell_class, "run": run_note, "term_rule": stats.TERM_RULE,
+             "points": points,
+             "worst": worst, "largest_step_move": largest_move, "bootstrap": _percentiles(widths),
+             "seconds": seconds, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
+             "ngspice_core_seconds": runner.seconds, "ngspice_core_seconds_used": runner.used_seconds}
+    if raw is not None:
+        found["raw_from"] = {"path": str(raw.path), "run": raw.run,
+                             "ngspice_core_seconds_used": raw.core_seconds}
+    return found
 
 
 def sigma_markdown(data):
@@ -407,20 +418,36 @@ def sigma_markdown(data):
               f"linear in every device with the {data['term_rule']}. The first release's log-normal estimator is "
               "given beside it on the same 200 samples. The bootstrap half-width is relative to the estimate "
               f"({stats.BOOTSTRAP_RESAMPLES} resamples, {stats.BOOTSTRAP_DRAWS:,} draws).", ""]
+    samples = sorted({row["step_samples"] for point in data["points"] for row in point["rows"]})
+    counted = f"{samples[0]}" if len(samples) == 1 else f"{samples[0]} to {samples[-1]}"
+    lines += [f"Each point's first {counted} raw samples (the reference's own first sub-decks, with the same seeds) "
+              "were simulated again at a quarter of the reference's step. The column \"move at a quarter step\" "
+              "gives how far each compared statistic of those samples moved. A reference whose statistic moved by "
+              f"more than {100 * reference.OWN_ERROR:.1f}% (a third of the {100 * reference.BOUND:g}% bound) cannot "
+              "decide at its own step, and its value counts as a miss, marked undecided.", ""]
+    if data.get("raw_from"):
+        raw = data["raw_from"]
+        lines += [f"The raw reference figures were read from {raw['path']} ({_run_of(raw['run'])}) and were not "
+                  f"simulated again. Only the first {counted} samples of each point were simulated, once at the "
+                  "reference's step and once at a quarter of it. The estimates were computed as in a full run.", ""]
     lines += ["| point | edge | quantity | statistic | reference (ns) | samples | estimate (ns) | error | "
-              "linear terms only | log-normal | bootstrap half-width | residual / std | reference size the rule "
-              "asks |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "move at a quarter step | linear terms only | log-normal | bootstrap half-width | residual / std | "
+              "reference size the rule asks |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in data["points"]:
         for row in point["rows"]:
             mark = "" if row["within"] else " (miss)"
+            moved = f"{100 * row['step_move']:+.2f}%" + (" (undecided)" if not row["decided"] else "")
             lines.append(f"| {point['point']['where']} | {row['edge']} | {row['quantity']} | {row['statistic']} | "
                          f"{row['reference']:.5g} | {row['reference_samples']} | {row['estimate']:.5g} | "
-                         f"{100 * row['error']:+.1f}%{mark} | {100 * row['linear_error']:+.1f}% | "
+                         f"{100 * row['error']:+.1f}%{mark} | {moved} | {100 * row['linear_error']:+.1f}% | "
                          f"{100 * row['lognormal_error']:+.1f}% | {100 * row['half_width']:.2f}% | "
                          f"{row['residual_share']:.3f} | {row['required']} |")
     lines += ["", "Worst error of each kind of check:", "", "| check | worst error | where |", "|---|---|---|"]
     for name, found in data["worst"].items():
         lines.append(f"| {name} | {100 * found['error']:+.1f}% | {found['where']} |")
+    largest = data["largest_step_move"]
+    lines += ["", f"The largest move at a quarter of the step was {100 * largest['move']:+.2f}%, of the "
+                  f"{largest['statistic']} at {largest['where']}."]
     lines += ["", "95th percentile of the bootstrap half-width at these points, per table kind:", "",
               "| quantity | estimator | 95th percentile | values |", "|---|---|---|---|"]
     for name, value in data["bootstrap"].items():
@@ -437,6 +464,11 @@ def sigma_markdown(data):
               f"used took {data['ngspice_core_seconds_used']:.0f} ngspice core-seconds "
               f"({data['ngspice_core_seconds_used'] / 3600:.2f} core-hours) when it ran."]
     return "\n".join(lines) + "\n"
+
+
+def _run_of(note):
+    """A report's run note without its closing request."""
+    return note.removesuffix("; do not edit")
 
 
 def write_sigma(folder, name, data):

@@ -14,7 +14,8 @@ CORNER = "tt_025C_1v80"
 
 def row(statistic, error, share, edge="rise", quantity="transition"):
     return {"edge": edge, "quantity": quantity, "statistic": statistic, "error": error,
-            "within": abs(error) <= reference.BOUND, "residual_share": share, "reference_samples": 20000}
+            "within": abs(error) <= reference.BOUND, "residual_share": share, "reference_samples": 20000,
+            "step_move": 0.01, "decided": True}
 
 
 def point(cell, arc, index, rows, condition=CORNER):

@@ -120,7 +120,8 @@ def test_early_and_late_exchanged_in_the_statistics_fail_at_a_skewed_point(tmp_p
 
 
 def test_the_misses_of_a_sigma_report_name_their_arcs(kit, tmp_path):
-    row = {"edge": "fall", "quantity": "transition", "statistic": "late", "reference_samples": 25000}
+    row = {"edge": "fall", "quantity": "transition", "statistic": "late", "reference_samples": 25000,
+           "step_move": -0.01, "decided": True}
     point = {"cell": "nor2_2", "related": "A", "output": "Y", "arc": "A->Y", "where": "nor2_2 A->Y at 1.8 V, slew 0.05"}
     report = {"points": [{"point": point, "rows": [dict(row, within=True, error=0.02),
                                                    dict(row, within=False, error=0.109)]},
