@@ -84,7 +84,8 @@ PIN/OUTPUT/KIND for one timing type (combinational, enable or disable), as in
         --omitted build/lib/sample/tt_025C_1v80.omitted --lvf-index liberty/tt_025C_1v80.lvf_index.json
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json [--plan]
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_library_mux.json \
-        --class MUX --name tt_025C_1v80_sigma_library_mux [--jobs N] [--plan]
+        --class MUX --name tt_025C_1v80_sigma_library_mux [--jobs N] [--plan] \
+        [--raw-from reports/tt_025C_1v80_sigma_library_mux.json]
     python -m oxsigma check-pending signoff/pending --omitted build/lib/sample/tt_025C_1v80.omitted --name sample
     python -m oxsigma index-outcomes --lvf-index liberty/tt_025C_1v80.lvf_index.json \
         --report reports/tt_025C_1v80.md --omitted liberty/tt_025C_1v80.omitted
@@ -305,7 +306,8 @@ measures that error itself. Every cell class (inverter: inv_1, NOR/AOI:
 nor2_2 and a21oi_2, MUX: mux2i_1, adder: fa_1, three-state: ebufn_8) starts
 at a limit of a tenth. At a corner, a class's limit rises to the highest
 residual share among its raw references at that corner, but only when every
-value that every one of those references compares is within 10%. One miss
+value that every one of those references compares is within 10% and decided
+at a quarter of the reference's step (section "Sigma proof"). One miss
 keeps the whole class at a tenth, because the share does not order the
 errors. A point past its class's limit still fails. The finer-step
 rerun still starts at a tenth, so the samples that a reference judges are
@@ -330,6 +332,39 @@ that of the mean, with the density f at the quantile taken from the fitted
 distribution. A reference smaller than its rule asks is refused before it
 runs, and `prove-sigma --plan` prints what the rule asks at every point
 without running a reference.
+
+A reference must also measure more accurately than the samples it judges, and
+its size covers only its sampling error. Every reference point therefore runs
+its first whole sub-decks again at a quarter of its step, as many as hold 2000
+samples (29 sub-decks of 71 for fa_1's 28 devices, 2059 samples), never more
+than the reference holds. They are the reference's own first sub-decks with the
+same seeds, and the run checks that both steps drew the same threshold shifts.
+Each compared statistic of those samples is taken at both steps, and where it
+moves by more than 3.3% (a third of the bound) the reference is undecided,
+which counts as a miss. The report gives the move of every value in the
+column "move at a quarter step", and the JSON rows carry `step_move`,
+`step_samples`, `step_share` (the finer share of the transition),
+`step_coarse`, `step_fine`, `decided` and `undecided`. A report row without
+`step_move` has no finer-step samples and is read as undecided, so it leaves
+its arc out and keeps its class at a tenth. That holds for every row of the
+class reports written at dc3da71, before the step check.
+
+The cached raw samples of the committed class reports are no longer on this
+machine, and running them again would cost tens of core-hours.
+`prove-sigma --raw-from OLD.json` therefore takes each row's raw figure and
+sample count from a committed report of the same corner, matched by the
+point's cell, pins, kind, index, supply and temperature, and by edge, quantity
+and statistic. A point or row that the report lacks, or a count that differs
+from the point's, stops the run before anything is simulated, and a side state
+and input edge that differ from those this run chooses stop it before its
+reference decks run. The estimates are computed as in a full run, and only the
+step check's first sub-decks are simulated, once at the reference's step and
+once at a quarter of it. The new report's first line names the old report and
+the old report's own first line. With `--raw-from`, `--plan` also prices the
+two runs from the old report's core-seconds over its raw samples (the sum of
+its points' counts), times the rerun's samples at the reference's step and
+four times as much at the quarter step. That is an upper bound, because the
+old figure also holds the estimate and nominal decks.
 
 | points | where |
 |---|---|
