@@ -257,6 +257,16 @@ def _poor_points(key, edge, quantity, table, limit):
             for (i, j), point in sorted(table.items()) if point is not None and limitmod.over(point, limit)]
 
 
+def reference_misses(paths, kit):
+    """The arcs that missed a delay reference in the sigma proofs' reports, keyed by (cell, arc), every report's
+    reasons joined."""
+    left_out = {}
+    for path in paths:
+        for key, reason in reference.misses_of(Path(path), kit).items():
+            left_out[key] = f"{left_out[key]}; {reason}" if key in left_out else reason
+    return left_out
+
+
 def command_characterise(arguments):
     kit = kitmod.open_kit(arguments.kit)
     corner = kitmod.corner(arguments.corner, kit)
@@ -267,13 +277,14 @@ def command_characterise(arguments):
     specs = cell_specs(arguments.cells)
     # the class limits first, so that a bad report fails before anything runs
     limits = limitmod.class_limits([Path(path) for path in arguments.sigma_report or []], corner.name)
-    left_out = {}
-    for path in arguments.sigma_report or []:
-        for key, reason in reference.misses_of(Path(path), kit).items():
-            left_out[key] = f"{left_out[key]}; {reason}" if key in left_out else reason
+    # a delay reference's miss leaves its arc out; a transition reference's miss leaves out the transition LVF
+    # tables of its class (design review DR29)
+    left_out = reference_misses(arguments.sigma_report or [], kit)
+    transition_misses = reference.transition_misses_of(arguments.sigma_report or [], kit)
     between = between_setting(arguments, kit, limits, left_out)
     header, cells, omitted, runner = characterise(kit, corner, specs, build, arguments.jobs,
-                                                  offline=arguments.offline, limits=limits, between=between)
+                                                  offline=arguments.offline, limits=limits, between=between,
+                                                  transition_misses=transition_misses)
     flags = " --bootstrap" if arguments.bootstrap else ""
     if arguments.sigma_report:
         flags += f" --sigma-report {' '.join(arguments.sigma_report)}"

@@ -16,12 +16,14 @@ sub-decks, at both steps.
 import json
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
 from . import cells as cellmod
 from . import decks
 from . import kit as kitmod
+from . import limits as limitmod
 from . import montecarlo
 from . import stats
 
@@ -380,12 +382,20 @@ class Prover:
             estimates = {(edge, quantity): (_values(data, edge, quantity, i, j), data.shifts,
                                             _nominal(data, edge, quantity, i, j), _offset(data, edge, quantity, i, j))
                          for edge, quantity in tables}
+            # the point is fitted with its table's terms, as the Liberty's value is (design review DR28)
+            terms = {}
+            for table in tables:
+                if table not in data.terms:
+                    raise ReferenceError(f"{where} {table[0]} {table[1]}: the Liberty run chose no terms for the table")
+                terms[table] = data.terms[table]
         else:
             nominals = {k: engine.nominal(bench, [place], netlist) for k, bench in enumerate(benches)}
             knowns = [{(slew, load): nominals[k][0]} for k in range(len(benches))]
             combined = montecarlo.combine(montecarlo.ways_of(benches), knowns, (slew, load))
             choice = {(edge, quantity): combined[edge]["ways"][quantity] for edge, quantity in tables}
             share = decks.STEP_SHARE_MONTECARLO
+            # no table is built at this condition, so the point's terms are its own
+            terms = {}
             estimates = self._estimates(engine, benches, choice, place, nominals, netlist, tables, device_shifts,
                                         share, where)
             # as in a characterisation, a fit that leaves too much unexplained runs again with a finer step
@@ -405,7 +415,7 @@ class Prover:
         fitted = {}
         asked = {}
         for key, (values, shifts, nominal_value, offset) in estimates.items():
-            fitted[key] = stats.point_stats(values, shifts, nominal_value, offset)
+            fitted[key] = stats.point_stats(values, shifts, nominal_value, offset, terms=terms.get(key))
             asked[key] = required_size(fitted[key], point["check"], shifts.shape[1])
         count = int(point["samples"])
         step_runs = []
@@ -478,16 +488,17 @@ class Prover:
                     step = [raw_statistics(np.array([sample[quantity] for sample in run[(state, number)]]) * 1e9)
                             for run in (coarse, fine)]
                     self._compare(result, point, edge, quantity, estimates[(edge, quantity)],
-                                  fitted[(edge, quantity)], reference, benches[state], step, finer)
+                                  fitted[(edge, quantity)], reference, benches[state], step, finer,
+                                  terms.get((edge, quantity)))
         return result
 
     @staticmethod
-    def _compare(result, point, edge, quantity, estimate, new, raw, bench, step, finer):
+    def _compare(result, point, edge, quantity, estimate, new, raw, bench, step, finer, terms=None):
         values, shifts, _, offset = estimate
         old = stats.lognormal_moments(*stats.lognormal_fit(values, offset), offset)
         linear = stats.fitted_moments(stats.fit(values, shifts, offset, stats.linear_terms(shifts.shape[1])),
                                       shifts.shape[1])
-        widths = stats.bootstrap(values, shifts, offset)
+        widths = stats.bootstrap(values, shifts, offset, terms=terms)
         coarse, fine = step
         for kind in _kinds(point):
             error, within = compare(getattr(new.fitted, kind), raw[kind])
@@ -549,8 +560,10 @@ def _tables_of_way(choice, tables, way):
             if (edge, quantity) in tables and tuple(choice[(edge, quantity)]) == tuple(way)]
 
 
-def misses_of(path, kit):
-    """Arcs that missed a raw reference in a sigma proof's report, keyed by (cell, arc), with the measured errors.
+def misses_of(path, kit, quantities=("delay",)):
+    """Arcs that missed a raw reference on a table of the given quantities in a sigma proof's report, keyed by
+    (cell, arc), with the measured errors. By default the delay tables: a delay miss leaves its arc out, where a
+    transition miss leaves out its class's transition LVF tables (transition_misses_of, design review DR29).
 
     A row whose reference is undecided at a quarter of its step, or that has no finer-step samples, is a miss.
     """
@@ -560,6 +573,10 @@ def misses_of(path, kit):
         for point in data["points"]:
             where = point["point"]
             for row in point["rows"]:
+                if row["quantity"] not in QUANTITIES:
+                    raise ValueError(f"a row of quantity {row['quantity']!r}")
+                if row["quantity"] not in quantities:
+                    continue
                 verdict = step_verdict(row)
                 if row["within"] and verdict is None:
                     continue
@@ -577,6 +594,17 @@ def misses_of(path, kit):
     except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
         raise ReferenceError(f"cannot read the sigma proof's report {path}: {error}") from None
     return {key: "; ".join(reasons) for key, reasons in found.items()}
+
+
+def transition_misses_of(paths, kit):
+    """The transition misses of the sigma proofs' reports, keyed by cell class: one miss leaves out the transition
+    LVF tables of every arc of its class, whose delay LVF and nominal tables stay (design review DR29). A miss at
+    any condition of a class's report counts."""
+    found = {}
+    for path in paths:
+        for (cell, _), reason in misses_of(Path(path), kit, quantities=("transition",)).items():
+            found.setdefault(limitmod.class_of(cell), []).append(reason)
+    return found
 
 
 def data_devices(bench):

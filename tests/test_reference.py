@@ -128,9 +128,11 @@ def test_the_misses_of_a_sigma_report_name_their_arcs(kit, tmp_path):
                          {"point": dict(point, related="B", arc="B->Y"), "rows": [dict(row, within=True, error=-0.05)]}]}
     path = tmp_path / "sigma.json"
     path.write_text(json.dumps(report))
-    misses = reference.misses_of(path, kit)
+    misses = reference.misses_of(path, kit, quantities=("transition",))
     assert list(misses) == [("sky130_fd_sc_hd__nor2_2", "A->Y")]
     assert "+10.9%" in misses[("sky130_fd_sc_hd__nor2_2", "A->Y")]
+    # a transition miss leaves no arc out (design review DR29): the arcs come from delay misses alone
+    assert reference.misses_of(path, kit) == {}
     path.write_text('{"points": [{"rows": []}]}')
     with pytest.raises(reference.ReferenceError):
         reference.misses_of(path, kit)

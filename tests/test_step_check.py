@@ -38,7 +38,7 @@ def test_the_rerun_takes_the_first_whole_sub_decks_of_the_reference():
 
 
 def sigma_row(**changes):
-    found = {"edge": "rise", "quantity": "transition", "statistic": "late", "error": 0.02, "within": True,
+    found = {"edge": "rise", "quantity": "delay", "statistic": "late", "error": 0.02, "within": True,
              "residual_share": 0.05, "reference_samples": 40000, "step_move": 0.012, "decided": True}
     found.update(changes)
     return {key: value for key, value in found.items() if value is not None}

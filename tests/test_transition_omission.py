@@ -78,3 +78,38 @@ def test_a_class_transition_miss_leaves_out_both_transition_tables_and_the_write
     liberty.write(path, corner, header, [(cell, statistics)], "synthetic samples")
     failures, _, _ = proof.prove_writer(path, [(cell, statistics)], POINTS, list(found))
     assert failures
+
+
+def report(tmp_path, name, cell, quantity, error):
+    """A class's sigma report with one compared value, decided at a quarter of its step."""
+    row = {"edge": "fall", "quantity": quantity, "statistic": "late", "reference_samples": 25000, "error": error,
+           "within": abs(error) <= reference.BOUND, "step_move": 0.004, "decided": True}
+    point = {"cell": cell, "related": "A", "output": "Y", "arc": "A->Y", "where": f"{cell} A->Y at 1.8 V, slew 0.05"}
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps({"points": [{"point": point, "rows": [row]}]}))
+    return path
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_transition_reference_miss_leaves_out_its_own_classs_transition_tables_alone(kit, tmp_path, reverse):
+    paths = [report(tmp_path, "inverter", "inv_1", "transition", 0.152),
+             report(tmp_path, "nor", "nor2_2", "transition", 0.031)]
+    paths = paths[::-1] if reverse else paths
+    found = reference.transition_misses_of(paths, kit)
+    assert list(found) == ["inverter"]
+    assert "+15.2%" in found["inverter"][0]
+    # no arc is left out by either report, and the inverter's arcs keep their delay LVF tables
+    assert cli.reference_misses(paths, kit) == {}
+    cell = synthetic_cell()
+    _, omitted = omissions(cell, found["inverter"])
+    assert sorted(omitted) == ["sky130_fd_sc_hd__inv_1 A->Y/fall_transition",
+                               "sky130_fd_sc_hd__inv_1 A->Y/rise_transition"]
+    assert liberty.left_out_tables(cell.arcs[0]) == {("rise", "transition"), ("fall", "transition")}
+
+
+def test_a_delay_reference_miss_still_leaves_its_arc_out(kit, tmp_path):
+    paths = [report(tmp_path, "inverter", "inv_1", "delay", -0.104)]
+    assert list(cli.reference_misses(paths, kit)) == [("sky130_fd_sc_hd__inv_1", "A->Y")]
+    assert reference.transition_misses_of(paths, kit) == {}
+    cell = synthetic_cell()
+    assert cli.written_arcs(cell, cli.reference_misses(paths, kit), {}) is None
