@@ -11,7 +11,9 @@ whole first release takes up (DR19, DR21, DR23 and DR24), with what its runs
 found (W-1 and W-2), and the findings on the LVF tables between grid points
 (DR17, DR18, DR25 and DR26 of the third review, with what the check's runs
 found, B-1 and B-2), and the faults that a review of that check's landed
-work found (V-1 to V-7, the first two being DR31 of the fourth review). Each row gives the failing case, its severity, the fix, and
+work found (V-1 to V-7, the first two being DR31 of the fourth review),
+and the findings of the fourth review that the release with all six cells
+takes up (DR28 to DR30, with DR31 in V-1 and V-2). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -661,3 +663,72 @@ for it while the part is not built.
        (``between.stage``). ``oxsigma/omission.py`` owns every left-out name.
      - ``tests/test_pending.py`` and ``tests/test_between.py``, which read
        and write those names.
+   * - DR28
+     - Terms chosen per point made the estimator jump between grid points:
+       ebufn_8's disable arc missed at 15 of 160 centres with signs
+       alternating from cell to cell and early and late sigma moving in
+       opposite ways (early +73.7% and late -35.9% at round 1's cell
+       [6, 7]). A cap of 100 terms would drop terms that ebufn_8's own F-test
+       keeps (case 1), and the F-test must run at every point of the table's
+       own index, extended slews included (case 3).
+     - high
+     - ``stats.table_terms``: the devices are ranked once per table (an arc's
+       output edge and quantity at a corner) by the size of their linear
+       coefficient averaged over the table's points, the F-test rule runs at
+       every point of the table's own index with that ranking, and the
+       table's set is every term that any point keeps, kept whole, never more
+       than the full rule names (111 for ebufn_8's 38 devices). Every grid
+       point, centre, added index point and reference point at the corner is
+       fitted with it. A reference at a condition whose table is not built
+       (the sub-threshold points) keeps its own terms.
+     - ``tests/test_table_terms.py``: points that keep different terms alone
+       share one set, and so does a centre run by the checker; devices that
+       rank differently at two points are ranked once, in both orders; a
+       device whose coefficient changes sign keeps its rank; the set is
+       never more than the full rule and never cut (case 1: 111 terms for
+       38 devices, all kept); a table whose curvature grows smoothly bends
+       smoothly per table where per point it jumps. The between-points
+       table both ways: ``reports/tt_025C_1v80_terms.md``.
+   * - DR29
+     - inv_1, nor2_2 and fa_1 left the library on transition references
+       (+58.2%, +33.2%, -10.2%), and a21oi_2's A1->Y and A2->Y on transition
+       residuals (shares 0.101 to 0.239), while every delay value of every
+       reference was within 10% and every delay fit's residual share was
+       0.02 or less.
+     - high
+     - A transition reference's miss leaves out the transition LVF tables of
+       every arc of its class (``reference.transition_misses_of``), and a
+       transition point past its class's residual limit leaves out that
+       table's LVF (``cli.lvf_left_out``); the arcs keep their delay LVF and
+       nominal tables. Each left-out table stands in ``signoff/pending`` by
+       name with its figures, and the writer proof checks it absent. A delay
+       reference's miss or a delay fit past the limit still leaves its arc
+       out. Case 4 (the surrogate's predicted corners) waits for the
+       surrogate (``spec:release2:surrogate``).
+     - ``tests/test_transition_omission.py``: a transition miss in one of
+       two classes, given in both orders, leaves out that class's transition
+       LVF tables alone and keeps its delay tables; a transition fit past the
+       limit leaves out that table only; a delay reference miss and a delay
+       fit past the limit still leave the arc out; the writer proof fails a
+       Liberty that writes a left-out table.
+   * - DR30
+     - inv_1's rise transition at [2, 0] (0.06 ps spread on 17.9 ps) was
+       measured by the Liberty run and by its 40,000-sample reference at one
+       step, a tenth of the transition, and the reference's size rule covers
+       its sampling error only.
+     - high
+     - Every reference point reruns its first whole sub-decks holding 2000
+       samples at a quarter of its step, on the same seeds, and a compared
+       statistic that moves by more than a third of the bound (3.3%) makes the
+       reference undecided, which fails: a delay table's arc is left out and
+       a transition table's class loses its transition LVF tables. A report
+       row without its move fails the same way. Where the raw samples of a
+       committed report are gone, ``prove-sigma --raw-from`` takes its raw
+       figures and runs the step check's two runs and the estimates anew. The
+       rerun of the judged table at the finer step (case 2, DR32) is not
+       built.
+     - ``tests/test_step_check.py``: a move of 3.4% fails and one of 3.2%
+       passes, both signs; a row without finer-step samples is a miss and
+       keeps its class's limit at a tenth; the sub-decks of the rerun; a
+       ``--raw-from`` report that lacks a point or a row fails; the plan's
+       price against a hand calculation. The class reports' moves.

@@ -76,10 +76,10 @@ ARC is PIN for the arcs from a pin, PIN/OUTPUT for those to one output, and
 PIN/OUTPUT/KIND for one timing type (combinational, enable or disable), as in
 `fa_1:CIN/COUT` and `ebufn_8:TE_B/Z/disable`:
 
-    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
+    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2 mux2i_1:S \
         --sigma-report reports/tt_025C_1v80_sigma_library_inverter.json ... [--out DIR] [--reports DIR] \
         [--jobs N] [--bootstrap] [--offline] [--lvf-index-out FILE | --lvf-index FILE [--centres FILE]]
-    python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2:B mux2i_1:S \
+    python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2 mux2i_1:S \
         --lib build/lib/sample/tt_025C_1v80.lib --points tests/cases/writer_points.json \
         --omitted build/lib/sample/tt_025C_1v80.omitted --lvf-index liberty/tt_025C_1v80.lvf_index.json
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json [--plan]
@@ -188,10 +188,21 @@ positive, even where a slow ramp makes the delay negative). The fit is linear
 in every device. The full quadratic of the six devices of largest linear
 coefficient, the squares of every other device and the full cubic of the four
 largest are added, each stage only where an F-test against the terms kept
-before it finds it significant at 0.001. The report gives the most
-coefficients that a table's fits took, against the 200 samples that carry
-them (in the library run fa_1's 28 devices took up to 92, ebufn_8's 38 up to
-112). The statistics are those of the fitted polynomial
+before it finds it significant at 0.001. The terms are chosen once per table
+(an arc's output edge and quantity at a corner, `stats.table_terms`): the
+devices are ranked once, by the size of their linear coefficient averaged
+over the table's points, the F-test runs at every point of the table's own
+index with that ranking, and every point, centre, added index point and
+reference point of the table is then fitted with every term that any of its
+points keeps. The set is kept whole and holds at most what the full rule
+names (111 terms for ebufn_8's 38 devices). Chosen per point, the terms
+changed from one point to the next where the F-test kept another stage, and
+the check between grid points measured those jumps as interpolation error
+(design review DR28; the comparison of both ways is
+`reports/tt_025C_1v80_terms.md`, section "Library run" below). A reference
+at a condition whose table is not built (the sub-threshold points) keeps the
+terms of its own point. The report gives the coefficients of a table's fits
+against the 200 samples that carry them. The statistics are those of the fitted polynomial
 under standard normal z, on 2^20 scrambled Sobol draws with a fixed seed:
 mean, standard deviation, skewness, and the 0.135% and 99.865% quantiles, from
 which early sigma = (mean - low quantile) / 3 and late sigma = (high quantile -
@@ -200,12 +211,18 @@ standard deviation is run again with a step four times finer. If it then
 exceeds its cell class's residual limit (see "Residual limits"), it fails with
 both figures in the report.
 
-An arc with a failed point, a fit over its class's residual limit after the
-finer-step run, or a nominal table that still misses between points after
-three rounds of refinement is left out of the Liberty and written with its
-reason to `CORNER.omitted` beside the Liberty file, and CI fails unless
-`signoff/pending` names it. A cell is left out once every arc of one of its
-outputs is.
+An arc with a failed point, a delay fit over its class's residual limit
+after the finer-step run, a delay reference's miss, or a nominal table that
+still misses between points after three rounds of refinement is left out of
+the Liberty and written with its reason to `CORNER.omitted` beside the
+Liberty file, and CI fails unless `signoff/pending` names it. A cell is left
+out once every arc of one of its outputs is. A transition table is treated
+apart (design review DR29): a transition point whose fit is over its class's
+limit leaves out that table's LVF tables, and a transition reference's miss
+(or an undecided one) leaves out the transition LVF tables of every arc of
+its class; those arcs keep their delay LVF tables and every nominal table,
+and each left-out table is written as `CELL ARC/EDGE_transition` with its
+figures.
 
 ## LVF tables between grid points
 
