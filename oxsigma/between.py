@@ -883,6 +883,10 @@ def summary(record, slews, loads):
         after = [r for (key, _, q), r in latest.items() if q == quantity and key in final]
         if before:
             found["tables"][quantity] = {"before": _figures(before), "after": _figures(after)}
+    # every delay centre that missed, in any round, with its plain 200-sample figures beside the fitted ones
+    found["delay_misses"] = [_describe(item) for item in checks
+                             if item["quantity"] == "delay" and not item["undecided"] and not item["straddles"]
+                             and item["missed"]]
     for item in checks:
         if item["straddles"] and not item["undecided"]:
             found["straddling"].append({

@@ -342,6 +342,12 @@ def _between_markdown(data):
                 f"{_percent(after.get('sigma_worst'))} / {_percent(after.get('sigma_median'))} | "
                 f"{_share(after.get('mean_worst'))} | {record['slews']} x {record['loads']} | "
                 f"{record['added_slews']}, {record['added_loads']} | {result} |")
+    missed = [(name, line) for name, record in found.items() for line in record.get("delay_misses") or []]
+    if missed:
+        lines += ["", "Every delay centre that missed, in any round, with the plain 200-sample standard deviation at "
+                  "the centre beside the bilinear value of its four corners' plain values, so that a miss in the "
+                  "samples can be told from a miss in the fit:", ""]
+        lines += [f"- {name}: {line}" for name, line in missed]
     failed = [(name, record) for name, record in found.items() if record["failed"]]
     if failed:
         lines += ["", "Arcs whose LVF tables miss between grid points, with every centre that misses (or, for an "

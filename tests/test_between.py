@@ -789,3 +789,24 @@ def test_the_report_names_the_largest_straddling_error_with_its_sign_and_statist
 def test_the_report_says_not_checked_in_this_run_for_a_record_with_no_check_of_its_own(record, result):
     from oxsigma import report
     assert report.between_result(record) == result
+
+
+def test_a_delay_centre_that_missed_is_reported_with_its_plain_standard_deviations():
+    from oxsigma import report
+    # the centre's plain 200-sample std is 1 / 1.1001 of its corners' 1.0, so the bilinear plain value is 10.01%
+    # above it, by hand; the missed centre is refined away, and the report still lists it
+    c = centre_of(0, 0)
+    checker = Checker(flat_but({c: 1 / 1.1001}))
+    grid, record = between.refine(checker, grid_of(checker), 0.1)
+    found = between.summary(record, grid.slews, grid.loads)
+    assert len(found["delay_misses"]) == 1
+    line = found["delay_misses"][0]
+    assert "plain 200-sample std 0.909008 ns at the centre against 1.000000 ns bilinear of its corners' (+10.0%)" \
+        in line
+    text = "\n".join(report._between_markdown({"between": {"sky130_fd_sc_hd__inv_1 A->Y": found}}))
+    assert f"- sky130_fd_sc_hd__inv_1 A->Y: {line}" in text
+    # a transition centre gives no plain figures, and a record of a run before they were kept gives none
+    item = dict(record["checks"][0], quantity="transition")
+    assert between.plain_text(item) == ""
+    item = {key: value for key, value in record["checks"][0].items() if key != "plain_std"}
+    assert between.plain_text(item) == ""
