@@ -445,16 +445,20 @@ def command_prove_sigma(arguments):
             moved = f"{100 * row['step_move']:+.2f}%"
             step = (f"; undecided: the statistic moved {moved} at a quarter of the step" if row["undecided"]
                     else f", {moved} at a quarter of the step")
+            if row.get("undersized"):
+                step += f"; {row['undersized']}"
             print(f"{'ok  ' if row['within'] else 'MISS'} {result.point['where']} {row['edge']} {row['quantity']} "
                   f"{row['statistic']}: {row['estimate']:.5g} ns against {row['reference']:.5g} ns of "
                   f"{row['reference_samples']} raw samples ({100 * row['error']:+.1f}%{step})")
     rows = [row for result in results for row in result.rows]
-    beyond = [row for row in rows if not row["within"] and row["decided"]]
+    beyond = [row for row in rows if not row["within"] and row["decided"] and not row.get("undersized")]
     undecided = [row for row in rows if row["undecided"]]
-    if beyond or undecided:
+    undersized = [row for row in rows if row.get("undersized")]
+    if beyond or undecided or undersized:
         print(f"sigma proof FAILED: {len(beyond)} values miss their raw reference by more than "
-              f"{100 * reference.BOUND:g}% and {len(undecided)} are undecided, their statistic moving by more than "
-              f"{100 * reference.OWN_ERROR:.1f}% at a quarter of the step")
+              f"{100 * reference.BOUND:g}%, {len(undecided)} are undecided, their statistic moving by more than "
+              f"{100 * reference.OWN_ERROR:.1f}% at a quarter of the step, and {len(undersized)} have a reference "
+              "smaller than their rule asks")
         return 1
     print(f"sigma proof passed: {len(rows)} values within {100 * reference.BOUND:g}% of their raw references, "
           f"each moving by at most {100 * reference.OWN_ERROR:.1f}% at a quarter of the step")

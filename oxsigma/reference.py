@@ -428,7 +428,13 @@ class Prover:
             return Result(dict(point, where=where), [{"edge": edge, "quantity": quantity, "required": size}
                                                      for (edge, quantity), size in asked.items()],
                           step_runs=step_runs)
+        # a committed reference is what it is: where the estimator now asks for more samples than it holds, its
+        # values are misses with the reason, never a pass, and the rest of the report is still written
+        undersized = {}
         for key, size in asked.items():
+            if self.raw and count < size:
+                undersized[key] = f"the reference of {count} samples is smaller than the {size} that its rule asks for"
+                continue
             check_size(count, size, f"{where} {key[0]} {key[1]}")
 
         finer = share * montecarlo.FINER_STEP
@@ -489,11 +495,11 @@ class Prover:
                             for run in (coarse, fine)]
                     self._compare(result, point, edge, quantity, estimates[(edge, quantity)],
                                   fitted[(edge, quantity)], reference, benches[state], step, finer,
-                                  terms.get((edge, quantity)))
+                                  terms.get((edge, quantity)), undersized.get((edge, quantity)))
         return result
 
     @staticmethod
-    def _compare(result, point, edge, quantity, estimate, new, raw, bench, step, finer, terms=None):
+    def _compare(result, point, edge, quantity, estimate, new, raw, bench, step, finer, terms=None, undersized=None):
         values, shifts, _, offset = estimate
         old = stats.lognormal_moments(*stats.lognormal_fit(values, offset), offset)
         linear = stats.fitted_moments(stats.fit(values, shifts, offset, stats.linear_terms(shifts.shape[1])),
@@ -506,7 +512,7 @@ class Prover:
             result.rows.append({
                 "edge": edge, "quantity": quantity, "statistic": kind, "reference": raw[kind],
                 "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
-                "within": within and decided, "step_move": move, "step_samples": coarse["count"],
+                "within": within and decided and not undersized, "undersized": undersized, "step_move": move, "step_samples": coarse["count"],
                 "step_share": finer, "step_coarse": coarse[kind], "step_fine": fine[kind], "decided": decided,
                 "undecided": not decided,
                 "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
@@ -583,7 +589,9 @@ def misses_of(path, kit, quantities=("delay",)):
                 key = (kit.full_name(where["cell"]), where["arc"])
                 place = where["where"].split(" at ", 1)[1]
                 value = f"{row['statistic']} of the {row['edge']} {row['quantity']} at {place}"
-                if verdict is None:
+                if row.get("undersized"):
+                    reason = f"{value}: {row['undersized']} ({path})"
+                elif verdict is None:
                     reason = (f"{value} is {100 * row['error']:+.1f}% off {row['reference_samples']} raw samples "
                               f"({path})")
                 elif "step_move" in row:

@@ -446,6 +446,8 @@ def sigma_markdown(data):
     for point in data["points"]:
         for row in point["rows"]:
             mark = "" if row["within"] else " (miss)"
+            if row.get("undersized"):
+                mark = f" (miss: {row['undersized']})"
             moved = f"{100 * row['step_move']:+.2f}%" + (" (undecided)" if not row["decided"] else "")
             lines.append(f"| {point['point']['where']} | {row['edge']} | {row['quantity']} | {row['statistic']} | "
                          f"{row['reference']:.5g} | {row['reference_samples']} | {row['estimate']:.5g} | "
