@@ -418,17 +418,29 @@ configuration's file name, `library` among them, as one of its own), or under
 the cell's presence row where the cell goes with it. The writer proof then
 checks that the arc is absent.
 
-The class reports of this library run, each written from the cache by its own
-`prove-sigma` run at commit dc3da71, which their first lines name. The decks
-were simulated by earlier runs of the same points (the cost table below):
+The class reports read by this library run. Those of the inverter, NOR/AOI
+and MUX classes were written by `prove-sigma --raw-from` at commits b224e00
+(inverter, MUX) and 86a59a2 (NOR/AOI, MUX at 0.6 V), which their first lines
+name: the estimates with the terms chosen per table, from the library run's
+cache, and the step check's first sub-decks simulated at both steps, against
+the raw figures of the reports written at dc3da71 (terms per point), whose raw
+samples are no longer on this machine. Those runs simulated 534, 3198, 2657 and
+1075 ngspice core-seconds (7464 in all, 2.1 core-hours), against the upper
+bounds of 1406, about 9900, about 6700 and about 2400 that `--plan`'s formula
+gives. The adder and three-state reports are still those of dc3da71, with no
+step check: every one of their values reads as undecided. Their step checks
+would cost at most 73,308 and 37,465 core-seconds by the same formula (about
+29,000 and 15,000 at the ratio of the runs above), which this release did not
+spend.
 
-| class | points at 1.8 V | sub-threshold point | worst error | outcome |
+| class | worst error of a delay value | transition values | largest move at a quarter step | outcome |
 |---|---|---|---|---|
-| inverter | inv_1 [1, 1], its worst residual point [2, 0] and the fall transition at [2, 2] | [0, 1] at 0.6 V | +58.2% (early sigma of the rise transition at [2, 0], 40,000 samples), and +15.2% (late sigma of the fall transition at [2, 2], 38,000) | inv_1's only arc is left out, limit a tenth |
-| NOR/AOI | nor2_2 A->Y [2, 2], B->Y [5, 4], [1, 1] and [6, 0], a21oi_2 A1->Y [5, 2] (the class's worst point, share 0.239) | nor2_2 A->Y [0, 1] at 0.6 V | +33.2% (late sigma of nor2_2's B->Y fall transition at [1, 1], 26,500 samples); +11.2% at B->Y [6, 0] and +10.9% at A->Y [2, 2] | nor2_2 is left out (both arcs), limit a tenth, so a21oi_2's A1->Y and A2->Y stay out although its worst point passed (within 4.1%) |
-| MUX | mux2i_1 S->Y [2, 2], A0->Y [5, 4] and its worst residual point, A1->Y [2, 0] (share 0.044), 15,000 samples | S->Y [0, 1] at 0.6 V, every table, 72,300 samples | +5.1% (early sigma of A1->Y's rise transition at [2, 0]); at 0.6 V +4.0% | every value within 10%, limit a tenth, since no share passes it |
-| adder | fa_1 CIN->COUT [5, 0] (its worst residual point, share 0.186) and B->SUM [4, 2], fall tables | none (DR24) | -10.2% (early sigma of B->SUM's fall transition at [4, 2], 11,200 samples); CIN->COUT within 7.2% of 10,900 | one miss keeps a tenth, so fa_1 stays out |
-| three-state | ebufn_8 A->Z [5, 0] (10,400 samples) and its worst residual point, TE_B->Z enable rise transition [6, 3] (share 0.288, 14,600) | none (DR24) | +8.4% (late sigma of A->Z's fall transition) | every value within 10%, so the limit rises to 0.288 and ebufn_8 is written whole |
+| inverter | -1.3% (early sigma of the rise delay at [2, 0], 40,000 samples), every delay value decided | +15.2% (late sigma of the fall transition at [2, 2], 38,000), and the rise transition at [2, 0] undecided (late sigma moved +17.6%, early -10.6%) | +17.6% (late sigma of the rise transition at [2, 0]) | inv_1 keeps its delay LVF tables; the class's transition LVF tables are left out, limit a tenth |
+| NOR/AOI | +3.4% (early sigma of a21oi_2 A1->Y's fall delay at [5, 2]), every delay value decided | +32.2% and +12.5% (late sigma of nor2_2's fall transitions at B->Y [1, 1] and A->Y [2, 2]), +11.2% at B->Y [6, 0] whose early sigma moved +5.8%, and a21oi_2's A1->Y [5, 2] and nor2_2's B->Y [1, 1] references smaller than their rule now asks (21,774 and 27,409 samples, against 19,000 and 26,500) | +5.8% | nor2_2 and a21oi_2 keep their delay LVF tables; the class's transition LVF tables are left out, limit a tenth |
+| MUX | -5.6% (late sigma of S->Y's rise delay at [2, 2]), undecided: it moved +5.4% at a quarter step | within 5.1% | +5.4% | S->Y is left out; A0->Y and A1->Y are kept, limit a tenth |
+| MUX at 0.6 V | +2.1% (S->Y at [0, 1], 72,300 samples) | within 4.0% | -0.3% | every value decided and within 10% |
+| adder | no step check | no step check | none | every value undecided: fa_1's CIN->COUT and B->SUM are left out, and the class's transition LVF tables |
+| three-state | no step check | no step check | none | every value undecided: ebufn_8's A->Z and enable arc are left out, and with A->Z the cell |
 
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
 deck, the ngspice version line and the content of every included file.
