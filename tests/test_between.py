@@ -736,7 +736,7 @@ def _judged(bilinear_sigma, direct_sigma, mean_error=0.0):
     sigmas = {"std": direct_sigma, "early": direct_sigma, "late": direct_sigma, "mean": 1.0}
     found = between.judge(dict(sigmas, std=bilinear_sigma, mean=1.0 + mean_error), sigmas)
     return dict(found, undecided=None, straddles=False, quantity="delay", round=0, edge="rise", cell=[0, 0],
-                slews=[1.0, 2.0], loads=[1.0, 4.0])
+                slews=[1.0, 2.0], loads=[1.0, 4.0], centre=[between.centre(1.0, 2.0), between.centre(1.0, 4.0)])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -751,6 +751,8 @@ def test_the_figures_take_the_largest_error_in_size_in_either_order(order):
     found = between.summary({"base_slews": SLEWS, "base_loads": LOADS, "rounds": [], "checks": records,
                              "failed": None}, SLEWS, LOADS)
     assert found["tables"]["delay"]["before"]["sigma_worst"] == pytest.approx(0.30)
+    # the one miss is listed, without plain figures, which these records do not carry
+    assert len(found["delay_misses"]) == 1 and "std -30.0%" in found["delay_misses"][0]
 
 
 def _straddling(late_error, cell):
