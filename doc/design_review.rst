@@ -731,4 +731,10 @@ for it while the part is not built.
        passes, both signs; a row without finer-step samples is a miss and
        keeps its class's limit at a tenth; the sub-decks of the rerun; a
        ``--raw-from`` report that lacks a point or a row fails; the plan's
-       price against a hand calculation. The class reports' moves.
+       price against a hand calculation. The class reports of this
+       release: the inverter's rise transition at [2, 0] moved by +17.6%
+       (late) and -10.6% (early) at a quarter of the step and its fall
+       transition at [2, 2] by +4.6% (early), nor2_2's B->Y fall transition
+       at [6, 0] by +5.8%, and mux2i_1's S->Y rise delay at [2, 2] by +5.4%
+       (late), all undecided; every other value moved by at most 1.9% at
+       1.8 V and 0.4% at 0.6 V.
