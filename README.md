@@ -433,6 +433,15 @@ would cost at most 73,308 and 37,465 core-seconds by the same formula (about
 29,000 and 15,000 at the ratio of the runs above), which this release did not
 spend.
 
+Against the same raw figures, the terms per table changed three compared
+values by more than a point (computed with `oxsigma.compare.sigma_rows` from
+the reports of dc3da71 and those above): nor2_2's A->Y fall transition late
+sigma at [2, 2] from +10.9% to +12.5%, a21oi_2's A1->Y rise transition early
+sigma at [5, 2] from +4.1% to -6.5%, and mux2i_1's S->Y rise delay at [2, 2]
+from +2.4% to -0.8% (early) and from -0.6% to -5.6% (late). The worst delay
+error of the MUX class went from 3.9% to 5.6%; every other class's worst
+delay error is unchanged.
+
 | class | worst error of a delay value | transition values | largest move at a quarter step | outcome |
 |---|---|---|---|---|
 | inverter | -1.3% (early sigma of the rise delay at [2, 0], 40,000 samples), every delay value decided | +15.2% (late sigma of the fall transition at [2, 2], 38,000), and the rise transition at [2, 0] undecided (late sigma moved +17.6%, early -10.6%) | +17.6% (late sigma of the rise transition at [2, 0]) | inv_1 keeps its delay LVF tables; the class's transition LVF tables are left out, limit a tenth |
