@@ -433,7 +433,7 @@ would cost at most 73,308 and 37,465 core-seconds by the same formula (about
 29,000 and 15,000 at the ratio of the runs above), which this release did not
 spend.
 
-Against the same raw figures, the terms per table changed three compared
+Against the same raw figures, the terms per table changed four compared
 values by more than a point (computed with `oxsigma.compare.sigma_rows` from
 the reports of dc3da71 and those above): nor2_2's A->Y fall transition late
 sigma at [2, 2] from +10.9% to +12.5%, a21oi_2's A1->Y rise transition early
