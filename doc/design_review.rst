@@ -706,9 +706,9 @@ for it while the part is not built.
        out. Case 4 (the surrogate's predicted corners) waits for the
        surrogate (``spec:release2:surrogate``). Case 5 is not met yet: the
        library run of commit 4dcd064, from a cache that stopped runs had
-       partly filled, had used 67,218 ngspice core-seconds in 2 h 31 min on
-       eight cores and was still running fa_1's rounds of added index points,
-       whose arcs came back with this change.
+       partly filled, was stopped after 67,238 ngspice core-seconds in
+       2 h 32 min on eight cores, while fa_1's rounds of added index points
+       still ran; those arcs came back with this change.
      - ``tests/test_transition_omission.py``: a transition miss in one of
        two classes, given in both orders, leaves out that class's transition
        LVF tables alone and keeps its delay tables; a transition fit past the

@@ -512,7 +512,8 @@ class Prover:
             result.rows.append({
                 "edge": edge, "quantity": quantity, "statistic": kind, "reference": raw[kind],
                 "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
-                "within": within and decided and not undersized, "undersized": undersized, "step_move": move, "step_samples": coarse["count"],
+                "within": within and decided and not undersized, "undersized": undersized,
+                "step_move": move, "step_samples": coarse["count"],
                 "step_share": finer, "step_coarse": coarse[kind], "step_fine": fine[kind], "decided": decided,
                 "undecided": not decided,
                 "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,

@@ -459,9 +459,9 @@ deck, the ngspice version line and the content of every included file.
 This release's library run, `scripts/characterise --library --jobs 8` at
 commit 4dcd064 (terms per table, transition misses kept to transition tables,
 the class reports above), had not finished when this branch was last
-committed: it had run 349 decks and 61,697 ngspice core-seconds from a cache
-filled by stopped runs of commits f51e63c and b224e00, and was still running
-fa_1's rounds of added index points. The committed library, its LVF index, the
+committed: it was stopped at 396 decks and 67,238 ngspice core-seconds (from
+a cache filled by stopped runs of commits f51e63c and b224e00), while fa_1's
+rounds of added index points still ran, to free the cores for CI. The committed library, its LVF index, the
 sample and the report below are still those of commit b135274. With them, this
 branch's CI sample leaves every one of its arcs out (inv_1 and nor2_2 have the
 index outcome "not checked", and mux2i_1's S->Y an undecided reference), so
