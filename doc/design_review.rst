@@ -688,7 +688,15 @@ for it while the part is not built.
        never more than the full rule and never cut (case 1: 111 terms for
        38 devices, all kept); a table whose curvature grows smoothly bends
        smoothly per table where per point it jumps. The between-points
-       table both ways: ``reports/tt_025C_1v80_terms.md``.
+       table both ways: ``reports/tt_025C_1v80_terms.md``. Measured cost of the
+       union (adder report of commit d78ba17): each of the four tables that
+       its reference points judge takes the full rule's 91 terms for fa_1's
+       28 devices, and B->SUM's fall delay,
+       fitted per point with 49, now misses its 11,200 raw samples on early
+       sigma by +11.5% (+2.4% per point; bootstrap half-width 10.7%), so
+       B->SUM leaves the library on a delay miss. A rule that tests the
+       table's points pooled, rather than taking every term any point keeps,
+       is not built.
    * - DR29
      - inv_1, nor2_2 and fa_1 left the library on transition references
        (+58.2%, +33.2%, -10.2%), and a21oi_2's A1->Y and A2->Y on transition
@@ -741,4 +749,9 @@ for it while the part is not built.
        transition at [2, 2] by +4.6% (early), nor2_2's B->Y fall transition
        at [6, 0] by +5.8%, and mux2i_1's S->Y rise delay at [2, 2] by +5.4%
        (late), all undecided; every other value moved by at most 1.9% at
-       1.8 V and 0.4% at 0.6 V.
+       1.8 V and 0.4% at 0.6 V. The adder's report, written the same way at
+       commit d78ba17 (15,679 ngspice core-seconds simulated against the
+       73,308 that ``--plan`` gave as a bound), decided every value: the
+       largest move was -1.09% (CIN->COUT's early fall transition sigma).
+       The three-state class's step check was not run
+       (``spec:release1:reference_step_three_state``).

@@ -427,20 +427,29 @@ the raw figures of the reports written at dc3da71 (terms per point), whose raw
 samples are no longer on this machine. Those runs simulated 534, 3198, 2657 and
 1075 ngspice core-seconds (7464 in all, 2.1 core-hours), against the upper
 bounds of 1406, about 9900, about 6700 and about 2400 that `--plan`'s formula
-gives. The adder and three-state reports are still those of dc3da71, with no
-step check: every one of their values reads as undecided. Their step checks
-would cost at most 73,308 and 37,465 core-seconds by the same formula (about
-29,000 and 15,000 at the ratio of the runs above), which this release did not
-spend.
+gives. The adder's report was written the same way at commit d78ba17: 15,679
+core-seconds simulated (184 decks, 2874 s on six workers while other runs
+shared the machine), against the bound of 73,308. The three-state report is
+still that of dc3da71, with no step check: every one of its values reads as
+undecided. Its step check would cost at most 37,465 core-seconds by the same
+formula, and would not bring A->Z back, since with the terms per table A->Z's
+fall delay reference (10,400 samples) is smaller than the 10,469 its rule now
+asks (`spec:release1:reference_step_three_state`).
 
-Against the same raw figures, the terms per table changed four compared
+Against the same raw figures, the terms per table changed nine compared
 values by more than a point (computed with `oxsigma.compare.sigma_rows` from
-the reports of dc3da71 and those above): nor2_2's A->Y fall transition late
-sigma at [2, 2] from +10.9% to +12.5%, a21oi_2's A1->Y rise transition early
-sigma at [5, 2] from +4.1% to -6.5%, and mux2i_1's S->Y rise delay at [2, 2]
-from +2.4% to -0.8% (early) and from -0.6% to -5.6% (late). The worst delay
-error of the MUX class went from 3.9% to 5.6%; every other class's worst
-delay error is unchanged.
+the reports of dc3da71 and those above; the MUX class at 0.6 V from b7fdd41's,
+with no change past a point): nor2_2's A->Y fall transition late sigma at
+[2, 2] from +10.9% to +12.5%, a21oi_2's A1->Y rise transition early sigma at
+[5, 2] from +4.1% to -6.5%, mux2i_1's S->Y rise delay at [2, 2] from +2.4% to
+-0.8% (early) and from -0.6% to -5.6% (late), fa_1's CIN->COUT fall transition
+at [5, 0] from -6.2% to -0.6% (early) and from -7.2% to +3.3% (late), and
+B->SUM at [4, 2]: its fall delay early sigma from +2.4% to +11.5%, a miss, and
+its fall transition from -10.2% to -5.1% (early) and from +3.2% to -3.8%
+(late). B->SUM's fall delay table takes the full rule's 91 terms, where its
+point alone kept 49 (design review DR28). The worst delay error of the MUX
+class went from 3.9% to 5.6%, and the adder's from 3.7% to 11.5%; the
+inverter's and NOR/AOI class's are unchanged.
 
 | class | worst error of a delay value | transition values | largest move at a quarter step | outcome |
 |---|---|---|---|---|
@@ -448,7 +457,7 @@ delay error is unchanged.
 | NOR/AOI | +3.4% (early sigma of a21oi_2 A1->Y's fall delay at [5, 2]), every delay value decided | +32.2% and +12.5% (late sigma of nor2_2's fall transitions at B->Y [1, 1] and A->Y [2, 2]), +11.2% at B->Y [6, 0] whose early sigma moved +5.8%, and a21oi_2's A1->Y [5, 2] and nor2_2's B->Y [1, 1] references smaller than their rule now asks (21,774 and 27,409 samples, against 19,000 and 26,500) | +5.8% | nor2_2 and a21oi_2 keep their delay LVF tables; the class's transition LVF tables are left out, limit a tenth |
 | MUX | -5.6% (late sigma of S->Y's rise delay at [2, 2]), undecided: it moved +5.4% at a quarter step | within 5.1% | +5.4% | S->Y is left out; A0->Y and A1->Y are kept, limit a tenth |
 | MUX at 0.6 V | +2.1% (S->Y at [0, 1], 72,300 samples) | within 4.0% | -0.3% | every value decided and within 10% |
-| adder | no step check | no step check | none | every value undecided: fa_1's CIN->COUT and B->SUM are left out, and the class's transition LVF tables |
+| adder | +11.5% (early sigma of B->SUM's fall delay at [4, 2], 11,200 samples; +2.4% with terms per point) | within 5.1%, and CIN->COUT's [5, 0] reference smaller than its rule now asks (10,900 samples, against 18,856) | -1.09% | B->SUM is left out on its delay miss; CIN->COUT is kept; the class's transition LVF tables are left out, limit a tenth |
 | three-state | no step check | no step check | none | every value undecided: ebufn_8's A->Z and enable arc are left out, and with A->Z the cell |
 
 Results are cached under `build/cache/`, keyed by the SHA-256 of the rendered
