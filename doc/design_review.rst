@@ -696,7 +696,16 @@ for it while the part is not built.
        sigma by +11.5% (+2.4% per point; bootstrap half-width 10.7%), so
        B->SUM leaves the library on a delay miss. A rule that tests the
        table's points pooled, rather than taking every term any point keeps,
-       is not built.
+       is not built. At the centres, the first check of the kit's index with
+       both ways (``reports/tt_025C_1v80_terms.md``, round-0 runs of
+       ``scripts/terms_round0`` at commit d78ba17) changed the worst delay
+       sigma error little: ebufn_8's disable arc went from 55.0% to 45.6% with
+       7 of 72 centres missing both ways, A->Z from 32.8% to 32.6%, mux2i_1's
+       S->Y from 10.9% to 12.2%, the other arcs by at most 0.1 point. At the
+       disable arc's worst centres the plain 200-sample standard deviation
+       misses its corners' bilinear value as much as the fit does (+34.0%
+       against +33.9% at cell [2, 5]), so those misses are in the table's
+       shape and not in the terms.
    * - DR29
      - inv_1, nor2_2 and fa_1 left the library on transition references
        (+58.2%, +33.2%, -10.2%), and a21oi_2's A1->Y and A2->Y on transition
@@ -712,11 +721,14 @@ for it while the part is not built.
        name with its figures, and the writer proof checks it absent. A delay
        reference's miss or a delay fit past the limit still leaves its arc
        out. Case 4 (the surrogate's predicted corners) waits for the
-       surrogate (``spec:release2:surrogate``). Case 5 is not met yet: the
-       library run of commit 4dcd064, from a cache that stopped runs had
-       partly filled, was stopped after 67,238 ngspice core-seconds in
-       2 h 32 min on eight cores, while fa_1's rounds of added index points
-       still ran; those arcs came back with this change.
+       surrogate (``spec:release2:surrogate``). Case 5: the library run of
+       commit d0fec7f (after stopped runs of 4dcd064 and d78ba17 that filled
+       its cache) brought inv_1, nor2_2 and a21oi_2 back whole and kept
+       mux2i_1's A0->Y and A1->Y, all with delay LVF tables only; its decks
+       took 151,694 core-seconds, fa_1's 115,536 of them (82,170 between grid
+       points), where the price per class had put the adder at 37,176. That is
+       past the four hours of one corner on eight cores
+       (``spec:release1:library_run_four_hours``).
      - ``tests/test_transition_omission.py``: a transition miss in one of
        two classes, given in both orders, leaves out that class's transition
        LVF tables alone and keeps its delay tables; a transition fit past the

@@ -111,16 +111,21 @@ def test_left_out_nor2_is_never_mapped(tmp_path):
     assert PREFIX + "nor2_2" not in kinds and "its NOR on mux2i_1" in result.stdout
 
 
-def test_abc_needs_a_two_input_gate(tmp_path):
-    path = liberty(tmp_path, without_arc(CASE.read_text(), "nor2_2", "A"))
-    plan = mapping.plan(path)
-    assert plan.mapper == "stand-in" and plan.classes == 3
+def forced_liberty(tmp_path, path, plan):
+    """synth/map.tcl with the plan's mapper forced to ABC's Liberty mapper."""
     plan.mapper = "liberty"
     (tmp_path / "plan").write_text(mapping.plan_text(plan))
     environment = {"OXSIGMA_LIB": str(path), "OXSIGMA_OUT": str(tmp_path), "OXSIGMA_PLAN": str(tmp_path / "plan"),
                    "TMPDIR": "/tmp"}
-    result = subprocess.run(["yosys", "-c", "synth/map.tcl"], cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, **environment})
+    return subprocess.run(["yosys", "-c", "synth/map.tcl"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **environment})
+
+
+def test_abc_needs_a_two_input_gate(tmp_path):
+    path = liberty(tmp_path, without_arc(CASE.read_text(), "nor2_2", "A"))
+    plan = mapping.plan(path)
+    assert plan.mapper == "stand-in" and plan.classes == 3
+    result = forced_liberty(tmp_path, path, plan)
     assert result.returncode != 0
     assert "Could not match both phases" in result.stdout
 
@@ -132,6 +137,16 @@ def test_two_whole_cells_take_the_stand_in(tmp_path):
     assert result.returncode == 0, result.stdout
     assert "abc -g NOR stand-in" in result.stdout and "(inv_1 nor2_2)" in result.stdout
     assert kinds == {PREFIX + "inv_1", PREFIX + "nor2_2"}
+
+
+def test_abc_refuses_two_whole_cells(tmp_path):
+    # the plan's bar of three classes, forced down: ABC's Liberty mapper stops on the two whole cells that the
+    # CI sample's Liberty holds
+    path = liberty(tmp_path, only(CASE.read_text(), "inv_1", "nor2_2"))
+    plan = mapping.plan(path)
+    result = forced_liberty(tmp_path, path, plan)
+    assert result.returncode != 0
+    assert "The current library is not available" in result.stdout
 
 
 def test_stand_in_without_an_inverter_ties_a_nor(tmp_path):

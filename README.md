@@ -285,27 +285,21 @@ of the sample in the last interval of both axes, and mux2i_1's S->Y cell
 [0, 1]) and fails on a miss of a table that the index keeps, or on a centre
 that cannot be decided. An empty list is refused. The pass line counts only
 the decided tables that are written and whose cell does not straddle a change
-of way, and a run that decides none fails. On the sample that is three of the
-eight tables at mux2i_1's two centres (both delay tables at [0, 1] and the rise
-delay at the last cell, whose fall delay straddles); the four transition tables
-are left out and reported, and inv_1 and nor2_2 are left out already.
+of way, and a run that decides none fails. On the sample, mux2i_1's S->Y is
+left out already (its MUX reference is undecided), so its two listed centres
+are reported and not judged; the decided tables are the delay tables of inv_1
+and nor2_2 at the last cell of their final LVF index, whose transition LVF
+tables are left out and reported.
 
-The committed index was written by the library run at commit b135274, before
-it carried outcomes. Its outcomes were added offline by `python -m oxsigma
-index-outcomes`, which reads them from the report and the `.omitted` list that
-the same run wrote beside it (`reports/tt_025C_1v80.md`, table "LVF tables
-between grid points" and its list of failed arcs, and
-`liberty/tt_025C_1v80.omitted`), because that run's cache was not on the
-machine. It checks that the report names the index's run, that every arc has
-one result there, and that the `.omitted` list agrees with each: 5 arcs passed
-(a21oi_2's B1->Y, mux2i_1's three arcs and ebufn_8's enable arc), 2 failed
-(ebufn_8's A->Z and disable arc) and 11 were not checked. The index's
-`outcomes_by` names that command and its commit (b2eac07). The committed
-sample's report (`reports/sample/`, from the same run at b135274) still says
-"delay holds" for mux2i_1's S->Y, which holds no check of its own there. The
-next library run rewrites it as "not checked in this run". CI's own sample
-report, whose run checks S->Y's listed centres, says "holds at the listed
-centres".
+The committed index was written by the library run at commit d0fec7f with
+each arc's outcome, from that run's own check. 9 arcs passed (inv_1's A->Y,
+nor2_2's two arcs, a21oi_2's three, mux2i_1's A0->Y and A1->Y, and fa_1's
+CIN->COUT), 4 failed (fa_1's A->COUT, B->COUT, A->SUM and CIN->SUM) and 5
+were not checked, being left out already (mux2i_1's S->Y, fa_1's B->SUM and
+ebufn_8's three arcs). The index of commit b135274, before it
+carried outcomes, took them offline from its run's report and `.omitted` list
+by `python -m oxsigma index-outcomes` (commit b2eac07), because that run's
+cache was not on the machine; the command stays for such an index.
 
 The LVF tables are thus proven at their grid points against the raw
 references of the sigma proof (below), exactly against the cached samples by
@@ -465,72 +459,93 @@ deck, the ngspice version line and the content of every included file.
 
 ## Library run
 
-This release's library run, `scripts/characterise --library --jobs 8` at
-commit 4dcd064 (terms per table, transition misses kept to transition tables,
-the class reports above), had not finished when this branch was last
-committed: it was stopped at 396 decks and 67,238 ngspice core-seconds (from
-a cache filled by stopped runs of commits f51e63c and b224e00), while fa_1's
-rounds of added index points still ran, to free the cores for CI. The committed library, its LVF index, the
-sample and the report below are still those of commit b135274. With them, this
-branch's CI sample leaves every one of its arcs out (inv_1 and nor2_2 have the
-index outcome "not checked", and mux2i_1's S->Y an undecided reference), so
-its check of the listed centres decides nothing and fails, and the branch is
-not landed on main until the library run's files are committed.
-
 The committed library `liberty/tt_025C_1v80.lib`, its LVF index
-`liberty/tt_025C_1v80.lvf_index.json` and `reports/tt_025C_1v80.md` were
-written by `scripts/characterise --library --offline` at commit b135274,
-whose header and report name it, from the cache of `scripts/characterise
---library --jobs 8` at commits 35acf5f and 889b43d (the first was stopped
-while ebufn_8's A->Z and disable arcs ran further rounds of index points, which
-the point budget of 889b43d then forbade; the second ran no deck that the
-cache did not hold). The cache held the characterisation decks of
-the earlier library run (commit be482c3, 58,403 core-seconds as they ran
-then). The report gives the ngspice seconds of every deck used: 82,003
-core-seconds, of which the runs between grid points took 23,599 (mux2i_1
-3463, a21oi_2 1073, ebufn_8 19,063), wall-clock seconds per deck while seven
-or eight decks shared eight cores. On eight cores that is 2 h 51 min for a run
-from an empty cache, within the three hours of the architecture's budget, and
-the point budget of four times the kit's points per arc is what keeps it
-there.
+`liberty/tt_025C_1v80.lvf_index.json`, `reports/tt_025C_1v80.md` and the
+sample under `liberty/sample/` and `reports/sample/` were written by
+`scripts/characterise --library --jobs 6` at commit d0fec7f, whose header and
+report name it: terms chosen per table, transition misses kept to transition
+tables, and the class reports above, the adder's with its step check. It ran
+28 decks and took 1283 from a cache that stopped runs of commits f51e63c,
+b224e00, 4dcd064 and d78ba17 had filled (the last two were stopped while
+fa_1's rounds of added index points ran, once to let the adder's report
+change which fa_1 arcs run). The report gives the ngspice seconds of every
+deck used: 151,694 core-seconds (42.1 core-hours), of which fa_1 took
+115,536 (82,170 between grid points), ebufn_8 17,119, mux2i_1 7054, a21oi_2
+6305, nor2_2 4702 and inv_1 979. These are wall-clock seconds per deck while
+up to fourteen decks and statistics runs shared eight cores, so they overstate
+a deck's own cost; even so, from an empty cache the run would take about
+5 h 16 min on eight cores, past the four hours of one corner
+(`spec:release1:library_run_four_hours`). The price per class from the report
+of b135274 was 152, 4893, 6764, 37,176 and 33,018 core-seconds (inverter,
+NOR/AOI, MUX, adder, three-state); the adder's came out three times its
+price, because fa_1's arcs came back and each ran two rounds of added points.
 
 `signoff run signoff/library.toml` gives SIGNOFF OPEN on it, with only the
-presence rows of inv_1, nor2_2, fa_1 and ebufn_8 open (logic 2 of 2, arcs 38
-of 38), and a kit median error of 6.25% over 1324 entries. Per cell, recomputed
-from signoff's reference table
+presence rows of fa_1 and ebufn_8 open (logic 4 of 4, arcs 73 of 73,
+reference passed), and a kit median error of 6.82% over 3236 entries
+(signoff's figure). Per cell, recomputed from signoff's reference table
 (`build/signoff/library/models/reference.tt_025C_1v80.csv`) as the median of
-|own - kit| / |kit|, it is 4.9% for a21oi_2 (B1->Y) and 7.3% for mux2i_1.
+|own - kit| / |kit|: inv_1 11.3%, nor2_2 4.9%, a21oi_2 6.8% (A1->Y 9.3%,
+A2->Y 7.4%, B1->Y 4.9%) and mux2i_1 6.9% (A0->Y 6.2%, A1->Y 8.2%). The
+library's whole single-output cells now make three classes with an inverter
+and a two-input gate, so Yosys maps `synth/small.v` onto it with ABC's
+Liberty mapper (a21oi_2 x3, inv_1 x4, nor2_2 x3, mux2i_1 as `-dont_use`), and
+`synth/equiv.tcl` proves the netlist.
 
 Between grid points (the report's section "LVF tables between grid points";
 sigma error is the largest of the standard deviation's, early and late
-sigma's relative errors at a centre whose cell's corners share a way):
+sigma's relative errors at a centre whose cell's corners share a way; round 0
+is the first check on the kit's index, "final" the final LVF index):
 
-| arc | delay sigma, worst / median, first check | delay, after | points added (slews, loads) | transition sigma, worst / median, first check and after | outcome |
+| arc | delay sigma, worst / median, round 0 | delay, final | points added (slews, loads) | transition sigma, round 0, then final | outcome |
 |---|---|---|---|---|---|
-| a21oi_2 B1->Y | 14.6% / 0.9% (3 of 72 miss) | 7.9% / 0.8% (0 of 144) | 3, 2 | 94.4% / 3.9%, then 135.4% / 2.3% (23 of 144 miss) | written; transition LVF left out |
-| mux2i_1 A0->Y | 10.1% / 0.8% (1 of 72) | 9.7% / 0.6% (0 of 98) | 1, 1 | 46.3% / 3.7%, then 46.3% / 3.4% (18 of 98) | written; transition LVF left out |
-| mux2i_1 A1->Y | 10.1% / 0.9% (1 of 72) | 9.6% / 0.6% (0 of 98) | 1, 1 | 47.2% / 4.0%, then 47.1% / 3.4% (18 of 98) | written; transition LVF left out |
-| mux2i_1 S->Y | 10.9% / 1.4% (1 of 65) | 8.6% / 1.3% (0 of 90) | 1, 1 | 65.0% / 5.5%, then 75.8% / 1.1% (23 of 69) | written; transition LVF left out; 45 straddling centre tables, the largest error late sigma's -31.4% |
-| ebufn_8 A->Z | 32.8% / 0.9% (3 of 72) | 25.6% / 0.4% (20 of 260) | 7, 4 in two rounds | 37.5% / 1.1%, then 38.5% / 0.2% | left out: a third round would take its index to 23 x 16 points, past 196 |
-| ebufn_8 TE_B->Z enable | 8.1% / 0.7% (0 of 72) | the same | 0, 0 | 151.3% / 1.2% (17 of 72) | out with its cell |
-| ebufn_8 TE_B->Z disable | 55.0% / 1.2% (7 of 72) | 73.7% / 1.0% (15 of 160) | 4, 2 | none (delay tables only) | left out: a second round would take its index to 20 x 12 points |
+| inv_1 A->Y | 17.0% / 1.1% (2 of 72 miss) | 9.8% / 0.4% (0 of 180) | 4, 3 in three rounds | 540.2% / 9.4%, then 309.9% / 4.5% (44 of 176 miss) | written, with delay LVF; transition LVF left out |
+| nor2_2 A->Y | 11.4% / 0.9% (1 of 72) | 8.4% / 0.7% (0 of 128) | 2, 2 in two rounds | 241.5% / 4.8%, then 127.9% / 2.5% (33 of 125) | written; transition LVF left out |
+| nor2_2 B->Y | 15.2% / 0.9% (3 of 72) | 8.8% / 0.4% (0 of 220) | 4, 5 in two rounds | 124.1% / 6.4%, then 256.9% / 2.7% (41 of 217) | written; transition LVF left out |
+| a21oi_2 A1->Y | 14.9% / 1.0% (1 of 72) | 9.0% / 0.7% (0 of 98) | 1, 1 | 68.1% / 4.4%, then 68.1% / 3.9% (23 of 98) | written; transition LVF left out |
+| a21oi_2 A2->Y | 7.3% / 1.2% (0 of 72) | the same | 0, 0 | 63.9% / 1.8% (18 of 72) | written; transition LVF left out |
+| a21oi_2 B1->Y | 14.6% / 0.9% (3 of 72) | 8.2% / 0.8% (0 of 144) | 3, 2 | 95.1% / 3.7%, then 137.3% / 2.4% (23 of 144) | written; transition LVF left out |
+| mux2i_1 A0->Y | 10.1% / 0.9% (1 of 72) | 9.7% / 0.6% (0 of 98) | 1, 1 | 46.7% / 3.8%, then 46.7% / 3.5% (18 of 98) | written; transition LVF left out |
+| mux2i_1 A1->Y | 10.1% / 0.9% (1 of 72) | 9.6% / 0.6% (0 of 98) | 1, 1 | 47.7% / 4.1%, then 47.7% / 3.4% (18 of 98) | written; transition LVF left out |
+| fa_1 A->COUT | 21.4% / 1.2% (1 of 72) | 30.1% / 0.4% (8 of 198) | 5, 3 in two rounds | 24.8% / 1.5%, then 13.4% / 0.2% | left out: a third round would take its index to 17 x 14 points, past 196 |
+| fa_1 B->COUT | 21.1% / 1.3% (3 of 64) | 21.2% / 0.4% (15 of 226) | 5, 5 in two rounds | 15.1% / 2.7%, then 11.3% / 0.2% | left out: 17 x 18 points |
+| fa_1 CIN->COUT | 8.3% / 1.1% (0 of 59) | the same | 0, 0 | 27.7% / 4.4% (6 of 52) | passed; out with its cell |
+| fa_1 A->SUM | 30.5% / 1.6% (5 of 72) | 25.6% / 0.7% (13 of 154) | 5, 1 | 18.3% / 2.0%, then 11.1% / 1.5% | left out: 22 x 11 points |
+| fa_1 CIN->SUM | 22.0% / 1.6% (3 of 72) | 38.9% / 0.9% (45 of 306) | 11, 3 in two rounds | 27.8% / 1.7%, then 37.4% / 0.2% | left out: 34 x 14 points |
 
-The mean (NLDM value plus mean shift) is within its bound at every centre
-whose cell's corners share a way, at most 0.71 of it. The arcs of inv_1, nor2_2, fa_1 and a21oi_2's A1->Y and A2->Y were
-left out already and their centres were not run.
+mux2i_1's S->Y (its undecided MUX reference), fa_1's B->SUM (its +11.5%
+delay reference miss) and ebufn_8's arcs (their undecided three-state
+references) were left out before their centres ran. fa_1's arcs also hold
+17 to 101 straddling centres each, reported beside the bilinear value. Where
+fa_1's rounds added points, its delay misses grew (CIN->SUM from 3 to 45, at
+centres the rounds themselves added): its delay spread is not bilinear at the
+loads where its output stage changes, and the rounds do not converge there.
 
-The library holds two of the six cells: a21oi_2 with B1->Y and mux2i_1 whole,
-both without their transition LVF tables. What is left out stands in
-`signoff/pending` by name with its figures:
+The same centres, first check, with terms chosen per point (commit f51e63c's
+code) and per table (this code), are set side by side in
+`reports/tt_025C_1v80_terms.md` (written by `python -m oxsigma.compare` from
+two runs of `scripts/terms_round0 ... --cells a21oi_2 mux2i_1 ebufn_8` at
+commit d78ba17 and this library run's report; the per-point class reports
+there are those committed at b7fdd41, read with `git show`). Terms per table
+changed the worst round-0 sigma error of the delay tables little: ebufn_8's
+disable arc 55.0% to 45.6% (7 of 72 miss both ways), A->Z 32.8% to 32.6%,
+mux2i_1's S->Y 10.9% to 12.2%, every other arc within 0.1 point. It cut the
+transition misses of ebufn_8's enable arc from 17 to 8 (worst 151.3% to
+49.9%) and of A->Z from 10 to 7. At ebufn_8's disable arc the plain
+200-sample standard deviation at the centre misses its corners' bilinear
+value by as much as the fit does (+34.0% against +33.9% at round 0's cell
+[2, 5]), so those misses are in the table's shape, not in the estimator.
+
+The library holds four of the six cells: inv_1, nor2_2 and a21oi_2 whole,
+and mux2i_1 with A0->Y and A1->Y, all without their transition LVF tables.
+What is left out stands in `signoff/pending` by name with its figures:
 
 | cell | left out | why |
 |---|---|---|
-| inv_1 | the cell (its only arc) | early sigma of the rise transition at [2, 0] is 58.2% above 40,000 raw samples, and late sigma of the fall transition at [2, 2] 15.2% above 38,000 (design review W-1) |
-| nor2_2 | the cell (A->Y and B->Y) | late sigma of the fall transition 10.9% above 25,000 raw samples at A->Y [2, 2], and 33.2% and 11.2% above them at B->Y [1, 1] and [6, 0] |
-| a21oi_2 | A1->Y and A2->Y | transition points at residual shares of 0.101 to 0.239, past the NOR/AOI class's limit of a tenth, which nor2_2's misses keep there |
-| fa_1 | the cell (every arc to COUT, and B->SUM) | B->SUM's early fall transition sigma at [4, 2] is 10.2% below 11,200 raw samples, while CIN->COUT's worst residual point passed (within 7.2% of 10,900), so the adder class keeps a tenth and residual shares of 0.109 to 0.186 fail |
-| ebufn_8 | the cell (A->Z and the disable arc) | their delay LVF tables miss between grid points within the point budget (above) |
-| a21oi_2, mux2i_1 | the transition LVF tables of every written arc | they miss between grid points (design review B-1) |
+| every written cell | the transition LVF tables of every arc | each class's transition references miss or are undecided (inverter, NOR/AOI, adder, three-state), and every table misses between grid points anyway (design review B-1) |
+| mux2i_1 | S->Y | its rise delay reference at [2, 2] is undecided: late sigma moved +5.4% at a quarter of the step |
+| fa_1 | the cell | B->SUM's early fall delay sigma at [4, 2] is 11.5% above 11,200 raw samples, so SUM keeps no arc after A->SUM and CIN->SUM miss between grid points within the point budget; A->COUT and B->COUT miss there too, and only CIN->COUT passes |
+| ebufn_8 | the cell | every value of the three-state class's report is undecided (no step check), and A->Z's fall delay reference is smaller than its rule now asks |
 
 ## Memory of a deck
 
