@@ -36,22 +36,21 @@ committed sample come from one commit. It is resumable: a killed run starts
 again from its cache. Both runs print one line per finished deck to standard
 error, with the decks done and left and the ngspice core-seconds so far.
 
-The CI sample is fixed here and in `scripts/characterise`: every arc of inv_1,
-nor2_2's B->Y and mux2i_1's S->Y (two side states and the non_unate arc, so the
+The CI sample is fixed here and in `scripts/characterise`: every arc of inv_1
+and nor2_2, and mux2i_1's S->Y (two side states and the non_unate arc, so the
 side-state search runs in CI), at `tt_025C_1v80`, with the input pin
 capacitances of the three cells. fa_1 and ebufn_8 have no arc in it (see "CI
 step times"), and their sub-decks run in CI only in the tests
 (`tests/test_full_adder.py`, `tests/test_three_state.py`). The sample applies
-the library run's class reports as the library does, so inv_1 and nor2_2's
-B->Y, which missed their class references, are characterised in CI but left
-out of the sample's Liberty. The sample's Liberty therefore holds mux2i_1's
-S->Y alone, without its transition LVF tables, which miss between grid points.
-The sample is built on the committed LVF index, and CI checks the centres of
-`tests/cases/centres_ci.json`: the last grid cell of every sample arc and
-mux2i_1's S->Y cell [0, 1]. The centres of inv_1 and nor2_2 are not run,
-because those arcs are left out of the sample already, and the run prints so;
-mux2i_1's two centres are checked, and its last cell straddles a change of the
-chosen way for the fall delay. The tests run beside the sample in `.ci/run`.
+the library run's class reports and LVF index as the library does, so
+mux2i_1's S->Y, whose MUX reference is undecided, is characterised in CI but
+left out of the sample's Liberty, and the sample's Liberty holds inv_1 and
+nor2_2 whole, with their delay LVF tables and without their transition LVF
+tables. CI checks the centres of `tests/cases/centres_ci.json`: the last grid
+cell of every sample arc on its final LVF index and mux2i_1's S->Y cell
+[0, 1]. S->Y's two centres are not run, because that arc is left out of the
+sample already, and the run prints so. The tests run beside the sample in
+`.ci/run`.
 
 `.ci/run` runs both commands, then maps a small design with Yosys and times it
 with OpenSTA on the sample and on the committed library, proves the sample's
@@ -62,8 +61,11 @@ its planted fault and a [[rebuilt]] entry against `liberty/sample/`) and
 with ABC's Liberty mapper and passes every cell with a left-out arc as
 `-dont_use`, because ABC stops on an input without a timing arc. ABC also needs
 three classes of whole single-output cells with a two-input AND or OR and an
-inverter among them, so a Liberty short of that (both committed ones at
-present) is mapped to ABC's NOR and NOT gates, which a techmap written from
+inverter among them (on two cells it stops with "The current library is not
+available", `tests/test_mapping.py`). The committed library has them (inv_1,
+nor2_2 and a21oi_2) and is mapped by ABC's Liberty mapper. A Liberty short of
+that (the CI sample's, with inv_1 and nor2_2 alone) is mapped to ABC's NOR
+and NOT gates, which a techmap written from
 the Liberty names: the NOR is nor2_2, or mux2i_1 with S and A1 on one input
 and A0 on the other, and the NOT is inv_1, or the NOR cell with its inputs
 tied, a whole cell first. `synth/run.sh` says which, and `synth/equiv.tcl`
