@@ -538,6 +538,30 @@ transition misses of ebufn_8's enable arc from 17 to 8 (worst 151.3% to
 value by as much as the fit does (+34.0% against +33.9% at round 0's cell
 [2, 5]), so those misses are in the table's shape, not in the estimator.
 
+Centres decided (misses), and the worst and median sigma error, both ways
+(from `reports/tt_025C_1v80_terms.md`; "not checked" is an arc that commit
+f51e63c's class reports left out before its centres ran):
+
+| arc | table | round 0, terms per point | round 0, terms per table |
+|---|---|---|---|
+| a21oi_2 A1->Y | delay | not checked | 72 (1 miss), 14.9% / 1.0% |
+| a21oi_2 A1->Y | transition | not checked | 72 (20 miss), 68.1% / 4.4% |
+| a21oi_2 A2->Y | delay | not checked | 72 (0 miss), 7.3% / 1.2% |
+| a21oi_2 A2->Y | transition | not checked | 72 (18 miss), 63.9% / 1.8% |
+| a21oi_2 B1->Y | delay | 72 (3 miss), 14.6% / 0.9% | 72 (3 miss), 14.6% / 0.9% |
+| a21oi_2 B1->Y | transition | 72 (17 miss), 94.4% / 3.9% | 72 (17 miss), 95.1% / 3.7% |
+| ebufn_8 A->Z | delay | 72 (3 miss), 32.8% / 0.9% | 72 (3 miss), 32.6% / 0.7% |
+| ebufn_8 A->Z | transition | 72 (10 miss), 37.5% / 1.1% | 69 (7 miss), 37.5% / 0.8% |
+| ebufn_8 TE_B->Z:disable | delay | 72 (7 miss), 55.0% / 1.2% | 72 (7 miss), 45.6% / 1.4% |
+| ebufn_8 TE_B->Z:enable | delay | 72 (0 miss), 8.1% / 0.7% | 72 (0 miss), 8.1% / 0.7% |
+| ebufn_8 TE_B->Z:enable | transition | 72 (17 miss), 151.3% / 1.2% | 63 (8 miss), 49.9% / 1.1% |
+| mux2i_1 A0->Y | delay | 72 (1 miss), 10.1% / 0.8% | 72 (1 miss), 10.1% / 0.9% |
+| mux2i_1 A0->Y | transition | 72 (16 miss), 46.3% / 3.7% | 72 (16 miss), 46.7% / 3.8% |
+| mux2i_1 A1->Y | delay | 72 (1 miss), 10.1% / 0.9% | 72 (1 miss), 10.1% / 0.9% |
+| mux2i_1 A1->Y | transition | 72 (16 miss), 47.2% / 4.0% | 72 (16 miss), 47.7% / 4.1% |
+| mux2i_1 S->Y | delay | 65 (1 miss), 10.9% / 1.4% | 65 (1 miss), 12.2% / 1.4% |
+| mux2i_1 S->Y | transition | 47 (20 miss), 65.0% / 5.5% | 47 (19 miss), 66.1% / 4.8% |
+
 The library holds four of the six cells: inv_1, nor2_2 and a21oi_2 whole,
 and mux2i_1 with A0->Y and A1->Y, all without their transition LVF tables.
 What is left out stands in `signoff/pending` by name with its figures:
