@@ -339,8 +339,20 @@ def _report_rows(text):
         name, colon, reasons = line[2:].partition(": ")
         if not colon or not reasons or name in failed:
             raise BetweenError(f"cannot read the report's failed arc '{line}'")
-        failed[name] = reasons.split("; ")
+        failed[name] = _reasons(reasons)
     return rows, failed
+
+
+def _reasons(text):
+    """A failed arc's reasons as the report joins them ('; '). A delay centre's reason holds its plain
+    figures after a '; ' of its own (plain_text), so that part goes back onto the reason before it."""
+    found = []
+    for part in text.split("; "):
+        if part.startswith(PLAIN) and found:
+            found[-1] += "; " + part
+        else:
+            found.append(part)
+    return found
 
 
 def outcomes_from_report(index, note, report_text, omitted):
@@ -745,13 +757,16 @@ def _describe(item):
     return text + plain_text(item)
 
 
+PLAIN = "plain 200-sample std "
+
+
 def plain_text(item):
     """For a delay centre, its plain 200-sample standard deviation against the bilinear value of its corners'
     plain values, or '' where the record lacks them (a record of a run before they were kept)."""
     if item["quantity"] != "delay" or item.get("plain_std") is None or item.get("plain_bilinear_std") is None:
         return ""
     error = item["plain_bilinear_std"] / item["plain_std"] - 1
-    return (f"; plain 200-sample std {item['plain_std']:.6f} ns at the centre against "
+    return (f"; {PLAIN}{item['plain_std']:.6f} ns at the centre against "
             f"{item['plain_bilinear_std']:.6f} ns bilinear of its corners' ({100 * error:+.1f}%)")
 
 

@@ -635,9 +635,20 @@ def test_the_committed_index_holds_the_outcomes_that_its_run_s_report_and_left_o
     index, bare, note, report, omitted = _committed()
     found = between.outcomes_from_report(bare, note, report, omitted)
     assert found == {key: entry["outcome"] for key, entry in index.items()}
-    assert found["sky130_fd_sc_hd__ebufn_8 A->Z"]["status"] == "failed"
-    assert found["sky130_fd_sc_hd__mux2i_1 S->Y"] == {"status": "passed"}
-    assert found["sky130_fd_sc_hd__inv_1 A->Y"]["status"] == "not checked"
+    assert found["sky130_fd_sc_hd__fa_1 A->COUT"]["status"] == "failed"
+    # a failed delay centre's reason keeps its plain figures, which follow a '; ' of their own
+    assert any("; plain 200-sample std " in reason for reason in found["sky130_fd_sc_hd__fa_1 A->COUT"]["reasons"])
+    assert found["sky130_fd_sc_hd__inv_1 A->Y"] == {"status": "passed"}
+    assert found["sky130_fd_sc_hd__mux2i_1 S->Y"]["status"] == "not checked"
+
+
+def test_a_failed_arc_s_reasons_read_back_whole_in_both_orders():
+    plain = "rise delay at the centre: std +12.0%; plain 200-sample std 0.1 ns at the centre (+11.0%)"
+    other = "round 3 would take the LVF index past its budget"
+    for reasons in ([plain, other], [other, plain]):
+        assert between._reasons("; ".join(reasons)) == reasons
+    # a plain part with nothing before it is a reason of its own, never dropped
+    assert between._reasons("plain 200-sample std 0.1 ns") == ["plain 200-sample std 0.1 ns"]
 
 
 def _without(omitted, key):
@@ -647,7 +658,7 @@ def _without(omitted, key):
 def test_outcomes_from_a_report_that_disagrees_with_the_index_or_the_left_out_list_fail():
     _, bare, note, report, omitted = _committed()
     rows = [line for line in report.splitlines()
-            if line.startswith(("| sky130_fd_sc_hd__mux2i_1 S->Y | delay |", "| sky130_fd_sc_hd__mux2i_1 S->Y | transition |"))]
+            if line.startswith(("| sky130_fd_sc_hd__inv_1 A->Y | delay |", "| sky130_fd_sc_hd__inv_1 A->Y | transition |"))]
     assert len(rows) == 2
     dropped, renamed, one = report, report, report.replace(rows[0], rows[0].replace("delay holds", "delay held"))
     for row in rows:
@@ -658,11 +669,12 @@ def test_outcomes_from_a_report_that_disagrees_with_the_index_or_the_left_out_li
         (bare, note, dropped, omitted),
         (bare, note, renamed, omitted),
         (bare, note, one, omitted),
-        (bare, note, report, _without(omitted, "sky130_fd_sc_hd__ebufn_8 A->Z")),
-        (bare, note, report, _without(omitted, "sky130_fd_sc_hd__mux2i_1 S->Y/fall_transition")),
-        (bare, note, report, _without(_without(omitted, "sky130_fd_sc_hd__inv_1 A->Y"), "sky130_fd_sc_hd__inv_1")),
+        (bare, note, report, _without(omitted, "sky130_fd_sc_hd__fa_1 A->COUT")),
+        (bare, note, report, _without(omitted, "sky130_fd_sc_hd__inv_1 A->Y/fall_transition")),
+        (bare, note, report, _without(_without(omitted, "sky130_fd_sc_hd__mux2i_1 S->Y"), "sky130_fd_sc_hd__mux2i_1")),
         (dict(bare, **{"sky130_fd_sc_hd__inv_1 B->Y": bare["sky130_fd_sc_hd__inv_1 A->Y"]}), note, report, omitted),
-        (bare, note, report.replace("- sky130_fd_sc_hd__ebufn_8 A->Z: ", "- sky130_fd_sc_hd__ebufn_8 A->Z "), omitted),
+        (bare, note, report.replace("- sky130_fd_sc_hd__fa_1 A->COUT: round", "- sky130_fd_sc_hd__fa_1 A->COUT round"),
+         omitted),
     ]
     for index, text_note, text, left in cases:
         with pytest.raises(between.BetweenError):
