@@ -344,7 +344,7 @@ def command_prove_writer(arguments):
     cells = [(characterise_cell(engine, name, pins), None) for name, pins in cell_specs(arguments.cells)]
     points = proof.load_points(Path(arguments.points))
     failures, checked, uncompared = proof.prove_writer(Path(arguments.lib), cells, points, left_out)
-    where, split = proof.widest_split(cells, points)
+    where, split = proof.widest_split(cells, points, left_out)
     print(f"widest early/late split among the proved points: {100 * split:.1f}% ({where})")
     if uncompared:
         print(f"{len(uncompared)} nominal values not compared: their points were added by the LVF index's rounds "

@@ -53,6 +53,9 @@ def added_points(arc):
 def nominal_place(arc, i, j):
     """(row, column) of the arc's LVF point (i, j) in its nominal tables, or None where the LVF index's rounds added
     the point and the nominal index lacks it. A point of the kit's index that the nominal index lacks fails."""
+    if not (0 <= i < len(arc.slews) and 0 <= j < len(arc.loads)):
+        raise ProofError(f"{arc.cell} {arc.key} at [{i}, {j}]: the point lies outside the arc's LVF index of "
+                         f"{len(arc.slews)} x {len(arc.loads)} points")
     fine_i, fine_j = _position(arc.nldm_slews, arc.slews[i]), _position(arc.nldm_loads, arc.loads[j])
     if fine_i is not None and fine_j is not None:
         return fine_i, fine_j
@@ -161,17 +164,26 @@ def point_key(point):
     return (cell, point["related"], point["output"], point.get("timing_type", "combinational"))
 
 
-def widest_split(cells, points):
-    """The proved point whose early and late sigma differ most, and that relative difference."""
+def widest_split(cells, points, left_out=()):
+    """The proved point whose early and late sigma differ most, and that relative difference. Points of a left-out
+    arc or cell, which the Liberty does not hold, and points that prove_writer reported as failures (outside the
+    arc's index) are passed over."""
     arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
+    cells_out, arcs_out, _ = _left_out(left_out)
     best = (None, -1.0)
     for point in points:
         cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
         arc = arcs[point_key(point)]
-        for (group, sigma_type), value in expected_values(arc, *point["index"]).items():
+        if cell in cells_out or (cell, arc.key) in arcs_out:
+            continue
+        try:
+            expected = expected_values(arc, *point["index"])
+        except ProofError:
+            continue
+        for (group, sigma_type), value in expected.items():
             if sigma_type != "late":
                 continue
-            early = expected_values(arc, *point["index"])[(group, "early")]
+            early = expected[(group, "early")]
             split = (value - early) / early
             if split > best[1]:
                 best = (f"{cell} {point['related']}->{point['output']} {group} at {point['index']}", split)

@@ -140,3 +140,18 @@ def test_a_liberty_whose_nominal_table_lacks_a_kit_slew_fails(tmp_path, setting)
     # the two proof points at the last slew fail, the two at the first pass
     assert len(failures) == 2 and uncompared == []
     assert all("the nominal index lacks slew 0.1" in line for line in failures)
+
+
+def test_a_point_outside_the_index_fails_and_a_left_out_arc_has_no_split(tmp_path, setting):
+    corner, header, cells = setting
+    path = tmp_path / "lib.lib"
+    liberty.write(path, corner, header, cells, "synthetic samples")
+    outside = [{"cell": "inv_1", "related": "A", "output": "Y", "index": [2, 0]},
+               {"cell": "inv_1", "related": "A", "output": "Y", "index": [0, 3]}]
+    failures, _, _ = proof.prove_writer(path, cells, outside)
+    assert len(failures) == 2 and all("outside the arc's LVF index of 2 x 3 points" in line for line in failures)
+    assert proof.widest_split(cells, outside) == (None, -1.0)
+    # a left-out arc's points give no split, whatever their index
+    assert proof.widest_split(cells, POINTS, ["sky130_fd_sc_hd__inv_1 A->Y"]) == (None, -1.0)
+    where, split = proof.widest_split(cells, POINTS)
+    assert where.startswith("sky130_fd_sc_hd__inv_1 A->Y") and split > 0
