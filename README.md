@@ -626,6 +626,20 @@ Liberty (its cell has no combinational arc there) and so was not checked
 between grid points. It was moved out of the sample to leave more than two
 minutes of margin, and `spec:ci:three_state_in_sample` says so.
 
+This release's sample (inv_1 and nor2_2 whole on their final LVF index,
+mux2i_1's S->Y) was run at commit 518a090 the same way, on cores 2 and 3:
+characterise took 2688 s (182 decks, 4327 ngspice core-seconds by its own
+count at the last deck) with the tests beside it (333 tests, 1744 s), and the
+run stopped at the writer proof after 2762 s, on a crash that commit fb22a78
+mends. The sigma proof, which now reruns its references' first sub-decks at
+a quarter of the step, and the two signoff runs did not run on two cores, so
+this release has no whole two-core figure (`spec:ci:two_core_hour`). The
+same run of fb22a78 on all eight cores (while a two-core run of the last
+steps shared two of them for part of it) passed in 1983 s: install 52,
+characterise 1385 (tests 1207 beside it), synth and sta 4, writer proof 21
+(286 values), sigma proof 432, pending checks 6, signoff sample 78 and
+library 5, both SIGNOFF OPEN on pending rows only.
+
 The sample without it, at commit 35880f6, a clean clone with an empty HOME on
 cores 2 and 3 while the other cores stood idle:
 
