@@ -504,23 +504,34 @@ class Checker:
         return Place(tuple(way), result[quantity] * 1e9, offset, values, failed)
 
     def places(self, wanted, limit):
-        """Places of (pair, way, table) items, each run again with a finer step where its fit is poor."""
-        needed = {(pair, way) for pair, way, _ in wanted}
-        runs = self.samples(needed)
+        """Places of (pair, way, table) items, each run with its table's step (montecarlo.step_check), and again
+        with a finer step where its fit is poor."""
+        def share(table, poor=False):
+            own = self.arc.table_share.get(table, decks.STEP_SHARE_MONTECARLO)
+            return max(own, decks.STEP_SHARE_MONTECARLO * montecarlo.FINER_STEP) if poor else own
+
+        def run(items, poor=False):
+            by_share = {}
+            for pair, way, table in items:
+                by_share.setdefault(share(table, poor), set()).add((pair, way))
+            return {step: self.samples(needed, step) for step, needed in sorted(by_share.items())}
+
+        runs = run(wanted)
         found = {}
         for pair, way, (edge, quantity) in wanted:
-            found[(pair, way, (edge, quantity))] = self.place(pair, way, quantity, runs[(pair, way)])
+            found[(pair, way, (edge, quantity))] = self.place(pair, way, quantity,
+                                                              runs[share((edge, quantity))][(pair, way)])
             found[(pair, way, (edge, quantity))].terms = self.arc.terms.get((edge, quantity))
         poor = {(pair, way) for (pair, way, _), place in found.items()
                 if place.statistics(self.arc.shifts) is not None and place.statistics(self.arc.shifts).poor_fit}
         if poor:
-            runs = self.samples(poor, decks.STEP_SHARE_MONTECARLO * montecarlo.FINER_STEP)
-            for pair, way, table in wanted:
-                if (pair, way) in poor:
-                    place = self.place(pair, way, table[1], runs[(pair, way)])
-                    place.finer = True
-                    place.terms = self.arc.terms.get(table)
-                    found[(pair, way, table)] = place
+            again = [(pair, way, table) for pair, way, table in wanted if (pair, way) in poor]
+            runs = run(again, poor=True)
+            for pair, way, table in again:
+                place = self.place(pair, way, table[1], runs[share(table, poor=True)][(pair, way)])
+                place.finer = True
+                place.terms = self.arc.terms.get(table)
+                found[(pair, way, table)] = place
         return found
 
     def extend(self, grid, slews, loads, limit):
@@ -618,8 +629,9 @@ def _bad(item):
 
 
 def refine(checker, grid, limit, rounds=ROUNDS):
-    """Check every centre of the grid, adding the slew and load of each centre that a delay table misses for up
-    to `rounds` rounds. Returns the grid and the record.
+    """Check every centre of the grid, adding the slew and load of each centre that a table misses for up to
+    `rounds` rounds, within the point budget (a transition table's only where its LVF is not left out already,
+    and the delay tables' first where the budget does not hold both). Returns the grid and the record.
 
     A delay table's miss after the last round, or a delay centre that cannot be decided, fails the arc. A
     transition table that misses at a centre of the final index, or cannot be decided there, has its LVF tables
@@ -641,19 +653,36 @@ def refine(checker, grid, limit, rounds=ROUNDS):
             record["failed"] = [_describe(item) for item in undecided]
             break
         misses = [tuple(item["centre"]) for item in delay if _bad(item)]
-        if not misses:
+        # a transition table's decided misses refine the index too, unless its LVF is left out already
+        settled = getattr(getattr(checker, "engine", None), "settled", None)
+        moving = [tuple(item["centre"]) for item in found
+                  if item["quantity"] not in REFINED and not item["undecided"] and item.get("missed")
+                  and not item.get("straddles")
+                  and not (settled and settled(checker.arc, (item["edge"], item["quantity"])))]
+        if not misses and not moving:
             break
         if number == rounds:
-            record["failed"] = [_describe(item) for item in delay if _bad(item)]
+            if misses:
+                record["failed"] = [_describe(item) for item in delay if _bad(item)]
             break
-        slews, loads = additions(misses)
-        size = (len(set(grid.slews) | set(slews)), len(set(grid.loads) | set(loads)))
         budget = POINT_FACTOR * len(record["base_slews"]) * len(record["base_loads"])
-        if size[0] * size[1] > budget:
-            record["failed"] = [f"round {number + 1} would take the LVF index to {size[0]} x {size[1]} points, past "
-                                f"{budget:g} ({POINT_FACTOR:g} times the kit's)"]
-            record["failed"] += [_describe(item) for item in delay if _bad(item)]
+        chosen = None
+        # every miss's point where the budget holds them, else the delay misses' alone
+        for wanted in (misses + moving, misses):
+            if not wanted:
+                continue
+            slews, loads = additions(wanted)
+            size = (len(set(grid.slews) | set(slews)), len(set(grid.loads) | set(loads)))
+            if size[0] * size[1] <= budget:
+                chosen = (slews, loads)
+                break
+            if wanted is misses and misses:
+                record["failed"] = [f"round {number + 1} would take the LVF index to {size[0]} x {size[1]} points, "
+                                    f"past {budget:g} ({POINT_FACTOR:g} times the kit's)"]
+                record["failed"] += [_describe(item) for item in delay if _bad(item)]
+        if chosen is None:
             break
+        slews, loads = chosen
         record["rounds"].append({"slews": slews, "loads": loads})
         checker.extend(grid, slews, loads, limit)
     record["left_out_tables"] = left_out_tables(record["checks"], grid.slews, grid.loads)

@@ -13,6 +13,7 @@ from . import between as betweenmod
 from . import cache as cachemod
 from . import cells as cellmod
 from . import decks
+from . import gridref
 from . import jobs
 from . import ngspice
 from . import omission
@@ -23,6 +24,7 @@ from . import liberty
 from . import limits as limitmod
 from . import montecarlo
 from . import proof
+from . import quadrature
 from . import reference
 from . import report
 from . import stats
@@ -91,13 +93,27 @@ def characterise_cell(engine, name, pins):
     return engine.cell(name, arcs=[arc.key for arc in arcs if any(_selects(selection, arc) for selection in pins)])
 
 
+def settled_tables(left_out, transition_misses):
+    """Why a table's LVF is left out before its step check: its arc missed a raw reference, or its class missed a
+    transition reference at this corner (a transition table). None where it is not."""
+    def settled(arc, table):
+        if (arc.cell, arc.key) in left_out:
+            return f"the arc missed its raw reference: {left_out[(arc.cell, arc.key)]}"
+        missed = transition_misses.get(limitmod.class_of(arc.cell), [])
+        if table[1] == "transition" and missed:
+            return "a transition reference of the cell's class missed at this corner (" + "; ".join(missed) + ")"
+        return None
+    return settled
+
+
 def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None, between=None,
-                 transition_misses=None):
+                 transition_misses=None, left_out=None):
     _memo(build)
     header = libread.read_header(kit.liberty(corner.grid_source))
     runner = jobs.Runner(build, kit.models, workers=workers, offline=offline)
     engine = montecarlo.Characteriser(kit, corner, runner, header)
     engine.lvf = betweenmod.stage(between) if between is not None else None
+    engine.settled = settled_tables(left_out or {}, transition_misses or {})
     # cells run side by side in threads that share the runner's pool of ngspice workers
     try:
         with ThreadPoolExecutor(max_workers=max(1, len(specs))) as pool:
@@ -165,8 +181,8 @@ def between_setting(arguments, kit, limits, left_out):
 def lvf_left_out(arc, statistics, limit=limitmod.START, transition_misses=()):
     """The LVF tables of an arc to leave out with its nominal tables kept, {"EDGE QUANTITY": [reasons]}.
 
-    A table that misses between grid points (oxsigma.between), a transition table one of whose points has a fit
-    past its class's residual limit, and every transition table of an arc whose class missed a transition
+    A table that misses between grid points (oxsigma.between), a transition table whose step check failed
+    (montecarlo.step_check) or one of whose points has a fit past its class's residual limit, and every transition table of an arc whose class missed a transition
     reference at this corner (`transition_misses`, the misses' descriptions): one transition miss says that the
     estimator cannot be trusted for that kind of table in that class (design review DR29). A delay table's
     misses leave out the whole arc instead (arc_omissions)."""
@@ -177,6 +193,9 @@ def lvf_left_out(arc, statistics, limit=limitmod.START, transition_misses=()):
         if quantity != "transition":
             continue
         name = omission.table_name(edge, quantity)
+        record = (getattr(arc, "step_checks", None) or {}).get((edge, quantity))
+        if record and record.get("outcome") == "failed":
+            found.setdefault(name, []).append(f"the step check failed ({record['reason']})")
         poor = _poor_points(arc.key, edge, quantity, statistics.get((edge, quantity), {}), limit)
         if poor:
             found.setdefault(name, []).append("fit residuals past the class's limit (" + "; ".join(poor) + ")")
@@ -284,7 +303,7 @@ def command_characterise(arguments):
     between = between_setting(arguments, kit, limits, left_out)
     header, cells, omitted, runner = characterise(kit, corner, specs, build, arguments.jobs,
                                                   offline=arguments.offline, limits=limits, between=between,
-                                                  transition_misses=transition_misses)
+                                                  transition_misses=transition_misses, left_out=left_out)
     flags = " --bootstrap" if arguments.bootstrap else ""
     if arguments.sigma_report:
         flags += f" --sigma-report {' '.join(arguments.sigma_report)}"
@@ -331,6 +350,9 @@ def command_prove_writer(arguments):
     header = libread.read_header(kit.liberty(corner.grid_source))
     _memo(arguments.build)
     engine = montecarlo.Characteriser(kit, corner, jobs.Runner(Path(arguments.build), kit.models, offline=True), header)
+    # the step check leaves out the tables that the characterisation's sigma proofs left out, as it did there
+    reports = arguments.sigma_report or []
+    engine.settled = settled_tables(reference_misses(reports, kit), reference.transition_misses_of(reports, kit))
     left_out = pending.read_omitted(Path(arguments.omitted)) if arguments.omitted else []
     if arguments.lvf_index:
         # the LVF tables on the committed index that the characterisation used, from the cache; an arc or cell
@@ -506,6 +528,59 @@ def command_check_pending(arguments):
     return 0
 
 
+def command_grid_reference(arguments):
+    kit = kitmod.open_kit(arguments.kit)
+    corner = kitmod.corner(arguments.corner, kit)
+    build = Path(arguments.build)
+    _memo(build)
+    header = libread.read_header(kit.liberty(corner.grid_source))
+    runner = jobs.Runner(build, kit.models, workers=arguments.jobs)
+    points = gridref.load_points(Path(arguments.points))
+    revision = _revision()
+    engine = montecarlo.Characteriser(kit, corner, runner, header)
+    try:
+        arc = next((a for a in engine.cell(arguments.cell, arcs=[arguments.arc]).arcs if a.key == arguments.arc),
+                   None)
+        if arc is None:
+            raise UsageError(f"{arguments.cell} has no arc {arguments.arc}")
+
+        def one(point):
+            condition = gridref.condition(corner, point.get("vdd"), point.get("temp"))
+            here = montecarlo.Characteriser(kit, condition, runner, header)
+            found = gridref.run_point(here, arguments.cell, arguments.arc, tuple(point["index"]), arguments.share)
+            return found, gridref.estimates(here, arguments.cell, arguments.arc, point["index"],
+                                            arc if condition is corner else None)
+
+        with ThreadPoolExecutor(max_workers=len(points)) as pool:
+            done = list(pool.map(one, points))
+    finally:
+        runner.close()
+    note = (f"Generated by 'oxsigma grid-reference --kit {arguments.kit} --corner {corner.name} --cell "
+            f"{arguments.cell} --arc {arguments.arc} --points {arguments.points} --share {arguments.share}"
+            f"{' --name ' + arguments.name if arguments.name else ''}' at commit {revision}; do not edit")
+    data = {"corner": corner.name, "cell": kit.full_name(arguments.cell), "arc": arguments.arc, "run": note,
+            "count": gridref.COUNT, "share": arguments.share,
+            "rows": gridref.to_json([p for p, _ in done], [e for _, e in done]),
+            "core_seconds": sum(p.core_seconds for p, _ in done)}
+    folder = Path(arguments.reports or build / "reports")
+    folder.mkdir(parents=True, exist_ok=True)
+    name = arguments.name or f"{corner.name}_grid_{arguments.cell}"
+    (folder / f"{name}.json").write_text(json.dumps(data, indent=1) + "\n")
+    (folder / f"{name}.md").write_text(gridref.markdown(data))
+    undecided = [row for row in data["rows"] if not row["decided"]]
+    for row in data["rows"]:
+        new = row["errors"].get("new", {})
+        print(f"{row['index']} {row['vdd']:g} V {row['edge']} {row['quantity']}: new estimator "
+              + ", ".join(f"{kind} {100 * error:+.1f}%" for kind, error in new.items())
+              + ("" if row["decided"] else " (grid undecided at a quarter step)"))
+    print(f"wrote {folder / name}.md ({data['core_seconds']:.0f} core-seconds)")
+    if undecided:
+        print(f"grid reference: {len(undecided)} tables moved by more than {100 * gridref.STEP_BOUND:g}% at a "
+              "quarter step, so they decide nothing")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oxsigma")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -539,6 +614,8 @@ def main(argv=None):
     prove.add_argument("--lvf-index", default=None, help="the committed LVF index that the Liberty was built on")
     prove.add_argument("--omitted", default=None,
                        help="the .omitted list that characterise wrote: its arcs must be absent from the Liberty")
+    prove.add_argument("--sigma-report", nargs="+", default=None,
+                       help="the sigma proofs' JSON reports that characterise was given")
     prove.set_defaults(handler=command_prove_writer)
     sigma = commands.add_parser("prove-sigma", parents=[place],
                                 help="compare the 200-sample sigma statistics with raw references")
@@ -561,6 +638,17 @@ def main(argv=None):
     outcomes.add_argument("--report", required=True, help="the corner report (markdown) of the run that wrote it")
     outcomes.add_argument("--omitted", required=True, help="the .omitted list of the run that wrote it")
     outcomes.set_defaults(handler=command_index_outcomes)
+    grid = commands.add_parser("grid-reference", parents=[place],
+                               help="a two-device cell's directed-run reference on a grid of both shifts, against "
+                                    "the estimator")
+    grid.add_argument("--cell", required=True)
+    grid.add_argument("--arc", required=True, help="the arc's key, A->Y say")
+    grid.add_argument("--points", required=True, help="JSON list of {\"index\": [i, j]}, with vdd and temp off the corner")
+    grid.add_argument("--share", type=int, required=True, help="transitions a step of the grid's runs")
+    grid.add_argument("--name", default=None)
+    grid.add_argument("--reports", default=None, help="folder of the report (default: BUILD/reports)")
+    grid.add_argument("--jobs", type=int, default=None)
+    grid.set_defaults(handler=command_grid_reference)
     rows = commands.add_parser("check-pending", help="check signoff/pending against the rules of the project")
     rows.add_argument("pending")
     rows.add_argument("--omitted", required=True, help="the .omitted list that characterise wrote")
@@ -572,7 +660,7 @@ def main(argv=None):
     except (kitmod.KitError, libread.LibertyReadError, proof.ProofError, pending.PendingError,
             cachemod.CacheError, ngspice.NgspiceError, montecarlo.CharacteriseError, reference.ReferenceError,
             stats.StatsError, UsageError, cellmod.CellError, decks.DeckError, limitmod.LimitError,
-            betweenmod.BetweenError, omission.OmissionError) as error:
+            betweenmod.BetweenError, omission.OmissionError, gridref.GridError, quadrature.QuadratureError) as error:
         print(f"oxsigma: {error}", file=sys.stderr)
         return 2
 

@@ -290,12 +290,13 @@ def fixture(bench):
     return ""
 
 
-def instances(bench, count, load=None):
-    """Instance lines; the load (pF) is fixed here, or altered per point when it is None."""
+def instances(bench, count, load=None, words=None):
+    """Instance lines; the load (pF) is fixed here, or altered per point when it is None. `words` gives each
+    instance's parameters (a directed deck's shifts)."""
     lines = []
     for index in range(count):
         nodes = " ".join(_node(bench, port, index) for port in bench.ports)
-        lines.append(f"x{index} {nodes} {bench.cell}")
+        lines.append(f"x{index} {nodes} {bench.cell}" + (f" {words[index]}" if words else ""))
         if bench.output != bench.related:
             # a bench that drives the output itself (its capacitance) has no load there
             lines += load_lines(bench, index, load if load is not None else 0.001)
@@ -474,8 +475,11 @@ def probes(bench, count):
     return print_commands([probe_name(index, name, model) for index in range(count) for name, model in bench.devices])
 
 
-def render_montecarlo(bench, points, timings, thresholds, models, section, netlist, seed, count):
-    """A deck of every point of one sub-deck; the load capacitors are altered where the load changes."""
+def render_montecarlo(bench, points, timings, thresholds, models, section, netlist, seed, count, words=None):
+    """A deck of every point of one sub-deck; the load capacitors are altered where the load changes.
+
+    With `words` (each instance's parameters) it is a directed deck, whose instances take the threshold shifts
+    given to them (oxsigma.directed), and `seed` only names it."""
     if device_count(bench, count) > MAX_DEVICES:
         raise DeckError(f"{bench.cell}: {count} instances hold {device_count(bench, count)} devices, "
                         f"over the cap of {MAX_DEVICES}")
@@ -483,10 +487,10 @@ def render_montecarlo(bench, points, timings, thresholds, models, section, netli
     for k, point in enumerate(points):
         changed = k > 0 and point.load != points[k - 1].load
         blocks.append(point_block(bench, point, timings[point.index], thresholds, count, alter_loads=changed))
-    return template("montecarlo").substitute(
+    return template("directed" if words else "montecarlo").substitute(
         cell=bench.cell, vector=bench.vector, seed=seed, count=count, models=models, section=section,
         netlist=netlist, temp=f"{points[0].temp:g}", vdd=f"{points[0].vdd:g}", load=f"{points[0].load:g}",
-        fixture=fixture(bench), instances=instances(bench, count, points[0].load),
+        fixture=fixture(bench), instances=instances(bench, count, points[0].load, words),
         done=done_sources(bench, count, thresholds), saves=saves(bench, count), points="\n".join(blocks),
         probes=probes(bench, count))
 
@@ -521,7 +525,8 @@ def count_devices(deck_text, netlist_text):
     for line in deck_text.split(".control")[0].splitlines():
         words = line.split()
         if words and words[0][0] in "Xx":
-            name = words[-1].lower()
+            # the subcircuit's name is the last word that sets no parameter
+            name = [word for word in words if "=" not in word][-1].lower()
             if name not in per_cell:
                 raise DeckError(f"deck instantiates {name}, which the netlist does not define")
             total += per_cell[name]

@@ -29,7 +29,8 @@ def choose_table_terms(arc):
         points = [(_values(arc, edge, quantity, i, j), _offset(arc, edge, quantity, i, j))
                   for i, j in arc.points() if not arc.failed[edge][i, j]]
         if points:
-            arc.terms[(edge, quantity)] = stats.table_terms(arc.shifts, points)
+            # a transition can fold over in the shifts, which its table's hinge terms follow (design review DR33)
+            arc.terms[(edge, quantity)] = stats.table_terms(arc.shifts, points, hinges=quantity == "transition")
     return arc.terms
 
 

@@ -16,6 +16,8 @@ import hashlib
 import threading
 from pathlib import Path
 
+from . import directed as directedmod
+
 
 class ModelError(ValueError):
     pass
@@ -116,14 +118,17 @@ class Store:
         self._known = {}
         self._lock = threading.Lock()
 
-    def get(self, section, devices):
-        """(path, digest) of the subset of `section` for these device models."""
-        key = (section, tuple(sorted(d.lower() for d in devices)))
+    def get(self, section, devices, directed=False):
+        """(path, digest) of the subset of `section` for these device models; a directed subset takes each
+        device's standardized shift as a parameter (oxsigma.directed)."""
+        key = (section, tuple(sorted(d.lower() for d in devices)), directed)
         with self._lock:
             if key not in self._known:
                 text = subset(self.library, section, key[1])
+                if directed:
+                    text = directedmod.models_text(text)
                 digest = hashlib.sha256(text.encode()).hexdigest()
-                path = self.folder / f"{section}-{digest[:16]}.sp"
+                path = self.folder / f"{section}{'-directed' if directed else ''}-{digest[:16]}.sp"
                 if not path.is_file():
                     self.folder.mkdir(parents=True, exist_ok=True)
                     temporary = path.with_suffix(".tmp")

@@ -12,6 +12,7 @@ gets no value.
 """
 
 import copy
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -19,11 +20,13 @@ import numpy as np
 
 from . import cells as cellmod
 from . import decks
+from . import directed as directedmod
 from . import jobs
 from . import kit as kitmod
 from . import liberty
 from . import libread
 from . import mismatch
+from . import stats
 from . import tables
 
 SAMPLES = 200
@@ -52,6 +55,17 @@ FINER_STEP = 4
 REFINE_MARGIN = 0.8
 ARC_BOUND_SHARE = 0.05
 ARC_BOUND_SECONDS = 2e-12
+
+
+# the step by spread (design review DR32): a table any of whose points has a fitted standard deviation below
+# SPREAD_SHARE of its nominal value reruns the TAIL_SAMPLES samples of lowest and of highest fitted value at its
+# point of smallest relative spread with a quarter of its step. Where any of them moves, against their mean move,
+# by more than TAIL_MOVE of the fitted standard deviation, the whole table reruns at the quarter step, at most
+# STEP_REFINEMENTS times, and a table that still moves fails.
+SPREAD_SHARE = 0.03
+TAIL_SAMPLES = 10
+TAIL_MOVE = 0.1
+STEP_REFINEMENTS = 2
 
 
 class CharacteriseError(RuntimeError):
@@ -89,6 +103,10 @@ class ArcData:
     nldm_loads: list = field(default_factory=list)
     nldm_delay: dict = field(default_factory=dict)
     nldm_transition: dict = field(default_factory=dict)
+    # the step share (transitions a step) of each table's samples where the step check refined it, and each
+    # table's step check record (smallest relative spread, its point, the tail moves of every round, outcome)
+    table_share: dict = field(default_factory=dict)
+    step_checks: dict = field(default_factory=dict)
     # Liberty's timing_type of the arc
     kind: str = "combinational"
     # every sensitising side state, and per table (output edge, quantity) the way (state, input edge number)
@@ -114,6 +132,12 @@ class ArcData:
 
     def points(self):
         return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
+
+    def share_at(self, table, place):
+        """Transitions a step of the samples of one table at one place (i, j)."""
+        own = self.table_share.get(table, decks.STEP_SHARE_MONTECARLO)
+        poor = decks.STEP_SHARE_MONTECARLO * FINER_STEP if place in self.finer else decks.STEP_SHARE_MONTECARLO
+        return max(own, poor)
 
 
 @dataclass
@@ -197,8 +221,10 @@ class Characteriser:
         # the caller's treatment of the LVF tables between grid points, or None: given this engine, the cell's
         # name, its plans by arc key, its data, netlist and device shifts, it returns the cell's arcs
         self.lvf = None
+        # why a table's LVF is left out before the step check, given the arc's data and the table, or None
+        self.settled = None
 
-    def _job(self, bench, label, deck, count, points, netlist, timings, section, charge=()):
+    def _job(self, bench, label, deck, count, points, netlist, timings, section, charge=(), directed=False):
         expected = [name for point in points if point.index in charge for name in decks.charge_names(point.index)]
         measures = decks.deck_measurements(bench, points, timings, self.thresholds, count)
         devices = decks.device_count(bench, count)
@@ -207,7 +233,7 @@ class Characteriser:
             raise decks.DeckError(f"{label}: the deck holds {found} devices, but {count} instances of the "
                                   f"netlist's {len(bench.devices)} devices make {devices}")
         # the deck reads the subset of the kit's section that holds the bench's device models (oxsigma.models)
-        path, digest = self.runner.subsets.get(section, sorted({model for _, model in bench.devices}))
+        path, digest = self.runner.subsets.get(section, sorted({model for _, model in bench.devices}), directed)
         return jobs.Job(label, deck, netlist, expected, devices, measures, str(path), digest)
 
     def device_shifts(self, cell):
@@ -386,13 +412,20 @@ class Characteriser:
         return found[bench.output], failed, probes
 
     def watched(self, bench, points, nominals, netlist, loads, samples=None, seed=None, numbers=(1, 2),
-                share=decks.STEP_SHARE_MONTECARLO):
+                share=decks.STEP_SHARE_MONTECARLO, shifts=None):
         """As montecarlo(), for every output the bench watches: `nominals` and the samples are keyed by output.
 
         Each point's run of an input edge takes the finest step and the longest window that any
         watched output's nominal values ask for. A sample that fails on one output fails the point.
+        Given `shifts` (standardized threshold shifts, a row a sample and a column a device), the decks are
+        directed: each instance takes its row's shifts, and nothing is drawn.
         """
-        total = samples or self.samples
+        if shifts is not None:
+            shifts = np.asarray(shifts, dtype=float)
+            if shifts.ndim != 2 or shifts.shape[1] != len(bench.devices) or not shifts.shape[0]:
+                raise CharacteriseError(f"{bench.cell}: directed shifts of shape {shifts.shape} do not give each "
+                                        f"of {len(bench.devices)} devices a column")
+        total = shifts.shape[0] if shifts is not None else samples or self.samples
         seed = self.seed if seed is None else seed
         per_deck = min(total, decks.MAX_DEVICES // len(bench.devices))
         counts = subdeck_counts(total, len(bench.devices))
@@ -409,9 +442,15 @@ class Characteriser:
         probes = {}
         retry = []
         jobs_, where = [], []
+        def job(row, timings_, k, count, retry=False):
+            if shifts is None:
+                return self._mc_job(bench, row, timings_, netlist, seed + k, count, retry)
+            return self._directed_job(bench, row, timings_, netlist, shifts[k * per_deck:k * per_deck + count], k,
+                                      retry)
+
         for k, count in enumerate(counts):
             for row in rows:
-                jobs_.append(self._mc_job(bench, row, timings, netlist, seed + k, count))
+                jobs_.append(job(row, timings, k, count))
                 where.append((k, count, row))
         self._collect(bench, jobs_, where, timings, found, probes, retry, per_deck, seed)
         if retry:
@@ -421,7 +460,7 @@ class Characteriser:
             for k, count in enumerate(counts):
                 row = sorted({p for kk, _, p in retry if kk == k}, key=lambda p: (p.load, p.index))
                 if row:
-                    jobs_.append(self._mc_job(bench, row, longer, netlist, seed + k, count, retry=True))
+                    jobs_.append(job(row, longer, k, count, retry=True))
                     where.append((k, count, row))
             still = []
             self._collect(bench, jobs_, where, longer, found, probes, still, per_deck, seed)
@@ -436,6 +475,18 @@ class Characteriser:
         label = (f"{bench.cell} {bench.vector}{watched} seed {seed}, {len(row)} points"
                  + (" longer window" if retry else ""))
         return self._job(bench, label, deck, count, row, netlist, timings, self.corner.mismatch_section)
+
+    def _directed_job(self, bench, row, timings, netlist, shifts, part, retry=False):
+        names = [name for name, _ in bench.devices]
+        words = [directedmod.instance_words(names, line) for line in shifts]
+        deck = decks.render_montecarlo(bench, row, timings, self.thresholds, decks.MODELS,
+                                       self.corner.mismatch_section, "cell.sp", part, len(shifts),
+                                       words)
+        watched = "".join(f"+{output}" for output, _ in bench.others)
+        label = (f"{bench.cell} {bench.vector}{watched} directed part {part}, {len(row)} points"
+                 + (" longer window" if retry else ""))
+        return self._job(bench, label, deck, len(shifts), row, directedmod.netlist_text(netlist, names), timings,
+                         self.corner.mismatch_section, directed=True)
 
     def _collect(self, bench, jobs_, where, timings, samples, probes, retry, per_deck, seed):
         entries = self.runner.run(jobs_)
@@ -496,14 +547,7 @@ class Characteriser:
 
         Returns {(state, number, member): (samples, failed)} over the group's side states, the probes, and
         for each member the group's state of each of its own states."""
-        states, ids = [], []
-        for plan in plans:
-            mine = []
-            for bench in plan.benches:
-                if bench.side not in states:
-                    states.append(bench.side)
-                mine.append(states.index(bench.side))
-            ids.append(mine)
+        ids = state_ids(plans)
         needed = {}
         for plan, mine in zip(plans, ids):
             for i, j in places:
@@ -515,14 +559,11 @@ class Characteriser:
             groups.setdefault((state, tuple(sorted(numbers))), []).append(i * columns + j)
         found, probes = {}, None
         for (state, numbers), indexes in sorted(groups.items()):
-            holders = [(m, mine.index(state)) for m, mine in enumerate(ids) if state in mine]
+            bench, nominals, holders = state_bench(plans, ids, state)
             first, k = holders[0]
-            bench = plans[first].benches[k].with_others(
-                [(plans[m].benches[kk].output, plans[m].benches[kk].edges) for m, kk in holders[1:]])
             group = sorted((plans[first].points[index] for index in set(indexes)), key=lambda p: p.index)
             loads = sorted({p.load for p in group})
             if bench.others:
-                nominals = {plans[m].benches[kk].output: plans[m].nominals[kk] for m, kk in holders}
                 samples, failed, drawn = self.watched(bench, group, nominals, netlist, loads, numbers=numbers,
                                                       share=share)
             else:
@@ -609,7 +650,122 @@ class Characteriser:
                 arc_data.finer = poor
                 # the table's terms are chosen again from its final samples, and every point is fitted with them
                 arc_data.statistics = liberty.arc_statistics(arc_data)
+        self.step_check(plans, found, probes, netlist, columns, places)
         return [arc_data for arc_data, _ in found]
+
+    # the step by spread
+
+    def tail_move(self, plans, member, arc_data, table, place, share, netlist):
+        """The largest move of a table's tail samples at `place` from `share` (its samples' own) to a quarter of
+        that step, against their mean move, over the point's fitted standard deviation, how many were rerun, and
+        how far the run at `share` lies from their Monte Carlo values (ns).
+
+        Both runs are directed decks of the tail samples alone, on the bench that the Monte Carlo runs used
+        (watching every output of the group that shares the side state), so the move is the step's alone. The
+        Monte Carlo values are not the coarse side: with 200 instances in a deck the simulator takes other time
+        points than with 20, which moved inv_1's fall transition at [2, 1] by 6.7e-6 ns at a tenth of the
+        transition."""
+        plan = plans[member]
+        point_stats = arc_data.statistics[table][place]
+        edge, quantity = table
+        i, j = place
+        values = (arc_data.delay if quantity == "delay" else arc_data.transition)[edge][i, j]
+        chosen = tail_samples(point_stats.fit, arc_data.shifts, values)
+        state, number = plan.choice[table][place]
+        ids = state_ids(plans)
+        bench, nominals, _ = state_bench(plans, ids, ids[member][state])
+        output = plan.benches[state].output
+        point = plan.points[i * len(arc_data.loads) + j]
+        runs = {}
+        for factor in (1, FINER_STEP):
+            found, failed, _ = self.watched(bench, [point], nominals, netlist, [point.load], numbers=(number,),
+                                            share=share * factor, shifts=arc_data.shifts[chosen])
+            if failed[point.index]:
+                raise CharacteriseError(f"{arc_data.cell} {arc_data.key} {edge} {quantity} at {list(place)}: "
+                                        f"{failed[point.index]} tail samples failed at share {share * factor}")
+            runs[factor] = np.array([found[output][point.index][number][k][quantity]
+                                     for k in range(len(chosen))]) * 1e9
+        apart = float(np.max(np.abs(runs[1] - values[chosen])))
+        return relative_tail_move(runs[1], runs[FINER_STEP], point_stats.fitted.std), len(chosen), apart
+
+    def step_check(self, plans, found, probes, netlist, columns, places):
+        """Each table's step set by its measured spread (design review DR32), recorded in `step_checks`.
+
+        Every point whose fitted spread is below SPREAD_SHARE of its nominal value is checked, not only the
+        point of least spread: at inv_1's rise transition the tails moved by 0.45 of the standard deviation at
+        [2, 0] between a tenth and a fortieth of the transition, and by 0.06 at [3, 1], the point of least
+        spread. A table whose LVF tables the run leaves out already (`self.settled`) is not checked."""
+        open_tables = []
+        for member, (plan, (arc_data, unread)) in enumerate(zip(plans, found)):
+            for table in plan.tables:
+                spreads = spreads_of(arc_data.statistics[table])
+                record = {"spread": spreads[0][0] if spreads else None,
+                          "place": list(spreads[0][1]) if spreads else None,
+                          "checked": [list(place) for spread, place in spreads if spread < SPREAD_SHARE],
+                          "rounds": []}
+                arc_data.step_checks[table] = record
+                settled = self.settled(arc_data, table) if self.settled else None
+                if not spreads:
+                    record["outcome"] = "failed"
+                    record["reason"] = "no point of the table has statistics, so it has no tail samples"
+                elif not record["checked"]:
+                    record["outcome"] = "not checked"
+                elif settled:
+                    record["outcome"] = "not checked"
+                    record["reason"] = f"left out already: {settled}"
+                    record["checked"] = []
+                else:
+                    open_tables.append((member, arc_data, unread, table))
+        for refinement in range(STEP_REFINEMENTS + 1):
+            if not open_tables:
+                break
+            rerun = []
+            work = [(item, tuple(place)) for item in open_tables for place in item[1].step_checks[item[3]]["checked"]]
+
+            def check(job):
+                (member, arc_data, _, table), place = job
+                share = arc_data.share_at(table, place)
+                return (share,) + self.tail_move(plans, member, arc_data, table, place, share, netlist)
+
+            moves = _each(check, work)
+            for item in open_tables:
+                member, arc_data, unread, table = item
+                mine = [(found_move, place) for (other, place), found_move in zip(work, moves) if other is item]
+                (share, move, count, apart), place = max(mine, key=lambda pair: (pair[0][1], pair[1]))
+                record = arc_data.step_checks[table]
+                record["rounds"].append({"share": share, "move": move, "at": list(place), "points": len(mine),
+                                         "samples": count, "reproduced": max(found[3] for found, _ in mine)})
+                if move <= TAIL_MOVE:
+                    record["outcome"] = "passed" if refinement == 0 else "refined"
+                elif refinement == STEP_REFINEMENTS:
+                    record["outcome"] = "failed"
+                    record["reason"] = (f"its tail samples still move by {move:.3f} of the fitted standard deviation "
+                                        f"at {list(place)} at a quarter of share {share} after {STEP_REFINEMENTS} "
+                                        "refinements")
+                else:
+                    rerun.append(item)
+            if rerun:
+                _each(lambda item: self.refine_table(plans, item[0], item[1], item[2], item[3], places, columns,
+                                                     probes, netlist), rerun)
+            for arc_data in {id(a): a for _, a, _, _ in rerun}.values():
+                self.restatistics(arc_data)
+            open_tables = rerun
+
+    def refine_table(self, plans, member, arc_data, unread, table, places, columns, probes, netlist):
+        """Run one table's every place again at a quarter of its step. The group's other plans run no table,
+        but their outputs are still watched, so each edge keeps the window and step rule of the first runs."""
+        share = next_share(arc_data, table)
+        alone = [dataclasses.replace(plan, tables=(table,) if m == member else ()) for m, plan in enumerate(plans)]
+        runs, drawn, ids = self._shared(alone, netlist, places, columns, share)
+        if any(drawn[k] != probes[k] for k in drawn):
+            raise CharacteriseError(f"{arc_data.cell} {arc_data.key}: the runs of a refined table drew other "
+                                    "mismatch samples")
+        self._fill_chosen(arc_data, alone[member], runs, ids[member], member, places, unread, reset=False)
+        arc_data.table_share[table] = share
+
+    @staticmethod
+    def restatistics(arc_data):
+        arc_data.statistics = liberty.arc_statistics(arc_data)
 
     def cell(self, cell_name, arcs=None):
         """A characterised cell: every arc, or only those whose keys ('A->Y') are in `arcs`."""
@@ -698,10 +854,11 @@ class Characteriser:
             raise CharacteriseError(f"{bench.cell} {bench.vector}: no charge measured ({', '.join(missing)})")
         return {n: entry["values"][f"p0_q{n}"] for n in (1, 2)}
 
-    def _fill_chosen(self, arc_data, plan, runs, ids, member, places, unread):
-        for edge in arc_data.failed:
-            for i, j in places:
-                arc_data.failed[edge][i, j] = 0
+    def _fill_chosen(self, arc_data, plan, runs, ids, member, places, unread, reset=True):
+        if reset:
+            for edge in arc_data.failed:
+                for i, j in places:
+                    arc_data.failed[edge][i, j] = 0
         for edge, quantity in plan.tables:
             by_way = {}
             for place in places:
@@ -710,6 +867,30 @@ class Characteriser:
                 samples, failed = runs[(ids[state], number, member)]
                 at = [plan.points[i * len(arc_data.loads) + j] for i, j in chosen]
                 self._fill(arc_data, edge, quantity, number, at, plan.nominals[state], samples, failed, unread)
+
+def state_ids(plans):
+    """For each plan of a group, the group's number of each of its side states."""
+    states, ids = [], []
+    for plan in plans:
+        mine = []
+        for bench in plan.benches:
+            if bench.side not in states:
+                states.append(bench.side)
+            mine.append(states.index(bench.side))
+        ids.append(mine)
+    return ids
+
+
+def state_bench(plans, ids, state):
+    """The bench of one of the group's side states, watching every output of the plans that hold it, their
+    nominal results by output, and the (plan, own state) of each holder."""
+    holders = [(m, mine.index(state)) for m, mine in enumerate(ids) if state in mine]
+    first, k = holders[0]
+    bench = plans[first].benches[k].with_others(
+        [(plans[m].benches[kk].output, plans[m].benches[kk].edges) for m, kk in holders[1:]])
+    nominals = {plans[m].benches[kk].output: plans[m].nominals[kk] for m, kk in holders}
+    return bench, nominals, holders
+
 
 def _each(work, items):
     """work(item) for every item, side by side in threads that share the runner's pool; results in order."""
@@ -834,6 +1015,47 @@ def threshold_shifts(bench, device_shifts, probes, counts, seed):
     return shifts, unread
 
 
+def next_share(arc_data, table):
+    """The step share of a table's next refinement, refused past STEP_REFINEMENTS refinements."""
+    share = arc_data.table_share.get(table, decks.STEP_SHARE_MONTECARLO)
+    if share >= decks.STEP_SHARE_MONTECARLO * FINER_STEP ** STEP_REFINEMENTS:
+        raise CharacteriseError(f"{arc_data.cell} {arc_data.key} {table[0]} {table[1]}: its step was refined "
+                                f"{STEP_REFINEMENTS} times already (share {share}), and no further refinement runs")
+    return share * FINER_STEP
+
+
+def spreads_of(table):
+    """(fitted standard deviation over the size of the nominal value, place) of every point of the table that
+    has statistics, least first."""
+    found = [(point.fitted.std / abs(point.nominal), place) for place, point in sorted(table.items())
+             if point is not None and point.nominal != 0]
+    return sorted(found, key=lambda item: item[0])
+
+
+def tail_samples(fitted, shifts, values, count=TAIL_SAMPLES):
+    """Indices of the `count` samples of lowest and the `count` of highest fitted value, among those measured."""
+    usable = np.flatnonzero(np.isfinite(values) & np.all(np.isfinite(shifts), axis=1))
+    if usable.size < 2 * count:
+        raise CharacteriseError(f"{usable.size} measured samples, where the step check needs {2 * count} tail "
+                                "samples")
+    predicted = stats.predict(fitted, np.asarray(shifts)[usable])
+    order = np.argsort(predicted, kind="stable")
+    return np.concatenate([usable[order[:count]], usable[order[-count:]]])
+
+
+def relative_tail_move(coarse, fine, std):
+    """The largest move of the tail samples from `coarse` to `fine`, against their mean move, over `std`."""
+    coarse, fine = np.asarray(coarse, dtype=float), np.asarray(fine, dtype=float)
+    if coarse.shape != fine.shape or not coarse.size:
+        raise CharacteriseError(f"tail samples of shapes {coarse.shape} and {fine.shape} do not pair up")
+    if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine))):
+        raise CharacteriseError("a tail sample is missing or not a number")
+    if not std > 0:
+        raise CharacteriseError(f"a fitted standard deviation of {std} cannot scale the tail moves")
+    moves = fine - coarse
+    return float(np.max(np.abs(moves - moves.mean())) / std)
+
+
 def misses(data):
     """Why a characterised cell must stay out of the Liberty: failed samples, or a table that misses between points."""
     reasons = []
@@ -851,6 +1073,9 @@ def misses(data):
             headline = arc.between.get("headline") or (f"the LVF tables miss between grid points with {rounds} "
                                                        "rounds of LVF index refinement")
             reasons.append(f"{arc.key}: {headline} ({'; '.join(failed_between)})")
+        for (edge, quantity), record in sorted(arc.step_checks.items()):
+            if quantity == "delay" and record.get("outcome") == "failed":
+                reasons.append(f"{arc.key} {edge} delay: the step check failed ({record['reason']})")
         worst = arc.refinement[-1]["worst_share_of_bound"] if arc.refinement else None
         if worst is None or worst > 1.0:
             found = "no refinement record" if worst is None else f"{100 * worst:.0f}% of the arc bound"

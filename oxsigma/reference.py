@@ -268,7 +268,8 @@ class RawFigures:
                     raise ReferenceError(f"{self.path} names no way of the {edge} {quantity} at "
                                          f"{_named(point, corner)}")
                 figures[(edge, quantity, kind)] = {"reference": row["reference"],
-                                                   "reference_samples": row["reference_samples"], "way": tuple(way)}
+                                                   "reference_samples": row["reference_samples"], "way": tuple(way),
+                                                   "step_share": row.get("raw_step_share", row.get("step_share"))}
         return figures
 
 
@@ -377,8 +378,9 @@ class Prover:
             if any(data.failed[edge][i, j] for edge in data.failed) or data.shift_failures:
                 raise ReferenceError(f"{where}: the Liberty run has failed samples at this point")
             choice = {table: tuple(data.choice[table][(i, j)]) for table in tables}
-            # the reference runs with the step that the Liberty's samples of this point had
-            share = decks.STEP_SHARE_MONTECARLO * (montecarlo.FINER_STEP if (i, j) in data.finer else 1)
+            # the reference runs with the step that the Liberty's samples of this point had, each table's own
+            # where the step check refined it (design review DR32)
+            shares = {table: data.share_at(table, (i, j)) for table in tables}
             estimates = {(edge, quantity): (_values(data, edge, quantity, i, j), data.shifts,
                                             _nominal(data, edge, quantity, i, j), _offset(data, edge, quantity, i, j))
                          for edge, quantity in tables}
@@ -394,18 +396,31 @@ class Prover:
             combined = montecarlo.combine(montecarlo.ways_of(benches), knowns, (slew, load))
             choice = {(edge, quantity): combined[edge]["ways"][quantity] for edge, quantity in tables}
             share = decks.STEP_SHARE_MONTECARLO
-            # no table is built at this condition, so the point's terms are its own
-            terms = {}
+            # no table is built at this condition, so the point's terms are its own, with the hinge stage on
+            # transitions as a table's
             estimates = self._estimates(engine, benches, choice, place, nominals, netlist, tables, device_shifts,
                                         share, where)
+            terms = own_terms(estimates)
             # as in a characterisation, a fit that leaves too much unexplained runs again with a finer step
-            if any(stats.point_stats(*found).poor_fit for found in estimates.values()):
+            if any(stats.point_stats(*found, terms=terms[key]).poor_fit for key, found in estimates.items()):
                 share *= montecarlo.FINER_STEP
                 estimates = self._estimates(engine, benches, choice, place, nominals, netlist, tables,
                                             device_shifts, share, where)
+                terms = own_terms(estimates)
+            shares = {table: share for table in tables}
 
+        def way_share(state, numbers):
+            # a way runs once for all its tables, with the finest step of any of them
+            return max(shares[table] for number in numbers for table in _tables_of_way(choice, tables, (state, number)))
+
+        # raw figures taken at a coarser step than the table's own (design review DR32) are another reference:
+        # their values are misses with the reason, and the reference must run again
+        stale = {}
         if figures:
             for (edge, quantity, _), figure in figures.items():
+                reason = stale_reason(figure["step_share"], shares[(edge, quantity)], self.raw.path)
+                if reason:
+                    stale[(edge, quantity)] = reason
                 if figure["way"] != tuple(choice[(edge, quantity)]):
                     raise ReferenceError(f"{where} {edge} {quantity}: the reference of {self.raw.path} ran side state "
                                          f"and input edge {list(figure['way'])}, where this run chooses "
@@ -430,16 +445,19 @@ class Prover:
                           step_runs=step_runs)
         # a committed reference is what it is: where the estimator now asks for more samples than it holds, its
         # values are misses with the reason, never a pass, and the rest of the report is still written
-        undersized = {}
+        undersized = dict(stale)
         for key, size in asked.items():
+            if key in stale:
+                continue
             if self.raw and count < size:
                 undersized[key] = f"the reference of {count} samples is smaller than the {size} that its rule asks for"
                 continue
             check_size(count, size, f"{where} {key[0]} {key[1]}")
 
-        finer = share * montecarlo.FINER_STEP
-        raw, coarse, fine = {}, {}, {}
+        raw, coarse, fine, finer = {}, {}, {}, {}
         for (state, numbers), planned in zip(_groups(choice, tables), step_runs):
+            share = way_share(state, numbers)
+            finer[state, numbers] = share * montecarlo.FINER_STEP
             if state not in nominals:
                 nominals[state] = engine.nominal(benches[state], [place], netlist)
             # the bench watches every output that the Liberty run of this side state watched, so the reference
@@ -467,7 +485,8 @@ class Prover:
 
             # step check: the same first sub-decks at a quarter of the step
             rerun, failed, finer_probes = engine.watched(bench, [place], watched, netlist, [load], samples=first,
-                                                         seed=REFERENCE_SEED, numbers=numbers, share=finer)
+                                                         seed=REFERENCE_SEED, numbers=numbers,
+                                                         share=finer[state, numbers])
             if failed[0]:
                 raise ReferenceError(f"{where}: {failed[0]} reference samples failed at a quarter of the step")
             for k, printed in finer_probes.items():
@@ -488,13 +507,15 @@ class Prover:
                     if figures:
                         reference = {kind: figures[(edge, quantity, kind)]["reference"] for kind in _kinds(point)}
                         reference["count"] = count
+                        # the step check of the run that simulated these raw figures, which stays theirs
+                        reference["step_share"] = figures[(edge, quantity, _kinds(point)[0])]["step_share"]
                     else:
                         reference = raw_statistics(np.array([raw[(state, number)][k][quantity]
                                                              for k in range(count)]) * 1e9)
                     step = [raw_statistics(np.array([sample[quantity] for sample in run[(state, number)]]) * 1e9)
                             for run in (coarse, fine)]
                     self._compare(result, point, edge, quantity, estimates[(edge, quantity)],
-                                  fitted[(edge, quantity)], reference, benches[state], step, finer,
+                                  fitted[(edge, quantity)], reference, benches[state], step, finer[state, numbers],
                                   terms.get((edge, quantity)), undersized.get((edge, quantity)))
         return result
 
@@ -514,7 +535,8 @@ class Prover:
                 "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
                 "within": within and decided and not undersized, "undersized": undersized,
                 "step_move": move, "step_samples": coarse["count"],
-                "step_share": finer, "step_coarse": coarse[kind], "step_fine": fine[kind], "decided": decided,
+                "step_share": finer, "raw_step_share": raw.get("step_share", finer),
+                "step_coarse": coarse[kind], "step_fine": fine[kind], "decided": decided,
                 "undecided": not decided,
                 "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
                 "linear_error": getattr(linear, kind) / raw[kind] - 1,
@@ -550,6 +572,22 @@ class Prover:
                     estimates[(edge, quantity)] = (values, shifts, nominals[state][0][number][quantity] * 1e9,
                                                    offset)
         return estimates
+
+
+def stale_reason(raw_step_share, table_share, path):
+    """Why raw figures whose step check ran at `raw_step_share` cannot judge a table of `table_share`: their step
+    (a quarter of the check's) is coarser than the table's. None where they can."""
+    asked = table_share * montecarlo.FINER_STEP
+    if isinstance(raw_step_share, int) and not isinstance(raw_step_share, bool) and raw_step_share >= asked:
+        return None
+    return (f"the raw figures of {path} ran their step check at share {raw_step_share}, where this run's table "
+            f"asks at least {asked}, so they must be simulated again")
+
+
+def own_terms(estimates):
+    """Terms of each table at a point of no table: its own, chosen as a one-point table's."""
+    return {(edge, quantity): stats.table_terms(shifts, [(values, offset)], hinges=quantity == "transition")
+            for (edge, quantity), (values, shifts, _, offset) in estimates.items()}
 
 
 def _groups(choice, tables):

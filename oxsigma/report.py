@@ -5,8 +5,10 @@ import json
 import numpy as np
 
 from . import between as betweenmod
+from . import decks
 from . import liberty
 from . import limits as limitmod
+from . import montecarlo
 from . import reference
 from . import stats
 
@@ -132,6 +134,10 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
     refinement = {f"{cell.name} {arc.key}": arc.refinement for cell, _ in cells for arc in cell.arcs}
     between = {f"{cell.name} {arc.key}": betweenmod.summary(arc.between, arc.slews, arc.loads)
                for cell, _ in cells for arc in cell.arcs if arc.between is not None}
+    step_checks = [dict(record, cell=cell.name, arc=arc.key, edge=edge, quantity=quantity,
+                        share=arc.table_share.get((edge, quantity), decks.STEP_SHARE_MONTECARLO))
+                   for cell, _ in cells for arc in cell.arcs
+                   for (edge, quantity), record in sorted(arc.step_checks.items())]
     data = {
         "corner": corner.name,
         "run": run_note,
@@ -143,6 +149,8 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
         "output_capacitance_pf": outputs,
         "refinement": refinement,
         "between": between,
+        "step_checks": step_checks,
+        "hinge_rule": stats.HINGE_RULE,
         "ngspice_core_seconds_between_by_cell": {cell: seconds for (cell, stage), seconds in (by_stage or {}).items()
                                                  if stage == "between"},
         "side_states": side_states,
@@ -230,6 +238,7 @@ def markdown(data):
         last = record[-1]
         lines.append(f"| {name} | {len(record)} | {last['slews']} x {last['loads']} | "
                      f"{100 * last['worst_share_of_bound']:.0f}% |")
+    lines += _step_markdown(data)
     lines += _between_markdown(data)
     if data.get("side_states"):
         lines += ["", "Side states. Where several side states (or both input edges) sensitise an arc, every way runs "
@@ -269,6 +278,35 @@ def markdown(data):
         lines += ["", "Left out of the Liberty file:", ""]
         lines += [f"- {name}: {reason}" for name, reason in data["omitted"].items()]
     return "\n".join(lines) + "\n"
+
+
+def _step_markdown(data):
+    """The step by spread: every table checked and not checked, with its smallest relative spread."""
+    rows = data.get("step_checks")
+    if rows is None:
+        return ["", "This run's report holds no step checks."]
+    lines = ["", "Step by spread. At every point of a table whose fitted standard deviation is below "
+             f"{100 * montecarlo.SPREAD_SHARE:g}% of its nominal value, the {montecarlo.TAIL_SAMPLES} samples "
+             "of lowest and of highest fitted value rerun in a directed deck with a quarter of the step. Where any "
+             "of them moves, against their mean move, by more than "
+             f"{montecarlo.TAIL_MOVE:g} of the fitted standard deviation, the whole table runs again at the quarter "
+             f"step, at most {montecarlo.STEP_REFINEMENTS} times. Both steps run the tail samples alone in directed "
+             "decks, so the move is the step's. The share is transitions a step, and 'apart' the largest distance "
+             "of a tail sample at its own step from its Monte Carlo value, whose deck held every sample.", "",
+             "| cell | arc | table | smallest std / nominal | at | points checked | outcome | final share | "
+             "largest tail move / std by round |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    counts = {}
+    for row in rows:
+        counts[row["outcome"]] = counts.get(row["outcome"], 0) + 1
+        spread = "none" if row["spread"] is None else f"{100 * row['spread']:.2f}%"
+        moves = ", ".join(f"{r['move']:.3f} at {r['at']}, share {r['share']} (apart {1e3 * r['reproduced']:.2g} ps)"
+                          for r in row["rounds"]) or "not run"
+        outcome = row["outcome"] + (f" ({row['reason']})" if row.get("reason") else "")
+        lines.append(f"| {row['cell']} | {row['arc']} | {row['edge']} {row['quantity']} | {spread} | "
+                     f"{row['place']} | {len(row.get('checked', []))} | {outcome} | {row['share']} | {moves} |")
+    lines += ["", "Tables by outcome: " + ", ".join(f"{name} {count}" for name, count in sorted(counts.items())) + "."]
+    return lines
 
 
 def _percent(value):

@@ -25,6 +25,7 @@ import threading
 import pickle
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.stats import f as f_distribution
@@ -49,8 +50,37 @@ TERM_RULE = ("full quadratic of the six devices of largest linear coefficient, t
              f"before it finds it significant at {TERM_SIGNIFICANCE:g}")
 
 
+# hinge terms of a transition table, after the polynomial stages: max(0, z - k) and max(0, k - z) in the shifts
+# of the HINGE_DEVICES devices of largest linear coefficient, knots k in HINGE_KNOTS, added one at a time while
+# the Bayesian information criterion falls, at most HINGE_MOST at a point (design review DR33)
+HINGE_DEVICES = 4
+HINGE_KNOTS = (-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5)
+HINGE_MOST = 6
+HINGE_RULE = (f"hinge terms max(0, z - k) and max(0, k - z) in the {HINGE_DEVICES} devices of largest linear "
+              f"coefficient, knots from {HINGE_KNOTS[0]:g} to {HINGE_KNOTS[-1]:g} in steps of 0.5, added one at a "
+              f"time while the Bayesian information criterion falls, at most {HINGE_MOST} a point")
+
+
 class StatsError(ValueError):
     pass
+
+
+class Hinge(NamedTuple):
+    """max(0, z - knot) of one device's standardized shift where side is +1, max(0, knot - z) where it is -1."""
+    device: int
+    knot: float
+    side: int
+
+    def column(self, z):
+        return np.maximum(0.0, self.side * (z[..., self.device] - self.knot))
+
+    @property
+    def mirror(self):
+        return Hinge(self.device, self.knot, -self.side)
+
+
+def is_hinge(term):
+    return isinstance(term, Hinge)
 
 
 @dataclass
@@ -84,7 +114,8 @@ class Fit:
     @property
     def linear(self):
         """Linear coefficient of every device, in the order of z's columns."""
-        return [float(c) for term, c in sorted(zip(self.terms, self.coefficients[1:])) if len(term) == 1]
+        return [float(c) for term, c in sorted((term, c) for term, c in zip(self.terms, self.coefficients[1:])
+                                               if not is_hinge(term) and len(term) == 1)]
 
 
 def _clean(samples, shifts, offset):
@@ -102,6 +133,9 @@ def _clean(samples, shifts, offset):
 def design(z, terms):
     columns = [np.ones(z.shape[0])]
     for term in terms:
+        if is_hinge(term):
+            columns.append(term.column(z))
+            continue
         column = np.ones(z.shape[0])
         for device in term:
             column = column * z[:, device]
@@ -179,7 +213,45 @@ def choose_terms(z, logs, order=None):
     return terms
 
 
-def table_terms(shifts, points):
+def _information(square_sum, terms, count):
+    """Bayesian information criterion of a least-squares fit with `terms` columns on `count` samples."""
+    return count * math.log(max(square_sum, 1e-300) / count) + terms * math.log(count)
+
+
+def hinge_terms(z, logs, terms, order):
+    """The hinges that the stage adds to `terms` at one point, in the order it adds them.
+
+    The candidates are both sides of every knot of the first HINGE_DEVICES devices of `order`. A hinge whose
+    mirror is already a term is not a candidate, since with the linear term and the constant it adds nothing.
+    """
+    devices = sorted(order[:HINGE_DEVICES])
+    candidates = [Hinge(d, knot, side) for d in devices for knot in HINGE_KNOTS for side in (1, -1)]
+    kept = list(terms)
+    square_sum, columns = _residual_square_sum(z, logs, tuple(kept))
+    best = _information(square_sum, columns, z.shape[0])
+    added = []
+    while len(added) < HINGE_MOST:
+        trials = []
+        for candidate in candidates:
+            if candidate in kept or candidate.mirror in kept or len(kept) + 2 >= z.shape[0]:
+                continue
+            try:
+                found, size = _residual_square_sum(z, logs, tuple(kept) + (candidate,))
+            except StatsError:
+                continue
+            trials.append((_information(found, size, z.shape[0]), candidate))
+        if not trials:
+            break
+        score, chosen = min(trials)
+        if not score < best:
+            break
+        best = score
+        kept.append(chosen)
+        added.append(chosen)
+    return tuple(added)
+
+
+def table_terms(shifts, points, hinges=False):
     """The terms of one table (an arc's output edge and quantity at a corner), chosen once for all its points.
 
     `points` holds (samples, offset) of every point of the table's own index, all on the same samples' shifts.
@@ -198,12 +270,24 @@ def table_terms(shifts, points):
         found.append(np.log(values + offset))
     order = rank_devices(z, found)
     kept = set()
+    chosen = []
     for logs in found:
-        kept.update(choose_terms(z, logs, order))
+        point = choose_terms(z, logs, order)
+        kept.update(point)
+        chosen.append(point)
     terms = linear_terms(z.shape[1])
     for stage in stages(order):
         terms += tuple(term for term in stage if term in kept)
-    return terms
+    if not hinges:
+        return terms
+    # each point's hinges, after its own polynomial terms; a hinge whose mirror is kept already is left out,
+    # because it spans nothing more
+    added = []
+    for logs, point in zip(found, chosen):
+        for hinge in hinge_terms(z, logs, point, order):
+            if hinge not in added and hinge.mirror not in added:
+                added.append(hinge)
+    return terms + tuple(sorted(added))
 
 
 def full_rule_size(devices):
@@ -230,6 +314,12 @@ def fit(samples, shifts, offset=0.0, terms=None):
     predicted = np.exp(matrix @ coefficients) - offset
     residual = math.sqrt(float(np.sum((values - predicted) ** 2)) / (values.size - len(coefficients)))
     return Fit(tuple(terms), coefficients, offset, residual, values.size)
+
+
+def predict(fitted, shifts):
+    """The fit's t at each row of standardized shifts."""
+    z = np.asarray(shifts, dtype=float)
+    return np.exp(design(z, fitted.terms) @ fitted.coefficients) - fitted.offset
 
 
 @functools.lru_cache(maxsize=8)
@@ -278,8 +368,11 @@ def evaluate(fitted, draws):
     """
     linear = np.zeros(draws.shape[1])
     higher = []
+    hinged = []
     for term, coefficient in zip(fitted.terms, fitted.coefficients[1:]):
-        if len(term) == 1:
+        if is_hinge(term):
+            hinged.append((term, coefficient))
+        elif len(term) == 1:
             linear[term[0]] = coefficient
         elif len(term) in (2, 3):
             higher.append((term, coefficient))
@@ -307,6 +400,15 @@ def evaluate(fitted, draws):
             logs += parts[:, 0]
             for n, first in enumerate(firsts):
                 logs += parts[:, 1 + n] * block[:, first]
+        if hinged:
+            part = np.empty(block.shape[0])
+            for term, coefficient in hinged:
+                # in place, since a point's fit can hold several hinges and this runs on every block of draws
+                np.subtract(block[:, term.device], term.knot, out=part)
+                np.multiply(part, term.side, out=part)
+                np.maximum(part, 0.0, out=part)
+                part *= coefficient
+                logs += part
         np.exp(logs, out=logs)
         logs -= fitted.offset
         found[start:start + block.shape[0]] = logs
@@ -396,7 +498,7 @@ class Memo:
         for array in (samples, shifts):
             digest.update(np.ascontiguousarray(array, dtype=float).tobytes())
         digest.update(repr((np.shape(shifts), float(nominal), float(offset), bool(with_bootstrap),
-                            None if terms is None else tuple(tuple(int(d) for d in t) for t in terms))).encode())
+                            None if terms is None else tuple(_term_key(t) for t in terms))).encode())
         return digest.hexdigest()
 
     def get(self, key):
@@ -414,6 +516,12 @@ class Memo:
         temporary = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         temporary.write_bytes(pickle.dumps(value))
         temporary.replace(path)
+
+
+def _term_key(term):
+    if is_hinge(term):
+        return ("hinge", int(term.device), float(term.knot), int(term.side))
+    return tuple(int(d) for d in term)
 
 
 # set by the command line to a Memo in the build folder; tests run without one

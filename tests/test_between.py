@@ -271,16 +271,32 @@ def test_an_arc_that_still_misses_after_the_last_round_fails_with_its_errors(mon
     assert record["failed"] and "+30.0%" in record["failed"][0]
 
 
-def test_a_transition_table_that_misses_is_left_out_and_adds_no_point():
+def test_a_transition_table_that_misses_adds_its_point_as_a_delay_table_does():
     c = centre_of(1, 1)
     checker = Checker(flat_but({c: 0.5}), table=("fall", "transition"))
     grid, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["rounds"][0] == {"slews": [c[0]], "loads": [c[1]]} and record["failed"] is None
+    checker = Checker(flat_but({c: 1 / 1.0999}), table=("fall", "transition"))
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["rounds"] == [] and record["left_out_tables"] == {}
+
+
+def test_a_transition_table_left_out_already_adds_no_point_and_stays_out():
+    c = centre_of(1, 1)
+    checker = Checker(flat_but({c: 0.5}), table=("fall", "transition"))
+    checker.engine = SimpleNamespace(settled=lambda arc, table: "its class missed a transition reference")
+    _, record = between.refine(checker, grid_of(checker), 0.1)
     assert record["rounds"] == [] and record["failed"] is None
     assert list(record["left_out_tables"]) == ["fall transition"]
     assert "cell [1, 1]" in record["left_out_tables"]["fall transition"][0]
-    checker = Checker(flat_but({c: 1 / 1.0999}), table=("fall", "transition"))
-    _, record = between.refine(checker, grid_of(checker), 0.1)
-    assert record["left_out_tables"] == {}
+
+
+def test_a_transition_table_that_still_misses_after_the_rounds_is_left_out_and_keeps_its_arc():
+    # every centre misses, in every round
+    checker = Checker(lambda s, l, way: 1.0 if (s in SLEWS and l in LOADS) else 0.5, table=("fall", "transition"))
+    _, record = between.refine(checker, grid_of(checker), 0.1, rounds=1)
+    assert len(record["rounds"]) == 1 and record["failed"] is None
+    assert list(record["left_out_tables"]) == ["fall transition"]
 
 
 def test_a_transition_centre_with_a_failed_sample_leaves_its_table_out():

@@ -80,7 +80,7 @@ def test_a_move_and_a_decision_that_disagree_are_garbled(kit, tmp_path):
 
 
 def old_report(folder, points, seconds=5731.3):
-    rows = [{"edge": edge, "quantity": quantity, "statistic": kind, "reference": 0.004}
+    rows = [{"edge": edge, "quantity": quantity, "statistic": kind, "reference": 0.004, "step_share": 40}
             for edge in ("rise", "fall") for quantity in ("delay", "transition") for kind in ("early", "late")]
     found = []
     for point in points:
@@ -98,7 +98,8 @@ def test_raw_figures_of_a_point_are_read_from_the_old_report(corner, tmp_path):
     raw = reference.read_raw(old_report(tmp_path, [PLACE]))
     figures = raw.rows_for(PLACE, corner)
     assert len(figures) == 8
-    assert figures[("rise", "transition", "late")] == {"reference": 0.004, "reference_samples": 40000, "way": (0, 2)}
+    assert figures[("rise", "transition", "late")] == {"reference": 0.004, "reference_samples": 40000, "way": (0, 2),
+                                                       "step_share": 40}
 
 
 def test_an_old_report_that_lacks_the_point_or_a_row_fails(corner, tmp_path):
@@ -188,3 +189,12 @@ def test_a_committed_reference_smaller_than_the_rule_now_asks_is_a_miss_with_its
     reason = reference.misses_of(path, kit)[("sky130_fd_sc_hd__inv_1", "A->Y")]
     assert text in reason
     assert limits.class_limits([path], CORNER)["inverter"].value == limits.START
+
+
+@pytest.mark.parametrize("raw, table, stale", [(40, 10, False), (160, 10, False), (40, 40, True), (159, 40, True),
+                                               (160, 40, False), (None, 10, True), ("40", 10, True)])
+def test_raw_figures_coarser_than_the_refined_table_are_stale(raw, table, stale):
+    reason = reference.stale_reason(raw, table, "old.json")
+    assert (reason is not None) is stale
+    if stale:
+        assert "old.json" in reason and f"at least {4 * table}" in reason

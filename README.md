@@ -226,6 +226,56 @@ its class; those arcs keep their delay LVF tables and every nominal table,
 and each left-out table is written as `CELL ARC/EDGE_transition` with its
 figures.
 
+## Transitions: step by spread, hinge terms and directed decks
+
+A transition's spread can be a few tenths of a percent of the transition
+itself (inv_1's rise transition at [2, 0]: 0.06 ps on 17.9 ps), which is the
+order of the simulator's own time error at a step of a tenth of the
+transition, and a transition can fold over in a shift (it rises with inv_1's
+pfet shift up to about -0.5 sigma and falls beyond it). Three parts of the
+flow deal with that.
+
+A directed deck (`oxsigma/directed.py`, template `oxsigma/decks/directed.sp`)
+is a Monte Carlo deck whose model subset has the kit's one mismatch draw of
+each device, `AGAUSS(0,1.0,1)` in its threshold expression, replaced by the
+subcircuit parameter `mm_z`, and whose cell netlist hands each device the
+value `z_<device>` of its cell instance. Each instance then takes exactly the
+standardized shifts given to it. `tests/test_directed.py` checks that every
+shift at zero gives the nominal deck's crossings within 1e-4 of the
+transition, that +1 prints the device's nominal shift plus its sigma from the
+kit's expression, and that Monte Carlo samples given their printed shifts
+give their crossings back within 1e-4 of the transition (both decks of 12
+instances). Note that a directed deck of 20 instances does not give a
+200-instance deck's values back that closely, because the simulator then
+takes other time points: inv_1's fall transition at [2, 1] moved by 6.7e-6 ns
+at a step of a tenth of the transition.
+
+The step of each table follows its measured spread
+(`montecarlo.step_check`). At every point of a table whose fitted standard
+deviation is below 3% of its nominal value, the 10 samples of lowest and the
+10 of highest fitted value run in two directed decks, at the table's step and
+at a quarter of it. Where any of them moves, against their mean move, by more
+than a tenth of the fitted standard deviation, every point of the table runs
+again at the quarter step, at most twice, and a table that still moves fails
+(its delay table's arc, or its transition table's LVF, is left out). Every
+point below 3% is checked, not only the point of least spread: at inv_1's
+rise transition, directed grids at a tenth and a fortieth of the transition
+put the tail moves at 0.45 of the standard deviation at [2, 0] and at 0.06 at
+[3, 1], its point of least spread. The centres and added points between grid
+points, and the raw references, run at their table's step. A table that the
+run leaves out already (its arc missed a delay reference, or its class a
+transition reference) is not checked. The corner report lists every table
+with its smallest relative spread, the points checked, the largest tail move
+of each round and the step it ended at.
+
+Transition tables add hinge terms max(0, z - k) and max(0, k - z) in the
+shifts of the four devices of largest linear coefficient, knots from -1.5 to
+1.5 in steps of 0.5, after the polynomial's stages, one at a time while the
+Bayesian information criterion falls, at most six a point. Each point of the
+table's index runs the stage, and the table's term set takes every hinge that
+a point keeps, except one whose mirror (same device and knot) is already in,
+which spans nothing more. Delay tables take no hinges.
+
 ## LVF tables between grid points
 
 A timer reads every `ocv_*` table bilinearly, so a sigma that is right at the
