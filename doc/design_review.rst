@@ -749,8 +749,9 @@ for it while the part is not built.
        row without its move fails the same way. Where the raw samples of a
        committed report are gone, ``prove-sigma --raw-from`` takes its raw
        figures and runs the step check's two runs and the estimates anew. The
-       rerun of the judged table at the finer step (case 2, DR32) is not
-       built.
+       rerun of the judged table at the finer step (case 2) is DR32's step
+       by spread, and raw figures whose step is coarser than their table's
+       now count as misses that must run again (``reference.stale_reason``).
      - ``tests/test_step_check.py``: a move of 3.4% fails and one of 3.2%
        passes, both signs; a row without finer-step samples is a miss and
        keeps its class's limit at a tenth; the sub-decks of the rerun; a

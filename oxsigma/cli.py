@@ -538,18 +538,22 @@ def command_grid_reference(arguments):
     points = gridref.load_points(Path(arguments.points))
     revision = _revision()
     engine = montecarlo.Characteriser(kit, corner, runner, header)
+    # the release before: every table at the first step, as a run whose step check leaves each one out
+    first = montecarlo.Characteriser(kit, corner, runner, header)
+    first.settled = lambda arc, table: "the estimator of the release before"
     try:
-        arc = next((a for a in engine.cell(arguments.cell, arcs=[arguments.arc]).arcs if a.key == arguments.arc),
-                   None)
-        if arc is None:
+        arcs = [next((a for a in found.cell(arguments.cell, arcs=[arguments.arc]).arcs if a.key == arguments.arc),
+                     None) for found in (engine, first)]
+        if arcs[0] is None:
             raise UsageError(f"{arguments.cell} has no arc {arguments.arc}")
 
         def one(point):
             condition = gridref.condition(corner, point.get("vdd"), point.get("temp"))
-            here = montecarlo.Characteriser(kit, condition, runner, header)
+            here = montecarlo.Characteriser(kit, condition, jobs.Staged(runner, "grid"), header)
             found = gridref.run_point(here, arguments.cell, arguments.arc, tuple(point["index"]), arguments.share)
-            return found, gridref.estimates(here, arguments.cell, arguments.arc, point["index"],
-                                            arc if condition is corner else None)
+            at = montecarlo.Characteriser(kit, condition, runner, header)
+            return found, gridref.estimates(at, arguments.cell, arguments.arc, point["index"],
+                                            *(arcs if condition is corner else (None, None)))
 
         with ThreadPoolExecutor(max_workers=len(points)) as pool:
             done = list(pool.map(one, points))
@@ -561,7 +565,7 @@ def command_grid_reference(arguments):
     data = {"corner": corner.name, "cell": kit.full_name(arguments.cell), "arc": arguments.arc, "run": note,
             "count": gridref.COUNT, "share": arguments.share,
             "rows": gridref.to_json([p for p, _ in done], [e for _, e in done]),
-            "core_seconds": sum(p.core_seconds for p, _ in done)}
+            "core_seconds": runner.used_by_stage.get((kit.full_name(arguments.cell), "grid"), 0.0)}
     folder = Path(arguments.reports or build / "reports")
     folder.mkdir(parents=True, exist_ok=True)
     name = arguments.name or f"{corner.name}_grid_{arguments.cell}"

@@ -40,7 +40,6 @@ class GridPoint:
     share: int
     # per (output edge, quantity): nominal (ns), step (ps), moments at the step and at a quarter of it
     figures: dict
-    core_seconds: float
 
 
 def condition(corner, vdd=None, temp=None):
@@ -75,7 +74,6 @@ def run_point(engine, cell_name, arc_key, index, share, count=COUNT):
     grid = grids[montecarlo.grid_key(arc)]
     i, j = index
     point = decks.Point(0, grid.slews[i], grid.loads[j], engine.corner.temp, engine.corner.vdd)
-    before = engine.runner.used_seconds
     nominal = engine.nominal(bench, [point], netlist)
     shift, rows = grid_shifts(count)
     figures = {}
@@ -103,8 +101,7 @@ def run_point(engine, cell_name, arc_key, index, share, count=COUNT):
                 "at_quarter_step": moments[montecarlo.FINER_STEP],
                 "move": quadrature.moved(moments[1], moments[montecarlo.FINER_STEP]),
             }
-    return GridPoint(full, arc_key, tuple(index), point.slew, point.load, point.vdd, point.temp, share, figures,
-                     engine.runner.used_seconds - before)
+    return GridPoint(full, arc_key, tuple(index), point.slew, point.load, point.vdd, point.temp, share, figures)
 
 
 def load_points(path):
@@ -126,12 +123,11 @@ def _moments(values, shifts, nominal, offset, terms):
     return stats.point_stats(values, shifts, nominal, offset, terms=terms).fitted
 
 
-def estimates(engine, cell_name, arc_key, index, arc=None):
-    """The 200-sample estimator at a point, as the Liberty holds it ('new') and as the first release of the
-    polynomial held it, with no hinge terms ('old'), per (output edge, quantity). At the corner both come from
-    the characterised arc `arc`, its tables' terms and samples; elsewhere from 200 samples on the Liberty runs'
-    seeds with the point's own terms. Old figures of a table whose step the step check refined are None,
-    since its samples at the first step are no longer held."""
+def estimates(engine, cell_name, arc_key, index, arc=None, first=None):
+    """The 200-sample estimator at a point, as the Liberty holds it ('new') and as the release before held it
+    ('old': no hinge terms, every table at the first step), per (output edge, quantity). At the corner they come
+    from the characterised arc `arc` and from `first`, the same arc characterised with no step check, each with
+    its tables' terms; elsewhere from 200 samples on the Liberty runs' seeds with the point's own terms."""
     found = {}
     if arc is not None:
         i, j = index
@@ -140,13 +136,11 @@ def estimates(engine, cell_name, arc_key, index, arc=None):
             new = arc.statistics[table][(i, j)]
             if new is None:
                 raise GridError(f"{arc.cell} {arc.key} {edge} {quantity} at {list(index)} has no statistics")
-            old = None
-            if table not in arc.table_share:
-                points = [(liberty._values(arc, edge, quantity, a, b), liberty._offset(arc, edge, quantity, a, b))
-                          for a, b in arc.points() if not arc.failed[edge][a, b]]
-                terms = stats.table_terms(arc.shifts, points)
-                old = _moments(liberty._values(arc, edge, quantity, i, j), arc.shifts, new.nominal,
-                               liberty._offset(arc, edge, quantity, i, j), terms)
+            points = [(liberty._values(first, edge, quantity, a, b), liberty._offset(first, edge, quantity, a, b))
+                      for a, b in first.points() if not first.failed[edge][a, b]]
+            terms = stats.table_terms(first.shifts, points)
+            old = _moments(liberty._values(first, edge, quantity, i, j), first.shifts, new.nominal,
+                           liberty._offset(first, edge, quantity, i, j), terms)
             found[table] = {"new": new.fitted, "old": old, "share": arc.share_at(table, (i, j))}
         return found
     kit = engine.kit
@@ -208,7 +202,7 @@ def to_json(points, found=None):
                 "load": point.load, "vdd": point.vdd, "temp": point.temp, "share": point.share, "edge": edge,
                 "quantity": quantity, "nominal": figure["nominal"], "step_ps": figure["step_ps"],
                 "at_step": _figures(figure["at_step"]), "at_quarter_step": _figures(figure["at_quarter_step"]),
-                "move": figure["move"], "decided": decided(figure), "core_seconds": point.core_seconds})
+                "move": figure["move"], "decided": decided(figure)})
     return rows
 
 
@@ -252,6 +246,7 @@ def markdown(data):
         lines.append(f"| {where} | {row['edge']} {row['quantity']} | {row['step_ps']:.3g} | "
                      f"{grid['std']:.4g} / {grid['early']:.4g} / {grid['late']:.4g} | {moves} | {errors[0]} | "
                      f"{errors[1]} | {row['estimate_share']} |")
-    lines += ["", f"The grids took {data['core_seconds']:.0f} ngspice core-seconds of decks used "
-              f"({data['core_seconds'] / 3600:.2f} core-hours), counted as each deck first ran."]
+    lines += ["", f"The grids' directed decks and their nominal runs took {data['core_seconds']:.0f} ngspice "
+              f"core-seconds ({data['core_seconds'] / 3600:.2f} core-hours), counted as each deck first ran, "
+              "cached ones included. The estimator's own runs are not counted."]
     return "\n".join(lines) + "\n"

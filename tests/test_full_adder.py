@@ -26,7 +26,7 @@ class Recorder:
 
     def __init__(self):
         self.batches = []
-        self.subsets = type("S", (), {"get": staticmethod(lambda section, devices: ("models.sp", "digest"))})()
+        self.subsets = type("S", (), {"get": staticmethod(lambda section, devices, directed=False: ("models.sp", "digest"))})()
 
     def run(self, jobs_):
         self.batches.append(jobs_)

@@ -45,7 +45,7 @@ def test_the_report_gives_each_estimator_against_the_grid_at_its_own_step():
     point = gridref.GridPoint("sky130_fd_sc_hd__inv_1", "A->Y", (2, 0), 0.05, 0.0005, 1.8, 25.0, 160,
                               {("rise", "transition"): {"nominal": 0.018, "step_ps": 0.1, "at_step": grid,
                                                         "at_quarter_step": grid,
-                                                        "move": quadrature.moved(grid, grid)}}, 100.0)
+                                                        "move": quadrature.moved(grid, grid)}})
     found = {("rise", "transition"): {"old": _moments(0.011, 0.02, 0.01), "new": _moments(0.0099, 0.0101, 0.0202),
                                       "share": 40}}
     rows = gridref.to_json([point], [found])

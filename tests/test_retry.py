@@ -20,7 +20,7 @@ class StandIn:
         self.labels = []
         self.windows = {}
         # no deck runs here, so no model subset is written
-        self.subsets = type("NoSubsets", (), {"get": staticmethod(lambda section, devices: ("models.sp", ""))})()
+        self.subsets = type("NoSubsets", (), {"get": staticmethod(lambda section, devices, directed=False: ("models.sp", ""))})()
 
     def run(self, jobs):
         entries = []

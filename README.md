@@ -83,11 +83,14 @@ PIN/OUTPUT/KIND for one timing type (combinational, enable or disable), as in
         [--jobs N] [--bootstrap] [--offline] [--lvf-index-out FILE | --lvf-index FILE [--centres FILE]]
     python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2 mux2i_1:S \
         --lib build/lib/sample/tt_025C_1v80.lib --points tests/cases/writer_points.json \
-        --omitted build/lib/sample/tt_025C_1v80.omitted --lvf-index liberty/tt_025C_1v80.lvf_index.json
+        --omitted build/lib/sample/tt_025C_1v80.omitted --lvf-index liberty/tt_025C_1v80.lvf_index.json \
+        --sigma-report reports/tt_025C_1v80_sigma_library_inverter.json ...
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_ci.json [--plan]
     python -m oxsigma prove-sigma --corner tt_025C_1v80 --points tests/cases/sigma_points_library_mux.json \
         --class MUX --name tt_025C_1v80_sigma_library_mux [--jobs N] [--plan] \
         [--raw-from reports/tt_025C_1v80_sigma_library_mux.json]
+    python -m oxsigma grid-reference --corner tt_025C_1v80 --cell inv_1 --arc A-\>Y \
+        --points tests/cases/grid_points_inverter.json --share 160 [--name NAME] [--jobs N]
     python -m oxsigma check-pending signoff/pending --omitted build/lib/sample/tt_025C_1v80.omitted --name sample
     python -m oxsigma index-outcomes --lvf-index liberty/tt_025C_1v80.lvf_index.json \
         --report reports/tt_025C_1v80.md --omitted liberty/tt_025C_1v80.omitted
