@@ -13,7 +13,8 @@ found (W-1 and W-2), and the findings on the LVF tables between grid points
 found, B-1 and B-2), and the faults that a review of that check's landed
 work found (V-1 to V-7, the first two being DR31 of the fourth review),
 and the findings of the fourth review that the release with all six cells
-takes up (DR28 to DR30, with DR31 in V-1 and V-2). Each row gives the failing case, its severity, the fix, and
+takes up (DR28 to DR30, with DR31 in V-1 and V-2), and DR32 and DR33, which
+the release of transition LVF tables takes up. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -768,3 +769,57 @@ for it while the part is not built.
        largest move was -1.09% (CIN->COUT's early fall transition sigma).
        The three-state class's step check was not run
        (``spec:release1:reference_step_three_state``).
+   * - DR32
+     - A transition's spread can be smaller than the simulator's time error:
+       nor2_2's B->Y fall transition at [1, 1] has early sigma 0.011 ps and
+       late sigma 0.020 ps, where no reference looks. Case (this release):
+       the rule as first written checked one point, the table's point of
+       least spread. On inv_1's rise transition that point is [3, 1], whose
+       tail samples moved by 0.06 of the standard deviation between a tenth
+       and a fortieth of the transition in a 33 by 33 directed grid, while at
+       [2, 0] they moved by 0.45 and the grid's early and late sigma by -9.4%
+       and +18.3%. A run with the one-point rule passed the table at a tenth
+       of the transition (tail move 0.039).
+     - high
+     - ``montecarlo.step_check``: every point of a table whose fitted standard
+       deviation is below 3% of its nominal value reruns its 10 lowest and 10
+       highest samples by fitted value in two directed decks, at the table's
+       step and at a quarter of it, and a move against their mean move of
+       more than a tenth of the fitted standard deviation reruns every place
+       of the table at the quarter step, at most twice; a table that still
+       moves fails. Centres, added points and raw references run at their
+       table's step, and raw figures coarser than it are stale misses
+       (``reference.stale_reason``). A table left out already by a reference
+       is not checked (``cli.settled_tables``).
+     - ``tests/test_step_by_spread.py``: a tail move just past a tenth reruns
+       the table and one just inside does not; a move away from the point of
+       least spread reruns it, in both orders; a third refinement is refused
+       by count; a table with no tail samples, too few measured samples, a
+       missing tail value or a zero spread fail; 3% itself is not checked.
+       ``tests/test_step_check.py``: stale raw figures. In the inverter's
+       class report recomputed at commit 2358047, inv_1's rise transition
+       table ran at a 160th of the transition and its fall transition at a
+       40th; its 1.8 V transition references, taken at a tenth, are stale and
+       stand in ``signoff/pending``.
+   * - DR33
+     - No polynomial follows a transition that folds over in the shifts: at
+       inv_1's rise transition at [2, 0] the release before put early sigma
+       69.0% and late sigma 13.9% away from a directed grid's quadrature.
+     - high
+     - Hinge terms max(0, z - k) and max(0, k - z) in the four devices of
+       largest linear coefficient, knots -1.5 to 1.5 in steps of 0.5, added
+       while the Bayesian information criterion falls, at most six a point,
+       on transition tables (``stats.hinge_terms``), joining the table's term
+       set. The directed grid of ``oxsigma/gridref.py`` (``grid-reference``)
+       is the reference of the estimator at inv_1's points.
+     - ``tests/test_hinge.py``: a known fold takes a hinge at its knot with
+       the devices given in both orders, a table keeps no hinge beside its
+       mirror, hinges reach a fold's statistics within 1% where the
+       polynomial misses; a straight line with noise takes no hinge is a
+       listed miss (the criterion over 28 candidates kept a hinge for noise
+       in 10 of 40 seeds). ``tests/test_quadrature.py``,
+       ``tests/test_directed.py``. ``reports/tt_025C_1v80_grid_inv_1.md``
+       (commit 8f67e4b): against 33 by 33 grids at a 160th of the
+       transition, the new estimator's transition sigmas at eight points are
+       within -9.2% to +9.9%, where the release before's were within -12.9%
+       to +69.0%; the delay sigmas did not move.

@@ -135,3 +135,18 @@ def test_a_missing_tail_value_or_std_fails():
         montecarlo.relative_tail_move(np.zeros(3), np.zeros(2), 1.0)
     with pytest.raises(montecarlo.CharacteriseError, match="cannot scale"):
         montecarlo.relative_tail_move(np.zeros(3), np.zeros(3), 0.0)
+
+
+def test_tables_left_out_by_a_reference_are_settled_and_no_others():
+    from oxsigma import cli
+
+    arc = SimpleNamespace(cell="sky130_fd_sc_hd__nor2_2", key="A->Y")
+    other = SimpleNamespace(cell="sky130_fd_sc_hd__inv_1", key="A->Y")
+    settled = cli.settled_tables({("sky130_fd_sc_hd__nor2_2", "A->Y"): "late +12% off"},
+                                 {"NOR/AOI": ["early of the rise transition undecided"]})
+    assert "missed its raw reference: late +12% off" in settled(arc, ("rise", "delay"))
+    assert settled(other, ("rise", "delay")) is None
+    assert settled(other, ("rise", "transition")) is None
+    kept = SimpleNamespace(cell="sky130_fd_sc_hd__a21oi_2", key="A1->Y")
+    assert "transition reference" in settled(kept, ("fall", "transition"))
+    assert settled(kept, ("fall", "delay")) is None

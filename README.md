@@ -279,6 +279,30 @@ table's index runs the stage, and the table's term set takes every hinge that
 a point keeps, except one whose mirror (same device and knot) is already in,
 which spans nothing more. Delay tables take no hinges.
 
+`python -m oxsigma grid-reference` is the reference of the estimator at
+inv_1's points. It runs a 33 by 33 grid of the two devices' shifts from -4.5
+to 4.5 sigma in directed decks, at the step given and at a quarter of it,
+interpolates it bilinearly and integrates it under the kit's Gaussian
+(`oxsigma/quadrature.py`). A grid statistic that moves by more than 1% at the
+quarter step decides nothing. `reports/tt_025C_1v80_grid_inv_1.md` (commit
+8f67e4b, grids at a 160th of the transition and at a 640th, 6740 ngspice
+core-seconds) gives it at the inverter's four reference points and four more,
+[0, 0], [6, 6], [0, 6] and [6, 0], both edges, against the estimator of the
+release before (terms per table, no hinge, every table at a tenth of the
+transition) and the new one. The delay sigmas are within 1.5% either way. The
+transition sigmas where the two differ most:
+
+| point | table | release before: std / early / late | new | new table's step |
+|---|---|---|---|---|
+| [2, 0] | rise transition | +9.4% / +69.0% / -13.9% | +0.6% / +4.4% / -1.0% | a 160th |
+| [2, 2] | fall transition | -3.5% / -10.7% / +13.7% | +0.3% / +5.9% / +1.5% | a 40th |
+| [0, 0] | fall transition | +0.1% / -12.9% / +10.2% | -0.1% / -9.2% / +1.9% | a 40th |
+| [6, 0] | fall transition | -2.1% / -1.7% / +0.6% | -1.5% / +9.9% / +1.3% | a 40th |
+
+Three grid tables moved by more than 1% between a 160th and a 640th of the
+transition ([2, 0] both edges, by up to 1.69%, and [6, 0] fall, by up to
+2.56%), so those three decide nothing at that step.
+
 ## LVF tables between grid points
 
 A timer reads every `ocv_*` table bilinearly, so a sigma that is right at the
