@@ -822,4 +822,8 @@ for it while the part is not built.
        (commit 8f67e4b): against 33 by 33 grids at a 160th of the
        transition, the new estimator's transition sigmas at eight points are
        within -9.2% to +9.9%, where the release before's were within -12.9%
-       to +69.0%; the delay sigmas did not move.
+       to +69.0%; the delay sigmas did not move. Three grid tables moved by
+       more than 1% at a 640th; run again there
+       (``reports/tt_025C_1v80_grid_inv_1_fine.md``, commit 23a090b), [6, 0]'s
+       early fall transition sigma is +12.8% off in the new estimator and
+       +0.9% in the release before's (``spec:release1:transition_estimator_grid``).

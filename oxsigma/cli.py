@@ -402,13 +402,18 @@ def _first_samples(results):
     return f"{counts[0]}" if len(counts) == 1 else f"{counts[0]} to {counts[-1]}"
 
 
-def command_prove_sigma(arguments):
+def _simulating(arguments):
+    """The kit, corner, build folder, Liberty header and a runner of a command that simulates."""
     kit = kitmod.open_kit(arguments.kit)
     corner = kitmod.corner(arguments.corner, kit)
     build = Path(arguments.build)
     _memo(build)
     header = libread.read_header(kit.liberty(corner.grid_source))
-    runner = jobs.Runner(build, kit.models, workers=arguments.jobs)
+    return kit, corner, build, header, jobs.Runner(build, kit.models, workers=arguments.jobs)
+
+
+def command_prove_sigma(arguments):
+    kit, corner, build, header, runner = _simulating(arguments)
     raw = reference.read_raw(Path(arguments.raw_from)) if arguments.raw_from else None
     prover = reference.Prover(kit, corner, runner, header, raw)
     points = reference.load_points(Path(arguments.points))
@@ -529,12 +534,7 @@ def command_check_pending(arguments):
 
 
 def command_grid_reference(arguments):
-    kit = kitmod.open_kit(arguments.kit)
-    corner = kitmod.corner(arguments.corner, kit)
-    build = Path(arguments.build)
-    _memo(build)
-    header = libread.read_header(kit.liberty(corner.grid_source))
-    runner = jobs.Runner(build, kit.models, workers=arguments.jobs)
+    kit, corner, build, header, runner = _simulating(arguments)
     points = gridref.load_points(Path(arguments.points))
     revision = _revision()
     engine = montecarlo.Characteriser(kit, corner, runner, header)

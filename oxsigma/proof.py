@@ -166,10 +166,10 @@ def point_key(point):
 
 def widest_split(cells, points, left_out=()):
     """The proved point whose early and late sigma differ most, and that relative difference. Points of a left-out
-    arc or cell, which the Liberty does not hold, and points that prove_writer reported as failures (outside the
-    arc's index) are passed over."""
+    arc or cell and the tables of a left-out LVF table, which the Liberty does not hold, and points that
+    prove_writer reported as failures (outside the arc's index) are passed over."""
     arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
-    cells_out, arcs_out, _ = _left_out(left_out)
+    cells_out, arcs_out, tables_out = _left_out(left_out)
     best = (None, -1.0)
     for point in points:
         cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
@@ -180,14 +180,20 @@ def widest_split(cells, points, left_out=()):
             expected = expected_values(arc, *point["index"])
         except ProofError:
             continue
+        out = _tables_left_out(tables_out, cell, arc.key)
         for (group, sigma_type), value in expected.items():
-            if sigma_type != "late":
+            if sigma_type != "late" or any(group.endswith(table) for table in out):
                 continue
             early = expected[(group, "early")]
             split = (value - early) / early
             if split > best[1]:
                 best = (f"{cell} {point['related']}->{point['output']} {group} at {point['index']}", split)
     return best
+
+
+def _tables_left_out(tables_out, cell, arc_key):
+    """The nominal group names (cell_fall, fall_transition) of one arc's left-out LVF tables."""
+    return {_group_of(edge, quantity) for owner, within, edge, quantity in tables_out if (owner, within) == (cell, arc_key)}
 
 
 def _left_out(names):
@@ -242,9 +248,8 @@ def prove_writer(path, cells, points, left_out=()):
             continue
         uncompared += [f"{key} {group} at [{i}, {j}]: a point that the LVF index's rounds added, which the nominal "
                        "index does not hold" for group in nominal_groups(arc) if (group, None) not in expected]
-        # an output edge's LVF tables that the between-points check left out must be absent
-        out = {_group_of(edge, quantity) for owner, within, edge, quantity in tables_out
-               if (owner, within) == (cell, arc.key)}
+        # an output edge's LVF tables that the run left out must be absent
+        out = _tables_left_out(tables_out, cell, arc.key)
         for name, value in expected.items():
             group = name[0]
             if group.startswith("ocv_") and any(group.endswith(table) for table in out):

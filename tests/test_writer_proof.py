@@ -155,3 +155,18 @@ def test_a_point_outside_the_index_fails_and_a_left_out_arc_has_no_split(tmp_pat
     assert proof.widest_split(cells, POINTS, ["sky130_fd_sc_hd__inv_1 A->Y"]) == (None, -1.0)
     where, split = proof.widest_split(cells, POINTS)
     assert where.startswith("sky130_fd_sc_hd__inv_1 A->Y") and split > 0
+
+
+def test_the_widest_split_passes_over_a_left_out_lvf_table_in_either_order(setting):
+    _, _, cells = setting
+    where, split = proof.widest_split(cells, POINTS)
+    group = where.split()[2]
+    # the widest table left out, then the other tables of the same arc left out instead
+    name = group.removeprefix("ocv_sigma_")
+    table = name.replace("cell_", "") + "_delay" if name.startswith("cell_") else name
+    without, other = proof.widest_split(cells, POINTS, [f"sky130_fd_sc_hd__inv_1 A->Y/{table}"])
+    assert group not in without and other <= split
+    rest = [f"sky130_fd_sc_hd__inv_1 A->Y/{e}_{q}" for e in ("rise", "fall") for q in ("delay", "transition")
+            if f"{e}_{q}" != table]
+    kept, same = proof.widest_split(cells, POINTS, rest)
+    assert group in kept and same == split

@@ -50,7 +50,13 @@ tables. CI checks the centres of `tests/cases/centres_ci.json`: the last grid
 cell of every sample arc on its final LVF index and mux2i_1's S->Y cell
 [0, 1]. S->Y's two centres are not run, because that arc is left out of the
 sample already, and the run prints so. The tests run beside the sample in
-`.ci/run`.
+`.ci/run`. In the sample, the step by spread checks the delay tables only,
+since the class reports leave every transition LVF table out already. The
+sigma proof of CI characterises its arcs with no class report, so there the
+step check and the hinge terms run on inv_1's transition tables as well (and
+on nor2_2's and mux2i_1's S->Y), and its references run at their refined
+steps. `tests/test_directed.py` runs a directed deck against a Monte Carlo
+deck at inv_1's point [2, 0].
 
 `.ci/run` runs both commands, then maps a small design with Yosys and times it
 with OpenSTA on the sample and on the committed library, proves the sample's
@@ -301,7 +307,21 @@ transition sigmas where the two differ most:
 
 Three grid tables moved by more than 1% between a 160th and a 640th of the
 transition ([2, 0] both edges, by up to 1.69%, and [6, 0] fall, by up to
-2.56%), so those three decide nothing at that step.
+2.56%), so those three decide nothing at that step. They ran again at a 640th
+and a 2560th (`reports/tt_025C_1v80_grid_inv_1_fine.md`, commit 23a090b,
+6445 ngspice core-seconds). There [2, 0]'s rise transition and [6, 0]'s fall
+transition are decided, and [2, 0]'s fall transition still moved by up to
+1.82%:
+
+| point | table | release before: std / early / late | new | new table's step |
+|---|---|---|---|---|
+| [2, 0] | rise transition | +10.3% / +71.9% / -14.5% | +1.4% / +6.2% / -1.7% | a 160th |
+| [6, 0] | fall transition | +0.2% / +0.9% / +1.6% | +0.8% / +12.8% / +2.2% | a 40th |
+
+So the new estimator misses [6, 0]'s early fall transition sigma by 12.8%,
+where the release before was within 1%. That table's transitions are left out
+of the library for other reasons, and the miss stands in `signoff/pending`
+(`spec:release1:transition_estimator_grid`).
 
 ## LVF tables between grid points
 
