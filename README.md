@@ -558,6 +558,18 @@ deck, the ngspice version line and the content of every included file.
 
 ## Library run
 
+The committed library, its LVF index, report and sample were written again at
+commit 23a090b by the library run's two commands with `--cells inv_1 nor2_2
+a21oi_2 mux2i_1` (fa_1 and ebufn_8 left out of the run, see
+`signoff/pending`) and `--jobs 7`: 1137 decks simulated, 993 cached, 8007 s
+wall-clock, 34,130 ngspice core-seconds of decks used. The step by spread
+refined four tables to a 40th of the transition (nor2_2 A->Y, a21oi_2 B1->Y
+and mux2i_1 A1->Y rise delay, mux2i_1 A1->Y fall transition), passed 13,
+and did not check 19 (spread of 3% or more, or left out already). The same
+four cells are written, with delay LVF tables only, and the delay tables
+still hold between grid points at every centre (worst 9.8%). The paragraphs
+below describe the run of commit d0fec7f that this one replaced.
+
 The committed library `liberty/tt_025C_1v80.lib`, its LVF index
 `liberty/tt_025C_1v80.lvf_index.json`, `reports/tt_025C_1v80.md` and the
 sample under `liberty/sample/` and `reports/sample/` were written by
