@@ -634,28 +634,41 @@ def test_a_garbled_outcome_fails(found):
 
 # the outcomes of an index whose run's cache is not at hand, from its report and left-out list
 
-def _committed():
+def _committed(folder=None):
+    """The LVF index, its outcome-free copy, its run's note, corner report and left-out list: those committed
+    for tt_025C_1v80, or those of the fixture folder (a library run with a failed arc)."""
     from pathlib import Path
     from oxsigma import pending
     root = Path(__file__).resolve().parents[1]
-    path = root / "liberty" / "tt_025C_1v80.lvf_index.json"
+    places = ((root / "liberty", root / "reports") if folder is None else (root / "tests" / "cases" / folder,) * 2)
+    path = places[0] / "tt_025C_1v80.lvf_index.json"
     data = json.loads(path.read_text())
     index = between.read_index(path)
     bare = {key: {k: v for k, v in entry.items() if k != "outcome"} for key, entry in index.items()}
-    report = (root / "reports" / "tt_025C_1v80.md").read_text()
-    omitted = pending.read_omitted_reasons(root / "liberty" / "tt_025C_1v80.omitted")
+    report = (places[1] / "tt_025C_1v80.md").read_text()
+    omitted = pending.read_omitted_reasons(places[0] / "tt_025C_1v80.omitted")
     return index, bare, data["generated_by"], report, omitted
+
+
+# the library run committed at 32bd9d8, the last whose index holds a failed arc (fa_1 A->COUT)
+FAILED_RUN = "between_d0fec7f"
 
 
 def test_the_committed_index_holds_the_outcomes_that_its_run_s_report_and_left_out_list_give():
     index, bare, note, report, omitted = _committed()
     found = between.outcomes_from_report(bare, note, report, omitted)
     assert found == {key: entry["outcome"] for key, entry in index.items()}
+    assert found["sky130_fd_sc_hd__inv_1 A->Y"] == {"status": "passed"}
+    assert found["sky130_fd_sc_hd__mux2i_1 S->Y"]["status"] == "not checked"
+
+
+def test_a_run_s_failed_arc_reads_back_from_its_report_with_its_plain_figures():
+    index, bare, note, report, omitted = _committed(FAILED_RUN)
+    found = between.outcomes_from_report(bare, note, report, omitted)
+    assert found == {key: entry["outcome"] for key, entry in index.items()}
     assert found["sky130_fd_sc_hd__fa_1 A->COUT"]["status"] == "failed"
     # a failed delay centre's reason keeps its plain figures, which follow a '; ' of their own
     assert any("; plain 200-sample std " in reason for reason in found["sky130_fd_sc_hd__fa_1 A->COUT"]["reasons"])
-    assert found["sky130_fd_sc_hd__inv_1 A->Y"] == {"status": "passed"}
-    assert found["sky130_fd_sc_hd__mux2i_1 S->Y"]["status"] == "not checked"
 
 
 def test_a_failed_arc_s_reasons_read_back_whole_in_both_orders():
@@ -672,7 +685,7 @@ def _without(omitted, key):
 
 
 def test_outcomes_from_a_report_that_disagrees_with_the_index_or_the_left_out_list_fail():
-    _, bare, note, report, omitted = _committed()
+    _, bare, note, report, omitted = _committed(FAILED_RUN)
     rows = [line for line in report.splitlines()
             if line.startswith(("| sky130_fd_sc_hd__inv_1 A->Y | delay |", "| sky130_fd_sc_hd__inv_1 A->Y | transition |"))]
     assert len(rows) == 2
