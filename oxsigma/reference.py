@@ -330,12 +330,15 @@ class Prover:
     """Proves reference points at a corner. With `raw` (the RawFigures of a committed report) each point's raw
     figures are read from that report, and only the step check's first sub-decks are simulated, at both steps."""
 
-    def __init__(self, kit, corner, runner, header, raw=None):
+    def __init__(self, kit, corner, runner, header, raw=None, settled=None):
         self.kit = kit
         self.corner = corner
         self.runner = runner
         self.header = header
         self.raw = raw
+        # the tables whose LVF the Liberty run left out before their step check (montecarlo.Characteriser.settled),
+        # so that a point at the corner is proved on the statistics that the Liberty run made
+        self.settled = settled
         self._cells = {}
 
     def _corner_arc(self, engine, cell_name, arc, sharing):
@@ -354,6 +357,7 @@ class Prover:
         figures = self.raw.rows_for(point, self.corner) if self.raw else None
         condition = _condition(self.corner, point)
         engine = montecarlo.Characteriser(self.kit, condition, self.runner, self.header)
+        engine.settled = self.settled
         full = self.kit.full_name(point["cell"])
         cell, netlist, grids, _ = montecarlo.describe(self.kit, condition, full)
         arc = arc_of(cell, point)

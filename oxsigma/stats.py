@@ -52,13 +52,15 @@ TERM_RULE = ("full quadratic of the six devices of largest linear coefficient, t
 
 # hinge terms of a transition table, after the polynomial stages: max(0, z - k) and max(0, k - z) in the shifts
 # of the HINGE_DEVICES devices of largest linear coefficient, knots k in HINGE_KNOTS, added one at a time while
-# the Bayesian information criterion falls, at most HINGE_MOST at a point (design review DR33)
+# the Bayesian information criterion falls, at most HINGE_MOST at a point and at most HINGE_MOST in a table's set:
+# those that most of its points chose (design review DR33)
 HINGE_DEVICES = 4
 HINGE_KNOTS = (-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5)
 HINGE_MOST = 6
 HINGE_RULE = (f"hinge terms max(0, z - k) and max(0, k - z) in the {HINGE_DEVICES} devices of largest linear "
               f"coefficient, knots from {HINGE_KNOTS[0]:g} to {HINGE_KNOTS[-1]:g} in steps of 0.5, added one at a "
-              f"time while the Bayesian information criterion falls, at most {HINGE_MOST} a point")
+              f"time while the Bayesian information criterion falls, at most {HINGE_MOST} a point, and in a table the "
+              f"{HINGE_MOST} that most of its points chose")
 
 
 class StatsError(ValueError):
@@ -280,14 +282,21 @@ def table_terms(shifts, points, hinges=False):
         terms += tuple(term for term in stage if term in kept)
     if not hinges:
         return terms
-    # each point's hinges, after its own polynomial terms; a hinge whose mirror is kept already is left out,
-    # because it spans nothing more
-    added = []
-    for logs, point in zip(found, chosen):
-        for hinge in hinge_terms(z, logs, point, order):
-            if hinge not in added and hinge.mirror not in added:
-                added.append(hinge)
-    return terms + tuple(sorted(added))
+    return terms + table_hinges([hinge_terms(z, logs, point, order) for logs, point in zip(found, chosen)])
+
+
+def table_hinges(chosen):
+    """A table's hinges from those that each of its points chose: at most HINGE_MOST, those chosen at the most
+    points (a hinge and its mirror count as one, since with the linear term and the constant they span the same),
+    ties broken by device, knot and side. A union of every point's hinges can hold most of the knots of four
+    devices, and its fit on 200 samples is then singular in a bootstrap resample."""
+    counts = {}
+    for hinges in chosen:
+        for hinge in set(hinges):
+            key = hinge.mirror if hinge.mirror in counts else hinge
+            counts[key] = counts.get(key, 0) + 1
+    ranked = sorted(counts, key=lambda hinge: (-counts[hinge], hinge))
+    return tuple(sorted(ranked[:HINGE_MOST]))
 
 
 def full_rule_size(devices):

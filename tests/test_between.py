@@ -650,7 +650,7 @@ def _committed(folder=None):
     return index, bare, data["generated_by"], report, omitted
 
 
-# the library run committed at 32bd9d8, the last whose index holds a failed arc (fa_1 A->COUT)
+# the library run of commit d0fec7f, the last whose index holds a failed arc (fa_1 A->COUT)
 FAILED_RUN = "between_d0fec7f"
 
 

@@ -90,3 +90,23 @@ def test_only_transition_tables_take_hinges(monkeypatch):
 
     liberty.choose_table_terms(Arc)
     assert asked == [False, True]
+
+
+def test_a_table_keeps_the_hinges_that_most_of_its_points_chose_and_no_more_than_its_limit():
+    H = stats.Hinge
+    often, seldom = H(0, -0.5, 1), H(1, 1.0, -1)
+    # unequal counts in both orders: of two hinges the one chosen at more points is kept, beside five others
+    # that two points chose
+    others = [tuple(H(2, knot, 1) for knot in stats.HINGE_KNOTS[:stats.HINGE_MOST - 1])] * 2
+    for more, fewer in ((often, seldom), (seldom, often)):
+        kept = stats.table_hinges([(more,), (more, fewer), (more,)] + others)
+        assert more in kept and fewer not in kept and len(kept) == stats.HINGE_MOST
+    # just past the limit: one more hinge than the table may hold, each chosen once, keeps the limit
+    past = [(H(3, knot, 1),) for knot in stats.HINGE_KNOTS[:stats.HINGE_MOST + 1]]
+    assert len(stats.table_hinges(past)) == stats.HINGE_MOST
+    assert len(stats.table_hinges(past[:stats.HINGE_MOST])) == stats.HINGE_MOST
+    # a hinge and its mirror count as one, and only one side is kept
+    kept = stats.table_hinges([(often,), (often.mirror,), (seldom,)] + [(H(2, 0.0, 1),)] * 2)
+    assert often in kept and often.mirror not in kept
+    assert stats.table_hinges([(often,), (often.mirror,)] + [(H(2, k, 1),) for k in stats.HINGE_KNOTS[:6]])[:1] == (often,)
+    assert stats.table_hinges([]) == ()

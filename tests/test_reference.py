@@ -138,3 +138,36 @@ def test_the_misses_of_a_sigma_report_name_their_arcs(kit, tmp_path):
         reference.misses_of(path, kit)
     with pytest.raises(reference.ReferenceError):
         reference.misses_of(tmp_path / "absent.json", kit)
+
+
+def test_a_prover_given_the_liberty_run_s_settled_tables_characterises_with_them(monkeypatch):
+    from oxsigma import montecarlo
+
+    class Stop(Exception):
+        pass
+
+    engines = []
+
+    class Engine:
+        settled = "not set"
+
+        def __init__(self, *args):
+            engines.append(self)
+
+    def describe(kit, condition, full):
+        raise Stop
+
+    monkeypatch.setattr(montecarlo, "Characteriser", Engine)
+    monkeypatch.setattr(montecarlo, "describe", describe)
+    monkeypatch.setattr(reference, "_condition", lambda corner, point: corner)
+
+    class Kit:
+        full_name = staticmethod(lambda name: f"sky130_fd_sc_hd__{name}")
+
+    def settled(arc, table):
+        return "left out already"
+    point = {"cell": "inv_1", "related": "A", "output": "Y", "index": [0, 0], "check": "std", "samples": 2000}
+    for hook in (settled, None):
+        with pytest.raises(Stop):
+            reference.Prover(Kit(), "tt_025C_1v80", None, None, settled=hook).prove(point)
+        assert engines[-1].settled is hook

@@ -52,10 +52,16 @@ cell of every sample arc on its final LVF index and mux2i_1's S->Y cell
 sample already, and the run prints so. The tests run beside the sample in
 `.ci/run`. In the sample, the step by spread checks the delay tables only,
 since the class reports leave every transition LVF table out already. The
-sigma proof of CI characterises its arcs with no class report, so there the
-step check and the hinge terms run on inv_1's transition tables as well (and
-on nor2_2's and mux2i_1's S->Y), and its references run at their refined
-steps. `tests/test_directed.py` runs a directed deck against a Monte Carlo
+sigma proof of CI is given the same class reports (`prove-sigma
+--sigma-report`), so that it proves the statistics that the sample's Liberty
+run made, from that run's cached decks. The hinge terms run on inv_1's
+transition tables there and at the 0.6 V point; the step check of a
+transition table does not run in CI, since every one is left out before it.
+A run of commit 0d9b8e4 whose sigma proof had no class report refined
+nor2_2's and mux2i_1's tables the Liberty had left out and ran its
+references at their refined steps: the sigma proof alone took more than
+10,000 ngspice core-seconds, and the whole CI 6704 s.
+`tests/test_directed.py` runs a directed deck against a Monte Carlo
 deck at inv_1's point [2, 0].
 
 `.ci/run` runs both commands, then maps a small design with Yosys and times it
@@ -281,9 +287,12 @@ Transition tables add hinge terms max(0, z - k) and max(0, k - z) in the
 shifts of the four devices of largest linear coefficient, knots from -1.5 to
 1.5 in steps of 0.5, after the polynomial's stages, one at a time while the
 Bayesian information criterion falls, at most six a point. Each point of the
-table's index runs the stage, and the table's term set takes every hinge that
-a point keeps, except one whose mirror (same device and knot) is already in,
-which spans nothing more. Delay tables take no hinges.
+table's index runs the stage, and the table's term set takes the six hinges
+that the most points keep, a hinge and its mirror (same device and knot)
+counted as one, since with the linear term they span the same. Every hinge
+that any point kept made 23 hinges and 78 terms in mux2i_1's S->Y transition
+table at [3, 3] in that run of commit 0d9b8e4, whose bootstrap then met a
+singular resample and stopped the sigma proof. Delay tables take no hinges.
 
 `python -m oxsigma grid-reference` is the reference of the estimator at
 inv_1's points. It runs a 33 by 33 grid of the two devices' shifts from -4.5
