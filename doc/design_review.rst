@@ -809,14 +809,18 @@ for it while the part is not built.
      - Hinge terms max(0, z - k) and max(0, k - z) in the four devices of
        largest linear coefficient, knots -1.5 to 1.5 in steps of 0.5, added
        while the Bayesian information criterion falls, at most six a point,
-       on transition tables (``stats.hinge_terms``); the table's term set
+       each knot with at least 20 samples on either side, on transition
+       tables (``stats.hinge_terms``); the table's term set
        takes the six that most of its points keep (``stats.table_hinges``),
        since the union of every point's hinges made a fit of 78 terms on 200
        samples that a bootstrap resample left singular (mux2i_1 S->Y, CI run
-       of commit 0d9b8e4). The directed grid of ``oxsigma/gridref.py`` (``grid-reference``)
+       of commit 0d9b8e4), and a hinge below -1.5 sigma, taken for a few tail
+       samples, was all zero in a resample. The directed grid of ``oxsigma/gridref.py`` (``grid-reference``)
        is the reference of the estimator at inv_1's points.
      - ``tests/test_hinge.py``: a table keeps the hinges that most points
-       chose, in both orders, and no more than six; a known fold takes a hinge at its knot with
+       chose, in both orders, and no more than six; a knot with 19 samples on
+       a side is no candidate and one with 20 is, on both sides; a known fold
+       takes a hinge at its knot with
        the devices given in both orders, a table keeps no hinge beside its
        mirror, hinges reach a fold's statistics within 1% where the
        polynomial misses; a straight line with noise takes no hinge is a

@@ -57,10 +57,15 @@ TERM_RULE = ("full quadratic of the six devices of largest linear coefficient, t
 HINGE_DEVICES = 4
 HINGE_KNOTS = (-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5)
 HINGE_MOST = 6
+# a hinge is a candidate only where each side of its knot holds at least this many of a point's samples: a hinge
+# that bends the fit through a handful of tail samples follows them, not a fold, and a bootstrap resample that
+# draws none of them leaves the fit singular
+HINGE_SIDE_LEAST = 20
 HINGE_RULE = (f"hinge terms max(0, z - k) and max(0, k - z) in the {HINGE_DEVICES} devices of largest linear "
               f"coefficient, knots from {HINGE_KNOTS[0]:g} to {HINGE_KNOTS[-1]:g} in steps of 0.5, added one at a "
-              f"time while the Bayesian information criterion falls, at most {HINGE_MOST} a point, and in a table the "
-              f"{HINGE_MOST} that most of its points chose")
+              f"time while the Bayesian information criterion falls, at most {HINGE_MOST} a point, each with at least "
+              f"{HINGE_SIDE_LEAST} samples on either side of its knot, and in a table the {HINGE_MOST} that most of its "
+              "points chose")
 
 
 class StatsError(ValueError):
@@ -223,11 +228,13 @@ def _information(square_sum, terms, count):
 def hinge_terms(z, logs, terms, order):
     """The hinges that the stage adds to `terms` at one point, in the order it adds them.
 
-    The candidates are both sides of every knot of the first HINGE_DEVICES devices of `order`. A hinge whose
-    mirror is already a term is not a candidate, since with the linear term and the constant it adds nothing.
+    The candidates are both sides of every knot of the first HINGE_DEVICES devices of `order` that has at least
+    HINGE_SIDE_LEAST samples on either side. A hinge whose mirror is already a term is not a candidate, since with
+    the linear term and the constant it adds nothing.
     """
     devices = sorted(order[:HINGE_DEVICES])
-    candidates = [Hinge(d, knot, side) for d in devices for knot in HINGE_KNOTS for side in (1, -1)]
+    candidates = [Hinge(d, knot, side) for d in devices for knot in HINGE_KNOTS for side in (1, -1)
+                  if HINGE_SIDE_LEAST <= np.count_nonzero(z[:, d] > knot) <= z.shape[0] - HINGE_SIDE_LEAST]
     kept = list(terms)
     square_sum, columns = _residual_square_sum(z, logs, tuple(kept))
     best = _information(square_sum, columns, z.shape[0])

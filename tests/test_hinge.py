@@ -110,3 +110,21 @@ def test_a_table_keeps_the_hinges_that_most_of_its_points_chose_and_no_more_than
     assert often in kept and often.mirror not in kept
     assert stats.table_hinges([(often,), (often.mirror,)] + [(H(2, k, 1),) for k in stats.HINGE_KNOTS[:6]])[:1] == (often,)
     assert stats.table_hinges([]) == ()
+
+
+@pytest.mark.parametrize("below, taken", [(stats.HINGE_SIDE_LEAST - 1, False), (stats.HINGE_SIDE_LEAST, True)])
+def test_a_knot_with_too_few_samples_on_one_side_is_no_candidate(below, taken):
+    # device 0's shifts put exactly `below` samples under the knot -1.5, where the values fold hard
+    z = _shifts()
+    spread = np.sort(np.abs(z[:, 0]))
+    z[:, 0] = np.concatenate([-1.5 - 0.1 - spread[:below], -1.5 + 0.1 + spread[:COUNT - below]])
+    values = 1.0 + 0.01 * z[:, 1] + 0.01 * z[:, 0] - 0.05 * np.minimum(0.0, z[:, 0] + 1.5)
+    logs = np.log(values)
+    order = [0, 1]
+    added = stats.hinge_terms(z, logs, stats.choose_terms(z, logs, order), order)
+    assert any(hinge.device == 0 and hinge.knot == -1.5 for hinge in added) is taken
+    # the other side of the knot counts alike: the same values mirrored in the shift
+    z[:, 0] = -z[:, 0]
+    mirrored = np.log(1.0 + 0.01 * z[:, 1] - 0.01 * z[:, 0] - 0.05 * np.minimum(0.0, -z[:, 0] + 1.5))
+    added = stats.hinge_terms(z, mirrored, stats.choose_terms(z, mirrored, order), order)
+    assert any(hinge.device == 0 and hinge.knot == 1.5 for hinge in added) is taken

@@ -286,13 +286,16 @@ of each round and the step it ended at.
 Transition tables add hinge terms max(0, z - k) and max(0, k - z) in the
 shifts of the four devices of largest linear coefficient, knots from -1.5 to
 1.5 in steps of 0.5, after the polynomial's stages, one at a time while the
-Bayesian information criterion falls, at most six a point. Each point of the
+Bayesian information criterion falls, at most six a point, each knot with at
+least 20 of the point's samples on either side. Each point of the
 table's index runs the stage, and the table's term set takes the six hinges
 that the most points keep, a hinge and its mirror (same device and knot)
 counted as one, since with the linear term they span the same. Every hinge
 that any point kept made 23 hinges and 78 terms in mux2i_1's S->Y transition
 table at [3, 3] in that run of commit 0d9b8e4, whose bootstrap then met a
-singular resample and stopped the sigma proof. Delay tables take no hinges.
+singular resample and stopped the sigma proof; with the six kept, a hinge
+below -1.5 sigma, taken for a few tail samples, was all zero in a resample
+and stopped it again, hence the 20 samples a side. Delay tables take no hinges.
 
 `python -m oxsigma grid-reference` is the reference of the estimator at
 inv_1's points. It runs a 33 by 33 grid of the two devices' shifts from -4.5
