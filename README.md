@@ -333,7 +333,11 @@ transition are decided, and [2, 0]'s fall transition still moved by up to
 So the new estimator misses [6, 0]'s early fall transition sigma by 12.8%,
 where the release before was within 1%. That table's transitions are left out
 of the library for other reasons, and the miss stands in `signoff/pending`
-(`spec:release1:transition_estimator_grid`).
+(`spec:release1:transition_estimator_grid`). 'New' in both tables is the
+estimator of commits 8f67e4b and 23a090b, whose tables took every hinge that
+a point kept. Commit 5c133d9 keeps six a table and takes a knot only with 20
+samples on either side (inv_1's knots at -1.5 and 1.5 drop out); neither grid
+comparison was rerun with it.
 
 ## LVF tables between grid points
 
