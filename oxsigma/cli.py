@@ -106,37 +106,67 @@ def settled_tables(left_out, transition_misses):
     return settled
 
 
-def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None, between=None,
-                 transition_misses=None, left_out=None):
+def table_shares(arcs):
+    """The step share that each characterised table runs at, at a point of the kit's index, as reference.misses_of
+    asks for it: given a cell (short or full name), an arc key, an output edge, a quantity and a kit index, the
+    share, or None where this run did not characterise the arc."""
+    found = {(arc.cell.split("__")[-1], arc.key): arc for arc in arcs}
+
+    def share_of(cell, key, edge, quantity, index):
+        arc = found.get((cell.split("__")[-1], key))
+        return None if arc is None else arc.share_at_kit((edge, quantity), index)
+    return share_of
+
+
+def characterise(kit, corner, specs, build, workers=None, offline=False, limits=None, between=None, reports=()):
+    """The characterised cells, what is left out of their Liberty, and the arcs that missed a raw reference.
+
+    The references' misses leave tables out before the step check (settled_tables). Once every table's step is
+    known, raw figures coarser than their table are stale misses too (reference.stale_reason), so an arc whose
+    delay table was refined past its reference's step is left out until that reference runs again."""
     _memo(build)
     header = libread.read_header(kit.liberty(corner.grid_source))
     runner = jobs.Runner(build, kit.models, workers=workers, offline=offline)
     engine = montecarlo.Characteriser(kit, corner, runner, header)
     engine.lvf = betweenmod.stage(between) if between is not None else None
-    engine.settled = settled_tables(left_out or {}, transition_misses or {})
+    engine.settled = settled_tables(reference_misses(reports, kit), limitmod.transition_misses_of(reports, kit))
     # cells run side by side in threads that share the runner's pool of ngspice workers
     try:
         with ThreadPoolExecutor(max_workers=max(1, len(specs))) as pool:
             done = list(pool.map(lambda spec: characterise_cell(engine, *spec), specs))
     finally:
         runner.close()
+    share_of = table_shares([arc for data in done for arc in data.arcs])
+    left_out = reference_misses(reports, kit, share_of, corner.name)
+    transition_misses = limitmod.transition_misses_of(reports, kit, share_of, corner.name)
+    if limits:
+        # the fits and centres were judged at the limits read before the run; a limit that stale raw figures
+        # lower would have judged them too leniently
+        after = limitmod.class_limits([Path(path) for path in reports], corner.name, share_of)
+        lowered = [name for name in limits if after[name].value < limits[name].value]
+        if lowered:
+            raise montecarlo.CharacteriseError(
+                f"the residual limit of the {', '.join(lowered)} class falls once stale raw figures count as "
+                f"misses ({'; '.join(after[name].reason for name in lowered)}): run the stale references again "
+                "at their tables' step first")
     cells, omitted = [], {}
     for data in done:
         statistics = {arc.key: arc.statistics for arc in data.arcs}
         limit = limits[limitmod.class_of(data.name)].value if limits else limitmod.START
-        missed = (transition_misses or {}).get(limitmod.class_of(data.name), [])
+        missed = transition_misses.get(limitmod.class_of(data.name), [])
         for arc in data.arcs:
             arc.left_out_lvf = lvf_left_out(arc, statistics[arc.key], limit, missed)
         omitted.update(arc_omissions(data, statistics, limit))
         cells.append((data, statistics))
-    return header, cells, omitted, runner
+    return header, cells, omitted, runner, left_out
 
 
-def between_setting(arguments, kit, limits, left_out):
+def between_setting(arguments, kit, limits, reports, corner):
     """How the run treats its LVF tables between grid points, from its options, or None.
 
     --lvf-index-out checks every centre of every arc that is not left out already and refines the LVF index;
-    --lvf-index replays a committed index, and --centres checks its listed centres."""
+    --lvf-index replays a committed index, and --centres checks its listed centres. An arc that missed a raw
+    reference, or whose reference is stale at the step that its tables now run at, runs no centre."""
     if arguments.lvf_index_out and (arguments.lvf_index or arguments.centres):
         raise UsageError("--lvf-index-out builds its own LVF index and checks every centre: give it without "
                          "--lvf-index and --centres")
@@ -155,6 +185,7 @@ def between_setting(arguments, kit, limits, left_out):
             # a transition table's miss leaves out its LVF tables, not the arc (design review DR29)
             reasons = montecarlo.misses(data) + poor_fits(data, {arc.key: arc.statistics}, limit(cell_name),
                                                           quantities=("delay",))
+            left_out = reference_misses(reports, kit, table_shares([arc]), corner)
             if (cell_name, arc.key) in left_out:
                 reasons.append(f"the arc missed its raw reference: {left_out[(cell_name, arc.key)]}")
             if reasons:
@@ -276,12 +307,12 @@ def _poor_points(key, edge, quantity, table, limit):
             for (i, j), point in sorted(table.items()) if point is not None and limitmod.over(point, limit)]
 
 
-def reference_misses(paths, kit):
+def reference_misses(paths, kit, share_of=None, corner=None):
     """The arcs that missed a delay reference in the sigma proofs' reports, keyed by (cell, arc), every report's
-    reasons joined."""
+    reasons joined; given the run's table steps, stale raw figures at `corner` count (reference.misses_of)."""
     left_out = {}
     for path in paths:
-        for key, reason in reference.misses_of(Path(path), kit).items():
+        for key, reason in reference.misses_of(Path(path), kit, share_of=share_of, corner=corner).items():
             left_out[key] = f"{left_out[key]}; {reason}" if key in left_out else reason
     return left_out
 
@@ -298,12 +329,11 @@ def command_characterise(arguments):
     limits = limitmod.class_limits([Path(path) for path in arguments.sigma_report or []], corner.name)
     # a delay reference's miss leaves its arc out; a transition reference's miss leaves out the transition LVF
     # tables of its class (design review DR29)
-    left_out = reference_misses(arguments.sigma_report or [], kit)
-    transition_misses = reference.transition_misses_of(arguments.sigma_report or [], kit)
-    between = between_setting(arguments, kit, limits, left_out)
-    header, cells, omitted, runner = characterise(kit, corner, specs, build, arguments.jobs,
-                                                  offline=arguments.offline, limits=limits, between=between,
-                                                  transition_misses=transition_misses, left_out=left_out)
+    reports = arguments.sigma_report or []
+    between = between_setting(arguments, kit, limits, reports, corner.name)
+    header, cells, omitted, runner, left_out = characterise(kit, corner, specs, build, arguments.jobs,
+                                                            offline=arguments.offline, limits=limits,
+                                                            between=between, reports=reports)
     flags = " --bootstrap" if arguments.bootstrap else ""
     if arguments.sigma_report:
         flags += f" --sigma-report {' '.join(arguments.sigma_report)}"
@@ -352,7 +382,7 @@ def command_prove_writer(arguments):
     engine = montecarlo.Characteriser(kit, corner, jobs.Runner(Path(arguments.build), kit.models, offline=True), header)
     # the step check leaves out the tables that the characterisation's sigma proofs left out, as it did there
     reports = arguments.sigma_report or []
-    engine.settled = settled_tables(reference_misses(reports, kit), reference.transition_misses_of(reports, kit))
+    engine.settled = settled_tables(reference_misses(reports, kit), limitmod.transition_misses_of(reports, kit))
     left_out = pending.read_omitted(Path(arguments.omitted)) if arguments.omitted else []
     if arguments.lvf_index:
         # the LVF tables on the committed index that the characterisation used, from the cache; an arc or cell
@@ -391,10 +421,29 @@ def step_plan(result, raw=None):
                      for run in result.step_runs)
     if raw is None:
         return (f"step check reruns the reference's own first sub-decks at a quarter of the step ({runs})", None)
-    coarse, fine = reference.step_price(raw, max(run["samples"] for run in result.step_runs))
-    return (f"step check runs at the reference's step and at a quarter of it ({runs}), at most {coarse:.0f} and "
-            f"{fine:.0f} core-seconds, an upper bound from the {raw.core_seconds:.0f} core-seconds of the "
-            f"{raw.samples} raw samples of {raw.path}", (coarse, fine))
+    if raw.rate is None:
+        return (f"step check runs at the reference's step and at a quarter of it ({runs}); {raw.path} names no run "
+                "that simulated its raw figures, so no price", None)
+    kept = [run for run in result.step_runs if "rerun" not in run]
+    coarse, fine = reference.step_price(raw, max(run["samples"] for run in kept)) if kept else (0.0, 0.0)
+    text = (f"step check runs at the reference's step and at a quarter of it ({runs}), at most {coarse:.0f} and "
+            f"{fine:.0f} core-seconds, an upper bound from the {raw.simulated_seconds:.0f} core-seconds of the "
+            f"{raw.samples} raw samples of {raw.path}")
+    for run in result.step_runs:
+        if "rerun" not in run:
+            continue
+        again = run["rerun"]
+        if again["raw_share"] is None:
+            text += f"; side state {run['state']} runs its whole reference again, with no price"
+            return text, None
+        scale = again["share"] / again["raw_share"]
+        whole, _ = reference.step_price(raw, again["samples"], scale)
+        first, check = reference.step_price(raw, run["samples"], scale)
+        coarse, fine = coarse + whole, fine + check
+        text += (f"; side state {run['state']} runs its whole reference of {again['samples']} samples again at share "
+                 f"{again['share']} ({again['subdecks']} sub-decks), at most {whole:.0f} core-seconds, and its step "
+                 f"check at a quarter of that step, at most {check:.0f}")
+    return text, (coarse, fine)
 
 
 def _first_samples(results):
@@ -415,9 +464,16 @@ def _simulating(arguments):
 def command_prove_sigma(arguments):
     kit, corner, build, header, runner = _simulating(arguments)
     raw = reference.read_raw(Path(arguments.raw_from)) if arguments.raw_from else None
+    rerun = tuple(arguments.rerun or ())
+    if rerun and raw is None:
+        raise UsageError("--rerun runs again the stale or undecided tables of the report that --raw-from reads")
     reports = arguments.sigma_report or []
+    # the verdicts that this run gives again do not settle their own tables before it
+    delay_reports = [path for path in reports if not ("delay" in rerun and Path(path) == raw.path)]
+    transition_reports = [path for path in reports if not ("transition" in rerun and Path(path) == raw.path)]
     prover = reference.Prover(kit, corner, runner, header, raw,
-                              settled_tables(reference_misses(reports, kit), reference.transition_misses_of(reports, kit)))
+                              settled_tables(reference_misses(delay_reports, kit),
+                                             limitmod.transition_misses_of(transition_reports, kit)), rerun)
     points = reference.load_points(Path(arguments.points))
     if not points:
         raise UsageError(f"{arguments.points} holds no reference point")
@@ -460,6 +516,8 @@ def command_prove_sigma(arguments):
         flags += f" --name {arguments.name}"
     if raw:
         flags += f" --raw-from {arguments.raw_from}"
+    if rerun:
+        flags += f" --rerun {' '.join(rerun)}"
     if reports:
         flags += f" --sigma-report {' '.join(reports)}"
     note = (f"Generated by 'oxsigma prove-sigma --kit {arguments.kit} --corner {corner.name} --points "
@@ -481,18 +539,35 @@ def command_prove_sigma(arguments):
             print(f"{'ok  ' if row['within'] else 'MISS'} {result.point['where']} {row['edge']} {row['quantity']} "
                   f"{row['statistic']}: {row['estimate']:.5g} ns against {row['reference']:.5g} ns of "
                   f"{row['reference_samples']} raw samples ({100 * row['error']:+.1f}%{step})")
+    for result in results:
+        for row in result.moments:
+            print(f"{'ok  ' if row['within'] else 'MISS'} {result.point['where']} {row['edge']} {row['quantity']} "
+                  f"{row['moment'].replace('_', ' ')}: {row['estimate']:.4g} against {row['raw']:.4g} of "
+                  f"{row['raw_samples']} raw samples (bound {row['bound']:.3g}"
+                  f"{', resolves a factor of 2' if row['resolves'] else ''})")
     rows = [row for result in results for row in result.rows]
+    moments = [row for result in results for row in result.moments]
     beyond = [row for row in rows if not row["within"] and row["decided"] and not row.get("undersized")]
     undecided = [row for row in rows if row["undecided"]]
     undersized = [row for row in rows if row.get("undersized")]
-    if beyond or undecided or undersized:
+    missed = [row for row in moments if not row["within"]]
+    # a moment that no point resolves has not been held against the raw samples tightly enough to catch a
+    # factor of 2 anywhere, so the proof cannot pass
+    unresolved = [name for name in reference.MOMENTS if not any(row["resolves"] for row in moments
+                                                                 if row["moment"] == name)]
+    if beyond or undecided or undersized or missed or unresolved:
         print(f"sigma proof FAILED: {len(beyond)} values miss their raw reference by more than "
               f"{100 * reference.BOUND:g}%, {len(undecided)} are undecided, their statistic moving by more than "
-              f"{100 * reference.OWN_ERROR:.1f}% at a quarter of the step, and {len(undersized)} have a reference "
-              "smaller than their rule asks")
+              f"{100 * reference.OWN_ERROR:.1f}% at a quarter of the step, {len(undersized)} have a reference "
+              f"smaller than their rule asks, {len(missed)} mean shifts or skewnesses miss their raw samples, and "
+              f"{len(unresolved)} moments ({', '.join(unresolved) or 'none'}) are resolved to a factor of 2 at no "
+              "point")
         return 1
     print(f"sigma proof passed: {len(rows)} values within {100 * reference.BOUND:g}% of their raw references, "
-          f"each moving by at most {100 * reference.OWN_ERROR:.1f}% at a quarter of the step")
+          f"each moving by at most {100 * reference.OWN_ERROR:.1f}% at a quarter of the step, and {len(moments)} "
+          "mean shifts and skewnesses within their bounds, each moment resolved to a factor of 2 at "
+          + ", ".join(f"{sum(row['resolves'] for row in moments if row['moment'] == name)} points ({name})"
+                      for name in reference.MOMENTS))
     return 0
 
 
@@ -641,6 +716,10 @@ def main(argv=None):
     sigma.add_argument("--sigma-report", nargs="+", default=None,
                        help="the sigma proofs' JSON reports that the Liberty run was given: a point at the corner is "
                             "proved on that run's statistics, its step check leaving out the tables that they leave out")
+    sigma.add_argument("--rerun", nargs="+", choices=reference.QUANTITIES, default=None,
+                       help="with --raw-from, run the whole reference again, at the step that its table now runs at, "
+                            "for every table of these quantities whose raw figures are stale or undecided, with the "
+                            "other tables of its side state")
     sigma.set_defaults(handler=command_prove_sigma)
     outcomes = commands.add_parser("index-outcomes",
                                    help="give a committed LVF index its outcomes from the report and .omitted list "

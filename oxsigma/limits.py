@@ -9,6 +9,7 @@ whole class at a tenth.
 
 import json
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import reference as referencemod
 from . import stats
@@ -48,8 +49,10 @@ class Reference:
     share: float
     errors: dict
     within: bool
-    # why a compared value's reference did not decide at a quarter of its step
+    # why a compared value's reference did not decide at a quarter of its step, or is stale
     undecided: list = field(default_factory=list)
+    # why its mean shift or skewness misses (reference.moment_reasons)
+    moments: list = field(default_factory=list)
 
 
 @dataclass
@@ -60,11 +63,13 @@ class Limit:
     reason: str = ""
 
 
-def read_report(path):
+def read_report(path, share_of=None):
     """The class, corner and compared tables of a sigma proof's report.
 
     A report that is missing or garbled, that names no class, or that holds a point of another class is an error.
-    A row undecided at a quarter of its reference's step, or without finer-step samples, is not within.
+    A row undecided at a quarter of its reference's step, or without finer-step samples, is not within, nor,
+    given `share_of` (reference.misses_of), is a row at the report's corner whose raw figures are coarser than the
+    step that its table runs at.
     """
     try:
         data = json.loads(path.read_text())
@@ -86,18 +91,28 @@ def read_report(path):
                 tables.setdefault((row["edge"], row["quantity"]), []).append(row)
             if not tables:
                 raise LimitError(f"the sigma proof's report {path} compares nothing at {where['where']}")
+            moments = referencemod.moment_reasons(point, where["where"], path)
             for (edge, quantity), rows in tables.items():
                 undecided = []
+                share = None
+                if share_of is not None and where["condition"] == data["corner"]:
+                    share = share_of(where["cell"], where["arc"], edge, quantity, tuple(where["index"]))
                 for row in rows:
                     verdict = referencemod.step_verdict(row)
                     if verdict and "step_move" in row:
                         undecided.append(f"undecided: {row['statistic']} {verdict}")
                     elif verdict:
                         undecided.append(f"undecided: {verdict} for {row['statistic']}")
+                    stale = referencemod.stale_reason(referencemod.raw_step_share(row), share, path) \
+                        if share is not None else None
+                    if stale:
+                        undecided.append(f"stale: {row['statistic']}: {stale}")
+                missed = moments.get((edge, quantity), [])
                 found.append(Reference(where["cell"], where["arc"], where["condition"], where["where"], edge,
                                        quantity, max(float(row["residual_share"]) for row in rows),
                                        {row["statistic"]: float(row["error"]) for row in rows},
-                                       all(row["within"] for row in rows) and not undecided, undecided))
+                                       all(row["within"] for row in rows) and not undecided and not missed,
+                                       undecided, missed))
         corner = data["corner"]
     except OSError as error:
         raise LimitError(f"cannot read the sigma proof's report {path}: {error}") from None
@@ -110,11 +125,12 @@ def read_report(path):
     return name, corner, found
 
 
-def class_limits(paths, corner):
-    """The residual limit of every class at a corner, from the references that the reports hold there."""
+def class_limits(paths, corner, share_of=None):
+    """The residual limit of every class at a corner, from the references that the reports hold there, with
+    stale raw figures counted as misses where `share_of` gives the run's table steps."""
     gathered = {name: [] for name in CLASSES}
     for path in paths:
-        name, _, found = read_report(path)
+        name, _, found = read_report(path, share_of)
         gathered[name] += [reference for reference in found if reference.condition == corner]
     limits = {}
     for name, references in gathered.items():
@@ -124,7 +140,8 @@ def class_limits(paths, corner):
             limit.reason = "no raw reference at this corner"
         elif misses:
             parts = []
-            decided = [reference for reference in misses if not reference.undecided]
+            decided = [reference for reference in misses if not reference.undecided
+                       and not (reference.moments and all(abs(e) <= referencemod.BOUND for e in reference.errors.values()))]
             if decided:
                 worst = max(decided, key=lambda r: max(abs(e) for e in r.errors.values()))
                 error = max(worst.errors.values(), key=abs)
@@ -134,6 +151,9 @@ def class_limits(paths, corner):
                 first = undecided[0]
                 parts.append(f"{len(undecided)} undecided, first {first.undecided[0]} at {first.where} {first.edge} "
                              f"{first.quantity}")
+            moments = [reference for reference in misses if reference.moments]
+            if moments:
+                parts.append(f"{len(moments)} with a moment miss, first {moments[0].moments[0]}")
             limit.reason = f"{len(misses)} of {len(references)} referenced tables miss, " + ", ".join(parts)
         else:
             highest = max(references, key=lambda r: r.share)
@@ -143,6 +163,17 @@ def class_limits(paths, corner):
                             f"{highest.quantity}")
         limits[name] = limit
     return limits
+
+
+def transition_misses_of(paths, kit, share_of=None, corner=None):
+    """The transition misses of the sigma proofs' reports, keyed by cell class: one miss leaves out the transition
+    LVF tables of every arc of its class, whose delay LVF and nominal tables stay (design review DR29). A miss at
+    any condition of a class's report counts, and so do stale raw figures at `corner` (reference.misses_of)."""
+    found = {}
+    for path in paths:
+        for (cell, _), reason in referencemod.misses_of(Path(path), kit, ("transition",), share_of, corner).items():
+            found.setdefault(class_of(cell), []).append(reason)
+    return found
 
 
 def over(point, limit):

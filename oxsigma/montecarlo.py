@@ -139,6 +139,19 @@ class ArcData:
         poor = decks.STEP_SHARE_MONTECARLO * FINER_STEP if place in self.finer else decks.STEP_SHARE_MONTECARLO
         return max(own, poor)
 
+    def share_at_kit(self, table, index):
+        """share_at() at a point of the kit's index, which the LVF index's added points may have moved."""
+        base = self.between or {}
+        slews, loads = base.get("base_slews", self.slews), base.get("base_loads", self.loads)
+        i, j = index
+        if not (0 <= i < len(slews) and 0 <= j < len(loads)):
+            raise CharacteriseError(f"{self.cell} {self.key}: no point {list(index)} in the kit's index of "
+                                    f"{len(slews)} x {len(loads)} points")
+        place = (_position(self.slews, slews[i]), _position(self.loads, loads[j]))
+        if None in place:
+            raise CharacteriseError(f"{self.cell} {self.key}: the LVF index lacks the kit's point {list(index)}")
+        return self.share_at(table, place)
+
 
 @dataclass
 class CellData:
@@ -1117,6 +1130,14 @@ def choose_splits(slews, loads, probes, scores):
             if along_load >= along_slew:
                 split_loads.add(j)
     return sorted(split_slews), sorted(split_loads)
+
+
+def _position(index, value):
+    """Where `value` stands in an index, to a part in 1e9, or None."""
+    for k, entry in enumerate(index):
+        if abs(entry - value) <= 1e-9 * max(1.0, abs(value)):
+            return k
+    return None
 
 
 def _middle(index, i):

@@ -23,7 +23,6 @@ import numpy as np
 from . import cells as cellmod
 from . import decks
 from . import kit as kitmod
-from . import limits as limitmod
 from . import montecarlo
 from . import stats
 
@@ -33,6 +32,12 @@ OWN_ERROR = BOUND / 3
 REFERENCE_SEED = 100_000
 # the samples of every reference point that run again at a quarter of its step
 STEP_SAMPLES = 2000
+# the moment check: a written mean shift or skewness within this many joint standard errors of the raw samples'
+# value, the raw skewness's error from a bootstrap of this many resamples, and no check on fewer samples
+MOMENT_SIGMAS = 3
+MOMENT_RESAMPLES = 200
+MOMENT_SEED = 20261222
+MOMENT_LEAST = 100
 CHECKS = ("std", "quantiles")
 QUANTITIES = ("delay", "transition")
 KINDS = cellmod.KINDS
@@ -146,6 +151,49 @@ def raw_statistics(values):
             "early": (mean - float(low)) / 3, "late": (float(high) - mean) / 3}
 
 
+def judge_moment(estimate, raw, raw_error, estimate_error):
+    """An estimated moment against the raw samples' value, within MOMENT_SIGMAS of their joint standard error.
+
+    The check resolves a factor of 2 where the raw value is more than twice that bound away from zero, so that a
+    halved or doubled estimate misses; a swapped sign then misses as well."""
+    values = (estimate, raw, raw_error, estimate_error)
+    if not all(math.isfinite(value) for value in values) or raw_error <= 0 or estimate_error < 0:
+        raise ReferenceError(f"a moment of {estimate} against {raw} with standard errors {raw_error} and "
+                             f"{estimate_error} cannot be judged")
+    bound = MOMENT_SIGMAS * math.hypot(raw_error, estimate_error)
+    return {"estimate": estimate, "raw": raw, "raw_error": raw_error, "estimate_error": estimate_error,
+            "bound": bound, "within": abs(estimate - raw) <= bound, "resolves": abs(raw) > 2 * bound}
+
+
+def raw_moments(values, seed=MOMENT_SEED, resamples=MOMENT_RESAMPLES):
+    """Mean, skewness and the standard error of each, of a reference's raw samples. The skewness's error is the
+    spread of a bootstrap, since the raw samples need not be Gaussian."""
+    values = np.asarray(values, dtype=float) if values is not None else np.array([])
+    if values.ndim != 1 or values.size < MOMENT_LEAST or not np.all(np.isfinite(values)):
+        raise ReferenceError(f"the moment check needs at least {MOMENT_LEAST} raw samples, and the reference holds "
+                             f"{values.size if values.ndim == 1 else 'no list of'} usable ones")
+    mean, std, skewness = stats.sample_moments(values)
+    rng = np.random.default_rng(seed)
+    again = [stats.sample_moments(values[rng.integers(0, values.size, size=values.size)])[2]
+             for _ in range(resamples)]
+    return mean, std / math.sqrt(values.size), skewness, float(np.std(again, ddof=1))
+
+
+def moment_rows(edge, quantity, new, nominal, resampled, raw_values):
+    """The mean shift (mean minus the nominal run's value) and the skewness that the Liberty writes for one
+    table, each judged against the reference's raw samples at the same point; the estimate's own error is the
+    spread of its bootstrap resamples."""
+    mean, mean_error, skewness, skewness_error = raw_moments(raw_values)
+    rows = []
+    for moment, estimate, raw, raw_error, spread in (
+            ("mean_shift", new.fitted.mean - nominal, mean - nominal, mean_error,
+             [found.mean for found in resampled]),
+            ("skewness", new.fitted.skewness, skewness, skewness_error, [found.skewness for found in resampled])):
+        row = judge_moment(estimate, raw, raw_error, float(np.std(spread, ddof=1)))
+        rows.append(dict(row, edge=edge, quantity=quantity, moment=moment, raw_samples=int(np.size(raw_values))))
+    return rows
+
+
 def step_samples(count, devices):
     """The samples of the reference's first whole sub-decks that hold STEP_SAMPLES, at most the reference's count.
 
@@ -198,10 +246,12 @@ class Result:
     coefficients: dict = field(default_factory=dict)
     # the step check's runs: side state, input edges, samples and sub-decks
     step_runs: list = field(default_factory=list)
+    # the mean shift and skewness of each table against the raw samples (moment_rows)
+    moments: list = field(default_factory=list)
 
     @property
     def misses(self):
-        return [row for row in self.rows if not row["within"]]
+        return [row for row in self.rows if not row["within"]] + [row for row in self.moments if not row["within"]]
 
 
 def _place(point, corner):
@@ -220,6 +270,10 @@ def _kinds(point):
     return ("std",) if point["check"] == "std" else ("early", "late")
 
 
+# the words of a report's run note whose raw figures were read from an earlier report
+RAW_NOTE = "with the raw reference figures read from"
+
+
 @dataclass
 class RawFigures:
     """The raw reference figures of a committed sigma proof's report, for a run that does not simulate them again."""
@@ -229,10 +283,22 @@ class RawFigures:
     core_seconds: float
     points: list
 
+    # the core-seconds of the run that simulated the raw figures, where the report names that run (its own, or
+    # the full run that a --raw-from report read them from), else None
+    simulated_seconds: float = None
+
     @property
     def samples(self):
         """The report's raw samples: the sum of its points' sample counts."""
         return sum(int(found["point"]["samples"]) for found in self.points)
+
+    @property
+    def rate(self):
+        """Core-seconds a raw sample of the run that simulated these figures, an upper bound of a sample's own
+        cost since that run's decks also held its estimates and nominal runs; None where no report names it."""
+        if self.simulated_seconds is None or not self.samples > 0:
+            return None
+        return self.simulated_seconds / self.samples
 
     def rows_for(self, point, corner):
         """Each compared (edge, quantity, statistic) of the point: its raw figure, sample count and the way
@@ -269,7 +335,8 @@ class RawFigures:
                                          f"{_named(point, corner)}")
                 figures[(edge, quantity, kind)] = {"reference": row["reference"],
                                                    "reference_samples": row["reference_samples"], "way": tuple(way),
-                                                   "step_share": row.get("raw_step_share", row.get("step_share"))}
+                                                   "step_share": raw_step_share(row),
+                                                   "step_move": row.get("step_move")}
         return figures
 
 
@@ -279,6 +346,13 @@ def read_raw(path):
         data = json.loads(path.read_text())
         figures = RawFigures(path, data["corner"], data["run"], float(data["ngspice_core_seconds_used"]),
                              data["points"])
+        # a report whose raw figures came from another report names that run's cost only if that run
+        # simulated them itself
+        source = data.get("raw_from")
+        if source is None:
+            figures.simulated_seconds = figures.core_seconds
+        elif RAW_NOTE not in source["run"]:
+            figures.simulated_seconds = float(source["ngspice_core_seconds_used"])
         if not isinstance(figures.corner, str) or not isinstance(figures.run, str) or not figures.run:
             raise ValueError("no corner or run note")
         if not (math.isfinite(figures.core_seconds) and figures.core_seconds >= 0):
@@ -304,17 +378,17 @@ def read_raw(path):
     return figures
 
 
-def step_price(figures, samples):
-    """Core-seconds of a point's step check priced from a report's own runs: its core-seconds over its raw samples,
-    times the samples for the run at the reference's step and times FINER_STEP as much for the quarter step.
+def step_price(figures, samples, scale=1):
+    """Core-seconds of a point's step check priced from the run that simulated the report's raw figures: its
+    core-seconds over its raw samples, times the samples for the run at the reference's step and times
+    FINER_STEP as much for the quarter step, each `scale` times finer than the raw figures' step.
 
-    An upper bound, because the report's core-seconds also hold its estimate and nominal decks and a quarter of
-    the step takes at most FINER_STEP times as many time points.
+    An upper bound, because that run's core-seconds also hold its estimate and nominal decks and a step n times
+    finer takes at most n times as many time points.
     """
-    if not figures.samples > 0:
-        raise ReferenceError(f"{figures.path} holds no raw samples to price a run by")
-    rate = figures.core_seconds / figures.samples
-    return rate * samples, rate * samples * montecarlo.FINER_STEP
+    if figures.rate is None:
+        raise ReferenceError(f"{figures.path} names no run that simulated its raw figures, so it prices no run")
+    return figures.rate * samples * scale, figures.rate * samples * scale * montecarlo.FINER_STEP
 
 
 def _condition(corner, point):
@@ -330,7 +404,7 @@ class Prover:
     """Proves reference points at a corner. With `raw` (the RawFigures of a committed report) each point's raw
     figures are read from that report, and only the step check's first sub-decks are simulated, at both steps."""
 
-    def __init__(self, kit, corner, runner, header, raw=None, settled=None):
+    def __init__(self, kit, corner, runner, header, raw=None, settled=None, rerun=()):
         self.kit = kit
         self.corner = corner
         self.runner = runner
@@ -339,6 +413,11 @@ class Prover:
         # the tables whose LVF the Liberty run left out before their step check (montecarlo.Characteriser.settled),
         # so that a point at the corner is proved on the statistics that the Liberty run made
         self.settled = settled
+        # with raw figures, the quantities whose stale or undecided tables run their whole reference again, at
+        # the step that their table runs at
+        self.rerun = tuple(rerun)
+        if self.rerun and raw is None:
+            raise ReferenceError("only raw figures read from a report can be run again")
         self._cells = {}
 
     def _corner_arc(self, engine, cell_name, arc, sharing):
@@ -429,6 +508,18 @@ class Prover:
                     raise ReferenceError(f"{where} {edge} {quantity}: the reference of {self.raw.path} ran side state "
                                          f"and input edge {list(figure['way'])}, where this run chooses "
                                          f"{list(choice[(edge, quantity)])}")
+        # the ways that run their whole reference afresh: every way without raw figures, and with `rerun` every
+        # way of a table of those quantities whose raw figures are stale or undecided
+        fresh = set()
+        for state, numbers in _groups(choice, tables):
+            mine = [table for number in numbers for table in _tables_of_way(choice, tables, (state, number))]
+            if not figures or any(table[1] in self.rerun and (table in stale or not _committed_decided(
+                    [figures[(table[0], table[1], kind)] for kind in _kinds(point)])) for table in mine):
+                fresh.add((state, numbers))
+        for state, numbers in fresh:
+            for number in numbers:
+                for table in _tables_of_way(choice, tables, (state, number)):
+                    stale.pop(table, None)
 
         # sizes first, so that a reference too small for its rule is refused before it runs
         fitted = {}
@@ -441,8 +532,17 @@ class Prover:
         for state, numbers in _groups(choice, tables):
             devices = len(benches[state].devices)
             first = step_samples(count, devices)
-            step_runs.append({"state": state, "numbers": list(numbers), "samples": first,
-                              "subdecks": len(montecarlo.subdeck_counts(first, devices))})
+            run = {"state": state, "numbers": list(numbers), "samples": first,
+                   "subdecks": len(montecarlo.subdeck_counts(first, devices))}
+            if (state, numbers) in fresh and figures:
+                shares_of = {figures[(edge, quantity, kind)]["step_share"] for number in numbers
+                             for edge, quantity in _tables_of_way(choice, tables, (state, number))
+                             for kind in _kinds(point)}
+                own = shares_of.pop() if len(shares_of) == 1 else None
+                run["rerun"] = {"samples": count, "subdecks": len(montecarlo.subdeck_counts(count, devices)),
+                                "share": way_share(state, numbers),
+                                "raw_share": own // montecarlo.FINER_STEP if isinstance(own, int) else None}
+            step_runs.append(run)
         if plan:
             return Result(dict(point, where=where), [{"edge": edge, "quantity": quantity, "required": size}
                                                      for (edge, quantity), size in asked.items()],
@@ -453,15 +553,22 @@ class Prover:
         for key, size in asked.items():
             if key in stale:
                 continue
-            if self.raw and count < size:
+            if self.raw and count < size and (choice[key][0], _numbers_of(choice, tables, key)) not in fresh:
                 undersized[key] = f"the reference of {count} samples is smaller than the {size} that its rule asks for"
                 continue
             check_size(count, size, f"{where} {key[0]} {key[1]}")
 
-        raw, coarse, fine, finer = {}, {}, {}, {}
+        raw, coarse, fine, finer, steps = {}, {}, {}, {}, {}
         for (state, numbers), planned in zip(_groups(choice, tables), step_runs):
-            share = way_share(state, numbers)
+            if (state, numbers) in fresh:
+                share = way_share(state, numbers)
+            else:
+                # raw figures keep the step that they ran at, and so does their step check
+                share = raw_share([figures[(edge, quantity, kind)] for number in numbers
+                                   for edge, quantity in _tables_of_way(choice, tables, (state, number))
+                                   for kind in _kinds(point)], f"{where} side state {state}")
             finer[state, numbers] = share * montecarlo.FINER_STEP
+            steps[state, numbers] = share
             if state not in nominals:
                 nominals[state] = engine.nominal(benches[state], [place], netlist)
             # the bench watches every output that the Liberty run of this side state watched, so the reference
@@ -482,8 +589,8 @@ class Prover:
 
             # the full reference, or with raw figures only its first sub-decks, at the reference's step
             found, failed, probes = engine.watched(bench, [place], watched, netlist, [load],
-                                                   samples=first if figures else count, seed=REFERENCE_SEED,
-                                                   numbers=numbers, share=share)
+                                                   samples=count if (state, numbers) in fresh else first,
+                                                   seed=REFERENCE_SEED, numbers=numbers, share=share)
             if failed[0]:
                 raise ReferenceError(f"{where}: {failed[0]} reference samples failed")
 
@@ -507,33 +614,47 @@ class Prover:
                         step_runs=step_runs)
         for state, numbers in _groups(choice, tables):
             for number in numbers:
+                # the raw samples at the reference's step: the whole reference, or with raw figures its first
+                # sub-decks, which the moment check reads
+                samples = raw[(state, number)] if (state, numbers) in fresh else coarse[(state, number)]
                 for edge, quantity in _tables_of_way(choice, tables, (state, number)):
-                    if figures:
+                    values = np.array([samples[k][quantity] for k in range(len(samples))]) * 1e9
+                    if (state, numbers) in fresh:
+                        reference = raw_statistics(values)
+                        reference["step_share"] = finer[state, numbers]
+                    else:
                         reference = {kind: figures[(edge, quantity, kind)]["reference"] for kind in _kinds(point)}
                         reference["count"] = count
-                        # the step check of the run that simulated these raw figures, which stays theirs
+                        # the step check of the run that simulated these raw figures, which stays theirs, and
+                        # its verdicts: an undecided committed row stays undecided until it runs again
                         reference["step_share"] = figures[(edge, quantity, _kinds(point)[0])]["step_share"]
-                    else:
-                        reference = raw_statistics(np.array([raw[(state, number)][k][quantity]
-                                                             for k in range(count)]) * 1e9)
+                        reference["committed_moves"] = {kind: figures[(edge, quantity, kind)]["step_move"]
+                                                        for kind in _kinds(point)}
                     step = [raw_statistics(np.array([sample[quantity] for sample in run[(state, number)]]) * 1e9)
                             for run in (coarse, fine)]
                     self._compare(result, point, edge, quantity, estimates[(edge, quantity)],
                                   fitted[(edge, quantity)], reference, benches[state], step, finer[state, numbers],
-                                  terms.get((edge, quantity)), undersized.get((edge, quantity)))
+                                  terms.get((edge, quantity)), undersized.get((edge, quantity)), values)
         return result
 
     @staticmethod
-    def _compare(result, point, edge, quantity, estimate, new, raw, bench, step, finer, terms=None, undersized=None):
-        values, shifts, _, offset = estimate
+    def _compare(result, point, edge, quantity, estimate, new, raw, bench, step, finer, terms=None, undersized=None,
+                 raw_values=None):
+        values, shifts, nominal, offset = estimate
         old = stats.lognormal_moments(*stats.lognormal_fit(values, offset), offset)
         linear = stats.fitted_moments(stats.fit(values, shifts, offset, stats.linear_terms(shifts.shape[1])),
                                       shifts.shape[1])
-        widths = stats.bootstrap(values, shifts, offset, terms=terms)
+        centre, resampled = stats.bootstrap_moments(values, shifts, offset, terms=terms)
+        widths = stats.half_widths(centre, resampled)
+        result.moments += moment_rows(edge, quantity, new, nominal, resampled, raw_values)
         coarse, fine = step
         for kind in _kinds(point):
             error, within = compare(getattr(new.fitted, kind), raw[kind])
             move, decided = step_move(coarse[kind], fine[kind])
+            committed = (raw.get("committed_moves") or {}).get(kind)
+            rerun_move = move
+            if committed is not None and abs(committed) > abs(move):
+                move, decided = committed, abs(committed) <= OWN_ERROR
             result.rows.append({
                 "edge": edge, "quantity": quantity, "statistic": kind, "reference": raw[kind],
                 "reference_samples": raw["count"], "estimate": getattr(new.fitted, kind), "error": error,
@@ -542,6 +663,7 @@ class Prover:
                 "step_share": finer, "raw_step_share": raw.get("step_share", finer),
                 "step_coarse": coarse[kind], "step_fine": fine[kind], "decided": decided,
                 "undecided": not decided,
+                "rerun_step_move": rerun_move, "committed_step_move": committed,
                 "lognormal": old[kind], "lognormal_error": old[kind] / raw[kind] - 1,
                 "linear_error": getattr(linear, kind) / raw[kind] - 1,
                 "sample": float(np.std(values, ddof=1)) if kind == "std" else None,
@@ -588,6 +710,42 @@ def stale_reason(raw_step_share, table_share, path):
             f"asks at least {asked}, so they must be simulated again")
 
 
+def raw_share(figures, where):
+    """The step share of the runs that made a way's raw figures: the step check's share (a quarter of their
+    step) over FINER_STEP. Figures that name no share, or disagree, cannot have their step check run again at
+    their own step, so they are refused."""
+    shares = {figure["step_share"] for figure in figures}
+    if len(shares) != 1:
+        raise ReferenceError(f"{where}: the raw figures of one way ran their step checks at shares "
+                             f"{sorted(map(str, shares))}, so no one step is theirs")
+    found = shares.pop()
+    if not (isinstance(found, int) and not isinstance(found, bool) and found % montecarlo.FINER_STEP == 0
+            and found > 0):
+        raise ReferenceError(f"{where}: the raw figures name no step check share ({found!r}), so their step check "
+                             "cannot run at their own step; their reference must be simulated again")
+    return found // montecarlo.FINER_STEP
+
+
+def check_share(asked, figures, where):
+    """Refuse a step check of raw figures at any share but their own (raw_share)."""
+    own = raw_share(figures, where)
+    if asked != own:
+        raise ReferenceError(f"{where}: a step check asked at share {asked}, where the raw figures ran at share "
+                             f"{own}")
+    return own
+
+
+def _committed_decided(figures):
+    """Whether every committed row of a table decided at a quarter of its step."""
+    return all(figure["step_move"] is not None and abs(figure["step_move"]) <= OWN_ERROR for figure in figures)
+
+
+def _numbers_of(choice, tables, key):
+    """The input edge numbers that run with a table's side state."""
+    state = choice[key][0]
+    return tuple(sorted({choice[table][1] for table in tables if choice[table][0] == state}))
+
+
 def own_terms(estimates):
     """Terms of each table at a point of no table: its own, chosen as a one-point table's."""
     return {(edge, quantity): stats.table_terms(shifts, [(values, offset)], hinges=quantity == "transition")
@@ -609,12 +767,72 @@ def _tables_of_way(choice, tables, way):
             if (edge, quantity) in tables and tuple(choice[(edge, quantity)]) == tuple(way)]
 
 
-def misses_of(path, kit, quantities=("delay",)):
+def raw_step_share(row):
+    """The share at which a report row's raw figures ran their step check, or None where the row names none."""
+    return row.get("raw_step_share", row.get("step_share"))
+
+
+def row_reasons(row, where, path, share=None):
+    """Why one row of a sigma proof's report is a miss, or [] where it is not: a value past the bound, a reference
+    smaller than its rule asks, one undecided at a quarter of its step or without finer-step samples, and, given
+    the step share that the row's table now runs at (`share`), raw figures coarser than that table (stale)."""
+    reasons = []
+    verdict = step_verdict(row)
+    value = f"{row['statistic']} of the {row['edge']} {row['quantity']} at {where}"
+    if not row["within"] or verdict is not None:
+        if row.get("undersized"):
+            reasons.append(f"{value}: {row['undersized']} ({path})")
+        elif verdict is None:
+            reasons.append(f"{value} is {100 * row['error']:+.1f}% off {row['reference_samples']} raw samples "
+                           f"({path})")
+        elif "step_move" in row:
+            reasons.append(f"undecided: {value} {verdict} ({path})")
+        else:
+            reasons.append(f"undecided: {verdict} for the {value} ({path})")
+    # prove-sigma --raw-from writes a stale row as undersized with this same reason
+    if share is not None and not (row.get("undersized") or "").startswith("the raw figures of"):
+        stale = stale_reason(raw_step_share(row), share, path)
+        if stale:
+            reasons.append(f"stale: {value}: {stale}")
+    return reasons
+
+
+MOMENTS = ("mean_shift", "skewness")
+
+
+def moment_reasons(point, where, path):
+    """Why the mean shift or skewness of each table of a report's point misses, keyed by (edge, quantity): a
+    moment outside its bound, or a table without both moment rows (a report written before the moment check),
+    which is no pass."""
+    found = {}
+    tables = {(row["edge"], row["quantity"]) for row in point["rows"]}
+    moments = point.get("moments")
+    for edge, quantity in sorted(tables):
+        mine = {row["moment"]: row for row in moments or [] if (row["edge"], row["quantity"]) == (edge, quantity)}
+        if set(mine) != set(MOMENTS):
+            found.setdefault((edge, quantity), []).append(
+                f"no moment check of the {edge} {quantity} at {where} ({path})")
+            continue
+        for moment, row in sorted(mine.items()):
+            if not isinstance(row["within"], bool):
+                raise ValueError(f"moment row {row}")
+            if not row["within"]:
+                found.setdefault((edge, quantity), []).append(
+                    f"{moment.replace('_', ' ')} of the {edge} {quantity} at {where} is {row['estimate']:.4g} against "
+                    f"{row['raw']:.4g} of {row['raw_samples']} raw samples, past its bound of {row['bound']:.3g} "
+                    f"({path})")
+    return found
+
+
+def misses_of(path, kit, quantities=("delay",), share_of=None, corner=None):
     """Arcs that missed a raw reference on a table of the given quantities in a sigma proof's report, keyed by
     (cell, arc), with the measured errors. By default the delay tables: a delay miss leaves its arc out, where a
-    transition miss leaves out its class's transition LVF tables (transition_misses_of, design review DR29).
+    transition miss leaves out its class's transition LVF tables (limits.transition_misses_of, design review DR29).
 
     A row whose reference is undecided at a quarter of its step, or that has no finer-step samples, is a miss.
+    Given `share_of` (cell, arc, edge, quantity, kit index -> the step share that the table runs at in this run,
+    or None where the run did not characterise it), a row at `corner` whose raw figures are coarser than its
+    table now runs is a miss too (stale_reason): it must be simulated again at the table's step.
     """
     try:
         data = json.loads(path.read_text())
@@ -626,36 +844,19 @@ def misses_of(path, kit, quantities=("delay",)):
                     raise ValueError(f"a row of quantity {row['quantity']!r}")
                 if row["quantity"] not in quantities:
                     continue
-                verdict = step_verdict(row)
-                if row["within"] and verdict is None:
-                    continue
                 key = (kit.full_name(where["cell"]), where["arc"])
-                place = where["where"].split(" at ", 1)[1]
-                value = f"{row['statistic']} of the {row['edge']} {row['quantity']} at {place}"
-                if row.get("undersized"):
-                    reason = f"{value}: {row['undersized']} ({path})"
-                elif verdict is None:
-                    reason = (f"{value} is {100 * row['error']:+.1f}% off {row['reference_samples']} raw samples "
-                              f"({path})")
-                elif "step_move" in row:
-                    reason = f"undecided: {value} {verdict} ({path})"
-                else:
-                    reason = f"undecided: {verdict} for the {value} ({path})"
-                found.setdefault(key, []).append(reason)
+                share = None
+                if share_of is not None and where["condition"] == corner:
+                    share = share_of(key[0], key[1], row["edge"], row["quantity"], tuple(where["index"]))
+                reasons = row_reasons(row, where["where"].split(" at ", 1)[1], path, share)
+                if reasons:
+                    found.setdefault(key, []).extend(reasons)
+            for (_, quantity), reasons in moment_reasons(point, where["where"].split(" at ", 1)[1], path).items():
+                if quantity in quantities:
+                    found.setdefault((kit.full_name(where["cell"]), where["arc"]), []).extend(reasons)
     except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
         raise ReferenceError(f"cannot read the sigma proof's report {path}: {error}") from None
     return {key: "; ".join(reasons) for key, reasons in found.items()}
-
-
-def transition_misses_of(paths, kit):
-    """The transition misses of the sigma proofs' reports, keyed by cell class: one miss leaves out the transition
-    LVF tables of every arc of its class, whose delay LVF and nominal tables stay (design review DR29). A miss at
-    any condition of a class's report counts."""
-    found = {}
-    for path in paths:
-        for (cell, _), reason in misses_of(Path(path), kit, quantities=("transition",)).items():
-            found.setdefault(limitmod.class_of(cell), []).append(reason)
-    return found
 
 
 def data_devices(bench):

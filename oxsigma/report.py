@@ -437,8 +437,8 @@ def sigma_summary(corner, results, run_note, seconds, runner, cell_class=None, r
     worst = {}
     largest_move = None
     for result in results:
-        points.append({"point": result.point, "rows": result.rows, "coefficients": result.coefficients,
-                       "step_runs": result.step_runs})
+        points.append({"point": result.point, "rows": result.rows, "moments": result.moments,
+                       "coefficients": result.coefficients, "step_runs": result.step_runs})
         for row in result.rows:
             widths[(row["quantity"], row["statistic"])].append(row["half_width"])
             key = f"{row['statistic']} against {row['reference_samples']} samples"
@@ -492,6 +492,26 @@ def sigma_markdown(data):
                          f"{100 * row['error']:+.1f}%{mark} | {moved} | {100 * row['linear_error']:+.1f}% | "
                          f"{100 * row['lognormal_error']:+.1f}% | {100 * row['half_width']:.2f}% | "
                          f"{row['residual_share']:.3f} | {row['required']} |")
+    lines += ["", f"The mean shift (mean minus the nominal run's value) and the skewness of each table are compared "
+              "with the raw samples at the reference's step: the whole reference where it was simulated, or its "
+              "first sub-decks where the raw figures came from an earlier report. An estimate within "
+              f"{reference.MOMENT_SIGMAS} joint standard errors of the raw value passes (the raw skewness's error "
+              f"from a bootstrap of {reference.MOMENT_RESAMPLES} resamples, the estimate's from its own bootstrap). "
+              "A check resolves a factor of 2 where the raw value lies more than twice its bound from zero.", "",
+              "Mean shifts are in ns and skewness has no unit.", "",
+              "| point | edge | quantity | moment | raw samples | raw | estimate | difference | bound | "
+              "resolves a factor of 2 |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for point in data["points"]:
+        for row in point.get("moments", []):
+            mark = "" if row["within"] else " (miss)"
+            lines.append(f"| {point['point']['where']} | {row['edge']} | {row['quantity']} | {row['moment']} | "
+                         f"{row['raw_samples']} | {row['raw']:.4g} | {row['estimate']:.4g} | "
+                         f"{row['estimate'] - row['raw']:+.3g}{mark} | {row['bound']:.3g} | "
+                         f"{'yes' if row['resolves'] else 'no'} |")
+    resolved = {moment: sum(row["resolves"] for point in data["points"] for row in point.get("moments", [])
+                            if row["moment"] == moment) for moment in ("mean_shift", "skewness")}
+    lines += ["", "Points that resolve a factor of 2: " + ", ".join(f"{count} of the {moment.replace('_', ' ')}"
+                                                                    for moment, count in resolved.items()) + "."]
     lines += ["", "Worst error of each kind of check:", "", "| check | worst error | where |", "|---|---|---|"]
     for name, found in data["worst"].items():
         lines.append(f"| {name} | {100 * found['error']:+.1f}% | {found['where']} |")

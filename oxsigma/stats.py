@@ -444,9 +444,9 @@ def sample_moments(samples):
     return mean, std, skew
 
 
-def bootstrap(samples, shifts, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTRAP_SEED,
-              count=BOOTSTRAP_DRAWS, terms=None):
-    """Relative 95% half-width of the std, early and late estimators over resampled (shift, t) pairs.
+def bootstrap_moments(samples, shifts, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTRAP_SEED,
+                      count=BOOTSTRAP_DRAWS, terms=None):
+    """The fitted moments of the point and of every resample of its (shift, t) pairs.
 
     Each resample is refitted with the given terms (those of the point's table), or with terms chosen again
     where none are given, and evaluated on the same fixed draws.
@@ -454,18 +454,26 @@ def bootstrap(samples, shifts, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=B
     values, z = _clean(samples, shifts, offset)
     draws = standard_draws(z.shape[1], count)
     rng = np.random.default_rng(seed)
-    estimates = {"std": [], "early": [], "late": []}
+    found = []
     for _ in range(resamples):
         pick = rng.integers(0, values.size, size=values.size)
-        moments = distribution_moments(evaluate(fit(values[pick], z[pick], offset, terms), draws))
-        for name in estimates:
-            estimates[name].append(getattr(moments, name))
-    centre = distribution_moments(evaluate(fit(values, z, offset, terms), draws))
+        found.append(distribution_moments(evaluate(fit(values[pick], z[pick], offset, terms), draws)))
+    return distribution_moments(evaluate(fit(values, z, offset, terms), draws)), found
+
+
+def half_widths(centre, resampled):
+    """Relative 95% half-width of the std, early and late estimators over bootstrap resamples."""
     widths = {}
-    for name, found in estimates.items():
-        low, high = np.percentile(found, [2.5, 97.5])
+    for name in ("std", "early", "late"):
+        low, high = np.percentile([getattr(moments, name) for moments in resampled], [2.5, 97.5])
         widths[name] = float((high - low) / 2 / getattr(centre, name))
     return widths
+
+
+def bootstrap(samples, shifts, offset=0.0, resamples=BOOTSTRAP_RESAMPLES, seed=BOOTSTRAP_SEED,
+              count=BOOTSTRAP_DRAWS, terms=None):
+    """Relative 95% half-width of the std, early and late estimators over resampled (shift, t) pairs."""
+    return half_widths(*bootstrap_moments(samples, shifts, offset, resamples, seed, count, terms))
 
 
 @dataclass

@@ -9,6 +9,8 @@ import pytest
 from oxsigma import cells as cellmod
 from oxsigma import cli, limits, montecarlo, reference
 
+from conftest import passing_moments
+
 CORNER = "tt_025C_1v80"
 
 
@@ -21,7 +23,7 @@ def row(statistic, error, share, edge="rise", quantity="transition"):
 def point(cell, arc, index, rows, condition=CORNER):
     where = {"cell": cell, "arc": arc, "related": arc.split("->")[0], "output": arc.split("->")[1].split(":")[0],
              "index": index, "condition": condition, "where": f"{cell} {arc} at {index}"}
-    return {"point": where, "rows": rows}
+    return {"point": where, "rows": rows, "moments": passing_moments(rows)}
 
 
 def write(folder, name, cell_class, points):

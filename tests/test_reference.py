@@ -13,6 +13,8 @@ from scipy.stats import norm
 
 from oxsigma import reference, stats
 
+from conftest import passing_moments
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -124,8 +126,10 @@ def test_the_misses_of_a_sigma_report_name_their_arcs(kit, tmp_path):
            "step_move": -0.01, "decided": True}
     point = {"cell": "nor2_2", "related": "A", "output": "Y", "arc": "A->Y", "where": "nor2_2 A->Y at 1.8 V, slew 0.05"}
     report = {"points": [{"point": point, "rows": [dict(row, within=True, error=0.02),
-                                                   dict(row, within=False, error=0.109)]},
-                         {"point": dict(point, related="B", arc="B->Y"), "rows": [dict(row, within=True, error=-0.05)]}]}
+                                                   dict(row, within=False, error=0.109)],
+                          "moments": passing_moments([row])},
+                         {"point": dict(point, related="B", arc="B->Y"), "rows": [dict(row, within=True, error=-0.05)],
+                          "moments": passing_moments([row])}]}
     path = tmp_path / "sigma.json"
     path.write_text(json.dumps(report))
     misses = reference.misses_of(path, kit, quantities=("transition",))

@@ -1,11 +1,15 @@
 """The step check of the raw references, their reuse from a committed report, and how reports are read."""
 
+import functools
 import json
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from oxsigma import cli, decks, limits, montecarlo, reference, report
+from oxsigma import cli, decks, limits, montecarlo, reference, report, stats
+
+from conftest import passing_moments
 
 CORNER = "tt_025C_1v80"
 PLACE = {"cell": "inv_1", "related": "A", "output": "Y", "index": [2, 0], "check": "quantiles", "samples": 40000}
@@ -48,7 +52,8 @@ def sigma_report(folder, rows):
     point = {"cell": "inv_1", "related": "A", "output": "Y", "arc": "A->Y", "condition": CORNER,
              "where": "sky130_fd_sc_hd__inv_1 A->Y at 1.8 V, 25 C, slew 0.122, load 0.0095"}
     path = folder / "sigma.json"
-    path.write_text(json.dumps({"corner": CORNER, "class": "inverter", "points": [{"point": point, "rows": rows}]}))
+    path.write_text(json.dumps({"corner": CORNER, "class": "inverter", "points": [{"point": point, "rows": rows,
+                                                                                 "moments": passing_moments(rows)}]}))
     return path
 
 
@@ -99,7 +104,7 @@ def test_raw_figures_of_a_point_are_read_from_the_old_report(corner, tmp_path):
     figures = raw.rows_for(PLACE, corner)
     assert len(figures) == 8
     assert figures[("rise", "transition", "late")] == {"reference": 0.004, "reference_samples": 40000, "way": (0, 2),
-                                                       "step_share": 40}
+                                                       "step_share": 40, "step_move": None}
 
 
 def test_an_old_report_that_lacks_the_point_or_a_row_fails(corner, tmp_path):
@@ -198,3 +203,46 @@ def test_raw_figures_coarser_than_the_refined_table_are_stale(raw, table, stale)
     assert (reason is not None) is stale
     if stale:
         assert "old.json" in reason and f"at least {4 * table}" in reason
+
+
+def test_a_step_check_asked_at_another_share_than_the_raw_figures_is_refused():
+    figures = [{"step_share": 40}, {"step_share": 40}]
+    assert reference.raw_share(figures, "here") == 10
+    assert reference.check_share(10, figures, "here") == 10
+    for asked in (40, 2, 160):
+        with pytest.raises(reference.ReferenceError, match="asked at share"):
+            reference.check_share(asked, figures, "here")
+    for garbled in ([{"step_share": 40}, {"step_share": 160}], [{"step_share": None}], [{"step_share": "40"}],
+                    [{"step_share": 42}], [{"step_share": True}], []):
+        with pytest.raises(reference.ReferenceError):
+            reference.raw_share(garbled, "here")
+
+
+@pytest.mark.parametrize("committed, fresh, decided", [(0.1755, 0.001, False), (-0.1061, 0.001, False),
+                                                       (0.001, 0.1755, False), (0.001, 0.002, True),
+                                                       (None, 0.002, True), (None, 0.04, False)])
+def test_a_committed_undecided_row_stays_undecided_until_its_raw_figures_run_again(committed, fresh, decided,
+                                                                                   monkeypatch):
+    # a small bootstrap: the rows' verdicts do not depend on it
+    monkeypatch.setattr(stats, "bootstrap_moments", functools.partial(stats.bootstrap_moments, resamples=20,
+                                                                      count=4096))
+    rng = np.random.default_rng(4)
+    shifts = rng.standard_normal((200, 2))
+    values = np.exp(-3.0 + 0.05 * shifts[:, 0] + 0.01 * shifts[:, 1])
+    new = stats.point_stats(values, shifts, float(np.exp(-3.0)))
+    raw = {"early": new.fitted.early, "late": new.fitted.late, "count": 40000, "step_share": 40,
+           "committed_moves": {"early": committed, "late": committed}}
+    coarse = {"early": 0.002, "late": 0.002, "count": 2000}
+    fine = {"early": 0.002 * (1 + fresh), "late": 0.002 * (1 + fresh), "count": 2000}
+    result = reference.Result({})
+    bench = SimpleNamespace(devices=[("x0", "pfet"), ("x1", "nfet")])
+    raw_values = np.exp(-3.0 + 0.05 * rng.standard_normal(2000))
+    reference.Prover._compare(result, {"check": "quantiles"}, "rise", "transition",
+                              (values, shifts, float(np.exp(-3.0)), 0.0), new, raw, bench, [coarse, fine], 40,
+                              raw_values=raw_values)
+    for row in result.rows:
+        assert row["decided"] is decided and row["within"] is decided
+        assert reference.step_verdict(row) is None if decided else "at a quarter of its step" in reference.step_verdict(row)
+        assert row["rerun_step_move"] == pytest.approx(fresh)
+        assert row["committed_step_move"] == committed
+    assert {row["moment"] for row in result.moments} == {"mean_shift", "skewness"}

@@ -11,8 +11,11 @@ import pytest
 from oxsigma import cli
 from oxsigma import libread
 from oxsigma import liberty
+from oxsigma import limits
 from oxsigma import proof
 from oxsigma import reference
+
+from conftest import passing_moments
 from test_writer_proof import POINTS, synthetic_cell
 
 
@@ -86,7 +89,7 @@ def report(tmp_path, name, cell, quantity, error):
            "within": abs(error) <= reference.BOUND, "step_move": 0.004, "decided": True}
     point = {"cell": cell, "related": "A", "output": "Y", "arc": "A->Y", "where": f"{cell} A->Y at 1.8 V, slew 0.05"}
     path = tmp_path / f"{name}.json"
-    path.write_text(json.dumps({"points": [{"point": point, "rows": [row]}]}))
+    path.write_text(json.dumps({"points": [{"point": point, "rows": [row], "moments": passing_moments([row])}]}))
     return path
 
 
@@ -95,7 +98,7 @@ def test_a_transition_reference_miss_leaves_out_its_own_classs_transition_tables
     paths = [report(tmp_path, "inverter", "inv_1", "transition", 0.152),
              report(tmp_path, "nor", "nor2_2", "transition", 0.031)]
     paths = paths[::-1] if reverse else paths
-    found = reference.transition_misses_of(paths, kit)
+    found = limits.transition_misses_of(paths, kit)
     assert list(found) == ["inverter"]
     assert "+15.2%" in found["inverter"][0]
     # no arc is left out by either report, and the inverter's arcs keep their delay LVF tables
@@ -110,6 +113,6 @@ def test_a_transition_reference_miss_leaves_out_its_own_classs_transition_tables
 def test_a_delay_reference_miss_still_leaves_its_arc_out(kit, tmp_path):
     paths = [report(tmp_path, "inverter", "inv_1", "delay", -0.104)]
     assert list(cli.reference_misses(paths, kit)) == [("sky130_fd_sc_hd__inv_1", "A->Y")]
-    assert reference.transition_misses_of(paths, kit) == {}
+    assert limits.transition_misses_of(paths, kit) == {}
     cell = synthetic_cell()
     assert cli.written_arcs(cell, cli.reference_misses(paths, kit), {}) is None
