@@ -525,7 +525,7 @@ def command_index_outcomes(arguments):
 
 def command_check_pending(arguments):
     rows = pending.read(Path(arguments.pending))
-    omitted = pending.read_omitted(Path(arguments.omitted))
+    omitted = pending.read_omitted_reasons(Path(arguments.omitted))
     corner = Path(arguments.omitted).stem
     problems = pending.check(rows, omitted, corner, arguments.name)
     for line in problems:
@@ -533,7 +533,8 @@ def command_check_pending(arguments):
     if problems:
         print(f"pending check FAILED: {len(problems)} problems in {arguments.pending}")
         return 1
-    print(f"pending check passed: {len(rows)} rows, none an accuracy gate, every left-out cell and arc listed")
+    print(f"pending check passed: {len(rows)} rows, none an accuracy gate, every left-out cell and arc listed, "
+          "each left-out arc or table with its reason")
     return 0
 
 
