@@ -365,21 +365,17 @@ def command_prove_writer(arguments):
     # the proof recomputes the statistics of its own points only
     cells = [(characterise_cell(engine, name, pins), None) for name, pins in cell_specs(arguments.cells)]
     points = proof.load_points(Path(arguments.points))
-    failures, checked, uncompared = proof.prove_writer(Path(arguments.lib), cells, points, left_out)
+    failures, compared, absent = proof.prove_writer(Path(arguments.lib), cells, points, left_out)
     where, split = proof.widest_split(cells, points, left_out)
     print(f"widest early/late split among the proved points: {100 * split:.1f}% ({where})")
-    if uncompared:
-        print(f"{len(uncompared)} nominal values not compared: their points were added by the LVF index's rounds "
-              "and the nominal index does not hold them")
-        for line in uncompared:
-            print(f"  not compared: {line}")
     for line in failures[:40]:
         print(line)
     if failures:
-        print(f"writer proof FAILED: {len(failures)} of {checked} values differ from the cached samples' statistics")
+        print(f"writer proof FAILED: {len(failures)} failures, {compared} values compared and {absent} absences "
+              "of left-out arcs and tables checked")
         return 1
-    print(f"writer proof passed: {checked} values equal the cached samples' statistics within "
-          f"{liberty.PRECISION:g} ns")
+    print(f"writer proof passed: {compared} values equal the cached samples' statistics within "
+          f"{liberty.PRECISION:g} ns, and {absent} left-out arcs and tables are absent")
     return 0
 
 
@@ -619,7 +615,8 @@ def main(argv=None):
     prove = commands.add_parser("prove-writer", parents=[common],
                                 help="compare a written Liberty with statistics recomputed from the cache")
     prove.add_argument("--lib", required=True)
-    prove.add_argument("--points", required=True)
+    prove.add_argument("--points", required=True,
+                       help="JSON list of points {cell, related, output, kit_index: [i, j]}, at the kit's own index")
     prove.add_argument("--lvf-index", default=None, help="the committed LVF index that the Liberty was built on")
     prove.add_argument("--omitted", default=None,
                        help="the .omitted list that characterise wrote: its arcs must be absent from the Liberty")

@@ -1,10 +1,13 @@
 """Exact proof of the Liberty writer.
 
-At a fixed list of grid points, every table that the writer gives an arc is
-read back with liberty-parser and compared with the statistic recomputed here
-from the cached samples. The mapping from statistic to Liberty group is
-written out again in this module on purpose, so that an error in the writer's
-own mapping (an exchanged early and late sigma, a doubled value) shows.
+At a fixed list of the kit's grid points, every table that the writer gives
+an arc is read back with liberty-parser and compared with the statistic
+recomputed here from the cached samples. A point names its position in the
+kit's own index, and the proof finds it in the arc's LVF index (the kit's
+points and those that its rounds added) and in its nominal index. The mapping
+from statistic to Liberty group is written out again in this module on
+purpose, so that an error in the writer's own mapping (an exchanged early and
+late sigma, a doubled value) shows.
 """
 
 import json
@@ -20,16 +23,25 @@ class ProofError(ValueError):
     pass
 
 
+POINT_KEYS = {"cell", "related", "output", "kit_index"}
+
+
 def load_points(path):
     try:
         points = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise ProofError(f"cannot read the proof points {path}: {error}") from None
+    if not isinstance(points, list) or not points:
+        raise ProofError(f"{path}: the proof points must be a list of at least one point, not {points!r}")
     for point in points:
-        keys = set(point)
-        if not {"cell", "related", "output", "index"} <= keys or keys - {"cell", "related", "output", "index",
-                                                                          "timing_type"} \
-                or len(point["index"]) != 2 \
+        keys = set(point) if isinstance(point, dict) else set()
+        if "index" in keys:
+            raise ProofError(f"proof point {point} names a position in the LVF index ('index'), which its rounds "
+                             "can move; name the kit's position with 'kit_index'")
+        index = point.get("kit_index") if keys else None
+        if not POINT_KEYS <= keys or keys - POINT_KEYS - {"timing_type"} \
+                or not isinstance(index, list) or len(index) != 2 \
+                or not all(isinstance(k, int) and not isinstance(k, bool) for k in index) \
                 or point.get("timing_type", "combinational") not in ("combinational", "three_state_enable",
                                                                       "three_state_disable"):
             raise ProofError(f"garbled proof point {point}")
@@ -43,60 +55,62 @@ def _position(index, value):
     return None
 
 
-def added_points(arc):
-    """The slews and loads that the rounds of the arc's LVF index added to the kit's points."""
-    rounds = (getattr(arc, "between", None) or {}).get("rounds") or []
-    return ([float(v) for added in rounds for v in added["slews"]],
-            [float(v) for added in rounds for v in added["loads"]])
+def kit_index(arc):
+    """The kit's own slews and loads of an arc: where its LVF index's rounds started, or its LVF index where the
+    arc has no rounds."""
+    record = getattr(arc, "between", None) or {}
+    if "base_slews" in record and "base_loads" in record:
+        return [float(v) for v in record["base_slews"]], [float(v) for v in record["base_loads"]]
+    if record.get("rounds"):
+        raise ProofError(f"{arc.cell} {arc.key}: its LVF index has rounds but no record of the kit's index")
+    return list(arc.slews), list(arc.loads)
 
 
-def nominal_place(arc, i, j):
-    """(row, column) of the arc's LVF point (i, j) in its nominal tables, or None where the LVF index's rounds added
-    the point and the nominal index lacks it. A point of the kit's index that the nominal index lacks fails."""
-    if not (0 <= i < len(arc.slews) and 0 <= j < len(arc.loads)):
-        raise ProofError(f"{arc.cell} {arc.key} at [{i}, {j}]: the point lies outside the arc's LVF index of "
-                         f"{len(arc.slews)} x {len(arc.loads)} points")
-    fine_i, fine_j = _position(arc.nldm_slews, arc.slews[i]), _position(arc.nldm_loads, arc.loads[j])
-    if fine_i is not None and fine_j is not None:
-        return fine_i, fine_j
-    slews, loads = added_points(arc)
+def kit_place(arc, i, j):
+    """(row, column) of the kit's point [i, j] in the arc's LVF index and in its nominal index. A point outside the
+    kit's index, or one that either index lacks, fails."""
+    slews, loads = kit_index(arc)
+    if not (0 <= i < len(slews) and 0 <= j < len(loads)):
+        raise ProofError(f"{arc.cell} {arc.key} at kit point [{i}, {j}]: the point lies outside the kit's index of "
+                         f"{len(slews)} x {len(loads)} points")
+    slew, load = slews[i], loads[j]
+    lvf = (_position(arc.slews, slew), _position(arc.loads, load))
+    nominal = (_position(arc.nldm_slews, slew), _position(arc.nldm_loads, load))
     lacking = []
-    if fine_i is None and _position(slews, arc.slews[i]) is None:
-        lacking.append(f"slew {arc.slews[i]:g}")
-    if fine_j is None and _position(loads, arc.loads[j]) is None:
-        lacking.append(f"load {arc.loads[j]:g}")
+    for name, (row, column) in (("LVF", lvf), ("nominal", nominal)):
+        missing = ([f"slew {slew:g}"] if row is None else []) + ([f"load {load:g}"] if column is None else [])
+        if missing:
+            lacking.append(f"the {name} index lacks {' and '.join(missing)}")
     if lacking:
-        raise ProofError(f"{arc.cell} {arc.key} at [{i}, {j}]: the nominal index lacks {' and '.join(lacking)}, "
-                         "which no round of the LVF index added")
-    return None
+        raise ProofError(f"{arc.cell} {arc.key} at kit point [{i}, {j}]: {', and '.join(lacking)}")
+    return lvf, nominal
 
 
 def expected_values(arc, i, j):
-    """Every table value of one point of the arc's LVF index, keyed by (group, sigma_type). A point that the LVF
-    index's rounds added between the kit's points has no nominal value of its own unless the nominal index holds
-    it too."""
+    """Every table value at the kit's point [i, j] of the arc, keyed by (group, sigma_type), with the point's
+    slew and load."""
+    (row, column), place = kit_place(arc, i, j)
     found = {}
-    place = nominal_place(arc, i, j)
     for edge in ("rise", "fall"):
         kinds = []
         if (edge, "delay") in arc.tables:
-            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][place] if place is not None else None,
-                          stats.point_stats(arc.delay[edge][i, j], arc.shifts, arc.nominal_delay[edge][i, j],
-                                            arc.offset[edge][i, j], terms=_terms(arc, edge, "delay"))))
+            kinds.append((f"cell_{edge}", arc.nldm_delay[edge][place],
+                          stats.point_stats(arc.delay[edge][row, column], arc.shifts,
+                                            arc.nominal_delay[edge][row, column], arc.offset[edge][row, column],
+                                            terms=_terms(arc, edge, "delay"))))
         if (edge, "transition") in arc.tables:
-            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][place] if place is not None else None,
-                          stats.point_stats(arc.transition[edge][i, j], arc.shifts,
-                                            arc.nominal_transition[edge][i, j], 0.0,
+            kinds.append((f"{edge}_transition", arc.nldm_transition[edge][place],
+                          stats.point_stats(arc.transition[edge][row, column], arc.shifts,
+                                            arc.nominal_transition[edge][row, column], 0.0,
                                             terms=_terms(arc, edge, "transition"))))
         for group, nominal, point in kinds:
-            if place is not None:
-                found[(group, None)] = nominal
+            found[(group, None)] = nominal
             found[(f"ocv_sigma_{group}", "early")] = point.fitted.early
             found[(f"ocv_sigma_{group}", "late")] = point.fitted.late
             found[(f"ocv_mean_shift_{group}", None)] = point.fitted.mean - point.nominal
             found[(f"ocv_std_dev_{group}", None)] = point.fitted.std
             found[(f"ocv_skewness_{group}", None)] = point.fitted.skewness
-    return found
+    return (arc.slews[row], arc.loads[column]), found
 
 
 def _terms(arc, edge, quantity):
@@ -105,11 +119,6 @@ def _terms(arc, edge, quantity):
     if found is None:
         raise ProofError(f"{arc.cell} {arc.key} {edge} {quantity}: the characterisation chose no terms for the table")
     return found
-
-
-def nominal_groups(arc):
-    """The nominal groups of an arc: cell_rise, rise_transition and so on."""
-    return [_group_of(edge, quantity) for edge, quantity in arc.tables]
 
 
 def _group_of(edge, quantity):
@@ -167,7 +176,7 @@ def point_key(point):
 def widest_split(cells, points, left_out=()):
     """The proved point whose early and late sigma differ most, and that relative difference. Points of a left-out
     arc or cell and the tables of a left-out LVF table, which the Liberty does not hold, and points that
-    prove_writer reported as failures (outside the arc's index) are passed over."""
+    prove_writer reported as failures (outside the kit's index, or lacking from the arc's own) are passed over."""
     arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
     cells_out, arcs_out, tables_out = _left_out(left_out)
     best = (None, -1.0)
@@ -177,7 +186,7 @@ def widest_split(cells, points, left_out=()):
         if cell in cells_out or (cell, arc.key) in arcs_out:
             continue
         try:
-            expected = expected_values(arc, *point["index"])
+            _, expected = expected_values(arc, *point["kit_index"])
         except ProofError:
             continue
         out = _tables_left_out(tables_out, cell, arc.key)
@@ -187,7 +196,8 @@ def widest_split(cells, points, left_out=()):
             early = expected[(group, "early")]
             split = (value - early) / early
             if split > best[1]:
-                best = (f"{cell} {point['related']}->{point['output']} {group} at {point['index']}", split)
+                best = (f"{cell} {point['related']}->{point['output']} {group} at kit point {point['kit_index']}",
+                        split)
     return best
 
 
@@ -214,60 +224,67 @@ def _left_out(names):
 
 
 def prove_writer(path, cells, points, left_out=()):
-    """Failures (text lines), the number of values compared, and the values not compared with their reason.
+    """Failures (text lines), the number of values compared with the written tables, and the number of absences
+    checked.
 
     A point on an arc that `left_out` names ("CELL RELATED->OUTPUT", or a whole cell) must find no timing group
     for it in the Liberty, and an output edge's LVF tables that it names ("CELL ARC/EDGE_QUANTITY") must be
-    absent. Only the nominal values of points that the LVF index's rounds added go uncompared.
+    absent. Such a check counts as an absence, not as a compared value, and a proof that compares no value fails.
     """
     tables = read_tables(path)
     arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
     cells_out, arcs_out, tables_out = _left_out(left_out)
     failures = []
-    checked = 0
-    uncompared = []
+    compared = absent = 0
     for point in points:
         key = point_key(point)
         cell = key[0]
         if key not in arcs:
             raise ProofError(f"proof point {point} names an arc that was not characterised")
-        if cell in cells_out or (cell, arcs[key].key) in arcs_out:
-            checked += 1
+        arc = arcs[key]
+        i, j = point["kit_index"]
+        # a left-out arc's point must still lie on the kit's index, so that a stale point cannot pass
+        try:
+            kit_place(arc, i, j)
+        except ProofError as error:
+            failures.append(str(error))
+            continue
+        if cell in cells_out or (cell, arc.key) in arcs_out:
+            absent += 1
             if key in tables:
                 failures.append(f"{key}: left out, but the Liberty still has its timing group")
             continue
         if key not in tables:
             failures.append(f"{key}: no timing group in {path}")
             continue
-        i, j = point["index"]
-        arc = arcs[key]
         try:
-            expected = expected_values(arc, i, j)
+            (slew, load), expected = expected_values(arc, i, j)
         except ProofError as error:
             failures.append(str(error))
             continue
-        uncompared += [f"{key} {group} at [{i}, {j}]: a point that the LVF index's rounds added, which the nominal "
-                       "index does not hold" for group in nominal_groups(arc) if (group, None) not in expected]
         # an output edge's LVF tables that the run left out must be absent
         out = _tables_left_out(tables_out, cell, arc.key)
         for name, value in expected.items():
             group = name[0]
             if group.startswith("ocv_") and any(group.endswith(table) for table in out):
-                checked += 1
+                absent += 1
                 if name in tables[key]:
                     failures.append(f"{key} {name}: left out between grid points, but the Liberty still has it")
                 continue
-            checked += 1
             if name not in tables[key]:
                 failures.append(f"{key} {name}: table missing")
                 continue
             slews, loads, values = tables[key][name]
-            row, column = _position(slews, arc.slews[i]), _position(loads, arc.loads[j])
+            row, column = _position(slews, slew), _position(loads, load)
             if row is None or column is None:
-                failures.append(f"{key} {name}: the index lacks slew {arc.slews[i]:g}, load {arc.loads[j]:g}")
+                failures.append(f"{key} {name}: the written index lacks slew {slew:g}, load {load:g}")
                 continue
+            compared += 1
             written = float(values[row, column])
             # the printed value is rounded to DIGITS decimals; allow that and the float error of reading it
             if abs(written - value) > writer.PRECISION * (1 + 1e-6) + 1e-15:
-                failures.append(f"{key} {name} at [{i}, {j}]: written {written:.8f}, samples give {value:.8f}")
-    return failures, checked, uncompared
+                failures.append(f"{key} {name} at kit point [{i}, {j}]: written {written:.8f}, samples give "
+                                f"{value:.8f}")
+    if not compared:
+        failures.append(f"no value was compared at the {len(points)} proof points ({absent} absences checked)")
+    return failures, compared, absent

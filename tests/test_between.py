@@ -452,7 +452,8 @@ def test_a_refined_arc_writes_lvf_tables_whose_index_lists_the_added_points_in_o
                     near = places[(min(arc.slews, key=lambda v: abs(v - s)), min(arc.loads, key=lambda v: abs(v - l)))]
                     places[(s, l)] = between.Place(near.way, near.nominal * 1.1, near.offset, near.values * 1.1, 0,
                                                    terms=near.terms)
-    refined = between.to_arc(arc, grid, {"rounds": [{"slews": [added_slew], "loads": [added_load]}]})
+    refined = between.to_arc(arc, grid, {"base_slews": list(arc.slews), "base_loads": list(arc.loads),
+                                         "rounds": [{"slews": [added_slew], "loads": [added_load]}]})
     assert refined.slews == [0.01, added_slew, 0.1] and refined.loads == [0.001, 0.01, added_load, 0.1]
     data.arcs = [refined]
     header = libread.read_header(kit.liberty("tt_025C_1v80"))
@@ -475,14 +476,12 @@ def test_a_refined_arc_writes_lvf_tables_whose_index_lists_the_added_points_in_o
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     assert done.returncode == 0 and not re.search(r"warning|error", done.stdout + done.stderr, re.I), \
         done.stdout + done.stderr
-    # the writer proof compares every value but the nominal ones of the added point, and says which it left
+    # the writer proof finds the kit's points past the added ones and compares every value there
     from oxsigma import proof
-    points = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "output": "Y", "index": index}
-              for index in ([1, 2], [0, 0], [2, 3])]
-    failures, checked, uncompared = proof.prove_writer(path, [(data, None)], points)
-    assert failures == [] and checked == 3 * 24 - 4
-    assert len(uncompared) == 4 and all("at [1, 2]: a point that the LVF index's rounds added" in line
-                                        for line in uncompared)
+    points = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "output": "Y", "kit_index": index}
+              for index in ([0, 0], [1, 2], [0, 1])]
+    failures, compared, _ = proof.prove_writer(path, [(data, None)], points)
+    assert failures == [] and compared == 3 * 24
 
 
 def test_a_left_out_transition_table_is_not_written_and_its_nominal_table_is(kit, tmp_path):
@@ -498,7 +497,7 @@ def test_a_left_out_transition_table_is_not_written_and_its_nominal_table_is(kit
     assert "fall_transition (" in text and "ocv_sigma_rise_transition" in text
     assert "ocv_sigma_fall_transition" not in text and "ocv_std_dev_fall_transition" not in text
     from oxsigma import proof
-    points = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "output": "Y", "index": [1, 2]}]
+    points = [{"cell": "sky130_fd_sc_hd__inv_1", "related": "A", "output": "Y", "kit_index": [1, 2]}]
     failures, _, _ = proof.prove_writer(path, [(data, None)], points, ["sky130_fd_sc_hd__inv_1 A->Y/fall_transition"])
     assert failures == []
     # without the entry, the proof misses the tables
