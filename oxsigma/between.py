@@ -26,7 +26,8 @@ The library run records each arc's added points by round, with the outcome of
 its check (the LVF index). A run given that index replays the rounds of every
 arc that passed there, so that its decks are those of the library run, and
 checks only a fixed list of centres (design review DR26). An arc that failed
-there, or that the library run did not check, is left out again (DR31).
+there, or that the library run did not check, is left out again (DR31), and so
+is an arc that the index has no entry for.
 """
 
 import json
@@ -252,6 +253,8 @@ class Setting:
 
 
 PASSED, FAILED, NOT_CHECKED = "passed", "failed", "not checked"
+# a record's index outcome where the committed LVF index has no entry for its arc, never written to an index
+NO_ENTRY = "no entry"
 
 
 def outcome(record):
@@ -736,6 +739,16 @@ def left_out_by_index(key, arc, entry):
     return record
 
 
+def lacking(key, grid):
+    """The record of an arc on the kit's grid that the committed LVF index has no entry for. Such an arc is left
+    out and runs no added point or centre: nothing says that its LVF tables hold between grid points."""
+    return {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
+            "failed": [f"the committed LVF index has no entry for {key}, so nothing says that its LVF tables hold "
+                       "between grid points"],
+            "left_out_tables": {}, "headline": "left out without a check between grid points",
+            "index_outcome": {"status": NO_ENTRY}}
+
+
 def _same_start(key, grid, entry):
     if [float(v) for v in entry["slews"]] != grid.slews or [float(v) for v in entry["loads"]] != grid.loads:
         raise BetweenError(f"{key}: the committed LVF index starts from another grid than the kit's")
@@ -804,18 +817,23 @@ def apply(engine, cell_name, plan, arc, netlist, device_shifts, setting, reason=
 
     `reason` says why the arc is left out already (its own failed points or fits, a raw reference, its cell).
     Such an arc writes no LVF table, so neither its centres nor a committed index's added points are run: it
-    keeps the kit's index and the record says why.
+    keeps the kit's index and the record says why. An arc that the committed index has no entry for is left out
+    the same way, whatever the reason, and its record fails so that the run leaves it out.
     """
     key = f"{cell_name} {arc.key}"
     limit = setting.limit(cell_name) if setting.limit else stats.RESIDUAL_SHARE
     if setting.check == "all" and setting.index is not None:
         raise BetweenError("a run that checks every centre builds its own LVF index")
-    if setting.index is not None and key not in setting.index:
-        raise BetweenError(f"the committed LVF index has no entry for {key}")
     grid = from_arc(arc)
     record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
               "failed": None, "left_out_tables": {}}
     listed = (setting.centres or {}).get(key, []) if setting.check == "listed" else []
+    if setting.index is not None and key not in setting.index:
+        record = lacking(key, grid)
+        record["listed"] = bool(listed)
+        if reason:
+            record["skipped"] = reason
+        return to_arc(arc, grid, record)
     if reason:
         record["skipped"] = reason
         record["listed"] = bool(listed)
@@ -840,10 +858,11 @@ def listed_verdict(records, centres):
     """What a run that checks listed centres prints, and whether it passed.
 
     `records` holds the between-points record of every arc that the run characterised, by "CELL ARC", and
-    `centres` the listed centres by the same key. A listed arc that the run did not characterise, a miss or a
-    centre that cannot be decided fails. An arc that is left out already, by this run or by the committed LVF
-    index, is reported and not judged. Only decided records of written tables whose cell does not straddle a
-    change of way count, and a run that counts none fails.
+    `centres` the listed centres by the same key. A listed arc that the run did not characterise or that the
+    committed LVF index has no entry for, a miss or a centre that cannot be decided fails. An arc that is left
+    out already, by this run or by the committed LVF index's outcome, is reported and not judged. Only decided
+    records of written tables whose cell does not straddle a change of way count, and a run that counts none
+    fails.
     """
     lines, misses = [], []
     decided = straddling = unwritten = 0
@@ -851,6 +870,10 @@ def listed_verdict(records, centres):
         record = records.get(key)
         if record is None:
             misses.append(f"{key}: the listed centres name an arc that this run did not characterise")
+            continue
+        if (record.get("index_outcome") or {}).get("status") == NO_ENTRY:
+            misses.append(f"{key}: the listed centres name an arc that the committed LVF index lacks, so none of "
+                          "them can be checked")
             continue
         if record.get("skipped"):
             lines.append(f"not checked between grid points: {key}, left out already ({record['skipped']})")

@@ -159,8 +159,12 @@ def between_setting(arguments, kit, limits, left_out):
                 reasons.append(f"the arc missed its raw reference: {left_out[(cell_name, arc.key)]}")
             if reasons:
                 found[arc.key] = "; ".join(reasons)
+        # an arc that the committed LVF index has no entry for is left out by between.apply, so it times no output
+        lacking = {arc.key for arc in arcs
+                   if setting.index is not None and f"{cell_name} {arc.key}" not in setting.index}
         # an output whose combinational arcs are all left out takes its cell out (written_arcs)
-        timed = {arc.output for arc in arcs if arc.kind == "combinational" and arc.key not in found}
+        timed = {arc.output for arc in arcs
+                 if arc.kind == "combinational" and arc.key not in found and arc.key not in lacking}
         lost = sorted(set(outputs) - timed)
         if lost:
             for arc in arcs:

@@ -165,16 +165,17 @@ def point_key(point):
 
 
 def widest_split(cells, points, left_out=()):
-    """The proved point whose early and late sigma differ most, and that relative difference. Points of a left-out
-    arc or cell and the tables of a left-out LVF table, which the Liberty does not hold, and points that
-    prove_writer reported as failures (outside the arc's index) are passed over."""
+    """The proved point whose early and late sigma differ most, and that relative difference. Points of an arc or
+    cell that the left-out list or the committed LVF index leaves out and the tables of a left-out LVF table,
+    which the Liberty does not hold, and points that prove_writer reported as failures (outside the arc's index)
+    are passed over."""
     arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
     cells_out, arcs_out, tables_out = _left_out(left_out)
     best = (None, -1.0)
     for point in points:
         cell = point["cell"] if point["cell"].startswith("sky130_") else f"sky130_fd_sc_hd__{point['cell']}"
         arc = arcs[point_key(point)]
-        if cell in cells_out or (cell, arc.key) in arcs_out:
+        if cell in cells_out or (cell, arc.key) in arcs_out or _left_out_between(arc):
             continue
         try:
             expected = expected_values(arc, *point["index"])
@@ -194,6 +195,14 @@ def widest_split(cells, points, left_out=()):
 def _tables_left_out(tables_out, cell, arc_key):
     """The nominal group names (cell_fall, fall_transition) of one arc's left-out LVF tables."""
     return {_group_of(edge, quantity) for owner, within, edge, quantity in tables_out if (owner, within) == (cell, arc_key)}
+
+
+def _left_out_between(arc):
+    """Why the committed LVF index leaves the arc out, or None where it does not."""
+    record = getattr(arc, "between", None) or {}
+    if not record.get("failed"):
+        return None
+    return f"{record.get('headline') or 'left out between grid points'} ({'; '.join(record['failed'])})"
 
 
 def _left_out(names):
@@ -218,7 +227,9 @@ def prove_writer(path, cells, points, left_out=()):
 
     A point on an arc that `left_out` names ("CELL RELATED->OUTPUT", or a whole cell) must find no timing group
     for it in the Liberty, and an output edge's LVF tables that it names ("CELL ARC/EDGE_QUANTITY") must be
-    absent. Only the nominal values of points that the LVF index's rounds added go uncompared.
+    absent. A point on an arc that the committed LVF index leaves out (its outcome, or no entry for it) fails
+    unless `left_out` names the arc or its cell. Only the nominal values of points that the LVF index's rounds
+    added go uncompared.
     """
     tables = read_tables(path)
     arcs = {(cell.name, arc.related, arc.output, arc.kind): arc for cell, _ in cells for arc in cell.arcs}
@@ -235,6 +246,13 @@ def prove_writer(path, cells, points, left_out=()):
             checked += 1
             if key in tables:
                 failures.append(f"{key}: left out, but the Liberty still has its timing group")
+            continue
+        # an arc that the committed LVF index leaves out must be absent and named in the left-out list
+        failed = _left_out_between(arcs[key])
+        if failed:
+            checked += 1
+            where = "the Liberty still has its timing group" if key in tables else "the left-out list does not name it"
+            failures.append(f"{key}: {failed}, but {where}")
             continue
         if key not in tables:
             failures.append(f"{key}: no timing group in {path}")

@@ -328,6 +328,8 @@ def largest_straddling(every):
 def between_result(record):
     """What the check between grid points found for one arc, as the report's table says it."""
     if record["failed"]:
+        if record.get("index_outcome") == betweenmod.NO_ENTRY:
+            return "left out: the committed LVF index has no entry for it"
         if record.get("index_outcome") in (betweenmod.FAILED, betweenmod.NOT_CHECKED):
             return f"left out: the committed LVF index's outcome is '{record['index_outcome']}'"
         return "left out"
@@ -389,7 +391,8 @@ def _between_markdown(data):
     failed = [(name, record) for name, record in found.items() if record["failed"]]
     if failed:
         lines += ["", "Arcs whose LVF tables miss between grid points, with every centre that misses (or, for an "
-                  "arc that the committed LVF index leaves out, the reasons of the run that wrote it):", ""]
+                  "arc that the committed LVF index leaves out, the reasons of the run that wrote it, and for one "
+                  "that it has no entry for, that reason):", ""]
         for name, record in failed:
             lines.append(f"- {name}: {'; '.join(record['failed'])}")
     every = [(name, item) for name, record in found.items() for item in record["straddling"]]

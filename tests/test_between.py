@@ -632,6 +632,68 @@ def test_a_garbled_outcome_fails(found):
         between.read_outcome("x A->Y", found)
 
 
+# an arc that the committed LVF index lacks (fa_1 and ebufn_8 in the index of the four-cell library run)
+
+def _lacking(arc):
+    """An index whose one entry is another cell's, and the reason that leaves the arc out."""
+    entry = {"slews": arc.slews, "loads": arc.loads, "rounds": [], "left_out_tables": {},
+             "outcome": {"status": "passed"}}
+    reason = (f"the committed LVF index has no entry for {arc.cell} {arc.key}, so nothing says that its LVF tables "
+              "hold between grid points")
+    return {"sky130_fd_sc_hd__nor2_2 A->Y": entry}, reason
+
+
+class NoChecker:
+    def __getattr__(self, name):
+        raise AssertionError(f"the checker of an arc that the index lacks was asked for {name}")
+
+
+@pytest.mark.parametrize("mode", ["replay", "listed", "left out already"])
+def test_an_arc_that_the_index_lacks_is_left_out_with_its_reason_through_the_stage(monkeypatch, mode):
+    from oxsigma import cli
+    data, arc = _synthetic_arc()
+    arc.refinement = [{"round": 0, "worst_share_of_bound": 0.5, "split_slews": [], "split_loads": []}]
+    monkeypatch.setattr(between, "Checker", lambda *args: NoChecker())
+    index, reason = _lacking(arc)
+    key = f"{arc.cell} {arc.key}"
+    setting = {"replay": between.Setting(index=index),
+               "listed": between.Setting(index=index, check="listed", centres={key: [(0, 0)]}),
+               "left out already": between.Setting(index=index, skip=lambda *args: {arc.key: "its reference missed"})}
+    plans = {arc.key: SimpleNamespace(benches=[])}
+    data.arcs = between.stage(setting[mode])(None, data.name, plans, data, None, None)
+    found = data.arcs[0]
+    assert found.between["failed"] == [reason] and found.between["checks"] == []
+    assert found.slews == arc.slews and found.loads == arc.loads
+    omitted = cli.arc_omissions(data, {arc.key: found.statistics})
+    assert reason in omitted[key]
+    # the cell's one output keeps no combinational arc, so the cell stays out whole
+    assert cli.written_arcs(data, {}, omitted) is None
+
+
+def test_an_arc_that_the_index_lacks_is_reported_as_left_out_by_it():
+    from oxsigma import report
+    _, arc = _synthetic_arc()
+    index, reason = _lacking(arc)
+    found = between.apply(None, arc.cell, None, arc, None, None, between.Setting(index=index))
+    summary = between.summary(found.between, found.slews, found.loads)
+    assert report.between_result(summary) == "left out: the committed LVF index has no entry for it"
+    lines = report._between_markdown({"between": {f"{arc.cell} {arc.key}": summary}})
+    assert f"- {arc.cell} {arc.key}: {reason}" in lines
+
+
+def test_a_listed_centre_of_an_arc_that_the_index_lacks_fails():
+    _, arc = _synthetic_arc()
+    index, _ = _lacking(arc)
+    key = f"{arc.cell} {arc.key}"
+    found = between.apply(None, arc.cell, None, arc, None, None,
+                          between.Setting(index=index, check="listed", centres={key: [(0, 0)]}))
+    decided = _listed(Checker(flat_but({})), [(0, 0)])
+    lines, passed = between.listed_verdict({key: found.between, "b A->Y": decided}, {key: [(0, 0)], "b A->Y": [(0, 0)]})
+    assert not passed
+    assert f"MISS between grid points: {key}: the listed centres name an arc that the committed LVF index lacks, so " \
+           "none of them can be checked" in lines
+
+
 # the outcomes of an index whose run's cache is not at hand, from its report and left-out list
 
 def _committed(folder=None):
