@@ -1,0 +1,423 @@
+# Runs and studies
+
+These are the figures of the runs that wrote the committed files and of the
+studies that shaped the method, each with the run or commit that made it. The
+committed library, its LVF index, its report and the committed sample come from
+the library run of commit 23a090b. Older runs are kept for what they measured,
+and their figures hold for that commit only.
+
+## Library run of 23a090b
+
+The committed library, its LVF index, report and sample were written at commit
+23a090b by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
+mux2i_1` and `--jobs 7`. fa_1 and ebufn_8 were left out of the run, and
+`signoff/pending` says why. The run simulated 1137 decks and took 993 from the
+cache, in 8007 s wall-clock, and the decks it used took 34,130 ngspice
+core-seconds (inv_1 949, nor2_2 6647, a21oi_2 9787 and mux2i_1 16747, by its
+report).
+
+The step by spread refined four tables to a 40th of the transition (the rise
+delay of nor2_2 A->Y, a21oi_2 B1->Y and mux2i_1 A1->Y, and the fall transition
+of mux2i_1 A1->Y). It passed 13 and did not check 19 (spread of 3% or more, or
+left out already). The run wrote the same four cells as the run of d0fec7f
+before it, with delay LVF tables only, and their delay tables hold between grid
+points at every centre (worst 9.8%).
+
+Between grid points, from the report's section on LVF tables between grid
+points (sigma error is the largest of the standard deviation's, early and late
+sigma's relative errors at a centre, round 0 is the first check on the kit's
+index and "final" the final LVF index):
+
+| arc | delay centres (misses), round 0, then final | delay sigma worst / median, final | transition centres that miss, final | LVF index (added slews, loads) |
+|---|---|---|---|---|
+| inv_1 A->Y | 72 (2), then 180 (0) | 9.8% / 0.4% | 60 of 180 | 11 x 10 (4, 3) |
+| nor2_2 A->Y | 72 (1), then 128 (0) | 8.4% / 0.6% | 33 of 125 | 9 x 9 (2, 2) |
+| nor2_2 B->Y | 72 (3), then 220 (0) | 8.8% / 0.4% | 40 of 217 | 11 x 12 (4, 5) |
+| a21oi_2 A1->Y | 72 (1), then 98 (0) | 9.0% / 0.7% | 23 of 98 | 8 x 8 (1, 1) |
+| a21oi_2 A2->Y | 72 (0), then 72 (0) | 7.3% / 1.2% | 18 of 72 | 7 x 7 (0, 0) |
+| a21oi_2 B1->Y | 72 (3), then 144 (0) | 8.0% / 0.4% | 23 of 144 | 10 x 9 (3, 2) |
+| mux2i_1 A0->Y | 72 (1), then 264 (0) | 8.5% / 0.3% | 19 of 264 | 12 x 13 (5, 6) |
+| mux2i_1 A1->Y | 72 (1), then 264 (0) | 7.7% / 0.2% | 16 of 264 | 12 x 13 (5, 6) |
+| mux2i_1 S->Y | not checked, left out on its MUX reference | | | 7 x 7 (0, 0) |
+
+What the run left out, from `liberty/tt_025C_1v80.omitted` and
+`signoff/pending`:
+
+| cell | left out | why |
+|---|---|---|
+| inv_1, nor2_2, a21oi_2, mux2i_1 | the transition LVF tables of every written arc | they miss between grid points, and the transition references of the inverter and NOR/AOI classes miss as well |
+| mux2i_1 | S->Y | its MUX reference is undecided (late sigma of the rise delay at [2, 2] moved +5.37% at a quarter of its step) |
+| fa_1, ebufn_8 | the cell | not run by this library run (their presence rows in `signoff/pending`) |
+
+No signoff verdict or kit median error of this library is in a committed file.
+
+## Library run of d0fec7f
+
+The library run of commit d0fec7f (`scripts/characterise --library --jobs 6`,
+committed at 8ebe96b) wrote the library, LVF index, report and sample that the
+run of 23a090b replaced. Its header and report name it. It had the terms chosen
+per table, transition misses kept to transition tables, and the class reports
+of section "Class reports of the sigma proof", the adder's with its step check.
+It simulated 28 decks and took 1283 from a cache that stopped runs of commits
+f51e63c, b224e00, 4dcd064 and d78ba17 had filled. The last two were stopped
+while fa_1's rounds of added index points ran, once to let the adder's report
+change which fa_1 arcs run.
+
+By its report, the decks it used took 151,694 ngspice core-seconds (42.1
+core-hours), of which fa_1 took 115,536 (82,170 between grid points), ebufn_8
+17,119, mux2i_1 7054, a21oi_2 6305, nor2_2 4702 and inv_1 979. These are
+wall-clock seconds per deck while up to fourteen decks and statistics runs
+shared eight cores, so they overstate what a deck costs alone. Even so, from an empty
+cache the run would take about 5 h 16 min on eight cores, past the four hours
+of one corner (`spec:release1:library_run_four_hours`). The price per class
+from the report of b135274 was 152, 4893, 6764, 37,176 and 33,018 core-seconds
+(inverter, NOR/AOI, MUX, adder, three-state). The adder's came out three times
+its price, because fa_1's arcs came back and each ran two rounds of added
+points.
+
+`signoff run signoff/library.toml` gave SIGNOFF OPEN on that library, with only
+the presence rows of fa_1 and ebufn_8 open (logic 4 of 4, arcs 73 of 73,
+reference passed), and a kit median error of 6.82% over 3236 entries (signoff's
+figure). Per cell, recomputed from signoff's reference table
+(`build/signoff/library/models/reference.tt_025C_1v80.csv`) as the median of
+|own - kit| / |kit|, the errors were inv_1 11.3%, nor2_2 4.9%, a21oi_2 6.8%
+(A1->Y 9.3%, A2->Y 7.4%, B1->Y 4.9%) and mux2i_1 6.9% (A0->Y 6.2%, A1->Y 8.2%).
+The library's whole single-output cells made three classes with an inverter
+and a two-input gate, so Yosys mapped `synth/small.v` onto it with ABC's
+Liberty mapper (a21oi_2 x3, inv_1 x4, nor2_2 x3, mux2i_1 as `-dont_use`), and
+`synth/equiv.tcl` proved the netlist.
+
+### Its LVF index
+
+The LVF index of that run (committed at 8ebe96b and replaced since) carried
+each arc's outcome from that run's check. 9 arcs passed (inv_1's A->Y,
+nor2_2's two arcs, a21oi_2's three, mux2i_1's A0->Y and A1->Y, and fa_1's
+CIN->COUT), 4 failed (fa_1's A->COUT, B->COUT, A->SUM and CIN->SUM) and 5 were
+not checked, being left out already (mux2i_1's S->Y, fa_1's B->SUM and
+ebufn_8's three arcs).
+
+### Between grid points
+
+From the report of that run, section "LVF tables between grid points". Sigma
+error is the largest of the standard deviation's, early and late sigma's
+relative errors at a centre whose cell's corners share a way. Round 0 is the
+first check on the kit's index, and "final" the final LVF index.
+
+| arc | delay sigma, worst / median, round 0 | delay, final | points added (slews, loads) | transition sigma, round 0, then final | outcome |
+|---|---|---|---|---|---|
+| inv_1 A->Y | 17.0% / 1.1% (2 of 72 miss) | 9.8% / 0.4% (0 of 180) | 4, 3 in three rounds | 540.2% / 9.4%, then 309.9% / 4.5% (44 of 176 miss) | written with delay LVF, transition LVF left out |
+| nor2_2 A->Y | 11.4% / 0.9% (1 of 72) | 8.4% / 0.7% (0 of 128) | 2, 2 in two rounds | 241.5% / 4.8%, then 127.9% / 2.5% (33 of 125) | written, transition LVF left out |
+| nor2_2 B->Y | 15.2% / 0.9% (3 of 72) | 8.8% / 0.4% (0 of 220) | 4, 5 in two rounds | 124.1% / 6.4%, then 256.9% / 2.7% (41 of 217) | written, transition LVF left out |
+| a21oi_2 A1->Y | 14.9% / 1.0% (1 of 72) | 9.0% / 0.7% (0 of 98) | 1, 1 | 68.1% / 4.4%, then 68.1% / 3.9% (23 of 98) | written, transition LVF left out |
+| a21oi_2 A2->Y | 7.3% / 1.2% (0 of 72) | the same | 0, 0 | 63.9% / 1.8% (18 of 72) | written, transition LVF left out |
+| a21oi_2 B1->Y | 14.6% / 0.9% (3 of 72) | 8.2% / 0.8% (0 of 144) | 3, 2 | 95.1% / 3.7%, then 137.3% / 2.4% (23 of 144) | written, transition LVF left out |
+| mux2i_1 A0->Y | 10.1% / 0.9% (1 of 72) | 9.7% / 0.6% (0 of 98) | 1, 1 | 46.7% / 3.8%, then 46.7% / 3.5% (18 of 98) | written, transition LVF left out |
+| mux2i_1 A1->Y | 10.1% / 0.9% (1 of 72) | 9.6% / 0.6% (0 of 98) | 1, 1 | 47.7% / 4.1%, then 47.7% / 3.4% (18 of 98) | written, transition LVF left out |
+| fa_1 A->COUT | 21.4% / 1.2% (1 of 72) | 30.1% / 0.4% (8 of 198) | 5, 3 in two rounds | 24.8% / 1.5%, then 13.4% / 0.2% | left out, since a third round would take its index to 17 x 14 points, past 196 |
+| fa_1 B->COUT | 21.1% / 1.3% (3 of 64) | 21.2% / 0.4% (15 of 226) | 5, 5 in two rounds | 15.1% / 2.7%, then 11.3% / 0.2% | left out (17 x 18 points) |
+| fa_1 CIN->COUT | 8.3% / 1.1% (0 of 59) | the same | 0, 0 | 27.7% / 4.4% (6 of 52) | passed, out with its cell |
+| fa_1 A->SUM | 30.5% / 1.6% (5 of 72) | 25.6% / 0.7% (13 of 154) | 5, 1 | 18.3% / 2.0%, then 11.1% / 1.5% | left out (22 x 11 points) |
+| fa_1 CIN->SUM | 22.0% / 1.6% (3 of 72) | 38.9% / 0.9% (45 of 306) | 11, 3 in two rounds | 27.8% / 1.7%, then 37.4% / 0.2% | left out (34 x 14 points) |
+
+mux2i_1's S->Y (its undecided MUX reference), fa_1's B->SUM (its +11.5% delay
+reference miss) and ebufn_8's arcs (their undecided three-state references)
+were left out before their centres ran. fa_1's arcs also hold 17 to 101
+straddling centres each, reported beside the bilinear value. Where fa_1's
+rounds added points, its delay misses grew (CIN->SUM from 3 to 45, at centres
+the rounds themselves added). Its delay spread is not bilinear at the loads
+where its output stage changes, and the rounds do not converge there.
+
+### What it left out
+
+The library of d0fec7f held four of the six cells: inv_1, nor2_2 and a21oi_2
+whole, and mux2i_1 with A0->Y and A1->Y, all without their transition LVF
+tables. What was left out stood in `signoff/pending` by name with its figures:
+
+| cell | left out | why |
+|---|---|---|
+| every written cell | the transition LVF tables of every arc | each class's transition references miss or are undecided (inverter, NOR/AOI, adder, three-state), and every table misses between grid points anyway (design review B-1) |
+| mux2i_1 | S->Y | its rise delay reference at [2, 2] is undecided, because late sigma moved +5.4% at a quarter of the step |
+| fa_1 | the cell | B->SUM's early fall delay sigma at [4, 2] is 11.5% above 11,200 raw samples, so SUM keeps no arc after A->SUM and CIN->SUM miss between grid points within the point budget. A->COUT and B->COUT miss there too, and only CIN->COUT passes |
+| ebufn_8 | the cell | every value of the three-state class's report is undecided (no step check), and A->Z's fall delay reference is smaller than its rule now asks |
+
+## Terms per point and per table
+
+The same centres, first check, with terms chosen per point (the code of commit
+f51e63c) and per table (the code of commit d78ba17) are set side by side in
+`reports/tt_025C_1v80_terms.md`. It was written by `python -m oxsigma.compare`
+from two runs of `scripts/terms_round0 ... --cells a21oi_2 mux2i_1 ebufn_8` at
+commit d78ba17 and the report of the library run of d0fec7f. The per-point
+class reports there are those committed at b7fdd41, read with `git show`.
+
+Terms per table changed the worst round-0 sigma error of the delay tables
+little. ebufn_8's disable arc went from 55.0% to 45.6% (7 of 72 miss both
+ways), A->Z from 32.8% to 32.6% and mux2i_1's S->Y from 10.9% to 12.2%, and
+every other arc stayed within 0.1 point. It cut the transition misses of
+ebufn_8's enable arc from 17 to 8 (worst 151.3% to 49.9%) and of A->Z from 10
+to 7. At ebufn_8's disable arc the plain 200-sample standard deviation at the
+centre misses its corners' bilinear value by as much as the fit does (+34.0%
+against +33.9% at round 0's cell [2, 5]), so those misses are in the table's
+shape, not in the estimator.
+
+Centres decided (misses), and the worst and median sigma error, both ways (from
+`reports/tt_025C_1v80_terms.md`, where "not checked" is an arc that commit
+f51e63c's class reports left out before its centres ran):
+
+| arc | table | round 0, terms per point | round 0, terms per table |
+|---|---|---|---|
+| a21oi_2 A1->Y | delay | not checked | 72 (1 miss), 14.9% / 1.0% |
+| a21oi_2 A1->Y | transition | not checked | 72 (20 miss), 68.1% / 4.4% |
+| a21oi_2 A2->Y | delay | not checked | 72 (0 miss), 7.3% / 1.2% |
+| a21oi_2 A2->Y | transition | not checked | 72 (18 miss), 63.9% / 1.8% |
+| a21oi_2 B1->Y | delay | 72 (3 miss), 14.6% / 0.9% | 72 (3 miss), 14.6% / 0.9% |
+| a21oi_2 B1->Y | transition | 72 (17 miss), 94.4% / 3.9% | 72 (17 miss), 95.1% / 3.7% |
+| ebufn_8 A->Z | delay | 72 (3 miss), 32.8% / 0.9% | 72 (3 miss), 32.6% / 0.7% |
+| ebufn_8 A->Z | transition | 72 (10 miss), 37.5% / 1.1% | 69 (7 miss), 37.5% / 0.8% |
+| ebufn_8 TE_B->Z:disable | delay | 72 (7 miss), 55.0% / 1.2% | 72 (7 miss), 45.6% / 1.4% |
+| ebufn_8 TE_B->Z:enable | delay | 72 (0 miss), 8.1% / 0.7% | 72 (0 miss), 8.1% / 0.7% |
+| ebufn_8 TE_B->Z:enable | transition | 72 (17 miss), 151.3% / 1.2% | 63 (8 miss), 49.9% / 1.1% |
+| mux2i_1 A0->Y | delay | 72 (1 miss), 10.1% / 0.8% | 72 (1 miss), 10.1% / 0.9% |
+| mux2i_1 A0->Y | transition | 72 (16 miss), 46.3% / 3.7% | 72 (16 miss), 46.7% / 3.8% |
+| mux2i_1 A1->Y | delay | 72 (1 miss), 10.1% / 0.9% | 72 (1 miss), 10.1% / 0.9% |
+| mux2i_1 A1->Y | transition | 72 (16 miss), 47.2% / 4.0% | 72 (16 miss), 47.7% / 4.1% |
+| mux2i_1 S->Y | delay | 65 (1 miss), 10.9% / 1.4% | 65 (1 miss), 12.2% / 1.4% |
+| mux2i_1 S->Y | transition | 47 (20 miss), 65.0% / 5.5% | 47 (19 miss), 66.1% / 4.8% |
+
+## Class reports of the sigma proof
+
+The class reports read by the library run of d0fec7f were these. Those of the
+inverter, NOR/AOI and MUX classes were written by `prove-sigma --raw-from` at
+commits b224e00 (inverter, MUX) and 86a59a2 (NOR/AOI, MUX at 0.6 V), which
+their first lines name. They hold the estimates with the terms chosen per
+table, from the library run's cache, and the step check's first sub-decks
+simulated at both steps, against the raw figures of the reports written at
+dc3da71 (terms per point), whose raw samples are no longer on this machine.
+Those runs simulated 534, 3198, 2657 and 1075 ngspice core-seconds (7464 in
+all, 2.1 core-hours), against the upper bounds of 1406, about 9900, about 6700
+and about 2400 that `--plan`'s formula gives. The adder's report was written
+the same way at commit d78ba17. It simulated 15,679 core-seconds (184 decks,
+2874 s on six workers while other runs shared the machine), against the bound
+of 73,308.
+
+The three-state report is still that of dc3da71, with no step check, so every
+one of its values reads as undecided. By the same formula, `prove-sigma --plan`
+at commit d78ba17 priced its step check at no more than 37,465 core-seconds.
+That check would not bring A->Z back, because with the terms per table A->Z's
+fall delay reference (10,400 samples) is smaller than the 10,469 its rule now
+asks (`spec:release1:reference_step_three_state`).
+
+The inverter's report was written again at commit 2358047 (committed at
+8f67e4b) from b224e00's, with the hinge terms and the step by spread. That is
+the committed inverter report and the one that the library run of 23a090b
+read. Its figures stand in the report and are not those of the inverter row
+below.
+
+Against the same raw figures, the terms per table changed nine compared values
+by more than a point. They were computed with `oxsigma.compare.sigma_rows` from
+the reports of dc3da71 and those above, and for the MUX class at 0.6 V from
+b7fdd41's, with no change past a point there.
+
+- nor2_2's A->Y fall transition late sigma at [2, 2], from +10.9% to +12.5%
+- a21oi_2's A1->Y rise transition early sigma at [5, 2], from +4.1% to -6.5%
+- mux2i_1's S->Y rise delay at [2, 2], from +2.4% to -0.8% (early) and from
+  -0.6% to -5.6% (late)
+- fa_1's CIN->COUT fall transition at [5, 0], from -6.2% to -0.6% (early) and
+  from -7.2% to +3.3% (late)
+- fa_1's B->SUM at [4, 2], its fall delay early sigma from +2.4% to +11.5% (a
+  miss), and its fall transition from -10.2% to -5.1% (early) and from +3.2% to
+  -3.8% (late)
+
+B->SUM's fall delay table takes the full rule's 91 terms, where its point alone
+kept 49 (design review DR28). The worst delay error of the MUX class went from
+3.9% to 5.6%, and the adder's from 3.7% to 11.5%. The inverter's and NOR/AOI
+class's are unchanged.
+
+Outcome of each class in the reports read by the library run of d0fec7f:
+
+| class | worst error of a delay value | transition values | largest move at a quarter step | outcome |
+|---|---|---|---|---|
+| inverter (report of b224e00) | -1.3% (early sigma of the rise delay at [2, 0], 40,000 samples), every delay value decided | +15.2% (late sigma of the fall transition at [2, 2], 38,000), and the rise transition at [2, 0] undecided (late sigma moved +17.6%, early -10.6%) | +17.6% (late sigma of the rise transition at [2, 0]) | inv_1 keeps its delay LVF tables, and the class's transition LVF tables are left out (limit a tenth) |
+| NOR/AOI (86a59a2) | +3.4% (early sigma of a21oi_2 A1->Y's fall delay at [5, 2]), every delay value decided | +32.2% and +12.5% (late sigma of nor2_2's fall transitions at B->Y [1, 1] and A->Y [2, 2]), +11.2% at B->Y [6, 0] whose early sigma moved +5.8%, and a21oi_2's A1->Y [5, 2] and nor2_2's B->Y [1, 1] references smaller than their rule now asks (21,774 and 27,409 samples, against 19,000 and 26,500) | +5.8% | nor2_2 and a21oi_2 keep their delay LVF tables, and the class's transition LVF tables are left out (limit a tenth) |
+| MUX (b224e00) | -5.6% (late sigma of S->Y's rise delay at [2, 2]), undecided because it moved +5.4% at a quarter step | within 5.1% | +5.4% | S->Y is left out, and A0->Y and A1->Y are kept (limit a tenth) |
+| MUX at 0.6 V (86a59a2) | +2.1% (S->Y at [0, 1], 72,300 samples) | within 4.0% | -0.3% | every value decided and within 10% |
+| adder (d78ba17) | +11.5% (early sigma of B->SUM's fall delay at [4, 2], 11,200 samples, and +2.4% with terms per point) | within 5.1%, and CIN->COUT's [5, 0] reference smaller than its rule now asks (10,900 samples, against 18,856) | -1.09% | B->SUM is left out on its delay miss and CIN->COUT is kept, while the class's transition LVF tables are left out (limit a tenth) |
+| three-state (dc3da71) | no step check | no step check | none | every value undecided, so ebufn_8's A->Z and enable arc are left out, and with A->Z the cell |
+
+### Cost of the references
+
+Each class report gives the ngspice core-seconds of every deck it used, as each
+deck took when it ran. In the class reports written at commit dc3da71
+(committed at b7fdd41), these were wall-clock seconds per deck while other runs
+shared the eight cores:
+
+| class report | decks used | ngspice core-seconds of every deck used |
+|---|---|---|
+| inverter (`reports/tt_025C_1v80_sigma_library_inverter.md`) | 234 | 5,731 |
+| NOR/AOI (`reports/tt_025C_1v80_sigma_library_nor_aoi.md`) | 787 | 25,718 |
+| MUX (`reports/tt_025C_1v80_sigma_library_mux.md`) | 516 | 10,040 |
+| MUX at 0.6 V (`reports/tt_025C_1v80_sigma_library_mux_subthreshold.md`) | 738 | 17,292 |
+| adder (`reports/tt_025C_1v80_sigma_library_adder.md`) | 694 | 78,684 |
+| three-state (`reports/tt_025C_1v80_sigma_library_three_state.md`) | 548 | 46,185 |
+
+The committed reports written since with `--raw-from` give the decks of their
+own runs, which differ from these, except the three-state report, which is
+still that of dc3da71.
+
+The reference decks behind those reports of dc3da71 were each priced with
+`prove-sigma --plan` first and run with `--jobs` so that at most eleven decks
+shared the machine:
+
+| run | decks simulated | ngspice core-seconds |
+|---|---|---|
+| mux2i_1 S->Y at 0.6 V, 30,000 samples, then 72,300 | 128 and 424 | 3,753 and 10,250 |
+| ebufn_8 enable rise transition at [6, 3], 14,600 samples | 283 | 11,029 |
+| the study's three points (nor2_2 B->Y [1, 1] and [6, 0], inv_1 [2, 2]) | 232 | 5,493 |
+| fa_1 B->SUM at [4, 2], 11,200 samples | 160 | 8,308 |
+| fa_1 CIN->COUT at [5, 0], 10,900 samples (both side states) | 302, in three runs (two were stopped to change their worker count) | 41,949 |
+
+## Grid reference of inv_1
+
+`reports/tt_025C_1v80_grid_inv_1.md` (commit 8f67e4b, grids at a 160th of the
+transition and at a 640th, 6740 ngspice core-seconds) gives the directed grid
+at the inverter's four reference points and four more, [0, 0], [6, 6], [0, 6]
+and [6, 0], both edges. It compares the grid with the estimator of the release
+before (terms per table, no hinge, every table at a tenth of the transition)
+and with the new one. The delay sigmas are within 1.5% either way. The
+transition sigmas where the two differ most:
+
+| point | table | release before: std / early / late | new | new table's step |
+|---|---|---|---|---|
+| [2, 0] | rise transition | +9.4% / +69.0% / -13.9% | +0.6% / +4.4% / -1.0% | a 160th |
+| [2, 2] | fall transition | -3.5% / -10.7% / +13.7% | +0.3% / +5.9% / +1.5% | a 40th |
+| [0, 0] | fall transition | +0.1% / -12.9% / +10.2% | -0.1% / -9.2% / +1.9% | a 40th |
+| [6, 0] | fall transition | -2.1% / -1.7% / +0.6% | -1.5% / +9.9% / +1.3% | a 40th |
+
+Three grid tables moved by more than 1% between a 160th and a 640th of the
+transition ([2, 0] both edges, by up to 1.69%, and [6, 0] fall, by up to
+2.56%), so those three decide nothing at that step. They ran again at a 640th
+and a 2560th (`reports/tt_025C_1v80_grid_inv_1_fine.md`, commit 23a090b, 6445
+ngspice core-seconds). There [2, 0]'s rise transition and [6, 0]'s fall
+transition are decided, and [2, 0]'s fall transition still moved by up to
+1.82%:
+
+| point | table | release before: std / early / late | new | new table's step |
+|---|---|---|---|---|
+| [2, 0] | rise transition | +10.3% / +71.9% / -14.5% | +1.4% / +6.2% / -1.7% | a 160th |
+| [6, 0] | fall transition | +0.2% / +0.9% / +1.6% | +0.8% / +12.8% / +2.2% | a 40th |
+
+So the new estimator misses [6, 0]'s early fall transition sigma by 12.8%,
+where the release before was within 1%. That table's transitions are left out
+of the library for other reasons, and the miss stands in `signoff/pending`
+(`spec:release1:transition_estimator_grid`). "New" in both tables is the
+estimator of commits 8f67e4b and 23a090b, whose tables took every hinge that a
+point kept. Commit 5c133d9 keeps six a table and takes a knot only with 20
+samples on either side (inv_1's knots at -1.5 and 1.5 drop out). Neither grid
+comparison was run again with it.
+
+## Cost of a deck
+
+The same decks of inv_1 were rendered by commit 514ab9a (before this work) and
+by commit 108eb78. Each ran alone on one core with `taskset` while other cores
+ran the library run, and each was timed as the CPU seconds of ngspice plus, for
+the later decks, of measuring the crossings from their raw files:
+
+| deck | before | after |
+|---|---|---|
+| Monte Carlo, 200 instances, per grid point and input edge | 1.55 s (load 9.5 fF, 7 slews, 21.7 s) | 0.46 s (every point, 98 runs, 29.8 s of ngspice and 15.1 s of measuring) |
+| nominal, per grid point (25 points from [0, 0]) | 0.50 s (12.4 s) | 0.038 s (0.9 s) |
+| nominal, per grid point (24 points from [3, 4]) | 0.40 s (9.7 s) | 0.106 s (2.5 s) |
+
+Most of the cut is the model subset (every deck read the kit's whole section in
+about 7 s) and the measurement from raw files instead of 5600 `meas` commands.
+The transient step is unchanged.
+
+Per 200-sample grid point and input edge, the Monte Carlo decks of the library
+written at commit 4e87d86, from the cache of the runs of commits 108eb78 and
+74daaa0 (seven at a time on eight cores), took 0.6 s for inv_1, 2.0 s for
+nor2_2, 2.7 to 3.2 s for a21oi_2 and mux2i_1, 17 s for fa_1 with one output
+measured and 22 s with both, and 12 to 24 s for ebufn_8.
+
+## Memory of a deck
+
+Every Monte Carlo deck holds up to 2000 devices, and each run sizes its worker
+pool by the memory free when it starts. At about 0.68 MB a device (the
+architecture, section "Monte Carlo engine"), a full deck holds more than a
+gigabyte. Runs that share the machine must therefore be given `--jobs` so that
+their decks fit together (at most 13 on this machine's 24 GB), or the kernel
+ends one of them (design review W-2).
+
+## CI step times
+
+Each run below is a clean clone with an empty HOME, confined to two cores with
+`taskset` unless it says otherwise, so the ngspice pool ran two workers as on a
+two-core machine.
+
+The sample without ebufn_8, at commit 35880f6, on cores 2 and 3 while the other
+cores stood idle:
+
+| step | seconds |
+|---|---|
+| install (apt packages, virtual environment, PyPI packages) | 40 |
+| characterise (`scripts/characterise` on the sample, with nominal runs of every side state, index refinement, Monte Carlo and finer-step decks, the LVF index's added points, the fixed centres, the capacitance decks and the statistics, in 140 decks and 2382 ngspice core-seconds) | 1569 |
+| tests (`scripts/test`, 293 tests and 4 listed misses, beside characterise, 1251 s by pytest's count) | 1253 |
+| synth and sta, on the sample and on the committed library (mapping and its SAT proof) | 3 |
+| writer proof (151 values, and the 4 nominal values of S->Y's added point [2, 2] not compared) | 9 |
+| sigma proof (`prove-sigma` on `tests/cases/sigma_points_ci.json`, 16 values, in 65 decks and 648 ngspice core-seconds) | 390 |
+| pending checks (sample and library) | 5 |
+| `signoff run signoff/sample.toml` whole, with the planted fault | 50 |
+| `signoff run signoff/library.toml` whole | 5 |
+
+That run took 34 min 32 s (2072 s) and ended with SIGNOFF OPEN for both
+configurations, open only on pending rows. A run of commit 99811c6 the same way
+took 39 min 52 s (2392 s, with characterise 1851 s, tests 1517 s beside it and
+sigma proof 434 s), with the same verdicts and the same decks. The
+between-points check passed on 3 decided tables (1 straddling and 4 left-out
+transition tables reported). The run of e3594ab on the same two cores took 40
+min 38 s (characterise 1865 s, tests 1568 s beside it, sigma proof 461 s),
+while other runs shared the machine for part of it.
+
+At commit 831d119 the sample still held ebufn_8's TE_B->Z disable arc, and the
+sample's fixed centres between grid points and mux2i_1's refined LVF index had
+joined it. The whole run took 57 min 43 s (3463 s), 2 min 17 s inside the 60
+minutes. Its steps took:
+
+- install 31 s,
+- characterise 2864 s (5494 ngspice core-seconds), with the tests beside it,
+  which took 1769 s by pytest's count,
+- synth and sta 4 s, writer proof 14 s, sigma proof 470 s, pending checks 6 s,
+- `signoff run signoff/sample.toml` 67 s and `signoff run signoff/library.toml`
+  7 s.
+
+Both ended SIGNOFF OPEN, open only on pending rows. The disable arc took 2853
+ngspice core-seconds of the library run's sample. It was out of the sample's
+Liberty (its cell has no combinational arc there) and so was not checked
+between grid points. It was moved out of the sample to leave more than two
+minutes of margin, and `spec:ci:three_state_in_sample` says so.
+
+This release's sample (inv_1 and nor2_2 whole on their final LVF index, and
+mux2i_1's S->Y) was run at commit 518a090 the same way, on cores 2 and 3.
+Characterise took 2688 s (182 decks, 4327 ngspice core-seconds by its own count
+at the last deck) with the tests beside it (333 tests, 1744 s), and the run
+stopped at the writer proof after 2762 s, on a crash that commit fb22a78 mends.
+The sigma proof, which now reruns its references' first sub-decks at a quarter
+of the step, and the two signoff runs did not run on two cores, so this release
+has no whole two-core figure (`spec:ci:two_core_hour`).
+
+The same run of fb22a78 on all eight cores (while a two-core run of the last
+steps shared two of them for part of it) passed in 1983 s. Its steps took
+install 52, characterise 1385 (tests 1207 beside it), synth and sta 4, writer
+proof 21 (286 values), sigma proof 432, pending checks 6, signoff sample 78 and
+library 5. Both signoff runs gave SIGNOFF OPEN on pending rows only.
+
+A run of commit 0d9b8e4, whose sigma proof had no class report, refined
+nor2_2's and mux2i_1's tables that the Liberty had left out and ran its
+references at their refined steps. The sigma proof alone took more than 10,000
+ngspice core-seconds, and the whole CI 6704 s.
+
+A sample that also held fa_1's CIN->COUT took 7000 core-seconds in a run at
+commit 108eb78, 3761 of them for fa_1, which is why the sample holds no fa_1 arc
+(design review T-4).
+
+The test suite (`scripts/test` in the work tree at commit dc3da71, while five
+reference decks ran on the other cores) gave 221 passed and 4 listed misses in
+981 s.
