@@ -132,8 +132,8 @@ def test_the_writer_proof_fails_an_arc_that_the_index_lacks_unless_the_run_left_
     monkeypatch.setattr(montecarlo.Characteriser, "cell", _synthetic)
     index = _index_of_inv_1(tmp_path / "index.json")
     points = tmp_path / "points.json"
-    points.write_text('[{"cell": "inv_1", "related": "A", "output": "Y", "index": [1, 2]}, '
-                      '{"cell": "fa_1", "related": "A", "output": "Y", "index": [1, 2]}]')
+    points.write_text('[{"cell": "inv_1", "related": "A", "output": "Y", "kit_index": [1, 2]}, '
+                      '{"cell": "fa_1", "related": "A", "output": "Y", "kit_index": [1, 2]}]')
     run = ["--corner", "tt_025C_1v80", "--cells", "inv_1", "fa_1", "--build", str(tmp_path / "build")]
 
     # the Liberty of a run given the index: fa_1 left out and named in its left-out list
@@ -178,7 +178,7 @@ def test_an_arc_that_the_index_lacks_takes_its_output_out_before_the_other_arcs_
     other = dataclasses.replace(arc, output="Z")
     arguments = SimpleNamespace(lvf_index=str(_index_of_inv_1(tmp_path / "index.json")), lvf_index_out=None,
                                 centres=None)
-    setting = cli.between_setting(arguments, None, None, {})
+    setting = cli.between_setting(arguments, None, None, [], "tt_025C_1v80")
     assert setting.skip(data.name, ["Y"], [arc]) == {}
     reason = "the cell is left out: no combinational arc to Z is kept"
     assert setting.skip(data.name, ["Y", "Z"], [arc, other]) == {"A->Y": reason, "A->Z": reason}
