@@ -490,7 +490,7 @@ def command_prove_sigma(arguments):
             raw.rows_for(point, corner)
     revision = _revision()
     if arguments.plan:
-        samples, seconds = 0, [0.0, 0.0]
+        samples, seconds, unpriced, again = 0, [0.0, 0.0], 0, 0
         for point in points:
             result = prover.prove(point, plan=True)
             label = (f"{point['cell']} {point['related']}->{point['output']} {point['index']} "
@@ -501,11 +501,18 @@ def command_prove_sigma(arguments):
             text, price = step_plan(result, raw)
             print(f"{label}: {text}")
             samples += sum(run["samples"] for run in result.step_runs)
+            again += sum(run["rerun"]["samples"] for run in result.step_runs if "rerun" in run)
             if price:
                 seconds = [total + part for total, part in zip(seconds, price)]
+            else:
+                unpriced += 1
         if raw:
-            print(f"step check in total: {samples} samples at each of the two steps, at most {seconds[0]:.0f} and "
-                  f"{seconds[1]:.0f} core-seconds ({sum(seconds) / 3600:.2f} core-hours), an upper bound")
+            whole = f", and {again} samples of whole references run again" if again else ""
+            priced = (f"at most {seconds[0]:.0f} and {seconds[1]:.0f} core-seconds "
+                      f"({sum(seconds) / 3600:.2f} core-hours), an upper bound"
+                      + (f", for the {len(points) - unpriced} points that have a price" if unpriced else ""))
+            print(f"step check in total: {samples} samples at each of the two steps{whole}, "
+                  + (priced if unpriced < len(points) else f"no price for any of the {len(points)} points"))
         else:
             print(f"step check in total: {samples} samples rerun at a quarter of the step")
         return 0

@@ -55,8 +55,12 @@ def load_points(path):
     wanted = {"cell", "related", "output", "index", "check", "samples"}
     for point in points:
         keys = set(point)
-        if not wanted <= keys or keys - wanted - {"vdd", "temp", "tables", "kind"}:
+        if not wanted <= keys or keys - wanted - {"vdd", "temp", "tables", "kind", "share"}:
             raise ReferenceError(f"garbled reference point {point}")
+        share = point.get("share", decks.STEP_SHARE_MONTECARLO)
+        if not (isinstance(share, int) and not isinstance(share, bool) and share >= decks.STEP_SHARE_MONTECARLO):
+            raise ReferenceError(f"garbled reference point {point}: share is a whole number of steps a transition, "
+                                 f"at least {decks.STEP_SHARE_MONTECARLO}")
         if point["check"] not in CHECKS or len(point["index"]) != 2 or int(point["samples"]) < 2:
             raise ReferenceError(f"garbled reference point {point}")
         if point.get("kind", "combinational") not in KINDS:
@@ -491,6 +495,9 @@ class Prover:
                                             device_shifts, share, where)
                 terms = own_terms(estimates)
             shares = {table: share for table in tables}
+        # a point may ask its reference to run finer than its table, where the reference at the table's own step
+        # moved too much at a quarter of it to decide; raw figures coarser than that are then stale as well
+        shares = {table: max(found, point.get("share", found)) for table, found in shares.items()}
 
         def way_share(state, numbers):
             # a way runs once for all its tables, with the finest step of any of them
@@ -508,14 +515,28 @@ class Prover:
                     raise ReferenceError(f"{where} {edge} {quantity}: the reference of {self.raw.path} ran side state "
                                          f"and input edge {list(figure['way'])}, where this run chooses "
                                          f"{list(choice[(edge, quantity)])}")
-        # the ways that run their whole reference afresh: every way without raw figures, and with `rerun` every
-        # way of a table of those quantities whose raw figures are stale or undecided
-        fresh = set()
+        # the runs of the point, a side state with its input edges each: every way without raw figures runs its
+        # whole reference afresh, and with `rerun` so does the input edge of a table of those quantities whose raw
+        # figures are stale or undecided, in a run of its own, while the side state's other input edges keep
+        # their raw figures
+        def again(table):
+            return table[1] in self.rerun and (table in stale or not _committed_decided(
+                [figures[(table[0], table[1], kind)] for kind in _kinds(point)]))
+
+        groups, fresh = [], set()
         for state, numbers in _groups(choice, tables):
-            mine = [table for number in numbers for table in _tables_of_way(choice, tables, (state, number))]
-            if not figures or any(table[1] in self.rerun and (table in stale or not _committed_decided(
-                    [figures[(table[0], table[1], kind)] for kind in _kinds(point)])) for table in mine):
+            if not figures:
+                groups.append((state, numbers))
                 fresh.add((state, numbers))
+                continue
+            renewed = tuple(number for number in numbers
+                            if any(again(table) for table in _tables_of_way(choice, tables, (state, number))))
+            kept = tuple(number for number in numbers if number not in renewed)
+            for part in (renewed, kept):
+                if part:
+                    groups.append((state, part))
+            if renewed:
+                fresh.add((state, renewed))
         for state, numbers in fresh:
             for number in numbers:
                 for table in _tables_of_way(choice, tables, (state, number)):
@@ -529,7 +550,7 @@ class Prover:
             asked[key] = required_size(fitted[key], point["check"], shifts.shape[1])
         count = int(point["samples"])
         step_runs = []
-        for state, numbers in _groups(choice, tables):
+        for state, numbers in groups:
             devices = len(benches[state].devices)
             first = step_samples(count, devices)
             run = {"state": state, "numbers": list(numbers), "samples": first,
@@ -553,13 +574,14 @@ class Prover:
         for key, size in asked.items():
             if key in stale:
                 continue
-            if self.raw and count < size and (choice[key][0], _numbers_of(choice, tables, key)) not in fresh:
+            if self.raw and count < size and not any(choice[key][0] == state and choice[key][1] in numbers
+                                                     for state, numbers in fresh):
                 undersized[key] = f"the reference of {count} samples is smaller than the {size} that its rule asks for"
                 continue
             check_size(count, size, f"{where} {key[0]} {key[1]}")
 
         raw, coarse, fine, finer, steps = {}, {}, {}, {}, {}
-        for (state, numbers), planned in zip(_groups(choice, tables), step_runs):
+        for (state, numbers), planned in zip(groups, step_runs):
             if (state, numbers) in fresh:
                 share = way_share(state, numbers)
             else:
@@ -612,7 +634,7 @@ class Prover:
         result = Result(dict(point, where=where, condition=condition.name, arc=arc.key,
                              ways={f"{edge} {quantity}": list(way) for (edge, quantity), way in choice.items()}),
                         step_runs=step_runs)
-        for state, numbers in _groups(choice, tables):
+        for state, numbers in groups:
             for number in numbers:
                 # the raw samples at the reference's step: the whole reference, or with raw figures its first
                 # sub-decks, which the moment check reads
@@ -738,12 +760,6 @@ def check_share(asked, figures, where):
 def _committed_decided(figures):
     """Whether every committed row of a table decided at a quarter of its step."""
     return all(figure["step_move"] is not None and abs(figure["step_move"]) <= OWN_ERROR for figure in figures)
-
-
-def _numbers_of(choice, tables, key):
-    """The input edge numbers that run with a table's side state."""
-    state = choice[key][0]
-    return tuple(sorted({choice[table][1] for table in tables if choice[table][0] == state}))
 
 
 def own_terms(estimates):

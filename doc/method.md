@@ -350,8 +350,15 @@ the share does not order the errors. A point past its class's limit still
 fails. The finer-step rerun still starts at a tenth, so the samples that a
 reference judges are those of the finer step wherever the share passed a tenth.
 
-`oxsigma/limits.py` reads the limits from the class reports of the library
-run's sigma proof (`prove-sigma --class CLASS`), which `scripts/characterise`
+Raw figures whose step is coarser than the step that their table now runs at
+are another reference (section "Stale raw figures"), so they count as misses
+here too. A run reads the limits before it simulates, when no table's step is
+known yet. Once every table's step is known it reads them again, and where a
+class's limit would then be lower than the one its fits were judged at, the run
+stops and asks for the stale references to run again first.
+
+`oxsigma/limits.py` owns the cell classes and reads the limits from the class
+reports of the library run's sigma proof (`prove-sigma --class CLASS`), which `scripts/characterise`
 passes to `characterise --sigma-report`. A report that is missing or garbled,
 or that holds a point of another class, stops the run before anything is
 simulated. The characterisation report gives each class's limit with the
@@ -394,6 +401,25 @@ read as undecided, so it leaves its arc out and keeps its class at a tenth.
 That holds for every row of the class reports written at dc3da71, before the
 step check.
 
+### Stale raw figures
+
+The step by spread can run a table at a finer step than its reference ran at.
+The reference then no longer judges the samples that the Liberty holds. A report
+row records the share of its raw figures' step check (`raw_step_share`, or
+`step_share` for a reference that ran whole), and the figures are stale where
+that share is below four times the share that the row's table now runs at
+(`reference.stale_reason`). In the library run of 23a090b, nor2_2's A->Y and
+mux2i_1's A1->Y rise delay tables ran at a 40th of the transition, where their
+class references had run at a tenth, so those references asked a step check at
+160 or finer.
+
+A stale row counts as a miss wherever a class report is read. `characterise`
+reads the reports once before it simulates, to leave out the tables of arcs
+that missed before their step check, and once more after every table's step is
+known, where stale rows join the misses. An arc whose delay reference is stale
+is left out of the Liberty with the reason, and runs no centre between grid
+points, until its reference runs again at its table's step.
+
 ### Raw figures from a committed report
 
 The cached raw samples of the committed class reports are no longer on this
@@ -405,15 +431,32 @@ quantity and statistic. A point or row that the report lacks, or a count that
 differs from the point's, stops the run before anything is simulated. A side
 state and input edge that differ from those this run chooses stop it before its
 reference decks run. The estimates are computed as in a full run, and only the
-step check's first sub-decks are simulated, once at the reference's step and
-once at a quarter of it. The new report's first line names the old report and
-that report's first line.
+step check's first sub-decks are simulated, once at the step that the raw
+figures ran at and once at a quarter of it, whatever step their table now runs
+at. Raw figures that name no step check share, or whose tables of one side
+state name different shares, are refused, and so is a step check asked at any
+other share (`reference.raw_share` and `reference.check_share`). A committed
+row that was undecided stays undecided: the new row carries the larger of the
+committed move and the move of this run, so it decides only where both did. The
+new report's first line names the old report and that report's first line.
 
-With `--raw-from`, `--plan` also prices the two runs from the old report's
-core-seconds over its raw samples (the sum of its points' counts), times the
-rerun's samples at the reference's step and four times as much at the quarter
-step. That is an upper bound, because the old figure also holds the estimate
-and nominal decks.
+`--rerun delay` (or `transition`) runs the whole reference again where the
+committed raw figures of a table of that quantity are stale or undecided. That
+side state runs all its samples at the step that its table now runs at, with a
+step check at a quarter of it, and every table of the side state takes the new
+figures. The other side states keep their committed figures. The misses of the
+report being rerun do not settle tables of those quantities before this run's
+step check, so an arc that its own undecided reference had left out is
+step-checked as it will be in the library run.
+
+With `--raw-from`, `--plan` also prices the runs from the core-seconds of the
+run that simulated the raw figures (the old report's own, or those of the full
+run that it read them from) over their raw samples, times the samples of each
+run and the ratio of its step to the raw figures' step. That is an upper bound,
+because the old figure also holds the estimate and nominal decks and a step n
+times finer takes at most n times as many time points. Where the old report's
+figures came through more than one `--raw-from` run, no report names that run,
+and the plan gives no price.
 
 ### Reference points
 
@@ -444,6 +487,33 @@ The report gives, at each reference point, the estimate, the raw reference, the
 fit with linear terms only, the first release's log-normal on the same samples
 and the bootstrap half-width of the estimator.
 
+### Mean shift and skewness
+
+`signoff` does not simulate the mean shift, the standard deviation or the
+skewness, and the sigma proof above holds only the standard deviation and early
+and late sigma against raw samples. At every reference point the proof
+therefore also compares the mean shift (the fitted mean minus the nominal run's
+value) and the skewness that the Liberty writes with the raw samples at the
+reference's step. These are the whole reference where it was simulated, or its
+first sub-decks (about 2000 samples) where the raw figures came from a
+committed report. The raw mean's standard error is its standard deviation over
+the square root of the count. The raw skewness's is the spread of a bootstrap
+of 200 resamples with a fixed seed, since the samples need not be Gaussian. The
+estimate's own error is the spread of the mean and skewness over the
+estimator's bootstrap resamples. A moment passes within three joint standard
+errors (`reference.judge_moment`).
+
+A check with few samples can pass a wrong value, so each row also says whether
+it resolves a factor of 2, which it does where the raw value lies more than
+twice its bound from zero. A halved or doubled estimate then misses, and so does
+one of the wrong sign. `prove-sigma` fails where no point of the run resolves
+the mean shift or the skewness. At 1.8 V the mean shift is a few hundredths of
+the standard deviation and resolves nowhere with 2000 samples, so the points at
+0.6 V carry it. A moment miss leaves out the arc (a delay table) or its class's
+transition LVF tables (a transition table), as a sigma miss does. A report
+written before the moment check holds no moment rows, and its tables count as
+misses with the reason "no moment check".
+
 ### A missed reference
 
 An arc that misses a raw reference of the library run is left out of the
@@ -452,6 +522,8 @@ Liberty. `scripts/characterise` passes the committed class reports
 --sigma-report`, which drops the arc's timing group and lists it in
 `CORNER.omitted`. `signoff/pending` must then name it under
 `omitted:CORNER:CELL/ARC`, or under the cell's presence row where the cell goes
-with it. signoff takes a row that starts with a configuration's file name,
+with it. The row's reason must begin with the reason of the `.omitted` list,
+and only a note after it (the run that made it) may follow, so that
+`check-pending` fails on a row that quotes the figures of an older run. signoff takes a row that starts with a configuration's file name,
 `library` among them, as one of its own. The writer proof then checks that the
 arc is absent.
