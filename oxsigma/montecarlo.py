@@ -139,15 +139,25 @@ class ArcData:
         poor = decks.STEP_SHARE_MONTECARLO * FINER_STEP if place in self.finer else decks.STEP_SHARE_MONTECARLO
         return max(own, poor)
 
+    def kit_grid(self):
+        """The kit's own slews and loads of the arc: where its LVF index's rounds started, or its LVF index where it
+        has no rounds."""
+        record = self.between or {}
+        if "base_slews" in record and "base_loads" in record:
+            return [float(v) for v in record["base_slews"]], [float(v) for v in record["base_loads"]]
+        if record.get("rounds"):
+            raise CharacteriseError(f"{self.cell} {self.key}: its LVF index has rounds but no record of the kit's "
+                                    "index")
+        return list(self.slews), list(self.loads)
+
     def share_at_kit(self, table, index):
         """share_at() at a point of the kit's index, which the LVF index's added points may have moved."""
-        base = self.between or {}
-        slews, loads = base.get("base_slews", self.slews), base.get("base_loads", self.loads)
+        slews, loads = self.kit_grid()
         i, j = index
         if not (0 <= i < len(slews) and 0 <= j < len(loads)):
             raise CharacteriseError(f"{self.cell} {self.key}: no point {list(index)} in the kit's index of "
                                     f"{len(slews)} x {len(loads)} points")
-        place = (_position(self.slews, slews[i]), _position(self.loads, loads[j]))
+        place = (position(self.slews, slews[i]), position(self.loads, loads[j]))
         if None in place:
             raise CharacteriseError(f"{self.cell} {self.key}: the LVF index lacks the kit's point {list(index)}")
         return self.share_at(table, place)
@@ -1132,7 +1142,7 @@ def choose_splits(slews, loads, probes, scores):
     return sorted(split_slews), sorted(split_loads)
 
 
-def _position(index, value):
+def position(index, value):
     """Where `value` stands in an index, to a part in 1e9, or None."""
     for k, entry in enumerate(index):
         if abs(entry - value) <= 1e-9 * max(1.0, abs(value)):

@@ -15,6 +15,7 @@ import json
 from liberty.parser import parse_liberty
 
 from . import liberty as writer
+from . import montecarlo
 from . import omission
 from . import stats
 
@@ -48,22 +49,12 @@ def load_points(path):
     return points
 
 
-def _position(index, value):
-    for k, entry in enumerate(index):
-        if abs(entry - value) <= 1e-9 * max(1.0, abs(value)):
-            return k
-    return None
-
-
 def kit_index(arc):
-    """The kit's own slews and loads of an arc: where its LVF index's rounds started, or its LVF index where the
-    arc has no rounds."""
-    record = getattr(arc, "between", None) or {}
-    if "base_slews" in record and "base_loads" in record:
-        return [float(v) for v in record["base_slews"]], [float(v) for v in record["base_loads"]]
-    if record.get("rounds"):
-        raise ProofError(f"{arc.cell} {arc.key}: its LVF index has rounds but no record of the kit's index")
-    return list(arc.slews), list(arc.loads)
+    """The kit's own slews and loads of an arc (montecarlo.ArcData.kit_grid)."""
+    try:
+        return montecarlo.ArcData.kit_grid(arc)
+    except montecarlo.CharacteriseError as error:
+        raise ProofError(str(error)) from None
 
 
 def kit_place(arc, i, j):
@@ -74,8 +65,8 @@ def kit_place(arc, i, j):
         raise ProofError(f"{arc.cell} {arc.key} at kit point [{i}, {j}]: the point lies outside the kit's index of "
                          f"{len(slews)} x {len(loads)} points")
     slew, load = slews[i], loads[j]
-    lvf = (_position(arc.slews, slew), _position(arc.loads, load))
-    nominal = (_position(arc.nldm_slews, slew), _position(arc.nldm_loads, load))
+    lvf = (montecarlo.position(arc.slews, slew), montecarlo.position(arc.loads, load))
+    nominal = (montecarlo.position(arc.nldm_slews, slew), montecarlo.position(arc.nldm_loads, load))
     lacking = []
     for name, (row, column) in (("LVF", lvf), ("nominal", nominal)):
         missing = ([f"slew {slew:g}"] if row is None else []) + ([f"load {load:g}"] if column is None else [])
@@ -293,7 +284,7 @@ def prove_writer(path, cells, points, left_out=()):
                 failures.append(f"{key} {name}: table missing")
                 continue
             slews, loads, values = tables[key][name]
-            row, column = _position(slews, slew), _position(loads, load)
+            row, column = montecarlo.position(slews, slew), montecarlo.position(loads, load)
             if row is None or column is None:
                 failures.append(f"{key} {name}: the written index lacks slew {slew:g}, load {load:g}")
                 continue

@@ -77,12 +77,22 @@ def test_raw_statistics_of_a_normal():
                                   '[{"cell": "inv_1", "related": "A", "output": "Y", "index": [0, 0], '
                                   '"check": "mean", "samples": 2000}]',
                                   '[{"cell": "inv_1", "related": "A", "output": "Y", "index": [0, 0], '
-                                  '"check": "std", "samples": 2000, "colour": "red"}]'])
+                                  '"check": "std", "samples": 2000, "colour": "red"}]'] +
+                         ['[{"cell": "inv_1", "related": "A", "output": "Y", "index": [0, 0], "check": "std", '
+                          f'"samples": 2000, "share": {share}}}]' for share in ("9", '"40"', "true", "40.0")])
 def test_garbled_reference_points_fail(tmp_path, text):
     path = tmp_path / "points.json"
     path.write_text(text)
     with pytest.raises(reference.ReferenceError):
         reference.load_points(path)
+
+
+def test_a_point_may_ask_a_step_finer_than_its_table(tmp_path):
+    path = tmp_path / "points.json"
+    path.write_text('[{"cell": "inv_1", "related": "A", "output": "Y", "index": [0, 0], "check": "std", '
+                    '"samples": 2000, "share": 10}, {"cell": "inv_1", "related": "A", "output": "Y", '
+                    '"index": [0, 0], "check": "std", "samples": 2000, "share": 40}]')
+    assert [point["share"] for point in reference.load_points(path)] == [10, 40]
 
 
 def test_the_committed_reference_points_are_readable():

@@ -475,7 +475,12 @@ residual points. A study of the inverter's miss (design review W-1) named them
 from signs in the 200 samples, and their references were run to test those
 signs.
 
-Each class file runs as `prove-sigma --class CLASS --name
+A point may name `share`, a step finer than its table's, where its reference at
+the table's own step moved too much at a quarter of it to decide. mux2i_1's
+S->Y rise tables at [2, 2] ask a 40th of the transition, while their table runs
+at a tenth (its late delay sigma moved +5.37% between a tenth and a 40th in the
+class report written at b224e00). Raw figures coarser than that step are stale
+there as well. Each class file runs as `prove-sigma --class CLASS --name
 tt_025C_1v80_sigma_library_NAME`. A point names its arc by pins and, for a
 three-state arc, `"kind": "enable"` or `"disable"`. Its `[i, j]` counts on the
 kit's index, whatever points the arc's LVF index adds. At the corner, a
