@@ -14,7 +14,8 @@ found, B-1 and B-2), and the faults that a review of that check's landed
 work found (V-1 to V-7, the first two being DR31 of the fourth review),
 and the findings of the fourth review that the release with all six cells
 takes up (DR28 to DR30, with DR31 in V-1 and V-2), and DR32 and DR33, which
-the release of transition LVF tables takes up. Each row gives the failing case, its severity, the fix, and
+the release of transition LVF tables takes up, and the faults that a review of
+that release's landed work found (F-1 to F-8). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -60,8 +61,8 @@ for it while the part is not built.
      - CI lacked the chain's cells, and one configuration could not hold them.
      - high
      - The chain uses small cells only, one configuration per cell set that
-       shares corners, and the README keeps measured CI step times.
-     - CI step times in the README. The chain is not built
+       shares corners, and ``doc/runs.md`` keeps measured CI step times.
+     - CI step times in ``doc/runs.md``. The chain is not built
        (``spec:release3:paths``).
    * - DR5
      - 200 fa_1 instances take 3.8 GB, and without the start-up file a deck
@@ -329,7 +330,7 @@ for it while the part is not built.
        subcircuits, written from the kit's text, and solves with KLU.
      - ``tests/test_models.py``: one deck on the subset and on the kit's
        library gives the same values and shifts, and a device or section the
-       library lacks is refused. The cost before and after is in the README.
+       library lacks is refused. The cost before and after is in ``doc/runs.md``.
    * - T-2
      - Against the disable bench's 10 kOhm pull resistor a driven Z sits at
        1.61 V, not at the supply, so a stop when Z had fallen to 0.7 of the
@@ -370,7 +371,7 @@ for it while the part is not built.
      - high
      - The CI sample takes ebufn_8's disable arc (a three-state bench in four
        sub-decks) and no fa_1 arc, which stands in ``signoff/pending``, and the
-       README gives the measured CI step times.
+       ``doc/runs.md`` gives the measured CI step times.
      - CI timing on two cores.
    * - DR19
      - ABC's Liberty mapper stops with "Assertion `Delay > 0' failed" on a
@@ -441,7 +442,7 @@ for it while the part is not built.
        The three-hour limit is the characterisation's. Points of one class
        may run as separate runs into the cache (never two runs on one deck),
        and the class report is then written from the cache.
-     - The class reports under ``reports/`` and the README's cost table
+     - The class reports under ``reports/`` and the cost table of ``doc/runs.md``
        (the references of the 2026-12-21 session: 80,782 ngspice
        core-seconds, 22.4 core-hours, wall-clock per deck while up to eleven
        decks shared eight cores).
@@ -496,7 +497,7 @@ for it while the part is not built.
      - medium
      - None in the code. Runs that share the machine are given ``--jobs``
        so that their decks together fit its memory (at most 13 here).
-     - The README's cost section.
+     - The cost section of ``doc/runs.md``.
    * - DR17
      - LVF tables do not interpolate across a sparser grid: rebuilding each
        LVF table of the committed tt_025C_1v80 library bilinearly from every
@@ -835,3 +836,146 @@ for it while the part is not built.
        (``reports/tt_025C_1v80_grid_inv_1_fine.md``, commit 23a090b), [6, 0]'s
        early fall transition sigma is +12.8% off in the new estimator and
        +0.9% in the release before's (``spec:release1:transition_estimator_grid``).
+   * - F-1
+     - The library run of 23a090b refined nor2_2 A->Y's and mux2i_1 A1->Y's
+       rise delay tables to a 40th of the transition, while their class
+       references (NOR/AOI at [2, 2], MUX at [2, 0]) had run at a tenth.
+       ``stale_reason`` called those references stale, but only
+       ``prove-sigma --raw-from`` asked it, and ``characterise`` wrote both
+       arcs' ``ocv_sigma_cell_rise``.
+     - high
+     - A stale row is a miss wherever a class report is read
+       (``reference.misses_of``, ``limits.read_report``). ``characterise``
+       reads the reports again once every table's step is known and leaves out
+       an arc whose delay reference is stale, which then runs no centre
+       between grid points. A class whose residual limit would fall once
+       stale rows count stops the run. ``prove-sigma --rerun delay`` runs a
+       stale or undecided delay table's reference again at its table's step.
+     - ``tests/test_stale_reference.py``: a reference that ran at a 40th
+       (step check at 160) for a table at 160 leaves the arc out with the
+       stale reason, one that ran at 160 keeps it and one just short of it
+       does not; only the run's corner and characterised arcs are judged; a
+       stale transition reference leaves out its class's transition LVF
+       tables; a stale reference keeps its class at the first limit and
+       stops a run that judged with a higher one; a kit point found past the
+       LVF index's added points. RERUN_FIGURES
+   * - F-2
+     - Every ``omitted:`` row of ``signoff/pending`` quoted the ``.omitted``
+       list of the d0fec7f run (inv_1's fall transition: early +14.2%, late
+       +13.2%), while the committed list of 23a090b said +13.4% and +11.8%.
+       ``check-pending`` compared keys only, so it passed.
+     - high
+     - A row that stands for a left-out arc or table, by its key or by a
+       ``*`` in its NAME, must begin with that entry's ``.omitted`` reason,
+       and only a note after whitespace may follow. The failure names the row
+       and the first character that differs. ``signoff/pending`` is written
+       again from the committed ``.omitted`` lists.
+     - ``tests/test_pending.py``: a row quoting its reason passes with and
+       without a run note; one figure apart fails in either order; a row cut
+       short or run on by one character fails; every row that stands for an
+       entry must quote it; a missing or garbled ``.omitted`` list fails the
+       command.
+   * - F-3
+     - ``prove-sigma --raw-from`` reran the step check at the finest share of
+       the side state's current tables, not at the share its raw figures ran
+       at, and dropped the committed verdict: inv_1's rise transition late
+       sigma at [2, 0], undecided at +17.6% at commit 4dcd064, read decided at
+       +0.98% at 8f67e4b from a rerun at 160 and 640.
+     - high
+     - Raw figures keep their own step: their step check runs at the share
+       they ran at and a quarter of it (``reference.raw_share``), and a
+       check asked at any other share, or figures with no share or with
+       shares that disagree within a side state, are refused. A new row
+       carries the larger of the committed move and this run's, so an
+       undecided committed row stays undecided until its raw figures run
+       again (``--rerun``).
+     - ``tests/test_step_check.py``: a step check asked at another share
+       than the raw figures' is refused, and so are missing or disagreeing
+       shares; a committed move of +17.55% or -10.61% stays undecided beside
+       a fresh move of 0.1%, a fresh undecided move is undecided, and a
+       committed row without a move takes the fresh one.
+   * - F-4
+     - The README said the committed LVF index was d0fec7f's, with fa_1 and
+       ebufn_8 in it; the committed index is 23a090b's, with neither. A run
+       given it on fa_1 stopped in ``between.apply`` ("the committed LVF
+       index has no entry for sky130_fd_sc_hd__fa_1 A->Y", exit 2, no
+       Liberty written). The review named the stop a ``KeyError``; on this
+       tree it is that ``BetweenError``, and a traceback shows only where the
+       stage is called from Python.
+     - medium
+     - An arc that the index lacks gets a failed between-points record and
+       runs no centre or added point. It is left out with the reason "the
+       committed LVF index has no entry for CELL ARC, so nothing says that
+       its LVF tables hold between grid points", in ``.omitted`` and the
+       report, and its cell follows once an output keeps no combinational
+       arc. A listed centre of such an arc fails, and ``prove-writer`` fails
+       a point on an arc that the index leaves out unless ``.omitted`` names
+       it. The README names the index's run and cells.
+     - ``tests/test_between.py``: an arc that the index lacks is left out
+       with its reason through the stage (replayed, listed and already left
+       out) and reported so; its listed centre fails.
+       ``tests/test_cli.py``: a run given an index that lacks a cell leaves
+       it out with its reason and writes the rest, with and without
+       ``--centres``; the writer proof fails such an arc unless the run left
+       it out; the arc takes its output out before the other arcs run.
+   * - F-5
+     - ``prove-writer`` accepted an empty point list ("writer proof passed: 0
+       values") and passed when every point's arc was left out. Its points
+       were positions in each arc's LVF index, which refinement extends, so
+       in CI 32 nominal values fell on added points and went uncompared.
+       This replaces V-3's rule that added points go without a nominal
+       comparison.
+     - high
+     - Points name ``kit_index``, a position in the kit's own index (the
+       between-points record's base index), which the proof finds in the LVF
+       and nominal indexes, so every nominal value at a listed point is
+       compared. A point outside the kit's index, or lacking from either
+       index, fails. An empty list and the old ``index`` key are refused.
+       Absence checks count apart from compared values, and a proof that
+       compares no value fails.
+     - ``tests/test_writer_proof.py``: an empty or old-format points file is
+       refused; a proof whose every point is left out fails; a left-out arc
+       beside a compared one passes; a kit point is found at its LVF
+       position past added slews and loads, and a doubled nominal value
+       there fails; a kit point that the LVF index lacks fails; the committed
+       points lie on the kit's index.
+   * - F-6
+     - ``signoff`` does not simulate ``ocv_mean_shift``, ``ocv_std_dev`` or
+       ``ocv_skewness``, and no own check held the mean shift or the skewness
+       against a second simulation at any point.
+     - high
+     - At every reference point ``prove-sigma`` compares the written mean
+       shift and skewness with the raw samples at the reference's step
+       (``reference.moment_rows``): within three joint standard errors of the
+       raw value, the raw skewness's error from a bootstrap of the raw
+       samples and the estimate's from its own bootstrap. A row resolves a
+       factor of 2 where the raw value lies more than twice its bound from
+       zero, and a proof in which no point resolves a moment fails. A moment
+       miss leaves out its arc or class's transition LVF tables as a sigma
+       miss does, and a report without moment rows counts as a miss.
+     - ``tests/test_moments.py``: a skewness of the opposite sign, twice or
+       half the raw fails and one within its standard error passes; a mean
+       shift with its sign swapped fails; a difference just past and inside
+       three joint errors, both signs; resolution just past and inside twice
+       the bound, both signs; a reference with no, too few or garbled raw
+       samples fails; the raw moments of a log-normal against their closed
+       form; a moment miss, a missing moment row or a report without the
+       check leaves the arc out. MOMENT_FIGURES
+   * - F-7
+     - ``oxsigma/limits.py`` and ``oxsigma/reference.py`` imported each
+       other.
+     - low
+     - ``limits`` owns the cell classes and the class misses
+       (``limits.transition_misses_of``); ``reference`` no longer imports it.
+     - ``tests/test_imports.py``: the package's import graph, built from its
+       import statements, has no circle; a made-up pair of modules that import
+       each other, and a circle of three, are found.
+   * - F-8
+     - The README was 833 lines, most of them run figures and studies.
+     - medium
+     - The README holds the design, the two commands, the tools, one results
+       table naming its runs and the layout. The method, the runs and
+       studies, CI and the package commands moved to ``doc/method.md``,
+       ``doc/runs.md``, ``doc/ci.md`` and ``doc/commands.md``, each figure
+       with its run; figures that no commit could be found for were left out.
+     - The README's length (README_LINES lines).

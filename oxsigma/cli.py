@@ -563,12 +563,14 @@ def command_prove_sigma(arguments):
     unresolved = [name for name in reference.MOMENTS if not any(row["resolves"] for row in moments
                                                                  if row["moment"] == name)]
     if beyond or undecided or undersized or missed or unresolved:
-        print(f"sigma proof FAILED: {len(beyond)} values miss their raw reference by more than "
-              f"{100 * reference.BOUND:g}%, {len(undecided)} are undecided, their statistic moving by more than "
-              f"{100 * reference.OWN_ERROR:.1f}% at a quarter of the step, {len(undersized)} have a reference "
-              f"smaller than their rule asks, {len(missed)} mean shifts or skewnesses miss their raw samples, and "
-              f"{len(unresolved)} moments ({', '.join(unresolved) or 'none'}) are resolved to a factor of 2 at no "
-              "point")
+        parts = [f"{len(beyond)} values miss their raw reference by more than {100 * reference.BOUND:g}%",
+                 f"{len(undecided)} are undecided, their statistic moving by more than "
+                 f"{100 * reference.OWN_ERROR:.1f}% at a quarter of the step",
+                 f"{len(undersized)} have a reference smaller than their rule asks or are stale",
+                 f"{len(missed)} mean shifts or skewnesses miss their raw samples"]
+        if unresolved:
+            parts.append(f"no point resolves a factor of 2 in the {' or the '.join(unresolved)}")
+        print("sigma proof FAILED: " + ", ".join(parts))
         return 1
     print(f"sigma proof passed: {len(rows)} values within {100 * reference.BOUND:g}% of their raw references, "
           f"each moving by at most {100 * reference.OWN_ERROR:.1f}% at a quarter of the step, and {len(moments)} "
