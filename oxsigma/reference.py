@@ -164,9 +164,10 @@ def judge_moment(estimate, raw, raw_error, estimate_error):
     if not all(math.isfinite(value) for value in values) or raw_error <= 0 or estimate_error < 0:
         raise ReferenceError(f"a moment of {estimate} against {raw} with standard errors {raw_error} and "
                              f"{estimate_error} cannot be judged")
+    estimate, raw, raw_error, estimate_error = (float(value) for value in values)
     bound = MOMENT_SIGMAS * math.hypot(raw_error, estimate_error)
     return {"estimate": estimate, "raw": raw, "raw_error": raw_error, "estimate_error": estimate_error,
-            "bound": bound, "within": abs(estimate - raw) <= bound, "resolves": abs(raw) > 2 * bound}
+            "bound": bound, "within": bool(abs(estimate - raw) <= bound), "resolves": bool(abs(raw) > 2 * bound)}
 
 
 def raw_moments(values, seed=MOMENT_SEED, resamples=MOMENT_RESAMPLES):

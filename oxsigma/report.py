@@ -513,8 +513,8 @@ def sigma_markdown(data):
                          f"{'yes' if row['resolves'] else 'no'} |")
     resolved = {moment: sum(row["resolves"] for point in data["points"] for row in point.get("moments", [])
                             if row["moment"] == moment) for moment in ("mean_shift", "skewness")}
-    lines += ["", "Points that resolve a factor of 2: " + ", ".join(f"{count} of the {moment.replace('_', ' ')}"
-                                                                    for moment, count in resolved.items()) + "."]
+    lines += ["", f"Tables that resolve a factor of 2: {resolved['mean_shift']} in the mean shift and "
+                  f"{resolved['skewness']} in the skewness."]
     lines += ["", "Worst error of each kind of check:", "", "| check | worst error | where |", "|---|---|---|"]
     for name, found in data["worst"].items():
         lines.append(f"| {name} | {100 * found['error']:+.1f}% | {found['where']} |")

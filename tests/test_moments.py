@@ -21,6 +21,13 @@ def test_a_skewness_of_the_opposite_sign_or_twice_the_raw_fails_and_one_within_i
     assert reference.judge_moment(raw, raw, error, 0.0)["resolves"]
 
 
+def test_the_verdicts_are_plain_booleans_for_the_report():
+    # numpy values would be written to the JSON report as 1.0 and 0.0, which no reader takes for a verdict
+    found = reference.judge_moment(np.float64(0.5), np.float64(0.5), np.float64(0.01), np.float64(0.0))
+    assert type(found["within"]) is bool and type(found["resolves"]) is bool
+    assert all(type(found[key]) is float for key in ("estimate", "raw", "raw_error", "estimate_error", "bound"))
+
+
 def test_a_mean_shift_with_its_sign_swapped_fails():
     shift = -0.0042
     assert reference.judge_moment(shift, shift, 0.0002, 0.0001)["within"]
