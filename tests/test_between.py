@@ -435,25 +435,12 @@ def test_a_record_with_no_check_and_no_reason_writes_no_index():
 
 
 def test_a_refined_arc_writes_lvf_tables_whose_index_lists_the_added_points_in_order(kit, tmp_path):
-    from test_writer_proof import synthetic_cell
-    data = synthetic_cell()
-    arc = data.arcs[0]
-    arc.choice = {table: {(i, j): WAY for i in range(len(arc.slews)) for j in range(len(arc.loads))}
-                  for table in arc.tables}
-    grid = between.from_arc(arc)
+    from test_writer_proof import refined_cell, synthetic_cell
+    arc = synthetic_cell().arcs[0]
     added_slew, added_load = between.centre(0.01, 0.1), between.centre(0.01, 0.1)
-    grid.slews = sorted(grid.slews + [added_slew])
-    grid.loads = sorted(grid.loads + [added_load])
-    for table, places in grid.places.items():
-        # the added points carry the samples of their nearest kit point, scaled, so that every value is new
-        for s in grid.slews:
-            for l in grid.loads:
-                if (s, l) not in places:
-                    near = places[(min(arc.slews, key=lambda v: abs(v - s)), min(arc.loads, key=lambda v: abs(v - l)))]
-                    places[(s, l)] = between.Place(near.way, near.nominal * 1.1, near.offset, near.values * 1.1, 0,
-                                                   terms=near.terms)
-    refined = between.to_arc(arc, grid, {"base_slews": list(arc.slews), "base_loads": list(arc.loads),
-                                         "rounds": [{"slews": [added_slew], "loads": [added_load]}]})
+    # the added points carry the samples of their nearest kit point, scaled, so that every value is new
+    data = refined_cell([added_slew], [added_load])
+    refined = data.arcs[0]
     assert refined.slews == [0.01, added_slew, 0.1] and refined.loads == [0.001, 0.01, added_load, 0.1]
     data.arcs = [refined]
     header = libread.read_header(kit.liberty("tt_025C_1v80"))
