@@ -442,7 +442,6 @@ def test_a_refined_arc_writes_lvf_tables_whose_index_lists_the_added_points_in_o
     data = refined_cell([added_slew], [added_load])
     refined = data.arcs[0]
     assert refined.slews == [0.01, added_slew, 0.1] and refined.loads == [0.001, 0.01, added_load, 0.1]
-    data.arcs = [refined]
     header = libread.read_header(kit.liberty("tt_025C_1v80"))
     corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temp=25.0)
     path = tmp_path / "refined.lib"
