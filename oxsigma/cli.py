@@ -276,11 +276,15 @@ def leave_out(cells, left_out, omitted):
     """The cells and arcs that the Liberty holds, with what raw references left out added to `omitted`.
 
     `left_out` holds the arcs that missed a raw reference, keyed by (cell, arc). Only arcs that this run
-    characterised are entered: a miss of an arc outside the run is no omission of its Liberty."""
+    characterised are entered: a miss of an arc outside the run is no omission of its Liberty. The entries of
+    the LVF tables of an arc or cell that is left out whole go, since its own entry stands for them."""
     written = []
     for cell, statistics in cells:
         kept = written_arcs(cell, left_out, omitted)
         missed = [arc.key for arc in cell.arcs if (cell.name, arc.key) in left_out]
+        gone = [arc.key for arc in cell.arcs if kept is None or arc.key not in {other.key for other in kept}]
+        for name in [name for name in omitted if any(name.startswith(f"{cell.name} {key}/") for key in gone)]:
+            del omitted[name]
         if kept is None:
             # the reasons of arcs that a raw reference left out, since the cell's entry stands for them
             reasons = [f"{key} missed its raw reference: {left_out[(cell.name, key)]}" for key in missed]

@@ -116,3 +116,24 @@ def test_a_delay_reference_miss_still_leaves_its_arc_out(kit, tmp_path):
     assert limits.transition_misses_of(paths, kit) == {}
     cell = synthetic_cell()
     assert cli.written_arcs(cell, cli.reference_misses(paths, kit), {}) is None
+
+
+@pytest.mark.parametrize("cell_out", [False, True])
+def test_the_lvf_tables_of_an_arc_left_out_whole_have_no_entries_of_their_own(kit, cell_out):
+    # an arc left out by a delay reference, whose class also lost its transition LVF tables, stands as one entry;
+    # so does a cell left out whole
+    cell = synthetic_cell()
+    other = dataclasses.replace(cell.arcs[0], related="B") if not cell_out else None
+    if other is not None:
+        cell.arcs.append(other)
+        cell.inputs = ["A", "B"]
+    name = "sky130_fd_sc_hd__inv_1"
+    omitted = {f"{name} A->Y/fall_transition": "class transition miss", f"{name} A->Y/rise_transition": "same",
+               f"{name} B->Y/rise_transition": "kept arc's table"}
+    written = cli.leave_out([(cell, {})], {(name, "A->Y"): "late +12% off"}, omitted)
+    if cell_out:
+        assert written == [] and set(omitted) == {name, f"{name} B->Y/rise_transition"}
+    else:
+        assert [arc.key for arc in written[0][0].arcs] == ["B->Y"]
+        assert omitted == {f"{name} A->Y": "the arc missed its raw reference: late +12% off",
+                           f"{name} B->Y/rise_transition": "kept arc's table"}

@@ -183,6 +183,65 @@ f51e63c's class reports left out before its centres ran):
 | mux2i_1 S->Y | delay | 65 (1 miss), 10.9% / 1.4% | 65 (1 miss), 12.2% / 1.4% |
 | mux2i_1 S->Y | transition | 47 (20 miss), 65.0% / 5.5% | 47 (19 miss), 66.1% / 4.8% |
 
+## Class reports of abc1d9a
+
+The committed class reports of the inverter, NOR/AOI, MUX and MUX sub-threshold
+classes were written at commit aad36be and committed at abc1d9a, each by
+`prove-sigma --raw-from` of the report before it with `--rerun delay`, given
+the six class reports. They carry the moment check at every reference point,
+and the step check of every raw figure that they kept ran at the share that
+figure ran at. `--plan` priced them first (the upper bounds below). The
+inverter's raw figures came through two `--raw-from` runs, so no report names
+the run that simulated them and its plan gave no price.
+
+| report | decks simulated | ngspice core-seconds simulated | upper bound from `--plan` | wall-clock (s) |
+|---|---|---|---|---|
+| inverter | 22 | 618 | none | 711 |
+| NOR/AOI | 224 | 5201 | 31,803 | 3164 |
+| MUX | 280 | 4969 | 47,747 | 2895 |
+| MUX sub-threshold | 40 | 1039 | 2391 | 1126 |
+
+The four ran side by side with the library run's first pass, two workers each,
+so their wall-clock figures are of a shared machine. In all they simulated
+11,826 core-seconds (3.3 core-hours).
+
+Three delay references ran again whole. nor2_2's A->Y at [2, 2] and mux2i_1's
+A1->Y at [2, 0] were stale, since their rise delay tables run at a 40th of the
+transition, and their rise tables' side state ran again at a 40th (25,000 and
+15,000 samples). mux2i_1's S->Y at [2, 2] was undecided at a tenth, its table's
+step, so its rise tables ran at a 40th (`"share": 40` in
+`tests/cases/sigma_points_library_mux.json`).
+
+| reference | table | estimate against raw | move at a quarter step | moments |
+|---|---|---|---|---|
+| nor2_2 A->Y [2, 2], 25,000 samples at a 40th | rise delay | early -0.7%, late -0.8% | -0.02%, -0.00% | within |
+| mux2i_1 A1->Y [2, 0], 15,000 samples at a 40th | rise delay | early -2.8%, late +2.4% | -0.05%, -0.04% | within |
+| mux2i_1 S->Y [2, 2], 15,000 samples at a 40th | rise delay | early -5.2%, late -8.2% | +0.05%, -0.08% | mean shift 0.157 ps against 0.013 ps raw, past its bound of 0.067 ps |
+
+The first two return their arcs to the library. S->Y's rise delay sigma is now
+decided and within 10%, but its written mean shift misses, because its table's
+samples at a tenth of the transition put the mean 0.14 ps later than the raw
+samples at a 40th. The report of the MUX sub-threshold point misses too: the
+skewness of S->Y's fall delay at 0.6 V is 1.064 against 0.820 of the first
+2000 raw samples (bound 0.231). So S->Y stays out, now on decided misses.
+
+Every other moment was within its bound. At 1.8 V the mean shift of a delay
+is at most about a picosecond (mostly a few hundredths), below what the raw
+samples resolve, and no delay's mean shift resolved a factor of 2 there. The
+transitions' mean shifts at 1.8 V and the moments at 0.6 V resolved it
+(inverter 8 mean shifts and 7 skewnesses of 13 tables, NOR/AOI 7 and 4 of 18,
+MUX 3 and 0 of 12, MUX sub-threshold 4 and 3 of 4). The one other moment miss
+is nor2_2's B->Y fall transition at [1, 1], whose class's transition LVF tables
+are out already.
+
+The inverter's step checks, run again at the share of its raw figures (a tenth
+and a 40th), found the moves of commit 4dcd064 again: at [2, 0] the rise
+transition's early sigma moved -10.61% and its late sigma +17.55%, and at
+[2, 2] the fall transition's early sigma +4.58%. The committed report of
+2358047 had run them at a 160th and a 640th and read -5.31%, +0.98% and
++0.13%. The fall transition's late sigma at [2, 0] moved +10.28% there and
++1.02% at its own share, and stays undecided, since the larger move counts.
+
 ## Class reports of the sigma proof
 
 The class reports read by the library run of d0fec7f were these. Those of the
