@@ -33,10 +33,8 @@ REFERENCE_SEED = 100_000
 # the samples of every reference point that run again at a quarter of its step
 STEP_SAMPLES = 2000
 # the moment check: a written mean shift or skewness within this many joint standard errors of the raw samples'
-# value, the raw skewness's error from a bootstrap of this many resamples, and no check on fewer samples
+# value, and no check on fewer samples
 MOMENT_SIGMAS = 3
-MOMENT_RESAMPLES = 200
-MOMENT_SEED = 20261222
 MOMENT_LEAST = 100
 CHECKS = ("std", "quantiles")
 QUANTITIES = ("delay", "transition")
@@ -170,32 +168,49 @@ def judge_moment(estimate, raw, raw_error, estimate_error):
             "bound": bound, "within": bool(abs(estimate - raw) <= bound), "resolves": bool(abs(raw) > 2 * bound)}
 
 
-def raw_moments(values, seed=MOMENT_SEED, resamples=MOMENT_RESAMPLES):
-    """Mean, skewness and the standard error of each, of a reference's raw samples. The skewness's error is the
-    spread of a bootstrap, since the raw samples need not be Gaussian."""
+def raw_moments(values):
+    """Mean and skewness of a reference's raw samples, and their count."""
     values = np.asarray(values, dtype=float) if values is not None else np.array([])
     if values.ndim != 1 or values.size < MOMENT_LEAST or not np.all(np.isfinite(values)):
         raise ReferenceError(f"the moment check needs at least {MOMENT_LEAST} raw samples, and the reference holds "
                              f"{values.size if values.ndim == 1 else 'no list of'} usable ones")
-    mean, std, skewness = stats.sample_moments(values)
-    rng = np.random.default_rng(seed)
-    again = [stats.sample_moments(values[rng.integers(0, values.size, size=values.size)])[2]
-             for _ in range(resamples)]
-    return mean, std / math.sqrt(values.size), skewness, float(np.std(again, ddof=1))
+    mean, _, skewness = stats.sample_moments(values)
+    return mean, skewness, values.size
 
 
-def moment_rows(edge, quantity, new, nominal, resampled, raw_values):
+def null_errors(draws, count):
+    """Standard errors of the mean and of the skewness of `count` samples of the distribution that `draws` stand
+    for, by the delta method on its central moments up to the sixth.
+
+    The check asks whether the raw samples could come from the written distribution, so their errors are those of
+    that distribution. A bootstrap of the raw samples themselves reads its tail from the samples and comes out
+    low for a skewed one: at inv_1's rise delay at 0.6 V (skewness 0.89), 23,000 raw samples bootstrapped to
+    0.022, where sets of 23,000 from a log-normal of that skewness spread by 0.029.
+    """
+    values = np.asarray(draws, dtype=float)
+    centred = values - np.mean(values)
+    m2, m3, m4, m5, m6 = (float(np.mean(centred ** k)) for k in range(2, 7))
+    if not m2 > 0 or count < 2:
+        raise ReferenceError("the written distribution has no spread, so no standard error of its moments")
+    third = m6 - m3 * m3 - 6 * m4 * m2 + 9 * m2 ** 3
+    variance = (third / m2 ** 3 - 3 * m3 * (m5 - 4 * m3 * m2) / m2 ** 4 + 2.25 * m3 * m3 * (m4 - m2 * m2) / m2 ** 5)
+    return math.sqrt(m2 / count), math.sqrt(max(variance, 0.0) / count)
+
+
+def moment_rows(edge, quantity, new, nominal, resampled, raw_values, dimensions):
     """The mean shift (mean minus the nominal run's value) and the skewness that the Liberty writes for one
-    table, each judged against the reference's raw samples at the same point; the estimate's own error is the
-    spread of its bootstrap resamples."""
-    mean, mean_error, skewness, skewness_error = raw_moments(raw_values)
+    table, each judged against the reference's raw samples at the same point. The raw values' errors are those
+    of as many samples of the written distribution (null_errors), and the estimate's own error is the spread of
+    its bootstrap resamples."""
+    mean, skewness, count = raw_moments(raw_values)
+    mean_error, skewness_error = null_errors(stats.evaluate(new.fit, stats.standard_draws(dimensions)), count)
     rows = []
     for moment, estimate, raw, raw_error, spread in (
             ("mean_shift", new.fitted.mean - nominal, mean - nominal, mean_error,
              [found.mean for found in resampled]),
             ("skewness", new.fitted.skewness, skewness, skewness_error, [found.skewness for found in resampled])):
         row = judge_moment(estimate, raw, raw_error, float(np.std(spread, ddof=1)))
-        rows.append(dict(row, edge=edge, quantity=quantity, moment=moment, raw_samples=int(np.size(raw_values))))
+        rows.append(dict(row, edge=edge, quantity=quantity, moment=moment, raw_samples=count))
     return rows
 
 
@@ -669,7 +684,7 @@ class Prover:
                                       shifts.shape[1])
         centre, resampled = stats.bootstrap_moments(values, shifts, offset, terms=terms)
         widths = stats.half_widths(centre, resampled)
-        result.moments += moment_rows(edge, quantity, new, nominal, resampled, raw_values)
+        result.moments += moment_rows(edge, quantity, new, nominal, resampled, raw_values, shifts.shape[1])
         coarse, fine = step
         for kind in _kinds(point):
             error, within = compare(getattr(new.fitted, kind), raw[kind])

@@ -498,8 +498,9 @@ def sigma_markdown(data):
     lines += ["", f"The mean shift (mean minus the nominal run's value) and the skewness of each table are compared "
               "with the raw samples at the reference's step: the whole reference where it was simulated, or its "
               "first sub-decks where the raw figures came from an earlier report. An estimate within "
-              f"{reference.MOMENT_SIGMAS} joint standard errors of the raw value passes (the raw skewness's error "
-              f"from a bootstrap of {reference.MOMENT_RESAMPLES} resamples, the estimate's from its own bootstrap). "
+              f"{reference.MOMENT_SIGMAS} joint standard errors of the raw value passes (the raw values' errors those "
+              "of as many samples of the written distribution, by the delta method, and the estimate's from its own "
+              "bootstrap). "
               "A check resolves a factor of 2 where the raw value lies more than twice its bound from zero.", "",
               "Mean shifts are in ns and skewness has no unit.", "",
               "| point | edge | quantity | moment | raw samples | raw | estimate | difference | bound | "

@@ -64,15 +64,36 @@ def test_a_moment_that_cannot_be_judged_fails(arguments):
 
 
 def test_the_raw_moments_of_a_known_distribution():
-    rng = np.random.default_rng(3)
-    values = rng.lognormal(0.0, 0.3, 20000)
-    mean, mean_error, skewness, skewness_error = reference.raw_moments(values)
+    values = np.random.default_rng(3).lognormal(0.0, 0.3, 20000)
+    mean, skewness, count = reference.raw_moments(values)
     # a log-normal of s = 0.3: mean exp(s^2/2), skewness (e^(s^2) + 2) sqrt(e^(s^2) - 1)
-    assert mean == pytest.approx(np.exp(0.045), abs=4 * mean_error)
-    assert skewness == pytest.approx((np.exp(0.09) + 2) * np.sqrt(np.exp(0.09) - 1), abs=4 * skewness_error)
-    assert mean_error == pytest.approx(np.std(values, ddof=1) / np.sqrt(values.size))
-    # the skewness's error is larger than a Gaussian's sqrt(6 / n), since the log-normal has heavier tails
-    assert skewness_error > np.sqrt(6 / values.size)
+    assert count == 20000
+    assert mean == pytest.approx(np.exp(0.045), rel=0.005)
+    assert skewness == pytest.approx((np.exp(0.09) + 2) * np.sqrt(np.exp(0.09) - 1), abs=0.1)
+
+
+def test_the_errors_of_a_gaussians_moments_are_the_textbook_ones():
+    draws = np.random.default_rng(8).normal(2.0, 0.5, 2_000_000)
+    mean_error, skewness_error = reference.null_errors(draws, 2000)
+    assert mean_error == pytest.approx(0.5 / np.sqrt(2000), rel=0.01)
+    assert skewness_error == pytest.approx(np.sqrt(6 / 2000), rel=0.03)
+
+
+def test_the_skewness_error_of_a_log_normal_is_the_spread_of_its_sample_skewness():
+    # s = 0.27, the skewness of inv_1's rise delay at 0.6 V: 150 sets of 23,000 samples against the delta method
+    rng = np.random.default_rng(9)
+    values = np.exp(0.27 * rng.standard_normal(150 * 23000))
+    spread = np.std([stats.sample_moments(part)[2] for part in values.reshape(150, 23000)], ddof=1)
+    _, skewness_error = reference.null_errors(values, 23000)
+    assert skewness_error == pytest.approx(spread, rel=0.15)
+    # and larger than a Gaussian's sqrt(6 / n), the tail being heavier
+    assert skewness_error > 1.5 * np.sqrt(6 / 23000)
+
+
+@pytest.mark.parametrize("draws, count", [(np.ones(1000), 2000), (np.arange(1000.0), 1)])
+def test_no_error_from_a_distribution_without_spread_or_samples(draws, count):
+    with pytest.raises(reference.ReferenceError):
+        reference.null_errors(draws, count)
 
 
 def test_the_moment_rows_hold_the_fitted_mean_shift_and_skewness_of_the_written_tables():
@@ -85,7 +106,7 @@ def test_the_moment_rows_hold_the_fitted_mean_shift_and_skewness_of_the_written_
     new = stats.point_stats(t, z, nominal)
     centre, resampled = stats.bootstrap_moments(t, z, resamples=50)
     raw = np.exp(-3.0 + 0.3 * rng.standard_normal(20000))
-    rows = {row["moment"]: row for row in reference.moment_rows("rise", "delay", new, nominal, resampled, raw)}
+    rows = {row["moment"]: row for row in reference.moment_rows("rise", "delay", new, nominal, resampled, raw, 2)}
     assert rows["mean_shift"]["estimate"] == pytest.approx(new.fitted.mean - nominal)
     assert rows["mean_shift"]["raw"] == pytest.approx(np.mean(raw) - nominal)
     assert rows["skewness"]["estimate"] == pytest.approx(new.fitted.skewness)
@@ -93,7 +114,7 @@ def test_the_moment_rows_hold_the_fitted_mean_shift_and_skewness_of_the_written_
     assert {row["raw_samples"] for row in rows.values()} == {20000}
     # the raw samples of the other sign fail both
     flipped = {row["moment"]: row for row in
-               reference.moment_rows("rise", "delay", new, nominal, resampled, 2 * nominal - raw)}
+               reference.moment_rows("rise", "delay", new, nominal, resampled, 2 * nominal - raw, 2)}
     assert not flipped["mean_shift"]["within"] and not flipped["skewness"]["within"]
 
 
