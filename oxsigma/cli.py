@@ -578,9 +578,9 @@ def command_prove_sigma(arguments):
         return 1
     print(f"sigma proof passed: {len(rows)} values within {100 * reference.BOUND:g}% of their raw references, "
           f"each moving by at most {100 * reference.OWN_ERROR:.1f}% at a quarter of the step, and {len(moments)} "
-          "mean shifts and skewnesses within their bounds, each moment resolved to a factor of 2 at "
-          + ", ".join(f"{sum(row['resolves'] for row in moments if row['moment'] == name)} points ({name})"
-                      for name in reference.MOMENTS))
+          "mean shifts and skewnesses within their bounds, resolved to a factor of 2 in "
+          + " and ".join(f"{sum(row['resolves'] for row in moments if row['moment'] == name)} tables "
+                         f"({name.replace('_', ' ')})" for name in reference.MOMENTS))
     return 0
 
 

@@ -63,25 +63,29 @@ the second at 10% relative.
 
 | cell | arcs written | arcs with delay / transition LVF | kit median error | worst delay sigma error between grid points | run |
 |---|---|---|---|---|---|
-| inv_1 | 1 of 1 | 1 / 0 | not measured | 9.8% | library run of 23a090b, `reports/tt_025C_1v80.md` |
-| nor2_2 | 2 of 2 | 2 / 0 | not measured | 8.8% | library run of 23a090b, `reports/tt_025C_1v80.md` |
-| a21oi_2 | 3 of 3 | 3 / 0 | not measured | 9.0% | library run of 23a090b, `reports/tt_025C_1v80.md` |
-| mux2i_1 | 2 of 3 (S->Y left out) | 2 / 0 | not measured | 8.5% | library run of 23a090b, `reports/tt_025C_1v80.md` |
-| fa_1 | 0 of 6 | 0 / 0 | not measured | not measured | library run of 23a090b (cell not run, `signoff/pending`) |
-| ebufn_8 | 0 of 3 | 0 / 0 | not measured | not measured | library run of 23a090b (cell not run, `signoff/pending`) |
+| inv_1 | 1 of 1 | 1 / 0 | 11.3% | 9.8% | library run of ea545ad, `reports/tt_025C_1v80.md` |
+| nor2_2 | 2 of 2 | 2 / 0 | 4.9% | 8.8% | library run of ea545ad |
+| a21oi_2 | 3 of 3 | 3 / 0 | 6.8% | 9.0% | library run of ea545ad |
+| mux2i_1 | 2 of 3 (S->Y left out) | 2 / 0 | 6.9% | 9.7% | library run of ea545ad |
+| fa_1 | 0 of 6 | 0 / 0 | not run | not run | `signoff/pending` |
+| ebufn_8 | 0 of 3 | 0 / 0 | not run | not run | `signoff/pending` |
 
-The last signoff verdict recorded for a committed library is SIGNOFF OPEN,
-given by `signoff run signoff/library.toml` to the library of the library run
-of d0fec7f (which the run of 23a090b replaced), open only on the presence rows
-of fa_1 and ebufn_8.
-
+`signoff run signoff/library.toml` gave this library SIGNOFF OPEN, open only on
+the presence rows of fa_1 and ebufn_8, with a kit median error of 6.82% over
+3236 entries (the per-cell medians above are of the same entries). The sigma
+tables of nor2_2's A->Y and mux2i_1's A1->Y are now judged by references run at
+their tables' own step (a 40th of the transition), where the library of 23a090b
+wrote them on references run at a tenth. mux2i_1's S->Y stays out: its rise
+delay sigma at [2, 2] is now within 10% of a reference at a 40th, but its mean
+shift there and the skewness of its fall delay at 0.6 V miss their raw samples.
 Every written arc's transition LVF tables are left out, because they miss
-between grid points, and mux2i_1's S->Y is left out on its undecided MUX
-reference. Each stands in `liberty/tt_025C_1v80.omitted` and `signoff/pending`.
-The committed LVF index, `liberty/tt_025C_1v80.lvf_index.json`, was written by
-the same library run of 23a090b, as its `generated_by` note says. It holds
-entries for inv_1, nor2_2, a21oi_2 and mux2i_1 only (eight arcs passed and
-mux2i_1's S->Y not checked) and none for fa_1 or ebufn_8.
+between grid points and every class's transition references miss. Each stands
+in `liberty/tt_025C_1v80.omitted` and `signoff/pending`. The committed LVF
+index, `liberty/tt_025C_1v80.lvf_index.json`, was written by the same library
+run of ea545ad, as its `generated_by` note says. It holds entries for inv_1,
+nor2_2, a21oi_2 and mux2i_1 only (eight arcs passed, mux2i_1's S->Y not
+checked) and none for fa_1 or ebufn_8. `doc/runs.md` gives the run's figures
+and cost.
 
 ## Layout
 

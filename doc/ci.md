@@ -46,10 +46,15 @@ inv_1's point [2, 0].
 2. Run `scripts/test` beside `scripts/characterise` (the CI sample).
 3. Map `synth/small.v` with Yosys and time it with OpenSTA, on the sample and
    on the committed library.
-4. Prove the sample's writer against the cache (`prove-writer`) and its sigma
-   tables against raw references (`prove-sigma`).
+4. Prove the sample's writer against the cache (`prove-writer`, at the kit
+   points of `tests/cases/writer_points.json`, so that every nominal value
+   there is compared as well) and its sigma tables, mean shifts and skewnesses
+   against raw references (`prove-sigma`). The sigma proof fails where no point
+   resolves the mean shift or the skewness to a factor of 2, and inv_1's point
+   at 0.6 V resolves both.
 5. Check `signoff/pending` against the `.omitted` lists of the sample and of
-   the library (`check-pending`).
+   the library (`check-pending`), each left-out arc or table under a row that
+   quotes its reason.
 6. Run `signoff run signoff/sample.toml` (the sample CI has just written, with
    its planted fault and a [[rebuilt]] entry against `liberty/sample/`) and
    `signoff run signoff/library.toml` (the committed library), both whole.

@@ -3,13 +3,67 @@
 These are the figures of the runs that wrote the committed files and of the
 studies that shaped the method, each with the run or commit that made it. The
 committed library, its LVF index, its report and the committed sample come from
-the library run of commit 23a090b. Older runs are kept for what they measured,
+the library run of commit ea545ad. Older runs are kept for what they measured,
 and their figures hold for that commit only.
+
+## Library run of ea545ad
+
+The committed library, its LVF index, report and sample were written at commit
+ea545ad by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
+mux2i_1`, from the cache, with the class reports of abc1d9a (section "Class
+reports of abc1d9a"). The cache was made in two passes on this machine, whose
+cache had none of the earlier runs' decks. A first pass with the code of
+43484e3 and the class reports before abc1d9a simulated 25,512 ngspice
+core-seconds on six workers and was stopped while mux2i_1's rounds between grid
+points ran. A pass with the code of abc1d9a and the new class reports then
+simulated 4680 more (63 decks, 1803 s on seven workers, 1671 decks from the
+cache). The decks that the library uses took 20,689 core-seconds when they ran,
+9887 of them between grid points (inv_1 470, nor2_2 2795, a21oi_2 3796,
+mux2i_1 2826), so about 9500 core-seconds of the two passes' decks are not used
+by this library.
+
+The step by spread took the same decisions as the run of 23a090b: the rise
+delay tables of nor2_2 A->Y, a21oi_2 B1->Y and mux2i_1 A1->Y ran at a 40th of
+the transition, and every other delay table at a tenth. No transition table was
+checked, since every class's transition references miss and leave its
+transition LVF tables out before the check. The MUX class's transition
+references now miss too (the mean shift of S->Y's rise transition at [2, 2]),
+so mux2i_1's transition tables no longer refine its LVF index, which is 8 x 8
+where the run of 23a090b had 12 x 13 (round 0 and final, with one slew and one
+load added for a delay miss at the first check).
+
+| arc | delay centres (misses), round 0, then final | delay sigma worst / median, final | transition centres that miss, final | LVF index (added slews, loads) |
+|---|---|---|---|---|
+| inv_1 A->Y | 72 (2), then 180 (0) | 9.8% / 0.4% | 54 of 180 | 11 x 10 (4, 3) |
+| nor2_2 A->Y | 72 (1), then 128 (0) | 8.4% / 0.6% | 33 of 125 | 9 x 9 (2, 2) |
+| nor2_2 B->Y | 72 (3), then 220 (0) | 8.8% / 0.4% | 42 of 218 | 11 x 12 (4, 5) |
+| a21oi_2 A1->Y | 72 (1), then 98 (0) | 9.0% / 0.7% | 23 of 98 | 8 x 8 (1, 1) |
+| a21oi_2 A2->Y | 72 (0), then 72 (0) | 7.3% / 1.2% | 18 of 72 | 7 x 7 (0, 0) |
+| a21oi_2 B1->Y | 72 (3), then 144 (0) | 8.0% / 0.4% | 23 of 144 | 10 x 9 (3, 2) |
+| mux2i_1 A0->Y | 72 (1), then 98 (0) | 9.7% / 0.6% | 18 of 98 | 8 x 8 (1, 1) |
+| mux2i_1 A1->Y | 72 (1), then 98 (0) | 9.6% / 0.4% | 18 of 98 | 8 x 8 (1, 1) |
+| mux2i_1 S->Y | not checked, left out on its MUX references | | | 7 x 7 (0, 0) |
+
+`signoff run signoff/library.toml` gave SIGNOFF OPEN, open only on the presence
+rows of fa_1 and ebufn_8: logic 4 of 4, arcs 73 of 73, and the kit median error
+6.82% over 3236 entries (25% allowed). Per cell, the medians of the same
+entries of its reference check are inv_1 11.3%, nor2_2 4.9%, a21oi_2 6.8% and
+mux2i_1 6.9%. The writer proof of the library's sample (`prove-writer` with
+`tests/cases/writer_points.json`) compared 182 values and found the 136
+left-out arcs and tables absent.
+
+What the run left out:
+
+| cell | left out | why |
+|---|---|---|
+| inv_1, nor2_2, a21oi_2, mux2i_1 | the transition LVF tables of every written arc | they miss between grid points, and every class's transition references miss |
+| mux2i_1 | S->Y | the mean shift of its rise delay at [2, 2] (0.157 ps against 0.013 ps of 15,000 raw samples at a 40th) and the skewness of its fall delay at 0.6 V (1.064 against 0.820) miss |
+| fa_1, ebufn_8 | the cell | not run (their presence rows in `signoff/pending`) |
 
 ## Library run of 23a090b
 
-The committed library, its LVF index, report and sample were written at commit
-23a090b by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
+The library, LVF index, report and sample that the run of ea545ad replaced were
+written at commit 23a090b by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
 mux2i_1` and `--jobs 7`. fa_1 and ebufn_8 were left out of the run, and
 `signoff/pending` says why. The run simulated 1137 decks and took 993 from the
 cache, in 8007 s wall-clock, and the decks it used took 34,130 ngspice
@@ -50,6 +104,9 @@ What the run left out, from `liberty/tt_025C_1v80.omitted` and
 | fa_1, ebufn_8 | the cell | not run by this library run (their presence rows in `signoff/pending`) |
 
 No signoff verdict or kit median error of this library is in a committed file.
+Its nor2_2 A->Y and mux2i_1 A1->Y rise delay tables ran at a 40th while their
+class references had run at a tenth, which the project's own rule calls stale
+(design review F-1), and it wrote both arcs' delay LVF tables nonetheless.
 
 ## Library run of d0fec7f
 
