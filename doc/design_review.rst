@@ -858,7 +858,12 @@ for it while the part is not built.
        stale transition reference leaves out its class's transition LVF
        tables; a stale reference keeps its class at the first limit and
        stops a run that judged with a higher one; a kit point found past the
-       LVF index's added points. RERUN_FIGURES
+       LVF index's added points. The references run again (``doc/runs.md``,
+       "Class reports of 7725aa4"): nor2_2 A->Y at [2, 2] and mux2i_1 A1->Y at
+       [2, 0] at a 40th put their rise delay sigmas within -0.7% to -0.8% and
+       -2.8% to +2.4%, so both arcs stand in the library of 7725aa4 on
+       references at their tables' step; S->Y at [2, 2] at a 40th decided its
+       rise delay sigma (-5.2%, -8.2%), and S->Y stays out on its mean shift.
    * - F-2
      - Every ``omitted:`` row of ``signoff/pending`` quoted the ``.omitted``
        list of the d0fec7f run (inv_1's fall transition: early +14.2%, late
@@ -947,8 +952,9 @@ for it while the part is not built.
      - At every reference point ``prove-sigma`` compares the written mean
        shift and skewness with the raw samples at the reference's step
        (``reference.moment_rows``): within three joint standard errors of the
-       raw value, the raw skewness's error from a bootstrap of the raw
-       samples and the estimate's from its own bootstrap. A row resolves a
+       raw value, the raw values' errors those of as many samples of the
+       written distribution by the delta method (``reference.null_errors``),
+       and the estimate's from its own bootstrap. A row resolves a
        factor of 2 where the raw value lies more than twice its bound from
        zero, and a proof in which no point resolves a moment fails. A moment
        miss leaves out its arc or class's transition LVF tables as a sigma
@@ -960,7 +966,14 @@ for it while the part is not built.
        the bound, both signs; a reference with no, too few or garbled raw
        samples fails; the raw moments of a log-normal against their closed
        form; a moment miss, a missing moment row or a report without the
-       check leaves the arc out. MOMENT_FIGURES
+       check leaves the arc out; the delta-method errors of a Gaussian's moments are the
+       textbook ones, and a log-normal's skewness error is the spread of its
+       sample skewness over sets. A bootstrap of the raw samples, the first
+       design, put the raw skewness's error at 0.022 for 23,000 samples at
+       inv_1's rise delay at 0.6 V, where sets of 23,000 spread by 0.029, and
+       the CI proof missed there (0.886 against 0.802, bound 0.073) while
+       60,000 samples of the same point gave 0.860. With the delta method it
+       passes at 0.084 against 0.093, a margin of a tenth of the bound.
    * - F-7
      - ``oxsigma/limits.py`` and ``oxsigma/reference.py`` imported each
        other.
@@ -978,4 +991,4 @@ for it while the part is not built.
        studies, CI and the package commands moved to ``doc/method.md``,
        ``doc/runs.md``, ``doc/ci.md`` and ``doc/commands.md``, each figure
        with its run; figures that no commit could be found for were left out.
-     - The README's length (README_LINES lines).
+     - The README's length (106 lines).

@@ -501,9 +501,13 @@ therefore also compares the mean shift (the fitted mean minus the nominal run's
 value) and the skewness that the Liberty writes with the raw samples at the
 reference's step. These are the whole reference where it was simulated, or its
 first sub-decks (about 2000 samples) where the raw figures came from a
-committed report. The raw mean's standard error is its standard deviation over
-the square root of the count. The raw skewness's is the spread of a bootstrap
-of 200 resamples with a fixed seed, since the samples need not be Gaussian. The
+committed report. The check asks whether the raw samples could have come from
+the written distribution, so the standard errors of their mean and skewness
+are those of as many samples of that distribution, by the delta method on its
+central moments up to the sixth (`reference.null_errors`). A bootstrap of the
+raw samples reads the tail from the samples themselves and comes out low for a
+skewed distribution (0.022 against 0.029 at inv_1's rise delay at 0.6 V, with
+23,000 samples; "Runs and studies", section "Class reports of 7725aa4"). The
 estimate's own error is the spread of the mean and skewness over the
 estimator's bootstrap resamples. A moment passes within three joint standard
 errors (`reference.judge_moment`).
@@ -512,9 +516,9 @@ A check with few samples can pass a wrong value, so each row also says whether
 it resolves a factor of 2, which it does where the raw value lies more than
 twice its bound from zero. A halved or doubled estimate then misses, and so does
 one of the wrong sign. `prove-sigma` fails where no point of the run resolves
-the mean shift or the skewness. At 1.8 V the mean shift is a few hundredths of
-the standard deviation and resolves nowhere with 2000 samples, so the points at
-0.6 V carry it. A moment miss leaves out the arc (a delay table) or its class's
+the mean shift or the skewness. At 1.8 V the mean shift of a delay is at most
+about a picosecond and resolved nowhere with the samples at hand, so the
+points at 0.6 V carry it. A moment miss leaves out the arc (a delay table) or its class's
 transition LVF tables (a transition table), as a sigma miss does. A report
 written before the moment check holds no moment rows, and its tables count as
 misses with the reason "no moment check".

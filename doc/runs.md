@@ -3,15 +3,15 @@
 These are the figures of the runs that wrote the committed files and of the
 studies that shaped the method, each with the run or commit that made it. The
 committed library, its LVF index, its report and the committed sample come from
-the library run of commit ea545ad. Older runs are kept for what they measured,
+the library run of commit 7725aa4. Older runs are kept for what they measured,
 and their figures hold for that commit only.
 
-## Library run of ea545ad
+## Library run of 7725aa4
 
 The committed library, its LVF index, report and sample were written at commit
-ea545ad by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
-mux2i_1`, from the cache, with the class reports of abc1d9a (section "Class
-reports of abc1d9a"). The cache was made in two passes on this machine, whose
+7725aa4 by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
+mux2i_1`, from the cache, with the class reports of that commit (section "Class
+reports of 7725aa4"). The cache was made in two passes on this machine, whose
 cache had none of the earlier runs' decks. A first pass with the code of
 43484e3 and the class reports before abc1d9a simulated 25,512 ngspice
 core-seconds on six workers and was stopped while mux2i_1's rounds between grid
@@ -57,12 +57,12 @@ What the run left out:
 | cell | left out | why |
 |---|---|---|
 | inv_1, nor2_2, a21oi_2, mux2i_1 | the transition LVF tables of every written arc | they miss between grid points, and every class's transition references miss |
-| mux2i_1 | S->Y | the mean shift of its rise delay at [2, 2] (0.157 ps against 0.013 ps of 15,000 raw samples at a 40th) and the skewness of its fall delay at 0.6 V (1.064 against 0.820) miss |
+| mux2i_1 | S->Y | the mean shift of its rise delay at [2, 2] misses (0.157 ps against 0.013 ps of 15,000 raw samples at a 40th, bound 0.063 ps) |
 | fa_1, ebufn_8 | the cell | not run (their presence rows in `signoff/pending`) |
 
 ## Library run of 23a090b
 
-The library, LVF index, report and sample that the run of ea545ad replaced were
+The library, LVF index, report and sample that the run of 7725aa4 replaced were
 written at commit 23a090b by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
 mux2i_1` and `--jobs 7`. fa_1 and ebufn_8 were left out of the run, and
 `signoff/pending` says why. The run simulated 1137 decks and took 993 from the
@@ -240,12 +240,14 @@ f51e63c's class reports left out before its centres ran):
 | mux2i_1 S->Y | delay | 65 (1 miss), 10.9% / 1.4% | 65 (1 miss), 12.2% / 1.4% |
 | mux2i_1 S->Y | transition | 47 (20 miss), 65.0% / 5.5% | 47 (19 miss), 66.1% / 4.8% |
 
-## Class reports of abc1d9a
+## Class reports of 7725aa4
 
 The committed class reports of the inverter, NOR/AOI, MUX and MUX sub-threshold
-classes were written at commit aad36be and committed at abc1d9a, each by
-`prove-sigma --raw-from` of the report before it with `--rerun delay`, given
-the six class reports. They carry the moment check at every reference point,
+classes were first simulated at commit aad36be, each by `prove-sigma
+--raw-from` of the report before it (those of 43484e3) with `--rerun delay`,
+given the six class reports. They were written again the same way from the
+cache at commit 5ca971d, with the moment check's delta-method errors, and
+committed at 7725aa4. They carry the moment check at every reference point,
 and the step check of every raw figure that they kept ran at the share that
 figure ran at. `--plan` priced them first (the upper bounds below). The
 inverter's raw figures came through two `--raw-from` runs, so no report names
@@ -258,9 +260,10 @@ the run that simulated them and its plan gave no price.
 | MUX | 280 | 4969 | 47,747 | 2895 |
 | MUX sub-threshold | 40 | 1039 | 2391 | 1126 |
 
-The four ran side by side with the library run's first pass, two workers each,
-so their wall-clock figures are of a shared machine. In all they simulated
-11,826 core-seconds (3.3 core-hours).
+The figures are those of the runs at aad36be. The four ran side by side with
+the library run's first pass, two workers each, so their wall-clock figures
+are of a shared machine. In all they simulated 11,826 core-seconds (3.3
+core-hours). The runs at 5ca971d took every deck from the cache.
 
 Three delay references ran again whole. nor2_2's A->Y at [2, 2] and mux2i_1's
 A1->Y at [2, 0] were stale, since their rise delay tables run at a 40th of the
@@ -276,20 +279,32 @@ step, so its rise tables ran at a 40th (`"share": 40` in
 | mux2i_1 S->Y [2, 2], 15,000 samples at a 40th | rise delay | early -5.2%, late -8.2% | +0.05%, -0.08% | mean shift 0.157 ps against 0.013 ps raw, past its bound of 0.067 ps |
 
 The first two return their arcs to the library. S->Y's rise delay sigma is now
-decided and within 10%, but its written mean shift misses, because its table's
-samples at a tenth of the transition put the mean 0.14 ps later than the raw
-samples at a 40th. The report of the MUX sub-threshold point misses too: the
-skewness of S->Y's fall delay at 0.6 V is 1.064 against 0.820 of the first
-2000 raw samples (bound 0.231). So S->Y stays out, now on decided misses.
+decided and within 10%, but its written mean shift misses (bound 0.063 ps),
+because its table's samples at a tenth of the transition put the mean 0.14 ps
+later than the raw samples at a 40th. So S->Y stays out, now on a decided
+miss.
 
-Every other moment was within its bound. At 1.8 V the mean shift of a delay
-is at most about a picosecond (mostly a few hundredths), below what the raw
-samples resolve, and no delay's mean shift resolved a factor of 2 there. The
-transitions' mean shifts at 1.8 V and the moments at 0.6 V resolved it
-(inverter 8 mean shifts and 7 skewnesses of 13 tables, NOR/AOI 7 and 4 of 18,
-MUX 3 and 0 of 12, MUX sub-threshold 4 and 3 of 4). The one other moment miss
-is nor2_2's B->Y fall transition at [1, 1], whose class's transition LVF tables
-are out already.
+Every other moment was within its bound but one, nor2_2's B->Y fall transition
+mean shift at [1, 1], whose class's transition LVF tables are out already. At
+1.8 V the mean shift of a delay is at most about a picosecond (mostly a few
+hundredths), below what the raw samples resolve, and no delay's mean shift
+resolved a factor of 2 there. The transitions' mean shifts at 1.8 V and the
+moments at 0.6 V resolved it (inverter 8 mean shifts and 4 skewnesses of 13
+tables, NOR/AOI 7 and 3 of 18, MUX 3 and 0 of 12, MUX sub-threshold 4 and 2 of
+4).
+
+The first runs at aad36be took the raw skewness's standard error from a
+bootstrap of the raw samples. The CI sample's sigma proof then missed at inv_1's
+rise delay at 0.6 V: skewness 0.886 against 0.802 of 23,000 raw samples, past a
+bound of 0.073. A run of 60,000 samples at the same point, whose first 23,000
+are those samples, gave 0.860 (within 0.049), and sets of 23,000 drawn from a
+log-normal of that skewness spread by 0.029, where the bootstrap had given
+0.022. The raw values' errors are now those of as many samples of the written
+distribution, by the delta method on its central moments up to the sixth
+(`reference.null_errors`, `tests/test_moments.py`), and the CI point passes at
+0.084 against a bound of 0.093. The same change brought S->Y's fall delay
+skewness at 0.6 V (1.064 against 0.820 of 2000 raw samples, a miss at a bound
+of 0.231) within its bound.
 
 The inverter's step checks, run again at the share of its raw figures (a tenth
 and a 40th), found the moves of commit 4dcd064 again: at [2, 0] the rise
