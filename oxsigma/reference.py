@@ -596,17 +596,19 @@ class Prover:
                 continue
             check_size(count, size, f"{where} {key[0]} {key[1]}")
 
-        raw, coarse, fine, finer, steps = {}, {}, {}, {}, {}
+        raw, coarse, fine, finer = {}, {}, {}, {}
         for (state, numbers), planned in zip(groups, step_runs):
             if (state, numbers) in fresh:
                 share = way_share(state, numbers)
             else:
-                # raw figures keep the step that they ran at, and so does their step check
-                share = raw_share([figures[(edge, quantity, kind)] for number in numbers
-                                   for edge, quantity in _tables_of_way(choice, tables, (state, number))
-                                   for kind in _kinds(point)], f"{where} side state {state}")
+                # raw figures keep the step that they ran at, and so does their step check; a point that asks
+                # another step for them is refused
+                kept = [figures[(edge, quantity, kind)] for number in numbers
+                        for edge, quantity in _tables_of_way(choice, tables, (state, number)) for kind in _kinds(point)]
+                share = raw_share(kept, f"{where} side state {state}")
+                if "share" in point:
+                    check_share(point["share"], kept, f"{where} side state {state}")
             finer[state, numbers] = share * montecarlo.FINER_STEP
-            steps[state, numbers] = share
             if state not in nominals:
                 nominals[state] = engine.nominal(benches[state], [place], netlist)
             # the bench watches every output that the Liberty run of this side state watched, so the reference

@@ -434,8 +434,9 @@ reference decks run. The estimates are computed as in a full run, and only the
 step check's first sub-decks are simulated, once at the step that the raw
 figures ran at and once at a quarter of it, whatever step their table now runs
 at. Raw figures that name no step check share, or whose tables of one side
-state name different shares, are refused, and so is a step check asked at any
-other share (`reference.raw_share` and `reference.check_share`). A committed
+state name different shares, are refused, and so is a point whose `share` asks
+another step of the raw figures that it keeps (`reference.raw_share` and
+`reference.check_share`). A committed
 row that was undecided stays undecided: the new row carries the larger of the
 committed move and the move of this run, so it decides only where both did. The
 new report's first line names the old report and that report's first line.
