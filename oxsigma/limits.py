@@ -140,8 +140,10 @@ def class_limits(paths, corner, share_of=None):
             limit.reason = "no raw reference at this corner"
         elif misses:
             parts = []
+            # a reference whose values all hold and whose only miss is a moment has no worst value to name
             decided = [reference for reference in misses if not reference.undecided
-                       and not (reference.moments and all(abs(e) <= referencemod.BOUND for e in reference.errors.values()))]
+                       and not (reference.moments
+                                and all(abs(e) <= referencemod.BOUND for e in reference.errors.values()))]
             if decided:
                 worst = max(decided, key=lambda r: max(abs(e) for e in r.errors.values()))
                 error = max(worst.errors.values(), key=abs)

@@ -242,7 +242,8 @@ def test_a_committed_undecided_row_stays_undecided_until_its_raw_figures_run_aga
                               raw_values=raw_values)
     for row in result.rows:
         assert row["decided"] is decided and row["within"] is decided
-        assert reference.step_verdict(row) is None if decided else "at a quarter of its step" in reference.step_verdict(row)
+        verdict = reference.step_verdict(row)
+        assert verdict is None if decided else "at a quarter of its step" in verdict
         assert row["rerun_step_move"] == pytest.approx(fresh)
         assert row["committed_step_move"] == committed
     assert {row["moment"] for row in result.moments} == {"mean_shift", "skewness"}
