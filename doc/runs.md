@@ -483,6 +483,26 @@ Each run below is a clean clone with an empty HOME, confined to two cores with
 `taskset` unless it says otherwise, so the ngspice pool ran two workers as on a
 two-core machine.
 
+The run of commit a158ac2 on cores 0 and 1, while the other six cores were
+nearly idle, passed in 3542 s (59 min 2 s), 58 s inside the 60 minutes of the
+specification, section 8:
+
+| step | seconds |
+|---|---|
+| install | 37 |
+| characterise (the sample on the committed LVF index with its listed centres, 559 decks simulated, 4148 ngspice core-seconds by its progress lines) | 2505 |
+| tests (467 passed and 6 listed misses, beside characterise) | 1154 |
+| synth and sta, on the sample and on the committed library | 3 |
+| writer proof (182 values compared, 136 left-out arcs and tables absent) | 72 |
+| sigma proof (16 values, 28 mean shifts and skewnesses, 4 tables resolving each moment) | 679 |
+| pending checks (sample and library) | 5 |
+| `signoff run signoff/sample.toml` whole, with the planted fault | 236 |
+| `signoff run signoff/library.toml` whole | 5 |
+
+Both signoff runs ended SIGNOFF OPEN, open only on pending rows. The margin is
+thin: the characterisation alone took 42 minutes, and the sample signoff four
+times as long as at 35880f6.
+
 The sample without ebufn_8, at commit 35880f6, on cores 2 and 3 while the other
 cores stood idle:
 
@@ -531,8 +551,8 @@ Characterise took 2688 s (182 decks, 4327 ngspice core-seconds by its own count
 at the last deck) with the tests beside it (333 tests, 1744 s), and the run
 stopped at the writer proof after 2762 s, on a crash that commit fb22a78 mends.
 The sigma proof, which now reruns its references' first sub-decks at a quarter
-of the step, and the two signoff runs did not run on two cores, so this release
-has no whole two-core figure (`spec:ci:two_core_hour`).
+of the step, and the two signoff runs did not run on two cores, so that release
+had no whole two-core figure. The run of a158ac2 above is the first since.
 
 The same run of fb22a78 on all eight cores (while a two-core run of the last
 steps shared two of them for part of it) passed in 1983 s. Its steps took
