@@ -433,10 +433,34 @@ def deck_measurements(bench, points, timings, thresholds, count):
             for item in measurements(bench, point, number, edge, thresholds, count)]
 
 
-def _charge(point, number, edge, with_charge):
+def drives_output(bench):
+    """Whether the bench's source drives the output itself (a three-state output with its driver off)."""
+    return bench.related == bench.output
+
+
+def charge_window(bench, number, edge, thresholds):
+    """The times (s) between which the source current is integrated on input edge `number`.
+
+    On an input pin: from the start of the ramp to the input's delay threshold, where a driver's delay ends,
+    so that the charge counts none of what the cell's own switching couples back afterwards. On an output
+    that the source drives with its driver off: the whole edge with its window."""
+    if drives_output(bench):
+        return edge.start, edge.stop
+    return edge.start, edge.start + thresholds.input_crossing(EDGES[number], edge.ramp)
+
+
+def input_swing(number, thresholds, vdd):
+    """The change of an input source's voltage (V) from the start of its ramp to the input's delay threshold,
+    on input edge `number`."""
+    share = thresholds.input[EDGES[number]] / 100.0
+    return vdd * (share if EDGES[number] == "rise" else 1.0 - share)
+
+
+def _charge(bench, point, number, edge, thresholds, with_charge):
     if not with_charge:
         return ""
-    return f"meas tran p{point.index}_q{number} integ i(vin) from={edge.start:.6e} to={edge.stop:.6e}"
+    start, stop = charge_window(bench, number, edge, thresholds)
+    return f"meas tran p{point.index}_q{number} integ i(vin) from={start:.6e} to={stop:.6e}"
 
 
 def point_block(bench, point, edges, thresholds, count, with_charge=False, alter_loads=True):
@@ -454,7 +478,7 @@ def point_block(bench, point, edges, thresholds, count, with_charge=False, alter
             step=f"{edge.step:.6e}",
             stop=f"{edge.stop:.6e}",
             raw=raw_name(point, number),
-            measures=_charge(point, number, edge, with_charge)))
+            measures=_charge(bench, point, number, edge, thresholds, with_charge)))
     return template("point").substitute(
         index=point.index, slew=f"{point.slew:g}", load=f"{point.load:g}", temp=f"{point.temp:g}",
         vdd=f"{point.vdd:g}", loads=loads, edges="\n".join(runs))

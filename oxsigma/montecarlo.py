@@ -853,18 +853,19 @@ class Characteriser:
                                                        run[2], netlist), outputs) if outputs else []
         for pin in firsts:
             data.charges[pin] = largest_charge([c for (p, _, _), c in zip(runs, found_charges) if p == pin])
-        data.capacitance = capacitances(data, self.corner.vdd)
+        data.capacitance = capacitances(data, input_swings(self.thresholds, self.corner.vdd))
         for output in data.three_states:
             largest = largest_charge([c for (o, _, _), c in zip(outputs, output_charges) if o == output])
             try:
-                data.output_capacitance[output] = charge_capacitance(largest[1], largest[2], self.corner.vdd)
+                data.output_capacitance[output] = charge_capacitance(largest[1], largest[2], self.corner.vdd,
+                                                                     self.corner.vdd)
             except CharacteriseError as error:
                 raise CharacteriseError(f"{full}.{output} with its driver off: {error}") from None
         return data
 
     def charge(self, bench, pair, netlist):
-        """Charge drawn from the source over each full edge of a charge bench at (slew, load), with the
-        window of a first guess: nothing is measured that could size it."""
+        """Charge drawn from the source over each edge's charge window (`decks.charge_window`) of a charge
+        bench at (slew, load), with the window of a first guess: nothing is measured that could size it."""
         point = decks.Point(0, pair[0], pair[1], self.corner.temp, self.corner.vdd)
         timings = {0: decks.first_guess(point, self.thresholds)}
         deck = decks.render_nominal(bench, [point], timings, self.thresholds, decks.MODELS, self.corner.process,
@@ -1175,11 +1176,12 @@ def _miss(known, slews, loads, simulated, pair, number, quantity):
     return abs(table - value) / (REFINE_MARGIN * bound)
 
 
-def charge_capacitance(charge_rise, charge_fall, vdd):
-    """Capacitance (pF) from the integral of the source current over each input edge (C) and the swing."""
+def charge_capacitance(charge_rise, charge_fall, swing_rise, swing_fall):
+    """Capacitance (pF) from the integral of the source current over each input edge's charge window (C) and
+    the source's change of voltage over that window (V)."""
     # the source's current flows out of the circuit, so the charge it delivers is minus its integral
-    rise = -charge_rise / vdd * 1e12
-    fall = charge_fall / vdd * 1e12
+    rise = -charge_rise / swing_rise * 1e12
+    fall = charge_fall / swing_fall * 1e12
     if not (rise > 0 and fall > 0):
         raise CharacteriseError(f"charge over swing is not positive ({rise:g} pF rising, {fall:g} pF falling)")
     return {"rise": rise, "fall": fall}
@@ -1190,12 +1192,18 @@ def middle_pair(slews, loads):
     return slews[len(slews) // 2], loads[len(loads) // 2]
 
 
-def capacitances(data, vdd):
-    """Input pin capacitance (pF) by charge over swing, from the charges at the middle point of the pin's grid."""
+def input_swings(thresholds, vdd):
+    """The input source's change of voltage (V) over an input pin's charge window, by input edge number."""
+    return {number: decks.input_swing(number, thresholds, vdd) for number in (1, 2)}
+
+
+def capacitances(data, swings):
+    """Input pin capacitance (pF), the charge to the input's delay threshold over the swing to it
+    (`input_swings`), from the charges at the middle point of the pin's grid."""
     found = {}
     for pin, charge in data.charges.items():
         try:
-            found[pin] = charge_capacitance(charge[1], charge[2], vdd)
+            found[pin] = charge_capacitance(charge[1], charge[2], swings[1], swings[2])
         except CharacteriseError as error:
             raise CharacteriseError(f"{data.name}.{pin}: {error}") from None
     missing = sorted(set(data.inputs) - set(found))

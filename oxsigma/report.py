@@ -257,13 +257,15 @@ def markdown(data):
                           "|---" * (columns + 1) + "|"]
                 for i, row in enumerate(found["grid"]):
                     lines.append(f"| {i} | " + " | ".join(row) + " |")
-    lines += ["", "Input pin capacitance by charge over swing (pF), the largest over the side states of the pin's "
-              "first arc, at the middle point of its grid:", "", "| pin | rise | fall |", "|---|---|---|"]
+    lines += ["", "Input pin capacitance (pF): the charge that the input source delivers from the start of its ramp "
+              "to the input's delay threshold, over the source's change of voltage in that time, the largest over "
+              "the side states of the pin's first arc, at the middle point of its grid:", "",
+              "| pin | rise | fall |", "|---|---|---|"]
     for pin, value in data["capacitance_pf"].items():
         lines.append(f"| {pin} | {value['rise']:.6f} | {value['fall']:.6f} |")
     if data.get("output_capacitance_pf"):
-        lines += ["", "Three-state output capacitance with the driver off (pF), charge over swing with the source on "
-                  "the output, the largest over the input levels that turn the driver off, at the middle point of "
+        lines += ["", "Three-state output capacitance with the driver off (pF), the charge over the whole edge and its "
+                  "window over the full swing, with the source on the output, the largest over the input levels that turn the driver off, at the middle point of "
                   "the output's first grid. The Liberty's capacitance is the larger edge:", "",
                   "| pin | rise | fall |", "|---|---|---|"]
         for pin, value in data["output_capacitance_pf"].items():

@@ -71,7 +71,7 @@ def test_pin_capacitance_of_a_known_capacitor(kit, tmp_path, needs_ngspice, inv)
     deck = decks.render_nominal(bench, [point], {0: edges}, thresholds, str(kit.models), "tt", "cell.sp", charge={0})
     (tmp_path / "cell.sp").write_text(FAKE_CELL)
     values = ngspice.run(deck, tmp_path).values
-    found = montecarlo.charge_capacitance(values["p0_q1"], values["p0_q2"], point.vdd)
+    found = montecarlo.charge_capacitance(values["p0_q1"], values["p0_q2"], point.vdd / 2, point.vdd / 2)
     # a factor of 2, or a swapped sign of the charge, falls far outside 1%
     assert found["rise"] == pytest.approx(KNOWN * 1e12, rel=0.01)
     assert found["fall"] == pytest.approx(KNOWN * 1e12, rel=0.01)
@@ -79,4 +79,4 @@ def test_pin_capacitance_of_a_known_capacitor(kit, tmp_path, needs_ngspice, inv)
 
 def test_a_charge_of_the_wrong_sign_fails():
     with pytest.raises(montecarlo.CharacteriseError):
-        montecarlo.charge_capacitance(5e-15, -5e-15, 1.8)
+        montecarlo.charge_capacitance(5e-15, -5e-15, 0.9, 0.9)

@@ -180,7 +180,7 @@ def test_z_capacitance_by_charge_agrees_with_an_rc_charge(kit, corner, ebufn, tm
         side = {"A": level, "TE_B": 1}
         charge = engine.charge(montecarlo.charge_bench(cell, "Z", side, kit.full_name), (0.1224745, 0.0235494),
                                netlist)
-        by_charge = montecarlo.charge_capacitance(charge[1], charge[2], VDD)["rise"]
+        by_charge = montecarlo.charge_capacitance(charge[1], charge[2], VDD, VDD)["rise"]
         path, _ = engine.runner.subsets.get("tt", sorted({d.model for d in cell.devices}))
         ohms = 20e3
         run = tmp_path / f"rc{level}"
