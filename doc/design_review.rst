@@ -15,7 +15,8 @@ work found (V-1 to V-7, the first two being DR31 of the fourth review),
 and the findings of the fourth review that the release with all six cells
 takes up (DR28 to DR30, with DR31 in V-1 and V-2), and DR32 and DR33, which
 the release of transition LVF tables takes up, and the faults that a review of
-that release's landed work found (F-1 to F-8). Each row gives the failing case, its severity, the fix, and
+that release's landed work found (F-1 to F-8), and the timed paths that missed
+from a slow input (P-1). Each row gives the failing case, its severity, the fix, and
 the test or run that covers it, or the row of ``signoff/pending`` that stands
 for it while the part is not built.
 
@@ -992,3 +993,9 @@ for it while the part is not built.
        ``doc/runs.md``, ``doc/ci.md`` and ``doc/commands.md``, each figure
        with its run; figures that no commit could be found for were left out.
      - The README's length (106 lines).
+   * - P-1
+     - Pin capacitance counted charge coupled back after a driver's delay
+       ended: two-cell paths from 1.5 ns missed 10% (+14.3%).
+     - high
+     - Charge from the ramp's start to the input's delay threshold.
+     - ``tests/test_timed_path.py``.

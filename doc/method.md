@@ -51,8 +51,8 @@ TE_B->Z has two arcs.
 
 Following Liberty, the disable arc's `cell_rise` is Z leaving 0 and its
 `cell_fall` is Z leaving 1, and it has no transition tables. Z's `capacitance`
-is the charge over swing with the driver off and the source on Z itself, the
-larger of the two levels of A.
+is the charge over the whole edge and its window over the full swing, with the
+driver off and the source on Z itself, the larger of the two levels of A.
 
 ## Nominal runs and the index
 
@@ -63,11 +63,20 @@ centre of every cell, a nominal run is compared with the bilinear value of the
 table, and an interval is split where the table (the slowest way at each
 point) misses 80% of the arc bound (5% or 2 ps).
 
-Each input pin's capacitance is the charge drawn from the input source over a
-full ramp divided by the swing. It comes from one-point nominal runs of every
-side state of the pin's first combinational arc at the middle of its grid, and
-the largest is taken on each edge. TE_B, which has three-state arcs only, takes
-its charge with both levels of A.
+Each input pin's capacitance is the charge that the input source delivers
+from the start of its ramp (0% of the swing) to the input's delay threshold
+(`input_threshold_pct_rise` or `_fall`, 50% of the swing), divided by the
+source's change of voltage in that time (half the supply): `integ i(vin)` from
+the start of the ramp to the start plus the threshold's share of the 0-100%
+ramp, over 0.9 V at 1.8 V. That is the charge that a driver delivers before its
+own delay ends, so the driver's delay into the written capacitance is its delay
+into the real pin. The charge that comes later, which the cell's own switching
+couples back through its gate-to-drain capacitances, is not counted; it moves
+no driver's delay. The capacitance comes from one-point nominal runs of every
+side state of the pin's first combinational arc at the middle of its grid
+(slew 0.122 ns), and the largest is taken on each edge. TE_B, which has
+three-state arcs only, takes its charge with both levels of A, in the same
+window.
 
 ## Monte Carlo decks
 
