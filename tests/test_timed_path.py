@@ -34,7 +34,8 @@ PORTS = {"inv_1": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), "nor2_2": ("A", "B",
 # that holds too much charge moves a driver's delay the most, and a fast input beside it
 CASES = [(cells, slew, load, edge)
          for cells in (2, 3, 4) for slew in (1.5, 0.05) for edge in ("rise", "fall") for load in (0.0005,)]
-CASES += [(2, 1.5, 0.002, "rise"), (3, 1.5, 0.002, "rise"), (2, 1.0, 0.0005, "rise"), (3, 1.0, 0.0005, "rise")]
+CASES += [(2, 1.5, 0.002, "rise"), (3, 1.5, 0.002, "rise"), (2, 1.0, 0.0005, "rise"), (3, 1.0, 0.0005, "rise"),
+          (2, 0.65, 0.0005, "rise"), (4, 0.01, 0.0005, "rise")]
 
 
 def verilog(cells):

@@ -63,26 +63,30 @@ the second at 10% relative.
 
 | cell | arcs written | arcs with delay / transition LVF | kit median error | worst delay sigma error between grid points | run |
 |---|---|---|---|---|---|
-| inv_1 | 1 of 1 | 1 / 0 | 11.3% | 9.8% | library run of 7725aa4, `reports/tt_025C_1v80.md` |
-| nor2_2 | 2 of 2 | 2 / 0 | 4.9% | 8.8% | library run of 7725aa4 |
-| a21oi_2 | 3 of 3 | 3 / 0 | 6.8% | 9.0% | library run of 7725aa4 |
-| mux2i_1 | 2 of 3 (S->Y left out) | 2 / 0 | 6.9% | 9.7% | library run of 7725aa4 |
+| inv_1 | 1 of 1 | 1 / 0 | 11.3% | 9.8% | library run of 4b338c1, `reports/tt_025C_1v80.md` |
+| nor2_2 | 2 of 2 | 2 / 0 | 4.9% | 8.8% | library run of 4b338c1 |
+| a21oi_2 | 3 of 3 | 3 / 0 | 6.8% | 9.0% | library run of 4b338c1 |
+| mux2i_1 | 2 of 3 (S->Y left out) | 2 / 0 | 6.9% | 9.7% | library run of 4b338c1 |
 | fa_1 | 0 of 6 | 0 / 0 | not run | not run | `signoff/pending` |
 | ebufn_8 | 0 of 3 | 0 / 0 | not run | not run | `signoff/pending` |
 
 `signoff run signoff/library.toml` gave this library SIGNOFF OPEN, open only on
 the presence rows of fa_1 and ebufn_8, with a kit median error of 6.82% over
 3236 entries (the per-cell medians above are of the same entries). The sigma
-tables of nor2_2's A->Y and mux2i_1's A1->Y are now judged by references run at
-their tables' own step (a 40th of the transition), where the library of 23a090b
-wrote them on references run at a tenth. mux2i_1's S->Y stays out: its rise
-delay sigma at [2, 2] is now within 10% of a reference at a 40th, but its mean
-shift there misses the raw samples.
+tables of nor2_2's A->Y and mux2i_1's A1->Y are judged by references run at
+their tables' own step (a 40th of the transition). mux2i_1's S->Y is left out:
+its rise delay sigma at [2, 2] is within 10% of a reference at a 40th, but its
+mean shift there misses the raw samples.
+Timed paths of two to four cells (inv_1 and nor2_2) from input slews of 0.01
+to 1.5 ns, timed by OpenSTA on this library, are within 5.2% of ngspice runs
+of the same netlists in all 34 cases run (the specification, section 6, bounds
+a path at 10%), with each input pin's capacitance taken as the charge to the
+input's delay threshold; `tests/test_timed_path.py` holds 18 of the cases.
 Every written arc's transition LVF tables are left out, because they miss
 between grid points and every class's transition references miss. Each stands
 in `liberty/tt_025C_1v80.omitted` and `signoff/pending`. The committed LVF
 index, `liberty/tt_025C_1v80.lvf_index.json`, was written by the same library
-run of 7725aa4, as its `generated_by` note says. It holds entries for inv_1,
+run of 4b338c1, as its `generated_by` note says. It holds entries for inv_1,
 nor2_2, a21oi_2 and mux2i_1 only (eight arcs passed, mux2i_1's S->Y not
 checked) and none for fa_1 or ebufn_8. `doc/runs.md` gives the run's figures
 and cost.

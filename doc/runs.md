@@ -3,13 +3,106 @@
 These are the figures of the runs that wrote the committed files and of the
 studies that shaped the method, each with the run or commit that made it. The
 committed library, its LVF index, its report and the committed sample come from
-the library run of commit 7725aa4. Older runs are kept for what they measured,
+the library run of commit 4b338c1. Older runs are kept for what they measured,
 and their figures hold for that commit only.
+
+## Library run of 4b338c1
+
+The committed library, its LVF index and report were written at commit 4b338c1
+by the library run's first command with `--cells inv_1 nor2_2 a21oi_2 mux2i_1
+--jobs 7`, from an empty cache, with the class reports of 7725aa4. It simulated
+1642 decks and took 92 from the cache, which was empty when it started, in 2656
+s on seven workers, and its decks took 13,430 ngspice core-seconds (inv_1 374,
+nor2_2 3470, a21oi_2 4910, mux2i_1 4677), 6953 of them between grid points
+(inv_1 296, nor2_2 2354, a21oi_2 2366, mux2i_1 1937). It was priced before it
+started by the decks of the run of 7725aa4, which took 20,689 core-seconds when
+they ran. The sample was written from the same cache by the second command,
+`--cells inv_1 nor2_2 mux2i_1:S --offline` with the committed LVF index, at
+commit 8d8e684, whose package is that of 4b338c1 (the commit between them
+changed tests and documents only). The second command was run by hand because
+`scripts/characterise --library` passes its further arguments to both commands,
+so a `--cells` given to the library run replaces the sample's cells too.
+
+Every table value, every LVF index point and every left-out arc and table is
+that of the run of 7725aa4. Only the input pin capacitances changed: they are
+now the charge from the start of the input ramp to the input's delay threshold
+over the swing to it (the method, section "Nominal runs and the index"), where
+they were the charge over the whole edge and its window over the full swing.
+
+| pin | rise, 7725aa4 (fF) | fall, 7725aa4 (fF) | rise, 4b338c1 (fF) | fall, 4b338c1 (fF) |
+|---|---|---|---|---|
+| inv_1 A | 2.057 | 2.055 | 1.918 | 1.631 |
+| nor2_2 A | 4.050 | 4.073 | 3.820 | 3.232 |
+| nor2_2 B | 4.112 | 4.112 | 3.772 | 3.235 |
+| a21oi_2 A1 | 4.049 | 4.070 | 3.774 | 3.220 |
+| a21oi_2 A2 | 3.980 | 3.965 | 3.877 | 3.243 |
+| a21oi_2 B1 | 4.113 | 4.112 | 3.808 | 3.245 |
+| mux2i_1 A0 | 2.056 | 2.054 | 1.867 | 1.603 |
+| mux2i_1 A1 | 2.056 | 2.054 | 1.866 | 1.603 |
+| mux2i_1 S | 4.046 | 4.035 | 3.879 | 3.246 |
+
+`signoff run signoff/library.toml` gave SIGNOFF OPEN, open only on the presence
+rows of fa_1 and ebufn_8: logic 4 of 4, arcs 73 of 73 (each pin capacitance
+within signoff's factor of 1.35 of its own charge over swing, inv_1 A's 1.918
+fF against 2.054 to 2.057 fF), and the kit median error 6.82% over 3236
+entries, as before.
+
+### Timed paths
+
+The path is inv_1 (A) -> nor2_2 (A, B low) -> inv_1 (A) -> nor2_2 (B, A low),
+cut after two, three or four cells, each cell driving only the next cell's
+input and the last a capacitor. OpenSTA 3.1.0 times it on the Liberty
+(`set_input_transition`, `set_load`, `report_checks -unconstrained`), and an
+ngspice transient of the kit's netlists under `tt` at 1.8 V and 25 C, with an
+ideal linear ramp whose 20-80% time is the slew and a fixed step of 0.2 ps,
+gives the delay from the input's 50% crossing to the output's, as
+`tests/test_timed_path.py` does. The table gives the 34 cases that were run on
+the library of 7725aa4 and on that of 4b338c1; the test holds 18 of them. With
+the charge over the whole edge, the worst error was +14.3% (two cells from a
+1.5 ns rising input), and eight cases missed the specification's 10%. With the
+charge to the delay threshold the worst is -5.2% (four cells from 0.01 ns).
+
+| cells | input slew (ns) | load (fF) | input edge | ngspice (ps) | OpenSTA, 7725aa4 (ps) | error | OpenSTA, 4b338c1 (ps) | error |
+|---|---|---|---|---|---|---|---|---|
+| 2 | 1.5 | 0.5 | fall | 444.05 | 441.6 | -0.6% | 434.4 | -2.2% |
+| 2 | 1.5 | 0.5 | rise | 142.68 | 163.1 | +14.3% | 138.3 | -3.1% |
+| 2 | 1.5 | 2 | rise | 158.96 | 179.6 | +13.0% | 154.3 | -2.9% |
+| 2 | 1.0 | 0.5 | rise | 149.22 | 166.5 | +11.6% | 146.6 | -1.8% |
+| 2 | 0.65 | 0.5 | fall | 280.44 | 281.1 | +0.2% | 276.4 | -1.4% |
+| 2 | 0.65 | 0.5 | rise | 144.99 | 159.9 | +10.3% | 143.6 | -1.0% |
+| 2 | 0.2 | 0.5 | fall | 151.87 | 153.9 | +1.3% | 151.4 | -0.3% |
+| 2 | 0.2 | 0.5 | rise | 113.72 | 122.2 | +7.5% | 113.4 | -0.3% |
+| 2 | 0.05 | 0.5 | fall | 86.15 | 87.7 | +1.8% | 85.3 | -1.0% |
+| 2 | 0.05 | 0.5 | rise | 80.99 | 84.2 | +4.0% | 79.7 | -1.6% |
+| 2 | 0.01 | 0.5 | fall | 69.01 | 70.4 | +2.0% | 68.0 | -1.5% |
+| 2 | 0.01 | 0.5 | rise | 66.55 | 68.2 | +2.5% | 64.0 | -3.8% |
+| 3 | 1.5 | 0.5 | fall | 478.72 | 481.6 | +0.6% | 471.1 | -1.6% |
+| 3 | 1.5 | 0.5 | rise | 176.13 | 198.5 | +12.7% | 171.6 | -2.6% |
+| 3 | 1.5 | 2 | rise | 186.67 | 209.1 | +12.0% | 182.1 | -2.4% |
+| 3 | 1.0 | 0.5 | rise | 180.69 | 199.8 | +10.6% | 178.0 | -1.5% |
+| 3 | 0.65 | 0.5 | fall | 309.24 | 314.4 | +1.7% | 307.2 | -0.7% |
+| 3 | 0.65 | 0.5 | rise | 175.07 | 191.5 | +9.4% | 173.5 | -0.9% |
+| 3 | 0.2 | 0.5 | fall | 176.17 | 180.7 | +2.6% | 176.3 | +0.1% |
+| 3 | 0.2 | 0.5 | rise | 142.48 | 151.4 | +6.3% | 141.3 | -0.8% |
+| 3 | 0.05 | 0.5 | fall | 109.78 | 111.7 | +1.7% | 107.7 | -1.9% |
+| 3 | 0.05 | 0.5 | rise | 109.59 | 113.6 | +3.7% | 107.9 | -1.5% |
+| 3 | 0.01 | 0.5 | fall | 92.64 | 94.4 | +1.9% | 90.4 | -2.4% |
+| 3 | 0.01 | 0.5 | rise | 95.35 | 97.7 | +2.5% | 92.3 | -3.2% |
+| 4 | 1.5 | 0.5 | fall | 524.13 | 528.9 | +0.9% | 515.1 | -1.7% |
+| 4 | 1.5 | 0.5 | rise | 228.93 | 253.8 | +10.9% | 221.6 | -3.2% |
+| 4 | 0.65 | 0.5 | fall | 354.41 | 361.2 | +1.9% | 350.7 | -1.0% |
+| 4 | 0.65 | 0.5 | rise | 226.76 | 244.3 | +7.7% | 221.4 | -2.4% |
+| 4 | 0.2 | 0.5 | fall | 221.30 | 227.2 | +2.7% | 219.7 | -0.7% |
+| 4 | 0.2 | 0.5 | rise | 193.92 | 203.0 | +4.7% | 188.3 | -2.9% |
+| 4 | 0.05 | 0.5 | fall | 154.96 | 158.4 | +2.2% | 151.3 | -2.4% |
+| 4 | 0.05 | 0.5 | rise | 161.02 | 165.2 | +2.6% | 154.8 | -3.9% |
+| 4 | 0.01 | 0.5 | fall | 137.81 | 141.1 | +2.4% | 134.0 | -2.8% |
+| 4 | 0.01 | 0.5 | rise | 146.81 | 149.3 | +1.7% | 139.2 | -5.2% |
 
 ## Library run of 7725aa4
 
-The committed library, its LVF index, report and sample were written at commit
-7725aa4 by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
+The library, LVF index, report and sample that the run of 4b338c1 replaced
+were written at commit 7725aa4 by the library run's two commands with `--cells inv_1 nor2_2 a21oi_2
 mux2i_1`, from the cache, with the class reports of that commit (section "Class
 reports of 7725aa4"). The cache was made in two passes on this machine, whose
 cache had none of the earlier runs' decks. A first pass with the code of
