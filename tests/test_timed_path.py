@@ -1,16 +1,6 @@
-"""Timed paths of real cells: OpenSTA on the committed Liberty against an ngspice transient of the same netlists.
-
-The path is inv_1 (A) -> nor2_2 (A, B tied low) -> inv_1 (A) -> nor2_2 (B, A tied low), cut after two, three or
-four cells, every cell driving only the next cell's input pin and the last a capacitor on the output port.
-OpenSTA takes the input slew by `set_input_transition` and the load by `set_load`. ngspice runs the kit's cell
-netlists under `tt` at the corner's supply and temperature, with an ideal linear ramp whose 20-80% time is the
-slew and a fixed step of 0.2 ps, and the delay runs from the input's 50% crossing to the output's. The
-specification, section 6, bounds a whole timed path at 10%.
-
-Each case's path runs through input pins whose written capacitance is the only model of the pin that OpenSTA
-has, so a pin capacitance that does not stand for the charge a real driver delivers before its own delay ends
-shows here, most of all from a slow input.
-"""
+"""Timed paths of inv_1 and nor2_2: OpenSTA on the committed Liberty against an ngspice transient of the same
+netlists, within the specification's 10% for a whole path. The written input pin capacitance is OpenSTA's only
+model of each pin, so it shows here most from a slow input."""
 
 import re
 import shutil

@@ -80,8 +80,8 @@ mean shift there misses the raw samples.
 Timed paths of two to four cells (inv_1 and nor2_2) from input slews of 0.01
 to 1.5 ns, timed by OpenSTA on this library, are within 5.2% of ngspice runs
 of the same netlists in all 34 cases run (the specification, section 6, bounds
-a path at 10%), with each input pin's capacitance taken as the charge to the
-input's delay threshold; `tests/test_timed_path.py` holds 18 of the cases.
+a path at 10%). Each input pin's capacitance there is the charge to the input's
+delay threshold, and `tests/test_timed_path.py` holds 18 of the cases.
 Every written arc's transition LVF tables are left out, because they miss
 between grid points and every class's transition references miss. Each stands
 in `liberty/tt_025C_1v80.omitted` and `signoff/pending`. The committed LVF

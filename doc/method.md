@@ -71,8 +71,8 @@ the start of the ramp to the start plus the threshold's share of the 0-100%
 ramp, over 0.9 V at 1.8 V. That is the charge that a driver delivers before its
 own delay ends, so the driver's delay into the written capacitance is its delay
 into the real pin. The charge that comes later, which the cell's own switching
-couples back through its gate-to-drain capacitances, is not counted; it moves
-no driver's delay. The capacitance comes from one-point nominal runs of every
+couples back through its gate-to-drain capacitances, is not counted, because it
+moves no driver's delay. The capacitance comes from one-point nominal runs of every
 side state of the pin's first combinational arc at the middle of its grid
 (slew 0.122 ns), and the largest is taken on each edge. TE_B, which has
 three-state arcs only, takes its charge with both levels of A, in the same
