@@ -265,8 +265,9 @@ def markdown(data):
         lines.append(f"| {pin} | {value['rise']:.6f} | {value['fall']:.6f} |")
     if data.get("output_capacitance_pf"):
         lines += ["", "Three-state output capacitance with the driver off (pF), the charge over the whole edge and its "
-                  "window over the full swing, with the source on the output, the largest over the input levels that turn the driver off, at the middle point of "
-                  "the output's first grid. The Liberty's capacitance is the larger edge:", "",
+                  "window over the full swing, with the source on the output, the largest over the input levels that "
+                  "turn the driver off, at the middle point of the output's first grid. The Liberty's capacitance is "
+                  "the larger edge:", "",
                   "| pin | rise | fall |", "|---|---|---|"]
         for pin, value in data["output_capacitance_pf"].items():
             lines.append(f"| {pin} | {value['rise']:.6f} | {value['fall']:.6f} |")

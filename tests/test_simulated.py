@@ -71,7 +71,8 @@ def test_pin_capacitance_of_a_known_capacitor(kit, tmp_path, needs_ngspice, inv)
     deck = decks.render_nominal(bench, [point], {0: edges}, thresholds, str(kit.models), "tt", "cell.sp", charge={0})
     (tmp_path / "cell.sp").write_text(FAKE_CELL)
     values = ngspice.run(deck, tmp_path).values
-    found = montecarlo.charge_capacitance(values["p0_q1"], values["p0_q2"], point.vdd / 2, point.vdd / 2)
+    swings = montecarlo.input_swings(thresholds, point.vdd)
+    found = montecarlo.charge_capacitance(values["p0_q1"], values["p0_q2"], swings[1], swings[2])
     # a factor of 2, or a swapped sign of the charge, falls far outside 1%
     assert found["rise"] == pytest.approx(KNOWN * 1e12, rel=0.01)
     assert found["fall"] == pytest.approx(KNOWN * 1e12, rel=0.01)
@@ -80,3 +81,27 @@ def test_pin_capacitance_of_a_known_capacitor(kit, tmp_path, needs_ngspice, inv)
 def test_a_charge_of_the_wrong_sign_fails():
     with pytest.raises(montecarlo.CharacteriseError):
         montecarlo.charge_capacitance(5e-15, -5e-15, 0.9, 0.9)
+
+
+def test_the_charge_window_of_an_input_ends_at_its_delay_threshold():
+    # thresholds of 40% rising and 60% falling: a rising ramp of 1 ns reaches 40% after 0.4 ns, and a falling one
+    # reaches 60% (a change of 40%) after 0.4 ns too, each over 0.72 V of a 1.8 V swing
+    thresholds = decks.Thresholds({"rise": 40.0, "fall": 60.0}, {"rise": 50.0, "fall": 50.0},
+                                  {"rise": 20.0, "fall": 20.0}, {"rise": 80.0, "fall": 80.0}, 1.0)
+    edge = decks.Edge(1e-10, 1e-9, 2e-9, 1e-12)
+    bench = decks.Bench("fakecap", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), "A", "Y", (),
+                        (("fall", "rise"), ("rise", "fall")), (("c1", "capacitor"),))
+    for number in (1, 2):
+        start, stop = decks.charge_window(bench, number, edge, thresholds)
+        assert (start, stop) == pytest.approx((1e-10, 5e-10))
+        assert decks.input_swing(number, thresholds, 1.8) == pytest.approx(0.72)
+    assert montecarlo.input_swings(thresholds, 1.8) == pytest.approx({1: 0.72, 2: 0.72})
+
+
+def test_a_source_on_an_output_integrates_the_whole_edge():
+    thresholds = decks.Thresholds({"rise": 50.0, "fall": 50.0}, {"rise": 50.0, "fall": 50.0},
+                                  {"rise": 20.0, "fall": 20.0}, {"rise": 80.0, "fall": 80.0}, 1.0)
+    edge = decks.Edge(1e-10, 1e-9, 2e-9, 1e-12)
+    bench = decks.Bench("fakez", ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), "Z", "Z", (),
+                        (("fall", "fall"), ("rise", "rise")), (("c1", "capacitor"),), kind="charge")
+    assert decks.charge_window(bench, 1, edge, thresholds) == pytest.approx((1e-10, 3.1e-9))

@@ -80,7 +80,7 @@ mean shift there misses the raw samples.
 Timed paths of two to four cells (inv_1 and nor2_2) from input slews of 0.01
 to 1.5 ns, timed by OpenSTA on this library, are within 5.2% of ngspice runs
 of the same netlists in all 34 cases run (the specification, section 6, bounds
-a path at 10%). Each input pin's capacitance there is the charge to the input's
+a path at 10%; library run of 4b338c1, `doc/runs.md`). Each input pin's capacitance there is the charge to the input's
 delay threshold, and `tests/test_timed_path.py` holds 18 of the cases.
 Every written arc's transition LVF tables are left out, because they miss
 between grid points and every class's transition references miss. Each stands

@@ -19,9 +19,10 @@ started by the decks of the run of 7725aa4, which took 20,689 core-seconds when
 they ran. The sample was written from the same cache by the second command,
 `--cells inv_1 nor2_2 mux2i_1:S --offline` with the committed LVF index, at
 commit 8d8e684, whose package is that of 4b338c1 (the commit between them
-changed tests and documents only). The second command was run by hand because
-`scripts/characterise --library` passes its further arguments to both commands,
-so a `--cells` given to the library run replaces the sample's cells too.
+changed tests and documents only). The second command was run on its own,
+outside the script, because `scripts/characterise --library` passes its further
+arguments to both commands, so a `--cells` given to the library run replaces
+the sample's cells too.
 
 Every table value, every LVF index point and every left-out arc and table is
 that of the run of 7725aa4. Only the input pin capacitances changed: they are
