@@ -995,7 +995,8 @@ for it while the part is not built.
      - The README's length (106 lines).
    * - P-1
      - Pin capacitance counted charge coupled back after a driver's delay
-       ended: two-cell paths from 1.5 ns missed 10% (+14.3%).
+       ended: two-cell paths from 1.5 ns missed 10% (+14.3% on the
+       library of 7725aa4).
      - high
      - Charge from the ramp's start to the input's delay threshold.
      - ``tests/test_timed_path.py``.
