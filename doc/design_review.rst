@@ -10,7 +10,7 @@ ebufn_8 found (T-1 to T-4), and the findings of the third review that the
 whole first release takes up (DR19, DR21, DR23 and DR24), with what its runs
 found (W-1 and W-2), and the findings on the LVF tables between grid points
 (DR17, DR18, DR25 and DR26 of the third review, with what the check's runs
-found, B-1 and B-2), and the faults that a review of that check's landed
+found, B-1 to B-3), and the faults that a review of that check's landed
 work found (V-1 to V-7, the first two being DR31 of the fourth review),
 and the findings of the fourth review that the release with all six cells
 takes up (DR28 to DR30, with DR31 in V-1 and V-2), and DR32 and DR33, which
@@ -1000,3 +1000,10 @@ for it while the part is not built.
      - high
      - Charge from the ramp's start to the input's delay threshold.
      - ``tests/test_timed_path.py``.
+   * - B-3
+     - Delay sigma checked only at cell centres, against 10% alone: inv_1's
+       fall delay in cell [9, 8] 11.5% high against raw samples.
+     - high
+     - Check at a scan's worst point, within 10% less the class's estimator
+       error, splitting missed cells.
+     - ``tests/test_between_reference.py``.

@@ -1,31 +1,35 @@
-"""LVF tables between their grid points: the check at grid-cell centres and the LVF index refined where one misses.
+"""LVF tables between their grid points: the check inside every grid cell and the LVF index refined where one misses.
 
-A timer reads every `ocv_*` table bilinearly. At the centre of a grid cell of an
-arc's LVF index (the geometric mean of its two slews and of its two loads), a
-Monte Carlo run on the Liberty runs' own seeds gives the 200-sample statistics
-of the cell's way, and they are compared with the bilinear value of the written
-tables: standard deviation, early and late sigma within 10% relative, and the
-mean (the NLDM value plus the mean shift) within 5% or 2 ps, whichever is
-larger. Both sides use the same mismatch samples, so the difference is the
-interpolation's error (the architecture, section "Sigma proof", "Between grid
-points").
+A timer reads every `ocv_*` table bilinearly. A delay table is checked in each grid
+cell of an arc's LVF index whose four corners share one way (side state and input
+edge) at the point where a scan of directed decks (oxsigma.scan) puts the bilinear
+value furthest off, and a transition table, or a cell whose corners take more than
+one way, at the cell's centre (the geometric mean of its two slews and of its two
+loads). A Monte Carlo run there on the Liberty runs' own seeds gives the 200-sample
+statistics of the cell's way, and they are compared with the bilinear value of the
+written tables. Both sides use the same mismatch samples, so the difference is the
+interpolation's error. The estimator's own error at the grid points comes on top of
+it, so a delay table's standard deviation and early and late sigma must hold within
+10% less the largest error that the raw references of the cell's class measured at
+the corner, and a transition table's within 10%. The mean (the NLDM value plus the
+mean shift) must hold within 5% or 2 ps, whichever is larger.
 
-Where a delay table misses at a centre and the four corners of its cell share
-one way (side state and input edge), the centre's slew and load join the arc's
-LVF index, for at most ROUNDS rounds. A cell whose corners take more than one
-way straddles a change of the chosen way, which no added point removes (design
-review DR25): its centre runs every one of those ways and is reported, never
-refined. An arc whose delay tables still miss after the last round, or whose
-delay check cannot be decided (a failed sample, a fit past its class's residual
-limit), is left out. A transition table that misses at a centre of the final
-index has its LVF tables left out and its nominal table kept: where the
-transition's sensitivity to a threshold changes sign, its sigma has a narrow
-valley that added points do not close (design review B-1).
+Where a delay table misses and the four corners of its cell share one way, the
+checked point's slew and load join the arc's LVF index, for at most ROUNDS rounds.
+A cell whose corners take more than one way straddles a change of the chosen way,
+which no added point removes (design review DR25): its centre runs every one of
+those ways and is reported, never refined. An arc whose delay tables still miss
+after the last round, or whose delay check cannot be decided (a failed sample or
+scan, a fit past its class's residual limit, no measured estimator error), is left
+out. A transition table that misses at a centre of the final index has its LVF
+tables left out and its nominal table kept: where the transition's sensitivity to
+a threshold changes sign, its sigma has a narrow valley that added points do not
+close (design review B-1).
 
 The library run records each arc's added points by round, with the outcome of
 its check (the LVF index). A run given that index replays the rounds of every
 arc that passed there, so that its decks are those of the library run, and
-checks only a fixed list of centres (design review DR26). An arc that failed
+checks only a fixed list of grid cells (design review DR26). An arc that failed
 there, or that the library run did not check, is left out again (DR31), and so
 is an arc that the index has no entry for.
 """
@@ -40,6 +44,7 @@ from . import decks
 from . import liberty
 from . import montecarlo
 from . import omission
+from . import scan as scanmod
 from . import stats
 from . import tables as tablemod
 
@@ -47,16 +52,19 @@ SIGMA_BOUND = 0.10
 MEAN_SHARE = 0.05
 # ns
 MEAN_SECONDS = 0.002
-ROUNDS = 3
+ROUNDS = 4
 SIGMAS = ("std", "early", "late")
 # the tables whose misses add points to the LVF index; a transition table that misses is left out instead
 REFINED = ("delay",)
 # an arc's LVF index holds at most this many times the points of the kit's index, so that the library run of a
 # corner keeps within its three hours (design review B-2): a round that would pass it is not run
-POINT_FACTOR = 4
+POINT_FACTOR = 10
+# lattice points of a scan in one directed deck, and points of a Monte Carlo run between grid points in one deck
+SCAN_POINTS = 8
+CHECK_POINTS = 16
 MODES = ("all", "listed")
 # what judge() gives a record
-JUDGED = ("errors", "mean_score", "mean_error", "worst_sigma", "worst_kind", "missed")
+JUDGED = ("errors", "mean_score", "mean_error", "worst_sigma", "worst_kind", "missed", "bound")
 
 
 class BetweenError(ValueError):
@@ -93,16 +101,29 @@ def mean_score(bilinear_mean, direct_mean):
     return (bilinear_mean - direct_mean) / bound
 
 
-def judge(bilinear, direct):
-    """Errors of one table at one centre, and whether it misses: sigmas by SIGMA_BOUND relative, the mean by
+def judge(bilinear, direct, bound=SIGMA_BOUND):
+    """Errors of one table at one point, and whether it misses: sigmas by `bound` relative, the mean by
     mean_score. `bilinear` and `direct` hold std, early, late and mean (ns)."""
     errors = sigma_errors(bilinear, direct)
     score = mean_score(bilinear["mean"], direct["mean"])
-    missed = any(abs(errors[kind]) > SIGMA_BOUND for kind in SIGMAS) or abs(score) > 1
+    missed = any(abs(errors[kind]) > bound for kind in SIGMAS) or abs(score) > 1
     # the sigma of largest error in size, whichever its sign
     kind = max(SIGMAS, key=lambda kind: abs(errors[kind]))
     return {"errors": errors, "mean_score": score, "mean_error": bilinear["mean"] - direct["mean"],
-            "worst_sigma": abs(errors[kind]), "worst_kind": kind, "missed": missed}
+            "worst_sigma": abs(errors[kind]), "worst_kind": kind, "missed": missed, "bound": bound}
+
+
+def delay_bound(margin):
+    """The bound of a delay sigma table between grid points: SIGMA_BOUND less the estimator's measured error at
+    the grid points of the cell's class, so that the two together stay within SIGMA_BOUND of raw samples."""
+    if margin is None:
+        raise BetweenError("the cell's class has no measured estimator error at this corner (no raw reference of "
+                           "its delay tables held there), so no bound between grid points is left for its delay "
+                           "tables")
+    if not 0 <= margin < SIGMA_BOUND:
+        raise BetweenError(f"the estimator's measured error of {100 * margin:.2f}% leaves no bound between grid "
+                           f"points within {100 * SIGMA_BOUND:g}%")
+    return SIGMA_BOUND - margin
 
 
 def shared_way(ways):
@@ -112,8 +133,23 @@ def shared_way(ways):
 
 
 def additions(misses):
-    """The slews and loads that missed centres add to the index: each missed centre's slew and load, in order."""
-    return sorted({slew for slew, _ in misses}), sorted({load for _, load in misses})
+    """The slews and loads that missed checks add to the index, in order. Each miss gives the slews and loads
+    that it asks for (asked_for)."""
+    return sorted({slew for slews, _ in misses for slew in slews}), sorted({load for _, loads in misses
+                                                                           for load in loads})
+
+
+def asked_for(item):
+    """The slews and loads that one missed check asks the index for: a scanned delay check the middle of its
+    cell's slew interval, of its load interval or of both, as its scan's split says, and any other check its
+    own point."""
+    scanned = item.get("scan")
+    if not scanned or "split" not in scanned:
+        return [item["point"][0]], [item["point"][1]]
+    middle = scanmod.PARTS // 2
+    slews = [scanmod.lattice(*item["slews"])[middle]] if scanned["split"] in ("slew", "both") else []
+    loads = [scanmod.lattice(*item["loads"])[middle]] if scanned["split"] in ("load", "both") else []
+    return slews, loads
 
 
 @dataclass
@@ -242,13 +278,16 @@ class Setting:
     index: the committed LVF index ({"CELL ARC": {"slews", "loads", "rounds"}}), whose rounds are replayed;
     check: "all" (every centre of every arc that is not left out already, refining up to ROUNDS rounds) or
     "listed" (the centres in `centres` only, no refinement) or None; centres: {"CELL ARC": [(i, j), ...]};
-    limit: the residual limit of a cell's class, given the cell's name; skip: why arcs are left out already,
-    given the cell's name, its outputs and its arcs, as {arc key: reason}.
+    limit: the residual limit of a cell's class, given the cell's name; margin: the estimator's measured error
+    of a cell's class at the corner (limits.Limit.estimator), given the cell's name, or None where none is
+    measured; skip: why arcs are left out already, given the cell's name, its outputs and its arcs, as
+    {arc key: reason}.
     """
     index: dict = None
     check: str = None
     centres: dict = None
     limit: object = None
+    margin: object = None
     skip: object = None
 
 
@@ -321,7 +360,9 @@ def _report_rows(text):
     """The between-points table of a corner report: {"CELL ARC": [result of each row]}, and the failed arcs'
     reasons: {"CELL ARC": [reason, ...]}."""
     lines = text.splitlines()
-    heads = [k for k, line in enumerate(lines) if line.startswith("| arc | quantity | centres before |")]
+    # reports written before the check moved off the centres head the table with 'centres before'
+    heads = [k for k, line in enumerate(lines)
+             if line.startswith(("| arc | quantity | cells before |", "| arc | quantity | centres before |"))]
     if len(heads) != 1:
         raise BetweenError(f"the report has {len(heads)} tables of the LVF tables between grid points, not one")
     rows = {}
@@ -449,14 +490,54 @@ def write_index(path, records, note, outcomes_by=None):
 class Checker:
     """The runs of one arc between its grid points, through the characteriser's nominal and Monte Carlo runs."""
 
-    def __init__(self, engine, plan, arc, netlist, device_shifts, key):
+    def __init__(self, engine, plan, arc, netlist, device_shifts, key, margin=None):
         self.engine = engine
         self.plan = plan
         self.arc = arc
         self.netlist = netlist
         self.device_shifts = device_shifts
         self.key = key
+        # the estimator's measured error of the cell's class at the corner, or None where none is measured
+        self.margin = margin
         self.nominals = [dict() for _ in plan.benches]
+        self.scanned = {}
+
+    def scan(self, wanted):
+        """The first-order delay sigma (ns) of (pair, way) items from directed decks (oxsigma.scan), or None
+        where an instance failed. Each side state runs its own nominal runs at the pairs, planned from the arc's
+        nominal index, and its pairs in decks of SCAN_POINTS points side by side."""
+        by_state = {}
+        for pair, (state, number) in wanted:
+            if (pair, (state, number)) not in self.scanned:
+                by_state.setdefault(state, {}).setdefault(pair, set()).add(number)
+        for state in sorted(by_state):
+            bench = self.plan.benches[state]
+            pairs = sorted(by_state[state])
+            numbers = tuple(sorted({n for ns in by_state[state].values() for n in ns}))
+            nominal = self.engine._at(bench, pairs, self.netlist, self.plan.knowns[state])
+            shifts = scanmod.rows(len(bench.devices))
+
+            def run(chunk):
+                points = [decks.Point(k, s, l, self.engine.corner.temp, self.engine.corner.vdd)
+                          for k, (s, l) in enumerate(chunk)]
+                found, failed, _ = self.engine.watched(
+                    bench, points, {bench.output: {p.index: nominal[pair] for p, pair in zip(points, chunk)}},
+                    self.netlist, sorted({l for _, l in chunk}), numbers=numbers, shifts=shifts)
+                values = {}
+                for p, pair in zip(points, chunk):
+                    for number in numbers:
+                        if failed[p.index]:
+                            values[(pair, (state, number))] = None
+                            continue
+                        delays = [found[bench.output][p.index][number][k]["delay"] * 1e9
+                                  for k in range(shifts.shape[0])]
+                        values[(pair, (state, number))] = scanmod.first_order(delays)
+                return values
+
+            chunks = [pairs[k:k + SCAN_POINTS] for k in range(0, len(pairs), SCAN_POINTS)]
+            for values in montecarlo._each(run, chunks):
+                self.scanned.update(values)
+        return {item: self.scanned[item] for item in wanted}
 
     def _nominal(self, pairs, fresh=False):
         """Nominal results of every way at the pairs, planned from the arc's nominal index. With `fresh`, every
@@ -479,21 +560,28 @@ class Checker:
         for state in sorted(by_state):
             numbers = tuple(sorted({n for ns in by_state[state].values() for n in ns}))
             pairs = sorted(by_state[state])
-            points = [decks.Point(k, s, l, self.engine.corner.temp, self.engine.corner.vdd)
-                      for k, (s, l) in enumerate(pairs)]
             bench = self.plan.benches[state]
-            nominal = {p.index: self.nominals[state][pair] for p, pair in zip(points, pairs)}
-            runs, failed, probes = self.engine.montecarlo(bench, points, nominal, self.netlist,
-                                                          sorted({l for _, l in pairs}), numbers=numbers, share=share)
-            drawn, unread = montecarlo.threshold_shifts(
-                bench, self.device_shifts, probes, montecarlo.subdeck_counts(self.engine.samples, len(bench.devices)),
-                self.engine.seed)
-            if not np.array_equal(drawn, self.arc.shifts, equal_nan=True):
-                raise montecarlo.CharacteriseError(f"{self.key}: the runs between grid points drew other mismatch "
-                                                   "samples than the Liberty runs")
-            for p, pair in zip(points, pairs):
-                for number in numbers:
-                    found[(pair, (state, number))] = (runs[p.index][number], failed[p.index] + len(unread))
+
+            def run(chunk):
+                points = [decks.Point(k, s, l, self.engine.corner.temp, self.engine.corner.vdd)
+                          for k, (s, l) in enumerate(chunk)]
+                nominal = {p.index: self.nominals[state][pair] for p, pair in zip(points, chunk)}
+                runs, failed, probes = self.engine.montecarlo(bench, points, nominal, self.netlist,
+                                                              sorted({l for _, l in chunk}), numbers=numbers,
+                                                              share=share)
+                drawn, unread = montecarlo.threshold_shifts(
+                    bench, self.device_shifts, probes,
+                    montecarlo.subdeck_counts(self.engine.samples, len(bench.devices)), self.engine.seed)
+                if not np.array_equal(drawn, self.arc.shifts, equal_nan=True):
+                    raise montecarlo.CharacteriseError(f"{self.key}: the runs between grid points drew other "
+                                                       "mismatch samples than the Liberty runs")
+                return {(pair, (state, number)): (runs[p.index][number], failed[p.index] + len(unread))
+                        for p, pair in zip(points, chunk) for number in numbers}
+
+            # the points run in decks of CHECK_POINTS side by side, each deck on the Liberty runs' seeds
+            chunks = [pairs[k:k + CHECK_POINTS] for k in range(0, len(pairs), CHECK_POINTS)]
+            for part in montecarlo._each(run, chunks):
+                found.update(part)
         return found
 
     def place(self, pair, way, quantity, run):
@@ -562,25 +650,62 @@ def _nldm(arc, edge, quantity):
 
 
 def check_cells(checker, grid, cells, limit):
-    """Check the centres of the given cells of every table. Returns the records of each cell and table."""
+    """Check every table of the given cells: a delay table whose cell's corners share one way at the lattice
+    point of its cell's scan where the bilinear value is furthest off (oxsigma.scan), within the bound that the
+    class's estimator error leaves (delay_bound), and a transition table, or a cell that straddles a change of
+    way, at the cell's centre within SIGMA_BOUND. Returns the records of each cell and table."""
     arc = checker.arc
-    wanted, plan = [], []
+    plan, scans = [], []
     for i, j, s0, s1, l0, l1 in cells:
-        pair = (centre(s0, s1), centre(l0, l1))
         for table in arc.tables:
             corners = [grid.places[table][(s, l)].way for s in (s0, s1) for l in (l0, l1)]
             way = shared_way(corners)
             ways = [way] if way is not None else sorted({tuple(w) for w in corners})
-            for w in ways:
-                wanted.append((pair, w, table))
-            plan.append((i, j, s0, s1, l0, l1, pair, table, way, ways))
+            scanned = table[1] in REFINED and way is not None
+            if scanned:
+                axes = (scanmod.lattice(s0, s1), scanmod.lattice(l0, l1))
+                scans += [((s, l), way) for s in axes[0] for l in axes[1]]
+            plan.append([i, j, s0, s1, l0, l1, table, way, ways, axes if scanned else None])
+    sigma = checker.scan(sorted(set(scans))) if scans else {}
+    wanted, steps = [], []
+    for i, j, s0, s1, l0, l1, table, way, ways, axes in plan:
+        pair, found, reason = (centre(s0, s1), centre(l0, l1)), None, None
+        if axes is not None:
+            lost = [point for point in ((s, l) for s in axes[0] for l in axes[1]) if sigma[(point, way)] is None]
+            if lost:
+                reason = f"the scan failed at {len(lost)} of its {len(axes[0]) * len(axes[1])} lattice points"
+            else:
+                values = {point: sigma[(point, way)] for point in ((s, l) for s in axes[0] for l in axes[1])}
+                s, l, error = scanmod.peak(axes[0], axes[1], values)
+                pair, found = (s, l), {"point": [s, l], "first_order_error": error}
+                try:
+                    found["split"], found["predicted"] = scanmod.split(axes[0], axes[1], values,
+                                                                       delay_bound(checker.margin))
+                except BetweenError:
+                    # the bound's own error is the record's, below
+                    pass
+        if reason is None:
+            wanted += [(pair, w, table) for w in ways]
+        steps.append((i, j, s0, s1, l0, l1, pair, table, way, ways, found, reason))
     places = checker.places(wanted, limit) if wanted else {}
     records = []
-    for i, j, s0, s1, l0, l1, pair, table, way, ways in plan:
+    for i, j, s0, s1, l0, l1, pair, table, way, ways, found, reason in steps:
         edge, quantity = table
+        record = {"cell": [i, j], "slews": [s0, s1], "loads": [l0, l1], "point": list(pair),
+                  "edge": edge, "quantity": quantity, "straddles": way is None, "ways": [], "undecided": reason,
+                  "scan": found}
+        if reason is not None:
+            records.append(record)
+            continue
+        bound = SIGMA_BOUND
+        if quantity in REFINED:
+            try:
+                bound = delay_bound(checker.margin)
+            except BetweenError as error:
+                record["undecided"] = str(error)
+                records.append(record)
+                continue
         bilinear = grid.bilinear(table, arc.shifts, *pair, _nldm(arc, edge, quantity))
-        record = {"cell": [i, j], "slews": [s0, s1], "loads": [l0, l1], "centre": list(pair),
-                  "edge": edge, "quantity": quantity, "straddles": way is None, "ways": [], "undecided": None}
         if bilinear is None:
             record["undecided"] = "a corner of the cell has no statistics (failed samples)"
             records.append(record)
@@ -595,16 +720,16 @@ def check_cells(checker, grid, cells, limit):
             entry = {"way": list(w), "finer": place.finer}
             point = place.statistics(arc.shifts)
             if point is None:
-                record["undecided"] = f"{place.failed} samples failed at the centre"
+                record["undecided"] = f"{place.failed} samples failed at the point"
             elif point.residual_share > limit:
-                record["undecided"] = (f"the centre's fit leaves {point.residual_share:.3f} of its standard deviation, "
+                record["undecided"] = (f"the point's fit leaves {point.residual_share:.3f} of its standard deviation, "
                                        f"past the class's limit of {limit:.3f}")
             else:
                 entry["direct"] = direct_values(point)
                 entry["residual_share"] = point.residual_share
                 entry["plain_std"] = point.sample_std
                 try:
-                    entry.update(judge(bilinear, entry["direct"]))
+                    entry.update(judge(bilinear, entry["direct"], bound))
                 except BetweenError as error:
                     record["undecided"] = str(error)
             record["ways"].append(entry)
@@ -655,10 +780,10 @@ def refine(checker, grid, limit, rounds=ROUNDS):
         if undecided:
             record["failed"] = [_describe(item) for item in undecided]
             break
-        misses = [tuple(item["centre"]) for item in delay if _bad(item)]
+        misses = [asked_for(item) for item in delay if _bad(item)]
         # a transition table's decided misses refine the index too, unless its LVF is left out already
         settled = getattr(getattr(checker, "engine", None), "settled", None)
-        moving = [tuple(item["centre"]) for item in found
+        moving = [asked_for(item) for item in found
                   if item["quantity"] not in REFINED and not item["undecided"] and item.get("missed")
                   and not item.get("straddles")
                   and not (settled and settled(checker.arc, (item["edge"], item["quantity"])))]
@@ -789,8 +914,9 @@ def _written(item, record):
 
 def _describe(item):
     index = "the listed cell" if item.get("round") == "listed" else f"round {item.get('round', 0)}'s cell"
-    where = (f"{item['edge']} {item['quantity']} at the centre of {index} {item['cell']} (slew {item['centre'][0]:g}, "
-             f"load {item['centre'][1]:g})")
+    at = "the scan's worst point" if item.get("scan") else "the centre"
+    where = (f"{item['edge']} {item['quantity']} at {at} of {index} {item['cell']} (slew {item['point'][0]:g}, "
+             f"load {item['point'][1]:g})")
     if item["undecided"]:
         return f"{where}: undecided, {item['undecided']}"
     errors = ", ".join(f"{kind} {100 * item['errors'][kind]:+.1f}%" for kind in SIGMAS)
@@ -808,7 +934,7 @@ def plain_text(item):
     if item["quantity"] != "delay" or item.get("plain_std") is None or item.get("plain_bilinear_std") is None:
         return ""
     error = item["plain_bilinear_std"] / item["plain_std"] - 1
-    return (f"; {PLAIN}{item['plain_std']:.6f} ns at the centre against "
+    return (f"; {PLAIN}{item['plain_std']:.6f} ns at the point against "
             f"{item['plain_bilinear_std']:.6f} ns bilinear of its corners' ({100 * error:+.1f}%)")
 
 
@@ -844,7 +970,8 @@ def apply(engine, cell_name, plan, arc, netlist, device_shifts, setting, reason=
             # reported with its listed centres, not checked
             out["listed"] = bool(listed)
             return to_arc(arc, grid, out)
-    checker = Checker(engine, plan, arc, netlist, device_shifts, key)
+    checker = Checker(engine, plan, arc, netlist, device_shifts, key,
+                      setting.margin(cell_name) if setting.margin else None)
     if setting.index is not None:
         grid, record = replay(checker, arc, setting.index[key], limit)
     if setting.check == "all":
@@ -957,7 +1084,7 @@ def summary(record, slews, loads):
     for item in checks:
         if item["straddles"] and not item["undecided"]:
             found["straddling"].append({
-                "cell": item["cell"], "centre": item["centre"], "edge": item["edge"], "quantity": item["quantity"],
+                "cell": item["cell"], "point": item["point"], "edge": item["edge"], "quantity": item["quantity"],
                 "bilinear": item["bilinear"], "centre_way": item["centre_way"],
                 "ways": [{"way": entry["way"], "direct": entry["direct"], "errors": entry["errors"],
                           "mean_error": entry["mean_error"]} for entry in item["ways"]],

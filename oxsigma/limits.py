@@ -61,6 +61,27 @@ class Limit:
     value: float = START
     references: list = field(default_factory=list)
     reason: str = ""
+    # the largest relative error of a delay sigma among the class's references at the corner that hold, or None
+    estimator: float = None
+    estimator_reason: str = ""
+
+
+def estimator_error(references):
+    """The estimator's measured error of a class at a corner: the largest relative error, in size, of any sigma
+    of a delay table among its references there that hold (every value within the bound and decided), with its
+    reason; None where no such reference is held. A reference that misses leaves its arc out, so its error
+    bounds no written table."""
+    held = [reference for reference in references if reference.quantity == "delay" and reference.within]
+    if not held:
+        return None, "no raw reference of a delay table held at this corner"
+    for reference in held:
+        if not reference.errors:
+            raise LimitError(f"the reference at {reference.where} {reference.edge} delay compares no sigma")
+    worst = max(held, key=lambda r: max(abs(e) for e in r.errors.values()))
+    kind = max(worst.errors, key=lambda k: abs(worst.errors[k]))
+    error = abs(worst.errors[kind])
+    return error, (f"{100 * error:.2f}%, the {kind} of the {worst.edge} delay at {worst.where}, the largest of "
+                   f"{len(held)} held delay references")
 
 
 def read_report(path, share_of=None):
@@ -135,6 +156,7 @@ def class_limits(paths, corner, share_of=None):
     limits = {}
     for name, references in gathered.items():
         limit = Limit(name, START, references)
+        limit.estimator, limit.estimator_reason = estimator_error(references)
         misses = [reference for reference in references if not reference.within]
         if not references:
             limit.reason = "no raw reference at this corner"

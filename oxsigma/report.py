@@ -156,7 +156,8 @@ def summary(corner, cells, omitted, run_note, half_widths=None, core_seconds=Non
         "side_states": side_states,
         "ngspice_core_seconds_used": core_seconds,
         "ngspice_core_seconds_by_cell": by_cell,
-        "limits": {name: {"limit": limit.value, "reason": limit.reason,
+        "limits": {name: {"limit": limit.value, "reason": limit.reason, "estimator": limit.estimator,
+                          "estimator_reason": limit.estimator_reason,
                           "references": [{"where": r.where, "edge": r.edge, "quantity": r.quantity,
                                           "residual_share": r.share, "errors": r.errors, "within": r.within}
                                          for r in limit.references]}
@@ -205,6 +206,14 @@ def markdown(data):
                   "| class | limit | references at this corner | reason |", "|---|---|---|---|"]
         for name, limit in data["limits"].items():
             lines.append(f"| {name} | {limit['limit']:.3f} | {len(limit['references'])} tables | {limit['reason']} |")
+        lines += ["", "Bound of each cell class's delay sigma tables between grid points at this corner: 10% less the "
+                  "estimator's measured error, the largest sigma error of the class's delay references here that "
+                  "hold:", "", "| class | estimator error | bound between grid points | reason |", "|---|---|---|---|"]
+        for name, limit in data["limits"].items():
+            error = limit.get("estimator")
+            lines.append(f"| {name} | {_percent(error)} | "
+                         f"{_percent(None if error is None else betweenmod.SIGMA_BOUND - error)} | "
+                         f"{limit.get('estimator_reason', '')} |")
         lines += ["", "| class | reference point | table | residual / std | errors |", "|---|---|---|---|---|"]
         for name, limit in data["limits"].items():
             for found in limit["references"]:
@@ -343,7 +352,7 @@ def between_result(record):
         if record.get("index_outcome"):
             result += f" (the committed LVF index's outcome: {record['index_outcome']})"
     elif record["listed"]:
-        result = "holds at the listed centres"
+        result = "holds in the listed cells"
     else:
         result = "delay holds"
     if record.get("left_out_tables"):
@@ -355,19 +364,23 @@ def _between_markdown(data):
     found = data.get("between") or {}
     if not found:
         return ["", "This run did not check its LVF tables between grid points."]
-    lines = ["", "LVF tables between grid points. At the centre of a grid cell of an arc's LVF index (the geometric "
-             "mean of its two slews and of its two loads), a Monte Carlo run on the Liberty runs' seeds gives the "
-             "direct statistics of the cell's way, which are compared with the bilinear value of the written tables: "
-             "standard deviation, early and late sigma within 10% relative, and the mean (NLDM value plus mean shift) "
-             "within 5% or 2 ps. Where a delay table misses at a centre whose cell's four corners share one way, "
-             "the centre's slew and load join the arc's LVF index, for at most three rounds and at most "
-             f"{betweenmod.POINT_FACTOR} times the kit's points; an output edge's transition tables that miss at a "
-             "centre of the final index have their LVF tables left out. Sigma error is the largest of the three "
-             "sigmas' relative errors over the centres whose corners share a way; the mean's error is given as a "
-             "share of its bound. 'Before' is the first check (every cell of the kit's index, or the listed "
-             "centres), 'after' the cells of the final index.", "",
-             "| arc | quantity | centres before | sigma worst / median before | mean worst before (share of bound) | "
-             "centres after | sigma worst / median after | mean worst after (share of bound) | LVF index | "
+    lines = ["", "LVF tables between grid points. In each grid cell of an arc's LVF index whose four corners share "
+             "one way, a delay table is checked at the point of a lattice of quarter intervals where a scan of "
+             "directed decks (each device's threshold at +1 and -1 sigma) puts the bilinear value of its "
+             "first-order sigma furthest off. A transition table, or a cell that straddles a change of way, is "
+             "checked at the cell's centre (the geometric mean of its two slews and of its two loads). A Monte "
+             "Carlo run there on the Liberty runs' seeds gives the direct statistics, which are compared with the "
+             "bilinear value of the written tables: a delay table's standard deviation, early and late sigma "
+             "within its class's bound (above), a transition table's within 10% relative, and the mean (NLDM "
+             "value plus mean shift) within 5% or 2 ps. Where a delay table misses in a cell whose four corners "
+             "share one way, the checked point's slew and load join the arc's LVF index, for at most "
+             f"{betweenmod.ROUNDS} rounds and at most {betweenmod.POINT_FACTOR} times the kit's points. An output "
+             "edge's transition tables that miss at a centre of the final index have their LVF tables left out. "
+             "Sigma error is the largest of the three sigmas' relative errors over the cells whose corners share a "
+             "way. The mean's error is given as a share of its bound. 'Before' is the first check (every cell of "
+             "the kit's index, or the listed cells), 'after' the cells of the final index.", "",
+             "| arc | quantity | cells before | sigma worst / median before | mean worst before (share of bound) | "
+             "cells after | sigma worst / median after | mean worst after (share of bound) | LVF index | "
              "added slews, loads | result |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, record in found.items():
@@ -387,13 +400,13 @@ def _between_markdown(data):
                 f"{record['added_slews']}, {record['added_loads']} | {result} |")
     missed = [(name, line) for name, record in found.items() for line in record.get("delay_misses") or []]
     if missed:
-        lines += ["", "Every delay centre that missed, in any round, with the plain 200-sample standard deviation at "
-                  "the centre beside the bilinear value of its four corners' plain values, so that a miss in the "
+        lines += ["", "Every delay check that missed, in any round, with the plain 200-sample standard deviation at "
+                  "the point beside the bilinear value of its four corners' plain values, so that a miss in the "
                   "samples can be told from a miss in the fit:", ""]
         lines += [f"- {name}: {line}" for name, line in missed]
     failed = [(name, record) for name, record in found.items() if record["failed"]]
     if failed:
-        lines += ["", "Arcs whose LVF tables miss between grid points, with every centre that misses (or, for an "
+        lines += ["", "Arcs whose LVF tables miss between grid points, with every check that misses (or, for an "
                   "arc that the committed LVF index leaves out, the reasons of the run that wrote it, and for one "
                   "that it has no entry for, that reason):", ""]
         for name, record in failed:
@@ -421,7 +434,7 @@ def _between_markdown(data):
                              f"{item['bilinear'][kind]:.6f} | {values} | {error} |")
     seconds = data.get("ngspice_core_seconds_between_by_cell") or {}
     if seconds:
-        lines += ["", "ngspice core-seconds of the runs between grid points (centres and added points):", "",
+        lines += ["", "ngspice core-seconds of the runs between grid points (scans, checks and added points):", "",
                   "| cell | core-seconds |", "|---|---|"]
         lines += [f"| {cell} | {value:.0f} |" for cell, value in seconds.items()]
     return lines

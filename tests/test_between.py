@@ -1,6 +1,7 @@
 """The check of the LVF tables between grid points, and the refinement of the LVF index (oxsigma.between)."""
 
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -62,6 +63,14 @@ class Checker:
         nominal = nominal or (lambda way: 1.0)
         self.nominals = {state: _Nominals(state, nominal) for state in (0, 1)}
         self.extended = []
+        # the estimator's measured error of the class, so that a delay table's bound is 10% less it
+        self.margin = 0.0
+        self.scanned = []
+
+    def scan(self, wanted):
+        """First-order sigma at each lattice point, from the same truth as the places; None at a failed pair."""
+        self.scanned += list(wanted)
+        return {(pair, way): None if pair in self.failed else self.truth(*pair, way) for pair, way in wanted}
 
     def places(self, wanted, limit):
         return {(pair, way, table): place(self.truth(*pair, way), way, int(pair in self.failed),
@@ -101,6 +110,12 @@ def grid_of(checker, slews=SLEWS, loads=LOADS):
 
 def centre_of(i, j, slews=SLEWS, loads=LOADS):
     return between.centre(slews[i], slews[i + 1]), between.centre(loads[j], loads[j + 1])
+
+
+def peak_of(i, j, slews=SLEWS, loads=LOADS, at=(2, 2)):
+    """A point of the scan's lattice in cell [i, j], by default its middle in linear units."""
+    return (between.scanmod.lattice(slews[i], slews[i + 1])[at[0]],
+            between.scanmod.lattice(loads[j], loads[j + 1])[at[1]])
 
 
 def flat_but(centres):
@@ -228,7 +243,7 @@ def test_a_sigma_that_is_not_positive_cannot_be_judged():
 
 
 def test_a_centre_just_past_ten_percent_adds_its_point_and_one_just_inside_does_not():
-    c = centre_of(0, 0)
+    c = peak_of(0, 0)
     checker = Checker(flat_but({c: 1 / 1.1001}))
     grid, record = between.refine(checker, grid_of(checker), 0.1)
     assert record["rounds"] == [{"slews": [c[0]], "loads": [c[1]]}]
@@ -242,11 +257,12 @@ def test_a_centre_just_past_ten_percent_adds_its_point_and_one_just_inside_does_
 
 @pytest.mark.parametrize("low, high", [(0.8, 0.6), (0.6, 0.8)])
 def test_two_missed_centres_add_both_points_in_either_order(low, high):
-    first, second = centre_of(0, 0), centre_of(1, 1)
+    first, second = peak_of(0, 0), peak_of(1, 1)
     checker = Checker(flat_but({first: low, second: high}))
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert record["rounds"][0] == {"slews": [first[0], second[0]], "loads": [first[1], second[1]]}
-    assert between.additions([second, first]) == between.additions([first, second])
+    asked = [([s], [l]) for s, l in (first, second)]
+    assert between.additions(asked[::-1]) == between.additions(asked)
 
 
 def test_an_arc_that_still_misses_after_the_last_round_fails_with_its_errors(monkeypatch):
@@ -307,7 +323,7 @@ def test_a_transition_centre_with_a_failed_sample_leaves_its_table_out():
 
 
 def test_a_centre_with_a_failed_sample_fails_the_check_rather_than_passing_it():
-    c = centre_of(1, 0)
+    c = peak_of(1, 0)
     checker = Checker(flat_but({}), failed={c})
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert record["failed"] and "undecided" in record["failed"][0] and "failed" in record["failed"][0]
@@ -316,8 +332,9 @@ def test_a_centre_with_a_failed_sample_fails_the_check_rather_than_passing_it():
 
 @pytest.mark.parametrize("share, decided", [(0.0999, True), (0.1001, False)])
 def test_a_centre_fit_just_past_the_class_limit_cannot_decide_the_check(share, decided):
-    c = centre_of(0, 1)
-    checker = Checker(flat_but({}), residual={c: share})
+    # the sigma there differs by 1%, so that the scan puts the check there, within the bound
+    c = peak_of(0, 1)
+    checker = Checker(flat_but({c: 0.99}), residual={c: share})
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert (record["failed"] is None) is decided
 
@@ -338,7 +355,7 @@ def test_a_cell_whose_corners_take_two_ways_straddles_and_is_never_refined():
 
 
 def test_a_cell_whose_corners_share_a_way_is_refined():
-    c = centre_of(1, 1)
+    c = peak_of(1, 1)
     checker = Checker(flat_but({c: 0.5}), way_of=two_ways)
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert record["rounds"] and record["rounds"][0] == {"slews": [c[0]], "loads": [c[1]]}
@@ -358,7 +375,7 @@ def test_a_straddling_cell_is_judged_on_the_way_of_larger_nominal_value_in_eithe
 
 
 def test_a_listed_centre_that_misses_fails_and_one_that_holds_passes():
-    c = centre_of(1, 1)
+    c = peak_of(1, 1)
     checker = Checker(flat_but({c: 0.5}))
     checker.key = "x"
     record = {"checks": [], "failed": None, "rounds": [], "left_out_tables": {}}
@@ -516,7 +533,7 @@ def test_an_arc_left_out_already_runs_neither_centres_nor_added_points(monkeypat
 def test_a_round_past_the_point_budget_is_not_run_and_the_arc_fails(monkeypatch, factor, refined):
     # one missed centre takes the 3 by 3 index to 4 by 4 points: a budget of 16 points holds it, one of 15.99 not
     monkeypatch.setattr(between, "POINT_FACTOR", factor)
-    c = centre_of(0, 0)
+    c = peak_of(0, 0)
     checker = Checker(flat_but({c: 1 / 1.1001}))
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert bool(record["rounds"]) is refined
@@ -549,7 +566,7 @@ def test_an_arc_that_fails_refine_is_left_out_again_with_the_same_reasons_when_r
     data, arc = _synthetic_arc()
     # one missed centre asks for a round that the point budget does not hold, so the arc fails
     monkeypatch.setattr(between, "POINT_FACTOR", 1)
-    checker = Checker(flat_but({centre_of(0, 0, arc.slews, arc.loads): 0.5}))
+    checker = Checker(flat_but({peak_of(0, 0, arc.slews, arc.loads): 0.5}))
     _, record = between.refine(checker, grid_of(checker, arc.slews, arc.loads), 0.1)
     assert record["failed"]
     index = _index_of(tmp_path, arc, record)
@@ -785,7 +802,7 @@ def test_a_list_whose_arcs_are_all_left_out_fails():
 def test_the_pass_line_counts_the_decided_tables_of_a_list_that_mixes_decided_straddling_and_left_out_records():
     decided = _listed(Checker(flat_but({})), [(0, 0), (-1, -1)])
     straddling = _listed(Checker(flat_but({centre_of(0, 0): 0.5}), way_of=two_ways), [(0, 0), (1, 1)])
-    unwritten = _listed(Checker(flat_but({centre_of(1, 1): 0.5})), [(1, 1)], {"rise delay": ["why"]})
+    unwritten = _listed(Checker(flat_but({peak_of(1, 1): 0.5})), [(1, 1)], {"rise delay": ["why"]})
     skipped = {"skipped": "its raw reference missed", "checks": [], "failed": None}
     records = {"a A->Y": decided, "b A->Y": straddling, "c A->Y": unwritten, "d A->Y": skipped}
     lines, passed = between.listed_verdict(records, {key: [(0, 0)] for key in records})
@@ -796,7 +813,7 @@ def test_the_pass_line_counts_the_decided_tables_of_a_list_that_mixes_decided_st
 
 
 def test_a_listed_miss_or_an_arc_the_run_did_not_characterise_fails():
-    missed = _listed(Checker(flat_but({centre_of(1, 1): 0.5})), [(1, 1)])
+    missed = _listed(Checker(flat_but({peak_of(1, 1): 0.5})), [(1, 1)])
     decided = _listed(Checker(flat_but({})), [(0, 0)])
     lines, passed = between.listed_verdict({"a A->Y": missed, "b A->Y": decided}, {"a A->Y": [(1, 1)],
                                                                                    "b A->Y": [(0, 0)]})
@@ -824,7 +841,7 @@ def _judged(bilinear_sigma, direct_sigma, mean_error=0.0):
     sigmas = {"std": direct_sigma, "early": direct_sigma, "late": direct_sigma, "mean": 1.0}
     found = between.judge(dict(sigmas, std=bilinear_sigma, mean=1.0 + mean_error), sigmas)
     return dict(found, undecided=None, straddles=False, quantity="delay", round=0, edge="rise", cell=[0, 0],
-                slews=[1.0, 2.0], loads=[1.0, 4.0], centre=[between.centre(1.0, 2.0), between.centre(1.0, 4.0)])
+                slews=[1.0, 2.0], loads=[1.0, 4.0], point=[between.centre(1.0, 2.0), between.centre(1.0, 4.0)])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -869,7 +886,7 @@ def test_the_report_names_the_largest_straddling_error_with_its_sign_and_statist
     ({"failed": None, "skipped": None, "checked": False, "listed": False, "index_outcome": "passed"},
      "not checked in this run (the committed LVF index's outcome: passed)"),
     ({"failed": None, "skipped": None, "checked": True, "listed": True, "index_outcome": "passed"},
-     "holds at the listed centres"),
+     "holds in the listed cells"),
     ({"failed": ["x"], "skipped": None, "checked": False, "listed": False, "index_outcome": "failed"},
      "left out: the committed LVF index's outcome is 'failed'"),
     ({"failed": None, "skipped": "why", "checked": False, "listed": False, "index_outcome": None},
@@ -885,13 +902,13 @@ def test_a_delay_centre_that_missed_is_reported_with_its_plain_standard_deviatio
     from oxsigma import report
     # the centre's plain 200-sample std is 1 / 1.1001 of its corners' 1.0, so the bilinear plain value is 10.01%
     # above it, by hand; the missed centre is refined away, and the report still lists it
-    c = centre_of(0, 0)
+    c = peak_of(0, 0)
     checker = Checker(flat_but({c: 1 / 1.1001}))
     grid, record = between.refine(checker, grid_of(checker), 0.1)
     found = between.summary(record, grid.slews, grid.loads)
     assert len(found["delay_misses"]) == 1
     line = found["delay_misses"][0]
-    assert "plain 200-sample std 0.909008 ns at the centre against 1.000000 ns bilinear of its corners' (+10.0%)" \
+    assert "plain 200-sample std 0.909008 ns at the point against 1.000000 ns bilinear of its corners' (+10.0%)" \
         in line
     text = "\n".join(report._between_markdown({"between": {"sky130_fd_sc_hd__inv_1 A->Y": found}}))
     assert f"- sky130_fd_sc_hd__inv_1 A->Y: {line}" in text
@@ -900,3 +917,73 @@ def test_a_delay_centre_that_missed_is_reported_with_its_plain_standard_deviatio
     assert between.plain_text(item) == ""
     item = {key: value for key, value in record["checks"][0].items() if key != "plain_std"}
     assert between.plain_text(item) == ""
+
+
+# the scan's worst point and the bound that the estimator's error leaves
+
+
+def test_a_delay_table_is_checked_where_its_scan_is_furthest_off_and_a_transition_table_at_the_centre():
+    p = peak_of(1, 1, at=(1, 3))
+    checker = Checker(flat_but({p: 1 / 1.05}))
+    record = between.check_cells(checker, grid_of(checker), [(1, 1, 2.0, 4.0, 4.0, 16.0)], 0.1)[0]
+    assert tuple(record["point"]) == p and record["scan"]["first_order_error"] == pytest.approx(0.05)
+    assert len(checker.scanned) == 25 and not record["missed"]
+    checker = Checker(flat_but({p: 1 / 1.05}), table=("rise", "transition"))
+    record = between.check_cells(checker, grid_of(checker), [(1, 1, 2.0, 4.0, 4.0, 16.0)], 0.1)[0]
+    assert tuple(record["point"]) == centre_of(1, 1) and record["scan"] is None and not checker.scanned
+
+
+@pytest.mark.parametrize("margin, missed", [(0.0342, True), (0.0, False), (0.0299, False), (0.0301, True)])
+def test_a_delay_error_within_ten_percent_misses_once_the_estimator_error_is_taken_off(margin, missed):
+    p = peak_of(0, 0)
+    checker = Checker(flat_but({p: 1 / 1.07}))
+    checker.margin = margin
+    record = between.check_cells(checker, grid_of(checker), [(0, 0, 1.0, 2.0, 1.0, 4.0)], 0.1)[0]
+    assert record["missed"] is missed and record["bound"] == pytest.approx(0.1 - margin)
+
+
+def test_a_transition_table_keeps_ten_percent_whatever_the_estimator_error():
+    c = centre_of(0, 0)
+    checker = Checker(flat_but({c: 1 / 1.09}), table=("fall", "transition"))
+    checker.margin = 0.05
+    record = between.check_cells(checker, grid_of(checker), [(0, 0, 1.0, 2.0, 1.0, 4.0)], 0.1)[0]
+    assert not record["missed"] and record["bound"] == 0.1
+
+
+@pytest.mark.parametrize("margin", [None, 0.1, 0.12, -0.01])
+def test_a_delay_table_without_a_usable_estimator_error_cannot_be_decided_and_fails(margin):
+    checker = Checker(flat_but({}))
+    checker.margin = margin
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["failed"] and "undecided" in record["failed"][0] and "estimator" in record["failed"][0]
+
+
+def test_a_failed_scan_point_fails_the_check_and_runs_no_monte_carlo_there():
+    p = peak_of(1, 0, at=(3, 1))
+    checker = Checker(flat_but({}), failed={p})
+    record = between.check_cells(checker, grid_of(checker), [(1, 0, 2.0, 4.0, 1.0, 4.0)], 0.1)[0]
+    assert record["undecided"] == "the scan failed at 1 of its 25 lattice points"
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["failed"] and "the scan failed" in record["failed"][0]
+
+
+def test_a_missed_delay_check_splits_its_cell_at_the_middles_its_scan_asks_for():
+    # one lattice point off by 25%: no split of the cell takes it onto a corner, so both middles are added
+    p = peak_of(1, 0, at=(1, 3))
+    checker = Checker(flat_but({p: 0.8}))
+    record = between.check_cells(checker, grid_of(checker), [(1, 0, 2.0, 4.0, 1.0, 4.0)], 0.1)[0]
+    assert record["scan"]["split"] == "both" and tuple(record["point"]) == p
+    grid, record = between.refine(checker, grid_of(checker), 0.1, rounds=1)
+    assert record["rounds"][0] == {"slews": [3.0], "loads": [2.5]}
+    assert 3.0 in grid.slews and 2.5 in grid.loads
+
+
+@pytest.mark.parametrize("axis", ["slew", "load"])
+def test_a_cell_whose_sigma_bends_along_one_axis_is_split_along_that_axis_alone(axis):
+    def truth(s, l, way):
+        x = s if axis == "slew" else l
+        return math.sqrt(x)
+    checker = Checker(truth)
+    record = between.check_cells(checker, grid_of(checker), [(1, 1, 2.0, 4.0, 4.0, 16.0)], 0.1)[0]
+    assert record["scan"]["split"] == axis
+    assert between.asked_for(record) == (([3.0], []) if axis == "slew" else ([], [10.0]))

@@ -216,3 +216,36 @@ def test_reference_misses_leave_out_only_arcs_of_the_run():
     written = cli.leave_out([(run_cell("mux2i_1", "S", "A0", "A1"), {})], {("mux2i_1", "S->Y"): "+12%"}, omitted)
     assert [arc.key for arc in written[0][0].arcs] == ["A1->Y"]
     assert omitted == {"mux2i_1 A0->Y": "fit residual", "mux2i_1 S->Y": "the arc missed its raw reference: +12%"}
+
+
+# the estimator's measured error, which the bound between grid points leaves room for
+
+
+def test_the_estimator_error_is_the_largest_delay_sigma_error_in_size_in_either_order(tmp_path):
+    small = point("nor2_2", "A->Y", [1, 2], [row("early", 0.028, 0.05, "fall", "delay"),
+                                             row("late", -0.005, 0.05, "fall", "delay")])
+    large = point("a21oi_2", "A1->Y", [5, 2], [row("early", 0.01, 0.05, "fall", "delay"),
+                                               row("late", -0.0342, 0.05, "fall", "delay")])
+    for order in ([small, large], [large, small]):
+        found = limits.class_limits([write(tmp_path, "nor", "NOR/AOI", order)], CORNER)["NOR/AOI"]
+        assert found.estimator == pytest.approx(0.0342)
+        assert "late of the fall delay at a21oi_2 A1->Y at [5, 2]" in found.estimator_reason
+
+
+def test_a_transition_error_or_a_missed_delay_reference_does_not_set_the_estimator_error(tmp_path):
+    delay = point("nor2_2", "A->Y", [1, 2], [row("early", 0.02, 0.05, "fall", "delay"),
+                                             row("late", 0.01, 0.05, "fall", "delay")])
+    transition = point("nor2_2", "A->Y", [1, 3], [row("early", 0.09, 0.05, "fall", "transition"),
+                                                  row("late", 0.01, 0.05, "fall", "transition")])
+    missed = point("a21oi_2", "A1->Y", [5, 2], [row("early", 0.01, 0.05, "rise", "delay"),
+                                                row("late", 0.1001, 0.05, "rise", "delay")])
+    found = limits.class_limits([write(tmp_path, "nor", "NOR/AOI", [delay, transition, missed])], CORNER)
+    assert found["NOR/AOI"].estimator == pytest.approx(0.02)
+
+
+def test_a_class_without_a_held_delay_reference_has_no_estimator_error(tmp_path):
+    missed = point("a21oi_2", "A1->Y", [5, 2], [row("early", 0.01, 0.05, "rise", "delay"),
+                                                row("late", 0.1001, 0.05, "rise", "delay")])
+    found = limits.class_limits([write(tmp_path, "nor", "NOR/AOI", [missed])], CORNER)
+    assert found["NOR/AOI"].estimator is None and "no raw reference" in found["NOR/AOI"].estimator_reason
+    assert found["inverter"].estimator is None

@@ -107,3 +107,21 @@ def test_mean_and_sigma_agree_with_the_second_simulation(both, edge):
     early, late = product[edge].fitted.early, product[edge].fitted.late
     assert late > early
     assert (early + late) / 2 == pytest.approx(np.std(raw, ddof=1), rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("number, edge", [(1, "fall"), (2, "rise")])
+def test_the_scan_s_first_order_sigma_agrees_with_the_monte_carlo_standard_deviation(both, kit, corner,
+                                                                                      tmp_path, number, edge):
+    # the scan places the check between grid points from first-order sigma of directed decks; at this point its
+    # value and the 200-sample fitted std of the same arc must agree, which a lost factor of 2 in the central
+    # differences or a swapped edge would not (the edges differ by more than three tolerances)
+    from types import SimpleNamespace
+    from oxsigma import between
+    product, _, _, _ = both
+    cell, netlist, _, _ = montecarlo.describe(kit, corner, "inv_1")
+    bench = decks.bench_for(cell, cells.arcs(cell)[0], kit.full_name)
+    header = libread.read_header(kit.liberty("tt_025C_1v80"))
+    engine = montecarlo.Characteriser(kit, corner, Direct(tmp_path, kit.models), header)
+    checker = between.Checker(engine, SimpleNamespace(benches=[bench], knowns=[None]), None, netlist, None, "inv_1")
+    found = checker.scan([((SLEW, LOAD), (0, number))])[((SLEW, LOAD), (0, number))]
+    assert found == pytest.approx(product[edge].fitted.std, rel=TOLERANCE)

@@ -259,26 +259,58 @@ them. The library run therefore checks its LVF tables between their points
 (`oxsigma/between.py`, and the architecture, section "Sigma proof", subsection
 "Between grid points").
 
-At the centre of every grid cell of an arc's LVF index (the geometric mean of
-the cell's two slews and of its two loads), a Monte Carlo run on the Liberty
-runs' seeds draws the same 200 mismatch samples. Their statistics are
-compared with the bilinear value of the written tables, as OpenSTA computes it
-(`tests/test_between.py` compares the two at a table whose corners all differ).
-The standard deviation and early and late sigma must be within 10% relative,
-and the mean (the NLDM value plus the mean shift) within 5% or 2 ps, whichever
-is larger. Because both sides use the same samples, the difference is the
-interpolation's error, not sampling noise. A centre whose fit leaves more than
-its class's residual limit after the finer-step run, or that has a failed
-sample, cannot decide the check, which then fails.
+The bilinear error of a sigma table is not largest at a cell's centre. Where
+the load takes over from the input slew, the sigma bends along a ridge, and
+in the wide cells the error peaks off the centre, often on a cell's edge. So
+each delay table is checked where its own error is largest.
 
-- Where a delay table misses at a centre and the four corners of the centre's
-  cell share one way (side state and input edge), the centre's slew and load
-  join the arc's LVF index, for at most three rounds. Every new point runs as
-  the kit's points did (every way nominally, the chosen way with mismatch). An
-  arc whose delay tables still miss after the third round is left out and
-  listed by name with every centre that missed. The LVF index of an arc can so
-  differ from its NLDM index, and every LVF table writes its own `index_1` and
-  `index_2`. The skewness table follows the others.
+- A scan finds that place. At every point of a lattice of quarter intervals
+  in linear units (25 points a cell), a directed deck gives the first-order
+  standard deviation of the delay: the same deck as the Monte Carlo one, with
+  one instance at zero shift and one for each device at +1 and at -1 sigma
+  (`oxsigma/scan.py`), so 2n + 1 instances a point for n devices. The lattice
+  point where the bilinear value of the cell's corners is furthest from that
+  value, relative to it, is the cell's check point. A tie goes to the first
+  point in lattice order. Edge points count for both neighbouring cells.
+- A Monte Carlo run at the check point on the Liberty runs' seeds draws the
+  same 200 mismatch samples. Their statistics are compared with the bilinear
+  value of the written tables, as OpenSTA computes it (`tests/test_between.py`
+  compares the two at a table whose corners all differ). Because both sides
+  use the same samples, the difference is the interpolation's error, not
+  sampling noise.
+- The estimator's own error at the grid points comes on top of that error.
+  The delay tables' standard deviation and early and late sigma must
+  therefore hold within 10% less the largest sigma error that the raw
+  references of the cell's class measured on delay tables at the corner (only
+  references that hold count, since a missed one leaves its arc out). The
+  report prints each class's figure and bound. A class without a held delay
+  reference at the corner has no bound, and its delay checks cannot be
+  decided. The mean (the NLDM value plus the mean shift) must be within 5% or
+  2 ps, whichever is larger.
+- Transition tables, and cells whose corners take more than one way, are
+  checked at the cell's centre (the geometric mean of its two slews and of its
+  two loads) within 10%, as before. Every transition LVF table of the library
+  is left out already for its class's references.
+
+A check point whose fit leaves more than its class's residual limit after the
+finer-step run, that has a failed sample, or whose scan failed at a lattice
+point cannot decide the check, which then fails. The 200-sample runs go in
+decks of 16 points and the scan in decks of 8 points, side by side.
+
+- Where a delay table misses and the four corners of its cell share one way
+  (side state and input edge), the cell is split at the middle of its slew
+  interval, of its load interval, or of both, and those points join the
+  arc's LVF index, for at most four rounds. The scan's lattice decides the
+  split: a single axis where splitting it alone brings the first-order error
+  of both halves within half the bound (the axis of smaller error where both
+  do), else both. Cells of one interval share its middle, so a row of misses
+  adds one slew. Every new point runs as the kit's points did (every way
+  nominally, the chosen way with mismatch). An arc whose delay tables still
+  miss after the fourth round, or whose index would pass ten times the kit's
+  points, is left out and listed by name with every check that missed. The
+  LVF index of an arc can so differ from its NLDM index, and every LVF table
+  writes its own `index_1` and `index_2`. The skewness table follows the
+  others.
 - A transition table that misses at a centre of the final index has its LVF
   tables left out of the arc, which keeps its nominal transition table. It
   stands in `signoff/pending` as `omitted:CORNER:CELL/ARC/EDGE_transition` with
@@ -295,14 +327,14 @@ sample, cannot decide the check, which then fails.
   so.
 - An arc that is left out already (a failed point, a fit past its class's
   limit, a missed raw reference, or its cell left out) writes no LVF table, so
-  its centres are not run. The report says so for each.
+  it runs no scan or check between grid points. The report says so for each.
 
 ### The LVF index
 
 The library run writes each arc's LVF index to
 `liberty/tt_025C_1v80.lvf_index.json`, with the points added in each round, the
 transition tables it left out and the outcome of its check. The outcome is
-passed, failed with every centre that missed, or not checked with the reason
+passed, failed with every check that missed, or not checked with the reason
 (the arc was left out already). The CI sample, the sample that the library run
 writes and the writer proof replay its rounds for the arcs that passed, so
 their decks are the library run's (design review DR26). An arc that failed or
@@ -323,18 +355,19 @@ from its run's report and `.omitted` list by `python -m oxsigma index-outcomes`
 (commit b2eac07), because that run's cache was not on the machine. The command
 stays for such an index.
 
-### Centres in CI
+### Cells checked in CI
 
-CI checks the fixed centres of `tests/cases/centres_ci.json`, one per arc of
+CI checks the fixed grid cells of `tests/cases/centres_ci.json`, one per arc of
 the sample in the last interval of both axes, and mux2i_1's S->Y cell [0, 1].
-It fails on a miss of a table that the index keeps, or on a centre that cannot
-be decided. An empty list is refused. The pass line counts only the decided
-tables that are written and whose cell does not straddle a change of way, and a
-run that decides none fails. On the sample, mux2i_1's S->Y is left out already
-(its MUX reference is undecided), so its two listed centres are reported and
-not judged. The decided tables are the delay tables of inv_1 and nor2_2 at the
-last cell of their final LVF index, whose transition LVF tables are left out
-and reported.
+Each listed cell is scanned and checked as in the library run, with no
+refinement. CI fails on a miss of a table that the index keeps, or on a check
+that cannot be decided. An empty list is refused. The pass line counts only
+the decided tables that are written and whose cell does not straddle a change
+of way, and a run that decides none fails. On the sample, mux2i_1's S->Y is
+left out already (its MUX reference is undecided), so its two listed cells are
+reported and not judged. The decided tables are the delay tables of inv_1 and
+nor2_2 in the last cell of their final LVF index, whose transition LVF tables
+are left out and reported.
 
 The LVF tables are thus proven at their grid points against the raw references
 of the sigma proof, exactly against the cached samples by the writer proof, and
