@@ -82,6 +82,12 @@ to 1.5 ns, timed by OpenSTA on this library, are within 5.2% of ngspice runs
 of the same netlists in all 34 cases run (the specification, section 6, bounds
 a path at 10%; library run of 4b338c1, `doc/runs.md`). Each input pin's capacitance there is the charge to the input's
 delay threshold, and `tests/test_timed_path.py` holds 18 of the cases.
+The error between grid points in the table is measured at the geometric centre
+of each grid cell only. Inside inv_1's last LVF cell, at slew 0.863 ns and load
+0.125 pF, the written fall delay's standard deviation is 11.5% and its early
+sigma 12.2% above a raw reference of 40,000 samples, and its late sigma 8.8%
+(`reports/tt_025C_1v80_between_reference.md`, made by `prove-between`). The two
+misses are listed misses of `tests/test_between_reference.py`.
 Every written arc's transition LVF tables are left out, because they miss
 between grid points and every class's transition references miss. Each stands
 in `liberty/tt_025C_1v80.omitted` and `signoff/pending`. The committed LVF
