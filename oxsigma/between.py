@@ -655,13 +655,18 @@ def check_cells(checker, grid, cells, limit):
     class's estimator error leaves (delay_bound), and a transition table, or a cell that straddles a change of
     way, at the cell's centre within SIGMA_BOUND. Returns the records of each cell and table."""
     arc = checker.arc
+    # a delay table's bound, or why it has none, in which case it runs neither scan nor Monte Carlo
+    try:
+        delay, no_bound = delay_bound(checker.margin), None
+    except BetweenError as error:
+        delay, no_bound = None, str(error)
     plan, scans = [], []
     for i, j, s0, s1, l0, l1 in cells:
         for table in arc.tables:
             corners = [grid.places[table][(s, l)].way for s in (s0, s1) for l in (l0, l1)]
             way = shared_way(corners)
             ways = [way] if way is not None else sorted({tuple(w) for w in corners})
-            scanned = table[1] in REFINED and way is not None
+            scanned = table[1] in REFINED and way is not None and delay is not None
             if scanned:
                 axes = (scanmod.lattice(s0, s1), scanmod.lattice(l0, l1))
                 scans += [((s, l), way) for s in axes[0] for l in axes[1]]
@@ -669,7 +674,8 @@ def check_cells(checker, grid, cells, limit):
     sigma = checker.scan(sorted(set(scans))) if scans else {}
     wanted, steps = [], []
     for i, j, s0, s1, l0, l1, table, way, ways, axes in plan:
-        pair, found, reason = (centre(s0, s1), centre(l0, l1)), None, None
+        pair, found = (centre(s0, s1), centre(l0, l1)), None
+        reason = no_bound if table[1] in REFINED else None
         if axes is not None:
             lost = [point for point in ((s, l) for s in axes[0] for l in axes[1]) if sigma[(point, way)] is None]
             if lost:
@@ -678,12 +684,7 @@ def check_cells(checker, grid, cells, limit):
                 values = {point: sigma[(point, way)] for point in ((s, l) for s in axes[0] for l in axes[1])}
                 s, l, error = scanmod.peak(axes[0], axes[1], values)
                 pair, found = (s, l), {"point": [s, l], "first_order_error": error}
-                try:
-                    found["split"], found["predicted"] = scanmod.split(axes[0], axes[1], values,
-                                                                       delay_bound(checker.margin))
-                except BetweenError:
-                    # the bound's own error is the record's, below
-                    pass
+                found["split"], found["predicted"] = scanmod.split(axes[0], axes[1], values, delay)
         if reason is None:
             wanted += [(pair, w, table) for w in ways]
         steps.append((i, j, s0, s1, l0, l1, pair, table, way, ways, found, reason))
@@ -697,14 +698,7 @@ def check_cells(checker, grid, cells, limit):
         if reason is not None:
             records.append(record)
             continue
-        bound = SIGMA_BOUND
-        if quantity in REFINED:
-            try:
-                bound = delay_bound(checker.margin)
-            except BetweenError as error:
-                record["undecided"] = str(error)
-                records.append(record)
-                continue
+        bound = delay if quantity in REFINED else SIGMA_BOUND
         bilinear = grid.bilinear(table, arc.shifts, *pair, _nldm(arc, edge, quantity))
         if bilinear is None:
             record["undecided"] = "a corner of the cell has no statistics (failed samples)"

@@ -238,3 +238,11 @@ def read_report(path, lib):
     if not rows:
         raise BetweenReferenceError(f"{path} holds no row")
     return rows
+
+
+def result_lines(results):
+    """One line per compared statistic, as prove-between prints them."""
+    return [f"{'ok  ' if row['within'] else 'MISS'} {result.point['where']} {row['statistic']}: written "
+            f"{row['written']:.6f} ns against {row['raw']:.6f} ns of {result.point['samples']} raw samples "
+            f"({100 * row['error']:+.1f}%, {100 * row['step_move']:+.2f}% at a quarter of the step, the rule "
+            f"asks {row['required']} samples)" for result in results for row in result.rows]

@@ -608,12 +608,7 @@ def command_prove_between(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{arguments.name}.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / f"{arguments.name}.md").write_text(betweenref.markdown(data))
-    for result in results:
-        for row in result.rows:
-            print(f"{'ok  ' if row['within'] else 'MISS'} {result.point['where']} {row['statistic']}: written "
-                  f"{row['written']:.6f} ns against {row['raw']:.6f} ns of {result.point['samples']} raw samples "
-                  f"({100 * row['error']:+.1f}%, {100 * row['step_move']:+.2f}% at a quarter of the step, the rule "
-                  f"asks {row['required']} samples)")
+    print("\n".join(betweenref.result_lines(results)))
     misses = [row for result in results for row in result.misses]
     print(f"between-points references: {len(misses)} of {sum(len(r.rows) for r in results)} values miss, are "
           f"undecided or undersized; report in {folder / arguments.name}.md")

@@ -956,6 +956,8 @@ def test_a_delay_table_without_a_usable_estimator_error_cannot_be_decided_and_fa
     checker.margin = margin
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert record["failed"] and "undecided" in record["failed"][0] and "estimator" in record["failed"][0]
+    # with no bound, nothing is scanned
+    assert checker.scanned == []
 
 
 def test_a_failed_scan_point_fails_the_check_and_runs_no_monte_carlo_there():
