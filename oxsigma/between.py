@@ -294,6 +294,8 @@ class Setting:
 PASSED, FAILED, NOT_CHECKED = "passed", "failed", "not checked"
 # a record's index outcome where the committed LVF index has no entry for its arc, never written to an index
 NO_ENTRY = "no entry"
+# the report's result of an arc kept with a delay table's LVF tables left out where its refinement stopped
+DELAY_STOPPED = "delay missed where its refinement stopped"
 
 
 def outcome(record):
@@ -435,7 +437,7 @@ def outcomes_from_report(index, note, report_text, omitted):
             found[key] = {"status": NOT_CHECKED, "reason": result[len("not checked: "):]}
             continue
         held, _, tables = result.partition("; LVF left out: ")
-        if held != "delay holds":
+        if held not in ("delay holds", DELAY_STOPPED):
             raise BetweenError(f"{key}: cannot read the result '{result}'")
         named = sorted(tables.split(", ")) if tables else []
         if named != sorted(entry["left_out_tables"]):
@@ -755,13 +757,17 @@ def refine(checker, grid, limit, rounds=ROUNDS):
     `rounds` rounds, within the point budget (a transition table's only where its LVF is not left out already,
     and the delay tables' first where the budget does not hold both). Returns the grid and the record.
 
-    A delay table's miss after the last round, or a delay centre that cannot be decided, fails the arc. A
-    transition table that misses at a centre of the final index, or cannot be decided there, has its LVF tables
-    left out (design review B-1): added points do not close the valley where its sensitivity changes sign.
+    A delay centre that cannot be decided fails the arc. A table that misses at a check of the final index, or
+    a transition table that cannot be decided there, has its LVF tables left out with its nominal table kept: a
+    transition table's because added points do not close the valley where its sensitivity changes sign (design
+    review B-1), a delay table's once the last round or the point budget stops the refinement (design review
+    B-3), with the reason that stopped it.
     """
     record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
               "failed": None, "left_out_tables": {}}
     checked = set()
+    # why the refinement stopped with delay misses left
+    stopped = None
     for number in range(rounds + 1):
         todo = [c for c in cells_of(grid.slews, grid.loads) if (c[2], c[3], c[4], c[5]) not in checked]
         found = check_cells(checker, grid, todo, limit)
@@ -785,7 +791,7 @@ def refine(checker, grid, limit, rounds=ROUNDS):
             break
         if number == rounds:
             if misses:
-                record["failed"] = [_describe(item) for item in delay if _bad(item)]
+                stopped = f"after {rounds} rounds of LVF index refinement"
             break
         budget = POINT_FACTOR * len(record["base_slews"]) * len(record["base_loads"])
         chosen = None
@@ -799,29 +805,35 @@ def refine(checker, grid, limit, rounds=ROUNDS):
                 chosen = (slews, loads)
                 break
             if wanted is misses and misses:
-                record["failed"] = [f"round {number + 1} would take the LVF index to {size[0]} x {size[1]} points, "
-                                    f"past {budget:g} ({POINT_FACTOR:g} times the kit's)"]
-                record["failed"] += [_describe(item) for item in delay if _bad(item)]
+                stopped = (f"round {number + 1} would take the LVF index to {size[0]} x {size[1]} points, past "
+                           f"{budget:g} ({POINT_FACTOR:g} times the kit's)")
         if chosen is None:
             break
         slews, loads = chosen
         record["rounds"].append({"slews": slews, "loads": loads})
         checker.extend(grid, slews, loads, limit)
-    record["left_out_tables"] = left_out_tables(record["checks"], grid.slews, grid.loads)
+    record["stopped"] = stopped
+    record["left_out_tables"] = left_out_tables(record["checks"], grid.slews, grid.loads, stopped)
     return grid, record
 
 
-def left_out_tables(checks, slews, loads):
-    """Transition tables that miss, or cannot be decided, at a centre of the final index: {"EDGE transition":
-    every such centre described}."""
+def left_out_tables(checks, slews, loads, stopped=None):
+    """Tables that miss at a check of the final index, and transition tables that cannot be decided there:
+    {"EDGE QUANTITY": every such check described}. Delay tables are named only given `stopped`, why the
+    refinement stopped with delay misses left, which starts each one's list; an undecided delay check fails the
+    arc instead (refine)."""
     final = {(s0, s1, l0, l1) for _, _, s0, s1, l0, l1 in cells_of(slews, loads)}
     latest = {}
     for item in checks:
         latest[(cell_key(item), item["edge"], item["quantity"])] = item
     found = {}
     for (key, edge, quantity), item in sorted(latest.items(), key=lambda entry: entry[1]["cell"]):
-        if quantity not in REFINED and key in final and _bad(item):
+        if key not in final:
+            continue
+        if quantity not in REFINED and _bad(item):
             found.setdefault(omission.table_name(edge, quantity), []).append(_describe(item))
+        elif quantity in REFINED and stopped and not item["undecided"] and _bad(item):
+            found.setdefault(omission.table_name(edge, quantity), [stopped]).append(_describe(item))
     return found
 
 

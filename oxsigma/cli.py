@@ -223,8 +223,9 @@ def lvf_left_out(arc, statistics, limit=limitmod.START, transition_misses=()):
     A table that misses between grid points (oxsigma.between), a transition table whose step check failed
     (montecarlo.step_check) or one of whose points has a fit past its class's residual limit, and every transition table of an arc whose class missed a transition
     reference at this corner (`transition_misses`, the misses' descriptions): one transition miss says that the
-    estimator cannot be trusted for that kind of table in that class (design review DR29). A delay table's
-    misses leave out the whole arc instead (arc_omissions)."""
+    estimator cannot be trusted for that kind of table in that class (design review DR29). A delay table that
+    still misses between grid points where its refinement stopped is left out so too (design review B-3), but a
+    delay point that fails or whose fit is past the limit leaves out the whole arc (arc_omissions)."""
     found = {}
     for name, lines in sorted(((arc.between or {}).get("left_out_tables") or {}).items()):
         found.setdefault(name, []).append(f"they miss between grid points ({'; '.join(lines)})")

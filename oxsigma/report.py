@@ -9,6 +9,7 @@ from . import decks
 from . import liberty
 from . import limits as limitmod
 from . import montecarlo
+from . import omission
 from . import reference
 from . import stats
 
@@ -353,6 +354,8 @@ def between_result(record):
             result += f" (the committed LVF index's outcome: {record['index_outcome']})"
     elif record["listed"]:
         result = "holds in the listed cells"
+    elif any(omission.read_table_name(name)[1] == "delay" for name in record.get("left_out_tables") or {}):
+        result = betweenmod.DELAY_STOPPED
     else:
         result = "delay holds"
     if record.get("left_out_tables"):
@@ -375,7 +378,9 @@ def _between_markdown(data):
              "value plus mean shift) within 5% or 2 ps. Where a delay table misses in a cell whose four corners "
              "share one way, the checked point's slew and load join the arc's LVF index, for at most "
              f"{betweenmod.ROUNDS} rounds and at most {betweenmod.POINT_FACTOR} times the kit's points. An output "
-             "edge's transition tables that miss at a centre of the final index have their LVF tables left out. "
+             "edge's transition tables that miss at a centre of the final index have their LVF tables left out, "
+             "and so do its delay tables that still miss there once the rounds or the point budget stop the "
+             "refinement, each with its nominal table kept. "
              "Sigma error is the largest of the three sigmas' relative errors over the cells whose corners share a "
              "way. The mean's error is given as a share of its bound. 'Before' is the first check (every cell of "
              "the kit's index, or the listed cells), 'after' the cells of the final index.", "",

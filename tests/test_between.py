@@ -265,7 +265,7 @@ def test_two_missed_centres_add_both_points_in_either_order(low, high):
     assert between.additions(asked[::-1]) == between.additions(asked)
 
 
-def test_an_arc_that_still_misses_after_the_last_round_fails_with_its_errors(monkeypatch):
+def test_a_delay_table_that_still_misses_after_the_last_round_is_left_out_with_its_errors(monkeypatch):
     # the point budget is set out of reach, so that the rounds alone stop the refinement
     monkeypatch.setattr(between, "POINT_FACTOR", 100)
     # the centre of every cell misses by 30%, however small the cell
@@ -284,7 +284,11 @@ def test_an_arc_that_still_misses_after_the_last_round_fails_with_its_errors(mon
     checker.extend = extend
     _, record = between.refine(checker, grid, 0.1, rounds=2)
     assert len(record["rounds"]) == 2
-    assert record["failed"] and "+30.0%" in record["failed"][0]
+    # the arc is kept, and the missed table's LVF tables are left out with the reason that stopped it first
+    assert record["failed"] is None
+    reasons = record["left_out_tables"]["rise delay"]
+    assert reasons[0] == "after 2 rounds of LVF index refinement" and "+30.0%" in reasons[1]
+    assert all("round 2's cell" in line for line in reasons[1:])
 
 
 def test_a_transition_table_that_misses_adds_its_point_as_a_delay_table_does():
@@ -530,16 +534,27 @@ def test_an_arc_left_out_already_runs_neither_centres_nor_added_points(monkeypat
 
 
 @pytest.mark.parametrize("factor, refined", [(16 / 9, True), (15.99 / 9, False)])
-def test_a_round_past_the_point_budget_is_not_run_and_the_arc_fails(monkeypatch, factor, refined):
+def test_a_round_past_the_point_budget_is_not_run_and_the_table_is_left_out(monkeypatch, factor, refined):
     # one missed centre takes the 3 by 3 index to 4 by 4 points: a budget of 16 points holds it, one of 15.99 not
     monkeypatch.setattr(between, "POINT_FACTOR", factor)
     c = peak_of(0, 0)
     checker = Checker(flat_but({c: 1 / 1.1001}))
     _, record = between.refine(checker, grid_of(checker), 0.1)
     assert bool(record["rounds"]) is refined
-    assert (record["failed"] is None) is refined
+    assert record["failed"] is None
+    assert ("rise delay" not in record["left_out_tables"]) is refined
     if not refined:
-        assert "4 x 4 points, past 15.99" in record["failed"][0] and "cell [0, 0]" in record["failed"][1]
+        reasons = record["left_out_tables"]["rise delay"]
+        assert "4 x 4 points, past 15.99" in reasons[0] and "cell [0, 0]" in reasons[1]
+
+
+def test_an_undecided_delay_check_at_the_point_budget_still_fails_the_arc(monkeypatch):
+    # a failed sample at one cell's check and a miss at another's: the undecided check fails the arc first
+    monkeypatch.setattr(between, "POINT_FACTOR", 1)
+    checker = Checker(flat_but({peak_of(0, 0): 0.5}), failed={peak_of(1, 1)})
+    _, record = between.refine(checker, grid_of(checker), 0.1)
+    assert record["failed"] and "undecided" in record["failed"][0]
+    assert "rise delay" not in record["left_out_tables"]
 
 
 # each arc's outcome in the committed LVF index (design review DR31)
@@ -564,9 +579,8 @@ def _index_of(tmp_path, arc, record):
 def test_an_arc_that_fails_refine_is_left_out_again_with_the_same_reasons_when_replayed(tmp_path, monkeypatch):
     from oxsigma import cli, montecarlo
     data, arc = _synthetic_arc()
-    # one missed centre asks for a round that the point budget does not hold, so the arc fails
-    monkeypatch.setattr(between, "POINT_FACTOR", 1)
-    checker = Checker(flat_but({peak_of(0, 0, arc.slews, arc.loads): 0.5}))
+    # a check with a failed sample cannot be decided, so the arc fails
+    checker = Checker(flat_but({}), failed={peak_of(0, 0, arc.slews, arc.loads)})
     _, record = between.refine(checker, grid_of(checker, arc.slews, arc.loads), 0.1)
     assert record["failed"]
     index = _index_of(tmp_path, arc, record)
@@ -989,3 +1003,26 @@ def test_a_cell_whose_sigma_bends_along_one_axis_is_split_along_that_axis_alone(
     record = between.check_cells(checker, grid_of(checker), [(1, 1, 2.0, 4.0, 4.0, 16.0)], 0.1)[0]
     assert record["scan"]["split"] == axis
     assert between.asked_for(record) == (([3.0], []) if axis == "slew" else ([], [10.0]))
+
+
+def test_a_delay_table_left_out_at_the_point_budget_keeps_its_arc_when_replayed(tmp_path, monkeypatch):
+    from oxsigma import cli, report
+    data, arc = _synthetic_arc()
+    monkeypatch.setattr(between, "POINT_FACTOR", 1)
+    checker = Checker(flat_but({peak_of(0, 0, arc.slews, arc.loads): 0.5}))
+    _, record = between.refine(checker, grid_of(checker, arc.slews, arc.loads), 0.1)
+    assert record["failed"] is None and list(record["left_out_tables"]) == ["rise delay"]
+    index = _index_of(tmp_path, arc, record)
+    assert index[f"{arc.cell} {arc.key}"]["outcome"] == {"status": "passed"}
+    # the index holds no round, so the replay extends nothing
+    monkeypatch.setattr(between, "Checker", lambda *args: SimpleNamespace(key="x", extend=None))
+    replayed = between.apply(None, arc.cell, None, arc, None, None, between.Setting(index=index))
+    # the nominal tables' refinement held, so that only the check between grid points decides
+    replayed.refinement = [{"round": 0, "worst_share_of_bound": 0.5}]
+    data.arcs = [replayed]
+    left_out = cli.arc_omissions(data, {arc.key: arc.statistics})
+    assert f"{arc.cell} {arc.key}" not in left_out
+    assert "round 1 would take the LVF index to" in left_out[f"{arc.cell} {arc.key}/rise_delay"]
+    assert ("rise", "delay") in liberty.left_out_tables(replayed)
+    found = between.summary(record, arc.slews, arc.loads)
+    assert report.between_result(found) == between.DELAY_STOPPED + "; LVF left out: rise delay"
