@@ -1001,9 +1001,9 @@ for it while the part is not built.
      - Charge from the ramp's start to the input's delay threshold.
      - ``tests/test_timed_path.py``.
    * - B-3
-     - Delay sigma checked only at cell centres, against 10% alone: inv_1's
-       fall delay in cell [9, 8] 11.5% high against raw samples.
+     - Delay sigma checked at centres only: inv_1's fall delay 11.5% high
+       inside cell [9, 8].
      - high
-     - Check at a scan's worst point, within 10% less the class's estimator
-       error, splitting missed cells.
+     - Check at a scan's worst point within 10% less estimator error; split
+       misses; a table missing at the budget loses its LVF.
      - ``tests/test_between_reference.py``.

@@ -162,8 +162,8 @@ report.
 
 An arc is left out of the Liberty when it has a failed point, a delay fit over
 its class's residual limit after the finer-step run, a missed delay reference,
-or a nominal table that still misses between points after three rounds of
-refinement. It is written with its reason to `CORNER.omitted` beside the
+a delay check between grid points that cannot be decided, or a nominal table
+that still misses between points after three rounds of refinement. It is written with its reason to `CORNER.omitted` beside the
 Liberty file, and CI fails unless `signoff/pending` names it. A cell is left
 out once every arc of one of its outputs is.
 
@@ -172,7 +172,9 @@ whose fit is over its class's limit leaves out that table's LVF tables. A
 missed or undecided transition reference leaves out the transition LVF tables
 of every arc of its class. Those arcs keep their delay LVF tables and every
 nominal table, and each left-out table is written as `CELL ARC/EDGE_transition`
-with its figures.
+with its figures. A delay table whose LVF still misses between grid points
+where its refinement stopped is left out in the same way, as
+`CELL ARC/EDGE_delay` (section "LVF tables between grid points").
 
 ## Transitions
 
@@ -305,12 +307,22 @@ decks of 16 points and the scan in decks of 8 points, side by side.
   of both halves within half the bound (the axis of smaller error where both
   do), else both. Cells of one interval share its middle, so a row of misses
   adds one slew. Every new point runs as the kit's points did (every way
-  nominally, the chosen way with mismatch). An arc whose delay tables still
-  miss after the fourth round, or whose index would pass ten times the kit's
-  points, is left out and listed by name with every check that missed. The
-  LVF index of an arc can so differ from its NLDM index, and every LVF table
-  writes its own `index_1` and `index_2`. The skewness table follows the
-  others.
+  nominally, the chosen way with mismatch). The LVF index of an arc can so
+  differ from its NLDM index, and every LVF table writes its own `index_1`
+  and `index_2`. The skewness table follows the others.
+- A delay table that still misses at a check of the final index, once the
+  fourth round has run or the next round would take the index past ten times
+  the kit's points, has its LVF tables left out, and the arc keeps its
+  nominal table (design review B-3). It stands in `signoff/pending` as
+  `omitted:CORNER:CELL/ARC/EDGE_delay` with the reason that stopped the
+  refinement and every check that missed. The first-order scan cannot see
+  every such miss: at nor2_2's B->Y rise delay and 0.5 fF, the plain
+  200-sample standard deviation climbs from 0.435 to 0.525 ps between slews
+  of 0.0553 and 0.0596 ns and changes by at most 2.1% with a step four
+  times finer (18 runs of 200 samples on the Liberty runs' seeds, through the
+  package's `Characteriser` from a scratch script that is not committed), so
+  the scan's split by load left that rise in place. A delay
+  check that cannot be decided still leaves the whole arc out.
 - A transition table that misses at a centre of the final index has its LVF
   tables left out of the arc, which keeps its nominal transition table. It
   stands in `signoff/pending` as `omitted:CORNER:CELL/ARC/EDGE_transition` with
