@@ -1083,6 +1083,10 @@ def summary(record, slews, loads):
         after = [r for (key, _, q), r in latest.items() if q == quantity and key in final]
         if before:
             found["tables"][quantity] = {"before": _figures(before), "after": _figures(after)}
+        if quantity == "delay":
+            # each output edge's delay table apart, at the cells of the final index
+            found["delay_after"] = {edge: _figures([r for r in after if r["edge"] == edge])
+                                    for edge in sorted({r["edge"] for r in after})}
     # every delay centre that missed, in any round, with its plain 200-sample figures beside the fitted ones
     found["delay_misses"] = [_describe(item) for item in checks
                              if item["quantity"] == "delay" and not item["undecided"] and not item["straddles"]

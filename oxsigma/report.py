@@ -403,6 +403,17 @@ def _between_markdown(data):
                 f"{_percent(after.get('sigma_worst'))} / {_percent(after.get('sigma_median'))} | "
                 f"{_share(after.get('mean_worst'))} | {record['slews']} x {record['loads']} | "
                 f"{record['added_slews']}, {record['added_loads']} | {result} |")
+    edges = [(name, edge, figures) for name, record in found.items()
+             for edge, figures in sorted((record.get("delay_after") or {}).items()) if figures]
+    if edges:
+        lines += ["", "Each output edge's delay table at the checks of the final index's cells: worst and median "
+                  "sigma error, misses, and whether its LVF tables are written:", "",
+                  "| arc | delay table | checks | sigma worst / median | misses | LVF |", "|---|---|---|---|---|---|"]
+        for name, edge, figures in edges:
+            out = f"{edge} delay" in (found[name].get("left_out_tables") or {}) or bool(found[name]["failed"])
+            lines.append(f"| {name} | {edge} delay | {figures['centres']} | {_percent(figures['sigma_worst'])} / "
+                         f"{_percent(figures['sigma_median'])} | {figures['misses']} | "
+                         f"{'left out' if out else 'written'} |")
     missed = [(name, line) for name, record in found.items() for line in record.get("delay_misses") or []]
     if missed:
         lines += ["", "Every delay check that missed, in any round, with the plain 200-sample standard deviation at "

@@ -1026,3 +1026,19 @@ def test_a_delay_table_left_out_at_the_point_budget_keeps_its_arc_when_replayed(
     assert ("rise", "delay") in liberty.left_out_tables(replayed)
     found = between.summary(record, arc.slews, arc.loads)
     assert report.between_result(found) == between.DELAY_STOPPED + "; LVF left out: rise delay"
+
+
+@pytest.mark.parametrize("missed, shown", [(False, "written"), (True, "left out")])
+def test_the_report_gives_each_delay_table_at_the_final_cells(monkeypatch, missed, shown):
+    from oxsigma import report
+    # a check that misses by 20% asks for a round that a budget of the kit's points does not hold
+    monkeypatch.setattr(between, "POINT_FACTOR", 1)
+    checker = Checker(flat_but({peak_of(0, 0): 1 / 1.2} if missed else {}))
+    grid, record = between.refine(checker, grid_of(checker), 0.1)
+    found = between.summary(record, grid.slews, grid.loads)
+    figures = found["delay_after"]["rise"]
+    assert figures["misses"] == int(missed) and figures["centres"] == 4
+    assert figures["sigma_worst"] == pytest.approx(0.2 if missed else 0.0)
+    lines = report._between_markdown({"between": {"X A->Y": found}})
+    row = next(line for line in lines if line.startswith("| X A->Y | rise delay |"))
+    assert row.endswith(f"| {int(missed)} | {shown} |")
