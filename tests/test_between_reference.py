@@ -1,8 +1,9 @@
 """Raw references between grid points (oxsigma.betweenref) and the committed report of the library's.
 
-The committed report, reports/tt_025C_1v80_between_reference.json, holds a raw reference of 40,000 samples at
-inv_1 A->Y's falling delay inside the last cell of its LVF index, where the bilinear error of the written sigma
-tables is largest (prove-between with tests/cases/between_points.json). Each of its values must be within the
+The committed report, reports/tt_025C_1v80_between_reference.json, holds raw references of 40,000 samples inside
+the last LVF cells of inv_1 A->Y (prove-between with tests/cases/between_points.json): the fall delay at the point
+where the library of 4b338c1 missed (its std 11.5% and early sigma 12.2% high), and both delays at a quarter of
+the slew interval and half the load interval of the cell above it. Each of its values must be within the
 specification's 10% of the bilinear value of the committed Liberty's tables; a value that misses is a listed miss.
 """
 
@@ -20,12 +21,7 @@ LIBRARY = ROOT / "liberty" / "tt_025C_1v80.lib"
 REPORT = ROOT / "reports" / "tt_025C_1v80_between_reference.json"
 POINTS = ROOT / "tests" / "cases" / "between_points.json"
 # the committed report's values that miss, by statistic, with the reason
-LISTED = {
-    "std": "listed miss: the written standard deviation inside inv_1's LVF cell [9, 8] is 11.5% above 40,000 raw "
-           "samples (issue of the check between grid points)",
-    "early": "listed miss: the written early sigma inside inv_1's LVF cell [9, 8] is 12.2% above 40,000 raw "
-             "samples (issue of the check between grid points)",
-}
+LISTED = {}
 
 
 def _param(statistic):

@@ -54,48 +54,40 @@ and needs `git` on the path.
 
 The table gives the committed library `liberty/tt_025C_1v80.lib`, one row per
 cell of the specification at `tt_025C_1v80`. An arc counts as written when its
-timing group is in the Liberty. The LVF columns count the written arcs that
-carry delay and transition LVF tables. The kit median error is the median of
-|own - kit| / |kit| against the kit's tables, and the error between grid points
-is the worst delay sigma error at a grid-cell centre of the final LVF index.
-The specification (section 6) bounds the first at 25% for plain netlists and
-the second at 10% relative.
+timing group is in the Liberty, and the LVF columns count the delay and
+transition tables that carry LVF. The kit median error is the median of
+|own - kit| / |kit| against the kit's tables (bound 25% for plain netlists).
+The error between grid points is the worst delay sigma error of a written
+table at its checks in the cells of the final LVF index, each at the point
+where a first-order scan puts the bilinear error largest; each class's bound
+is 10% less its estimator's error at the raw references (the specification,
+section 6, and the method, section "LVF tables between grid points").
 
-| cell | arcs written | arcs with delay / transition LVF | kit median error | worst delay sigma error between grid points | run |
+| cell | arcs written | delay / transition tables with LVF | kit median error | worst delay sigma error between grid points (bound) | run |
 |---|---|---|---|---|---|
-| inv_1 | 1 of 1 | 1 / 0 | 11.3% | 9.8% | library run of 4b338c1, `reports/tt_025C_1v80.md` |
-| nor2_2 | 2 of 2 | 2 / 0 | 4.9% | 8.8% | library run of 4b338c1 |
-| a21oi_2 | 3 of 3 | 3 / 0 | 6.8% | 9.0% | library run of 4b338c1 |
-| mux2i_1 | 2 of 3 (S->Y left out) | 2 / 0 | 6.9% | 9.7% | library run of 4b338c1 |
+| inv_1 | 1 of 1 | 2 of 2 / 0 of 2 | 11.3% | 8.4% (8.74%) | library run of 10c9b48, `reports/tt_025C_1v80.md` |
+| nor2_2 | 2 of 2 | 3 of 4 / 0 of 4 | 4.9% | 6.5% (6.58%) | library run of 10c9b48 |
+| a21oi_2 | 3 of 3 | 4 of 6 / 0 of 6 | 6.8% | 6.5% (6.58%) | library run of 10c9b48 |
+| mux2i_1 | 2 of 3 (S->Y left out) | 4 of 4 / 0 of 4 | 6.9% | 5.9% (5.95%) | library run of 10c9b48 |
 | fa_1 | 0 of 6 | 0 / 0 | not run | not run | `signoff/pending` |
 | ebufn_8 | 0 of 3 | 0 / 0 | not run | not run | `signoff/pending` |
 
 `signoff run signoff/library.toml` gave this library SIGNOFF OPEN, open only on
 the presence rows of fa_1 and ebufn_8, with a kit median error of 6.82% over
-3236 entries (the per-cell medians above are of the same entries). The sigma
-tables of nor2_2's A->Y and mux2i_1's A1->Y are judged by references run at
-their tables' own step (a 40th of the transition). mux2i_1's S->Y is left out:
-its rise delay sigma at [2, 2] is within 10% of a reference at a 40th, but its
-mean shift there misses the raw samples.
-Timed paths of two to four cells (inv_1 and nor2_2) from input slews of 0.01
-to 1.5 ns, timed by OpenSTA on this library, are within 5.2% of ngspice runs
-of the same netlists in all 34 cases run (the specification, section 6, bounds
-a path at 10%; library run of 4b338c1, `doc/runs.md`). Each input pin's capacitance there is the charge to the input's
-delay threshold, and `tests/test_timed_path.py` holds 18 of the cases.
-The error between grid points in the table is measured at the geometric centre
-of each grid cell only. Inside inv_1's last LVF cell, at slew 0.863 ns and load
-0.125 pF, the written fall delay's standard deviation is 11.5% and its early
-sigma 12.2% above a raw reference of 40,000 samples, and its late sigma 8.8%
-(`reports/tt_025C_1v80_between_reference.md`, made by `prove-between`). The two
-misses are listed misses of `tests/test_between_reference.py`.
-Every written arc's transition LVF tables are left out, because they miss
-between grid points and every class's transition references miss. Each stands
-in `liberty/tt_025C_1v80.omitted` and `signoff/pending`. The committed LVF
-index, `liberty/tt_025C_1v80.lvf_index.json`, was written by the same library
-run of 4b338c1, as its `generated_by` note says. It holds entries for inv_1,
-nor2_2, a21oi_2 and mux2i_1 only (eight arcs passed, mux2i_1's S->Y not
-checked) and none for fa_1 or ebufn_8. `doc/runs.md` gives the run's figures
-and cost.
+its entries. Its nominal tables and pin capacitances are those of the library
+of 4b338c1, on which timed paths of two to four cells (inv_1 and nor2_2) were
+within 5.2% of ngspice in all 34 cases run (bound 10%; `doc/runs.md`), 18 of
+them in `tests/test_timed_path.py`. Three delay LVF tables are left out, each
+with its nominal table kept: nor2_2 B->Y's rise delay and both of a21oi_2
+B1->Y's, which still missed between grid points where the point budget
+stopped their refinement (up to +11.1% on nor2_2). Every transition LVF table
+is left out, because they miss between grid points and every class's
+transition references miss. Each left-out table and mux2i_1's S->Y stand in
+`liberty/tt_025C_1v80.omitted` and `signoff/pending`. Raw references of
+40,000 samples inside inv_1's last LVF cells hold the written delay tables
+within 5.4% (`reports/tt_025C_1v80_between_reference.md`, made by
+`prove-between`), where the library of 4b338c1 was 12.2% off at the same
+point. `doc/runs.md` gives the runs, their figures and their cost.
 
 ## Layout
 

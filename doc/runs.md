@@ -3,8 +3,109 @@
 These are the figures of the runs that wrote the committed files and of the
 studies that shaped the method, each with the run or commit that made it. The
 committed library, its LVF index, its report and the committed sample come from
-the library run of commit 4b338c1. Older runs are kept for what they measured,
-and their figures hold for that commit only.
+the library run of commit 10c9b48, from the cache of the run of commit 0e9922c.
+Older runs are kept for what they measured, and their figures hold for that
+commit only.
+
+## Library run of 10c9b48
+
+The committed library, its LVF index and report were written at commit
+10c9b48 by the library run's first command with `--cells inv_1 nor2_2 a21oi_2
+mux2i_1 --jobs 8`, with the class reports of 7725aa4, from the cache of the
+run of commit 0e9922c: it simulated no deck and took 11,887 from the cache.
+The sample was written from the same cache by the second command at the same
+commit, `--offline` with the committed LVF index (664 decks from the cache).
+Its package differs from 0e9922c's in what a delay table does that still
+misses between grid points where the rounds or the point budget stop its
+refinement: the run of 0e9922c left its arc out, and this one leaves out that
+table's LVF tables and keeps the arc with its nominal table (design review
+B-3). Its report adds each delay table's figures at the final cells.
+
+The run of 0e9922c started from an empty cache. It simulated 10,744 decks and
+took 1143 from the cache in 13,035 s on eight workers (3 h 37 min), and its
+decks took 102,240 ngspice core-seconds (inv_1 2516, nor2_2 20,094, a21oi_2
+36,315, mux2i_1 43,315), 96,072 of them between grid points (inv_1 2427,
+nor2_2 19,000, a21oi_2 34,104, mux2i_1 40,541), where the run of 4b338c1,
+checking centres only, spent 6953. It was started without a price per class.
+
+| arc | LVF index | worst delay sigma error at the final cells | class bound | delay LVF |
+|---|---|---|---|---|
+| inv_1 A->Y | 19 x 17 | rise 7.6%, fall 8.4% | 8.74% | both written |
+| nor2_2 A->Y | 16 x 16 | rise 4.8%, fall 6.3% | 6.58% | both written |
+| nor2_2 B->Y | 18 x 19 | rise 11.1% (7 misses), fall 6.5% | 6.58% | rise left out (round 3 would take the index to 20 x 25 points, past 490) |
+| a21oi_2 A1->Y | 13 x 14 | rise 4.6%, fall 6.5% | 6.58% | both written |
+| a21oi_2 A2->Y | 11 x 12 | rise 5.5%, fall 5.8% | 6.58% | both written |
+| a21oi_2 B1->Y | 21 x 22 | rise 7.3% (2 misses), fall 7.2% (1 miss) | 6.58% | both left out (round 4 would take the index to 23 x 23 points) |
+| mux2i_1 A0->Y | 21 x 21 | rise 5.4%, fall 4.9% | 5.95% | both written |
+| mux2i_1 A1->Y | 17 x 19 | rise 5.9%, fall 4.8% | 5.95% | both written |
+
+The nominal tables and the input pin capacitances are those of the library of
+4b338c1, value for value, so the timed paths below hold for this library too.
+`signoff run signoff/library.toml` gave SIGNOFF OPEN, open only on the
+presence rows of fa_1 and ebufn_8: logic 4 of 4, arcs 73 of 73, and the kit
+median error 6.82%.
+
+### Attempts
+
+The issue of the check between grid points took four recorded attempts.
+
+1. inv_1 alone (`characterise --cells inv_1 --lvf-index-out`, scratch
+   output), checked at the scan's worst point with that point added: round 0
+   missed at 18 of 72 delay checks (worst 18.7%), and after two rounds the
+   third would have taken the index to 20 x 20, past the budget then of eight
+   times the kit's points, so inv_1 was left out (1403 core-seconds between
+   grid points).
+2. inv_1 alone, cells split at their middles: passed after three rounds on a
+   19 x 17 index, worst 8.4% against the inverter's bound of 8.74% (1375
+   core-seconds between grid points).
+3. The run of 0e9922c above: nor2_2 B->Y and a21oi_2 B1->Y left out at the
+   budget of ten times the kit's points.
+4. nor2_2 and a21oi_2 alone at twelve times the kit's points (a scratch copy
+   of 0e9922c's package, from its cache, not committed): 790 decks simulated,
+   6987 core-seconds, 1219 s on eight workers. nor2_2 B->Y still missed after
+   three rounds (round 4 would take it to 24 x 31 points, past 588), at slew
+   0.0575 ns by up to +9.3%, and a21oi_2 B1->Y after four (late +7.0% at
+   slew 0.118 ns). So the budget stayed at ten times and the tables are left
+   out.
+
+The misses of nor2_2's B->Y rise delay sit where its sigma climbs steeply with
+slew. Plain 200-sample standard deviations on the Liberty runs' seeds at 0.5
+fF (18 runs through the package's `Characteriser` from a scratch script that is
+not committed, at a tenth and a 40th of the transition):
+
+| slew (ns) | std, a tenth (ps) | std, a 40th (ps) |
+|---|---|---|
+| 0.0531 | 0.430 | 0.431 |
+| 0.0553 | 0.435 | 0.435 |
+| 0.0575 | 0.460 | 0.470 |
+| 0.0596 | 0.525 | 0.528 |
+| 0.0618 | 0.545 | 0.545 |
+| 0.0661 | 0.575 | 0.575 |
+| 0.0705 | 0.606 | 0.606 |
+| 0.0791 | 0.667 | 0.668 |
+| 0.0878 | 0.730 | 0.730 |
+
+The first-order scan does not show that rise, so it split the missed cells by
+load, and the misses stayed at slew 0.0575 ns.
+
+### Raw references between grid points
+
+`prove-between` with `tests/cases/between_points.json` ran 40,000 raw samples
+at each of three points in inv_1's last LVF cells, in decks of 1000 with their
+own seeds, each with its step check at a quarter of the step: 919 ngspice
+core-seconds when they first ran (252 s on four workers, on the Liberty of
+1617f03, whose tables are those of 10c9b48). The committed report was written
+again at commit 7314ad3 from the cache, on the committed Liberty, so it gives
+0 core-seconds. All nine values are within 10%:
+
+BETWEEN| inv_1 A->Y | 19 x 17 | rise 7.6%, fall 8.4% | 8.74% | both written |
+| nor2_2 A->Y | 16 x 16 | rise 4.8%, fall 6.3% | 6.58% | both written |
+| nor2_2 B->Y | 18 x 19 | rise 11.1% (7 misses), fall 6.5% | 6.58% | rise left out (round 3 would take the index to 20 x 25 points, past 490) |
+| a21oi_2 A1->Y | 13 x 14 | rise 4.6%, fall 6.5% | 6.58% | both written |
+| a21oi_2 A2->Y | 11 x 12 | rise 5.5%, fall 5.8% | 6.58% | both written |
+| a21oi_2 B1->Y | 21 x 22 | rise 7.3% (2 misses), fall 7.2% (1 miss) | 6.58% | both left out (round 4 would take the index to 23 x 23 points) |
+| mux2i_1 A0->Y | 21 x 21 | rise 5.4%, fall 4.9% | 5.95% | both written |
+| mux2i_1 A1->Y | 17 x 19 | rise 5.9%, fall 4.8% | 5.95% | both written |
 
 ## Library run of 4b338c1
 
