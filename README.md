@@ -21,7 +21,7 @@ On a fresh machine with the tools below, these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `scripts/characterise` | installs the Python dependencies into `build/venv` and characterises the CI sample (every arc of inv_1 and nor2_2, and mux2i_1's S->Y) on the committed LVF index, with its fixed centres checked between grid points, into `build/lib/sample/tt_025C_1v80.lib` with its report in `build/reports/sample/` |
+| `scripts/characterise` | installs the Python dependencies into `build/venv` and characterises the CI sample (inv_1's A->Y and nor2_2's A->Y) on the committed LVF index, with its fixed centres checked between grid points, into `build/lib/sample/tt_025C_1v80.lib` with its report in `build/reports/sample/` |
 | `scripts/test` | installs the same and runs the tests (`pytest`), some of which run ngspice |
 
 The library run is `scripts/characterise --library [--jobs N]`. It

@@ -9,26 +9,23 @@ times".
 
 ## The sample
 
-The CI sample is fixed here and in `scripts/characterise`. It holds every arc
-of inv_1 and nor2_2, and mux2i_1's S->Y (two side states and the non_unate arc,
-so the side-state search runs in CI), at `tt_025C_1v80`, with the input pin
-capacitances of the three cells. fa_1 and ebufn_8 have no arc in it, because
-of their cost (`spec:ci:fa_1_in_sample` and `spec:ci:three_state_in_sample` in
-`signoff/pending`). Their sub-decks run in CI only in the tests
+The CI sample is fixed here and in `scripts/characterise`. It holds inv_1's
+A->Y and nor2_2's A->Y at `tt_025C_1v80`, on the committed LVF index, with the
+input pin capacitances of the two cells. nor2_2's B->Y and mux2i_1's S->Y left
+it when the refined LVF index took the sample past CI's 60 minutes
+(`spec:ci:nor2_2_b_and_mux_select_in_sample`), and fa_1 and ebufn_8 have no arc
+in it, because of their cost (`spec:ci:fa_1_in_sample` and
+`spec:ci:three_state_in_sample` in `signoff/pending`). Their sub-decks run in CI only in the tests
 (`tests/test_full_adder.py`, `tests/test_three_state.py`).
 
 The sample applies the library run's class reports and LVF index as the library
-does. mux2i_1's S->Y, whose MUX reference is undecided, is therefore
-characterised in CI but left out of the sample's Liberty, and the sample's
-Liberty holds inv_1 and nor2_2 whole, with their delay LVF tables and without
-their transition LVF tables. In the sample, the step by spread checks the delay
+does. The sample's Liberty holds inv_1 whole and nor2_2 with its A->Y alone,
+with their delay LVF tables and without their transition LVF tables. In the sample, the step by spread checks the delay
 tables only, since the class reports leave every transition LVF table out
 already.
 
-CI checks the centres of `tests/cases/centres_ci.json` between grid points, as
-the characterisation method, section "Centres in CI", describes. S->Y's two
-centres are not run, because that arc is left out of the sample already, and
-the run prints so.
+CI checks the cells of `tests/cases/centres_ci.json` between grid points, as
+the characterisation method, section "Cells checked in CI", describes.
 
 The sigma proof of CI is given the same class reports (`prove-sigma
 --sigma-report`), so that it proves the statistics that the sample's Liberty
@@ -83,7 +80,7 @@ an inverter among them. On two cells it stops with "The current library is not
 available" (`tests/test_mapping.py`). The committed library has them (inv_1,
 nor2_2 and a21oi_2) and is mapped by ABC's Liberty mapper.
 
-A Liberty short of that, such as the CI sample's with inv_1 and nor2_2 alone, is
+A Liberty short of that, such as the CI sample's with inv_1 whole and nor2_2's A->Y alone, is
 mapped to ABC's NOR and NOT gates, which a techmap written from the Liberty
 names. The NOR is nor2_2, or mux2i_1 with S and A1 on one input and A0 on the
 other. The NOT is inv_1, or the NOR cell with its inputs tied, a whole cell

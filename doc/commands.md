@@ -38,14 +38,14 @@ Characterise a corner, with the class reports of the sigma proof, an output
 folder for the Liberty and one for the report, and either writing the LVF index
 or reading one (with a list of centres to check):
 
-    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2 mux2i_1:S \
+    python -m oxsigma characterise --corner tt_025C_1v80 --cells inv_1 nor2_2:A \
         --sigma-report reports/tt_025C_1v80_sigma_library_inverter.json ... [--out DIR] [--reports DIR] \
         [--jobs N] [--bootstrap] [--offline] [--lvf-index-out FILE | --lvf-index FILE [--centres FILE]]
 
 Prove the written tables against statistics of the cached samples at fixed
 points:
 
-    python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2 mux2i_1:S \
+    python -m oxsigma prove-writer --corner tt_025C_1v80 --cells inv_1 nor2_2:A \
         --lib build/lib/sample/tt_025C_1v80.lib --points tests/cases/writer_points.json \
         --omitted build/lib/sample/tt_025C_1v80.omitted --lvf-index liberty/tt_025C_1v80.lvf_index.json \
         --sigma-report reports/tt_025C_1v80_sigma_library_inverter.json ...

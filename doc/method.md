@@ -372,16 +372,14 @@ stays for such an index.
 ### Cells checked in CI
 
 CI checks the fixed grid cells of `tests/cases/centres_ci.json`, one per arc of
-the sample in the last interval of both axes, and mux2i_1's S->Y cell [0, 1].
+the sample in the last interval of both axes.
 Each listed cell is scanned and checked as in the library run, with no
 refinement. CI fails on a miss of a table that the index keeps, or on a check
 that cannot be decided. An empty list is refused. The pass line counts only
 the decided tables that are written and whose cell does not straddle a change
-of way, and a run that decides none fails. On the sample, mux2i_1's S->Y is
-left out already (its MUX reference is undecided), so its two listed cells are
-reported and not judged. The decided tables are the delay tables of inv_1 and
-nor2_2 in the last cell of their final LVF index, whose transition LVF tables
-are left out and reported.
+of way, and a run that decides none fails. The decided tables are the delay
+tables of inv_1's A->Y and nor2_2's A->Y in the last cell of their final LVF
+index, whose transition LVF tables are left out and reported.
 
 The LVF tables are thus proven at their grid points against the raw references
 of the sigma proof, exactly against the cached samples by the writer proof, and

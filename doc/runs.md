@@ -13,8 +13,11 @@ The committed library, its LVF index and report were written at commit
 10c9b48 by the library run's first command with `--cells inv_1 nor2_2 a21oi_2
 mux2i_1 --jobs 8`, with the class reports of 7725aa4, from the cache of the
 run of commit 0e9922c: it simulated no deck and took 11,887 from the cache.
-The sample was written from the same cache by the second command at the same
-commit, `--offline` with the committed LVF index (664 decks from the cache).
+The sample was written from the same cache by the second command at commit
+4d9ec9c, `--cells inv_1 nor2_2:A --offline` with the committed LVF index (433
+decks from the cache, none simulated), after the sample lost nor2_2's B->Y and
+mux2i_1's S->Y for CI's time (section "CI step times"). The package of 4d9ec9c
+is that of 10c9b48.
 Its package differs from 0e9922c's in what a delay table does that still
 misses between grid points where the rounds or the point budget stop its
 refinement: the run of 0e9922c left its arc out, and this one leaves out that
