@@ -681,6 +681,28 @@ Each run below is a clean clone with an empty HOME, confined to two cores with
 `taskset` unless it says otherwise, so the ngspice pool ran two workers as on a
 two-core machine.
 
+The run of commit eb087b2 on cores 0 and 1, whose sample still held every arc
+of inv_1 and nor2_2 and mux2i_1's S->Y on the LVF index of the library run of
+10c9b48, ended with exit 0 and both signoff runs SIGNOFF OPEN, open only on
+pending rows, but took 4240 s (70 min 40 s), past the 60 minutes:
+
+| step | seconds |
+|---|---|
+| install | 21 |
+| characterise (655 decks simulated, 32 from the cache, 6658 ngspice core-seconds: inv_1 499, nor2_2 5226, mux2i_1 933) | 3490 |
+| tests (579 passed and 6 listed misses, beside characterise) | 783 |
+| synth and sta, on the sample and on the committed library | 3 |
+| writer proof | 50 |
+| sigma proof | 498 |
+| pending checks (sample and library) | 4 |
+| `signoff run signoff/sample.toml` whole, with the planted fault | 169 |
+| `signoff run signoff/library.toml` whole | 5 |
+
+nor2_2's two arcs ran 598 points of their LVF index (16 x 16 and 18 x 19),
+where the index of 4b338c1 held 213 (9 x 9 and 11 x 12). So the sample lost nor2_2's B->Y
+(342 points) and mux2i_1's S->Y, whose arc its raw reference leaves out of the
+Liberty anyway (`spec:ci:nor2_2_b_and_mux_select_in_sample`).
+
 The run of commit a158ac2 on cores 0 and 1, while the other six cores were
 nearly idle, passed in 3542 s (59 min 2 s), 58 s inside the 60 minutes of the
 specification, section 8:
