@@ -517,7 +517,7 @@ and the plan gives no price.
 
 | points | where |
 |---|---|
-| `tests/cases/sigma_points_ci.json`: the standard deviation of inv_1 (last slew), nor2_2's B->Y and mux2i_1's S->Y at 1.8 V, 2000 samples each, and early and late sigma of inv_1's rising output at 0.6 V and 25 C, 23,000 samples | CI |
+| `tests/cases/sigma_points_ci.json`: the standard deviation of inv_1 (last slew) and nor2_2's A->Y at 1.8 V, 2000 samples each (nor2_2's B->Y and mux2i_1's S->Y until the CI sample lost them), and early and late sigma of inv_1's rising output at 0.6 V and 25 C, 23,000 samples | CI |
 | `tests/cases/sigma_points_library_inverter.json`: early and late sigma at inv_1 [1, 1] (25,000 samples) and at the class's worst residual point, the rise transition at [2, 0] (40,000), the fall transition at [2, 2] (38,000), at 1.8 V, and at [0, 1] at 0.6 V and 25 C (60,000) | library run, `reports/tt_025C_1v80_sigma_library_inverter.md` |
 | `tests/cases/sigma_points_library_nor_aoi.json`: nor2_2's A->Y at [2, 2] and B->Y at [5, 4] (25,000 samples), the class's worst residual point, a21oi_2's A1->Y rise transition at [5, 2] (19,000), and nor2_2's B->Y fall transition at [1, 1] (26,500) and [6, 0] (20,400), at 1.8 V, and nor2_2's A->Y at [0, 1] at 0.6 V (40,000) | library run, `reports/tt_025C_1v80_sigma_library_nor_aoi.md` |
 | `tests/cases/sigma_points_library_mux.json`: mux2i_1's S->Y at [2, 2], A0->Y at [5, 4] and the class's worst residual point, A1->Y's fall transition at [2, 0] (15,000 samples), at 1.8 V | library run, `reports/tt_025C_1v80_sigma_library_mux.md` |
