@@ -703,6 +703,17 @@ where the index of 4b338c1 held 213 (9 x 9 and 11 x 12). So the sample lost nor2
 (342 points) and mux2i_1's S->Y, whose arc its raw reference leaves out of the
 Liberty anyway (`spec:ci:nor2_2_b_and_mux_select_in_sample`).
 
+The run of commit 7e1b168 on cores 2 and 3, with the sample of inv_1's and
+nor2_2's A->Y, took 3250 s (54 min 10 s), the sample's signoff SIGNOFF PASS and
+the library's SIGNOFF OPEN on pending rows only: install 26 s, characterise
+1962 s (417 decks simulated, 32 from the cache), tests 915 s beside it, synth
+and sta 2 s, writer proof 24 s, sigma proof 1137 s, pending checks 3 s, and
+signoff 92 s and 4 s. Its sigma proof still held nor2_2's B->Y and mux2i_1's
+S->Y, whose Liberty decks the sample no longer cached, so their points were
+replaced by nor2_2's A->Y at commit a3f53ba. `prove-sigma` on those points
+took 214 s on four cores from the library run's cache, with 12 values within
+10% and 20 mean shifts and skewnesses within their bounds.
+
 The run of commit a158ac2 on cores 0 and 1, while the other six cores were
 nearly idle, passed in 3542 s (59 min 2 s), 58 s inside the 60 minutes of the
 specification, section 8:
