@@ -714,6 +714,13 @@ replaced by nor2_2's A->Y at commit a3f53ba. `prove-sigma` on those points
 took 214 s on four cores from the library run's cache, with 12 values within
 10% and 20 mean shifts and skewnesses within their bounds.
 
+The run of commit 558d6f5 on cores 0 and 1, with those points, passed in 2614 s
+(43 min 34 s), the sample's signoff SIGNOFF PASS and the library's SIGNOFF OPEN
+on pending rows only: install 19 s, characterise 2060 s (417 decks simulated,
+32 from the cache; its listed cells decided 4 written tables), tests 858 s
+beside it (579 passed and 6 listed misses), synth and sta 3 s, writer proof 30 s
+(168 values), sigma proof 389 s, pending checks 4 s, and signoff 106 s and 3 s.
+
 The run of commit a158ac2 on cores 0 and 1, while the other six cores were
 nearly idle, passed in 3542 s (59 min 2 s), 58 s inside the 60 minutes of the
 specification, section 8:
