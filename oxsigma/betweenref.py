@@ -12,7 +12,9 @@ their own seeds (those of the sigma proof), and its first sub-decks run again at
 a quarter of its step, as the sigma proof's do: a statistic that moves by more
 than a third of the bound there leaves its row undecided. A reference smaller
 than the size that the sigma proof's rule asks of its own raw samples leaves its
-row undersized. An undecided or undersized row is a miss.
+row undersized. An undecided or undersized row is a miss, and so is every row of
+a point whose delay LVF tables the Liberty leaves out (its raw reference still
+runs, so that the report gives what a written table would have to meet).
 
 The report names the Liberty file and its digest, so that a report of another
 Liberty is refused.
@@ -98,6 +100,24 @@ def written(found, point):
     return values, cells.pop()
 
 
+def written_or_absent(found, point):
+    """written(), or (None, None) where the Liberty leaves out every delay LVF table of the point's edge and keeps
+    its nominal delay table, whose index must hold the point. Some of the tables without the others is an error."""
+    key = proof.point_key(point)
+    tables = found.get(key, {})
+    names = [(f"{prefix}cell_{point['edge']}", sigma_type) for prefix, sigma_type in WRITTEN.values()]
+    if key in found and not any(name in tables for name in names):
+        nominal = (f"cell_{point['edge']}", None)
+        if nominal not in tables:
+            raise BetweenReferenceError(f"{key}: the Liberty has neither the {point['edge']} delay's LVF tables nor "
+                                        "its nominal table")
+        slews, loads, _ = tables[nominal]
+        cell_of(slews, float(point["slew"]))
+        cell_of(loads, float(point["load"]))
+        return None, None
+    return written(found, point)
+
+
 def cell_of(index, value):
     """The interval of the index that holds the value, the last one holding its end."""
     for k in range(len(index) - 1):
@@ -130,11 +150,11 @@ def required(values):
 def judge(statistic, value, raw, move, count, asked):
     """One row: the written value against the raw one, within BOUND relative, decided at a quarter of the step
     and of the size its rule asks."""
-    error, within = reference.compare(value, raw)
+    error, within = reference.compare(value, raw) if value is not None else (None, False)
     decided = abs(move) <= reference.OWN_ERROR
     undersized = count < asked
     return {"statistic": statistic, "written": value, "raw": raw, "error": error, "step_move": move,
-            "decided": decided, "required": asked, "undersized": undersized,
+            "decided": decided, "required": asked, "undersized": undersized, "absent": value is None,
             "within": bool(within and decided and not undersized)}
 
 
@@ -153,7 +173,7 @@ def prove(engine, kit, point, found):
     full = kit.full_name(point["cell"])
     cell, netlist, grids, _ = montecarlo.describe(kit, engine.corner, full)
     arc = reference.arc_of(cell, point)
-    values, grid_cell = written(found, point)
+    values, grid_cell = written_or_absent(found, point)
     slew, load = float(point["slew"]), float(point["load"])
     place = decks.Point(0, slew, load, engine.corner.temp, engine.corner.vdd)
     where = f"{full} {arc.key} {point['edge']} delay at slew {slew:g}, load {load:g}"
@@ -165,33 +185,53 @@ def prove(engine, kit, point, found):
     bench = benches[state]
     share = point.get("share", decks.STEP_SHARE_MONTECARLO)
     count = int(point["samples"])
+    delays, moves = raw_run(engine, bench, place, {arc.output: nominals[state]}, netlist, number, count, share,
+                            where)
+    result = Result(dict(point, where=where, arc=arc.key, way=[state, number],
+                         grid_cell=list(grid_cell) if grid_cell is not None else None,
+                         share=share, step_samples=reference.step_samples(count, len(bench.devices)),
+                         nominal=nominals[state][0][number]["delay"] * 1e9,
+                         raw_mean=reference.raw_statistics(delays)["mean"]))
+    result.rows = rows_of(values, delays, moves)
+    return result
+
+
+def raw_run(engine, bench, place, nominal, netlist, number, count, share, where):
+    """Raw delays (ns) of one way at one point, in sub-decks with the reference seeds, and the move of each raw
+    statistic of their first sub-decks when those run again at a quarter of the step. `nominal` holds the nominal
+    results by output and point index."""
     first = reference.step_samples(count, len(bench.devices))
+    output = next(iter(nominal))
     runs = {}
     for label, samples, step in (("reference", count, share), ("finer", first, share * montecarlo.FINER_STEP)):
-        samples_found, failed, probes = engine.watched(bench, [place], {arc.output: nominals[state]}, netlist, [load],
+        samples_found, failed, probes = engine.watched(bench, [place], nominal, netlist, [place.load],
                                                        samples=samples, seed=reference.REFERENCE_SEED,
                                                        numbers=(number,), share=step)
         if failed[0]:
             raise BetweenReferenceError(f"{where}: {failed[0]} reference samples failed at share {step}")
-        runs[label] = (samples_found[arc.output][0][number], probes)
+        runs[label] = (samples_found[output][0][number], probes)
     for k, printed in runs["finer"][1].items():
         if runs["reference"][1].get(k) != printed:
             raise BetweenReferenceError(f"{where}: sub-deck {k} drew other mismatch samples at a quarter of the step")
     delays = np.array([runs["reference"][0][k]["delay"] for k in range(count)]) * 1e9
     coarse = reference.raw_statistics(delays[:first])
     fine = reference.raw_statistics(np.array([runs["finer"][0][k]["delay"] for k in range(first)]) * 1e9)
+    return delays, {statistic: fine[statistic] / coarse[statistic] - 1 for statistic in STATISTICS}
+
+
+def rows_of(values, delays, moves):
+    """The rows of written values (None where the tables are absent) against raw delays (ns), with the moves at a
+    quarter of the step and the raw standard errors."""
     raw = reference.raw_statistics(delays)
     errors = bootstrap_errors(delays)
     asked = required(delays)
-    result = Result(dict(point, where=where, arc=arc.key, way=[state, number], grid_cell=list(grid_cell),
-                         share=share, step_samples=first, nominal=nominals[state][0][number]["delay"] * 1e9,
-                         raw_mean=raw["mean"]))
+    rows = []
     for statistic in STATISTICS:
-        move = fine[statistic] / coarse[statistic] - 1
-        row = judge(statistic, values[statistic], raw[statistic], move, count, asked[statistic])
+        row = judge(statistic, values[statistic] if values else None, raw[statistic], moves[statistic], delays.size,
+                    asked[statistic])
         row["raw_error"] = errors[statistic]
-        result.rows.append(row)
-    return result
+        rows.append(row)
+    return rows
 
 
 def summary(corner, lib, results, note, seconds, core_seconds):
@@ -206,16 +246,19 @@ def markdown(data):
              "against raw samples of a reference run there, the standard deviation and (mean - q0.135%) / 3 and "
              f"(q99.865% - mean) / 3, within {100 * data['bound']:g}% relative. A statistic that moves by more than "
              f"{100 * reference.OWN_ERROR:.1f}% at a quarter of the reference's step is undecided, and a reference "
-             "smaller than its rule asks is undersized; both miss. The raw standard errors are by bootstrap.", "",
+             "smaller than its rule asks is undersized; both miss, and so does a point whose delay LVF tables the Liberty "
+             "leaves out (absent). The raw standard errors are by bootstrap.", "",
              "| point | grid cell | statistic | written (ns) | raw (ns) | raw standard error (ns) | error | move at a "
              "quarter of the step | samples (rule) | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
     for entry in data["points"]:
         point = entry["point"]
         for row in entry["rows"]:
-            verdict = ("within" if row["within"] else "undecided" if not row["decided"]
-                       else "undersized" if row["undersized"] else "miss")
-            lines.append(f"| {point['where']} | {point['grid_cell']} | {row['statistic']} | {row['written']:.6f} | "
-                         f"{row['raw']:.6f} | {row['raw_error']:.6f} | {100 * row['error']:+.1f}% | "
+            verdict = ("within" if row["within"] else "absent" if row.get("absent") else "undecided"
+                       if not row["decided"] else "undersized" if row["undersized"] else "miss")
+            shown = "absent" if row.get("absent") else f"{row['written']:.6f}"
+            error = "-" if row.get("absent") else f"{100 * row['error']:+.1f}%"
+            lines.append(f"| {point['where']} | {point['grid_cell'] or 'nominal only'} | {row['statistic']} | "
+                         f"{shown} | {row['raw']:.6f} | {row['raw_error']:.6f} | {error} | "
                          f"{100 * row['step_move']:+.2f}% | {point['samples']} ({row['required']}) | {verdict} |")
     lines += ["", f"The references took {data['ngspice_core_seconds']:.0f} ngspice core-seconds when they ran "
               f"({data['seconds']:.0f} s).", ""]
@@ -242,7 +285,10 @@ def read_report(path, lib):
 
 def result_lines(results):
     """One line per compared statistic, as prove-between prints them."""
-    return [f"{'ok  ' if row['within'] else 'MISS'} {result.point['where']} {row['statistic']}: written "
-            f"{row['written']:.6f} ns against {row['raw']:.6f} ns of {result.point['samples']} raw samples "
-            f"({100 * row['error']:+.1f}%, {100 * row['step_move']:+.2f}% at a quarter of the step, the rule "
-            f"asks {row['required']} samples)" for result in results for row in result.rows]
+    return [f"{'ok  ' if row['within'] else 'MISS'} {result.point['where']} {row['statistic']}: "
+            + (f"no written table against {row['raw']:.6f} ns" if row.get("absent") else
+               f"written {row['written']:.6f} ns against {row['raw']:.6f} ns")
+            + f" of {result.point['samples']} raw samples ("
+            + ("" if row.get("absent") else f"{100 * row['error']:+.1f}%, ")
+            + f"{100 * row['step_move']:+.2f}% at a quarter of the step, the rule asks {row['required']} samples)"
+            for result in results for row in result.rows]

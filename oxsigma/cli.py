@@ -597,7 +597,7 @@ def command_prove_between(arguments):
     found = proof.read_tables(lib)
     # every point's written values before anything runs
     for point in points:
-        betweenref.written(found, point)
+        betweenref.written_or_absent(found, point)
     engine = montecarlo.Characteriser(kit, corner, runner, header)
     started = time.time()
     results = [betweenref.prove(engine, kit, point, found) for point in points]

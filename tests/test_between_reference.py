@@ -1,10 +1,13 @@
 """Raw references between grid points (oxsigma.betweenref) and the committed report of the library's.
 
-The committed report, reports/tt_025C_1v80_between_reference.json, holds raw references of 40,000 samples inside
-the last LVF cells of inv_1 A->Y (prove-between with tests/cases/between_points.json): the fall delay at the point
-where the library of 4b338c1 missed (its std 11.5% and early sigma 12.2% high), and both delays at a quarter of
-the slew interval and half the load interval of the cell above it. Each of its values must be within the
-specification's 10% of the bilinear value of the committed Liberty's tables; a value that misses is a listed miss.
+The committed report, reports/tt_025C_1v80_between_reference.json, holds raw references inside the LVF cells of
+the library's delay tables (prove-between with tests/cases/between_points.json): 40,000 samples at three points of
+inv_1 A->Y's last cells (the fall delay where the library of 4b338c1 missed, and both delays at a quarter of the
+slew interval and half the load interval of the cell above it), and 16,000 samples at the checks where the
+library run of 10c9b48 found nor2_2 B->Y's rise delay and a21oi_2 B1->Y's fall delay missing their class's bound
+and left their LVF tables out. Each value must be within the specification's 10% of the bilinear value of the
+committed Liberty's tables, and a point whose tables the Liberty leaves out misses. A value that misses is a
+listed miss.
 """
 
 import json
@@ -20,25 +23,48 @@ from conftest import ROOT
 LIBRARY = ROOT / "liberty" / "tt_025C_1v80.lib"
 REPORT = ROOT / "reports" / "tt_025C_1v80_between_reference.json"
 POINTS = ROOT / "tests" / "cases" / "between_points.json"
-# the committed report's values that miss, by statistic, with the reason
-LISTED = {}
 
 
-def _param(statistic):
-    if statistic in LISTED:
-        return pytest.param(statistic, marks=pytest.mark.xfail(strict=True, reason=LISTED[statistic]))
-    return statistic
+def _label(point, statistic):
+    return f"{point['cell']} {point['related']}->{point['output']} {point['edge']} {point['slew']:g} {point['load']:g} " \
+           f"{statistic}"
 
 
-@pytest.mark.parametrize("statistic", [_param(s) for s in betweenref.STATISTICS])
-def test_the_committed_reference_holds_the_written_tables_within_the_bound(statistic):
+# the committed report's values that miss, by point and statistic, with the reason
+NOR2_B_RISE = "the library run of 10c9b48 left out nor2_2 B->Y's rise delay LVF tables after its point budget"
+A21OI_B1_FALL = ("the library run of 10c9b48 left out a21oi_2 B1->Y's fall delay LVF tables, which missed its class's "
+                 "bound (early -7.2%) and not 10% after its point budget")
+LISTED = {
+    "nor2_2 B->Y rise 0.0618005 0.00084203 std": NOR2_B_RISE + " (raw std 0.000498 ns of 16,000 samples)",
+    "nor2_2 B->Y rise 0.0618005 0.00084203 early": NOR2_B_RISE + " (raw early sigma 0.000500 ns)",
+    "nor2_2 B->Y rise 0.0618005 0.00084203 late": NOR2_B_RISE + " (raw late sigma 0.000523 ns)",
+    "a21oi_2 B1->Y fall 0.017341 0.00116519 std": A21OI_B1_FALL + " (raw std 0.000396 ns of 16,000 samples)",
+    "a21oi_2 B1->Y fall 0.017341 0.00116519 early": A21OI_B1_FALL + " (raw early sigma 0.000396 ns)",
+    "a21oi_2 B1->Y fall 0.017341 0.00116519 late": A21OI_B1_FALL + " (raw late sigma 0.000406 ns)",
+}
+
+
+def _rows():
+    data = json.loads(REPORT.read_text())
+    found = []
+    for entry in data["points"]:
+        for row in entry["rows"]:
+            label = _label(entry["point"], row["statistic"])
+            marks = [pytest.mark.xfail(strict=True, reason=LISTED[label])] if label in LISTED else []
+            found.append(pytest.param(label, marks=marks, id=label.replace(" ", "-")))
+    return found
+
+
+@pytest.mark.parametrize("label", _rows())
+def test_the_committed_reference_holds_the_written_tables_within_the_bound(label):
     rows = betweenref.read_report(REPORT, LIBRARY)
-    found = [(point, row) for point, row in rows if row["statistic"] == statistic]
-    assert found, f"the report holds no {statistic} row"
-    for point, row in found:
-        assert row["decided"] and not row["undersized"], (point["where"], row)
-        assert abs(row["error"]) <= betweenref.BOUND, (f"{point['where']} {statistic}: written {row['written']:.6f} "
-                                                       f"ns against {row['raw']:.6f} ns ({100 * row['error']:+.1f}%)")
+    found = [(point, row) for point, row in rows if _label(point, row["statistic"]) == label]
+    assert len(found) == 1, f"the report holds {len(found)} rows of {label}"
+    point, row = found[0]
+    assert not row.get("absent"), f"{point['where']}: the Liberty leaves out its delay LVF tables"
+    assert row["decided"] and not row["undersized"], (point["where"], row)
+    assert abs(row["error"]) <= betweenref.BOUND, (f"{point['where']} {row['statistic']}: written {row['written']:.6f} "
+                                                   f"ns against {row['raw']:.6f} ns ({100 * row['error']:+.1f}%)")
 
 
 def test_the_committed_report_is_of_the_committed_points_and_liberty():
@@ -48,7 +74,10 @@ def test_the_committed_report_is_of_the_committed_points_and_liberty():
     # the written values in the report are the committed Liberty's, read again here
     found = proof.read_tables(LIBRARY)
     for entry in data["points"]:
-        values, cell = betweenref.written(found, entry["point"])
+        values, cell = betweenref.written_or_absent(found, entry["point"])
+        if values is None:
+            assert entry["point"]["grid_cell"] is None and all(row["absent"] for row in entry["rows"])
+            continue
         assert list(cell) == entry["point"]["grid_cell"]
         for row in entry["rows"]:
             assert row["written"] == pytest.approx(values[row["statistic"]], rel=1e-12)
@@ -159,6 +188,43 @@ def test_a_missing_table_or_timing_group_fails():
         betweenref.written(found, point())
     with pytest.raises(betweenref.BetweenReferenceError, match="no timing group"):
         betweenref.written(tables(), point(related="B"))
+
+
+def _absent(edge="fall"):
+    found = tables()
+    for name in list(found[KEY]):
+        del found[KEY][name]
+    found[KEY][(f"cell_{edge}", None)] = (SLEWS, LOADS, STD)
+    return found
+
+
+def test_a_point_whose_lvf_tables_are_left_out_is_absent_and_its_rows_miss():
+    assert betweenref.written_or_absent(_absent(), point(slew=0.75, load=0.125)) == (None, None)
+    row = betweenref.judge("std", None, 1.0, 0.0, 4000, 4000)
+    assert row["absent"] and not row["within"] and row["error"] is None
+    # a written table reads as written() reads it
+    assert betweenref.written_or_absent(tables(), point(slew=0.75, load=0.125))[0]["std"] == pytest.approx(7.875)
+
+
+def test_an_absent_point_outside_its_nominal_table_or_without_one_fails():
+    with pytest.raises(betweenref.BetweenReferenceError, match="outside"):
+        betweenref.written_or_absent(_absent(), point(slew=1.6))
+    with pytest.raises(betweenref.BetweenReferenceError, match="nominal"):
+        betweenref.written_or_absent(_absent(edge="rise"), point())
+    # one LVF table without the others is garbled, not absent
+    found = _absent()
+    found[KEY][("ocv_std_dev_cell_fall", None)] = (SLEWS, LOADS, STD)
+    with pytest.raises(betweenref.BetweenReferenceError, match="early"):
+        betweenref.written_or_absent(found, point())
+
+
+def test_the_report_names_an_absent_point_and_its_verdict():
+    data = {"generated_by": "Generated by a test", "liberty": "x.lib", "corner": "tt_025C_1v80", "bound": 0.1,
+            "ngspice_core_seconds": 0, "seconds": 0,
+            "points": [{"point": dict(point(), where="inv_1 A->Y fall delay", grid_cell=None),
+                        "rows": [dict(betweenref.judge("std", None, 0.03, 0.001, 4000, 500), raw_error=0.0001)]}]}
+    line = next(line for line in betweenref.markdown(data).splitlines() if line.startswith("| inv_1"))
+    assert "| nominal only | std | absent | 0.030000 |" in line and line.endswith("| absent |")
 
 
 def test_tables_of_other_indexes_fail():

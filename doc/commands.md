@@ -62,9 +62,10 @@ running it and `--raw-from` to take the raw figures from a committed report:
 Judge a written Liberty's delay LVF tables between their grid points: at each
 point, a raw reference of the way of greatest nominal delay there, with the
 sigma proof's seeds, step check and size rule, against the bilinear value of the
-written `ocv_std_dev_cell_*` and early and late `ocv_sigma_cell_*` tables. The
-report names the Liberty's digest, and `tests/test_between_reference.py` refuses
-it for another Liberty:
+written `ocv_std_dev_cell_*` and early and late `ocv_sigma_cell_*` tables. A
+point whose delay LVF tables the Liberty leaves out still runs its reference,
+and its rows miss as absent. The report names the Liberty's digest, and
+`tests/test_between_reference.py` refuses it for another Liberty:
 
     python -m oxsigma prove-between --corner tt_025C_1v80 --lib liberty/tt_025C_1v80.lib \
         --points tests/cases/between_points.json --name tt_025C_1v80_between_reference --reports reports [--jobs N]
