@@ -10,7 +10,7 @@ ebufn_8 found (T-1 to T-4), and the findings of the third review that the
 whole first release takes up (DR19, DR21, DR23 and DR24), with what its runs
 found (W-1 and W-2), and the findings on the LVF tables between grid points
 (DR17, DR18, DR25 and DR26 of the third review, with what the check's runs
-found, B-1 to B-3), and the faults that a review of that check's landed
+found, B-1 to B-4), and the faults that a review of that check's landed
 work found (V-1 to V-7, the first two being DR31 of the fourth review),
 and the findings of the fourth review that the release with all six cells
 takes up (DR28 to DR30, with DR31 in V-1 and V-2), and DR32 and DR33, which
@@ -1007,3 +1007,10 @@ for it while the part is not built.
      - Check at a scan's worst point within 10% less estimator error; split
        misses; a table missing at the budget loses its LVF.
      - ``tests/test_between_reference.py``.
+   * - B-4
+     - Scan split nor2_2 B->Y by load across a slew rise; a21oi_2 B1->Y
+       dropped for its class bound.
+     - low
+     - Split where Monte Carlo edge points miss; raw reference decides
+       misses within 10%.
+     - ``tests/test_between.py``, ``tests/test_between_reference.py``.

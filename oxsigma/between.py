@@ -14,13 +14,17 @@ it, so a delay table's standard deviation and early and late sigma must hold wit
 the corner, and a transition table's within 10%. The mean (the NLDM value plus the
 mean shift) must hold within 5% or 2 ps, whichever is larger.
 
-Where a delay table misses and the four corners of its cell share one way, the
-checked point's slew and load join the arc's LVF index, for at most ROUNDS rounds.
-A cell whose corners take more than one way straddles a change of the chosen way,
-which no added point removes (design review DR25): its centre runs every one of
-those ways and is reported, never refined. An arc whose delay tables still miss
-after the last round, or whose delay check cannot be decided (a failed sample or
-scan, a fit past its class's residual limit, no measured estimator error), is left
+Where a delay table misses and the four corners of its cell share one way,
+Monte Carlo runs on the cell's edges at the checked point's slew and load tell
+along which axis the miss lies, and the middle of the cell's interval on that
+axis (or on both) joins the arc's LVF index, for at most ROUNDS rounds. A cell
+whose corners take more than one way straddles a change of the chosen way, which
+no added point removes (design review DR25): its centre runs every one of those
+ways and is reported, never refined. Once the rounds or the point budget stop the
+refinement, a delay miss within SIGMA_BOUND but past its class's bound is decided
+by a raw reference at its point, and a delay table that still misses has its LVF
+tables left out. An arc whose delay check cannot be decided (a failed sample or
+scan, a fit past its class's residual limit, no measured estimator error) is left
 out. A transition table that misses at a centre of the final index has its LVF
 tables left out and its nominal table kept: where the transition's sensitivity to
 a threshold changes sign, its sigma has a narrow valley that added points do not
@@ -40,6 +44,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from . import betweenref
 from . import decks
 from . import liberty
 from . import montecarlo
@@ -59,6 +64,12 @@ REFINED = ("delay",)
 # an arc's LVF index holds at most this many times the points of the kit's index, so that the library run of a
 # corner keeps within its three hours (design review B-2): a round that would pass it is not run
 POINT_FACTOR = 10
+# raw samples of a reference that decides a delay check past its class's bound and within SIGMA_BOUND once the
+# refinement has stopped, the largest it grows to where its rule asks more, and the most checks of one table that
+# are decided so
+RAW_SAMPLES = 16_000
+RAW_LARGEST = 64_000
+RAW_CHECKS = 8
 # lattice points of a scan in one directed deck, and points of a Monte Carlo run between grid points in one deck
 SCAN_POINTS = 8
 CHECK_POINTS = 16
@@ -141,15 +152,46 @@ def additions(misses):
 
 def asked_for(item):
     """The slews and loads that one missed check asks the index for: a scanned delay check the middle of its
-    cell's slew interval, of its load interval or of both, as its scan's split says, and any other check its
-    own point."""
+    cell's slew interval, of its load interval or of both, along the axes of its Monte Carlo miss (miss_axes) where
+    they were found and else as its scan's split says, and any other check its own point."""
     scanned = item.get("scan")
     if not scanned or "split" not in scanned:
         return [item["point"][0]], [item["point"][1]]
+    axes = item.get("axes") or {"slew": ["slew"], "load": ["load"], "both": ["slew", "load"]}[scanned["split"]]
     middle = scanmod.PARTS // 2
-    slews = [scanmod.lattice(*item["slews"])[middle]] if scanned["split"] in ("slew", "both") else []
-    loads = [scanmod.lattice(*item["loads"])[middle]] if scanned["split"] in ("load", "both") else []
+    slews = [scanmod.lattice(*item["slews"])[middle]] if "slew" in axes else []
+    loads = [scanmod.lattice(*item["loads"])[middle]] if "load" in axes else []
     return slews, loads
+
+
+def edge_points(item):
+    """The points on the edges of a delay check's cell that tell along which axis its miss lies, as (axis, pair):
+    at the check's slew on the two load edges, where the bilinear value is the slew's linear interpolation, and
+    at its load on the two slew edges. A check point on an edge of its cell gives none."""
+    (s, l), (s0, s1), (l0, l1) = item["point"], item["slews"], item["loads"]
+    if not (s0 < s < s1 and l0 < l < l1):
+        return []
+    return [("slew", (s, l0)), ("slew", (s, l1)), ("load", (s0, l)), ("load", (s1, l))]
+
+
+def miss_axes(item):
+    """The axes along which a missed delay check's Monte Carlo miss lies, from its cell's edge points (follow): a
+    check point on a slew edge of its cell misses along the load, one on a load edge along the slew, and one
+    inside the cell along the single axis whose edge points miss by more than half their bound, else along both.
+    An edge point that could not be judged counts as a miss."""
+    (s, l), (s0, s1), (l0, l1) = item["point"], item["slews"], item["loads"]
+    inside = (s0 < s < s1, l0 < l < l1)
+    if not any(inside):
+        raise BetweenError(f"the check point ({s:g}, {l:g}) is a corner of its cell")
+    if not inside[0]:
+        return ["load"]
+    if not inside[1]:
+        return ["slew"]
+    edges = item.get("edges")
+    if not edges or {entry["axis"] for entry in edges} != {"slew", "load"}:
+        raise BetweenError("the check has no Monte Carlo runs on its cell's edges")
+    over = sorted({entry["axis"] for entry in edges if entry.get("score") is None or entry["score"] > 0.5})
+    return over if len(over) == 1 else ["slew", "load"]
 
 
 @dataclass
@@ -391,10 +433,11 @@ def _report_rows(text):
 
 def _reasons(text):
     """A failed arc's reasons as the report joins them ('; '). A delay centre's reason holds its plain
-    figures after a '; ' of its own (plain_text), so that part goes back onto the reason before it."""
+    figures and its raw reference's after a '; ' of their own (plain_text, raw_text), so those parts go back onto
+    the reason before them."""
     found = []
     for part in text.split("; "):
-        if part.startswith(PLAIN) and found:
+        if part.startswith((PLAIN, RAW)) and found:
             found[-1] += "; " + part
         else:
             found.append(part)
@@ -627,6 +670,27 @@ class Checker:
                 found[(pair, way, table)] = place
         return found
 
+    def raw(self, pair, way, table, written):
+        """A raw reference of the way's delay at the pair against the written (bilinear) std, early and late sigma
+        (ns): RAW_SAMPLES in sub-decks with the reference seeds at the table's own step, and more, up to
+        RAW_LARGEST, where the rule of its raw samples asks more. Returns {"samples", "rows"} (betweenref.judge)."""
+        self._nominal([pair])
+        state, number = way
+        bench = self.plan.benches[state]
+        place = decks.Point(0, pair[0], pair[1], self.engine.corner.temp, self.engine.corner.vdd)
+        share = self.arc.table_share.get(table, decks.STEP_SHARE_MONTECARLO)
+        where = f"{self.key} {table[0]} delay at slew {pair[0]:g}, load {pair[1]:g}"
+        count = RAW_SAMPLES
+        while True:
+            nominal = {bench.output: {0: self.nominals[state][pair]}}
+            delays, moves = betweenref.raw_run(self.engine, bench, place, nominal, self.netlist, number, count, share,
+                                               where)
+            rows = betweenref.rows_of(written, delays, moves)
+            asked = max(row["required"] for row in rows)
+            if asked <= count or count >= RAW_LARGEST:
+                return {"samples": count, "rows": rows}
+            count = min(RAW_LARGEST, 1000 * math.ceil(asked / 1000))
+
     def extend(self, grid, slews, loads, limit):
         """Add slews and loads to the grid: every new point runs every way nominally and its slowest way with
         mismatch, as the kit's points did."""
@@ -748,8 +812,61 @@ def cell_key(record):
 
 
 def _bad(item):
-    """A decided miss of a cell whose corners share a way, or a check that cannot be decided."""
-    return bool(item["undecided"]) or (item["missed"] and not item["straddles"])
+    """A decided miss of a cell whose corners share a way, unless a raw reference at the point held it within
+    SIGMA_BOUND (decide), or a check that cannot be decided."""
+    return bool(item["undecided"]) or (item["missed"] and not item["straddles"] and not item.get("raw_within"))
+
+
+def follow(checker, grid, items, limit):
+    """Run the Monte Carlo points on the edges of each missed delay check's cell (edge_points) on the Liberty
+    runs' seeds, judge the bilinear value there against the check's bound, and give each item the axes of its
+    miss (miss_axes). An edge point's score is its worst sigma error over the bound, or its mean's share of its
+    bound where that is larger."""
+    arc = checker.arc
+    wanted = sorted({(pair, tuple(item["ways"][0]["way"]), (item["edge"], item["quantity"]))
+                     for item in items for _, pair in edge_points(item)})
+    places = checker.places(wanted, limit) if wanted else {}
+    for item in items:
+        table, way = (item["edge"], item["quantity"]), tuple(item["ways"][0]["way"])
+        item["edges"] = []
+        for axis, pair in edge_points(item):
+            entry = {"axis": axis, "point": list(pair), "score": None}
+            point = places[(pair, way, table)].statistics(arc.shifts)
+            if point is None:
+                entry["undecided"] = "failed samples"
+            elif point.residual_share > limit:
+                entry["undecided"] = f"a fit that leaves {point.residual_share:.3f} of its standard deviation"
+            else:
+                bilinear = grid.bilinear(table, arc.shifts, *pair, _nldm(arc, *table))
+                judged = judge(bilinear, direct_values(point), item["bound"])
+                entry.update(errors=judged["errors"], mean_score=judged["mean_score"],
+                             score=max(judged["worst_sigma"] / item["bound"], abs(judged["mean_score"])))
+            item["edges"].append(entry)
+        item["axes"] = miss_axes(item)
+
+
+def decide(checker, grid, checks):
+    """Decide with a raw reference each miss of a delay table of the final index that is past its class's bound
+    but within SIGMA_BOUND, its mean within its own bound, where no miss of that table is worse and it has at
+    most RAW_CHECKS of them. A miss whose standard deviation and early and late sigma all hold within SIGMA_BOUND
+    of the raw reference, decided at a quarter of its step and at the size that its rule asks, no longer counts
+    (raw_within)."""
+    final = {(s0, s1, l0, l1) for _, _, s0, s1, l0, l1 in cells_of(grid.slews, grid.loads)}
+    latest = {}
+    for item in checks:
+        latest[(cell_key(item), item["edge"], item["quantity"])] = item
+    by_table = {}
+    for (key, edge, quantity), item in latest.items():
+        if key in final and quantity in REFINED and _bad(item):
+            by_table.setdefault((edge, quantity), []).append(item)
+    for table, items in sorted(by_table.items()):
+        if len(items) > RAW_CHECKS or any(item["undecided"] or item["straddles"] or item["worst_sigma"] > SIGMA_BOUND
+                                          or abs(item["mean_score"]) > 1 for item in items):
+            continue
+        for item in sorted(items, key=lambda item: item["cell"]):
+            found = checker.raw(tuple(item["point"]), tuple(item["ways"][0]["way"]), table, item["bilinear"])
+            item["raw"] = found
+            item["raw_within"] = all(row["within"] for row in found["rows"])
 
 
 def refine(checker, grid, limit, rounds=ROUNDS):
@@ -761,7 +878,8 @@ def refine(checker, grid, limit, rounds=ROUNDS):
     a transition table that cannot be decided there, has its LVF tables left out with its nominal table kept: a
     transition table's because added points do not close the valley where its sensitivity changes sign (design
     review B-1), a delay table's once the last round or the point budget stops the refinement (design review
-    B-3), with the reason that stopped it.
+    B-3), with the reason that stopped it, unless a raw reference decides each of its misses within SIGMA_BOUND
+    (decide). A delay miss before the last round is split along the axes of its Monte Carlo miss (follow).
     """
     record = {"base_slews": list(grid.slews), "base_loads": list(grid.loads), "rounds": [], "checks": [],
               "failed": None, "left_out_tables": {}}
@@ -780,7 +898,10 @@ def refine(checker, grid, limit, rounds=ROUNDS):
         if undecided:
             record["failed"] = [_describe(item) for item in undecided]
             break
-        misses = [asked_for(item) for item in delay if _bad(item)]
+        bad = [item for item in delay if _bad(item)]
+        if bad and number < rounds:
+            follow(checker, grid, [item for item in bad if item.get("scan") and not item["straddles"]], limit)
+        misses = [asked_for(item) for item in bad]
         # a transition table's decided misses refine the index too, unless its LVF is left out already
         settled = getattr(getattr(checker, "engine", None), "settled", None)
         moving = [asked_for(item) for item in found
@@ -812,6 +933,8 @@ def refine(checker, grid, limit, rounds=ROUNDS):
         slews, loads = chosen
         record["rounds"].append({"slews": slews, "loads": loads})
         checker.extend(grid, slews, loads, limit)
+    if stopped:
+        decide(checker, grid, record["checks"])
     record["stopped"] = stopped
     record["left_out_tables"] = left_out_tables(record["checks"], grid.slews, grid.loads, stopped)
     return grid, record
@@ -928,10 +1051,23 @@ def _describe(item):
     errors = ", ".join(f"{kind} {100 * item['errors'][kind]:+.1f}%" for kind in SIGMAS)
     text = (f"{where}: bilinear against direct {errors}, mean {1e3 * item['mean_error']:+.2f} ps "
             f"({abs(item['mean_score']):.2f} of its bound)")
-    return text + plain_text(item)
+    return text + plain_text(item) + raw_text(item)
 
 
 PLAIN = "plain 200-sample std "
+RAW = "raw reference of "
+
+
+def raw_text(item):
+    """A raw reference's figures where one decided the check, or ''."""
+    found = item.get("raw")
+    if not found:
+        return ""
+    rows = ", ".join(f"{row['statistic']} {100 * row['error']:+.1f}%"
+                     + ("" if row["decided"] else " (undecided)") + (" (undersized)" if row["undersized"] else "")
+                     for row in found["rows"])
+    verdict = "within" if item.get("raw_within") else "not within"
+    return f"; {RAW}{found['samples']} samples against the bilinear value {rows}, {verdict} {100 * SIGMA_BOUND:g}%"
 
 
 def plain_text(item):
@@ -1060,7 +1196,8 @@ def _figures(records):
     mean = [abs(r["mean_score"]) for r in decided]
     return {"centres": len(decided), "sigma_worst": max(sigma), "sigma_median": float(np.median(sigma)),
             "mean_worst": max(mean), "mean_median": float(np.median(mean)),
-            "misses": sum(r["missed"] for r in decided)}
+            "misses": sum(r["missed"] for r in decided),
+            "raw_within": sum(bool(r["missed"] and r.get("raw_within")) for r in decided)}
 
 
 def summary(record, slews, loads):

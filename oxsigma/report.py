@@ -376,11 +376,15 @@ def _between_markdown(data):
              "bilinear value of the written tables: a delay table's standard deviation, early and late sigma "
              "within its class's bound (above), a transition table's within 10% relative, and the mean (NLDM "
              "value plus mean shift) within 5% or 2 ps. Where a delay table misses in a cell whose four corners "
-             "share one way, the checked point's slew and load join the arc's LVF index, for at most "
-             f"{betweenmod.ROUNDS} rounds and at most {betweenmod.POINT_FACTOR} times the kit's points. An output "
-             "edge's transition tables that miss at a centre of the final index have their LVF tables left out, "
-             "and so do its delay tables that still miss there once the rounds or the point budget stop the "
-             "refinement, each with its nominal table kept. "
+             "share one way, Monte Carlo runs on the cell's edges at the checked point's slew and load tell along "
+             "which axis the miss lies, and the middle of the cell's interval on that axis, or on both, joins the "
+             f"arc's LVF index, for at most {betweenmod.ROUNDS} rounds and at most {betweenmod.POINT_FACTOR} times "
+             "the kit's points. An output edge's transition tables that miss at a centre of the final index have "
+             "their LVF tables left out, and so do its delay tables that still miss there once the rounds or the "
+             "point budget stop the refinement, each with its nominal table kept. A delay miss there that is within "
+             f"{100 * betweenmod.SIGMA_BOUND:g}% but past the class's bound is first decided by a raw reference of "
+             f"at least {betweenmod.RAW_SAMPLES} samples at the point, and one that holds within "
+             f"{100 * betweenmod.SIGMA_BOUND:g}% of it no longer counts. "
              "Sigma error is the largest of the three sigmas' relative errors over the cells whose corners share a "
              "way. The mean's error is given as a share of its bound. 'Before' is the first check (every cell of "
              "the kit's index, or the listed cells), 'after' the cells of the final index.", "",
@@ -407,18 +411,22 @@ def _between_markdown(data):
              for edge, figures in sorted((record.get("delay_after") or {}).items()) if figures]
     if edges:
         lines += ["", "Each output edge's delay table at the checks of the final index's cells: worst and median "
-                  "sigma error, misses, and whether its LVF tables are written:", "",
-                  "| arc | delay table | checks | sigma worst / median | misses | LVF |", "|---|---|---|---|---|---|"]
+                  "sigma error, misses (and of them those that a raw reference held), and whether its LVF tables are "
+                  "written:", "",
+                  "| arc | delay table | checks | sigma worst / median | misses (held by a raw reference) | LVF |",
+                  "|---|---|---|---|---|---|"]
         for name, edge, figures in edges:
-            out = f"{edge} delay" in (found[name].get("left_out_tables") or {}) or bool(found[name]["failed"])
-            lines.append(f"| {name} | {edge} delay | {figures['centres']} | {_percent(figures['sigma_worst'])} / "
-                         f"{_percent(figures['sigma_median'])} | {figures['misses']} | "
-                         f"{'left out' if out else 'written'} |")
+            table = omission.table_name(edge, "delay")
+            out = table in (found[name].get("left_out_tables") or {}) or bool(found[name]["failed"])
+            lines.append(f"| {name} | {table} | {figures['centres']} | {_percent(figures['sigma_worst'])} / "
+                         f"{_percent(figures['sigma_median'])} | {figures['misses']} ({figures.get('raw_within', 0)}) "
+                         f"| {'left out' if out else 'written'} |")
     missed = [(name, line) for name, record in found.items() for line in record.get("delay_misses") or []]
     if missed:
         lines += ["", "Every delay check that missed, in any round, with the plain 200-sample standard deviation at "
                   "the point beside the bilinear value of its four corners' plain values, so that a miss in the "
-                  "samples can be told from a miss in the fit:", ""]
+                  "samples can be told from a miss in the fit, and the raw reference that decided it where one ran:",
+                  ""]
         lines += [f"- {name}: {line}" for name, line in missed]
     failed = [(name, record) for name, record in found.items() if record["failed"]]
     if failed:

@@ -50,9 +50,15 @@ def place(sigma, way=WAY, failed=0, mean=1.0, residual_share=0.01):
 class Checker:
     """Stands for the runs of one arc: each place's sigma from `truth`, its way from `way_of`."""
 
-    def __init__(self, truth, way_of=lambda s, l: WAY, failed=(), residual=None, nominal=None, table=TABLE):
+    def __init__(self, truth, way_of=lambda s, l: WAY, failed=(), residual=None, nominal=None, table=TABLE,
+                 scan_truth=None, raw=None):
         self.table = table
         self.truth = truth
+        # the scan's first-order sigma, where it differs from the Monte Carlo one
+        self.scan_truth = scan_truth or truth
+        # the raw references' rows: {pair: [within of std, early, late]}
+        self.raw_rows = raw or {}
+        self.raw_asked = []
         self.way_of = way_of
         self.failed = set(failed)
         self.residual = residual or {}
@@ -70,7 +76,13 @@ class Checker:
     def scan(self, wanted):
         """First-order sigma at each lattice point, from the same truth as the places; None at a failed pair."""
         self.scanned += list(wanted)
-        return {(pair, way): None if pair in self.failed else self.truth(*pair, way) for pair, way in wanted}
+        return {(pair, way): None if pair in self.failed else self.scan_truth(*pair, way) for pair, way in wanted}
+
+    def raw(self, pair, way, table, written):
+        self.raw_asked.append(pair)
+        rows = [{"statistic": kind, "error": 0.01 if within else 0.2, "decided": True, "undersized": False,
+                 "within": within} for kind, within in zip(between.SIGMAS, self.raw_rows[pair])]
+        return {"samples": between.RAW_SAMPLES, "rows": rows}
 
     def places(self, wanted, limit):
         return {(pair, way, table): place(self.truth(*pair, way), way, int(pair in self.failed),
@@ -1041,4 +1053,155 @@ def test_the_report_gives_each_delay_table_at_the_final_cells(monkeypatch, misse
     assert figures["sigma_worst"] == pytest.approx(0.2 if missed else 0.0)
     lines = report._between_markdown({"between": {"X A->Y": found}})
     row = next(line for line in lines if line.startswith("| X A->Y | rise delay |"))
-    assert row.endswith(f"| {int(missed)} | {shown} |")
+    assert row.endswith(f"| {int(missed)} (0) | {shown} |")
+
+
+def test_the_report_counts_a_miss_that_its_raw_reference_held_and_writes_the_table():
+    from oxsigma import report
+    _, record, _ = _stopped(0.08, (True, True, True))
+    found = between.summary(record, SLEWS, LOADS)
+    assert found["delay_after"]["rise"]["misses"] == 1 and found["delay_after"]["rise"]["raw_within"] == 1
+    lines = report._between_markdown({"between": {"X A->Y": found}})
+    row = next(line for line in lines if line.startswith("| X A->Y | rise delay |"))
+    assert row.endswith("| 1 (1) | written |")
+    assert any("raw reference of 16000 samples" in line for line in lines)
+
+
+# the axis of the Monte Carlo miss, and the raw reference that decides a miss within ten percent
+
+
+def _step_in_slew(s, l, way):
+    """A sigma that jumps by half along the slew inside cell [1, 1], whatever the load."""
+    return 1.5 if s >= 2.9 else 1.0
+
+
+def _bend_in_load_with_a_bump(s, l, way):
+    """A first-order sigma that bends along the load, a little higher along the middle slew of cell [1, 1], so
+    that its scan puts the check inside the cell and asks for a split along the load."""
+    return math.sqrt(l) * (1.01 if s == 3.0 else 1.0)
+
+
+def test_a_miss_that_the_scan_does_not_see_along_the_slew_splits_the_slew():
+    checker = Checker(_step_in_slew, scan_truth=_bend_in_load_with_a_bump)
+    record = between.check_cells(checker, grid_of(checker), [(1, 1, 2.0, 4.0, 4.0, 16.0)], 0.1)[0]
+    assert record["scan"]["split"] == "load" and tuple(record["point"]) == (3.0, 7.0)
+    assert record["missed"] and record["errors"]["std"] == pytest.approx(1.25 / 1.5 - 1)
+    between.follow(checker, grid_of(checker), [record], 0.1)
+    # on the load edges the slew's interpolation misses as inside, on the slew edges nothing does
+    scores = {tuple(entry["point"]): entry["score"] for entry in record["edges"]}
+    assert scores[(3.0, 4.0)] == pytest.approx(abs(1.25 / 1.5 - 1) / 0.1)
+    assert scores[(3.0, 16.0)] == pytest.approx(scores[(3.0, 4.0)])
+    assert scores[(2.0, 7.0)] == pytest.approx(0) and scores[(4.0, 7.0)] == pytest.approx(0)
+    assert record["axes"] == ["slew"]
+    assert between.asked_for(record) == ([3.0], [])
+
+
+def test_refine_adds_the_slew_of_a_miss_along_the_slew_and_no_load():
+    checker = Checker(_step_in_slew, scan_truth=_bend_in_load_with_a_bump)
+    _, record = between.refine(checker, grid_of(checker), 0.1, rounds=1)
+    assert record["rounds"][0]["slews"] == [3.0] and 10.0 not in record["rounds"][0]["loads"]
+
+
+def _item(point, slews=(2.0, 4.0), loads=(4.0, 16.0), slew_scores=(0.0, 0.0), load_scores=(0.0, 0.0)):
+    edges = [{"axis": "slew", "point": [point[0], l], "score": v} for l, v in zip(loads, slew_scores)]
+    edges += [{"axis": "load", "point": [s, point[1]], "score": v} for s, v in zip(slews, load_scores)]
+    return {"point": list(point), "slews": list(slews), "loads": list(loads), "edges": edges}
+
+
+@pytest.mark.parametrize("slew_scores, load_scores, axes", [
+    ((0.51, 0.0), (0.0, 0.5), ["slew"]), ((0.0, 0.51), (0.5, 0.0), ["slew"]),
+    ((0.5, 0.0), (0.0, 0.51), ["load"]), ((0.0, 0.5), (0.51, 0.0), ["load"]),
+    ((0.6, 0.0), (0.0, 0.6), ["slew", "load"]), ((0.5, 0.5), (0.5, 0.5), ["slew", "load"]),
+    ((None, 0.0), (0.0, 0.0), ["slew"]), ((0.0, 0.0), (0.0, None), ["load"])])
+def test_the_axes_of_a_miss_are_those_whose_edges_miss_past_half_the_bound(slew_scores, load_scores, axes):
+    assert between.miss_axes(_item((3.0, 10.0), slew_scores=slew_scores, load_scores=load_scores)) == axes
+
+
+def test_a_check_on_an_edge_of_its_cell_misses_along_that_edge_and_one_on_a_corner_fails():
+    assert between.edge_points(_item((2.0, 10.0))) == []
+    assert between.miss_axes({"point": [2.0, 10.0], "slews": [2.0, 4.0], "loads": [4.0, 16.0]}) == ["load"]
+    assert between.miss_axes({"point": [3.0, 16.0], "slews": [2.0, 4.0], "loads": [4.0, 16.0]}) == ["slew"]
+    with pytest.raises(between.BetweenError, match="corner"):
+        between.miss_axes({"point": [4.0, 16.0], "slews": [2.0, 4.0], "loads": [4.0, 16.0]})
+    with pytest.raises(between.BetweenError, match="edges"):
+        between.miss_axes({"point": [3.0, 10.0], "slews": [2.0, 4.0], "loads": [4.0, 16.0], "edges": []})
+
+
+# a delay bound of 10% less 3.42%: a check 8% off misses the bound and holds within 10%
+
+
+def _stopped(error, raw, margin=0.0342):
+    p = peak_of(0, 0)
+    checker = Checker(flat_but({p: 1 / (1 + error)}), raw={p: raw})
+    checker.margin = margin
+    _, record = between.refine(checker, grid_of(checker), 0.1, rounds=0)
+    return checker, record, p
+
+
+def test_a_miss_within_ten_percent_that_its_raw_reference_holds_keeps_its_table():
+    checker, record, p = _stopped(0.08, (True, True, True))
+    assert checker.raw_asked == [p]
+    assert "rise delay" not in record["left_out_tables"] and record["failed"] is None
+    item = next(item for item in record["checks"] if item["raw"])
+    assert item["missed"] and item["raw_within"]
+    assert "raw reference of 16000 samples" in between._describe(item) and "within 10%" in between._describe(item)
+
+
+@pytest.mark.parametrize("raw", [(False, True, True), (True, False, True), (True, True, False)])
+def test_a_miss_whose_raw_reference_misses_leaves_its_table_out_with_the_raw_figures(raw):
+    checker, record, p = _stopped(0.08, raw)
+    reasons = record["left_out_tables"]["rise delay"]
+    assert reasons[0] == "after 0 rounds of LVF index refinement"
+    assert "raw reference of 16000 samples" in reasons[1] and "not within 10%" in reasons[1]
+
+
+def test_a_miss_past_ten_percent_runs_no_raw_reference_and_leaves_its_table_out():
+    checker, record, _ = _stopped(0.1001, (True, True, True))
+    assert checker.raw_asked == []
+    assert "raw reference" not in record["left_out_tables"]["rise delay"][1]
+
+
+def test_a_table_with_more_misses_than_the_raw_references_take_runs_none(monkeypatch):
+    monkeypatch.setattr(between, "RAW_CHECKS", 1)
+    first, second = peak_of(0, 0), peak_of(1, 1)
+    checker = Checker(flat_but({first: 1 / 1.08, second: 1 / 1.08}), raw={first: (True,) * 3, second: (True,) * 3})
+    checker.margin = 0.0342
+    _, record = between.refine(checker, grid_of(checker), 0.1, rounds=0)
+    assert checker.raw_asked == [] and len(record["left_out_tables"]["rise delay"]) == 3
+
+
+def test_a_miss_decided_by_its_raw_reference_reads_back_whole_from_a_report():
+    _, record, _ = _stopped(0.08, (False, True, True))
+    reason = record["left_out_tables"]["rise delay"][1]
+    other = "round 3 would take the LVF index past its budget"
+    for reasons in ([reason, other], [other, reason]):
+        assert between._reasons("; ".join(reasons)) == reasons
+
+
+class _RawEngine:
+    """Stands for the engine of a raw reference: Gaussian delays whose rule asks for `asked` samples."""
+
+    def __init__(self):
+        self.corner = SimpleNamespace(temp=25.0, vdd=1.8)
+        self.counts = []
+
+
+@pytest.mark.parametrize("asked, counts", [(15_000, [16_000]), (16_001, [16_000, 17_000]),
+                                           (70_000, [16_000, 64_000])])
+def test_a_raw_reference_grows_to_the_size_its_rule_asks_up_to_its_largest(monkeypatch, asked, counts):
+    engine = _RawEngine()
+    plan = SimpleNamespace(benches=[SimpleNamespace(output="Y")])
+    arc = SimpleNamespace(table_share={})
+    checker = between.Checker(engine, plan, arc, None, None, "x A->Y")
+    checker.nominals = [{(0.1, 0.01): {"nominal": 1}}]
+
+    def raw_run(engine, bench, place, nominal, netlist, number, count, share, where):
+        assert nominal == {"Y": {0: {"nominal": 1}}} and (place.slew, place.load) == (0.1, 0.01)
+        engine.counts.append(count)
+        return np.zeros(count), {}
+
+    monkeypatch.setattr(between.betweenref, "raw_run", raw_run)
+    monkeypatch.setattr(between.betweenref, "rows_of", lambda written, delays, moves: [
+        {"statistic": "late", "required": asked, "within": True}])
+    found = checker.raw((0.1, 0.01), (0, 1), ("rise", "delay"), {})
+    assert engine.counts == counts and found["samples"] == counts[-1]

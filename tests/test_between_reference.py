@@ -26,8 +26,8 @@ POINTS = ROOT / "tests" / "cases" / "between_points.json"
 
 
 def _label(point, statistic):
-    return f"{point['cell']} {point['related']}->{point['output']} {point['edge']} {point['slew']:g} {point['load']:g} " \
-           f"{statistic}"
+    arc = f"{point['cell']} {point['related']}->{point['output']}"
+    return f"{arc} {point['edge']} {point['slew']:g} {point['load']:g} {statistic}"
 
 
 # the committed report's values that miss, by point and statistic, with the reason

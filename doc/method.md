@@ -302,27 +302,43 @@ decks of 16 points and the scan in decks of 8 points, side by side.
 - Where a delay table misses and the four corners of its cell share one way
   (side state and input edge), the cell is split at the middle of its slew
   interval, of its load interval, or of both, and those points join the
-  arc's LVF index, for at most four rounds. The scan's lattice decides the
-  split: a single axis where splitting it alone brings the first-order error
-  of both halves within half the bound (the axis of smaller error where both
-  do), else both. Cells of one interval share its middle, so a row of misses
-  adds one slew. Every new point runs as the kit's points did (every way
-  nominally, the chosen way with mismatch). The LVF index of an arc can so
-  differ from its NLDM index, and every LVF table writes its own `index_1`
-  and `index_2`. The skewness table follows the others.
-- A delay table that still misses at a check of the final index, once the
-  fourth round has run or the next round would take the index past ten times
-  the kit's points, has its LVF tables left out, and the arc keeps its
-  nominal table (design review B-3). It stands in `signoff/pending` as
-  `omitted:CORNER:CELL/ARC/EDGE_delay` with the reason that stopped the
-  refinement and every check that missed. The first-order scan cannot see
-  every such miss: at nor2_2's B->Y rise delay and 0.5 fF, the plain
+  arc's LVF index, for at most four rounds. The Monte Carlo miss decides the
+  split, because the first-order scan does not see every bend of the sigma.
+  We run four more 200-sample points on the Liberty runs' seeds, on the
+  cell's edges at the check point's slew and load. On a load edge the
+  bilinear value is the slew's linear interpolation alone, and on a slew edge
+  the load's. An axis whose two edge points miss by more than half the bound
+  (the worse of the sigma error over the bound and the mean's share of its
+  bound) is split alone, and the cell is split along both axes where both or
+  neither do. A check point that lies on an edge of its cell misses along
+  that edge. At nor2_2's B->Y rise delay and 0.5 fF, for example, the plain
   200-sample standard deviation climbs from 0.435 to 0.525 ps between slews
-  of 0.0553 and 0.0596 ns and changes by at most 2.1% with a step four
-  times finer (18 runs of 200 samples on the Liberty runs' seeds, through the
-  package's `Characteriser` from a scratch script that is not committed), so
-  the scan's split by load left that rise in place. A delay
-  check that cannot be decided still leaves the whole arc out.
+  of 0.0553 and 0.0596 ns, which the first-order scan does not show, so a
+  split chosen by the scan went by load and left that rise in place. Cells of
+  one interval share its middle, so a row of misses adds one slew. Every new
+  point runs as the kit's points did (every way nominally, the chosen way
+  with mismatch). The LVF index of an arc can so differ from its NLDM index,
+  and every LVF table writes its own `index_1` and `index_2`. The skewness
+  table follows the others.
+- The refinement stops after the fourth round or where the next round would
+  take the index past ten times the kit's points. A delay miss of the final
+  index that is past its class's bound but within 10%, with its mean within
+  its bound, is then decided by a raw reference at the check point. It runs
+  16,000 samples of the check's way in sub-decks with the reference seeds, at
+  the table's step, and more, up to 64,000, where the rule of the sigma
+  proof asks more of its samples. Its first sub-decks run again at a quarter
+  of the step. A miss whose standard deviation and early and late sigma all
+  hold within 10% of the raw values, each decided at the finer step and at
+  the size its rule asks, no longer counts. The class's bound is a
+  sufficient test, and the raw reference decides what it leaves open against
+  the specification's 10%. A table with a miss past 10%, or with more than
+  eight misses, runs no raw reference.
+- A delay table that still misses at a check of the final index then has its
+  LVF tables left out, and the arc keeps its nominal table (design review
+  B-3). It stands in `signoff/pending` as `omitted:CORNER:CELL/ARC/EDGE_delay`
+  with the reason that stopped the refinement and every check that missed,
+  each with its raw reference where one ran. A delay check that cannot be
+  decided still leaves the whole arc out.
 - A transition table that misses at a centre of the final index has its LVF
   tables left out of the arc, which keeps its nominal transition table. It
   stands in `signoff/pending` as `omitted:CORNER:CELL/ARC/EDGE_transition` with
