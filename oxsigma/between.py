@@ -49,6 +49,7 @@ from . import decks
 from . import liberty
 from . import montecarlo
 from . import omission
+from . import reference
 from . import scan as scanmod
 from . import stats
 from . import tables as tablemod
@@ -864,9 +865,13 @@ def decide(checker, grid, checks):
                                           or abs(item["mean_score"]) > 1 for item in items):
             continue
         for item in sorted(items, key=lambda item: item["cell"]):
-            found = checker.raw(tuple(item["point"]), tuple(item["ways"][0]["way"]), table, item["bilinear"])
+            try:
+                found = checker.raw(tuple(item["point"]), tuple(item["ways"][0]["way"]), table, item["bilinear"])
+            except (betweenref.BetweenReferenceError, reference.ReferenceError) as error:
+                # a reference that cannot run leaves its miss standing, and the table out with the reason
+                found = {"samples": None, "rows": [], "failed": str(error)}
             item["raw"] = found
-            item["raw_within"] = all(row["within"] for row in found["rows"])
+            item["raw_within"] = bool(found["rows"]) and all(row["within"] for row in found["rows"])
 
 
 def refine(checker, grid, limit, rounds=ROUNDS):
@@ -1063,6 +1068,8 @@ def raw_text(item):
     found = item.get("raw")
     if not found:
         return ""
+    if found.get("failed"):
+        return f"; {RAW}the point could not run ({found['failed']}), not within {100 * SIGMA_BOUND:g}%"
     rows = ", ".join(f"{row['statistic']} {100 * row['error']:+.1f}%"
                      + ("" if row["decided"] else " (undecided)") + (" (undersized)" if row["undersized"] else "")
                      for row in found["rows"])

@@ -80,6 +80,8 @@ class Checker:
 
     def raw(self, pair, way, table, written):
         self.raw_asked.append(pair)
+        if self.raw_rows[pair] is None:
+            raise between.betweenref.BetweenReferenceError(f"{pair}: 3 reference samples failed at share 40")
         rows = [{"statistic": kind, "error": 0.01 if within else 0.2, "decided": True, "undersized": False,
                  "within": within} for kind, within in zip(between.SIGMAS, self.raw_rows[pair])]
         return {"samples": between.RAW_SAMPLES, "rows": rows}
@@ -1153,6 +1155,12 @@ def test_a_miss_whose_raw_reference_misses_leaves_its_table_out_with_the_raw_fig
     reasons = record["left_out_tables"]["rise delay"]
     assert reasons[0] == "after 0 rounds of LVF index refinement"
     assert "raw reference of 16000 samples" in reasons[1] and "not within 10%" in reasons[1]
+
+
+def test_a_raw_reference_that_cannot_run_leaves_its_table_out_with_the_reason():
+    checker, record, p = _stopped(0.08, None)
+    reason = record["left_out_tables"]["rise delay"][1]
+    assert "raw reference of the point could not run" in reason and "samples failed" in reason
 
 
 def test_a_miss_past_ten_percent_runs_no_raw_reference_and_leaves_its_table_out():
