@@ -1,13 +1,13 @@
 """Raw references between grid points (oxsigma.betweenref) and the committed report of the library's.
 
 The committed report, reports/tt_025C_1v80_between_reference.json, holds raw references inside the LVF cells of
-the library's delay tables (prove-between with tests/cases/between_points.json): 40,000 samples at three points of
-inv_1 A->Y's last cells (the fall delay where the library of 4b338c1 missed, and both delays at a quarter of the
-slew interval and half the load interval of the cell above it), and 16,000 samples at the checks where the
-library run of 10c9b48 found nor2_2 B->Y's rise delay and a21oi_2 B1->Y's fall delay missing their class's bound
-and left their LVF tables out. Each value must be within the specification's 10% of the bilinear value of the
-committed Liberty's tables, and a point whose tables the Liberty leaves out misses. A value that misses is a
-listed miss.
+the library's delay tables (prove-between with tests/cases/between_points.json). Three points lie in inv_1 A->Y's
+last cells, 40,000 samples each: the fall delay where the library of 4b338c1 missed, and both delays at a quarter
+of the slew interval and half the load interval of the cell above it. Eight lie in the cells of nor2_2 B->Y's rise
+delay and a21oi_2 B1->Y's rise and fall delay where the library of 10c9b48 missed between grid points, 16,000 or
+32,000 samples each: at the checks where that library missed and at the checks of the final index of the library
+run of a03e465. Each value must be within the specification's 10% of the bilinear value of the committed
+Liberty's tables, and a point whose tables the Liberty leaves out misses. A value that misses is a listed miss.
 """
 
 import json
@@ -31,17 +31,7 @@ def _label(point, statistic):
 
 
 # the committed report's values that miss, by point and statistic, with the reason
-NOR2_B_RISE = "the library run of 10c9b48 left out nor2_2 B->Y's rise delay LVF tables after its point budget"
-A21OI_B1_FALL = ("the library run of 10c9b48 left out a21oi_2 B1->Y's fall delay LVF tables, which missed its class's "
-                 "bound (early -7.2%) and not 10% after its point budget")
-LISTED = {
-    "nor2_2 B->Y rise 0.0618005 0.00084203 std": NOR2_B_RISE + " (raw std 0.000498 ns of 16,000 samples)",
-    "nor2_2 B->Y rise 0.0618005 0.00084203 early": NOR2_B_RISE + " (raw early sigma 0.000500 ns)",
-    "nor2_2 B->Y rise 0.0618005 0.00084203 late": NOR2_B_RISE + " (raw late sigma 0.000523 ns)",
-    "a21oi_2 B1->Y fall 0.017341 0.00116519 std": A21OI_B1_FALL + " (raw std 0.000396 ns of 16,000 samples)",
-    "a21oi_2 B1->Y fall 0.017341 0.00116519 early": A21OI_B1_FALL + " (raw early sigma 0.000396 ns)",
-    "a21oi_2 B1->Y fall 0.017341 0.00116519 late": A21OI_B1_FALL + " (raw late sigma 0.000406 ns)",
-}
+LISTED = {}
 
 
 def _rows():
