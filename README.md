@@ -65,29 +65,29 @@ section 6, and the method, section "LVF tables between grid points").
 
 | cell | arcs written | delay / transition tables with LVF | kit median error | worst delay sigma error between grid points (bound) | run |
 |---|---|---|---|---|---|
-| inv_1 | 1 of 1 | 2 of 2 / 0 of 2 | 11.3% | 8.4% (8.74%) | library run of 10c9b48, `reports/tt_025C_1v80.md` |
-| nor2_2 | 2 of 2 | 3 of 4 / 0 of 4 | 4.9% | 6.5% (6.58%) | library run of 10c9b48 |
-| a21oi_2 | 3 of 3 | 4 of 6 / 0 of 6 | 6.8% | 6.5% (6.58%) | library run of 10c9b48 |
-| mux2i_1 | 2 of 3 (S->Y left out) | 4 of 4 / 0 of 4 | 6.9% | 5.9% (5.95%) | library run of 10c9b48 |
+| inv_1 | 1 of 1 | 2 of 2 / 0 of 2 | 11.3% | 8.1% (8.74%) | library run of a03e465, `reports/tt_025C_1v80.md` |
+| nor2_2 | 2 of 2 | 4 of 4 / 0 of 4 | 4.9% | 6.5% (6.58%) | library run of a03e465 |
+| a21oi_2 | 3 of 3 | 6 of 6 / 0 of 6 | 6.8% | 6.6% (6.58%, within it before rounding) | library run of a03e465 |
+| mux2i_1 | 2 of 3 (S->Y left out) | 4 of 4 / 0 of 4 | 6.9% | 5.9% (5.95%) | library run of a03e465 |
 | fa_1 | 0 of 6 | 0 / 0 | not run | not run | `signoff/pending` |
 | ebufn_8 | 0 of 3 | 0 / 0 | not run | not run | `signoff/pending` |
 
 `signoff run signoff/library.toml` gave this library SIGNOFF OPEN, open only on
 the presence rows of fa_1 and ebufn_8, with a kit median error of 6.82% over
-its entries. Its nominal tables and pin capacitances are those of the library
-of 4b338c1, on which timed paths of two to four cells (inv_1 and nor2_2) were
-within 5.2% of ngspice in all 34 cases run (bound 10%; `doc/runs.md`), 18 of
-them in `tests/test_timed_path.py`. Three delay LVF tables are left out, each
-with its nominal table kept: nor2_2 B->Y's rise delay and both of a21oi_2
-B1->Y's, which still missed between grid points where the point budget
-stopped their refinement (up to +11.1% on nor2_2). Every transition LVF table
-is left out, because they miss between grid points and every class's
-transition references miss. Each left-out table and mux2i_1's S->Y stand in
-`liberty/tt_025C_1v80.omitted` and `signoff/pending`. Raw references of
-40,000 samples inside inv_1's last LVF cells hold the written delay tables
-within 5.4% (`reports/tt_025C_1v80_between_reference.md`, made by
-`prove-between`), where the library of 4b338c1 was 12.2% off at the same
-point. `doc/runs.md` gives the runs, their figures and their cost.
+its entries (run on the Liberty of the library run of a03e465). Its nominal
+tables and pin capacitances are those of the library of 4b338c1, on which
+timed paths of two to four cells (inv_1 and nor2_2) were within 5.2% of
+ngspice in all 34 cases run (bound 10%; `doc/runs.md`), 18 of them in
+`tests/test_timed_path.py`. Every delay table of the four cells carries its LVF
+tables. Every transition LVF table is left out, because they miss between grid
+points and every class's transition references miss. Each left-out table and
+mux2i_1's S->Y stand in `liberty/tt_025C_1v80.omitted` and `signoff/pending`.
+Raw references at eleven points inside the LVF cells of inv_1, nor2_2 B->Y and
+a21oi_2 B1->Y hold the written delay tables within 8.2%
+(`reports/tt_025C_1v80_between_reference.md`, made by `prove-between`), where
+the library of 4b338c1 was 12.2% off at one of inv_1's points and that of
+10c9b48 left nor2_2 B->Y's rise delay and a21oi_2 B1->Y's delay tables out.
+`doc/runs.md` gives the runs, their figures and their cost.
 
 ## Layout
 

@@ -372,18 +372,16 @@ between grid points. An entry without an outcome stops the run (design review
 DR31). The report says "not checked in this run" for an arc that holds no check
 of its own, with the outcome that the index gives it.
 
-The committed index was written by the library run of commit 10c9b48, as its
-`generated_by` note says, from the cache of the run of commit 0e9922c. It holds
-entries for inv_1, nor2_2, a21oi_2 and mux2i_1 only. Eight arcs passed (inv_1's
-A->Y, nor2_2's A->Y and B->Y, a21oi_2's A1->Y, A2->Y and B1->Y, and mux2i_1's
-A0->Y and A1->Y), nor2_2's B->Y with its rise delay table and a21oi_2's B1->Y
-with both delay tables left out, and mux2i_1's S->Y was not checked, being
-left out already on its raw reference. fa_1 and ebufn_8 have no entry, because
-that run did not characterise them. An index
-written before it carried outcomes (that of commit b135274) took them offline
-from its run's report and `.omitted` list by `python -m oxsigma index-outcomes`
-(commit b2eac07), because that run's cache was not on the machine. The command
-stays for such an index.
+The committed index was written by the library run of commit a03e465, as its
+`generated_by` note says. It holds entries for inv_1, nor2_2, a21oi_2 and
+mux2i_1 only. Eight arcs passed with both delay tables (inv_1's A->Y, nor2_2's
+A->Y and B->Y, a21oi_2's A1->Y, A2->Y and B1->Y, and mux2i_1's A0->Y and
+A1->Y), and mux2i_1's S->Y was not checked, being left out already on its raw
+reference. fa_1 and ebufn_8 have no entry, because that run did not
+characterise them. An index written before it carried outcomes (that of commit
+b135274) took them offline from its run's report and `.omitted` list by
+`python -m oxsigma index-outcomes` (commit b2eac07), because that run's cache
+was not on the machine. The command stays for such an index.
 
 ### Cells checked in CI
 

@@ -3,13 +3,95 @@
 These are the figures of the runs that wrote the committed files and of the
 studies that shaped the method, each with the run or commit that made it. The
 committed library, its LVF index, its report and the committed sample come from
-the library run of commit 10c9b48, from the cache of the run of commit 0e9922c.
-Older runs are kept for what they measured, and their figures hold for that
-commit only.
+the library run of commit a03e465. Older runs are kept for what they measured,
+and their figures hold for that commit only.
+
+## Library run of a03e465
+
+The committed library, its LVF index and report were written at commit a03e465
+by the library run's first command with `--cells inv_1 nor2_2 a21oi_2 mux2i_1
+--jobs 8`, in 7113 s on eight workers. It simulated 6801 decks and took 1460
+from the cache, which held the decks of a run of nor2_2's B->Y and a21oi_2's
+B1->Y alone with the same package (`--cells nor2_2:B a21oi_2:B1`, stopped
+once the library run could start). The decks it used took 62,295 ngspice
+core-seconds (inv_1 2134, nor2_2 13,479, a21oi_2 22,597, mux2i_1 24,085),
+56,127 of them between grid points (inv_1 2002, nor2_2 12,290, a21oi_2
+20,521, mux2i_1 21,314). The sample was written from the same cache by the
+second command at commit 5a929cf (417 decks from the cache, none simulated).
+
+Its package splits a missed cell along the axis where Monte Carlo points on
+the cell's edges miss, where the package of 10c9b48 split it as the
+first-order scan asked (the method, section "LVF tables between grid points").
+The run was priced at its start from the run of 0e9922c, whose decks took
+102,240 core-seconds (the inverter class 2516, the NOR and AOI class 56,409,
+the MUX class 43,315), with four more 200-sample points per missed check and
+a raw reference of 16,000 to 64,000 samples for each miss left within 10%.
+It took 61% of that, because the indexes came out smaller. No delay check
+missed at a final index, so no raw reference ran in it.
+
+| arc | LVF index | worst delay sigma error at the final cells | class bound | delay LVF |
+|---|---|---|---|---|
+| inv_1 A->Y | 17 x 14 | rise 8.1%, fall 7.2% | 8.74% | both written |
+| nor2_2 A->Y | 17 x 12 | rise 4.9%, fall 6.4% | 6.58% | both written |
+| nor2_2 B->Y | 18 x 13 | rise 6.4%, fall 6.5% | 6.58% | both written |
+| a21oi_2 A1->Y | 13 x 10 | rise 4.4%, fall 6.5% | 6.58% | both written |
+| a21oi_2 A2->Y | 9 x 9 | rise 6.4%, fall 5.8% | 6.58% | both written |
+| a21oi_2 B1->Y | 20 x 14 | rise 6.6%, fall 6.3% | 6.58% | both written |
+| mux2i_1 A0->Y | 18 x 14 | rise 5.4%, fall 4.8% | 5.95% | both written |
+| mux2i_1 A1->Y | 16 x 14 | rise 5.9%, fall 4.8% | 5.95% | both written |
+
+The report rounds to 0.1%, and a21oi_2 B1->Y's rise delay at 6.6% is within
+its bound of 6.58% before rounding, as it counts no miss. The nominal tables
+and the input pin capacitances are those of the library of 10c9b48 (and so of
+4b338c1), value for value, so the timed paths below hold for this library too.
+`signoff run signoff/library.toml` gave SIGNOFF OPEN, open only on the
+presence rows of fa_1 and ebufn_8: logic 4 of 4, arcs 73 of 73, and the kit
+median error 6.82%. `synth/run.sh` maps `synth/small.v` onto it with ABC's
+Liberty mapper (a21oi_2 x3, inv_1 x4, nor2_2 x3, mux2i_1 as -dont_use).
+
+nor2_2 B->Y's rise delay has a sigma that climbs steeply with slew between
+0.0553 and 0.0596 ns (section "Library run of 10c9b48"). That rise lies in
+the cell [6, 0] of the final index (slews 0.0531 and 0.0705 ns, loads 0.5 and
+1.28 fF), whose check the scan put on the cell's edge at 0.0705 ns (std
+-5.9% against the 200-sample direct value). The raw references below measure
+the table inside that cell.
+
+### Raw references between grid points
+
+`prove-between` with `tests/cases/between_points.json` ran raw references at
+eleven points, in sub-decks with their own seeds, each with its step check at
+a quarter of the step. Three lie in inv_1's last LVF cells (40,000 samples
+each). Eight lie in the cells of nor2_2 B->Y's rise delay and a21oi_2 B1->Y's
+delay tables where the library of 10c9b48 missed, at those misses and at the
+checks of this run's final index there, found by a listed check of those cells
+on the committed index (16,000 samples each, 32,000 at nor2_2's 0.0575 ns and
+0.5 fF, where 16,000 fell short of the late sigma's rule). The report was
+written at commit d2f16a5 on the committed Liberty. Its references took 2319
+ngspice core-seconds in 316 s on eight workers, and the rest came from the
+cache of the references at bfa4d58 (3188 core-seconds on two workers). All 33
+values are within 10%:
+
+| point | std | early | late |
+|---|---|---|---|
+| inv_1 A->Y fall, 0.86306 ns, 124.586 fF | +4.7% | +5.4% | +2.0% |
+| inv_1 A->Y fall, 0.7569 ns, 152.935 fF | +1.4% | +2.8% | +0.5% |
+| inv_1 A->Y rise, 0.7569 ns, 152.935 fF | -0.4% | -0.8% | +1.9% |
+| nor2_2 B->Y rise, 0.0618005 ns, 0.842 fF (miss of 10c9b48) | +8.2% | +5.3% | +6.3% |
+| nor2_2 B->Y rise, 0.0574667 ns, 0.647 fF (miss of 10c9b48) | +6.5% | +5.6% | +4.4% |
+| nor2_2 B->Y rise, 0.0575 ns, 0.5 fF | +1.8% | -5.9% | +6.0% |
+| nor2_2 B->Y rise, 0.0704682 ns, 1.086 fF (check of cell [6, 0]) | -5.6% | -6.0% | -0.4% |
+| a21oi_2 B1->Y fall, 0.017341 ns, 1.165 fF (miss of 10c9b48) | +0.9% | -0.3% | +1.6% |
+| a21oi_2 B1->Y fall, 0.0181566 ns, 0.880 fF (check of cell [2, 1]) | -3.4% | +4.5% | -1.8% |
+| a21oi_2 B1->Y rise, 0.113806 ns, 1.165 fF (miss of 10c9b48) | +4.0% | +3.4% | +5.5% |
+| a21oi_2 B1->Y rise, 0.113806 ns, 1.260 fF (check of cell [9, 1]) | +7.3% | +6.4% | +5.5% |
+
+Against the library of 10c9b48, the same references (commit bfa4d58) found
+nor2_2 B->Y's rise delay and a21oi_2 B1->Y's fall delay absent at their
+first points, with the same raw values.
 
 ## Library run of 10c9b48
 
-The committed library, its LVF index and report were written at commit
+The library, its LVF index and report before this one were written at commit
 10c9b48 by the library run's first command with `--cells inv_1 nor2_2 a21oi_2
 mux2i_1 --jobs 8`, with the class reports of 7725aa4, from the cache of the
 run of commit 0e9922c: it simulated no deck and took 11,887 from the cache.
@@ -90,25 +172,6 @@ not committed, at a tenth and a 40th of the transition):
 
 The first-order scan does not show that rise, so it split the missed cells by
 load, and the misses stayed at slew 0.0575 ns.
-
-### Raw references between grid points
-
-`prove-between` with `tests/cases/between_points.json` ran 40,000 raw samples
-at each of three points in inv_1's last LVF cells, in decks of 1000 with their
-own seeds, each with its step check at a quarter of the step: 919 ngspice
-core-seconds when they first ran (252 s on four workers, on the Liberty of
-1617f03, whose tables are those of 10c9b48). The committed report was written
-again at commit 7314ad3 from the cache, on the committed Liberty, so it gives
-0 core-seconds. All nine values are within 10%:
-
-BETWEEN| inv_1 A->Y | 19 x 17 | rise 7.6%, fall 8.4% | 8.74% | both written |
-| nor2_2 A->Y | 16 x 16 | rise 4.8%, fall 6.3% | 6.58% | both written |
-| nor2_2 B->Y | 18 x 19 | rise 11.1% (7 misses), fall 6.5% | 6.58% | rise left out (round 3 would take the index to 20 x 25 points, past 490) |
-| a21oi_2 A1->Y | 13 x 14 | rise 4.6%, fall 6.5% | 6.58% | both written |
-| a21oi_2 A2->Y | 11 x 12 | rise 5.5%, fall 5.8% | 6.58% | both written |
-| a21oi_2 B1->Y | 21 x 22 | rise 7.3% (2 misses), fall 7.2% (1 miss) | 6.58% | both left out (round 4 would take the index to 23 x 23 points) |
-| mux2i_1 A0->Y | 21 x 21 | rise 5.4%, fall 4.9% | 5.95% | both written |
-| mux2i_1 A1->Y | 17 x 19 | rise 5.9%, fall 4.8% | 5.95% | both written |
 
 ## Library run of 4b338c1
 
