@@ -784,6 +784,15 @@ on pending rows only: install 19 s, characterise 2060 s (417 decks simulated,
 beside it (579 passed and 6 listed misses), synth and sta 3 s, writer proof 30 s
 (168 values), sigma proof 389 s, pending checks 4 s, and signoff 106 s and 3 s.
 
+The run of commit 8c24c32 on cores 0 and 1, with the sample on the LVF index
+of the library run of a03e465 (inv_1 17 x 14, nor2_2 A->Y 17 x 12 points),
+passed in 2160 s (36 min), the sample's signoff SIGNOFF PASS and the library's
+SIGNOFF OPEN on the presence rows of fa_1 and ebufn_8 only: install 21 s,
+characterise 1644 s (its listed cells decided 4 written tables), tests 810 s
+beside it (635 passed and 6 listed misses), synth and sta 2 s, writer proof
+25 s (168 values), sigma proof 352 s, pending checks 4 s, and signoff 107 s
+and 5 s.
+
 The run of commit a158ac2 on cores 0 and 1, while the other six cores were
 nearly idle, passed in 3542 s (59 min 2 s), 58 s inside the 60 minutes of the
 specification, section 8:
